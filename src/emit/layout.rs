@@ -1,0 +1,770 @@
+//! Layout of the integrator: a plan of PCell placements (placed by KLayout) and of
+//! everything else (gate contacts, routing, guard rings, the MIM's connections, pin
+//! labels), which gds21 draws around the placed devices.
+//!
+//! Floorplan, bottom up: the NMOS row (M1, M2, SAN, SBN, SRN) inside a ptap guard
+//! ring; a channel of Metal2 tracks, one a net; the PMOS row (MB, SAP, SBP, SRP) in one
+//! NWell inside an ntap ring. Every terminal reaches its track by a Metal3 stub. Cint
+//! lies over all of it: its Metal5 bottom plate (VSS) covers the devices and the G
+//! node; its TopMetal1 top plate (INT) comes down at the left through a Metal5 island.
+//! Rules: "SG13G2 Layout Rules", the sections cited in `crate::tech`.
+
+use crate::size::{fmt_num, Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::tech::{self, Layer};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rect {
+    pub x0: i32,
+    pub y0: i32,
+    pub x1: i32,
+    pub y1: i32,
+}
+
+impl Rect {
+    pub fn new(x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+    /// A rectangle of size w x h centred on (cx, cy).
+    pub fn centred(cx: i32, cy: i32, w: i32, h: i32) -> Rect {
+        Rect::new(cx - w / 2, cy - h / 2, cx + w - w / 2, cy + h - h / 2)
+    }
+    pub fn grow(&self, d: i32) -> Rect {
+        Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
+    }
+    pub fn union(&self, o: &Rect) -> Rect {
+        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+    }
+    pub fn shift(&self, dx: i32, dy: i32) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+    pub fn width(&self) -> i32 {
+        self.x1 - self.x0
+    }
+    pub fn height(&self) -> i32 {
+        self.y1 - self.y0
+    }
+    pub fn on_grid(&self) -> bool {
+        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v.rem_euclid(tech::GRID) == 0)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub x: i32,
+    pub y: i32,
+}
+
+/// One PCell placement.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placement {
+    pub name: String,
+    /// SG13_dev PCell name: nmos, pmos, cmim.
+    pub pcell: String,
+    /// PCell parameters as strings, as KLayout takes them.
+    pub params: Vec<(String, String)>,
+    pub x: i32,
+    pub y: i32,
+    /// The kit PCell's Activ (MOS) or MIM (cmim) box, as this plan predicts it, in the
+    /// cell's coordinates; the placed GDS is checked against it.
+    pub expect: Rect,
+    /// Predicted Metal1 strips of a MOS (empty for a cmim), in the cell's coordinates.
+    pub expect_m1: Vec<Rect>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LayoutPlan {
+    pub cell: String,
+    pub placements: Vec<Placement>,
+    pub boxes: Vec<(Layer, Rect)>,
+    pub labels: Vec<Label>,
+    pub boundary: Rect,
+    /// Named nets whose labels are drawn, for the report.
+    pub ports: Vec<String>,
+}
+
+impl LayoutPlan {
+    pub fn devices_cell(&self) -> String {
+        format!("{}_devices", self.cell)
+    }
+}
+
+// ---------------------------------------------------------------------------------
+// Device templates
+
+/// Metal and via sizes of a terminal's stack from Metal1 (or Metal2) up to Metal3.
+const PAD: i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1 on all sides)
+const M2_PAD_LONG: i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
+/// Metal2 track and Metal3 stub width, and their pitch (Mn.b space 210).
+const TRACK_W: i32 = 290;
+const PITCH: i32 = 500;
+/// Clearance kept between device groups and the rings, and between devices in a row.
+const MARGIN: i32 = 600;
+const DEVICE_GAP: i32 = 600;
+/// Guard-ring Activ and Metal1 width, and its contact pitch.
+const RING_W: i32 = 380;
+const RING_CONT_PITCH: i32 = 500;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Term {
+    D,
+    G,
+    S,
+}
+
+/// A MOS as the PCell draws it (device-local, origin at the Activ's lower-left), with
+/// the terminal shapes this plan adds.
+#[derive(Debug, Clone)]
+struct MosTemplate {
+    ng: i32,
+
+    wf: i32,
+    p: i32,
+    pmos: bool,
+    /// Added shapes, device-local.
+    boxes: Vec<(Layer, Rect)>,
+    /// Stub points: terminal -> (x, y) of its Metal2/Metal3 via, device-local.
+    stubs: BTreeMap<Term, (i32, i32)>,
+    /// Bounding box of everything the device and its terminal shapes draw.
+    bbox: Rect,
+    /// The source bar, device-local (Metal1), for a strap to a ring.
+    source_bar: Rect,
+}
+
+fn mos_template(d: &Device) -> Result<MosTemplate, String> {
+    let w = d.param("w").ok_or_else(|| format!("{}: no w", d.name))?;
+    let l = d.param("l").ok_or_else(|| format!("{}: no l", d.name))?;
+    let ng = d.param("ng").ok_or_else(|| format!("{}: no ng", d.name))?;
+    if ng < 1.0 || ng.fract() != 0.0 {
+        return Err(format!("{}: ng = {ng} is not a whole number >= 1", d.name));
+    }
+    let ng = ng as i32;
+    let l_nm = (l * 1000.0).round() as i32;
+    let wf_nm = (w * 1000.0 / ng as f64).round() as i32;
+    if (w * 1000.0 / ng as f64 - wf_nm as f64).abs() > 1e-6
+        || l_nm % tech::GRID != 0
+        || wf_nm % (2 * tech::GRID) != 0
+    {
+        return Err(format!(
+            "{}: finger width {} um or length {} um is off the 10 nm / 5 nm grid",
+            d.name,
+            fmt_num(w / ng as f64),
+            fmt_num(l)
+        ));
+    }
+    if wf_nm < 500 {
+        return Err(format!("{}: finger width {} nm is below the 500 nm this template needs for a drain via", d.name, wf_nm));
+    }
+    if ng >= 2 && wf_nm < 1200 {
+        return Err(format!("{}: {} fingers need a finger width >= 1.2 um for the drain bar", d.name, ng));
+    }
+    let p = l_nm + 380; // strip pitch of the kit's PCell
+    let wf = wf_nm;
+    let strip_cx = |k: i32| 150 + k * p;
+    let gate_cx = |k: i32| 340 + k * p + l_nm / 2;
+    let mut boxes: Vec<(Layer, Rect)> = Vec::new();
+
+    let x_s = strip_cx(0);
+    let x_d = strip_cx(1);
+    let x_g = if p >= 2 * PITCH { gate_cx(0) } else { x_d + PITCH };
+    let y_mid = tech::snap(wf / 2);
+    let y_gate = wf + 330;
+    let y_src = -310;
+
+    // Sources: even strips down to a Metal1 bar under the device.
+    let last_src = if ng % 2 == 0 { ng } else { ng - 1 };
+    for k in (0..=ng).step_by(2) {
+        boxes.push((tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, 0)));
+    }
+    let source_bar = Rect::new(
+        (strip_cx(0) - 80).min(x_s - PAD / 2),
+        -420,
+        (strip_cx(last_src) + 80).max(x_s + PAD / 2),
+        -200,
+    );
+    boxes.push((tech::METAL1, source_bar));
+    boxes.push((tech::VIA1, Rect::centred(x_s, y_src, tech::VIA_SIZE, tech::VIA_SIZE)));
+
+    // Drains: odd strips, a Via1 on each, joined on Metal2.
+    let drains: Vec<i32> = (1..=ng).step_by(2).map(strip_cx).collect();
+    for &cx in &drains {
+        boxes.push((tech::METAL1, Rect::centred(cx, y_mid, PAD, PAD)));
+        boxes.push((tech::VIA1, Rect::centred(cx, y_mid, tech::VIA_SIZE, tech::VIA_SIZE)));
+    }
+    if drains.len() > 1 {
+        boxes.push((
+            tech::METAL2,
+            Rect::new(drains[0] - PAD / 2, y_mid - PAD / 2, drains[drains.len() - 1] + PAD / 2, y_mid + PAD / 2),
+        ));
+    }
+
+    // Gates: a GatPoly bar over the gate ends with a Cont on each gate, a Metal1 bar on
+    // the contacts (Cnt.d, Cnt.e, M1.c1), and a Via1 at the gate's stub.
+    let g_first = gate_cx(0);
+    let g_last = gate_cx(ng - 1);
+    let poly_x0 = (340).min(g_first - 150).min(x_g - 200);
+    let poly_x1 = (340 + (ng - 1) * p + l_nm).max(g_last + 150).max(x_g + 200);
+    boxes.push((tech::GATPOLY, Rect::new(poly_x0, wf + 170, poly_x1, wf + 480)));
+    for k in 0..ng {
+        boxes.push((tech::CONT, Rect::new(gate_cx(k) - 80, wf + 250, gate_cx(k) + 80, wf + 410)));
+    }
+    boxes.push((
+        tech::METAL1,
+        // 400 nm wide at least, for M1.d (0.09 um^2 at 260 nm tall).
+        Rect::new((g_first - 80).min(x_g - 200), wf + 200, (g_last + 80).max(x_g + 200), wf + 460),
+    ));
+    boxes.push((tech::VIA1, Rect::centred(x_g, y_gate, tech::VIA_SIZE, tech::VIA_SIZE)));
+
+    // Metal2 pads at the three stubs; Via2 and the Metal3 stub come with the route.
+    let mut stubs = BTreeMap::new();
+    stubs.insert(Term::S, (x_s, y_src));
+    stubs.insert(Term::D, (x_d, y_mid));
+    stubs.insert(Term::G, (x_g, y_gate));
+    for &(x, y) in stubs.values() {
+        boxes.push((tech::METAL2, Rect::centred(x, y, PAD, M2_PAD_LONG)));
+    }
+
+    // The PCell's own extent: Activ and the gate poly; a PMOS adds its NWell (0.31 um
+    // around the Activ, as the PCell draws it).
+    let activ = Rect::new(0, 0, ng * p + 300, wf);
+    let mut bbox = activ.union(&Rect::new(340, -180, 340 + (ng - 1) * p + l_nm, wf + 180));
+    let pmos = d.model == MODEL_PMOS;
+    if pmos {
+        bbox = bbox.union(&activ.grow(310));
+    }
+    for (_, r) in &boxes {
+        bbox = bbox.union(r);
+    }
+    Ok(MosTemplate { ng, wf, p, pmos, boxes, stubs, bbox, source_bar })
+}
+
+impl MosTemplate {
+    fn activ(&self) -> Rect {
+        Rect::new(0, 0, self.ng * self.p + 300, self.wf)
+    }
+    fn strips(&self) -> Vec<Rect> {
+        (0..=self.ng).map(|k| Rect::new(70 + k * self.p, 0, 230 + k * self.p, self.wf)).collect()
+    }
+}
+
+// ---------------------------------------------------------------------------------
+// Rings
+
+/// A closed guard ring of Activ with contacts and Metal1 around `inner` (the ring's
+/// inner edge). `ptap`: pSD over it (substrate tie); otherwise an NWell tie.
+fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
+    let outer = inner.grow(RING_W);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1), // top
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1), // left
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1), // right
+    ];
+    for s in &sides {
+        boxes.push((tech::ACTIV, *s));
+        boxes.push((tech::METAL1, *s));
+    }
+    if ptap {
+        for s in &sides {
+            boxes.push((tech::PSD, s.grow(tech::PSD_ENC_PACT_PWELL)));
+        }
+    }
+    // Contacts: along each side's centre line, clear of the corners by 300 nm.
+    let c = tech::CONT_SIZE;
+    let half = RING_W / 2;
+    let along = |from: i32, to: i32, fixed: i32, horizontal: bool, boxes: &mut Vec<(Layer, Rect)>| {
+        let span = to - from;
+        if span < c {
+            return;
+        }
+        let n = (span - c) / RING_CONT_PITCH + 1;
+        let used = (n - 1) * RING_CONT_PITCH + c;
+        let start = tech::snap(from + (span - used) / 2);
+        for i in 0..n {
+            let a = start + i * RING_CONT_PITCH;
+            let r = if horizontal {
+                Rect::new(a, fixed - c / 2, a + c, fixed + c / 2)
+            } else {
+                Rect::new(fixed - c / 2, a, fixed + c / 2, a + c)
+            };
+            boxes.push((tech::CONT, r));
+        }
+    };
+    along(outer.x0 + 300, outer.x1 - 300, outer.y0 + half, true, boxes);
+    along(outer.x0 + 300, outer.x1 - 300, outer.y1 - half, true, boxes);
+    along(inner.y0 + 300, inner.y1 - 300, outer.x0 + half, false, boxes);
+    along(inner.y0 + 300, inner.y1 - 300, outer.x1 - half, false, boxes);
+    outer
+}
+
+/// A stack of vias and pads from Metal(from) to Metal(to) at (x, y); levels 1..5.
+fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<(Layer, Rect)>) {
+    let metals = [tech::METAL1, tech::METAL2, tech::METAL3, tech::METAL4, tech::METAL5];
+    let vias = [tech::VIA1, tech::VIA2, tech::VIA3, tech::VIA4];
+    for lvl in from..=to {
+        // Pads of Metal2-4 meet the area rule (Mn.d) with 290 x 500.
+        let r = if lvl == 1 || lvl == 5 {
+            Rect::centred(x, y, PAD, PAD)
+        } else {
+            Rect::centred(x, y, M2_PAD_LONG, PAD)
+        };
+        boxes.push((metals[lvl - 1], r));
+        if lvl < to {
+            boxes.push((vias[lvl - 1], Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------------
+// The integrator plan
+
+/// Channel tracks, bottom up: NMOS-only nets, then the nets both rows share, then
+/// PMOS-only nets; the quiet bias nets VCAS and VB sit between the clocks and D/INT.
+pub const TRACKS: [&str; 13] = [
+    "S1", "D1", "PHA", "PHB", "PHR", "VCAS", "D", "INT", "VRST", "VB", "PHAN", "PHBN", "PHRN",
+];
+
+struct PlacedMos {
+    dev: Device,
+    t: MosTemplate,
+    x: i32,
+    y: i32,
+}
+
+impl PlacedMos {
+    fn stub(&self, term: Term) -> (i32, i32) {
+        let (x, y) = self.t.stubs[&term];
+        (x + self.x, y + self.y)
+    }
+    fn net(&self, term: Term) -> &str {
+        // nets: d g s b
+        match term {
+            Term::D => &self.dev.nets[0],
+            Term::G => &self.dev.nets[1],
+            Term::S => &self.dev.nets[2],
+        }
+    }
+}
+
+fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool) -> Result<Vec<PlacedMos>, String> {
+    // avoid: (x, y_lo, y_hi) of Metal3 stubs already drawn; a new stub keeps a pitch
+    // away from any whose span it overlaps.
+    let mut out: Vec<PlacedMos> = Vec::new();
+    let mut x_next = x_start;
+    for d in devs {
+        let t = mos_template(d)?;
+        let mut x = x_next - t.bbox.x0;
+        // Slide right in 5 nm steps until no stub of this device meets a drawn stub.
+        let mut tries = 0;
+        loop {
+            let mut clash = false;
+            for (term, &(sx, sy)) in &t.stubs {
+                let net = match term {
+                    Term::D => &d.nets[0],
+                    Term::G => &d.nets[1],
+                    Term::S => &d.nets[2],
+                };
+                let Some(&ty) = track_y.get(net.as_str()) else { continue };
+                let sy = sy + y_row;
+                let (lo, hi) = if up { (sy, ty) } else { (ty, sy) };
+                for &(ax, alo, ahi) in avoid {
+                    let xx = sx + x;
+                    if (xx - ax).abs() < PITCH && lo - TRACK_W <= ahi && alo <= hi + TRACK_W {
+                        clash = true;
+                    }
+                }
+            }
+            if !clash {
+                break;
+            }
+            x += tech::GRID;
+            tries += 1;
+            if tries > 4000 {
+                return Err(format!("{}: no place for its stubs within 20 um", d.name));
+            }
+        }
+        x_next = x + t.bbox.x1 + DEVICE_GAP;
+        out.push(PlacedMos { dev: (*d).clone(), t, x, y: y_row });
+    }
+    Ok(out)
+}
+
+/// Plan the integrator's layout from its sized cell.
+pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
+    let find = |n: &str| cell.devices.iter().find(|d| d.name == n).ok_or_else(|| format!("integrator: no device {n}"));
+    let nrow: Vec<&Device> = ["M1", "M2", "SAN", "SBN", "SRN"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
+    let prow: Vec<&Device> = ["MB", "SAP", "SBP", "SRP"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
+    let cint = find("Cint")?;
+    for d in &nrow {
+        if d.model != MODEL_NMOS {
+            return Err(format!("integrator: {} must be {MODEL_NMOS}", d.name));
+        }
+    }
+    for d in &prow {
+        if d.model != MODEL_PMOS {
+            return Err(format!("integrator: {} must be {MODEL_PMOS}", d.name));
+        }
+    }
+    if cint.model != MODEL_CMIM {
+        return Err(format!("integrator: Cint must be {MODEL_CMIM}"));
+    }
+
+    // Vertical frame: the NMOS row's Activ bottoms at y = 0. Templates first, to know
+    // the row's extent.
+    let ntemps: Vec<MosTemplate> = nrow.iter().map(|d| mos_template(d)).collect::<Result<_, _>>()?;
+    let ptemps: Vec<MosTemplate> = prow.iter().map(|d| mos_template(d)).collect::<Result<_, _>>()?;
+    let n_lo = ntemps.iter().map(|t| t.bbox.y0).min().unwrap();
+    let n_hi = ntemps.iter().map(|t| t.bbox.y1).max().unwrap();
+    // M1's G pin: a Metal3 pad over M1's gate stub, so the top of the NMOS group is
+    // at least one pad above it.
+    let n_hi = n_hi.max(ntemps[0].stubs[&Term::G].1 + PITCH + PAD / 2);
+    let ptap_inner_y0 = n_lo - MARGIN;
+    let ptap_inner_y1 = n_hi + MARGIN;
+    let ptap_outer_y1 = ptap_inner_y1 + RING_W;
+    let track0 = ptap_outer_y1 + MARGIN + TRACK_W / 2;
+    let mut track_y: BTreeMap<String, i32> = BTreeMap::new();
+    for (i, n) in TRACKS.iter().enumerate() {
+        track_y.insert(n.to_string(), track0 + i as i32 * PITCH);
+    }
+    let last_track = track0 + (TRACKS.len() as i32 - 1) * PITCH;
+    let ntap_outer_y0 = last_track + TRACK_W / 2 + MARGIN + tech::NW_ENC_NTIE;
+    let ntap_inner_y0 = ntap_outer_y0 + RING_W;
+    let p_lo = ptemps.iter().map(|t| t.bbox.y0).min().unwrap();
+    let p_hi = ptemps.iter().map(|t| t.bbox.y1).max().unwrap();
+    let prow_y = ntap_inner_y0 + MARGIN - p_lo;
+    let ntap_inner_y1 = prow_y + p_hi + MARGIN;
+
+    // Horizontal frame: the left zone holds the pins and the INT landing; the rows
+    // start after it.
+    let left_zone = 2400;
+    let row_x0 = left_zone + RING_W + MARGIN;
+
+    let nplaced = place_row(&nrow, row_x0, 0, &[], &track_y, true)?;
+    // Stubs of the NMOS row, as drawn, for the PMOS row to keep clear of.
+    let mut avoid = Vec::new();
+    for pm in &nplaced {
+        for term in [Term::D, Term::G, Term::S] {
+            if let Some(&ty) = track_y.get(pm.net(term)) {
+                let (x, y) = pm.stub(term);
+                avoid.push((x, y.min(ty), y.max(ty)));
+            }
+        }
+    }
+    let pplaced = place_row(&prow, row_x0, prow_y, &avoid, &track_y, false)?;
+
+    let mut boxes: Vec<(Layer, Rect)> = Vec::new();
+    let mut labels: Vec<Label> = Vec::new();
+    let mut placements = Vec::new();
+
+    let n_right = nplaced.iter().map(|p| p.x + p.t.bbox.x1).max().unwrap();
+    let p_right = pplaced.iter().map(|p| p.x + p.t.bbox.x1).max().unwrap();
+    let right = n_right.max(p_right);
+
+    // Devices, their terminal shapes and stubs.
+    let mut stub_spans: Vec<(i32, i32, i32, String)> = Vec::new();
+    for pm in nplaced.iter().chain(pplaced.iter()) {
+        let params = vec![
+            ("w".to_string(), format!("{}u", fmt_num(pm.dev.param("w").unwrap()))),
+            ("l".to_string(), format!("{}u", fmt_num(pm.dev.param("l").unwrap()))),
+            ("ng".to_string(), format!("{}", pm.t.ng)),
+        ];
+        placements.push(Placement {
+            name: pm.dev.name.clone(),
+            pcell: if pm.t.pmos { "pmos" } else { "nmos" }.to_string(),
+            params,
+            x: pm.x,
+            y: pm.y,
+            expect: pm.t.activ().shift(pm.x, pm.y),
+            expect_m1: pm.t.strips().iter().map(|r| r.shift(pm.x, pm.y)).collect(),
+        });
+        for (ly, r) in &pm.t.boxes {
+            boxes.push((*ly, r.shift(pm.x, pm.y)));
+        }
+        for term in [Term::D, Term::G, Term::S] {
+            let net = pm.net(term).to_string();
+            let (x, y) = pm.stub(term);
+            if let Some(&ty) = track_y.get(&net) {
+                boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+                boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, y.min(ty) - PAD / 2, x + TRACK_W / 2, y.max(ty) + PAD / 2)));
+                boxes.push((tech::VIA2, Rect::centred(x, ty, tech::VIA_SIZE, tech::VIA_SIZE)));
+                stub_spans.push((x, y.min(ty), y.max(ty), net));
+            } else if net == "VDD" && pm.t.pmos && term == Term::S {
+                // MB's source: a Metal1 strap from its source bar down to the ntap ring.
+                let sb = pm.t.source_bar.shift(pm.x, pm.y);
+                boxes.push((tech::METAL1, Rect::new(sb.x0, ntap_outer_y0, sb.x0 + PAD, sb.y1)));
+            } else if net == "G" {
+                boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+                // M1's gate: the G pin, a Metal3 pad one pitch above the gate stub.
+                boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, y - PAD / 2, x + TRACK_W / 2, y + PITCH + PAD / 2)));
+                let pin = Rect::centred(x, y + PITCH, TRACK_W, PAD);
+                boxes.push((tech::METAL3_PIN, pin));
+                labels.push(Label { layer: tech::METAL3_PIN, text: "G".into(), x, y: y + PITCH });
+                labels.push(Label { layer: tech::METAL3_TEXT, text: "G".into(), x, y: y + PITCH });
+            } else {
+                return Err(format!("integrator: {}.{:?} on net {net} has no route", pm.dev.name, term));
+            }
+        }
+    }
+    // Stubs of the two rows must keep a pitch where their spans meet.
+    for (i, a) in stub_spans.iter().enumerate() {
+        for b in &stub_spans[i + 1..] {
+            let overlap = a.1 - TRACK_W <= b.2 && b.1 <= a.2 + TRACK_W;
+            if (a.0 - b.0).abs() < PITCH && overlap && a.3 != b.3 {
+                return Err(format!("integrator: stubs of {} and {} at x {} and {} are too close", a.3, b.3, a.0, b.0));
+            }
+        }
+    }
+
+    // Rings. The ptap ring closes around the NMOS row; the ntap ring around the PMOS
+    // row, inside one NWell.
+    let ring_x0 = left_zone;
+    let ring_x1 = right + MARGIN;
+    let ptap_inner = Rect::new(ring_x0 + RING_W, ptap_inner_y0, ring_x1, ptap_inner_y1);
+    let ptap_outer = ring(ptap_inner, true, &mut boxes);
+    let ntap_inner = Rect::new(ring_x0 + RING_W, ntap_inner_y0, ring_x1, ntap_inner_y1);
+    let ntap_outer = ring(ntap_inner, false, &mut boxes);
+    boxes.push((tech::NWELL, ntap_outer.grow(tech::NW_ENC_NTIE + 60)));
+    // Supply pins on the rings, at their left sides.
+    let vss_at = (ptap_outer.x0 + RING_W / 2, (ptap_outer.y0 + ptap_outer.y1) / 2);
+    let vdd_at = (ntap_outer.x0 + RING_W / 2, (ntap_outer.y0 + ntap_outer.y1) / 2);
+    for (name, (x, y)) in [("VSS", vss_at), ("VDD", vdd_at)] {
+        let (x, y) = (tech::snap(x), tech::snap(y));
+        boxes.push((tech::METAL1_PIN, Rect::centred(x, y, RING_W, RING_W)));
+        labels.push(Label { layer: tech::METAL1_PIN, text: name.into(), x, y });
+        labels.push(Label { layer: tech::METAL1_TEXT, text: name.into(), x, y });
+    }
+
+    // Channel tracks: from the left edge to the last stub, each with its pin.
+    let pin_x0 = 0;
+    for n in TRACKS.iter() {
+        let ty = track_y[*n];
+        let xs: Vec<i32> = stub_spans.iter().filter(|s| s.3 == *n).map(|s| s.0).collect();
+        if xs.is_empty() {
+            return Err(format!("integrator: track {n} has no stub"));
+        }
+        let x1 = xs.iter().max().unwrap() + PAD / 2;
+        boxes.push((tech::METAL2, Rect::new(pin_x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)));
+        let pin = Rect::new(pin_x0, ty - TRACK_W / 2, pin_x0 + PITCH, ty + TRACK_W / 2);
+        boxes.push((tech::METAL2_PIN, pin));
+        let (lx, ly) = (pin_x0 + PITCH / 2, ty);
+        labels.push(Label { layer: tech::METAL2_PIN, text: n.to_string(), x: lx, y: ly });
+        labels.push(Label { layer: tech::METAL2_TEXT, text: n.to_string(), x: lx, y: ly });
+    }
+
+    // Cint over everything: MIM from x = left_zone, bottom at the ptap ring's bottom
+    // plus the Metal5 enclosure, so the VSS plate covers the NMOS row and G.
+    let side_w = (cint.param("w").unwrap() * 1000.0).round() as i32;
+    let side_l = (cint.param("l").unwrap() * 1000.0).round() as i32;
+    if side_w % tech::GRID != 0 || side_l % tech::GRID != 0 {
+        return Err("integrator: Cint side off the 5 nm grid".into());
+    }
+    let mim_x0 = left_zone;
+    let mim_y0 = ptap_outer.y0 + tech::M5_ENC_MIM;
+    let mim = Rect::new(mim_x0, mim_y0, mim_x0 + side_w, mim_y0 + side_l);
+    placements.push(Placement {
+        name: "Cint".into(),
+        pcell: "cmim".into(),
+        params: vec![
+            ("w".to_string(), format!("{}u", fmt_num(cint.param("w").unwrap()))),
+            ("l".to_string(), format!("{}u", fmt_num(cint.param("l").unwrap()))),
+        ],
+        x: mim.x0,
+        y: mim.y0,
+        expect: mim,
+        expect_m1: vec![],
+    });
+    let plate = mim.grow(tech::M5_ENC_MIM);
+    // INT: the top plate widened to the left over a Metal5 island, TopVia1 down to it,
+    // and a stack down to the INT track.
+    let int_y = track_y["INT"];
+    if int_y - 700 < mim.y0 || int_y + 700 > mim.y1 {
+        return Err("integrator: the INT track is not under the MIM; cannot land the top plate".into());
+    }
+    let island_x1 = plate.x0 - tech::MN_SPACE_PLATE;
+    let island_w = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
+    let island = Rect::new(island_x1 - island_w, int_y - island_w / 2, island_x1, int_y + island_w / 2);
+    let (ix, iy) = ((island.x0 + island.x1) / 2, int_y);
+    let tv = Rect::centred(ix, iy, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE);
+    let tm1 = Rect::new(tv.x0 - tech::TM1_ENC_TOPVIA1, mim.y0 - 40, mim.x0 + 1000, mim.y1 + 40);
+    if tm1.x0 < 0 {
+        return Err("integrator: the left zone is too narrow for the INT landing".into());
+    }
+    boxes.push((tech::METAL5, island));
+    boxes.push((tech::TOPVIA1, tv));
+    boxes.push((tech::TOPMETAL1, tm1));
+    boxes.push((tech::VIA4, Rect::centred(ix, iy, tech::VIA_SIZE, tech::VIA_SIZE)));
+    via_stack(ix, iy, 2, 4, &mut boxes);
+
+    // VSS: stacks from the ptap ring's top side up to the plate, where no stub passes.
+    let ring_top_y = ptap_outer.y1 - RING_W / 2;
+    let mut vss_stacks = 0;
+    let mut x = ptap_outer.x0 + 1000;
+    while x < plate.x1 - 1000 && vss_stacks < 4 {
+        let free = stub_spans.iter().all(|s| (s.0 - x).abs() >= PITCH + 100 || ring_top_y + 400 < s.1 || ring_top_y - 400 > s.2);
+        let under_plate = x - 400 > plate.x0 && x + 400 < plate.x1 && ring_top_y - 400 > plate.y0 && ring_top_y + 400 < plate.y1;
+        if free && under_plate {
+            via_stack(x, ring_top_y, 1, 5, &mut boxes);
+            vss_stacks += 1;
+            x += 3000;
+        } else {
+            x += 100;
+        }
+    }
+    if vss_stacks < 2 {
+        return Err(format!("integrator: only {vss_stacks} VSS stacks to the Cint plate found room"));
+    }
+
+    // Boundary: everything drawn, on the grid.
+    let mut bb = ntap_outer.grow(tech::NW_ENC_NTIE + 60).union(&ptap_outer.grow(tech::PSD_ENC_PACT_PWELL));
+    bb = bb.union(&plate).union(&tm1).union(&Rect::new(pin_x0, bb.y0, pin_x0 + 1, bb.y1));
+    for (_, r) in &boxes {
+        bb = bb.union(r);
+    }
+    let boundary = Rect::new(tech::snap(bb.x0 - 5), tech::snap(bb.y0 - 5), tech::snap_up(bb.x1), tech::snap_up(bb.y1));
+    // Move everything so the boundary starts at (0, 0).
+    let (dx, dy) = (-boundary.x0, -boundary.y0);
+    let boxes: Vec<(Layer, Rect)> = boxes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
+    let labels: Vec<Label> = labels.into_iter().map(|mut l| { l.x += dx; l.y += dy; l }).collect();
+    let placements: Vec<Placement> = placements
+        .into_iter()
+        .map(|mut p| {
+            p.x += dx;
+            p.y += dy;
+            p.expect = p.expect.shift(dx, dy);
+            p.expect_m1 = p.expect_m1.iter().map(|r| r.shift(dx, dy)).collect();
+            p
+        })
+        .collect();
+    let boundary = boundary.shift(dx, dy);
+    for (l, r) in &boxes {
+        if !r.on_grid() {
+            return Err(format!("integrator: shape {:?} on layer {}/{} is off the 5 nm grid", r, l.layer, l.datatype));
+        }
+    }
+    let mut boxes = boxes;
+    boxes.push((tech::PR_BOUNDARY, boundary));
+    let mut ports: Vec<String> = TRACKS.iter().map(|s| s.to_string()).collect();
+    ports.extend(["G", "VDD", "VSS"].iter().map(|s| s.to_string()));
+    Ok(LayoutPlan { cell: cell.name.clone(), placements, boxes, labels, boundary, ports })
+}
+
+// ---------------------------------------------------------------------------------
+// GDS
+
+fn fixed_dates() -> gds21::GdsDateTimes {
+    let t = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
+    gds21::GdsDateTimes { modified: t, accessed: t }
+}
+
+fn boundary_elem(layer: Layer, r: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.layer,
+        datatype: layer.datatype,
+        xy: vec![
+            GdsPoint::new(r.x0, r.y0),
+            GdsPoint::new(r.x1, r.y0),
+            GdsPoint::new(r.x1, r.y1),
+            GdsPoint::new(r.x0, r.y1),
+            GdsPoint::new(r.x0, r.y0),
+        ],
+        ..Default::default()
+    })
+}
+
+/// Bounding box of one layer's boundaries in a struct (no hierarchy).
+fn layer_boxes(s: &GdsStruct, layer: Layer) -> Vec<Rect> {
+    let mut out = Vec::new();
+    for e in &s.elems {
+        if let GdsElement::GdsBoundary(b) = e {
+            if b.layer == layer.layer && b.datatype == layer.datatype {
+                let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                out.push(Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()));
+            }
+        }
+    }
+    out
+}
+
+/// Check the placed devices against the plan: each placement is a reference at its
+/// coordinates, and its PCell draws the Activ (or MIM) and Metal1 strips the plan's
+/// routing was drawn to.
+pub fn check_placed(plan: &LayoutPlan, lib: &GdsLibrary) -> Result<(), String> {
+    let top_name = plan.devices_cell();
+    let top = lib.structs.iter().find(|s| s.name == top_name).ok_or_else(|| format!("devices GDS: no cell {top_name}"))?;
+    let refs: Vec<&GdsStructRef> = top
+        .elems
+        .iter()
+        .filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r) } else { None })
+        .collect();
+    if refs.len() != plan.placements.len() {
+        return Err(format!("devices GDS: {} placed devices, the plan has {}", refs.len(), plan.placements.len()));
+    }
+    for p in &plan.placements {
+        let r = refs
+            .iter()
+            .find(|r| r.xy.x == p.x && r.xy.y == p.y && r.strans.is_none())
+            .ok_or_else(|| format!("devices GDS: {} is not placed at ({}, {})", p.name, p.x, p.y))?;
+        let s = lib.structs.iter().find(|s| s.name == r.name).ok_or_else(|| format!("devices GDS: no cell {}", r.name))?;
+        let key = if p.pcell == "cmim" { tech::MIM } else { tech::ACTIV };
+        let got: Vec<Rect> = layer_boxes(s, key).iter().map(|b| b.shift(p.x, p.y)).collect();
+        let bbox = got.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("devices GDS: {} draws no {}/{}", p.name, key.layer, key.datatype))?;
+        if bbox != p.expect {
+            return Err(format!("devices GDS: {} draws {:?}, the plan expects {:?}", p.name, bbox, p.expect));
+        }
+        if !p.expect_m1.is_empty() {
+            let m1: Vec<Rect> = layer_boxes(s, tech::METAL1).iter().map(|b| b.shift(p.x, p.y)).collect();
+            for e in &p.expect_m1 {
+                if !m1.iter().any(|b| b == e) {
+                    return Err(format!("devices GDS: {} has no Metal1 strip at {:?}", p.name, e));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The routed library: the devices' cells, and the top cell with the device
+/// references and everything the plan draws.
+pub fn routed_library(plan: &LayoutPlan, devices: &GdsLibrary) -> Result<GdsLibrary, String> {
+    check_placed(plan, devices)?;
+    let top_name = plan.devices_cell();
+    let mut lib = GdsLibrary::new(plan.cell.clone());
+    lib.units = devices.units.clone();
+    lib.dates = fixed_dates();
+    let mut names: Vec<&GdsStruct> = devices.structs.iter().filter(|s| s.name != top_name).collect();
+    names.sort_by(|a, b| a.name.cmp(&b.name));
+    for s in names {
+        let mut s = s.clone();
+        s.dates = fixed_dates();
+        lib.structs.push(s);
+    }
+    let dtop = devices.structs.iter().find(|s| s.name == top_name).unwrap();
+    let mut top = GdsStruct::new(plan.cell.clone());
+    top.dates = fixed_dates();
+    for e in &dtop.elems {
+        if let GdsElement::GdsStructRef(_) = e {
+            top.elems.push(e.clone());
+        }
+    }
+    let mut boxes = plan.boxes.clone();
+    boxes.sort_by(|a, b| (a.0, a.1.x0, a.1.y0, a.1.x1, a.1.y1).cmp(&(b.0, b.1.x0, b.1.y0, b.1.x1, b.1.y1)));
+    boxes.dedup();
+    for (l, r) in &boxes {
+        top.elems.push(boundary_elem(*l, r));
+    }
+    for lb in &plan.labels {
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: lb.text.clone(),
+            layer: lb.layer.layer,
+            texttype: lb.layer.datatype,
+            xy: GdsPoint::new(lb.x, lb.y),
+            ..Default::default()
+        }));
+    }
+    lib.structs.push(top);
+    Ok(lib)
+}

@@ -1,0 +1,8 @@
+//! ibapixelsizer: sizes, lays out and characterises a multiplexed active-electrode
+//! pixel amplifier on IHP SG13G2. Each stage reads files and writes files
+//! ("ibapixelsizer: architecture", section 3).
+
+pub mod emit;
+pub mod size;
+pub mod spec;
+pub mod tech;

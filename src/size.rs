@@ -1,0 +1,396 @@
+//! First-cut sizer of the integrator cell, with a printed trace.
+//!
+//! Every size that an emitter writes (W, L, ng, m, a MIM's w and l) is a trace entry
+//! keyed `<instance>.<param>` that names the equation or the spec key it comes from
+//! and its inputs ("ibapixelsizer: architecture", section 3, Trace). Derived figures
+//! (timing, gm1, the integrator gain) are trace entries too, so `size` prints them.
+//! The gm/ID-table sizer replaces the first-cut device sizes later.
+
+use crate::spec::Spec;
+use serde::{Deserialize, Serialize};
+use std::fmt::Write as _;
+
+/// One traced value: where it comes from and what went in.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Trace {
+    /// `<instance>.<param>` for a size (M1.w), or a figure name (timing.t_int_us).
+    pub key: String,
+    pub value: f64,
+    pub unit: String,
+    /// The equation or the spec key.
+    pub source: String,
+    /// The inputs, as `name = value unit`.
+    pub inputs: Vec<String>,
+}
+
+/// A device of a cell, in kit terms.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Device {
+    /// Instance name without the SPICE prefix: M1, SAN, Cint.
+    pub name: String,
+    /// sg13_lv_nmos, sg13_lv_pmos or cap_cmim.
+    pub model: String,
+    /// Nets in the model's terminal order: d g s b for a MOS, plus minus for a MIM.
+    pub nets: Vec<String>,
+    /// Parameters in emitted order: w, l, ng, m for a MOS; w, l, m for a MIM. Values in
+    /// um for lengths, plain numbers for ng and m.
+    pub params: Vec<(String, f64)>,
+}
+
+impl Device {
+    pub fn param(&self, name: &str) -> Option<f64> {
+        self.params.iter().find(|(n, _)| n == name).map(|(_, v)| *v)
+    }
+    pub fn is_mos(&self) -> bool {
+        self.model == MODEL_NMOS || self.model == MODEL_PMOS
+    }
+}
+
+/// A cell: its ports in order and its devices.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+/// What `size` writes to build/sizes.toml and the emitters read.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Sizes {
+    pub generator: String,
+    /// The process kit under PDK_ROOT (spec kit.name).
+    pub kit: String,
+    pub cells: Vec<Cell>,
+    pub trace: Vec<Trace>,
+}
+
+pub const MODEL_NMOS: &str = "sg13_lv_nmos";
+pub const MODEL_PMOS: &str = "sg13_lv_pmos";
+pub const MODEL_CMIM: &str = "cap_cmim";
+/// The only models a signed-off cell may hold (architecture, section 1).
+pub const KIT_MODELS: [&str; 3] = [MODEL_NMOS, MODEL_PMOS, MODEL_CMIM];
+
+/// The integrator's ports, in the order of its subcircuit. D1 is the M1-M2 net and S1
+/// is M1's own source pin, joined to VSS by the level above (design review, D4).
+pub const INTEGRATOR_PORTS: [&str; 16] = [
+    "G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR",
+    "PHRN", "VDD", "VSS",
+];
+
+/// The kit's MIM capacitance per area and per perimeter, read from the kit's KLayout
+/// PCell technology file (keys cmim_caspec in F/m^2 and cmim_cpspec in F/m).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MimCoefficients {
+    pub ca_ff_per_um2: f64,
+    pub cp_ff_per_um: f64,
+    pub source: &'static str,
+}
+
+pub const MIM_TECH_FILE: &str =
+    "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
+
+/// Read cmim_caspec and cmim_cpspec from the kit's technology file text.
+pub fn mim_coefficients(tech_json: &str) -> Result<MimCoefficients, String> {
+    let ca = json_eng_value(tech_json, "cmim_caspec")?; // F/m^2
+    let cp = json_eng_value(tech_json, "cmim_cpspec")?; // F/m
+    // F/m^2 -> fF/um^2: * 1e15 / 1e12; F/m -> fF/um: * 1e15 / 1e6.
+    Ok(MimCoefficients {
+        ca_ff_per_um2: ca * 1e3,
+        cp_ff_per_um: cp * 1e9,
+        source: MIM_TECH_FILE,
+    })
+}
+
+/// Find `"key": "<number><suffix>"` in the kit's JSON and read the engineering suffix.
+fn json_eng_value(text: &str, key: &str) -> Result<f64, String> {
+    let pat = format!("\"{key}\"");
+    let mut found = None;
+    for line in text.lines() {
+        if let Some(pos) = line.find(&pat) {
+            if found.is_some() {
+                return Err(format!("{MIM_TECH_FILE}: key {key} appears twice"));
+            }
+            let rest = &line[pos + pat.len()..];
+            let rest = rest.trim_start().strip_prefix(':').ok_or_else(|| {
+                format!("{MIM_TECH_FILE}: key {key}: no ':' after the key")
+            })?;
+            let v = rest.trim().trim_end_matches(',').trim().trim_matches('"');
+            found = Some(parse_eng(v).map_err(|e| format!("{MIM_TECH_FILE}: key {key}: {e}"))?);
+        }
+    }
+    found.ok_or_else(|| format!("{MIM_TECH_FILE}: key {key} not found"))
+}
+
+/// Parse a number with an optional SPICE engineering suffix (f p n u m k).
+pub fn parse_eng(s: &str) -> Result<f64, String> {
+    let s = s.trim();
+    let (num, mult) = match s.chars().last() {
+        Some('f') => (&s[..s.len() - 1], 1e-15),
+        Some('p') => (&s[..s.len() - 1], 1e-12),
+        Some('n') => (&s[..s.len() - 1], 1e-9),
+        Some('u') => (&s[..s.len() - 1], 1e-6),
+        Some('m') => (&s[..s.len() - 1], 1e-3),
+        Some('k') => (&s[..s.len() - 1], 1e3),
+        _ => (s, 1.0),
+    };
+    let v: f64 = num.parse().map_err(|_| format!("garbled number '{s}'"))?;
+    if !v.is_finite() {
+        return Err(format!("non-finite number '{s}'"));
+    }
+    Ok(v * mult)
+}
+
+struct Tracer {
+    trace: Vec<Trace>,
+}
+
+impl Tracer {
+    fn add(&mut self, key: &str, value: f64, unit: &str, source: &str, inputs: &[(&str, f64, &str)]) -> f64 {
+        self.trace.push(Trace {
+            key: key.to_string(),
+            value,
+            unit: unit.to_string(),
+            source: source.to_string(),
+            inputs: inputs
+                .iter()
+                .map(|(n, v, u)| if u.is_empty() { format!("{n} = {}", fmt_num(*v)) } else { format!("{n} = {} {u}", fmt_num(*v)) })
+                .collect(),
+        });
+        value
+    }
+}
+
+/// Numbers in emitted text: up to 6 significant decimals, no trailing zeros.
+pub fn fmt_num(v: f64) -> String {
+    let s = format!("{:.6}", v);
+    let s = s.trim_end_matches('0').trim_end_matches('.');
+    if s == "-0" { "0".to_string() } else { s.to_string() }
+}
+
+/// Snap a length in um to the 5 nm drawing grid (SG13G2 Layout Rules, section 3.1).
+fn grid_um(v: f64) -> f64 {
+    (v * 200.0).round() / 200.0
+}
+
+/// Size the integrator from the spec and the kit's MIM coefficients.
+pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
+    let mut t = Tracer { trace: Vec::new() };
+    let fc = &spec.first_cut;
+    let tm = &spec.timing;
+
+    // Timing (architecture, section 2): frame = N * slot; the dump window holds the
+    // edge sequence SS opens, t_nov, SB closes, t_ov, SA opens, t_nov, SR pulse,
+    // t_nov, SA closes, t_ov, SB opens; T_int runs from SA closing to SS opening.
+    let n = spec.readout.pixels_per_line as f64;
+    let t_f = t.add(
+        "timing.t_frame_us",
+        n * spec.readout.slot_us,
+        "us",
+        "T_f = N * T_slot",
+        &[("N", n, ""), ("T_slot", spec.readout.slot_us, "us")],
+    );
+    let t_dump_ns = t.add(
+        "timing.t_dump_ns",
+        tm.t_nov_ns + tm.t_ov_ns + tm.t_nov_ns + tm.t_reset_ns + tm.t_nov_ns + tm.t_ov_ns,
+        "ns",
+        "T_dump = t_nov + t_ov + t_nov + t_reset + t_nov + t_ov (SS opens .. SB opens)",
+        &[
+            ("t_nov", tm.t_nov_ns, "ns"),
+            ("t_ov", tm.t_ov_ns, "ns"),
+            ("t_reset", tm.t_reset_ns, "ns"),
+        ],
+    );
+    let t_int = t.add(
+        "timing.t_int_us",
+        t_f - t_dump_ns / 1000.0,
+        "us",
+        "T_int = T_f - T_dump",
+        &[("T_f", t_f, "us"), ("T_dump", t_dump_ns, "ns")],
+    );
+    let gm1 = t.add(
+        "M1.gm_us",
+        fc.gm_id_m1_per_v * fc.i_m1_ua,
+        "uS",
+        "gm1 = (gm/ID)_M1 * I_M1 (first cut; spec first_cut.gm_id_m1_per_v, first_cut.i_m1_ua)",
+        &[("(gm/ID)_M1", fc.gm_id_m1_per_v, "1/V"), ("I_M1", fc.i_m1_ua, "uA")],
+    );
+    let cint_pf = spec.integrator.cint_pf;
+    t.add(
+        "integrator.g_int",
+        gm1 * 1e-6 * t_int * 1e-6 / (cint_pf * 1e-12),
+        "V/V",
+        "G_int = gm1 * T_int / Cint",
+        &[("gm1", gm1, "uS"), ("T_int", t_int, "us"), ("Cint", cint_pf, "pF")],
+    );
+
+    // Cint: a square cap_cmim of side s with C = Ca*s^2 + Cp*4*s (the kit's model),
+    // s = (-4 Cp + sqrt(16 Cp^2 + 4 Ca C)) / (2 Ca), snapped to the grid.
+    let c_ff = cint_pf * 1000.0;
+    let (ca, cp) = (mim.ca_ff_per_um2, mim.cp_ff_per_um);
+    let side = grid_um((-4.0 * cp + (16.0 * cp * cp + 4.0 * ca * c_ff).sqrt()) / (2.0 * ca));
+    let eq_side = "s = (-4 Cp + sqrt(16 Cp^2 + 4 Ca C)) / (2 Ca), on the 5 nm grid";
+    let side_inputs = [("C", c_ff, "fF"), ("Ca", ca, "fF/um^2"), ("Cp", cp, "fF/um")];
+    t.add("Cint.w", side, "um", eq_side, &side_inputs);
+    t.add("Cint.l", side, "um", eq_side, &side_inputs);
+    t.add("Cint.m", 1.0, "", "one unit (a unit array comes with the pixel)", &[]);
+    t.add(
+        "Cint.c_ff",
+        ca * side * side + cp * 4.0 * side,
+        "fF",
+        "C = Ca*s^2 + Cp*4*s",
+        &[("s", side, "um"), ("Ca", ca, "fF/um^2"), ("Cp", cp, "fF/um")],
+    );
+
+    let mut devices = Vec::new();
+    let mut mos = |t: &mut Tracer, name: &str, model: &str, nets: [&str; 4], w: (f64, &str), l: (f64, &str), ng: (f64, &str)| {
+        t.add(&format!("{name}.w"), w.0, "um", w.1, &[]);
+        t.add(&format!("{name}.l"), l.0, "um", l.1, &[]);
+        t.add(&format!("{name}.ng"), ng.0, "", ng.1, &[]);
+        t.add(&format!("{name}.m"), 1.0, "", "one device", &[]);
+        devices.push(Device {
+            name: name.to_string(),
+            model: model.to_string(),
+            nets: nets.iter().map(|s| s.to_string()).collect(),
+            params: vec![
+                ("w".into(), w.0),
+                ("l".into(), l.0),
+                ("ng".into(), ng.0),
+                ("m".into(), 1.0),
+            ],
+        });
+    };
+    let ng1 = (1.0, "single finger");
+    mos(&mut t, "M1", MODEL_NMOS, ["D1", "G", "S1", "VSS"],
+        (fc.m1_w_um, "spec first_cut.m1_w_um"), (fc.m1_l_um, "spec first_cut.m1_l_um"),
+        (fc.m1_ng as f64, "spec first_cut.m1_ng"));
+    mos(&mut t, "M2", MODEL_NMOS, ["D", "VCAS", "D1", "VSS"],
+        (fc.m2_w_um, "spec first_cut.m2_w_um"), (fc.m2_l_um, "spec first_cut.m2_l_um"), ng1);
+    mos(&mut t, "MB", MODEL_PMOS, ["D", "VB", "VDD", "VDD"],
+        (fc.mb_w_um, "spec first_cut.mb_w_um"), (fc.mb_l_um, "spec first_cut.mb_l_um"), ng1);
+    let sw_w = (fc.sw_w_um, "spec first_cut.sw_w_um");
+    let sw_l = (fc.sw_l_um, "spec first_cut.sw_l_um");
+    // Transmission gates: SA joins D and INT, SB joins D and VRST, SR joins INT and VRST.
+    mos(&mut t, "SAN", MODEL_NMOS, ["INT", "PHA", "D", "VSS"], sw_w, sw_l, ng1);
+    mos(&mut t, "SAP", MODEL_PMOS, ["INT", "PHAN", "D", "VDD"], sw_w, sw_l, ng1);
+    mos(&mut t, "SBN", MODEL_NMOS, ["VRST", "PHB", "D", "VSS"], sw_w, sw_l, ng1);
+    mos(&mut t, "SBP", MODEL_PMOS, ["VRST", "PHBN", "D", "VDD"], sw_w, sw_l, ng1);
+    mos(&mut t, "SRN", MODEL_NMOS, ["VRST", "PHR", "INT", "VSS"], sw_w, sw_l, ng1);
+    mos(&mut t, "SRP", MODEL_PMOS, ["VRST", "PHRN", "INT", "VDD"], sw_w, sw_l, ng1);
+    devices.push(Device {
+        name: "Cint".into(),
+        model: MODEL_CMIM.into(),
+        nets: vec!["INT".into(), "VSS".into()],
+        params: vec![("w".into(), side), ("l".into(), side), ("m".into(), 1.0)],
+    });
+
+    // SR must reset Cint to 0.1% in T_reset: Ron <= T_reset / (ln(1000) * Cint) (the
+    // architecture's 7.6 is ln(1000) + margin; ln(1000) = 6.9 is the bound itself).
+    let ron_max = tm.t_reset_ns * 1e-9 / (1000f64.ln() * cint_pf * 1e-12) / 1e3;
+    t.add(
+        "SR.ron_max_kohm",
+        ron_max,
+        "kohm",
+        "Ron(SR) <= T_reset / (ln(1000) * Cint); checked against the device tables later",
+        &[("T_reset", tm.t_reset_ns, "ns"), ("Cint", cint_pf, "pF")],
+    );
+
+    Sizes {
+        generator: "ibapixelsizer size".to_string(),
+        kit: spec.kit.name.clone(),
+        cells: vec![Cell {
+            name: "integrator".to_string(),
+            ports: INTEGRATOR_PORTS.iter().map(|s| s.to_string()).collect(),
+            devices,
+        }],
+        trace: t.trace,
+    }
+}
+
+impl Sizes {
+    pub fn cell(&self, name: &str) -> Option<&Cell> {
+        self.cells.iter().find(|c| c.name == name)
+    }
+    pub fn trace_entry(&self, key: &str) -> Option<&Trace> {
+        self.trace.iter().find(|t| t.key == key)
+    }
+
+    /// The printed trace table.
+    pub fn trace_table(&self) -> String {
+        let mut s = String::new();
+        let _ = writeln!(s, "| key | value | unit | from | inputs |");
+        let _ = writeln!(s, "|-----|-------|------|------|--------|");
+        for t in &self.trace {
+            let _ = writeln!(
+                s,
+                "| {} | {} | {} | {} | {} |",
+                t.key,
+                fmt_num(t.value),
+                t.unit,
+                t.source,
+                t.inputs.join(", ")
+            );
+        }
+        s
+    }
+
+    /// Serialize for build/sizes.toml, with a header naming the generator.
+    pub fn to_toml(&self) -> Result<String, String> {
+        let body = toml::to_string(self).map_err(|e| format!("sizes: {e}"))?;
+        Ok(format!(
+            "# Generated by `ibapixelsizer size` from the spec; do not edit.\n{body}"
+        ))
+    }
+
+    pub fn from_toml(text: &str, label: &str) -> Result<Sizes, String> {
+        toml::from_str(text).map_err(|e| format!("{label}: {e}"))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const KIT_LINES: &str = "  \"cmim_caspec\": \"1.5m\",\n  \"cmim_cpspec\": \"40p\",\n";
+
+    #[test]
+    fn mim_coefficients_from_kit_text() {
+        let m = mim_coefficients(KIT_LINES).unwrap();
+        assert!((m.ca_ff_per_um2 - 1.5).abs() < 1e-12);
+        assert!((m.cp_ff_per_um - 0.04).abs() < 1e-12);
+        assert!(mim_coefficients("  \"cmim_caspec\": \"1.5m\",\n").is_err());
+        assert!(mim_coefficients("  \"cmim_caspec\": \"x1.5m\",\n  \"cmim_cpspec\": \"40p\",\n").is_err());
+    }
+
+    #[test]
+    fn cint_side_against_hand_calculation() {
+        // Hand calculation: 0.6 pF with Ca = 1.5 fF/um^2 and Cp = 0.04 fF/um:
+        // 1.5 s^2 + 0.16 s - 600 = 0 -> s = 19.947 um -> 19.945 on the grid,
+        // C = 1.5 * 19.945^2 + 0.16 * 19.945 = 599.89 fF.
+        let spec = crate::spec::default_spec();
+        let m = mim_coefficients(KIT_LINES).unwrap();
+        let s = size_integrator(&spec, &m);
+        let w = s.trace_entry("Cint.w").unwrap().value;
+        assert!((w - 19.945).abs() < 1e-9, "side {w}");
+        let c = s.trace_entry("Cint.c_ff").unwrap().value;
+        assert!((c - 599.89).abs() < 0.05, "C {c}");
+    }
+
+    #[test]
+    fn timing_and_gain_against_hand_calculation() {
+        // N = 4, slot 1 us -> T_f = 4 us; T_dump = 10+10+10+150+10+10 = 200 ns;
+        // T_int = 3.8 us; gm1 = 22 * 0.6 = 13.2 uS; G_int = 13.2e-6 * 3.8e-6 / 0.6e-12 = 83.6.
+        let spec = crate::spec::default_spec();
+        let m = mim_coefficients(KIT_LINES).unwrap();
+        let s = size_integrator(&spec, &m);
+        assert!((s.trace_entry("timing.t_int_us").unwrap().value - 3.8).abs() < 1e-12);
+        assert!((s.trace_entry("integrator.g_int").unwrap().value - 83.6).abs() < 1e-9);
+    }
+
+    #[test]
+    fn eng_suffixes() {
+        assert_eq!(parse_eng("40p").unwrap(), 40e-12);
+        assert!((parse_eng("1.5m").unwrap() - 1.5e-3).abs() < 1e-18);
+        assert!(parse_eng("abc").is_err());
+        assert!(parse_eng("").is_err());
+    }
+}

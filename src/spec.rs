@@ -1,0 +1,399 @@
+//! Typed input spec: parses the spec TOML (default: specs/pixel.toml, embedded at
+//! build time) into one struct per table, and checks every value for physical sense.
+//!
+//! Every error names the file and the full dotted key (for example
+//! `integrator.cint_pf`): a missing key, an unknown key, a value of the wrong type
+//! and a non-physical value. A TOML syntax error names the file and the line.
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+/// The default input spec, embedded in the binary.
+pub const DEFAULT_SPEC_TEXT: &str = include_str!("../specs/pixel.toml");
+/// The label that errors in the embedded default spec carry.
+pub const DEFAULT_SPEC_LABEL: &str = "specs/pixel.toml";
+
+/// Path of the corner model library under `<PDK_ROOT>/<kit.name>`; its presence
+/// marks a kit as installed.
+const KIT_MARKER: &str = "libs.tech/ngspice/models/cornerMOSlv.lib";
+
+/// The whole input spec: one field per TOML table.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub kit: Kit,
+    pub supply: Supply,
+    pub pixel: Pixel,
+    pub bands: Bands,
+    pub integrator: Integrator,
+    pub readout: Readout,
+    pub timing: Timing,
+    pub electrode: Electrode,
+    pub first_cut: FirstCut,
+}
+
+/// `[kit]`: the process kit under PDK_ROOT.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+}
+
+/// `[supply]`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Supply {
+    pub vdd_v: f64,
+}
+
+/// `[pixel]`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pixel {
+    pub i_max_ua: f64,
+    pub pitch_um: f64,
+}
+
+/// `[bands]`: AP and LFP pass bands.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Bands {
+    pub ap_low_hz: f64,
+    pub ap_high_hz: f64,
+    pub lfp_low_hz: f64,
+    pub lfp_high_hz: f64,
+}
+
+/// `[integrator]`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Integrator {
+    pub cint_pf: f64,
+}
+
+/// `[readout]`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Readout {
+    pub slot_us: f64,
+    pub pixels_per_line: u32,
+    pub line_load_pf: f64,
+}
+
+/// `[timing]`: switch edges within one frame.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Timing {
+    pub t_ov_ns: f64,
+    pub t_nov_ns: f64,
+    pub t_reset_ns: f64,
+    pub t_track_ns: f64,
+}
+
+/// `[electrode]`: bench-only series C and series R.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Electrode {
+    pub c_series_pf: f64,
+    pub r_series_kohm: f64,
+}
+
+/// `[first_cut]`: first-cut device sizes and bias of the integrator.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FirstCut {
+    pub i_m1_ua: f64,
+    pub gm_id_m1_per_v: f64,
+    pub m1_w_um: f64,
+    pub m1_l_um: f64,
+    pub m1_ng: u32,
+    pub m2_w_um: f64,
+    pub m2_l_um: f64,
+    pub mb_w_um: f64,
+    pub mb_l_um: f64,
+    pub sw_w_um: f64,
+    pub sw_l_um: f64,
+}
+
+impl Spec {
+    /// Frame time in us: `readout.pixels_per_line * readout.slot_us`.
+    pub fn frame_us(&self) -> f64 {
+        f64::from(self.readout.pixels_per_line) * self.readout.slot_us
+    }
+}
+
+/// An error in a spec file. `key` is the full dotted key (`integrator.cint_pf`);
+/// it is empty only for errors that belong to no key (a TOML syntax error, an
+/// unreadable file).
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct SpecError {
+    pub file: String,
+    pub key: String,
+    pub message: String,
+}
+
+impl SpecError {
+    fn new(file: &str, key: &str, message: impl Into<String>) -> Self {
+        SpecError {
+            file: file.to_string(),
+            key: key.to_string(),
+            message: message.into(),
+        }
+    }
+}
+
+impl fmt::Display for SpecError {
+    /// `<file>: key `<key>`: <message>`; `<file>: <message>` when no key applies.
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        if self.key.is_empty() {
+            write!(f, "{}: {}", self.file, self.message)
+        } else {
+            write!(f, "{}: key `{}`: {}", self.file, self.key, self.message)
+        }
+    }
+}
+
+impl std::error::Error for SpecError {}
+
+/// 1-based line and column of byte offset `pos` in `text`.
+fn line_col(text: &str, pos: usize) -> (usize, usize) {
+    let pos = pos.min(text.len());
+    let before = &text.as_bytes()[..pos];
+    let line = before.iter().filter(|&&b| b == b'\n').count() + 1;
+    let line_start = before
+        .iter()
+        .rposition(|&b| b == b'\n')
+        .map_or(0, |i| i + 1);
+    let col = text[line_start..pos].chars().count() + 1;
+    (line, col)
+}
+
+/// The text between the first pair of backticks in `msg` (serde puts the field
+/// name there: "missing field `slot_us`", "unknown field `cint_ff`, expected ...").
+fn backticked(msg: &str) -> Option<&str> {
+    let start = msg.find('`')? + 1;
+    let len = msg[start..].find('`')?;
+    Some(&msg[start..start + len])
+}
+
+/// The dotted key of a serde_path_to_error path.
+fn path_key(path: &serde_path_to_error::Path) -> Vec<String> {
+    path.iter()
+        .map(|seg| match seg {
+            serde_path_to_error::Segment::Map { key } => key.clone(),
+            serde_path_to_error::Segment::Seq { index } => format!("[{index}]"),
+            serde_path_to_error::Segment::Enum { variant } => variant.clone(),
+            serde_path_to_error::Segment::Unknown => "?".to_string(),
+        })
+        .collect()
+}
+
+/// Parses and checks a spec. `file_label` names the file in every error.
+pub fn parse(text: &str, file_label: &str) -> Result<Spec, SpecError> {
+    // Syntax first, so that a syntax error is reported as such (file and line)
+    // and not as a type error on whatever key the parser stopped at.
+    if let Err(e) = text.parse::<toml::Table>() {
+        let at = match e.span() {
+            Some(span) => {
+                let (line, col) = line_col(text, span.start);
+                format!("line {line}, column {col}")
+            }
+            None => "unknown line".to_string(),
+        };
+        return Err(SpecError::new(
+            file_label,
+            "",
+            format!(
+                "TOML syntax error at {at}: {}",
+                e.message().trim().replace('\n', "; ")
+            ),
+        ));
+    }
+
+    let spec: Spec = serde_path_to_error::deserialize(toml::Deserializer::new(text)).map_err(
+        |e: serde_path_to_error::Error<toml::de::Error>| {
+            let mut key = path_key(e.path());
+            let inner = e.inner();
+            let msg = inner.message().trim().to_string();
+            // A missing field: the path ends at its table; the name is in the message.
+            // An unknown field: append its name unless the path already ends with it.
+            if (msg.starts_with("missing field") || msg.starts_with("unknown field"))
+                && let Some(name) = backticked(&msg)
+                && key.last().map(String::as_str) != Some(name)
+            {
+                key.push(name.to_string());
+            }
+            let message = match inner.span() {
+                Some(span) => {
+                    let (line, _) = line_col(text, span.start);
+                    format!("{msg} (line {line})")
+                }
+                None => msg,
+            };
+            SpecError::new(file_label, &key.join("."), message)
+        },
+    )?;
+
+    check(&spec, file_label)?;
+    Ok(spec)
+}
+
+/// Reads the spec file at `path`, then parses it; errors carry the path as given.
+pub fn load(path: &Path) -> Result<Spec, SpecError> {
+    let label = path.display().to_string();
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| SpecError::new(&label, "", format!("cannot read spec file: {e}")))?;
+    parse(&text, &label)
+}
+
+/// The embedded default spec. Panics only if the embedded file does not parse.
+pub fn default_spec() -> Spec {
+    match parse(DEFAULT_SPEC_TEXT, DEFAULT_SPEC_LABEL) {
+        Ok(spec) => spec,
+        Err(e) => panic!("embedded default spec is invalid: {e}"),
+    }
+}
+
+/// `kit.name` is non-empty and holds only `[A-Za-z0-9_.-]`; it is not `.` or `..`.
+fn check_kit_name(name: &str) -> Result<(), String> {
+    if name.is_empty() {
+        return Err("kit name is empty".to_string());
+    }
+    if name == "." || name == ".." {
+        return Err(format!("kit name `{name}` is not a directory name"));
+    }
+    if let Some(c) = name
+        .chars()
+        .find(|c| !(c.is_ascii_alphanumeric() || matches!(c, '_' | '.' | '-')))
+    {
+        return Err(format!(
+            "kit name `{name}` holds `{c}`; only A-Z a-z 0-9 _ . - are allowed"
+        ));
+    }
+    Ok(())
+}
+
+/// The kit directory `<pdk_root>/<kit.name>`. It must hold
+/// `libs.tech/ngspice/models/cornerMOSlv.lib`; otherwise the error is on key
+/// `kit.name` and its file is the path that was looked for (the PDK root itself
+/// when the name is not a plain directory name). A `Spec` holds no file label,
+/// so the spec file cannot be named here.
+pub fn kit_root(spec: &Spec, pdk_root: &Path) -> Result<PathBuf, SpecError> {
+    let name = &spec.kit.name;
+    check_kit_name(name)
+        .map_err(|m| SpecError::new(&pdk_root.display().to_string(), "kit.name", m))?;
+    let root = pdk_root.join(name);
+    let marker = root.join(KIT_MARKER);
+    if marker.is_file() {
+        Ok(root)
+    } else {
+        Err(SpecError::new(
+            &marker.display().to_string(),
+            "kit.name",
+            format!(
+                "kit `{name}` is not installed under PDK_ROOT {}: this file does not exist",
+                pdk_root.display()
+            ),
+        ))
+    }
+}
+
+/// Physical checks; each error names its key.
+fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
+    let err = |key: &str, msg: String| Err(SpecError::new(file, key, msg));
+
+    check_kit_name(&spec.kit.name).or_else(|m| err("kit.name", m))?;
+
+    // Every capacitance, resistance, current, time, length, voltage, frequency
+    // and gm/ID: finite and > 0.
+    let s = spec;
+    let positive: [(&str, f64); 26] = [
+        ("supply.vdd_v", s.supply.vdd_v),
+        ("pixel.i_max_ua", s.pixel.i_max_ua),
+        ("pixel.pitch_um", s.pixel.pitch_um),
+        ("bands.ap_low_hz", s.bands.ap_low_hz),
+        ("bands.ap_high_hz", s.bands.ap_high_hz),
+        ("bands.lfp_low_hz", s.bands.lfp_low_hz),
+        ("bands.lfp_high_hz", s.bands.lfp_high_hz),
+        ("integrator.cint_pf", s.integrator.cint_pf),
+        ("readout.slot_us", s.readout.slot_us),
+        ("readout.line_load_pf", s.readout.line_load_pf),
+        ("timing.t_ov_ns", s.timing.t_ov_ns),
+        ("timing.t_nov_ns", s.timing.t_nov_ns),
+        ("timing.t_reset_ns", s.timing.t_reset_ns),
+        ("timing.t_track_ns", s.timing.t_track_ns),
+        ("electrode.c_series_pf", s.electrode.c_series_pf),
+        ("electrode.r_series_kohm", s.electrode.r_series_kohm),
+        ("first_cut.i_m1_ua", s.first_cut.i_m1_ua),
+        ("first_cut.gm_id_m1_per_v", s.first_cut.gm_id_m1_per_v),
+        ("first_cut.m1_w_um", s.first_cut.m1_w_um),
+        ("first_cut.m1_l_um", s.first_cut.m1_l_um),
+        ("first_cut.m2_w_um", s.first_cut.m2_w_um),
+        ("first_cut.m2_l_um", s.first_cut.m2_l_um),
+        ("first_cut.mb_w_um", s.first_cut.mb_w_um),
+        ("first_cut.mb_l_um", s.first_cut.mb_l_um),
+        ("first_cut.sw_w_um", s.first_cut.sw_w_um),
+        ("first_cut.sw_l_um", s.first_cut.sw_l_um),
+    ];
+    for (key, v) in positive {
+        if !(v.is_finite() && v > 0.0) {
+            return err(key, format!("must be finite and > 0, is {v}"));
+        }
+    }
+
+    if s.supply.vdd_v > 5.0 {
+        return err(
+            "supply.vdd_v",
+            format!("must be <= 5 V, is {} V", s.supply.vdd_v),
+        );
+    }
+    if s.readout.pixels_per_line < 2 {
+        return err(
+            "readout.pixels_per_line",
+            format!("must be >= 2, is {}", s.readout.pixels_per_line),
+        );
+    }
+    if s.first_cut.m1_ng < 1 {
+        return err(
+            "first_cut.m1_ng",
+            format!("must be >= 1, is {}", s.first_cut.m1_ng),
+        );
+    }
+    if s.bands.ap_low_hz >= s.bands.ap_high_hz {
+        return err(
+            "bands.ap_low_hz",
+            format!(
+                "must be < bands.ap_high_hz ({} Hz), is {} Hz",
+                s.bands.ap_high_hz, s.bands.ap_low_hz
+            ),
+        );
+    }
+    if s.bands.lfp_low_hz >= s.bands.lfp_high_hz {
+        return err(
+            "bands.lfp_low_hz",
+            format!(
+                "must be < bands.lfp_high_hz ({} Hz), is {} Hz",
+                s.bands.lfp_high_hz, s.bands.lfp_low_hz
+            ),
+        );
+    }
+
+    // The switch edges of one frame: 2 overlaps, 4 non-overlap gaps, the reset
+    // pulse and the track window must fit in pixels_per_line * slot_us.
+    let t = &s.timing;
+    let sum_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_reset_ns + t.t_track_ns;
+    let frame_ns = 1000.0 * s.frame_us();
+    // Every term is finite and > 0 (checked above), so `>=` also catches an overflow.
+    if sum_ns >= frame_ns {
+        return err(
+            "timing.t_reset_ns",
+            format!(
+                "2*t_ov_ns + 4*t_nov_ns + t_reset_ns + t_track_ns = {sum_ns} ns must be < \
+                 frame = 1000 * readout.pixels_per_line * readout.slot_us = {frame_ns} ns"
+            ),
+        );
+    }
+    Ok(())
+}

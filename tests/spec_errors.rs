@@ -1,0 +1,230 @@
+//! Errors of the spec parser: each names the file and the full dotted key.
+//! Every case edits the embedded default spec text and parses the result.
+
+use std::path::{Path, PathBuf};
+
+use ibapixelsizer::spec::{self, DEFAULT_SPEC_LABEL, DEFAULT_SPEC_TEXT, SpecError};
+
+const LABEL: &str = "edited.toml";
+
+/// Replaces exactly one occurrence of `from` in the default text.
+fn edit(from: &str, to: &str) -> String {
+    assert_eq!(
+        DEFAULT_SPEC_TEXT.matches(from).count(),
+        1,
+        "`{from}` must occur once in the default spec"
+    );
+    DEFAULT_SPEC_TEXT.replacen(from, to, 1)
+}
+
+/// Parses `text`, expects an error on `key`, checks file label and Display.
+fn expect_err(text: &str, key: &str) -> SpecError {
+    let e = match spec::parse(text, LABEL) {
+        Ok(_) => panic!("expected an error on key `{key}`, the spec parsed"),
+        Err(e) => e,
+    };
+    assert_eq!(e.file, LABEL, "{e}");
+    assert_eq!(e.key, key, "{e}");
+    let shown = e.to_string();
+    assert!(shown.contains(LABEL), "{shown}");
+    assert!(shown.contains(&format!("`{key}`")), "{shown}");
+    e
+}
+
+fn expect_ok(text: &str) -> spec::Spec {
+    match spec::parse(text, LABEL) {
+        Ok(s) => s,
+        Err(e) => panic!("expected the spec to parse: {e}"),
+    }
+}
+
+/// A fresh directory under the system temporary directory.
+fn scratch_dir(tag: &str) -> PathBuf {
+    let nanos = std::time::SystemTime::now()
+        .duration_since(std::time::UNIX_EPOCH)
+        .map(|d| d.as_nanos())
+        .unwrap_or(0);
+    let dir = std::env::temp_dir().join(format!(
+        "ibapixelsizer-spec-{tag}-{}-{nanos}",
+        std::process::id()
+    ));
+    std::fs::create_dir_all(&dir).expect("create scratch dir");
+    dir
+}
+
+#[test]
+fn default_parses_and_equals_file() {
+    let d = spec::default_spec();
+    assert_eq!(d.kit.name, "ihp-sg13g2");
+    assert_eq!(d.readout.pixels_per_line, 4);
+    assert_eq!(d.first_cut.m1_ng, 2);
+    assert_eq!(d.frame_us(), 4.0);
+
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(DEFAULT_SPEC_LABEL);
+    let f = match spec::load(&path) {
+        Ok(s) => s,
+        Err(e) => panic!("{e}"),
+    };
+    assert_eq!(f.kit.name, d.kit.name);
+    assert_eq!(f.supply.vdd_v, d.supply.vdd_v);
+    assert_eq!(f.integrator.cint_pf, d.integrator.cint_pf);
+    assert_eq!(f.readout.slot_us, d.readout.slot_us);
+    assert_eq!(f.readout.pixels_per_line, d.readout.pixels_per_line);
+    assert_eq!(f.timing.t_reset_ns, d.timing.t_reset_ns);
+    assert_eq!(f.first_cut.sw_l_um, d.first_cut.sw_l_um);
+}
+
+#[test]
+fn missing_key() {
+    let text = edit("slot_us = 1.0\n", "");
+    let e = expect_err(&text, "readout.slot_us");
+    assert!(e.message.contains("missing"), "{e}");
+}
+
+#[test]
+fn unknown_key() {
+    let text = edit("cint_pf = 0.6\n", "cint_pf = 0.6\ncint_ff = 3.0\n");
+    let e = expect_err(&text, "integrator.cint_ff");
+    assert!(e.message.contains("unknown"), "{e}");
+}
+
+#[test]
+fn garbled_value() {
+    let text = edit("cint_pf = 0.6\n", "cint_pf = \"big\"\n");
+    let e = expect_err(&text, "integrator.cint_pf");
+    assert!(e.message.contains("invalid type"), "{e}");
+}
+
+#[test]
+fn negative_capacitance() {
+    expect_err(
+        &edit("cint_pf = 0.6\n", "cint_pf = -0.6\n"),
+        "integrator.cint_pf",
+    );
+}
+
+#[test]
+fn zero_slot() {
+    expect_err(
+        &edit("slot_us = 1.0\n", "slot_us = 0.0\n"),
+        "readout.slot_us",
+    );
+}
+
+#[test]
+fn pixels_per_line_limit() {
+    let key = "readout.pixels_per_line";
+    expect_err(&edit("pixels_per_line = 4\n", "pixels_per_line = 1\n"), key);
+    let s = expect_ok(&edit("pixels_per_line = 4\n", "pixels_per_line = 2\n"));
+    assert_eq!(s.readout.pixels_per_line, 2);
+}
+
+#[test]
+fn vdd_limit() {
+    let s = expect_ok(&edit("vdd_v = 1.2\n", "vdd_v = 5.0\n"));
+    assert_eq!(s.supply.vdd_v, 5.0);
+    expect_err(&edit("vdd_v = 1.2\n", "vdd_v = 5.01\n"), "supply.vdd_v");
+}
+
+#[test]
+fn ap_band_order() {
+    let d = spec::default_spec();
+    let text = edit(
+        "ap_low_hz = 300.0\n",
+        &format!("ap_low_hz = {:?}\n", d.bands.ap_high_hz),
+    );
+    expect_err(&text, "bands.ap_low_hz");
+}
+
+#[test]
+fn timing_fits_in_frame() {
+    let d = spec::default_spec();
+    let t = &d.timing;
+    let frame_ns = 1000.0 * d.frame_us();
+    let others_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_track_ns;
+    // t_reset_ns that makes the sum equal the frame: fails.
+    let at_limit = frame_ns - others_ns;
+    let text = edit(
+        "t_reset_ns = 150.0\n",
+        &format!("t_reset_ns = {at_limit:?}\n"),
+    );
+    expect_err(&text, "timing.t_reset_ns");
+    // One ns below: passes.
+    let inside = at_limit - 1.0;
+    let text = edit(
+        "t_reset_ns = 150.0\n",
+        &format!("t_reset_ns = {inside:?}\n"),
+    );
+    let s = expect_ok(&text);
+    assert_eq!(s.timing.t_reset_ns, inside);
+}
+
+#[test]
+fn syntax_error_names_file_and_line() {
+    let text = edit("[integrator]\n", "[integrator\n");
+    let e = match spec::parse(&text, LABEL) {
+        Ok(_) => panic!("an unbalanced bracket parsed"),
+        Err(e) => e,
+    };
+    assert_eq!(e.file, LABEL);
+    let line = DEFAULT_SPEC_TEXT
+        .lines()
+        .position(|l| l == "[integrator]")
+        .expect("default has [integrator]")
+        + 1;
+    let shown = e.to_string();
+    assert!(shown.contains(LABEL), "{shown}");
+    assert!(shown.contains(&format!("line {line}")), "{shown}");
+}
+
+#[test]
+fn missing_file_names_path() {
+    let dir = scratch_dir("missing");
+    let path = dir.join("no-such-spec.toml");
+    let e = match spec::load(&path) {
+        Ok(_) => panic!("a missing file loaded"),
+        Err(e) => e,
+    };
+    let shown = path.display().to_string();
+    assert_eq!(e.file, shown);
+    assert!(e.to_string().contains(&shown), "{e}");
+    std::fs::remove_dir_all(&dir).expect("remove scratch dir");
+}
+
+#[test]
+fn kit_root_found_in_temp_pdk_root() {
+    let pdk_root = scratch_dir("pdk");
+    let mut s = spec::default_spec();
+    s.kit.name = "nokit".to_string();
+    let models = pdk_root.join("nokit/libs.tech/ngspice/models");
+    std::fs::create_dir_all(&models).expect("create models dir");
+    std::fs::write(models.join("cornerMOSlv.lib"), "* placeholder\n").expect("write lib");
+    let got = match spec::kit_root(&s, &pdk_root) {
+        Ok(p) => p,
+        Err(e) => panic!("{e}"),
+    };
+    assert_eq!(got, pdk_root.join("nokit"));
+    std::fs::remove_dir_all(&pdk_root).expect("remove scratch dir");
+}
+
+#[test]
+fn kit_root_missing_kit_fails() {
+    let pdk_root = std::env::var_os("PDK_ROOT")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| PathBuf::from("/opt/pdk"));
+    let mut s = spec::default_spec();
+    s.kit.name = "nokit".to_string();
+    let e = match spec::kit_root(&s, &pdk_root) {
+        Ok(p) => panic!("kit `nokit` found at {}", p.display()),
+        Err(e) => e,
+    };
+    assert_eq!(e.key, "kit.name");
+    assert!(e.to_string().contains("`kit.name`"), "{e}");
+    assert!(e.to_string().contains("nokit"), "{e}");
+}
+
+#[test]
+fn kit_name_with_path_separator_fails() {
+    let text = edit("name = \"ihp-sg13g2\"\n", "name = \"../nokit\"\n");
+    expect_err(&text, "kit.name");
+}

@@ -1,0 +1,92 @@
+//! Trace: every W, L, ng, m and cap size in the emitted netlist has a trace entry of
+//! the same value; a planted patch that drops entries fails the check.
+
+mod common;
+use common::*;
+use ibapixelsizer::emit::spice;
+use ibapixelsizer::size::{self, Sizes};
+use std::process::Command;
+
+fn fresh() -> Sizes {
+    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
+    let mim = size::mim_coefficients(&json).unwrap();
+    size::size_integrator(&ibapixelsizer::spec::default_spec(), &mim)
+}
+
+#[test]
+fn every_emitted_size_is_traced() {
+    let s = fresh();
+    let net = spice::integrator_netlist(&s).unwrap();
+    let found = spice::emitted_sizes(&net).unwrap();
+    // 9 MOS x (w, l, ng, m) + Cint (w, l, m).
+    assert_eq!(found.len(), 9 * 4 + 3);
+    assert_eq!(spice::untraced(&net, &s).unwrap(), Vec::<String>::new());
+}
+
+#[test]
+fn a_dropped_entry_and_a_changed_value_are_found() {
+    let s = fresh();
+    let net = spice::integrator_netlist(&s).unwrap();
+    let mut dropped = s.clone();
+    dropped.trace.retain(|t| t.key != "M1.l");
+    let miss = spice::untraced(&net, &dropped).unwrap();
+    assert_eq!(miss.len(), 1);
+    assert!(miss[0].starts_with("M1.l "), "{miss:?}");
+    let mut changed = s.clone();
+    changed.trace.iter_mut().find(|t| t.key == "Cint.w").unwrap().value += 0.005;
+    let miss = spice::untraced(&net, &changed).unwrap();
+    assert_eq!(miss.len(), 1);
+    assert!(miss[0].contains("Cint.w") && miss[0].contains("traced"), "{miss:?}");
+}
+
+#[test]
+fn a_garbled_or_empty_netlist_fails() {
+    let s = fresh();
+    let net = spice::integrator_netlist(&s).unwrap();
+    assert!(spice::untraced(&net.replace("l=4u", "l=4xu"), &s).is_err());
+    assert!(spice::untraced(&net.replace("w=20u", "w"), &s).is_err());
+    assert!(spice::untraced("* nothing\n", &s).is_err());
+    assert!(spice::untraced(&net.replace("XM2 ", "RM2 "), &s).is_err());
+}
+
+#[test]
+fn check_trace_fails_on_a_missing_or_garbled_sizes_file() {
+    let dir = scratch("trace_missing");
+    let out = run(&["check-trace", "--sizes", p(&dir.join("none.toml")), "--netlist", "cells/integrator.spice"]);
+    assert!(!out.status.success());
+    std::fs::write(dir.join("bad.toml"), "generator = [\n").unwrap();
+    let out = run(&["check-trace", "--sizes", p(&dir.join("bad.toml")), "--netlist", "cells/integrator.spice"]);
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("bad.toml"));
+}
+
+/// The planted patch tests/faults/drop_trace_entry.patch (a deliberate test bug),
+/// applied to a copy of the crate: its own size, emit-netlists and check-trace run,
+/// and check-trace must fail naming the untraced sizes.
+#[test]
+fn planted_patch_dropping_trace_entries_fails_the_check() {
+    let copy = scratch("fault_copy");
+    for item in ["src", "specs", "tests", "Cargo.toml", "Cargo.lock"] {
+        let st = Command::new("cp").args(["-r", p(&root().join(item)), p(&copy)]).status().unwrap();
+        assert!(st.success());
+    }
+    let patch = root().join("tests/faults/drop_trace_entry.patch");
+    let st = Command::new("patch").args(["-p1", "-s", "-i", p(&patch)]).current_dir(&copy).status().unwrap();
+    assert!(st.success(), "the patch applies");
+    let target = root().join("target/fault-copy");
+    let out = Command::new(env!("CARGO"))
+        .args(["build", "--locked", "--quiet"])
+        .current_dir(&copy)
+        .env("CARGO_TARGET_DIR", &target)
+        .output()
+        .unwrap();
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let bin = target.join("debug/ibapixelsizer");
+    let tool = |args: &[&str]| Command::new(&bin).args(args).current_dir(&copy).env("PDK_ROOT", pdk_root()).output().unwrap();
+    ok(&tool(&["size", "--out", "build/sizes.toml"]));
+    ok(&tool(&["emit-netlists", "--sizes", "build/sizes.toml", "--out", "cells"]));
+    let out = tool(&["check-trace", "--sizes", "build/sizes.toml", "--netlist", "cells/integrator.spice"]);
+    assert!(!out.status.success(), "check-trace passed on the patched copy");
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert!(err.contains("untraced size") && err.contains("M1.ng"), "{err}");
+}
