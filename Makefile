@@ -1,6 +1,7 @@
 # ibapixelsizer: the flow. `make` runs the main job on the embedded default spec
 # (specs/pixel.toml): size, netlists, layout. `make test` runs every test.
-# `make signoff` judges the views with the machine's `signoff` command.
+# `make signoff` judges the views with the machine's `signoff` command; `make tables`
+# and `make plots` remake the committed gm/ID tables and their plots.
 # Every stage runs each time; each one takes seconds.
 
 PDK_ROOT ?= /opt/pdk
@@ -8,15 +9,24 @@ export PDK_ROOT
 CARGO ?= cargo
 BIN := target/debug/ibapixelsizer
 
-.PHONY: all bin views size netlists layout check-trace test signoff clean
+.PHONY: all bin tables plots views size netlists layout check-trace test signoff clean
 
 all: views
 
 bin:
 	$(CARGO) build --locked
 
+# The gm/ID tables are committed fixtures (data/gmid); `make tables` remakes all 20
+# (not part of `make` or CI, which regenerates one in its tests). JOBS workers.
+JOBS ?= $(shell nproc)
+tables: bin
+	$(BIN) characterise -j $(JOBS) --out data/gmid
+
+plots: bin
+	$(BIN) plot-tables --tables data/gmid --out docs/plots
+
 size: bin
-	$(BIN) size --out build/sizes.toml
+	$(BIN) size --tables data/gmid --out build/sizes.toml
 
 netlists: size
 	$(BIN) emit-netlists --sizes build/sizes.toml --out cells

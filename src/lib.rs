@@ -2,7 +2,10 @@
 //! pixel amplifier on IHP SG13G2. Each stage reads files and writes files
 //! ("ibapixelsizer: architecture", section 3).
 
+pub mod char;
 pub mod emit;
+pub mod plot;
+pub mod sim;
 pub mod size;
 pub mod spec;
 pub mod tech;

@@ -2,7 +2,9 @@
 //! ("ibapixelsizer: architecture", section 3).
 
 use clap::{Parser, Subcommand};
+use ibapixelsizer::char::gmid;
 use ibapixelsizer::emit::{klayout, layout, spice};
+use ibapixelsizer::sim;
 use ibapixelsizer::size::{self, Sizes};
 use ibapixelsizer::spec;
 use std::path::{Path, PathBuf};
@@ -22,6 +24,9 @@ enum Cmd {
         /// Spec TOML; without it, the embedded default (specs/pixel.toml).
         #[arg(long)]
         spec: Option<PathBuf>,
+        /// The gm/ID tables (characterise writes them).
+        #[arg(long, default_value = "data/gmid")]
+        tables: PathBuf,
         #[arg(long, default_value = "build/sizes.toml")]
         out: PathBuf,
     },
@@ -38,6 +43,43 @@ enum Cmd {
         sizes: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+    },
+    /// Build the gm/ID tables from ngspice DC sweeps: every device at every corner, or
+    /// the ones named.
+    Characterise {
+        #[arg(long)]
+        device: Option<String>,
+        #[arg(long)]
+        corner: Option<String>,
+        /// Workers (ngspice processes at once); default: the number of cores.
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "data/gmid")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/runs/characterise")]
+        runs: PathBuf,
+    },
+    /// Look up a table: ID/W, VGS, gm/gds and fT at L, VDS, VSB and gm/ID.
+    Lookup {
+        device: String,
+        corner: String,
+        #[arg(long)]
+        l: f64,
+        #[arg(long = "gm-id")]
+        gm_id: f64,
+        #[arg(long, default_value_t = 0.6)]
+        vds: f64,
+        #[arg(long, default_value_t = 0.0)]
+        vsb: f64,
+        #[arg(long, default_value = "data/gmid")]
+        tables: PathBuf,
+    },
+    /// Draw the gm/ID tables' plots (tt_27, both devices) into docs/plots.
+    PlotTables {
+        #[arg(long, default_value = "data/gmid")]
+        tables: PathBuf,
+        #[arg(long, default_value = "docs/plots")]
+        out: PathBuf,
     },
     /// Fail if an emitted size in a netlist has no trace entry of the same value.
     CheckTrace {
@@ -71,14 +113,15 @@ fn load_sizes(path: &Path) -> Result<Sizes, String> {
 
 fn run(cli: Cli) -> Result<(), String> {
     match cli.cmd {
-        Cmd::Size { spec: spec_path, out } => {
+        Cmd::Size { spec: spec_path, tables, out } => {
             let s = match &spec_path {
                 Some(p) => spec::load(p).map_err(|e| e.to_string())?,
                 None => spec::parse(spec::DEFAULT_SPEC_TEXT, spec::DEFAULT_SPEC_LABEL).map_err(|e| e.to_string())?,
             };
             let kit = spec::kit_root(&s, &pdk_root()?).map_err(|e| e.to_string())?;
             let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?)?;
-            let sizes = size::size_integrator(&s, &mim);
+            let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
+            let sizes = size::size_integrator(&s, &mim, &tabs)?;
             print!("{}", sizes.trace_table());
             write(&out, &sizes.to_toml()?)?;
             println!("size: wrote {}", out.display());
@@ -102,10 +145,16 @@ fn run(cli: Cli) -> Result<(), String> {
                 return Err(format!("{}: the kit's KLayout folder is missing", kit_klayout.display()));
             }
             let _ = std::fs::remove_file(dir.join(dev_gds));
+            // The kit's PCell library writes preprocessed modules under the temporary
+            // folder by fixed names; a folder of this run's own keeps two runs apart.
+            let tmp = dir.join("tmp");
+            std::fs::create_dir_all(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
+            let tmp = std::fs::canonicalize(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
             let outp = Command::new("klayout")
                 .args(["-zz", "-r", "integrator_place.py"])
                 .current_dir(&dir)
                 .env("KLAYOUT_PATH", &kit_klayout)
+                .env("TMPDIR", &tmp)
                 .output()
                 .map_err(|e| format!("klayout: {e}"))?;
             if !outp.status.success() {
@@ -129,6 +178,55 @@ fn run(cli: Cli) -> Result<(), String> {
                 size::fmt_num(plan.boundary.width() as f64 / 1000.0),
                 size::fmt_num(plan.boundary.height() as f64 / 1000.0)
             );
+        }
+        Cmd::Characterise { device, corner, jobs, out, runs } => {
+            let s = spec::default_spec();
+            let pdk = pdk_root()?;
+            let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
+            let devices: Vec<String> = match device {
+                Some(d) => vec![d],
+                None => gmid::DEVICES.iter().map(|s| s.to_string()).collect(),
+            };
+            let corners = match corner {
+                Some(c) => vec![gmid::corner(&c)?],
+                None => gmid::corners(),
+            };
+            let workers = jobs.unwrap_or_else(sim::default_workers);
+            std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
+            for d in &devices {
+                for c in &corners {
+                    let text = gmid::characterise(d, c, &kit, &pdk, &runs, workers)?;
+                    let path = gmid::table_path(&out, d, &c.name);
+                    write(&path, &text)?;
+                    println!("characterise: wrote {}", path.display());
+                }
+            }
+        }
+        Cmd::Lookup { device, corner, l, gm_id, vds, vsb, tables } => {
+            let t = gmid::load_table(&tables, &device, &corner)?;
+            let r = t.lookup(l, vds, vsb, gm_id)?;
+            // 1 A/m is 1 uA/um.
+            println!(
+                "id_per_w_ua_per_um={:.6e} vgs_v={:.4} gm_gds={:.4e} ft_hz={:.4e}",
+                r.id_per_w_a_per_m, r.vgs_v, r.gm_gds, r.ft_hz
+            );
+        }
+        Cmd::PlotTables { tables, out } => {
+            for d in gmid::DEVICES {
+                let t = gmid::load_table(&tables, d, "tt_27")?;
+                let file = gmid::table_path(&tables, d, "tt_27").display().to_string();
+                for (name, plot) in gmid::plots(&t, &file)? {
+                    let path = out.join(format!("{d}_tt_27_{name}.svg"));
+                    let svg = plot.to_svg()?;
+                    let note = format!("<!-- Generated by `ibapixelsizer plot-tables` from {file}; do not edit. -->");
+                    let svg = match svg.split_once('\n') {
+                        Some((decl, rest)) if decl.starts_with("<?xml") => format!("{decl}\n{note}\n{rest}"),
+                        _ => format!("{note}\n{svg}"),
+                    };
+                    write(&path, &svg)?;
+                    println!("plot-tables: wrote {}", path.display());
+                }
+            }
         }
         Cmd::CheckTrace { sizes, netlist } => {
             let sz = load_sizes(&sizes)?;

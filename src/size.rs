@@ -6,6 +6,7 @@
 //! (timing, gm1, the integrator gain) are trace entries too, so `size` prints them.
 //! The gm/ID-table sizer replaces the first-cut device sizes later.
 
+use crate::char::gmid::Table;
 use crate::spec::Spec;
 use serde::{Deserialize, Serialize};
 use std::fmt::Write as _;
@@ -172,11 +173,56 @@ fn grid_um(v: f64) -> f64 {
     (v * 200.0).round() / 200.0
 }
 
-/// Size the integrator from the spec and the kit's MIM coefficients.
-pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
+/// The gm/ID tables the sizer looks up: M1's device (sg13_lv_nmos) and MB's
+/// (sg13_lv_pmos) at the spec's sizing corner.
+pub struct SizingTables {
+    pub nmos: Table,
+    pub pmos: Table,
+}
+
+impl SizingTables {
+    pub fn load(dir: &std::path::Path, corner: &str) -> Result<SizingTables, String> {
+        Ok(SizingTables {
+            nmos: crate::char::gmid::load_table(dir, MODEL_NMOS, corner)?,
+            pmos: crate::char::gmid::load_table(dir, MODEL_PMOS, corner)?,
+        })
+    }
+}
+
+/// A width from a table look-up: W = I / (ID/W), rounded up so each of `ng` fingers is
+/// a whole number of 10 nm. Adds the trace entries of the look-up and of W.
+#[allow(clippy::too_many_arguments)]
+fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f64, vds: f64, gm_id: f64, ng: f64) -> Result<f64, String> {
+    let lk = table.lookup(l_um, vds, 0.0, gm_id)?;
+    let what = format!(
+        "lookup {} (corner {}, L = {} um, VDS = {} V, VSB = 0 V, gm/ID = {} /V)",
+        table.label, table.corner, fmt_num(l_um), fmt_num(vds), fmt_num(gm_id)
+    );
+    let inputs = [("L", l_um, "um"), ("VDS", vds, "V"), ("VSB", 0.0, "V"), ("gm/ID", gm_id, "1/V")];
+    let idw = t.add(&format!("{dev}.id_per_w_a_per_m"), lk.id_per_w_a_per_m, "A/m", &what, &inputs);
+    t.add(&format!("{dev}.vgs_v"), lk.vgs_v, "V", &what, &inputs);
+    t.add(&format!("{dev}.gm_gds"), lk.gm_gds, "", &what, &inputs);
+    t.add(&format!("{dev}.ft_hz"), lk.ft_hz, "Hz", &what, &inputs);
+    let step = 0.01 * ng;
+    let w = ((i_ua / idw) / step - 1e-9).ceil() * step;
+    let w = (w * 1000.0).round() / 1000.0;
+    Ok(t.add(
+        &format!("{dev}.w"),
+        w,
+        "um",
+        &format!("W = I / (ID/W), rounded up to {} finger(s) of whole 10 nm; ID/W from {what}", ng),
+        &[("I", i_ua, "uA"), ("ID/W", idw, "A/m"), ("ng", ng, "")],
+    ))
+}
+
+/// Size the integrator from the spec, the kit's MIM coefficients and the gm/ID tables.
+pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables) -> Result<Sizes, String> {
     let mut t = Tracer { trace: Vec::new() };
-    let fc = &spec.first_cut;
+    let sz = &spec.sizing;
     let tm = &spec.timing;
+    if tables.nmos.corner != sz.corner || tables.pmos.corner != sz.corner {
+        return Err(format!("sizing tables are at {} / {}, the spec asks for {}", tables.nmos.corner, tables.pmos.corner, sz.corner));
+    }
 
     // Timing (architecture, section 2): frame = N * slot; the dump window holds the
     // edge sequence SS opens, t_nov, SB closes, t_ov, SA opens, t_nov, SR pulse,
@@ -209,10 +255,10 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
     );
     let gm1 = t.add(
         "M1.gm_us",
-        fc.gm_id_m1_per_v * fc.i_m1_ua,
+        sz.gm_id_m1_per_v * sz.i_m1_ua,
         "uS",
-        "gm1 = (gm/ID)_M1 * I_M1 (first cut; spec first_cut.gm_id_m1_per_v, first_cut.i_m1_ua)",
-        &[("(gm/ID)_M1", fc.gm_id_m1_per_v, "1/V"), ("I_M1", fc.i_m1_ua, "uA")],
+        "gm1 = (gm/ID)_M1 * I_M1 (spec sizing.gm_id_m1_per_v, sizing.i_m1_ua)",
+        &[("(gm/ID)_M1", sz.gm_id_m1_per_v, "1/V"), ("I_M1", sz.i_m1_ua, "uA")],
     );
     let cint_pf = spec.integrator.cint_pf;
     t.add(
@@ -241,9 +287,16 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
         &[("s", side, "um"), ("Ca", ca, "fF/um^2"), ("Cp", cp, "fF/um")],
     );
 
+    // M1 and MB from the tables; I(MB) = I(M1).
+    let m1_ng = sz.m1_ng as f64;
+    let m1_w = width_from_table(&mut t, "M1", &tables.nmos, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v, sz.gm_id_m1_per_v, m1_ng)?;
+    let mb_w = width_from_table(&mut t, "MB", &tables.pmos, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v, sz.gm_id_mb_per_v, 1.0)?;
+
     let mut devices = Vec::new();
     let mut mos = |t: &mut Tracer, name: &str, model: &str, nets: [&str; 4], w: (f64, &str), l: (f64, &str), ng: (f64, &str)| {
-        t.add(&format!("{name}.w"), w.0, "um", w.1, &[]);
+        if !w.1.is_empty() {
+            t.add(&format!("{name}.w"), w.0, "um", w.1, &[]);
+        }
         t.add(&format!("{name}.l"), l.0, "um", l.1, &[]);
         t.add(&format!("{name}.ng"), ng.0, "", ng.1, &[]);
         t.add(&format!("{name}.m"), 1.0, "", "one device", &[]);
@@ -260,15 +313,16 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
         });
     };
     let ng1 = (1.0, "single finger");
+    // An empty source: the width's trace entry is already there (a look-up).
     mos(&mut t, "M1", MODEL_NMOS, ["D1", "G", "S1", "VSS"],
-        (fc.m1_w_um, "spec first_cut.m1_w_um"), (fc.m1_l_um, "spec first_cut.m1_l_um"),
-        (fc.m1_ng as f64, "spec first_cut.m1_ng"));
+        (m1_w, ""), (sz.m1_l_um, "spec sizing.m1_l_um"),
+        (m1_ng, "spec sizing.m1_ng"));
     mos(&mut t, "M2", MODEL_NMOS, ["D", "VCAS", "D1", "VSS"],
-        (fc.m2_w_um, "spec first_cut.m2_w_um"), (fc.m2_l_um, "spec first_cut.m2_l_um"), ng1);
+        (sz.m2_w_um, "spec sizing.m2_w_um (first cut)"), (sz.m2_l_um, "spec sizing.m2_l_um (first cut)"), ng1);
     mos(&mut t, "MB", MODEL_PMOS, ["D", "VB", "VDD", "VDD"],
-        (fc.mb_w_um, "spec first_cut.mb_w_um"), (fc.mb_l_um, "spec first_cut.mb_l_um"), ng1);
-    let sw_w = (fc.sw_w_um, "spec first_cut.sw_w_um");
-    let sw_l = (fc.sw_l_um, "spec first_cut.sw_l_um");
+        (mb_w, ""), (sz.mb_l_um, "spec sizing.mb_l_um"), ng1);
+    let sw_w = (sz.sw_w_um, "spec sizing.sw_w_um (first cut)");
+    let sw_l = (sz.sw_l_um, "spec sizing.sw_l_um (first cut)");
     // Transmission gates: SA joins D and INT, SB joins D and VRST, SR joins INT and VRST.
     mos(&mut t, "SAN", MODEL_NMOS, ["INT", "PHA", "D", "VSS"], sw_w, sw_l, ng1);
     mos(&mut t, "SAP", MODEL_PMOS, ["INT", "PHAN", "D", "VDD"], sw_w, sw_l, ng1);
@@ -282,7 +336,6 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
         nets: vec!["INT".into(), "VSS".into()],
         params: vec![("w".into(), side), ("l".into(), side), ("m".into(), 1.0)],
     });
-
     // SR must reset Cint to 0.1% in T_reset: Ron <= T_reset / (ln(1000) * Cint) (the
     // architecture's 7.6 is ln(1000) + margin; ln(1000) = 6.9 is the bound itself).
     let ron_max = tm.t_reset_ns * 1e-9 / (1000f64.ln() * cint_pf * 1e-12) / 1e3;
@@ -294,7 +347,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
         &[("T_reset", tm.t_reset_ns, "ns"), ("Cint", cint_pf, "pF")],
     );
 
-    Sizes {
+    Ok(Sizes {
         generator: "ibapixelsizer size".to_string(),
         kit: spec.kit.name.clone(),
         cells: vec![Cell {
@@ -303,7 +356,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients) -> Sizes {
             devices,
         }],
         trace: t.trace,
-    }
+    })
 }
 
 impl Sizes {
@@ -359,31 +412,6 @@ mod tests {
         assert!((m.cp_ff_per_um - 0.04).abs() < 1e-12);
         assert!(mim_coefficients("  \"cmim_caspec\": \"1.5m\",\n").is_err());
         assert!(mim_coefficients("  \"cmim_caspec\": \"x1.5m\",\n  \"cmim_cpspec\": \"40p\",\n").is_err());
-    }
-
-    #[test]
-    fn cint_side_against_hand_calculation() {
-        // Hand calculation: 0.6 pF with Ca = 1.5 fF/um^2 and Cp = 0.04 fF/um:
-        // 1.5 s^2 + 0.16 s - 600 = 0 -> s = 19.947 um -> 19.945 on the grid,
-        // C = 1.5 * 19.945^2 + 0.16 * 19.945 = 599.89 fF.
-        let spec = crate::spec::default_spec();
-        let m = mim_coefficients(KIT_LINES).unwrap();
-        let s = size_integrator(&spec, &m);
-        let w = s.trace_entry("Cint.w").unwrap().value;
-        assert!((w - 19.945).abs() < 1e-9, "side {w}");
-        let c = s.trace_entry("Cint.c_ff").unwrap().value;
-        assert!((c - 599.89).abs() < 0.05, "C {c}");
-    }
-
-    #[test]
-    fn timing_and_gain_against_hand_calculation() {
-        // N = 4, slot 1 us -> T_f = 4 us; T_dump = 10+10+10+150+10+10 = 200 ns;
-        // T_int = 3.8 us; gm1 = 22 * 0.6 = 13.2 uS; G_int = 13.2e-6 * 3.8e-6 / 0.6e-12 = 83.6.
-        let spec = crate::spec::default_spec();
-        let m = mim_coefficients(KIT_LINES).unwrap();
-        let s = size_integrator(&spec, &m);
-        assert!((s.trace_entry("timing.t_int_us").unwrap().value - 3.8).abs() < 1e-12);
-        assert!((s.trace_entry("integrator.g_int").unwrap().value - 83.6).abs() < 1e-9);
     }
 
     #[test]

@@ -31,7 +31,7 @@ pub struct Spec {
     pub readout: Readout,
     pub timing: Timing,
     pub electrode: Electrode,
-    pub first_cut: FirstCut,
+    pub sizing: Sizing,
 }
 
 /// `[kit]`: the process kit under PDK_ROOT.
@@ -100,19 +100,22 @@ pub struct Electrode {
     pub r_series_kohm: f64,
 }
 
-/// `[first_cut]`: first-cut device sizes and bias of the integrator.
+/// `[sizing]`: the integrator's operating point and the inputs of its look-ups.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct FirstCut {
+pub struct Sizing {
+    /// The gm/ID tables' corner the look-ups use (tt_27 ...).
+    pub corner: String,
     pub i_m1_ua: f64,
     pub gm_id_m1_per_v: f64,
-    pub m1_w_um: f64,
     pub m1_l_um: f64,
     pub m1_ng: u32,
+    pub m1_vds_v: f64,
+    pub gm_id_mb_per_v: f64,
+    pub mb_l_um: f64,
+    pub mb_vds_v: f64,
     pub m2_w_um: f64,
     pub m2_l_um: f64,
-    pub mb_w_um: f64,
-    pub mb_l_um: f64,
     pub sw_w_um: f64,
     pub sw_l_um: f64,
 }
@@ -309,7 +312,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     // Every capacitance, resistance, current, time, length, voltage, frequency
     // and gm/ID: finite and > 0.
     let s = spec;
-    let positive: [(&str, f64); 26] = [
+    let positive: [(&str, f64); 27] = [
         ("supply.vdd_v", s.supply.vdd_v),
         ("pixel.i_max_ua", s.pixel.i_max_ua),
         ("pixel.pitch_um", s.pixel.pitch_um),
@@ -326,16 +329,17 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
         ("timing.t_track_ns", s.timing.t_track_ns),
         ("electrode.c_series_pf", s.electrode.c_series_pf),
         ("electrode.r_series_kohm", s.electrode.r_series_kohm),
-        ("first_cut.i_m1_ua", s.first_cut.i_m1_ua),
-        ("first_cut.gm_id_m1_per_v", s.first_cut.gm_id_m1_per_v),
-        ("first_cut.m1_w_um", s.first_cut.m1_w_um),
-        ("first_cut.m1_l_um", s.first_cut.m1_l_um),
-        ("first_cut.m2_w_um", s.first_cut.m2_w_um),
-        ("first_cut.m2_l_um", s.first_cut.m2_l_um),
-        ("first_cut.mb_w_um", s.first_cut.mb_w_um),
-        ("first_cut.mb_l_um", s.first_cut.mb_l_um),
-        ("first_cut.sw_w_um", s.first_cut.sw_w_um),
-        ("first_cut.sw_l_um", s.first_cut.sw_l_um),
+        ("sizing.i_m1_ua", s.sizing.i_m1_ua),
+        ("sizing.gm_id_m1_per_v", s.sizing.gm_id_m1_per_v),
+        ("sizing.m1_l_um", s.sizing.m1_l_um),
+        ("sizing.m1_vds_v", s.sizing.m1_vds_v),
+        ("sizing.gm_id_mb_per_v", s.sizing.gm_id_mb_per_v),
+        ("sizing.mb_l_um", s.sizing.mb_l_um),
+        ("sizing.mb_vds_v", s.sizing.mb_vds_v),
+        ("sizing.m2_w_um", s.sizing.m2_w_um),
+        ("sizing.m2_l_um", s.sizing.m2_l_um),
+        ("sizing.sw_w_um", s.sizing.sw_w_um),
+        ("sizing.sw_l_um", s.sizing.sw_l_um),
     ];
     for (key, v) in positive {
         if !(v.is_finite() && v > 0.0) {
@@ -355,10 +359,26 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
             format!("must be >= 2, is {}", s.readout.pixels_per_line),
         );
     }
-    if s.first_cut.m1_ng < 1 {
+    let processes = ["tt", "ff", "ss", "sf", "fs"];
+    let corner_ok = s
+        .sizing
+        .corner
+        .split_once('_')
+        .map(|(p, t)| processes.contains(&p) && (t == "27" || t == "45"))
+        .unwrap_or(false);
+    if !corner_ok {
         return err(
-            "first_cut.m1_ng",
-            format!("must be >= 1, is {}", s.first_cut.m1_ng),
+            "sizing.corner",
+            format!("`{}` is not one of tt/ff/ss/sf/fs at 27 or 45 C (tt_27 ...)", s.sizing.corner),
+        );
+    }
+    if s.sizing.m1_vds_v > s.supply.vdd_v || s.sizing.mb_vds_v > s.supply.vdd_v {
+        return err("sizing.m1_vds_v", "m1_vds_v and mb_vds_v must not exceed supply.vdd_v".to_string());
+    }
+    if s.sizing.m1_ng < 1 {
+        return err(
+            "sizing.m1_ng",
+            format!("must be >= 1, is {}", s.sizing.m1_ng),
         );
     }
     if s.bands.ap_low_hz >= s.bands.ap_high_hz {

@@ -57,7 +57,7 @@ fn default_parses_and_equals_file() {
     let d = spec::default_spec();
     assert_eq!(d.kit.name, "ihp-sg13g2");
     assert_eq!(d.readout.pixels_per_line, 4);
-    assert_eq!(d.first_cut.m1_ng, 2);
+    assert_eq!(d.sizing.m1_ng, 2);
     assert_eq!(d.frame_us(), 4.0);
 
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(DEFAULT_SPEC_LABEL);
@@ -71,7 +71,7 @@ fn default_parses_and_equals_file() {
     assert_eq!(f.readout.slot_us, d.readout.slot_us);
     assert_eq!(f.readout.pixels_per_line, d.readout.pixels_per_line);
     assert_eq!(f.timing.t_reset_ns, d.timing.t_reset_ns);
-    assert_eq!(f.first_cut.sw_l_um, d.first_cut.sw_l_um);
+    assert_eq!(f.sizing.sw_l_um, d.sizing.sw_l_um);
 }
 
 #[test]
@@ -83,14 +83,14 @@ fn missing_key() {
 
 #[test]
 fn unknown_key() {
-    let text = edit("cint_pf = 0.6\n", "cint_pf = 0.6\ncint_ff = 3.0\n");
+    let text = edit("cint_pf = 0.7\n", "cint_pf = 0.7\ncint_ff = 3.0\n");
     let e = expect_err(&text, "integrator.cint_ff");
     assert!(e.message.contains("unknown"), "{e}");
 }
 
 #[test]
 fn garbled_value() {
-    let text = edit("cint_pf = 0.6\n", "cint_pf = \"big\"\n");
+    let text = edit("cint_pf = 0.7\n", "cint_pf = \"big\"\n");
     let e = expect_err(&text, "integrator.cint_pf");
     assert!(e.message.contains("invalid type"), "{e}");
 }
@@ -98,7 +98,7 @@ fn garbled_value() {
 #[test]
 fn negative_capacitance() {
     expect_err(
-        &edit("cint_pf = 0.6\n", "cint_pf = -0.6\n"),
+        &edit("cint_pf = 0.7\n", "cint_pf = -0.6\n"),
         "integrator.cint_pf",
     );
 }
@@ -227,4 +227,19 @@ fn kit_root_missing_kit_fails() {
 fn kit_name_with_path_separator_fails() {
     let text = edit("name = \"ihp-sg13g2\"\n", "name = \"../nokit\"\n");
     expect_err(&text, "kit.name");
+}
+
+#[test]
+fn sizing_corner_must_be_a_table_corner() {
+    let e = expect_err(&edit("corner = \"tt_27\"\n", "corner = \"tt_85\"\n"), "sizing.corner");
+    assert!(e.to_string().contains("tt_85"));
+    expect_err(&edit("corner = \"tt_27\"\n", "corner = \"nokit\"\n"), "sizing.corner");
+    assert!(spec::parse(&edit("corner = \"tt_27\"\n", "corner = \"ss_45\"\n"), "x.toml").is_ok());
+}
+
+#[test]
+fn lookup_vds_within_the_supply() {
+    // vdd 1.2: 1.2 passes, 1.25 fails.
+    assert!(spec::parse(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.2\n"), "x.toml").is_ok());
+    expect_err(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.25\n"), "sizing.m1_vds_v");
 }

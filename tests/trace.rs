@@ -10,7 +10,9 @@ use std::process::Command;
 fn fresh() -> Sizes {
     let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
     let mim = size::mim_coefficients(&json).unwrap();
-    size::size_integrator(&ibapixelsizer::spec::default_spec(), &mim)
+    let spec = ibapixelsizer::spec::default_spec();
+    let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
+    size::size_integrator(&spec, &mim, &tabs).unwrap()
 }
 
 #[test]
@@ -44,7 +46,7 @@ fn a_garbled_or_empty_netlist_fails() {
     let s = fresh();
     let net = spice::integrator_netlist(&s).unwrap();
     assert!(spice::untraced(&net.replace("l=4u", "l=4xu"), &s).is_err());
-    assert!(spice::untraced(&net.replace("w=20u", "w"), &s).is_err());
+    assert!(spice::untraced(&net.replacen(" w=", " w ", 1), &s).is_err());
     assert!(spice::untraced("* nothing\n", &s).is_err());
     assert!(spice::untraced(&net.replace("XM2 ", "RM2 "), &s).is_err());
 }
@@ -66,7 +68,7 @@ fn check_trace_fails_on_a_missing_or_garbled_sizes_file() {
 #[test]
 fn planted_patch_dropping_trace_entries_fails_the_check() {
     let copy = scratch("fault_copy");
-    for item in ["src", "specs", "tests", "Cargo.toml", "Cargo.lock"] {
+    for item in ["src", "specs", "data", "tests", "Cargo.toml", "Cargo.lock"] {
         let st = Command::new("cp").args(["-r", p(&root().join(item)), p(&copy)]).status().unwrap();
         assert!(st.success());
     }

@@ -1,0 +1,3 @@
+//! Characterisation from the kit's models: gm/ID tables (and, later, Pelgrom fits).
+
+pub mod gmid;

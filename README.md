@@ -27,14 +27,18 @@ with 1356 Parallel Recording Sites" (Sensors, 2017).
 
 | command | reads | writes |
 |---------|-------|--------|
-| `ibapixelsizer size [--spec FILE]` | the spec (default: the embedded specs/pixel.toml), the kit's MIM coefficients | build/sizes.toml; prints the trace table |
+| `ibapixelsizer characterise [--device D] [--corner C] [-j N]` | the kit's models | data/gmid/<device>_<corner>.csv (committed; `make tables`) |
+| `ibapixelsizer lookup DEVICE CORNER --l L --gm-id X [--vds V] [--vsb V]` | a table | one line: id_per_w_ua_per_um, vgs_v, gm_gds, ft_hz |
+| `ibapixelsizer plot-tables` | the tt_27 tables | docs/plots/*.svg (committed; `make plots`) |
+| `ibapixelsizer size [--spec FILE]` | the spec (default: the embedded specs/pixel.toml), the gm/ID tables, the kit's MIM coefficients | build/sizes.toml; prints the trace table |
 | `ibapixelsizer emit-netlists` | build/sizes.toml | cells/integrator.spice (committed) |
 | `ibapixelsizer emit-layout` | build/sizes.toml | build/layout/integrator_place.py, run by `klayout -zz -r`; build/gds/integrator.gds (routed with gds21, never committed) |
 | `ibapixelsizer check-trace` | build/sizes.toml, a netlist | fails if an emitted size has no trace entry of its value |
 
 ## What is built, and what is not
-Built: the integrator cell (M1, M2, MB, SA/SB/SR transmission gates, Cint), from
-first-cut sizes; its netlist, its layout (kit PCells placed by KLayout; gate contacts,
+Built: the gm/ID tables of both devices at every corner (docs/tables.md); the
+integrator cell (M1, M2, MB, SA/SB/SR transmission gates, Cint), M1 and MB sized by
+table look-ups, M2 and the switches from first-cut sizes; its netlist, its layout (kit PCells placed by KLayout; gate contacts,
 routing, a ptap guard ring around the NMOS row, an ntap ring around the PMOS well, the
 Cint plates and pin labels drawn by gds21), clean in DRC and LVS and extracted by
 `signoff`. Everything else the specification and the plan ask for is a row of
@@ -42,9 +46,10 @@ Cint plates and pin labels drawn by gds21), clean in DRC and LVS and extracted b
 
 ## Layout of the repository
     specs/pixel.toml          the input spec (embedded default)
-    src/                      the tool: spec, size, emit (spice, klayout, layout), tech
+    data/gmid/                gm/ID tables, generated and committed
+    src/                      the tool: spec, sim (ngspice runner), char (tables), size, emit (spice, klayout, layout), plot, tech
     cells/                    generated netlists, committed
     signoff/                  pixel.toml, pixel.limits.toml (equal copy of the locked file), pending
     tests/, tests/faults/     tests; planted faults (patches applied to copies)
     studies/review2/          decks of the second plan review's cases
-    docs/                     review table
+    docs/                     review table, tables and plots

@@ -9,7 +9,7 @@ when its run passes.
 
 | id | finding | shown closed by | state today |
 |----|---------|-----------------|-------------|
-| D1 | Reset and sampling phases broken | cft bench: reset residue < 0.1% and sample taken before reset; fault ss_past_sb fails gain_model | partly built: SR (INT -> VRST) and SB (D -> VRST) exist as transmission gates in the integrator, with separate phase pins PHA/PHAN, PHB/PHBN, PHR/PHRN; the sizer prints Ron(SR) <= T_reset/(ln(1000)*Cint) = 36.2 kohm (run: `ibapixelsizer size` on the default spec). Open: SS, the timing table, the cft bench and the fault (pending: ibapix:bench:cft, ibapix:fault:ss_past_sb) |
+| D1 | Reset and sampling phases broken | cft bench: reset residue < 0.1% and sample taken before reset; fault ss_past_sb fails gain_model | partly built: SR (INT -> VRST) and SB (D -> VRST) exist as transmission gates in the integrator, with separate phase pins PHA/PHAN, PHB/PHBN, PHR/PHRN; the sizer prints Ron(SR) <= T_reset/(ln(1000)*Cint) = 31.0 kohm (run: `ibapixelsizer size` on the default spec). Open: SS, the timing table, the cft bench and the fault (pending: ibapix:bench:cft, ibapix:fault:ss_past_sb) |
 | D2 | Servo pins the output at V_GS(M1) | sizer's headroom table at 6 corners; cft.vds_min_mv >= 100 mV at every corner on the extracted pixel | open: the servo, the headroom table and the cft bench are not built (pending: ibapix:cell:pixel, pixel:spec:m1_sat) |
 | D3 | Benches cannot reach the servo's operating point | a bench test with a planted 2 mV G offset: the search removes it and the drift figure is under its bound; without the search it fails | open (pending: ibapix:check:steady_state) |
 | D4 | m1_on cannot be measured or fail | fault overlap_gap fails m1_sat; a clean copy passes m1_on and m1_sat | partly built: M1's source is its own port S1 and the M1-M2 net is the port D1, both labelled in the integrator's top cell with G, D and INT; LVS matches all 16 ports (run: `signoff run signoff/pixel.toml`, lvs). Open: the cft bench and the fault (pending: ibapix:bench:cft, ibapix:fault:overlap_gap) |
@@ -17,7 +17,7 @@ when its run passes.
 | D6 | PMOS FVF range narrow and moving | settle.fvf_gain_min >= 0.95 at 6 corners | open (pending: ibapix:cell:sampler, ibapix:view:fvf_choice) |
 | D7 | Bias share left out the reference branch | supply bench with N pixels + biasgen; noise trace lists the reference term | open (pending: ibapix:cell:biasgen, ibapix:bench:supply) |
 | D8 | Second noise method not repeatable, too long | one-point multitone comparison in the noise bench's post script | open (pending: ibapix:bench:noise) |
-| D9 | Gain can be lost without any row failing | gain_model at 6 corners; fault ss_past_sb fails it; ac.gain_1k vs gain.gain within 5% | open; the sizer prints the integrator gain G_int = gm1*T_int/Cint = 83.6 at first-cut sizes (run: `ibapixelsizer size`), the prediction gain_model will hold the pixel to (pending: pixel:spec:gain_model) |
+| D9 | Gain can be lost without any row failing | gain_model at 6 corners; fault ss_past_sb fails it; ac.gain_1k vs gain.gain within 5% | open; the sizer prints the integrator gain G_int = gm1*T_int/Cint = 76.0 (M1 sized by table look-up) (run: `ibapixelsizer size`), the prediction gain_model will hold the pixel to (pending: pixel:spec:gain_model) |
 | D10 | Compute budget over-committed | .ci/run wall time on 2 cores recorded in each issue's closing note | running: recorded per issue in the closing note |
 
 ## Second review of the plan (cases found by reading; decks in studies/review2)
