@@ -1,7 +1,7 @@
 # ibapixelsizer: the flow. `make` runs the main job on the embedded default spec
 # (specs/pixel.toml): size, netlists, layout. `make test` runs every test.
 # `make signoff` judges the views with the machine's `signoff` command; `make tables`
-# and `make plots` remake the committed gm/ID tables and their plots.
+# `make pelgrom` and `make plots` remake the committed tables, the Pelgrom fit and the plots.
 # Every stage runs each time; each one takes seconds.
 
 PDK_ROOT ?= /opt/pdk
@@ -9,7 +9,7 @@ export PDK_ROOT
 CARGO ?= cargo
 BIN := target/debug/ibapixelsizer
 
-.PHONY: all bin tables plots views size netlists layout check-trace test signoff clean
+.PHONY: all bin tables pelgrom plots views size netlists layout check-trace test signoff clean
 
 all: views
 
@@ -22,11 +22,15 @@ JOBS ?= $(shell nproc)
 tables: bin
 	$(BIN) characterise -j $(JOBS) --out data/gmid
 
+# The Pelgrom fit (data/pelgrom.toml, data/pelgrom_samples.csv), a committed fixture.
+pelgrom: bin
+	$(BIN) fit-pelgrom -j $(JOBS) --samples 200 --out data
+
 plots: bin
 	$(BIN) plot-tables --tables data/gmid --out docs/plots
 
 size: bin
-	$(BIN) size --tables data/gmid --out build/sizes.toml
+	$(BIN) size --tables data/gmid --pelgrom data/pelgrom.toml --out build/sizes.toml
 
 netlists: size
 	$(BIN) emit-netlists --sizes build/sizes.toml --out cells

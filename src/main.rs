@@ -2,7 +2,7 @@
 //! ("ibapixelsizer: architecture", section 3).
 
 use clap::{Parser, Subcommand};
-use ibapixelsizer::char::gmid;
+use ibapixelsizer::char::{gmid, pelgrom};
 use ibapixelsizer::emit::{klayout, layout, spice};
 use ibapixelsizer::sim;
 use ibapixelsizer::size::{self, Sizes};
@@ -27,6 +27,9 @@ enum Cmd {
         /// The gm/ID tables (characterise writes them).
         #[arg(long, default_value = "data/gmid")]
         tables: PathBuf,
+        /// The Pelgrom coefficients (fit-pelgrom writes them).
+        #[arg(long, default_value = "data/pelgrom.toml")]
+        pelgrom: PathBuf,
         #[arg(long, default_value = "build/sizes.toml")]
         out: PathBuf,
     },
@@ -57,6 +60,17 @@ enum Cmd {
         #[arg(long, default_value = "data/gmid")]
         out: PathBuf,
         #[arg(long, default_value = "build/runs/characterise")]
+        runs: PathBuf,
+    },
+    /// Fit Pelgrom coefficients from a mismatch Monte Carlo on device pairs.
+    FitPelgrom {
+        #[arg(long, default_value_t = ibapixelsizer::char::pelgrom::DEFAULT_SAMPLES)]
+        samples: usize,
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "data")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/runs/fit-pelgrom")]
         runs: PathBuf,
     },
     /// Look up a table: ID/W, VGS, gm/gds and fT at L, VDS, VSB and gm/ID.
@@ -113,7 +127,7 @@ fn load_sizes(path: &Path) -> Result<Sizes, String> {
 
 fn run(cli: Cli) -> Result<(), String> {
     match cli.cmd {
-        Cmd::Size { spec: spec_path, tables, out } => {
+        Cmd::Size { spec: spec_path, tables, pelgrom: pelgrom_path, out } => {
             let s = match &spec_path {
                 Some(p) => spec::load(p).map_err(|e| e.to_string())?,
                 None => spec::parse(spec::DEFAULT_SPEC_TEXT, spec::DEFAULT_SPEC_LABEL).map_err(|e| e.to_string())?,
@@ -121,7 +135,8 @@ fn run(cli: Cli) -> Result<(), String> {
             let kit = spec::kit_root(&s, &pdk_root()?).map_err(|e| e.to_string())?;
             let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?)?;
             let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
-            let sizes = size::size_integrator(&s, &mim, &tabs)?;
+            let mm = size::Mismatch::load(&pelgrom_path)?;
+            let sizes = size::size_integrator(&s, &mim, &tabs, &mm)?;
             print!("{}", sizes.trace_table());
             write(&out, &sizes.to_toml()?)?;
             println!("size: wrote {}", out.display());
@@ -201,6 +216,27 @@ fn run(cli: Cli) -> Result<(), String> {
                     println!("characterise: wrote {}", path.display());
                 }
             }
+        }
+        Cmd::FitPelgrom { samples, jobs, out, runs } => {
+            let s = spec::default_spec();
+            let pdk = pdk_root()?;
+            let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
+            let workers = jobs.unwrap_or_else(sim::default_workers);
+            let kv = gmid::kit_version(&kit)?;
+            let mut fits = Vec::new();
+            for (i, d) in gmid::DEVICES.iter().enumerate() {
+                let sizes = pelgrom::monte_carlo(d, i, samples, &kit, &pdk, &runs, workers)?;
+                let f = pelgrom::fit_device(d, sizes)?;
+                println!(
+                    "fit-pelgrom: {d}: A_VT = {:.3} mV*um [{:.3}, {:.3}] (B {:.3} mV, needed: {}); A_beta = {:.3} %*um [{:.3}, {:.3}] (B {:.3} %, needed: {})",
+                    f.vt.a().value, f.vt.a().lo, f.vt.a().hi, f.vt.b.value, f.vt.b_needed,
+                    f.beta.a().value, f.beta.a().lo, f.beta.a().hi, f.beta.b.value, f.beta.b_needed
+                );
+                fits.push(f);
+            }
+            write(&out.join("pelgrom.toml"), &pelgrom::toml_text(&fits, samples, &kv))?;
+            write(&out.join("pelgrom_samples.csv"), &pelgrom::samples_csv(&fits))?;
+            println!("fit-pelgrom: wrote {} and {}", out.join("pelgrom.toml").display(), out.join("pelgrom_samples.csv").display());
         }
         Cmd::Lookup { device, corner, l, gm_id, vds, vsb, tables } => {
             let t = gmid::load_table(&tables, &device, &corner)?;

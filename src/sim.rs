@@ -27,9 +27,17 @@ pub fn spiceinit_path(kit_root: &Path) -> PathBuf {
 /// than 0, an error line in its output, or a missing output file is an error naming
 /// the run's folder.
 pub fn run_ngspice(run: &Run, kit_root: &Path, pdk_root: &Path) -> Result<(), String> {
+    run_ngspice_with(run, kit_root, pdk_root, &[])
+}
+
+/// As `run_ngspice`, with more files (name, text) written beside the deck.
+pub fn run_ngspice_with(run: &Run, kit_root: &Path, pdk_root: &Path, files: &[(&str, &str)]) -> Result<(), String> {
     let where_ = run.dir.display().to_string();
     let _ = std::fs::remove_dir_all(&run.dir);
     std::fs::create_dir_all(&run.dir).map_err(|e| format!("{where_}: {e}"))?;
+    for (name, text) in files {
+        std::fs::write(run.dir.join(name), text).map_err(|e| format!("{where_}: {e}"))?;
+    }
     let init = spiceinit_path(kit_root);
     std::fs::copy(&init, run.dir.join(".spiceinit")).map_err(|e| format!("{}: {e}", init.display()))?;
     std::fs::write(run.dir.join(&run.deck_name), &run.deck).map_err(|e| format!("{where_}: {e}"))?;

@@ -189,6 +189,49 @@ impl SizingTables {
     }
 }
 
+/// The Pelgrom coefficients the sizer uses (data/pelgrom.toml).
+pub struct Mismatch {
+    pub nmos: crate::char::pelgrom::Coefficients,
+    pub pmos: crate::char::pelgrom::Coefficients,
+    pub label: String,
+}
+
+impl Mismatch {
+    pub fn load(path: &std::path::Path) -> Result<Mismatch, String> {
+        let label = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{label}: {e}"))?;
+        Ok(Mismatch {
+            nmos: crate::char::pelgrom::read_coefficients(&text, &label, MODEL_NMOS)?,
+            pmos: crate::char::pelgrom::read_coefficients(&text, &label, MODEL_PMOS)?,
+            label,
+        })
+    }
+}
+
+/// Print one device's sigma(I)/I from the Pelgrom coefficients.
+fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, label: &str, w: f64, l: f64, gm_id: f64) -> f64 {
+    let (si, svt, sb) = c.sigma_i_over_i(w, l, gm_id);
+    t.add(
+        &format!("{dev}.sigma_i_pct"),
+        si * 100.0,
+        "%",
+        &format!(
+            "sigma(I)/I = sqrt((gm/ID * sigma_VT)^2 + sigma_beta^2), one device: sigma_VT = sqrt(A_VT^2/(W L) + B_VT^2)/sqrt(2), sigma_beta likewise (pair coefficients of {label}, {})",
+            c.device
+        ),
+        &[
+            ("W", w, "um"),
+            ("L", l, "um"),
+            ("gm/ID", gm_id, "1/V"),
+            ("A_VT", c.a_vt_mv_um, "mV um"),
+            ("A_beta", c.a_beta_pct_um, "% um"),
+            ("sigma_VT", svt * 1e3, "mV"),
+            ("sigma_beta", sb * 100.0, "%"),
+        ],
+    );
+    si
+}
+
 /// A width from a table look-up: W = I / (ID/W), rounded up so each of `ng` fingers is
 /// a whole number of 10 nm. Adds the trace entries of the look-up and of W.
 #[allow(clippy::too_many_arguments)]
@@ -216,7 +259,7 @@ fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f
 }
 
 /// Size the integrator from the spec, the kit's MIM coefficients and the gm/ID tables.
-pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables) -> Result<Sizes, String> {
+pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm: &Mismatch) -> Result<Sizes, String> {
     let mut t = Tracer { trace: Vec::new() };
     let sz = &spec.sizing;
     let tm = &spec.timing;
@@ -291,6 +334,19 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
     let m1_ng = sz.m1_ng as f64;
     let m1_w = width_from_table(&mut t, "M1", &tables.nmos, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v, sz.gm_id_m1_per_v, m1_ng)?;
     let mb_w = width_from_table(&mut t, "MB", &tables.pmos, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v, sz.gm_id_mb_per_v, 1.0)?;
+
+    // Mismatch: each device's sigma(I)/I, and the gain spread of row 3. The servo sets
+    // I(M1) = I(MB), so gm1 = (gm/ID)_M1 * I(MB): MB's current error is the gain's, while
+    // M1's VT error moves G, not gm1, in weak inversion (gm/ID there is 1/(n UT)).
+    sigma_i(&mut t, "M1", &mm.nmos, &mm.label, m1_w, sz.m1_l_um, sz.gm_id_m1_per_v);
+    let s_mb = sigma_i(&mut t, "MB", &mm.pmos, &mm.label, mb_w, sz.mb_l_um, sz.gm_id_mb_per_v);
+    t.add(
+        "integrator.gain_spread_pct",
+        s_mb * 100.0,
+        "%",
+        "sigma(G_int)/G_int = sigma(I_MB)/I_MB, against row 3 (<= 3%; the architecture's target <= 1.5%); the k:1 mirror's reference and Cint's mismatch are not in yet (not built)",
+        &[("sigma(I_MB)/I_MB", s_mb * 100.0, "%"), ("row 3 limit", 3.0, "%")],
+    );
 
     let mut devices = Vec::new();
     let mut mos = |t: &mut Tracer, name: &str, model: &str, nets: [&str; 4], w: (f64, &str), l: (f64, &str), ng: (f64, &str)| {

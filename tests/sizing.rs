@@ -9,7 +9,7 @@ fn sized() -> Sizes {
     let mim = size::mim_coefficients(&json).unwrap();
     let spec = ibapixelsizer::spec::default_spec();
     let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
-    size::size_integrator(&spec, &mim, &tabs).unwrap()
+    size::size_integrator(&spec, &mim, &tabs, &size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap()).unwrap()
 }
 
 fn v(s: &Sizes, k: &str) -> f64 {
@@ -61,6 +61,6 @@ fn a_gm_id_above_the_table_fails_the_sizer() {
     let mut spec = ibapixelsizer::spec::default_spec();
     spec.sizing.gm_id_m1_per_v = 40.0;
     let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
-    let e = size::size_integrator(&spec, &mim, &tabs).unwrap_err();
+    let e = size::size_integrator(&spec, &mim, &tabs, &size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap()).unwrap_err();
     assert!(e.contains("above the table's largest"), "{e}");
 }

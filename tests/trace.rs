@@ -12,7 +12,7 @@ fn fresh() -> Sizes {
     let mim = size::mim_coefficients(&json).unwrap();
     let spec = ibapixelsizer::spec::default_spec();
     let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
-    size::size_integrator(&spec, &mim, &tabs).unwrap()
+    size::size_integrator(&spec, &mim, &tabs, &size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap()).unwrap()
 }
 
 #[test]

@@ -28,15 +28,17 @@ with 1356 Parallel Recording Sites" (Sensors, 2017).
 | command | reads | writes |
 |---------|-------|--------|
 | `ibapixelsizer characterise [--device D] [--corner C] [-j N]` | the kit's models | data/gmid/<device>_<corner>.csv (committed; `make tables`) |
+| `ibapixelsizer fit-pelgrom [--samples N] [-j N]` | the kit's mismatch models | data/pelgrom.toml, data/pelgrom_samples.csv (committed; `make pelgrom`) |
 | `ibapixelsizer lookup DEVICE CORNER --l L --gm-id X [--vds V] [--vsb V]` | a table | one line: id_per_w_ua_per_um, vgs_v, gm_gds, ft_hz |
 | `ibapixelsizer plot-tables` | the tt_27 tables | docs/plots/*.svg (committed; `make plots`) |
-| `ibapixelsizer size [--spec FILE]` | the spec (default: the embedded specs/pixel.toml), the gm/ID tables, the kit's MIM coefficients | build/sizes.toml; prints the trace table |
+| `ibapixelsizer size [--spec FILE]` | the spec (default: the embedded specs/pixel.toml), the gm/ID tables, the Pelgrom coefficients, the kit's MIM coefficients | build/sizes.toml; prints the trace table |
 | `ibapixelsizer emit-netlists` | build/sizes.toml | cells/integrator.spice (committed) |
 | `ibapixelsizer emit-layout` | build/sizes.toml | build/layout/integrator_place.py, run by `klayout -zz -r`; build/gds/integrator.gds (routed with gds21, never committed) |
 | `ibapixelsizer check-trace` | build/sizes.toml, a netlist | fails if an emitted size has no trace entry of its value |
 
 ## What is built, and what is not
 Built: the gm/ID tables of both devices at every corner (docs/tables.md); the
+Pelgrom coefficients from the tool's own mismatch Monte Carlo (docs/pelgrom.md); the
 integrator cell (M1, M2, MB, SA/SB/SR transmission gates, Cint), M1 and MB sized by
 table look-ups, M2 and the switches from first-cut sizes; its netlist, its layout (kit PCells placed by KLayout; gate contacts,
 routing, a ptap guard ring around the NMOS row, an ntap ring around the PMOS well, the
@@ -47,9 +49,10 @@ Cint plates and pin labels drawn by gds21), clean in DRC and LVS and extracted b
 ## Layout of the repository
     specs/pixel.toml          the input spec (embedded default)
     data/gmid/                gm/ID tables, generated and committed
+    data/pelgrom*             Pelgrom fit and its samples, generated and committed
     src/                      the tool: spec, sim (ngspice runner), char (tables), size, emit (spice, klayout, layout), plot, tech
     cells/                    generated netlists, committed
     signoff/                  pixel.toml, pixel.limits.toml (equal copy of the locked file), pending
     tests/, tests/faults/     tests; planted faults (patches applied to copies)
     studies/review2/          decks of the second plan review's cases
-    docs/                     review table, tables and plots
+    docs/                     review table, tables, Pelgrom fit, plots
