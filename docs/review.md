@@ -18,7 +18,7 @@ when its run passes.
 | D7 | Bias share left out the reference branch | supply bench with N pixels + biasgen; noise trace lists the reference term | open (pending: ibapix:cell:biasgen, ibapix:bench:supply) |
 | D8 | Second noise method not repeatable, too long | one-point multitone comparison in the noise bench's post script | open (pending: ibapix:bench:noise) |
 | D9 | Gain can be lost without any row failing | gain_model at 6 corners; fault ss_past_sb fails it; ac.gain_1k vs gain.gain within 5% | open; the sizer prints the integrator gain G_int = gm1*T_int/Cint = 76.0 (M1 sized by table look-up) (run: `ibapixelsizer size`), the prediction gain_model will hold the pixel to (pending: pixel:spec:gain_model) |
-| D10 | Compute budget over-committed | .ci/run wall time on 2 cores recorded in each issue's closing note | running: recorded per issue in the closing note |
+| D10 | Compute budget over-committed | .ci/run wall time on 2 cores recorded in each issue's closing note | running: .ci/run on a clean clone with an empty HOME took 116 s on 2 cores (taskset -c 0,1) and 77 s on 8, 2026-12-19, crate downloads and builds included; in `signoff run`, DRC 7-9 s, LVS 1 s, extraction 1 s, the trace fault 12 s; no bench runs yet |
 
 ## Second review of the plan (cases found by reading; decks in studies/review2)
 
