@@ -4,15 +4,11 @@
 mod common;
 use common::*;
 use ibapixelsizer::emit::spice;
-use ibapixelsizer::size::{self, Sizes};
+use ibapixelsizer::size::Sizes;
 use std::process::Command;
 
 fn fresh() -> Sizes {
-    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
-    let mim = size::mim_coefficients(&json).unwrap();
-    let spec = ibapixelsizer::spec::default_spec();
-    let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
-    size::size_integrator(&spec, &mim, &tabs, &size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap()).unwrap()
+    sized_default()
 }
 
 #[test]

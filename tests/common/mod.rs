@@ -46,3 +46,14 @@ pub fn ok(out: &Output) {
 pub fn p(path: &Path) -> &str {
     path.to_str().unwrap()
 }
+
+/// The sizes of the default spec, from the committed tables and Pelgrom fit.
+pub fn sized_default() -> ibapixelsizer::size::Sizes {
+    use ibapixelsizer::size;
+    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
+    let mim = size::mim_coefficients(&json).unwrap();
+    let spec = ibapixelsizer::spec::default_spec();
+    let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
+    let mm = size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap();
+    size::size_integrator(&spec, &mim, &tabs, &mm).unwrap()
+}
