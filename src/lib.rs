@@ -3,6 +3,7 @@
 //! ("ibapixelsizer: architecture", section 3).
 
 pub mod char;
+pub mod num;
 pub mod emit;
 pub mod plot;
 pub mod sim;

@@ -190,8 +190,8 @@ fn run(cli: Cli) -> Result<(), String> {
             println!(
                 "emit-layout: wrote {} ({} x {} um)",
                 gds.display(),
-                size::fmt_num(plan.boundary.width() as f64 / 1000.0),
-                size::fmt_num(plan.boundary.height() as f64 / 1000.0)
+                ibapixelsizer::num::fmt_num(plan.boundary.width() as f64 / 1000.0),
+                ibapixelsizer::num::fmt_num(plan.boundary.height() as f64 / 1000.0)
             );
         }
         Cmd::Characterise { device, corner, jobs, out, runs } => {

@@ -7,6 +7,7 @@
 //! The gm/ID-table sizer replaces the first-cut device sizes later.
 
 use crate::char::gmid::Table;
+use crate::num::{fmt_num, parse_eng};
 use crate::spec::Spec;
 use serde::{Deserialize, Serialize};
 use std::fmt::Write as _;
@@ -122,25 +123,6 @@ fn json_eng_value(text: &str, key: &str) -> Result<f64, String> {
     found.ok_or_else(|| format!("{MIM_TECH_FILE}: key {key} not found"))
 }
 
-/// Parse a number with an optional SPICE engineering suffix (f p n u m k).
-pub fn parse_eng(s: &str) -> Result<f64, String> {
-    let s = s.trim();
-    let (num, mult) = match s.chars().last() {
-        Some('f') => (&s[..s.len() - 1], 1e-15),
-        Some('p') => (&s[..s.len() - 1], 1e-12),
-        Some('n') => (&s[..s.len() - 1], 1e-9),
-        Some('u') => (&s[..s.len() - 1], 1e-6),
-        Some('m') => (&s[..s.len() - 1], 1e-3),
-        Some('k') => (&s[..s.len() - 1], 1e3),
-        _ => (s, 1.0),
-    };
-    let v: f64 = num.parse().map_err(|_| format!("garbled number '{s}'"))?;
-    if !v.is_finite() {
-        return Err(format!("non-finite number '{s}'"));
-    }
-    Ok(v * mult)
-}
-
 struct Tracer {
     trace: Vec<Trace>,
 }
@@ -159,13 +141,6 @@ impl Tracer {
         });
         value
     }
-}
-
-/// Numbers in emitted text: up to 6 significant decimals, no trailing zeros.
-pub fn fmt_num(v: f64) -> String {
-    let s = format!("{:.6}", v);
-    let s = s.trim_end_matches('0').trim_end_matches('.');
-    if s == "-0" { "0".to_string() } else { s.to_string() }
 }
 
 /// Snap a length in um to the 5 nm drawing grid (SG13G2 Layout Rules, section 3.1).
@@ -468,13 +443,5 @@ mod tests {
         assert!((m.cp_ff_per_um - 0.04).abs() < 1e-12);
         assert!(mim_coefficients("  \"cmim_caspec\": \"1.5m\",\n").is_err());
         assert!(mim_coefficients("  \"cmim_caspec\": \"x1.5m\",\n  \"cmim_cpspec\": \"40p\",\n").is_err());
-    }
-
-    #[test]
-    fn eng_suffixes() {
-        assert_eq!(parse_eng("40p").unwrap(), 40e-12);
-        assert!((parse_eng("1.5m").unwrap() - 1.5e-3).abs() < 1e-18);
-        assert!(parse_eng("abc").is_err());
-        assert!(parse_eng("").is_err());
     }
 }

@@ -83,7 +83,7 @@ fn out_name(vsb: f64, vds: f64) -> String {
 }
 
 fn fmt_v(v: f64) -> String {
-    crate::size::fmt_num(v)
+    crate::num::fmt_num(v)
 }
 
 /// The deck of one device, corner and L: for every VSB and VDS, a DC sweep of VGS,
@@ -584,7 +584,7 @@ pub fn plots(t: &Table, table_file: &str) -> Result<Vec<(String, crate::plot::Pl
             .ok_or_else(|| format!("{}: no curve at L {l} um, VDS {vds} V, VSB {vsb} V", t.label))?;
         let r = &curve.rows;
         let kmax = (0..r.len()).fold(0, |m, k| if r[k].gm_id_per_v > r[m].gm_id_per_v { k } else { m });
-        let label = format!("L = {} um", crate::size::fmt_num(l));
+        let label = format!("L = {} um", crate::num::fmt_num(l));
         a.push(Series { label: label.clone(), points: r.iter().map(|x| (x.id_per_w_a_per_m, x.gm_id_per_v)).collect() });
         b.push(Series { label: label.clone(), points: r[kmax..].iter().map(|x| (x.gm_id_per_v, x.gm_gds)).collect() });
         c.push(Series { label, points: r[kmax..].iter().map(|x| (x.gm_id_per_v, x.ft_hz)).collect() });

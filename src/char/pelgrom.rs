@@ -41,7 +41,7 @@ pub fn seed(device_idx: usize, size_idx: usize, k: usize) -> u64 {
 }
 
 fn fmt(v: f64) -> String {
-    crate::size::fmt_num(v)
+    crate::num::fmt_num(v)
 }
 
 /// The pair's circuit, read by `source` once per sample.
@@ -362,7 +362,7 @@ pub fn kit_mismatch(text: &str, device: &str) -> Result<(f64, f64, f64, f64), St
             .find(|l| l.trim_start().starts_with(".param") && l.split_whitespace().nth(1) == Some(name.as_str()))
             .ok_or_else(|| format!("sg13g2_moslv_mismatch.lib: no .param {name}"))?;
         let v = line.split('=').nth(1).ok_or_else(|| format!("sg13g2_moslv_mismatch.lib: {name}: no value"))?;
-        crate::size::parse_eng(v.trim()).map_err(|e| format!("sg13g2_moslv_mismatch.lib: {name}: {e}"))
+        crate::num::parse_eng(v.trim()).map_err(|e| format!("sg13g2_moslv_mismatch.lib: {name}: {e}"))
     };
     Ok((get("delvto_mm")?, get("factuo_mm")?, get("dw_mm")?, get("dl_mm")?))
 }

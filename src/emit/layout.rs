@@ -9,7 +9,8 @@
 //! node; its TopMetal1 top plate (INT) comes down at the left through a Metal5 island.
 //! Rules: "SG13G2 Layout Rules", the sections cited in `crate::tech`.
 
-use crate::size::{fmt_num, Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::num::fmt_num;
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
 use crate::tech::{self, Layer};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use std::collections::BTreeMap;

@@ -1,6 +1,7 @@
 //! SPICE netlists of the cells, and the trace check on an emitted netlist.
 
-use crate::size::{fmt_num, Cell, Sizes, KIT_MODELS};
+use crate::num::fmt_num;
+use crate::size::{Cell, Sizes, KIT_MODELS};
 use std::fmt::Write as _;
 
 /// Header line that every generated netlist starts with.
@@ -92,7 +93,7 @@ pub fn emitted_sizes(netlist: &str) -> Result<Vec<EmittedSize>, String> {
             if !matches!(name.as_str(), "w" | "l" | "ng" | "m") {
                 continue;
             }
-            let value = crate::size::parse_eng(val)
+            let value = crate::num::parse_eng(val)
                 .map_err(|e| format!("line {lineno}: {inst}.{name}: {e}"))?;
             let value = if name == "w" || name == "l" { value * 1e6 } else { value };
             out.push(EmittedSize { key: format!("{inst}.{name}"), value, line: lineno });
