@@ -1,13 +1,25 @@
-# ibapixelsizer: the flow. `make` runs the main job on the embedded default spec
-# (specs/pixel.toml): size, netlists, layout. `make test` runs every test.
-# `make signoff` judges the views with the machine's `signoff` command; `make tables`
-# `make pelgrom` and `make plots` remake the committed tables, the Pelgrom fit and the plots.
-# Every stage runs each time; each one takes seconds.
+#-------------------------------------------------------------------------------
+# Makefile  ibapixelsizer flow, tests and sign-off
+#-------------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CARGO ?= cargo
-BIN := target/debug/ibapixelsizer
+CARGO    ?= cargo
+BIN      := target/debug/ibapixelsizer
+JOBS     ?= $(shell nproc)
+
+# Another spec is sized into build/spec so that cells/ and the signed-off views in
+# build/ stay those of the embedded default.
+SPEC ?=
+ifeq ($(strip $(SPEC)),)
+SPEC_ARG  :=
+BUILD_DIR := build
+CELLS_DIR := cells
+else
+SPEC_ARG  := --spec $(SPEC)
+BUILD_DIR := build/spec
+CELLS_DIR := build/spec/cells
+endif
 
 .PHONY: all bin tables pelgrom plots views size netlists layout check-trace test signoff clean
 
@@ -16,34 +28,35 @@ all: views
 bin:
 	$(CARGO) build --locked
 
-# The gm/ID tables are committed fixtures (data/gmid); `make tables` remakes all 20
-# (not part of `make` or CI, which regenerates one in its tests). JOBS workers.
-JOBS ?= $(shell nproc)
+#---- committed fixtures -------------------------------------------------------
+
+# Not part of `make` or CI, which regenerates one table in its tests.
 tables: bin
 	$(BIN) characterise -j $(JOBS) --out data/gmid
 
-# The Pelgrom fit (data/pelgrom.toml, data/pelgrom_samples.csv), a committed fixture.
 pelgrom: bin
 	$(BIN) fit-pelgrom -j $(JOBS) --samples 200 --out data
 
 plots: bin
-	$(BIN) plot-tables --tables data/gmid --out docs/plots
+	$(BIN) plot-tables --tables data/gmid --out doc/plots
+
+#---- views --------------------------------------------------------------------
 
 size: bin
-	$(BIN) size --tables data/gmid --pelgrom data/pelgrom.toml --out build/sizes.toml
+	$(BIN) size $(SPEC_ARG) --tables data/gmid --pelgrom data/pelgrom.toml --out $(BUILD_DIR)/sizes.toml
 
 netlists: size
-	$(BIN) emit-netlists --sizes build/sizes.toml --out cells
+	$(BIN) emit-netlists --sizes $(BUILD_DIR)/sizes.toml --out $(CELLS_DIR)
 
 layout: size
-	$(BIN) emit-layout --sizes build/sizes.toml --build build
+	$(BIN) emit-layout --sizes $(BUILD_DIR)/sizes.toml --build $(BUILD_DIR)
 
 views: netlists layout
 
-# Every size in the emitted netlist has its trace entry (an own check; the fault
-# trace_entry_dropped in signoff/pixel.toml is caught here).
+#---- checks -------------------------------------------------------------------
+
 check-trace: netlists
-	$(BIN) check-trace --sizes build/sizes.toml --netlist cells/integrator.spice
+	$(BIN) check-trace --sizes $(BUILD_DIR)/sizes.toml --netlist $(CELLS_DIR)/integrator.spice
 
 test: bin
 	$(CARGO) test --locked -- --test-threads=2

@@ -1,5 +1,6 @@
-//! ibapixelsizer: one stage a subcommand; each reads files and writes files
-//! ("ibapixelsizer: architecture", section 3).
+//------------------------------------------------------------------------------
+// main.rs  ibapixelsizer command line, one stage a subcommand
+//------------------------------------------------------------------------------
 
 use clap::{Parser, Subcommand};
 use ibapixelsizer::char::{gmid, pelgrom};
@@ -10,8 +11,14 @@ use ibapixelsizer::spec;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitCode};
 
+//---- commands ----------------------------------------------------------------
+
 #[derive(Parser)]
-#[command(name = "ibapixelsizer", about = "Sizes, lays out and characterises a multiplexed active-electrode pixel amplifier on IHP SG13G2")]
+#[command(
+    name = "ibapixelsizer",
+    version,
+    about = "Sizes, lays out and characterises a multiplexed active-electrode pixel amplifier on IHP SG13G2"
+)]
 struct Cli {
     #[command(subcommand)]
     cmd: Cmd,
@@ -73,26 +80,33 @@ enum Cmd {
         #[arg(long, default_value = "build/runs/fit-pelgrom")]
         runs: PathBuf,
     },
-    /// Look up a table: ID/W, VGS, gm/gds and fT at L, VDS, VSB and gm/ID.
+    /// Look up a table: ID/W (uA/um), VGS (V), gm/gds and fT (Hz) at L, VDS, VSB and
+    /// gm/ID. Voltages are magnitudes, for the PMOS too.
     Lookup {
+        /// sg13_lv_nmos or sg13_lv_pmos
         device: String,
+        /// tt, ff, ss, sf or fs at 27 or 45 C (tt_27)
         corner: String,
-        #[arg(long)]
+        /// Channel length: um (4), or a SPICE value in metres (4u)
+        #[arg(long, value_parser = parse_length)]
         l: f64,
+        /// gm/ID in 1/V
         #[arg(long = "gm-id")]
         gm_id: f64,
-        #[arg(long, default_value_t = 0.6)]
+        /// |VDS| in V (0.6 or 600m)
+        #[arg(long, default_value = "0.6", value_parser = parse_voltage)]
         vds: f64,
-        #[arg(long, default_value_t = 0.0)]
+        /// |VSB| in V
+        #[arg(long, default_value = "0", value_parser = parse_voltage)]
         vsb: f64,
         #[arg(long, default_value = "data/gmid")]
         tables: PathBuf,
     },
-    /// Draw the gm/ID tables' plots (tt_27, both devices) into docs/plots.
+    /// Draw the gm/ID tables' plots (tt_27, both devices).
     PlotTables {
         #[arg(long, default_value = "data/gmid")]
         tables: PathBuf,
-        #[arg(long, default_value = "docs/plots")]
+        #[arg(long, default_value = "doc/plots")]
         out: PathBuf,
     },
     /// Fail if an emitted size in a netlist has no trace entry of the same value.
@@ -103,6 +117,16 @@ enum Cmd {
         netlist: PathBuf,
     },
 }
+
+fn parse_length(s: &str) -> Result<f64, String> {
+    ibapixelsizer::num::parse_length_um(s)
+}
+
+fn parse_voltage(s: &str) -> Result<f64, String> {
+    ibapixelsizer::num::parse_volts(s)
+}
+
+//---- file helpers ------------------------------------------------------------
 
 fn pdk_root() -> Result<PathBuf, String> {
     std::env::var_os("PDK_ROOT")
@@ -125,24 +149,52 @@ fn load_sizes(path: &Path) -> Result<Sizes, String> {
     Sizes::from_toml(&read(path)?, &path.display().to_string())
 }
 
+/// True where `dir` is the committed cells/ folder of the working directory.
+fn is_committed_cells(dir: &Path) -> bool {
+    let here = std::env::current_dir().ok().map(|d| d.join("cells"));
+    match (std::fs::canonicalize(dir), here.and_then(|h| std::fs::canonicalize(h).ok())) {
+        (Ok(a), Some(b)) => a == b,
+        _ => dir.components().eq(Path::new("cells").components()),
+    }
+}
+
+//---- stages ------------------------------------------------------------------
+
 fn run(cli: Cli) -> Result<(), String> {
     match cli.cmd {
         Cmd::Size { spec: spec_path, tables, pelgrom: pelgrom_path, out } => {
-            let s = match &spec_path {
-                Some(p) => spec::load(p).map_err(|e| e.to_string())?,
-                None => spec::parse(spec::DEFAULT_SPEC_TEXT, spec::DEFAULT_SPEC_LABEL).map_err(|e| e.to_string())?,
+            let (s, label, default) = match &spec_path {
+                Some(p) => {
+                    let text = read(p)?;
+                    let s = spec::parse(&text, &p.display().to_string()).map_err(|e| e.to_string())?;
+                    (s, p.display().to_string(), text == spec::DEFAULT_SPEC_TEXT)
+                }
+                None => {
+                    let s = spec::parse(spec::DEFAULT_SPEC_TEXT, spec::DEFAULT_SPEC_LABEL).map_err(|e| e.to_string())?;
+                    (s, spec::DEFAULT_SPEC_LABEL.to_string(), true)
+                }
             };
             let kit = spec::kit_root(&s, &pdk_root()?).map_err(|e| e.to_string())?;
             let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?)?;
             let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
             let mm = size::Mismatch::load(&pelgrom_path)?;
-            let sizes = size::size_integrator(&s, &mim, &tabs, &mm)?;
+            let mut sizes = size::size_integrator(&s, &mim, &tabs, &mm).map_err(|e| format!("{label}: {e}"))?;
+            sizes.spec = label;
+            sizes.default_spec = default;
             print!("{}", sizes.trace_table());
             write(&out, &sizes.to_toml()?)?;
             println!("size: wrote {}", out.display());
         }
         Cmd::EmitNetlists { sizes, out } => {
             let sz = load_sizes(&sizes)?;
+            // cells/ holds the committed views of the embedded default spec only.
+            if !sz.default_spec && is_committed_cells(&out) {
+                return Err(format!(
+                    "emit-netlists: {} was sized from {}, not the embedded default spec; its netlists go under build/ (make SPEC=... writes build/spec/cells), never into the committed cells/",
+                    sizes.display(),
+                    sz.spec
+                ));
+            }
             let path = out.join("integrator.spice");
             write(&path, &spice::integrator_netlist(&sz)?)?;
             println!("emit-netlists: wrote {}", path.display());
@@ -160,8 +212,8 @@ fn run(cli: Cli) -> Result<(), String> {
                 return Err(format!("{}: the kit's KLayout folder is missing", kit_klayout.display()));
             }
             let _ = std::fs::remove_file(dir.join(dev_gds));
-            // The kit's PCell library writes preprocessed modules under the temporary
-            // folder by fixed names; a folder of this run's own keeps two runs apart.
+            // The kit's PCell library writes modules under TMPDIR by fixed names, so each
+            // run gets a folder of its own to keep two runs apart.
             let tmp = dir.join("tmp");
             std::fs::create_dir_all(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
             let tmp = std::fs::canonicalize(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
@@ -241,7 +293,7 @@ fn run(cli: Cli) -> Result<(), String> {
         Cmd::Lookup { device, corner, l, gm_id, vds, vsb, tables } => {
             let t = gmid::load_table(&tables, &device, &corner)?;
             let r = t.lookup(l, vds, vsb, gm_id)?;
-            // 1 A/m is 1 uA/um.
+            // 1 A/m is 1 uA/um
             println!(
                 "id_per_w_ua_per_um={:.6e} vgs_v={:.4} gm_gds={:.4e} ft_hz={:.4e}",
                 r.id_per_w_a_per_m, r.vgs_v, r.gm_gds, r.ft_hz
@@ -276,6 +328,8 @@ fn run(cli: Cli) -> Result<(), String> {
     }
     Ok(())
 }
+
+//---- entry -------------------------------------------------------------------
 
 fn main() -> ExitCode {
     match run(Cli::parse()) {

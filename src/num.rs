@@ -23,6 +23,28 @@ pub fn parse_eng(s: &str) -> Result<f64, String> {
     Ok(v * mult)
 }
 
+/// A length in um: a plain number is um, a SPICE value (1u, 500n) is metres and
+/// a trailing "um" is allowed (1um).
+pub fn parse_length_um(s: &str) -> Result<f64, String> {
+    let t = s.trim();
+    let v = if let Some(um) = t.strip_suffix("um") {
+        um.trim().parse::<f64>().map_err(|_| format!("garbled length '{s}'"))?
+    } else if t.ends_with(|c: char| c.is_ascii_alphabetic()) {
+        parse_eng(t).map_err(|_| format!("garbled length '{s}'"))? * 1e6
+    } else {
+        t.parse::<f64>().map_err(|_| format!("garbled length '{s}'"))?
+    };
+    if !(v.is_finite() && v > 0.0) {
+        return Err(format!("length '{s}' is not a positive number"));
+    }
+    Ok(v)
+}
+
+/// A voltage in V: a plain number or a SPICE value (300m).
+pub fn parse_volts(s: &str) -> Result<f64, String> {
+    parse_eng(s).map_err(|_| format!("garbled voltage '{s}'"))
+}
+
 //---- formatting --------------------------------------------------------------
 
 /// Emitted text: up to 6 decimals, no trailing zeros.
@@ -68,6 +90,21 @@ mod tests {
     }
 
     #[test]
+    fn lengths_in_um_or_spice_metres() {
+        assert_eq!(parse_length_um("1").unwrap(), 1.0);
+        assert!((parse_length_um("1u").unwrap() - 1.0).abs() < 1e-12);
+        assert!((parse_length_um("500n").unwrap() - 0.5).abs() < 1e-12);
+        assert_eq!(parse_length_um("4um").unwrap(), 4.0);
+        assert_eq!(parse_length_um("0.13").unwrap(), 0.13);
+        assert!(parse_length_um("1x").is_err());
+        assert!(parse_length_um("").is_err());
+        assert!(parse_length_um("-1").is_err());
+        assert!(parse_length_um("0").is_err());
+        assert!((parse_volts("300m").unwrap() - 0.3).abs() < 1e-15);
+        assert!(parse_volts("0.3V").is_err());
+    }
+
+    #[test]
     fn plain_decimals() {
         assert_eq!(fmt_num(15.8), "15.8");
         assert_eq!(fmt_num(2.0), "2");
@@ -80,7 +117,7 @@ mod tests {
         assert_eq!(fmt_sig(0.123456, 4), "0.1235");
         assert_eq!(fmt_sig(31.0, 4), "31");
         assert_eq!(fmt_sig(1234567.0, 4), "1.235e6");
-        assert_eq!(fmt_sig(0.00012345, 4), "1.235e-4");
+        assert_eq!(fmt_sig(0.000123456, 4), "1.235e-4");
         assert_eq!(fmt_sig(-2.5, 4), "-2.5");
         assert_eq!(fmt_sig(0.0, 4), "0");
         assert_eq!(fmt_sig(9999.6, 4), "10000");

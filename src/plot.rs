@@ -1,51 +1,32 @@
-//! A small SVG line-plot writer for the datasheet plots (gm/ID vs ID/W, gm/gds vs
-//! gm/ID, fT vs gm/ID).
-//!
-//! The output is a fixed 720 x 480 px SVG: a plot frame with ticks, tick labels and
-//! a light grid on both axes, one polyline per series in a fixed colour cycle, a
-//! legend box to the right of the frame, axis labels, a title at the top and a
-//! caption (the run that made the figure) at the bottom. Text is SVG `<text>` in
-//! `font-family="sans-serif"`; no font is embedded.
-//!
-//! The output is deterministic: the same `Plot` gives the same bytes. Coordinates are
-//! printed with 2 decimals; tick labels are built from integers, not from float
-//! printing.
-//!
-//! Axis ranges: a Linear axis spans the data range rounded outward to a tick step of
-//! 1, 2 or 5 x 10^k, chosen so that the axis has 5 to 8 ticks (if no step gives 5 to
-//! 8 ticks, the largest step with fewer than 5 ticks is used and the range is
-//! extended by whole steps to 5 ticks). A Log10 axis spans the data range rounded
-//! outward to whole decades, one tick per decade. A zero data range (all values
-//! equal) is padded by +-10 % of the value, or by +-1 if the value is 0. So every
-//! point lies inside the frame.
-//!
-//! Errors name the series: no series, a series with fewer than 2 points, a NaN or
-//! infinite value, a value <= 0 on a Log10 axis. No point is dropped.
+//------------------------------------------------------------------------------
+// plot.rs  SVG line plots of the device tables
+//------------------------------------------------------------------------------
 
 use std::fmt::Write as _;
 
-/// How an axis maps values to the frame.
+//---- plot description --------------------------------------------------------
+
+/// Axis mapping
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Scale {
     Linear,
     Log10,
 }
 
-/// One line of the plot.
+/// One line of the plot
 #[derive(Debug, Clone, PartialEq)]
 pub struct Series {
-    /// Shown in the legend.
+    /// Legend text
     pub label: String,
-    /// (x, y) in plotting order; the polyline joins them in this order.
+    /// (x, y), joined in this order
     pub points: Vec<(f64, f64)>,
 }
 
-/// A line plot.
+/// A line plot
 #[derive(Debug, Clone, PartialEq)]
 pub struct Plot {
-    /// Printed at the top.
     pub title: String,
-    /// Printed at the bottom, e.g. the run that made the figure.
+    /// Footer, the run that made the figure
     pub caption: String,
     pub x_label: String,
     pub y_label: String,
@@ -54,36 +35,32 @@ pub struct Plot {
     pub series: Vec<Series>,
 }
 
-/// Canvas size in px.
-const WIDTH: f64 = 720.0;
-const HEIGHT: f64 = 480.0;
-/// Frame edges in px (the right edge depends on the legend width).
-const FRAME_LEFT: f64 = 80.0;
-const FRAME_TOP: f64 = 48.0;
-const FRAME_BOTTOM: f64 = 400.0;
-/// Gap between frame and legend, and between legend and canvas edge, in px.
-const LEGEND_GAP: f64 = 14.0;
-/// Legend width bounds in px.
-const LEGEND_MIN_W: f64 = 100.0;
-const LEGEND_MAX_W: f64 = 260.0;
-/// Legend font size and an estimate of the mean sans-serif glyph width (0.6 em).
-const LEGEND_FONT_PX: f64 = 11.0;
-const GLYPH_W_PER_PX: f64 = 0.6;
-/// Legend row height and swatch length in px.
-const LEGEND_ROW: f64 = 18.0;
-const LEGEND_SWATCH: f64 = 22.0;
-/// Tick mark length in px.
-const TICK_LEN: f64 = 5.0;
+//---- geometry, px ------------------------------------------------------------
 
-/// Series colours, in order (the 10 colours of the "tab10" cycle); series 11 on
-/// reuse them from the start.
+const WIDTH:          f64 = 720.0;
+const HEIGHT:         f64 = 480.0;
+const FRAME_LEFT:     f64 = 80.0;  // right edge follows the legend width
+const FRAME_TOP:      f64 = 48.0;
+const FRAME_BOTTOM:   f64 = 400.0;
+const LEGEND_GAP:     f64 = 14.0;  // frame to legend, legend to edge
+const LEGEND_MIN_W:   f64 = 100.0;
+const LEGEND_MAX_W:   f64 = 260.0;
+const LEGEND_FONT_PX: f64 = 11.0;
+const GLYPH_W_PER_PX: f64 = 0.6;   // mean sans-serif glyph width, em
+const LEGEND_ROW:     f64 = 18.0;
+const LEGEND_SWATCH:  f64 = 22.0;
+const TICK_LEN:       f64 = 5.0;
+
+// tab10 cycle, restarting at series 11
 const COLOURS: [&str; 10] = [
     "#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b", "#e377c2", "#7f7f7f",
     "#bcbd22", "#17becf",
 ];
 
-/// One axis after range selection: the mapped interval [t_lo, t_hi] (values for
-/// Linear, log10 of values for Log10) and the ticks as (mapped position, label).
+//---- axis --------------------------------------------------------------------
+
+/// Positions t are values on a Linear axis and log10 of values on a Log10 axis.
+/// Ticks are (t, label).
 struct Axis {
     scale: Scale,
     t_lo: f64,
@@ -92,7 +69,7 @@ struct Axis {
 }
 
 impl Axis {
-    /// Fraction 0..1 of the way from the low to the high end of the axis.
+    /// Value to frame fraction 0..1
     fn frac(&self, v: f64) -> f64 {
         let t = match self.scale {
             Scale::Linear => v,
@@ -101,14 +78,17 @@ impl Axis {
         (t - self.t_lo) / (self.t_hi - self.t_lo)
     }
 
-    /// Fraction 0..1 for an already mapped value (a tick position).
+    /// Position t to frame fraction
     fn frac_t(&self, t: f64) -> f64 {
         (t - self.t_lo) / (self.t_hi - self.t_lo)
     }
 }
 
+//---- rendering ---------------------------------------------------------------
+
 impl Plot {
-    /// Renders the plot as an SVG document.
+    /// The same plot gives the same bytes: coordinates have 2 decimals and tick
+    /// labels are built from integers, not from float printing.
     pub fn to_svg(&self) -> Result<String, String> {
         if self.series.is_empty() {
             return Err(format!("plot \"{}\": no series", self.title));
@@ -129,7 +109,7 @@ impl Plot {
         let y_axis = make_axis(self.y_scale, min_max(ys))
             .map_err(|e| format!("plot \"{}\": y axis: {e}", self.title))?;
 
-        // Legend width from the longest label, within bounds; the frame takes the rest.
+        // legend width from the longest label
         let max_chars = self
             .series
             .iter()
@@ -161,7 +141,7 @@ impl Plot {
             WIDTH as u32, HEIGHT as u32
         );
 
-        // Grid.
+        // grid
         o.push_str("<g class=\"grid\" stroke=\"#dddddd\" stroke-width=\"1\">\n");
         for (t, _) in &x_axis.ticks {
             let x = FRAME_LEFT + x_axis.frac_t(*t) * frame_w;
@@ -185,7 +165,7 @@ impl Plot {
         }
         o.push_str("</g>\n");
 
-        // Ticks and tick labels.
+        // ticks and tick labels
         o.push_str("<g class=\"ticks\" stroke=\"#000000\" stroke-width=\"1\">\n");
         for (t, _) in &x_axis.ticks {
             let x = FRAME_LEFT + x_axis.frac_t(*t) * frame_w;
@@ -231,7 +211,7 @@ impl Plot {
         }
         o.push_str("</g>\n");
 
-        // Series.
+        // series
         for (i, s) in self.series.iter().enumerate() {
             let colour = COLOURS[i % COLOURS.len()];
             let mut pts = String::new();
@@ -248,7 +228,7 @@ impl Plot {
             );
         }
 
-        // Frame on top of grid and lines.
+        // frame, over grid and lines
         let _ = writeln!(
             o,
             "<rect class=\"frame\" x=\"{}\" y=\"{}\" width=\"{}\" height=\"{}\" fill=\"none\" \
@@ -259,7 +239,7 @@ impl Plot {
             f2(frame_h)
         );
 
-        // Legend.
+        // legend
         let legend_h = 8.0 + LEGEND_ROW * self.series.len() as f64;
         let _ = writeln!(
             o,
@@ -296,7 +276,7 @@ impl Plot {
         }
         o.push_str("</g>\n");
 
-        // Axis labels, title, caption.
+        // axis labels, title and caption
         let _ = writeln!(
             o,
             "<text class=\"x-label\" x=\"{}\" y=\"{}\" font-size=\"13\" text-anchor=\"middle\">{}</text>",
@@ -333,6 +313,8 @@ impl Plot {
     }
 }
 
+//---- checks ------------------------------------------------------------------
+
 /// Rejects a series that cannot be drawn without dropping or moving points.
 fn check_series(s: &Series, xs: Scale, ys: Scale) -> Result<(), String> {
     if s.points.len() < 2 {
@@ -367,6 +349,8 @@ fn min_max(vals: impl Iterator<Item = f64>) -> (f64, f64) {
     })
 }
 
+//---- axis ranges -------------------------------------------------------------
+
 /// Pads a zero (or float-noise) range: +-10 % of the value, or +-1 for 0.
 fn pad_range(lo: f64, hi: f64) -> (f64, f64) {
     let mag = lo.abs().max(hi.abs());
@@ -380,7 +364,7 @@ fn pad_range(lo: f64, hi: f64) -> (f64, f64) {
     }
 }
 
-/// Rounds a quotient to the nearest integer if it is within float noise of it.
+/// Float noise snapped to integers
 fn snap(q: f64) -> f64 {
     let r = q.round();
     if (q - r).abs() <= 1e-9 * r.abs().max(1.0) {
@@ -390,6 +374,7 @@ fn snap(q: f64) -> f64 {
     }
 }
 
+/// Log10 spans whole decades, one tick each. Linear ticks are 1, 2 or 5 x 10^k.
 fn make_axis(scale: Scale, (lo, hi): (f64, f64)) -> Result<Axis, String> {
     let (lo, hi) = pad_range(lo, hi);
     match scale {
@@ -485,6 +470,8 @@ fn linear_ticks(lo: f64, hi: f64) -> (i64, i32, i64, i64) {
     (m, k, a, b)
 }
 
+//---- text --------------------------------------------------------------------
+
 /// Label of the tick n x 10^k, built from the integer n. Plain decimals with -k
 /// places, or mantissa-exponent form (2.5e-7) for steps below 1e-3 or ticks of
 /// magnitude >= 1e6.
@@ -525,7 +512,7 @@ fn f2(v: f64) -> String {
     if s == "-0.00" { "0.00".to_string() } else { s }
 }
 
-/// Escapes &, < and > for SVG text content.
+/// SVG text escaping
 fn escape(s: &str) -> String {
     let mut o = String::with_capacity(s.len());
     for c in s.chars() {
@@ -538,6 +525,8 @@ fn escape(s: &str) -> String {
     }
     o
 }
+
+//---- tests -------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {

@@ -1,37 +1,37 @@
-//! ngspice runner ("ibapixelsizer: architecture", section 3): each run in its own
-//! folder with its deck and the kit's .spiceinit, one thread (`set num_threads=1` in
-//! every deck), output written by wrdata and parsed strictly. Runs go to a pool of
-//! workers, one ngspice process each. No run is bounded by seconds; decks bound
-//! themselves by count (points, iterations).
+//------------------------------------------------------------------------------
+// sim.rs  ngspice runs, worker pool and wrdata parsing
+//------------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::{Arc, Mutex};
 
-/// One ngspice run: its folder, the deck's file name in it and the deck's text.
+//---- runs --------------------------------------------------------------------
+
+/// One ngspice run
 #[derive(Debug, Clone)]
 pub struct Run {
     pub dir: PathBuf,
     pub deck_name: String,
     pub deck: String,
-    /// Files the deck must write (relative to `dir`); a missing one is an error.
+    /// Required outputs, relative to `dir`
     pub outputs: Vec<String>,
 }
 
-/// The kit's ngspice set-up file, copied beside every deck.
+/// Kit's ngspice set-up file
 pub fn spiceinit_path(kit_root: &Path) -> PathBuf {
     kit_root.join("libs.tech/ngspice/.spiceinit")
 }
 
-/// Write the run's folder and run ngspice in batch mode. An ngspice exit status other
-/// than 0, an error line in its output, or a missing output file is an error naming
-/// the run's folder.
+/// Batch run. A nonzero exit, an error line in the output or a missing output
+/// file is an error naming the run's folder.
 pub fn run_ngspice(run: &Run, kit_root: &Path, pdk_root: &Path) -> Result<(), String> {
     run_ngspice_with(run, kit_root, pdk_root, &[])
 }
 
-/// As `run_ngspice`, with more files (name, text) written beside the deck.
+/// `run_ngspice` with extra files
 pub fn run_ngspice_with(run: &Run, kit_root: &Path, pdk_root: &Path, files: &[(&str, &str)]) -> Result<(), String> {
+    // fresh run folder
     let where_ = run.dir.display().to_string();
     let _ = std::fs::remove_dir_all(&run.dir);
     std::fs::create_dir_all(&run.dir).map_err(|e| format!("{where_}: {e}"))?;
@@ -45,6 +45,9 @@ pub fn run_ngspice_with(run: &Run, kit_root: &Path, pdk_root: &Path, files: &[(&
         .file_name()
         .and_then(|s| s.to_str())
         .ok_or_else(|| format!("{}: no kit name", kit_root.display()))?;
+
+    // One thread a run, as the decks also set num_threads=1. There is no
+    // timeout because every deck bounds itself by point and iteration counts.
     let out = Command::new("ngspice")
         .args(["-b", &run.deck_name])
         .current_dir(&run.dir)
@@ -53,6 +56,8 @@ pub fn run_ngspice_with(run: &Run, kit_root: &Path, pdk_root: &Path, files: &[(&
         .env("OMP_NUM_THREADS", "1")
         .output()
         .map_err(|e| format!("{where_}: ngspice could not start: {e}"))?;
+
+    // log and checks
     let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     std::fs::write(run.dir.join("ngspice.log"), &text).map_err(|e| format!("{where_}: {e}"))?;
     if !out.status.success() {
@@ -70,7 +75,7 @@ pub fn run_ngspice_with(run: &Run, kit_root: &Path, pdk_root: &Path, files: &[(&
     Ok(())
 }
 
-/// The first line of ngspice's output that reports an error or a failed step.
+/// First error line
 pub fn first_error(text: &str) -> Option<&str> {
     text.lines().map(str::trim).find(|l| {
         let low = l.to_ascii_lowercase();
@@ -88,8 +93,9 @@ pub fn first_error(text: &str) -> Option<&str> {
     })
 }
 
-/// Run every job on `workers` threads, one ngspice each. Results come back in the
-/// jobs' order.
+//---- worker pool -------------------------------------------------------------
+
+/// Results come back in the jobs' order.
 pub fn run_pool<T, F>(jobs: Vec<T>, workers: usize, f: F) -> Vec<Result<(), String>>
 where
     T: Send + 'static,
@@ -118,7 +124,9 @@ where
     r.iter_mut().map(|x| x.take().unwrap_or_else(|| Err("job not run".to_string()))).collect()
 }
 
-/// Columns of a wrdata file written with `set wr_singlescale` and `set wr_vecnames`.
+//---- wrdata ------------------------------------------------------------------
+
+/// Columns of a wrdata file. The deck must set wr_singlescale and wr_vecnames.
 #[derive(Debug, Clone, PartialEq)]
 pub struct WrData {
     pub names: Vec<String>,
@@ -136,9 +144,8 @@ impl WrData {
     }
 }
 
-/// Parse a wrdata file strictly: a header of vector names, then rows of as many
-/// finite numbers. A missing header, a short or long row, a token that is not a
-/// number, nan or inf, or no rows at all is an error naming the file and line.
+/// A missing header, a short or long row, a token that is not a number, nan or
+/// inf, or no rows at all is an error naming the file and line.
 pub fn parse_wrdata(text: &str, label: &str) -> Result<WrData, String> {
     let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty());
     let (_, head) = lines.next().ok_or_else(|| format!("{label}: empty"))?;
@@ -173,10 +180,12 @@ pub fn read_wrdata(path: &Path) -> Result<WrData, String> {
     parse_wrdata(&text, &path.display().to_string())
 }
 
-/// The number of cores, the pool's default size.
+/// Default pool size
 pub fn default_workers() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
+
+//---- tests -------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {

@@ -1,18 +1,17 @@
-//! First-cut sizer of the integrator cell, with a printed trace.
-//!
-//! Every size that an emitter writes (W, L, ng, m, a MIM's w and l) is a trace entry
-//! keyed `<instance>.<param>` that names the equation or the spec key it comes from
-//! and its inputs ("ibapixelsizer: architecture", section 3, Trace). Derived figures
-//! (timing, gm1, the integrator gain) are trace entries too, so `size` prints them.
-//! The gm/ID-table sizer replaces the first-cut device sizes later.
+//------------------------------------------------------------------------------
+// size.rs  integrator sizer with its printed trace
+//------------------------------------------------------------------------------
 
 use crate::char::gmid::Table;
-use crate::num::{fmt_num, parse_eng};
+use crate::num::{fmt_num, fmt_sig, parse_eng};
 use crate::spec::Spec;
 use serde::{Deserialize, Serialize};
 use std::fmt::Write as _;
 
-/// One traced value: where it comes from and what went in.
+//---- trace and views ---------------------------------------------------------
+
+/// One traced value: where it comes from and what went in. Every size an emitter
+/// writes is one, keyed `<instance>.<param>`, and check-trace holds the netlist to it.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Trace {
     /// `<instance>.<param>` for a size (M1.w), or a figure name (timing.t_int_us).
@@ -60,27 +59,35 @@ pub struct Cell {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Sizes {
     pub generator: String,
+    /// The spec file sized, or the embedded default's label.
+    #[serde(default)]
+    pub spec: String,
+    /// Only the embedded default spec writes the committed views in cells/.
+    #[serde(default)]
+    pub default_spec: bool,
     /// The process kit under PDK_ROOT (spec kit.name).
     pub kit: String,
     pub cells: Vec<Cell>,
     pub trace: Vec<Trace>,
 }
 
-pub const MODEL_NMOS: &str = "sg13_lv_nmos";
-pub const MODEL_PMOS: &str = "sg13_lv_pmos";
-pub const MODEL_CMIM: &str = "cap_cmim";
-/// The only models a signed-off cell may hold (architecture, section 1).
+//---- kit models and ports ----------------------------------------------------
+
+pub const MODEL_NMOS: &str      = "sg13_lv_nmos";
+pub const MODEL_PMOS: &str      = "sg13_lv_pmos";
+pub const MODEL_CMIM: &str      = "cap_cmim";
 pub const KIT_MODELS: [&str; 3] = [MODEL_NMOS, MODEL_PMOS, MODEL_CMIM];
 
-/// The integrator's ports, in the order of its subcircuit. D1 is the M1-M2 net and S1
-/// is M1's own source pin, joined to VSS by the level above (design review, D4).
+/// Subcircuit order. S1 is M1's own source pin, joined to VSS by the level above,
+/// so that a testbench can measure I(M1); D1 is the M1-M2 net.
 pub const INTEGRATOR_PORTS: [&str; 16] = [
     "G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR",
     "PHRN", "VDD", "VSS",
 ];
 
-/// The kit's MIM capacitance per area and per perimeter, read from the kit's KLayout
-/// PCell technology file (keys cmim_caspec in F/m^2 and cmim_cpspec in F/m).
+//---- kit MIM coefficients ----------------------------------------------------
+
+/// cmim_caspec (F/m^2) and cmim_cpspec (F/m) of the kit's PCell technology file.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct MimCoefficients {
     pub ca_ff_per_um2: f64,
@@ -91,11 +98,10 @@ pub struct MimCoefficients {
 pub const MIM_TECH_FILE: &str =
     "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
 
-/// Read cmim_caspec and cmim_cpspec from the kit's technology file text.
 pub fn mim_coefficients(tech_json: &str) -> Result<MimCoefficients, String> {
     let ca = json_eng_value(tech_json, "cmim_caspec")?; // F/m^2
     let cp = json_eng_value(tech_json, "cmim_cpspec")?; // F/m
-    // F/m^2 -> fF/um^2: * 1e15 / 1e12; F/m -> fF/um: * 1e15 / 1e6.
+    // F/m^2 to fF/um^2 and F/m to fF/um
     Ok(MimCoefficients {
         ca_ff_per_um2: ca * 1e3,
         cp_ff_per_um: cp * 1e9,
@@ -103,7 +109,7 @@ pub fn mim_coefficients(tech_json: &str) -> Result<MimCoefficients, String> {
     })
 }
 
-/// Find `"key": "<number><suffix>"` in the kit's JSON and read the engineering suffix.
+/// `"key": "<number><suffix>"`, found once.
 fn json_eng_value(text: &str, key: &str) -> Result<f64, String> {
     let pat = format!("\"{key}\"");
     let mut found = None;
@@ -123,6 +129,8 @@ fn json_eng_value(text: &str, key: &str) -> Result<f64, String> {
     found.ok_or_else(|| format!("{MIM_TECH_FILE}: key {key} not found"))
 }
 
+//---- tracer ------------------------------------------------------------------
+
 struct Tracer {
     trace: Vec<Trace>,
 }
@@ -136,20 +144,21 @@ impl Tracer {
             source: source.to_string(),
             inputs: inputs
                 .iter()
-                .map(|(n, v, u)| if u.is_empty() { format!("{n} = {}", fmt_num(*v)) } else { format!("{n} = {} {u}", fmt_num(*v)) })
+                .map(|(n, v, u)| if u.is_empty() { format!("{n} = {}", fmt_sig(*v, 4)) } else { format!("{n} = {} {u}", fmt_sig(*v, 4)) })
                 .collect(),
         });
         value
     }
 }
 
-/// Snap a length in um to the 5 nm drawing grid (SG13G2 Layout Rules, section 3.1).
+/// The 5 nm drawing grid ("SG13G2 Layout Rules", section 3.1).
 fn grid_um(v: f64) -> f64 {
     (v * 200.0).round() / 200.0
 }
 
-/// The gm/ID tables the sizer looks up: M1's device (sg13_lv_nmos) and MB's
-/// (sg13_lv_pmos) at the spec's sizing corner.
+//---- inputs ------------------------------------------------------------------
+
+/// M1's (sg13_lv_nmos) and MB's (sg13_lv_pmos) tables at the sizing corner.
 pub struct SizingTables {
     pub nmos: Table,
     pub pmos: Table,
@@ -164,7 +173,7 @@ impl SizingTables {
     }
 }
 
-/// The Pelgrom coefficients the sizer uses (data/pelgrom.toml).
+/// The Pelgrom coefficients of fit-pelgrom.
 pub struct Mismatch {
     pub nmos: crate::char::pelgrom::Coefficients,
     pub pmos: crate::char::pelgrom::Coefficients,
@@ -183,7 +192,9 @@ impl Mismatch {
     }
 }
 
-/// Print one device's sigma(I)/I from the Pelgrom coefficients.
+//---- look-ups and mismatch ---------------------------------------------------
+
+/// One device's sigma(I)/I from the Pelgrom coefficients.
 fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, label: &str, w: f64, l: f64, gm_id: f64) -> f64 {
     let (si, svt, sb) = c.sigma_i_over_i(w, l, gm_id);
     t.add(
@@ -207,11 +218,20 @@ fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, la
     si
 }
 
-/// A width from a table look-up: W = I / (ID/W), rounded up so each of `ng` fingers is
-/// a whole number of 10 nm. Adds the trace entries of the look-up and of W.
+/// W = I / (ID/W), rounded up so each of `ng` fingers is a whole number of 10 nm.
+/// A look-up outside the table names the spec key that asked for it.
 #[allow(clippy::too_many_arguments)]
-fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f64, vds: f64, gm_id: f64, ng: f64) -> Result<f64, String> {
-    let lk = table.lookup(l_um, vds, 0.0, gm_id)?;
+fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f64, vds: f64, gm_id: f64, ng: f64, keys: [&str; 3]) -> Result<f64, String> {
+    let lk = table.lookup(l_um, vds, 0.0, gm_id).map_err(|e| {
+        let (key, v) = if e.contains("L (um)") {
+            (keys[1], l_um)
+        } else if e.contains("VDS (V)") {
+            (keys[2], vds)
+        } else {
+            (keys[0], gm_id)
+        };
+        format!("spec key {key} = {} ({dev}) is outside the table: {e}", fmt_num(v))
+    })?;
     let what = format!(
         "lookup {} (corner {}, L = {} um, VDS = {} V, VSB = 0 V, gm/ID = {} /V)",
         table.label, table.corner, fmt_num(l_um), fmt_num(vds), fmt_num(gm_id)
@@ -233,7 +253,9 @@ fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f
     ))
 }
 
-/// Size the integrator from the spec, the kit's MIM coefficients and the gm/ID tables.
+//---- integrator --------------------------------------------------------------
+
+/// Sizes from the spec, the kit's MIM coefficients, the tables and the Pelgrom fit.
 pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm: &Mismatch) -> Result<Sizes, String> {
     let mut t = Tracer { trace: Vec::new() };
     let sz = &spec.sizing;
@@ -242,9 +264,8 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         return Err(format!("sizing tables are at {} / {}, the spec asks for {}", tables.nmos.corner, tables.pmos.corner, sz.corner));
     }
 
-    // Timing (architecture, section 2): frame = N * slot; the dump window holds the
-    // edge sequence SS opens, t_nov, SB closes, t_ov, SA opens, t_nov, SR pulse,
-    // t_nov, SA closes, t_ov, SB opens; T_int runs from SA closing to SS opening.
+    // timing
+
     let n = spec.readout.pixels_per_line as f64;
     let t_f = t.add(
         "timing.t_frame_us",
@@ -287,8 +308,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         &[("gm1", gm1, "uS"), ("T_int", t_int, "us"), ("Cint", cint_pf, "pF")],
     );
 
-    // Cint: a square cap_cmim of side s with C = Ca*s^2 + Cp*4*s (the kit's model),
-    // s = (-4 Cp + sqrt(16 Cp^2 + 4 Ca C)) / (2 Ca), snapped to the grid.
+    // Cint, one square cap_cmim
     let c_ff = cint_pf * 1000.0;
     let (ca, cp) = (mim.ca_ff_per_um2, mim.cp_ff_per_um);
     let side = grid_um((-4.0 * cp + (16.0 * cp * cp + 4.0 * ca * c_ff).sqrt()) / (2.0 * ca));
@@ -305,14 +325,15 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         &[("s", side, "um"), ("Ca", ca, "fF/um^2"), ("Cp", cp, "fF/um")],
     );
 
-    // M1 and MB from the tables; I(MB) = I(M1).
+    // M1 and MB by look-up, I(MB) = I(M1)
     let m1_ng = sz.m1_ng as f64;
-    let m1_w = width_from_table(&mut t, "M1", &tables.nmos, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v, sz.gm_id_m1_per_v, m1_ng)?;
-    let mb_w = width_from_table(&mut t, "MB", &tables.pmos, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v, sz.gm_id_mb_per_v, 1.0)?;
+    let m1_keys = ["sizing.gm_id_m1_per_v", "sizing.m1_l_um", "sizing.m1_vds_v"];
+    let mb_keys = ["sizing.gm_id_mb_per_v", "sizing.mb_l_um", "sizing.mb_vds_v"];
+    let m1_w = width_from_table(&mut t, "M1", &tables.nmos, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v, sz.gm_id_m1_per_v, m1_ng, m1_keys)?;
+    let mb_w = width_from_table(&mut t, "MB", &tables.pmos, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v, sz.gm_id_mb_per_v, 1.0, mb_keys)?;
 
-    // Mismatch: each device's sigma(I)/I, and the gain spread of row 3. The servo sets
-    // I(M1) = I(MB), so gm1 = (gm/ID)_M1 * I(MB): MB's current error is the gain's, while
-    // M1's VT error moves G, not gm1, in weak inversion (gm/ID there is 1/(n UT)).
+    // The servo sets I(M1) = I(MB), so MB's current error is the gain's. M1's VT
+    // error moves G and not gm1, because gm/ID is 1/(n UT) in weak inversion.
     sigma_i(&mut t, "M1", &mm.nmos, &mm.label, m1_w, sz.m1_l_um, sz.gm_id_m1_per_v);
     let s_mb = sigma_i(&mut t, "MB", &mm.pmos, &mm.label, mb_w, sz.mb_l_um, sz.gm_id_mb_per_v);
     t.add(
@@ -344,7 +365,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         });
     };
     let ng1 = (1.0, "single finger");
-    // An empty source: the width's trace entry is already there (a look-up).
+    // width traced by its look-up
     mos(&mut t, "M1", MODEL_NMOS, ["D1", "G", "S1", "VSS"],
         (m1_w, ""), (sz.m1_l_um, "spec sizing.m1_l_um"),
         (m1_ng, "spec sizing.m1_ng"));
@@ -354,7 +375,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         (mb_w, ""), (sz.mb_l_um, "spec sizing.mb_l_um"), ng1);
     let sw_w = (sz.sw_w_um, "spec sizing.sw_w_um (first cut)");
     let sw_l = (sz.sw_l_um, "spec sizing.sw_l_um (first cut)");
-    // Transmission gates: SA joins D and INT, SB joins D and VRST, SR joins INT and VRST.
+    // transmission gates SA (D-INT), SB (D-VRST), SR (INT-VRST)
     mos(&mut t, "SAN", MODEL_NMOS, ["INT", "PHA", "D", "VSS"], sw_w, sw_l, ng1);
     mos(&mut t, "SAP", MODEL_PMOS, ["INT", "PHAN", "D", "VDD"], sw_w, sw_l, ng1);
     mos(&mut t, "SBN", MODEL_NMOS, ["VRST", "PHB", "D", "VSS"], sw_w, sw_l, ng1);
@@ -367,8 +388,8 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         nets: vec!["INT".into(), "VSS".into()],
         params: vec![("w".into(), side), ("l".into(), side), ("m".into(), 1.0)],
     });
-    // SR must reset Cint to 0.1% in T_reset: Ron <= T_reset / (ln(1000) * Cint) (the
-    // architecture's 7.6 is ln(1000) + margin; ln(1000) = 6.9 is the bound itself).
+    // SR resets Cint to 0.1% in T_reset. The bound uses ln(1000) = 6.9 itself, and
+    // the 7.6 of the plan is this bound with a margin.
     let ron_max = tm.t_reset_ns * 1e-9 / (1000f64.ln() * cint_pf * 1e-12) / 1e3;
     t.add(
         "SR.ron_max_kohm",
@@ -380,6 +401,8 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
 
     Ok(Sizes {
         generator: "ibapixelsizer size".to_string(),
+        spec: String::new(),
+        default_spec: false,
         kit: spec.kit.name.clone(),
         cells: vec![Cell {
             name: "integrator".to_string(),
@@ -390,6 +413,8 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
     })
 }
 
+//---- sizes file --------------------------------------------------------------
+
 impl Sizes {
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|c| c.name == name)
@@ -398,21 +423,24 @@ impl Sizes {
         self.trace.iter().find(|t| t.key == key)
     }
 
-    /// The printed trace table.
+    /// The printed trace, aligned, values to 4 significant digits.
     pub fn trace_table(&self) -> String {
+        let rows: Vec<[String; 5]> = self
+            .trace
+            .iter()
+            .map(|t| [t.key.clone(), fmt_sig(t.value, 4), t.unit.clone(), t.source.clone(), t.inputs.join(", ")])
+            .collect();
+        let head = ["key", "value", "unit", "from", "inputs"].map(str::to_string);
+        let width = |i: usize| rows.iter().map(|r| r[i].chars().count()).chain([head[i].len()]).max().unwrap_or(0);
+        let (wk, wv, wu) = (width(0), width(1), width(2));
         let mut s = String::new();
-        let _ = writeln!(s, "| key | value | unit | from | inputs |");
-        let _ = writeln!(s, "|-----|-------|------|------|--------|");
-        for t in &self.trace {
-            let _ = writeln!(
-                s,
-                "| {} | {} | {} | {} | {} |",
-                t.key,
-                fmt_num(t.value),
-                t.unit,
-                t.source,
-                t.inputs.join(", ")
-            );
+        let mut line = |r: &[String; 5]| {
+            let tail = if r[4].is_empty() { r[3].clone() } else { format!("{}  [{}]", r[3], r[4]) };
+            let _ = writeln!(s, "{:<wk$}  {:>wv$}  {:<wu$}  {}", r[0], r[1], r[2], tail);
+        };
+        line(&head);
+        for r in &rows {
+            line(r);
         }
         s
     }
@@ -429,6 +457,8 @@ impl Sizes {
         toml::from_str(text).map_err(|e| format!("{label}: {e}"))
     }
 }
+
+//---- tests -------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {

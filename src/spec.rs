@@ -1,25 +1,23 @@
-//! Typed input spec: parses the spec TOML (default: specs/pixel.toml, embedded at
-//! build time) into one struct per table, and checks every value for physical sense.
-//!
-//! Every error names the file and the full dotted key (for example
-//! `integrator.cint_pf`): a missing key, an unknown key, a value of the wrong type
-//! and a non-physical value. A TOML syntax error names the file and the line.
+//------------------------------------------------------------------------------
+// spec.rs  typed input spec, errors named by dotted key
+//------------------------------------------------------------------------------
 
 use std::fmt;
 use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-/// The default input spec, embedded in the binary.
-pub const DEFAULT_SPEC_TEXT: &str = include_str!("../specs/pixel.toml");
-/// The label that errors in the embedded default spec carry.
+//---- embedded default --------------------------------------------------------
+
+pub const DEFAULT_SPEC_TEXT: &str  = include_str!("../specs/pixel.toml");
 pub const DEFAULT_SPEC_LABEL: &str = "specs/pixel.toml";
 
-/// Path of the corner model library under `<PDK_ROOT>/<kit.name>`; its presence
-/// marks a kit as installed.
+// an installed kit holds its corner library
 const KIT_MARKER: &str = "libs.tech/ngspice/models/cornerMOSlv.lib";
 
-/// The whole input spec: one field per TOML table.
+//---- tables ------------------------------------------------------------------
+
+/// One field per TOML table.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Spec {
@@ -127,9 +125,10 @@ impl Spec {
     }
 }
 
-/// An error in a spec file. `key` is the full dotted key (`integrator.cint_pf`);
-/// it is empty only for errors that belong to no key (a TOML syntax error, an
-/// unreadable file).
+//---- errors ------------------------------------------------------------------
+
+/// `key` is the dotted key (integrator.cint_pf), empty only for a syntax error or
+/// an unreadable file.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct SpecError {
     pub file: String,
@@ -159,6 +158,8 @@ impl fmt::Display for SpecError {
 }
 
 impl std::error::Error for SpecError {}
+
+//---- parsing -----------------------------------------------------------------
 
 /// 1-based line and column of byte offset `pos` in `text`.
 fn line_col(text: &str, pos: usize) -> (usize, usize) {
@@ -195,8 +196,8 @@ fn path_key(path: &serde_path_to_error::Path) -> Vec<String> {
 
 /// Parses and checks a spec. `file_label` names the file in every error.
 pub fn parse(text: &str, file_label: &str) -> Result<Spec, SpecError> {
-    // Syntax first, so that a syntax error is reported as such (file and line)
-    // and not as a type error on whatever key the parser stopped at.
+    // Syntax is checked first. Otherwise a syntax error reads as a type error on
+    // whichever key the parser stopped at.
     if let Err(e) = text.parse::<toml::Table>() {
         let at = match e.span() {
             Some(span) => {
@@ -220,8 +221,8 @@ pub fn parse(text: &str, file_label: &str) -> Result<Spec, SpecError> {
             let mut key = path_key(e.path());
             let inner = e.inner();
             let msg = inner.message().trim().to_string();
-            // A missing field: the path ends at its table; the name is in the message.
-            // An unknown field: append its name unless the path already ends with it.
+            // A missing or unknown field's path ends at its table, and serde gives the
+            // field's name in the message only.
             if (msg.starts_with("missing field") || msg.starts_with("unknown field"))
                 && let Some(name) = backticked(&msg)
                 && key.last().map(String::as_str) != Some(name)
@@ -259,7 +260,9 @@ pub fn default_spec() -> Spec {
     }
 }
 
-/// `kit.name` is non-empty and holds only `[A-Za-z0-9_.-]`; it is not `.` or `..`.
+//---- checks ------------------------------------------------------------------
+
+/// A plain directory name of `[A-Za-z0-9_.-]`, not `.` or `..`.
 fn check_kit_name(name: &str) -> Result<(), String> {
     if name.is_empty() {
         return Err("kit name is empty".to_string());
@@ -278,11 +281,8 @@ fn check_kit_name(name: &str) -> Result<(), String> {
     Ok(())
 }
 
-/// The kit directory `<pdk_root>/<kit.name>`. It must hold
-/// `libs.tech/ngspice/models/cornerMOSlv.lib`; otherwise the error is on key
-/// `kit.name` and its file is the path that was looked for (the PDK root itself
-/// when the name is not a plain directory name). A `Spec` holds no file label,
-/// so the spec file cannot be named here.
+/// `<pdk_root>/<kit.name>`. An error is on key kit.name and names the path looked
+/// for, because a `Spec` holds no file label.
 pub fn kit_root(spec: &Spec, pdk_root: &Path) -> Result<PathBuf, SpecError> {
     let name = &spec.kit.name;
     check_kit_name(name)
@@ -303,43 +303,42 @@ pub fn kit_root(spec: &Spec, pdk_root: &Path) -> Result<PathBuf, SpecError> {
     }
 }
 
-/// Physical checks; each error names its key.
+/// Physical sense; each error names its key.
 fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     let err = |key: &str, msg: String| Err(SpecError::new(file, key, msg));
 
     check_kit_name(&spec.kit.name).or_else(|m| err("kit.name", m))?;
 
-    // Every capacitance, resistance, current, time, length, voltage, frequency
-    // and gm/ID: finite and > 0.
+    // finite and positive
     let s = spec;
     let positive: [(&str, f64); 27] = [
-        ("supply.vdd_v", s.supply.vdd_v),
-        ("pixel.i_max_ua", s.pixel.i_max_ua),
-        ("pixel.pitch_um", s.pixel.pitch_um),
-        ("bands.ap_low_hz", s.bands.ap_low_hz),
-        ("bands.ap_high_hz", s.bands.ap_high_hz),
-        ("bands.lfp_low_hz", s.bands.lfp_low_hz),
-        ("bands.lfp_high_hz", s.bands.lfp_high_hz),
-        ("integrator.cint_pf", s.integrator.cint_pf),
-        ("readout.slot_us", s.readout.slot_us),
-        ("readout.line_load_pf", s.readout.line_load_pf),
-        ("timing.t_ov_ns", s.timing.t_ov_ns),
-        ("timing.t_nov_ns", s.timing.t_nov_ns),
-        ("timing.t_reset_ns", s.timing.t_reset_ns),
-        ("timing.t_track_ns", s.timing.t_track_ns),
-        ("electrode.c_series_pf", s.electrode.c_series_pf),
-        ("electrode.r_series_kohm", s.electrode.r_series_kohm),
-        ("sizing.i_m1_ua", s.sizing.i_m1_ua),
-        ("sizing.gm_id_m1_per_v", s.sizing.gm_id_m1_per_v),
-        ("sizing.m1_l_um", s.sizing.m1_l_um),
-        ("sizing.m1_vds_v", s.sizing.m1_vds_v),
-        ("sizing.gm_id_mb_per_v", s.sizing.gm_id_mb_per_v),
-        ("sizing.mb_l_um", s.sizing.mb_l_um),
-        ("sizing.mb_vds_v", s.sizing.mb_vds_v),
-        ("sizing.m2_w_um", s.sizing.m2_w_um),
-        ("sizing.m2_l_um", s.sizing.m2_l_um),
-        ("sizing.sw_w_um", s.sizing.sw_w_um),
-        ("sizing.sw_l_um", s.sizing.sw_l_um),
+        ("supply.vdd_v",               s.supply.vdd_v),
+        ("pixel.i_max_ua",             s.pixel.i_max_ua),
+        ("pixel.pitch_um",             s.pixel.pitch_um),
+        ("bands.ap_low_hz",            s.bands.ap_low_hz),
+        ("bands.ap_high_hz",           s.bands.ap_high_hz),
+        ("bands.lfp_low_hz",           s.bands.lfp_low_hz),
+        ("bands.lfp_high_hz",          s.bands.lfp_high_hz),
+        ("integrator.cint_pf",         s.integrator.cint_pf),
+        ("readout.slot_us",            s.readout.slot_us),
+        ("readout.line_load_pf",       s.readout.line_load_pf),
+        ("timing.t_ov_ns",             s.timing.t_ov_ns),
+        ("timing.t_nov_ns",            s.timing.t_nov_ns),
+        ("timing.t_reset_ns",          s.timing.t_reset_ns),
+        ("timing.t_track_ns",          s.timing.t_track_ns),
+        ("electrode.c_series_pf",      s.electrode.c_series_pf),
+        ("electrode.r_series_kohm",    s.electrode.r_series_kohm),
+        ("sizing.i_m1_ua",             s.sizing.i_m1_ua),
+        ("sizing.gm_id_m1_per_v",      s.sizing.gm_id_m1_per_v),
+        ("sizing.m1_l_um",             s.sizing.m1_l_um),
+        ("sizing.m1_vds_v",            s.sizing.m1_vds_v),
+        ("sizing.gm_id_mb_per_v",      s.sizing.gm_id_mb_per_v),
+        ("sizing.mb_l_um",             s.sizing.mb_l_um),
+        ("sizing.mb_vds_v",            s.sizing.mb_vds_v),
+        ("sizing.m2_w_um",             s.sizing.m2_w_um),
+        ("sizing.m2_l_um",             s.sizing.m2_l_um),
+        ("sizing.sw_w_um",             s.sizing.sw_w_um),
+        ("sizing.sw_l_um",             s.sizing.sw_l_um),
     ];
     for (key, v) in positive {
         if !(v.is_finite() && v > 0.0) {
@@ -400,12 +399,10 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
         );
     }
 
-    // The switch edges of one frame: 2 overlaps, 4 non-overlap gaps, the reset
-    // pulse and the track window must fit in pixels_per_line * slot_us.
+    // switch edges within one frame
     let t = &s.timing;
     let sum_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_reset_ns + t.t_track_ns;
     let frame_ns = 1000.0 * s.frame_us();
-    // Every term is finite and > 0 (checked above), so `>=` also catches an overflow.
     if sum_ns >= frame_ns {
         return err(
             "timing.t_reset_ns",

@@ -1,5 +1,6 @@
-//! The layout's own check: the placed PCells are where the plan routed to, and a
-//! devices GDS that is missing, garbled, or has a device moved fails.
+//------------------------------------------------------------------------------
+// layout.rs  placed PCells against the layout plan
+//------------------------------------------------------------------------------
 
 mod common;
 use common::*;
@@ -7,6 +8,9 @@ use gds21::{GdsElement, GdsLibrary};
 use ibapixelsizer::emit::layout;
 use ibapixelsizer::size::Sizes;
 
+//---- helpers -----------------------------------------------------------------
+
+// sized, emitted and read back: plan, devices GDS, folder
 fn placed(name: &str) -> (layout::LayoutPlan, GdsLibrary, std::path::PathBuf) {
     let dir = scratch(name);
     let sizes = dir.join("sizes.toml");
@@ -18,15 +22,20 @@ fn placed(name: &str) -> (layout::LayoutPlan, GdsLibrary, std::path::PathBuf) {
     (plan, lib, dir)
 }
 
+//---- placement check ---------------------------------------------------------
+
 #[test]
 fn placed_devices_match_the_plan() {
     let (plan, lib, _) = placed("lay_ok");
     layout::check_placed(&plan, &lib).unwrap();
     assert_eq!(plan.placements.len(), 10);
-    // The boundary holds every shape, and the labelled ports are the cell's.
+
+    // shapes inside the boundary
     for (_, r) in &plan.boxes {
         assert!(r.x0 >= plan.boundary.x0 && r.x1 <= plan.boundary.x1 && r.y0 >= plan.boundary.y0 && r.y1 <= plan.boundary.y1);
     }
+
+    // labelled ports
     let mut ports = plan.ports.clone();
     ports.sort();
     let mut want: Vec<String> = ibapixelsizer::size::INTEGRATOR_PORTS.iter().map(|s| s.to_string()).collect();
@@ -55,6 +64,8 @@ fn a_pcell_that_draws_another_size_fails() {
     let err = layout::check_placed(&plan, &lib).unwrap_err();
     assert!(err.contains(&plan.placements[0].name) && err.contains("expects"), "{err}");
 }
+
+//---- missing or garbled input ------------------------------------------------
 
 #[test]
 fn a_missing_devices_cell_fails() {

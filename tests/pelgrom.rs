@@ -1,10 +1,13 @@
-//! Pelgrom fit: the kit-file second calculation, synthetic samples, the pair
-//! measurement against an analytic device, bad inputs, and a regenerated chunk.
+//------------------------------------------------------------------------------
+// pelgrom.rs  Pelgrom fit against the kit and synthetic samples
+//------------------------------------------------------------------------------
 
 mod common;
 use common::*;
 use ibapixelsizer::char::pelgrom::{self, SizeSigma};
 use ibapixelsizer::sim::WrData;
+
+//---- helpers -----------------------------------------------------------------
 
 fn kit() -> std::path::PathBuf {
     pdk_root().join("ihp-sg13g2")
@@ -20,25 +23,28 @@ fn ci(d: &toml::Value, k: &str) -> (f64, f64) {
     (a[0].as_float().unwrap(), a[1].as_float().unwrap())
 }
 
+//---- the kit's mismatch file -------------------------------------------------
+
 #[test]
 fn fitted_coefficients_against_the_kit_mismatch_file() {
-    // The kit gives one device sigma(VT) = delvto_mm / sqrt(W L) (W L in um^2), so a
-    // pair's A_VT is sqrt(2) * delvto_mm. For beta it varies the mobility (factuo_mm /
-    // sqrt(W L)) and also W and L by fixed amounts (dw_mm, dl_mm): for W = L these add
-    // dw/W and dl/L, each also proportional to 1/sqrt(W L), so a pair's A_beta is
-    // sqrt(2) * sqrt(factuo^2 + dw^2 + dl^2) (dw, dl in um). Every number is read from
-    // the kit's file.
+    // The kit varies W and L as well as the mobility. For W = L their terms scale with
+    // 1/sqrt(W L) too, so a pair's A_beta is sqrt(2 (factuo^2 + dw^2 + dl^2)).
     let text = std::fs::read_to_string(kit().join(pelgrom::KIT_MISMATCH_FILE)).unwrap();
     for device in ["sg13_lv_nmos", "sg13_lv_pmos"] {
         let (delvto, factuo, dw, dl) = pelgrom::kit_mismatch(&text, device).unwrap();
         let d = committed(device);
+
+        // A_VT of a pair
         let a_vt_kit = 2f64.sqrt() * delvto * 1e3;
         let (lo, hi) = ci(&d, "a_vt_mv_um_ci95");
         assert!(lo <= a_vt_kit && a_vt_kit <= hi, "{device}: kit A_VT {a_vt_kit} mV um outside [{lo}, {hi}]");
+
+        // A_beta of a pair
         let a_b_kit = 2f64.sqrt() * (factuo.powi(2) + (dw * 1e6).powi(2) + (dl * 1e6).powi(2)).sqrt() * 100.0;
         let (lo, hi) = ci(&d, "a_beta_pct_um_ci95");
         assert!(lo <= a_b_kit && a_b_kit <= hi, "{device}: kit A_beta {a_b_kit} % um outside [{lo}, {hi}]");
-        // factuo alone falls outside: the fit sees the kit's W and L variation.
+
+        // mobility term alone, below the interval
         let a_b_mu = 2f64.sqrt() * factuo * 100.0;
         assert!(a_b_mu < lo, "{device}: sqrt(2)*factuo = {a_b_mu} % um is inside [{lo}, {hi}]");
     }
@@ -54,7 +60,9 @@ fn kit_file_reading_fails_on_a_missing_or_garbled_parameter() {
     assert!(pelgrom::kit_mismatch(&text, "nokit_nmos").is_err());
 }
 
-/// A fixed-seed Gaussian stream (LCG + Box-Muller), for synthetic samples.
+//---- synthetic samples -------------------------------------------------------
+
+// fixed-seed Gaussian stream, LCG and Box-Muller
 struct Rng(u64);
 impl Rng {
     fn uniform(&mut self) -> f64 {
@@ -89,18 +97,17 @@ fn the_fit_returns_a_known_coefficient() {
     assert!((pelgrom::fit(&exact).unwrap().a_only.value - 3.0).abs() < 1e-9);
 }
 
-/// A 95% interval holds the true value in about 95% of draws, so one draw is not a
-/// test of it. Listed miss, kept and printed, not gating: the first form of this test
-/// asserted one draw (A = 5, B = 1 mV, 2000 samples a size, seed 9) inside its
-/// interval, and that draw is one of the misses (A = 5.10 in [5.00, 5.20]). The gate is
-/// the coverage over 400 fixed-seed draws, between 90% and 99%, for A, for B, and for
-/// B's detection.
+// A 95% interval misses the true value in about 5% of draws, so the gate is the
+// coverage over 400 fixed-seed draws. The single draw of seed 9 is one of the misses
+// (A = 5.10 in [5.00, 5.20]), a listed miss that is printed and does not gate.
 #[test]
 fn the_fit_intervals_cover_known_coefficients() {
     let wls = [0.49, 1.0, 4.0, 16.0, 36.0, 100.0];
     let f = pelgrom::fit(&synthetic(5.0, 1.0, &wls, 2000, 9)).unwrap();
     let held = f.a_with_b.lo <= 5.0 && 5.0 <= f.a_with_b.hi;
     println!("listed miss (seed 9 draw): A = {:.3} in [{:.3}, {:.3}], holds 5.0: {held}", f.a_with_b.value, f.a_with_b.lo, f.a_with_b.hi);
+
+    // coverage over 400 draws
     for (b, n) in [(0.0, 200), (1.0, 2000)] {
         let (mut ca, mut cb, mut needed) = (0, 0, 0);
         for k in 0..400u64 {
@@ -150,7 +157,9 @@ fn too_few_samples_or_sizes_or_a_bad_sigma_fail() {
     assert!(pelgrom::monte_carlo("sg13_lv_nmos", 0, pelgrom::MIN_SAMPLES - 1, &kit(), &pdk_root(), &scratch("pel_few"), 1).is_err());
 }
 
-/// An analytic device (EKV interpolation): I = 2 n beta UT^2 ln^2(1 + exp((V - VT) / (2 n UT))).
+//---- pair measurement --------------------------------------------------------
+
+// EKV device: I = 2 n beta UT^2 ln^2(1 + exp((V - VT) / (2 n UT)))
 fn ekv(v: f64, vt: f64, beta: f64) -> (f64, f64) {
     let (n, ut) = (1.3, 0.02585);
     let x = (v - vt) / (2.0 * n * ut);
@@ -178,8 +187,7 @@ fn analytic_sweep(device: &str, dvt: f64, db: f64) -> WrData {
 
 #[test]
 fn the_pair_measurement_against_an_analytic_device() {
-    // dVT = +3 mV, dbeta/beta = -1%: the readings must come back with their signs, within
-    // 3% (the EKV curve is not the kit's, so the two readings are only near-independent).
+    // Within 3% only, because the two readings are not fully independent on an EKV curve.
     for (dvt, db) in [(3e-3, -0.01), (-2e-3, 0.02)] {
         let d = analytic_sweep("sg13_lv_nmos", dvt, db);
         let m = pelgrom::measure_pair(&d, "sg13_lv_nmos", 1.0, 1.0, 1, "analytic").unwrap();
@@ -193,11 +201,13 @@ fn vgs_at_a_current_edges() {
     let v = [0.0, 0.1, 0.2];
     let i = [1e-9, 1e-8, 1e-7];
     assert!((pelgrom::vgs_at_current(&v, &i, 1e-8).unwrap() - 0.1).abs() < 1e-12);
-    // Log interpolation: sqrt(1e-9 * 1e-8) sits halfway.
+    // log interpolation, geometric mean halfway
     assert!((pelgrom::vgs_at_current(&v, &i, (1e-17f64).sqrt()).unwrap() - 0.05).abs() < 1e-12);
     assert!(pelgrom::vgs_at_current(&v, &i, 1.01e-7).is_err());
     assert!(pelgrom::vgs_at_current(&v, &i, 0.99e-9).is_err());
 }
+
+//---- bad input ---------------------------------------------------------------
 
 #[test]
 fn a_garbled_sweep_or_an_ngspice_error_fails() {
@@ -206,15 +216,20 @@ fn a_garbled_sweep_or_an_ngspice_error_fails() {
     for r in &d.rows {
         text += &(r.iter().map(|x| format!("{x:e}")).collect::<Vec<_>>().join(" ") + "\n");
     }
+
+    // garbled sweep, wrong device
     let garbled = text.replacen("e-", "x-", 3);
     assert!(ibapixelsizer::sim::parse_wrdata(&garbled, "s1.txt").unwrap_err().contains("s1.txt"));
     let wrong = d.names.iter().map(|n| n.replace("nsg13_lv_nmos", "nsg13_lv_pmos")).collect::<Vec<_>>();
     let d2 = WrData { names: wrong, rows: d.rows.clone() };
     assert!(pelgrom::measure_pair(&d2, "sg13_lv_nmos", 1.0, 1.0, 1, "s1.txt").unwrap_err().contains("s1.txt"));
-    // An ngspice error: a pair of the made-up model nokit_nmos.
+
+    // made-up model nokit_nmos
     let e = pelgrom::run_chunk("nokit_nmos", 0, &[1, 2], &kit(), &pdk_root(), &scratch("pel_nokit")).unwrap_err();
     assert!(e.contains("pel_nokit"), "{e}");
 }
+
+//---- committed samples and coefficients --------------------------------------
 
 #[test]
 fn the_committed_samples_refit_to_the_committed_coefficients() {
@@ -234,7 +249,8 @@ fn the_committed_samples_refit_to_the_committed_coefficients() {
         }
         let f = pelgrom::fit_device(device, sizes).unwrap();
         let d = committed(device);
-        // The CSV keeps 5 decimals, so the refit agrees to 1e-3 of the coefficient.
+
+        // The CSV keeps 5 decimals, so the refit agrees to 1e-3 only.
         assert!((f.vt.a().value / d["a_vt_mv_um"].as_float().unwrap() - 1.0).abs() < 1e-3);
         assert!((f.beta.a().value / d["a_beta_pct_um"].as_float().unwrap() - 1.0).abs() < 1e-3);
     }
@@ -242,7 +258,7 @@ fn the_committed_samples_refit_to_the_committed_coefficients() {
 
 #[test]
 fn one_chunk_regenerates_the_committed_samples() {
-    // The first 10 seeds of the nmos 1 x 1 um pair, rerun, give the committed rows.
+    // first 10 seeds, NMOS 1 x 1 um
     let seeds: Vec<u64> = (0..10).map(|k| pelgrom::seed(0, 1, k)).collect();
     let got = pelgrom::run_chunk("sg13_lv_nmos", 1, &seeds, &kit(), &pdk_root(), &scratch("pel_regen")).unwrap();
     let text = std::fs::read_to_string(root().join("data/pelgrom_samples.csv")).unwrap();
@@ -258,13 +274,15 @@ fn the_sizer_reads_the_coefficients_and_rejects_bad_ones() {
     let text = std::fs::read_to_string(&path).unwrap();
     let c = pelgrom::read_coefficients(&text, "pelgrom.toml", "sg13_lv_pmos").unwrap();
     assert!(c.a_vt_mv_um > 1.0 && c.a_beta_pct_um > 0.1);
-    // Hand check of sigma(I)/I for MB (1.19 x 10 um, gm/ID 6): sigma_VT = A_VT/sqrt(2)/sqrt(11.9),
-    // sigma_beta likewise; 6 * sigma_VT and sigma_beta added in quadrature.
+
+    // sigma(I)/I of MB by hand, 1.19 x 10 um at gm/ID 6
     let (si, svt, sb) = c.sigma_i_over_i(1.19, 10.0, 6.0);
     let hv = c.a_vt_mv_um / 2f64.sqrt() / 11.9f64.sqrt() * 1e-3;
     let hb = c.a_beta_pct_um / 2f64.sqrt() / 11.9f64.sqrt() / 100.0;
     assert!((svt / hv - 1.0).abs() < 1e-12 && (sb / hb - 1.0).abs() < 1e-12);
     assert!((si - ((6.0 * hv).powi(2) + hb * hb).sqrt()).abs() < 1e-15);
+
+    // unknown device, garbled file
     assert!(pelgrom::read_coefficients(&text, "pelgrom.toml", "nokit_nmos").is_err());
     assert!(pelgrom::read_coefficients(&text.replacen("a_vt_mv_um = ", "a_vt_mv_umx = ", 1), "pelgrom.toml", "sg13_lv_nmos").is_err());
     assert!(pelgrom::read_coefficients("[[device]\n", "pelgrom.toml", "sg13_lv_nmos").unwrap_err().contains("pelgrom.toml"));

@@ -1,7 +1,10 @@
-//! The SVG line-plot writer: content, determinism, errors, and the mapping of a
-//! point onto the frame checked by hand.
+//------------------------------------------------------------------------------
+// plot.rs  SVG line-plot writer, content and errors
+//------------------------------------------------------------------------------
 
 use ibapixelsizer::plot::{Plot, Scale, Series};
+
+//---- helpers -----------------------------------------------------------------
 
 fn series(label: &str, points: &[(f64, f64)]) -> Series {
     Series {
@@ -33,7 +36,7 @@ fn two_series() -> Plot {
     )
 }
 
-/// Attribute `name="..."` of the first element that starts with `tag_start`.
+// attribute `name` of the first element starting with `tag_start`
 fn attr<'a>(svg: &'a str, tag_start: &str, name: &str) -> &'a str {
     let at = svg
         .find(tag_start)
@@ -55,7 +58,6 @@ fn num(s: &str) -> f64 {
         .unwrap_or_else(|e| panic!("`{s}` is not a number: {e}"))
 }
 
-/// (centre x, centre y) of the frame rect.
 fn frame_centre(svg: &str) -> (f64, f64) {
     let x = num(attr(svg, "<rect class=\"frame\"", "x"));
     let y = num(attr(svg, "<rect class=\"frame\"", "y"));
@@ -64,7 +66,6 @@ fn frame_centre(svg: &str) -> (f64, f64) {
     (x + w / 2.0, y + h / 2.0)
 }
 
-/// First (x, y) of the first polyline.
 fn first_point(svg: &str) -> (f64, f64) {
     let pts = attr(svg, "<polyline", "points");
     let first = pts.split(' ').next().expect("empty points");
@@ -82,6 +83,8 @@ fn expect_err(p: &Plot, needle: &str) -> String {
     }
 }
 
+//---- content -----------------------------------------------------------------
+
 #[test]
 fn two_series_log_x_linear_y() {
     let svg = two_series().to_svg().expect("plot renders");
@@ -96,11 +99,14 @@ fn two_series_log_x_linear_y() {
     assert!(svg.contains(">gm/ID vs ID/W</text>"));
     assert!(svg.contains(">ID/W (A/um)</text>"));
     assert!(svg.contains(">gm/ID (1/V)</text>"));
-    // One tick per decade from 1e-9 to 1e-5.
+
+    // one tick per decade
     for d in -9..=-5 {
         assert!(svg.contains(&format!(">1e{d}</text>")), "tick 1e{d}");
     }
     assert!(!svg.contains(">1e-10</text>") && !svg.contains(">1e-4</text>"));
+
+    // system font only
     assert!(svg.contains("font-family=\"sans-serif\""));
     assert!(!svg.contains("@font-face"));
 }
@@ -120,6 +126,8 @@ fn text_is_escaped() {
     assert!(svg.contains(">a&lt;b &amp; c&gt;d</text>"));
     assert!(!svg.contains("a<b"));
 }
+
+//---- errors ------------------------------------------------------------------
 
 #[test]
 fn error_no_series() {
@@ -173,7 +181,8 @@ fn error_non_positive_on_log_axis() {
         vec![series("negative y", &[(1.0, 1.0), (2.0, -3.0)])],
     );
     expect_err(&p, "\"negative y\"");
-    // The same values are fine on Linear axes.
+
+    // the same values on linear axes
     let p = plot(
         Scale::Linear,
         Scale::Linear,
@@ -181,6 +190,8 @@ fn error_non_positive_on_log_axis() {
     );
     p.to_svg().unwrap();
 }
+
+//---- mapping onto the frame --------------------------------------------------
 
 #[test]
 fn equal_values_are_padded() {
@@ -197,7 +208,8 @@ fn equal_values_are_padded() {
             vec![series("flat", &[(x, x), (x, x), (x, x)])],
         );
         let svg = p.to_svg().unwrap_or_else(|e| panic!("{x}: {e}"));
-        // The point lies strictly inside the frame.
+
+        // strictly inside the frame
         let fx = num(attr(&svg, "<rect class=\"frame\"", "x"));
         let fw = num(attr(&svg, "<rect class=\"frame\"", "width"));
         let (px, _) = first_point(&svg);
@@ -211,7 +223,7 @@ fn equal_values_are_padded() {
 
 #[test]
 fn linear_0_to_10_midpoint_at_frame_centre() {
-    // x range 0..10 gives ticks 0, 2, .., 10, so the axis is exactly 0..10.
+    // Ticks 0, 2, .., 10 make the axis exactly 0..10.
     let p = plot(
         Scale::Linear,
         Scale::Linear,
@@ -247,9 +259,8 @@ fn at_least_8_colours_before_repeating() {
         .collect();
     let svg = plot(Scale::Linear, Scale::Linear, many).to_svg().unwrap();
     let mut colours: Vec<&str> = svg
-        .split("<polyline")
-        .skip(1)
-        .map(|p| attr(p, " class", "stroke"))
+        .match_indices("<polyline")
+        .map(|(at, _)| attr(&svg[at..], "<polyline", "stroke"))
         .collect();
     assert_eq!(colours.len(), 10);
     colours.sort();

@@ -1,13 +1,19 @@
-//! Errors of the spec parser: each names the file and the full dotted key.
-//! Every case edits the embedded default spec text and parses the result.
+//------------------------------------------------------------------------------
+// spec_errors.rs  spec parser errors name the file and key
+//------------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+mod common;
+use common::*;
+
+use std::path::PathBuf;
 
 use ibapixelsizer::spec::{self, DEFAULT_SPEC_LABEL, DEFAULT_SPEC_TEXT, SpecError};
 
 const LABEL: &str = "edited.toml";
 
-/// Replaces exactly one occurrence of `from` in the default text.
+//---- helpers -----------------------------------------------------------------
+
+// default spec with one edit
 fn edit(from: &str, to: &str) -> String {
     assert_eq!(
         DEFAULT_SPEC_TEXT.matches(from).count(),
@@ -17,7 +23,7 @@ fn edit(from: &str, to: &str) -> String {
     DEFAULT_SPEC_TEXT.replacen(from, to, 1)
 }
 
-/// Parses `text`, expects an error on `key`, checks file label and Display.
+// error on `key`, naming the file
 fn expect_err(text: &str, key: &str) -> SpecError {
     let e = match spec::parse(text, LABEL) {
         Ok(_) => panic!("expected an error on key `{key}`, the spec parsed"),
@@ -38,19 +44,11 @@ fn expect_ok(text: &str) -> spec::Spec {
     }
 }
 
-/// A fresh directory under the system temporary directory.
-fn scratch_dir(tag: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now()
-        .duration_since(std::time::UNIX_EPOCH)
-        .map(|d| d.as_nanos())
-        .unwrap_or(0);
-    let dir = std::env::temp_dir().join(format!(
-        "ibapixelsizer-spec-{tag}-{}-{nanos}",
-        std::process::id()
-    ));
-    std::fs::create_dir_all(&dir).expect("create scratch dir");
-    dir
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/specs").join(name)
 }
+
+//---- the default spec --------------------------------------------------------
 
 #[test]
 fn default_parses_and_equals_file() {
@@ -60,8 +58,8 @@ fn default_parses_and_equals_file() {
     assert_eq!(d.sizing.m1_ng, 2);
     assert_eq!(d.frame_us(), 4.0);
 
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(DEFAULT_SPEC_LABEL);
-    let f = match spec::load(&path) {
+    // the same values from the file
+    let f = match spec::load(&root().join(DEFAULT_SPEC_LABEL)) {
         Ok(s) => s,
         Err(e) => panic!("{e}"),
     };
@@ -73,6 +71,8 @@ fn default_parses_and_equals_file() {
     assert_eq!(f.timing.t_reset_ns, d.timing.t_reset_ns);
     assert_eq!(f.sizing.sw_l_um, d.sizing.sw_l_um);
 }
+
+//---- one edited key ----------------------------------------------------------
 
 #[test]
 fn missing_key() {
@@ -142,14 +142,16 @@ fn timing_fits_in_frame() {
     let t = &d.timing;
     let frame_ns = 1000.0 * d.frame_us();
     let others_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_track_ns;
-    // t_reset_ns that makes the sum equal the frame: fails.
+
+    // reset filling the frame
     let at_limit = frame_ns - others_ns;
     let text = edit(
         "t_reset_ns = 150.0\n",
         &format!("t_reset_ns = {at_limit:?}\n"),
     );
     expect_err(&text, "timing.t_reset_ns");
-    // One ns below: passes.
+
+    // one ns shorter
     let inside = at_limit - 1.0;
     let text = edit(
         "t_reset_ns = 150.0\n",
@@ -158,6 +160,22 @@ fn timing_fits_in_frame() {
     let s = expect_ok(&text);
     assert_eq!(s.timing.t_reset_ns, inside);
 }
+
+#[test]
+fn sizing_corner_must_be_a_table_corner() {
+    let e = expect_err(&edit("corner = \"tt_27\"\n", "corner = \"tt_85\"\n"), "sizing.corner");
+    assert!(e.to_string().contains("tt_85"));
+    expect_err(&edit("corner = \"tt_27\"\n", "corner = \"nokit\"\n"), "sizing.corner");
+    assert!(spec::parse(&edit("corner = \"tt_27\"\n", "corner = \"ss_45\"\n"), "x.toml").is_ok());
+}
+
+#[test]
+fn lookup_vds_within_the_supply() {
+    assert!(spec::parse(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.2\n"), "x.toml").is_ok());
+    expect_err(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.25\n"), "sizing.m1_vds_v");
+}
+
+//---- syntax and unreadable files ---------------------------------------------
 
 #[test]
 fn syntax_error_names_file_and_line() {
@@ -179,8 +197,7 @@ fn syntax_error_names_file_and_line() {
 
 #[test]
 fn missing_file_names_path() {
-    let dir = scratch_dir("missing");
-    let path = dir.join("no-such-spec.toml");
+    let path = scratch("spec_missing").join("no-such-spec.toml");
     let e = match spec::load(&path) {
         Ok(_) => panic!("a missing file loaded"),
         Err(e) => e,
@@ -188,33 +205,75 @@ fn missing_file_names_path() {
     let shown = path.display().to_string();
     assert_eq!(e.file, shown);
     assert!(e.to_string().contains(&shown), "{e}");
-    std::fs::remove_dir_all(&dir).expect("remove scratch dir");
+}
+
+//---- spec files under tests/cases --------------------------------------------
+
+#[test]
+fn bad_spec_files_name_the_file_and_the_key() {
+    // errors on one key
+    for (name, key, message) in [
+        ("garbled_value.toml", "pixel.i_max_ua", "invalid type"),
+        ("missing_key.toml", "readout.slot_us", "missing"),
+    ] {
+        let path = case(name);
+        let file = path.display().to_string();
+        let e = spec::load(&path).expect_err(name);
+        assert_eq!(e.file, file, "{e}");
+        assert_eq!(e.key, key, "{e}");
+        assert!(e.message.contains(message), "{e}");
+        let shown = e.to_string();
+        assert!(shown.contains(&file) && shown.contains(&format!("`{key}`")), "{shown}");
+    }
+
+    // A syntax error carries no key, so the line of timing.t_reset_ns stands for it.
+    let path = case("syntax_error.toml");
+    let file = path.display().to_string();
+    let line = std::fs::read_to_string(&path)
+        .unwrap()
+        .lines()
+        .position(|l| l.starts_with("t_reset_ns"))
+        .expect("syntax_error.toml holds t_reset_ns")
+        + 1;
+    let e = spec::load(&path).expect_err("syntax_error.toml");
+    assert_eq!(e.file, file, "{e}");
+    let shown = e.to_string();
+    assert!(shown.contains(&file) && shown.contains(&format!("line {line},")), "{shown}");
+
+    // The parser does not know the tables' gm/ID range, so 40 /V parses.
+    let s = spec::load(&case("gm_id_m1_40.toml")).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(s.sizing.gm_id_m1_per_v, 40.0);
 }
 
 #[test]
+fn slow_corner_spec_file_loads() {
+    let s = spec::load(&case("ss_27_sizing.toml")).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(s.sizing.corner, "ss_27");
+    assert_eq!(s.sizing.gm_id_m1_per_v, spec::default_spec().sizing.gm_id_m1_per_v);
+}
+
+//---- kit root ----------------------------------------------------------------
+
+#[test]
 fn kit_root_found_in_temp_pdk_root() {
-    let pdk_root = scratch_dir("pdk");
+    let pdk_root = scratch("spec_pdk");
     let mut s = spec::default_spec();
     s.kit.name = "nokit".to_string();
     let models = pdk_root.join("nokit/libs.tech/ngspice/models");
     std::fs::create_dir_all(&models).expect("create models dir");
-    std::fs::write(models.join("cornerMOSlv.lib"), "* placeholder\n").expect("write lib");
+    std::fs::write(models.join("cornerMOSlv.lib"), "* corner library stand-in\n").expect("write lib");
     let got = match spec::kit_root(&s, &pdk_root) {
         Ok(p) => p,
         Err(e) => panic!("{e}"),
     };
     assert_eq!(got, pdk_root.join("nokit"));
-    std::fs::remove_dir_all(&pdk_root).expect("remove scratch dir");
 }
 
 #[test]
 fn kit_root_missing_kit_fails() {
-    let pdk_root = std::env::var_os("PDK_ROOT")
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"));
     let mut s = spec::default_spec();
     s.kit.name = "nokit".to_string();
-    let e = match spec::kit_root(&s, &pdk_root) {
+    let e = match spec::kit_root(&s, &pdk_root()) {
         Ok(p) => panic!("kit `nokit` found at {}", p.display()),
         Err(e) => e,
     };
@@ -227,19 +286,4 @@ fn kit_root_missing_kit_fails() {
 fn kit_name_with_path_separator_fails() {
     let text = edit("name = \"ihp-sg13g2\"\n", "name = \"../nokit\"\n");
     expect_err(&text, "kit.name");
-}
-
-#[test]
-fn sizing_corner_must_be_a_table_corner() {
-    let e = expect_err(&edit("corner = \"tt_27\"\n", "corner = \"tt_85\"\n"), "sizing.corner");
-    assert!(e.to_string().contains("tt_85"));
-    expect_err(&edit("corner = \"tt_27\"\n", "corner = \"nokit\"\n"), "sizing.corner");
-    assert!(spec::parse(&edit("corner = \"tt_27\"\n", "corner = \"ss_45\"\n"), "x.toml").is_ok());
-}
-
-#[test]
-fn lookup_vds_within_the_supply() {
-    // vdd 1.2: 1.2 passes, 1.25 fails.
-    assert!(spec::parse(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.2\n"), "x.toml").is_ok());
-    expect_err(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.25\n"), "sizing.m1_vds_v");
 }

@@ -1,5 +1,6 @@
-//! Trace: every W, L, ng, m and cap size in the emitted netlist has a trace entry of
-//! the same value; a planted patch that drops entries fails the check.
+//------------------------------------------------------------------------------
+// trace.rs  every emitted size has its trace entry
+//------------------------------------------------------------------------------
 
 mod common;
 use common::*;
@@ -7,16 +8,20 @@ use ibapixelsizer::emit::spice;
 use ibapixelsizer::size::Sizes;
 use std::process::Command;
 
+//---- helpers -----------------------------------------------------------------
+
 fn fresh() -> Sizes {
     sized_default()
 }
+
+//---- netlist against trace ---------------------------------------------------
 
 #[test]
 fn every_emitted_size_is_traced() {
     let s = fresh();
     let net = spice::integrator_netlist(&s).unwrap();
     let found = spice::emitted_sizes(&net).unwrap();
-    // 9 MOS x (w, l, ng, m) + Cint (w, l, m).
+    // 9 MOS x (w, l, ng, m) and Cint (w, l, m)
     assert_eq!(found.len(), 9 * 4 + 3);
     assert_eq!(spice::untraced(&net, &s).unwrap(), Vec::<String>::new());
 }
@@ -25,17 +30,23 @@ fn every_emitted_size_is_traced() {
 fn a_dropped_entry_and_a_changed_value_are_found() {
     let s = fresh();
     let net = spice::integrator_netlist(&s).unwrap();
+
+    // dropped entry
     let mut dropped = s.clone();
     dropped.trace.retain(|t| t.key != "M1.l");
     let miss = spice::untraced(&net, &dropped).unwrap();
     assert_eq!(miss.len(), 1);
     assert!(miss[0].starts_with("M1.l "), "{miss:?}");
+
+    // changed value
     let mut changed = s.clone();
     changed.trace.iter_mut().find(|t| t.key == "Cint.w").unwrap().value += 0.005;
     let miss = spice::untraced(&net, &changed).unwrap();
     assert_eq!(miss.len(), 1);
     assert!(miss[0].contains("Cint.w") && miss[0].contains("traced"), "{miss:?}");
 }
+
+//---- bad input ---------------------------------------------------------------
 
 #[test]
 fn a_garbled_or_empty_netlist_fails() {
@@ -52,15 +63,18 @@ fn check_trace_fails_on_a_missing_or_garbled_sizes_file() {
     let dir = scratch("trace_missing");
     let out = run(&["check-trace", "--sizes", p(&dir.join("none.toml")), "--netlist", "cells/integrator.spice"]);
     assert!(!out.status.success());
+
+    // garbled sizes file
     std::fs::write(dir.join("bad.toml"), "generator = [\n").unwrap();
     let out = run(&["check-trace", "--sizes", p(&dir.join("bad.toml")), "--netlist", "cells/integrator.spice"]);
     assert!(!out.status.success());
     assert!(String::from_utf8_lossy(&out.stderr).contains("bad.toml"));
 }
 
-/// The planted patch tests/faults/drop_trace_entry.patch (a deliberate test bug),
-/// applied to a copy of the crate: its own size, emit-netlists and check-trace run,
-/// and check-trace must fail naming the untraced sizes.
+//---- planted fault -----------------------------------------------------------
+
+// The patch is a deliberate bug applied to a copy of the crate, which is then built
+// and run on its own.
 #[test]
 fn planted_patch_dropping_trace_entries_fails_the_check() {
     let copy = scratch("fault_copy");
@@ -68,6 +82,8 @@ fn planted_patch_dropping_trace_entries_fails_the_check() {
         let st = Command::new("cp").args(["-r", p(&root().join(item)), p(&copy)]).status().unwrap();
         assert!(st.success());
     }
+
+    // patch and build
     let patch = root().join("tests/faults/drop_trace_entry.patch");
     let st = Command::new("patch").args(["-p1", "-s", "-i", p(&patch)]).current_dir(&copy).status().unwrap();
     assert!(st.success(), "the patch applies");
@@ -79,6 +95,8 @@ fn planted_patch_dropping_trace_entries_fails_the_check() {
         .output()
         .unwrap();
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+
+    // size, emit, check
     let bin = target.join("debug/ibapixelsizer");
     let tool = |args: &[&str]| Command::new(&bin).args(args).current_dir(&copy).env("PDK_ROOT", pdk_root()).output().unwrap();
     ok(&tool(&["size", "--out", "build/sizes.toml"]));

@@ -1,9 +1,12 @@
-//! Determinism and kit-only views: the integrator's netlist and layout regenerate
-//! byte for byte, and the netlist holds only kit devices.
+//------------------------------------------------------------------------------
+// views.rs  deterministic netlist and layout, kit devices only
+//------------------------------------------------------------------------------
 
 mod common;
 use common::*;
 use ibapixelsizer::emit::spice;
+
+//---- helpers -----------------------------------------------------------------
 
 fn emit_netlist(dir: &std::path::Path) -> Vec<u8> {
     let sizes = dir.join("sizes.toml");
@@ -11,6 +14,8 @@ fn emit_netlist(dir: &std::path::Path) -> Vec<u8> {
     ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(dir)]));
     std::fs::read(dir.join("integrator.spice")).unwrap()
 }
+
+//---- determinism -------------------------------------------------------------
 
 #[test]
 fn netlist_regenerates_byte_identical_and_equals_the_committed_one() {
@@ -35,6 +40,8 @@ fn layout_regenerates_byte_identical() {
     assert_eq!(gds[0].0, gds[1].0, "placement scripts differ");
     assert_eq!(gds[0].1, gds[1].1, "routed GDS files differ");
 }
+
+//---- kit devices only --------------------------------------------------------
 
 #[test]
 fn committed_netlist_holds_only_kit_devices() {
@@ -76,6 +83,8 @@ fn a_kit_that_is_not_on_this_machine_fails_cleanly() {
     assert!(!dir.join("sizes.toml").exists(), "no sizes may be written for a missing kit");
 }
 
+//---- printed trace -----------------------------------------------------------
+
 #[test]
 fn size_prints_every_trace_entry() {
     let dir = scratch("print");
@@ -84,6 +93,7 @@ fn size_prints_every_trace_entry() {
     let text = String::from_utf8_lossy(&out.stdout);
     let sizes = ibapixelsizer::size::Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
     for t in &sizes.trace {
-        assert!(text.contains(&format!("| {} |", t.key)), "{} is not printed", t.key);
+        assert!(text.lines().any(|l| l.starts_with(&format!("{} ", t.key))), "{} is not printed", t.key);
     }
+    assert_eq!(text.lines().filter(|l| !l.starts_with("size:")).count(), sizes.trace.len() + 1);
 }

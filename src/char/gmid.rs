@@ -1,26 +1,23 @@
-//! gm/ID, gm/gds and fT tables of sg13_lv_nmos and sg13_lv_pmos at every corner of the
-//! kit's cornerMOSlv.lib, from ngspice DC sweeps with operating-point quantities
-//! through the kit's subcircuit ("ibapixelsizer: architecture", section 4), and a
-//! typed look-up in them. A request outside a table is an error, never an
-//! extrapolated value.
+//------------------------------------------------------------------------------
+// gmid.rs  gm/ID, gm/gds and fT tables and their look-up
+//------------------------------------------------------------------------------
 
 use crate::sim::{self, Run};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-pub const DEVICES: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
-/// The fixed list of channel lengths, um.
-pub const L_UM: [f64; 8] = [0.13, 0.18, 0.26, 0.5, 1.0, 2.0, 4.0, 10.0];
-/// Drain-source and source-bulk voltages (magnitudes), V.
-pub const VDS_V: [f64; 4] = [0.1, 0.3, 0.6, 1.2];
-pub const VSB_V: [f64; 2] = [0.0, 0.3];
-/// One width, um, one finger.
-pub const W_UM: f64 = 5.0;
-/// VGS sweep (magnitude): 0 to 1.2 V in 5 mV steps, 241 points.
-pub const VGS_STEP_MV: i32 = 5;
-pub const VGS_MAX_MV: i32 = 1200;
-pub const VGS_POINTS: usize = (VGS_MAX_MV / VGS_STEP_MV) as usize + 1;
+//---- grid --------------------------------------------------------------------
+
+// magnitudes for the PMOS
+pub const DEVICES:     [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+pub const L_UM:        [f64; 8]  = [0.13, 0.18, 0.26, 0.5, 1.0, 2.0, 4.0, 10.0];
+pub const VDS_V:       [f64; 4]  = [0.1, 0.3, 0.6, 1.2];
+pub const VSB_V:       [f64; 2]  = [0.0, 0.3];
+pub const W_UM:        f64       = 5.0;
+pub const VGS_STEP_MV: i32       = 5;
+pub const VGS_MAX_MV:  i32       = 1200;
+pub const VGS_POINTS:  usize     = (VGS_MAX_MV / VGS_STEP_MV) as usize + 1;
 
 pub const COLUMNS: [&str; 10] = [
     "l_um",
@@ -35,18 +32,19 @@ pub const COLUMNS: [&str; 10] = [
     "cgg_per_w_f_per_m",
 ];
 
-/// A corner of the kit's cornerMOSlv.lib at one temperature.
+//---- corners -----------------------------------------------------------------
+
+/// A section of the kit's cornerMOSlv.lib at one temperature.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Corner {
-    /// tt_27, ff_45, ...
+    /// tt_27, ff_45
     pub name: String,
-    /// The library section: mos_tt, ...
+    /// mos_tt
     pub section: String,
     pub temp_c: f64,
 }
 
-/// The five process corners at 27 and 45 degrees C (specification, section 5 names
-/// 27 and 45 C; sf and fs are the kit's skewed corners).
+/// tt, ff, ss and the skewed sf and fs, each at 27 and 45 C.
 pub fn corners() -> Vec<Corner> {
     let mut v = Vec::new();
     for p in ["tt", "ff", "ss", "sf", "fs"] {
@@ -61,7 +59,19 @@ pub fn corner(name: &str) -> Result<Corner, String> {
     corners()
         .into_iter()
         .find(|c| c.name == name)
-        .ok_or_else(|| format!("corner {name} is not one of tt/ff/ss/sf/fs at 27 or 45 C (tt_27 ...)"))
+        .ok_or_else(|| format!("corner {name} is not a table corner; the corners are {}", corner_names().join(", ")))
+}
+
+pub fn corner_names() -> Vec<String> {
+    corners().into_iter().map(|c| c.name).collect()
+}
+
+/// A device and a corner that a table can exist for, else an error listing the valid ones.
+pub fn check_device_corner(device: &str, corner_name: &str) -> Result<(), String> {
+    if !DEVICES.contains(&device) {
+        return Err(format!("device {device} has no table; the devices are {}", DEVICES.join(", ")));
+    }
+    corner(corner_name).map(|_| ())
 }
 
 pub fn table_path(dir: &Path, device: &str, corner: &str) -> PathBuf {
@@ -86,8 +96,9 @@ fn fmt_v(v: f64) -> String {
     crate::num::fmt_num(v)
 }
 
-/// The deck of one device, corner and L: for every VSB and VDS, a DC sweep of VGS,
-/// with the operating-point quantities written by wrdata.
+//---- sweep deck --------------------------------------------------------------
+
+/// One device, corner and L; a VGS sweep for every VSB and VDS.
 pub fn deck(device: &str, c: &Corner, l_um: f64) -> String {
     let pmos = device == "sg13_lv_pmos";
     let sign = if pmos { "-" } else { "" };
@@ -121,6 +132,8 @@ pub fn deck(device: &str, c: &Corner, l_um: f64) -> String {
     s
 }
 
+//---- characterisation --------------------------------------------------------
+
 /// One row of a table, every quantity a magnitude.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Row {
@@ -136,8 +149,7 @@ pub struct Row {
     pub cgg_per_w_f_per_m: f64,
 }
 
-/// Read the sweeps of one run into rows. A sweep that is not 241 points from 0 to
-/// 1.2 V, or a zero current, is an error.
+/// A sweep off the 241-point grid or a zero current is an error.
 pub fn rows_of_run(dir: &Path, device: &str, l_um: f64) -> Result<Vec<Row>, String> {
     let w_m = W_UM * 1e-6;
     let mut out = Vec::new();
@@ -230,8 +242,7 @@ pub fn kit_version(kit_root: &Path) -> Result<KitVersion, String> {
     })
 }
 
-/// The table's text: header lines naming the generator, the command and the kit
-/// version, the column line, and the rows in a fixed float format.
+/// Header with generator, command and kit version, then rows in a fixed format.
 pub fn csv_text(device: &str, c: &Corner, kv: &KitVersion, rows: &[Row]) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Generated by ibapixelsizer characterise (command: ibapixelsizer characterise --device {device} --corner {}); do not edit.", c.name);
@@ -253,8 +264,7 @@ pub fn csv_text(device: &str, c: &Corner, kv: &KitVersion, rows: &[Row]) -> Stri
     s
 }
 
-/// Characterise one device at one corner: one run per L on the pool; returns the
-/// table's text.
+/// One device at one corner, one run per L on the pool.
 pub fn characterise(device: &str, c: &Corner, kit_root: &Path, pdk_root: &Path, run_root: &Path, workers: usize) -> Result<String, String> {
     if !DEVICES.contains(&device) {
         return Err(format!("device {device} is not sg13_lv_nmos or sg13_lv_pmos"));
@@ -264,7 +274,7 @@ pub fn characterise(device: &str, c: &Corner, kit_root: &Path, pdk_root: &Path, 
     Ok(csv_text(device, c, &kv, &rows))
 }
 
-/// Run the sweeps of the given lengths and read their rows, in the order of `ls`.
+/// Rows come back in the order of `ls`.
 pub fn sweep(device: &str, c: &Corner, ls: &[f64], kit_root: &Path, pdk_root: &Path, run_root: &Path, workers: usize) -> Result<Vec<Row>, String> {
     let mut jobs = Vec::new();
     for &l in ls {
@@ -286,8 +296,7 @@ pub fn sweep(device: &str, c: &Corner, ls: &[f64], kit_root: &Path, pdk_root: &P
     Ok(rows)
 }
 
-// ---------------------------------------------------------------------------------
-// Reading and looking up
+//---- reading -----------------------------------------------------------------
 
 /// One (L, VDS, VSB) curve over VGS.
 #[derive(Debug, Clone, PartialEq)]
@@ -312,9 +321,8 @@ fn key(l_um: f64, vds: f64, vsb: f64) -> (i64, i64, i64) {
     ((l_um * 1000.0).round() as i64, (vds * 1000.0).round() as i64, (vsb * 1000.0).round() as i64)
 }
 
-/// Parse a table. A missing column, a row of the wrong width, a garbled or non-finite
-/// number, a curve that is not 241 points on the VGS grid, or a grid that is not
-/// full (a truncated file) is an error naming the file.
+/// A missing column, a short row, a garbled number, a curve off the VGS grid or a
+/// grid that is not full (a truncated file) is an error naming the file.
 pub fn parse_table(text: &str, label: &str, device: &str, corner: &str) -> Result<Table, String> {
     let mut lines = text.lines().enumerate().filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty());
     let (_, head) = lines.next().ok_or_else(|| format!("{label}: no column line"))?;
@@ -380,11 +388,32 @@ pub fn parse_table(text: &str, label: &str, device: &str, corner: &str) -> Resul
     Ok(Table { device: device.to_string(), corner: corner.to_string(), label: label.to_string(), curves, ls, vdss, vsbs })
 }
 
+/// A missing table names the valid devices and corners and the tables present.
 pub fn load_table(dir: &Path, device: &str, corner: &str) -> Result<Table, String> {
+    check_device_corner(device, corner)?;
     let p = table_path(dir, device, corner);
-    let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    let text = std::fs::read_to_string(&p).map_err(|e| {
+        let mut present: Vec<String> = std::fs::read_dir(dir)
+            .map(|rd| {
+                rd.filter_map(|x| x.ok())
+                    .filter_map(|x| x.file_name().to_str().and_then(|n| n.strip_suffix(".csv")).map(str::to_string))
+                    .collect()
+            })
+            .unwrap_or_default();
+        present.sort();
+        let present = if present.is_empty() { "none".to_string() } else { present.join(", ") };
+        format!(
+            "{}: {e}; the devices are {}, the corners are {}; tables in {}: {present}",
+            p.display(),
+            DEVICES.join(", "),
+            corner_names().join(", "),
+            dir.display()
+        )
+    })?;
     parse_table(&text, &p.display().to_string(), device, corner)
 }
+
+//---- look-up -----------------------------------------------------------------
 
 /// What a look-up returns.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -396,8 +425,8 @@ pub struct Lookup {
     pub vt_v: f64,
 }
 
-/// Bracketing grid values of x: (lo index, hi index, weight of hi). `log`: weight in
-/// ln x. Outside the grid is an error.
+/// (lo index, hi index, weight of hi), the weight in ln x where `log` is set.
+/// Outside the grid is an error, never an extrapolation.
 fn bracket(grid: &[f64], x: f64, log: bool, what: &str, label: &str) -> Result<(usize, usize, f64), String> {
     let eps = 1e-9;
     if x < grid[0] - eps || x > grid[grid.len() - 1] + eps {
@@ -476,7 +505,7 @@ impl Table {
         &self.curves[&key(self.ls[li], self.vdss[di], self.vsbs[bi])]
     }
 
-    /// Combine a per-curve quantity over the bracketing grid corners (ln L, VDS, VSB).
+    /// Weights in ln L, VDS and VSB over the bracketing grid points.
     fn interp<T, F>(&self, l_um: f64, vds: f64, vsb: f64, f: F, mix: fn(&[(f64, T)]) -> T) -> Result<T, String>
     where
         F: Fn(&Curve, &str) -> Result<T, String>,
@@ -543,6 +572,8 @@ impl Table {
     }
 }
 
+//---- corner picks ------------------------------------------------------------
+
 /// The corner with the least gm/ID at a VGS (the first in the given order on a tie).
 pub fn least_gm_id_at_vgs(tables: &[Table], l_um: f64, vds: f64, vsb: f64, vgs: f64) -> Result<(String, f64), String> {
     pick(tables, |t| t.at_vgs(l_um, vds, vsb, vgs).map(|r| r.gm_id_per_v), |a, b| a < b)
@@ -568,8 +599,9 @@ where
     best.ok_or_else(|| "no tables to pick a corner from".to_string())
 }
 
-/// The datasheet's plots of one table at VDS 0.6 V, VSB 0 V, for a few L: gm/ID vs
-/// ID/W, gm/gds vs gm/ID and fT vs gm/ID. Each caption names the run that made it.
+//---- plots -------------------------------------------------------------------
+
+/// gm/ID vs ID/W, gm/gds vs gm/ID and fT vs gm/ID at VDS 0.6 V, VSB 0 V.
 pub fn plots(t: &Table, table_file: &str) -> Result<Vec<(String, crate::plot::Plot)>, String> {
     use crate::plot::{Plot, Scale, Series};
     let ls = [0.13, 0.5, 2.0, 10.0];

@@ -1,4 +1,6 @@
-//! Characterisation from the kit's models: gm/ID tables (and, later, Pelgrom fits).
+//------------------------------------------------------------------------------
+// mod.rs  characterisation from the kit's models
+//------------------------------------------------------------------------------
 
 pub mod gmid;
 pub mod pelgrom;

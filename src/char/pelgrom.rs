@@ -1,41 +1,27 @@
-//! Pelgrom coefficients fitted from the tool's own ngspice mismatch Monte Carlo on
-//! pairs of identical devices ("ibapixelsizer: architecture", section 4).
-//!
-//! Each sample is one pair (XA, XB) drawn from the kit's mismatch library
-//! (cornerMOSlv.lib, mos_tt_mismatch) under a recorded seed, swept in one DC run with
-//! the gates tied. Two readings per pair:
-//! - d1 = VGS_A - VGS_B at a fixed current per square, J * W/L, in weak inversion;
-//! - d2 = (I_A - I_B) / mean at one strong-inversion VGS.
-//!
-//! With a = (ID/gm) at the weak point and g = (gm/ID) at the strong point, the two
-//! readings are d1 = dVT - a * dB and d2 = dB - g * dVT (dB = dbeta/beta), solved for
-//! dVT and dB exactly: dB = (d2 + g d1) / (1 - a g), dVT = d1 + a dB.
-//!
-//! The fit: sigma^2 = A^2 / (W L) + B^2, weighted least squares on the sample
-//! variances; B, the size-independent term, is kept where its 95% interval excludes
-//! zero and printed either way.
+//------------------------------------------------------------------------------
+// pelgrom.rs  Pelgrom coefficients from pair mismatch Monte Carlo
+//------------------------------------------------------------------------------
 
 use crate::sim::{self, Run, WrData};
 use std::fmt::Write as _;
 use std::path::Path;
 
-/// Pair sizes (W = L, um): W*L from 0.49 to 100 um^2.
-pub const SIZES_UM: [(f64, f64); 6] = [(0.7, 0.7), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (6.0, 6.0), (10.0, 10.0)];
-pub const DEFAULT_SAMPLES: usize = 200;
-/// Seeds: sample k of size s of device d has seed SEED_BASE + 10000*d + 1000*s + k.
-pub const SEED_BASE: u64 = 100_000;
-/// Samples per ngspice run (one run a folder).
-pub const CHUNK: usize = 50;
-pub const VDS_V: f64 = 0.6;
-/// Weak-inversion current per square (A).
-pub const J_WEAK_A: f64 = 50e-9;
-/// The strong-inversion gate voltage (magnitude).
-pub const VGS_STRONG_V: f64 = 0.9;
-pub const VGS_MAX_V: f64 = 1.0;
-pub const VGS_STEP_V: f64 = 0.005;
-/// The least number of samples per size the fit accepts.
-pub const MIN_SAMPLES: usize = 30;
+//---- run settings ------------------------------------------------------------
 
+/// Pair sizes (W = L), um
+pub const SIZES_UM: [(f64, f64); 6] = [(0.7, 0.7), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (6.0, 6.0), (10.0, 10.0)];
+
+pub const DEFAULT_SAMPLES: usize = 200;
+pub const SEED_BASE:       u64   = 100_000;
+pub const CHUNK:           usize = 50;      // samples per ngspice run
+pub const MIN_SAMPLES:     usize = 30;      // least per size the fit accepts
+pub const VDS_V:           f64   = 0.6;
+pub const J_WEAK_A:        f64   = 50e-9;   // weak-inversion current per square
+pub const VGS_STRONG_V:    f64   = 0.9;     // strong-inversion |VGS|
+pub const VGS_MAX_V:       f64   = 1.0;
+pub const VGS_STEP_V:      f64   = 0.005;
+
+/// Seed of sample k of size s of device d
 pub fn seed(device_idx: usize, size_idx: usize, k: usize) -> u64 {
     SEED_BASE + 10_000 * device_idx as u64 + 1000 * size_idx as u64 + k as u64
 }
@@ -44,7 +30,9 @@ fn fmt(v: f64) -> String {
     crate::num::fmt_num(v)
 }
 
-/// The pair's circuit, read by `source` once per sample.
+//---- decks -------------------------------------------------------------------
+
+/// Pair with tied gates, read by `source` once per sample
 pub fn pair_circuit(device: &str, w: f64, l: f64) -> String {
     let s = if device == "sg13_lv_pmos" { "-" } else { "" };
     format!(
@@ -73,8 +61,7 @@ fn vecs(device: &str) -> Vec<String> {
     v
 }
 
-/// The driver deck of one run: for each seed, `setseed`, read the pair, sweep VGS,
-/// write the sweep.
+/// Driver deck, one sweep a seed
 pub fn driver_deck(device: &str, seeds: &[u64]) -> String {
     let s = if device == "sg13_lv_pmos" { "-" } else { "" };
     let v = vecs(device).join(" ");
@@ -100,6 +87,8 @@ pub fn driver_deck(device: &str, seeds: &[u64]) -> String {
     d
 }
 
+//---- readings ----------------------------------------------------------------
+
 /// VGS at which a rising current crosses `i_ref`, interpolated in ln(I). A current that
 /// never crosses it, or is not positive where it is read, is an error.
 pub fn vgs_at_current(vgs: &[f64], id: &[f64], i_ref: f64) -> Result<f64, String> {
@@ -116,17 +105,19 @@ pub fn vgs_at_current(vgs: &[f64], id: &[f64], i_ref: f64) -> Result<f64, String
     Err(format!("the current never crosses {i_ref:e} A"))
 }
 
-/// One pair's reading.
+/// One pair's reading
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PairSample {
     pub seed: u64,
-    /// VT_A - VT_B, volts.
+    /// VT_A - VT_B, V
     pub dvt_v: f64,
-    /// (beta_A - beta_B) / beta.
+    /// (beta_A - beta_B) / beta
     pub dbeta: f64,
 }
 
-/// Read one sample's sweep. Magnitudes for the PMOS.
+/// One sample's sweep, as magnitudes for the PMOS. Two readings: d1, the VGS
+/// difference at J_WEAK_A per square, and d2, the relative current difference
+/// at VGS_STRONG_V.
 pub fn measure_pair(d: &WrData, device: &str, w: f64, l: f64, seed: u64, label: &str) -> Result<PairSample, String> {
     let v = vecs(device);
     let col = |i: usize| -> Result<Vec<f64>, String> {
@@ -134,6 +125,8 @@ pub fn measure_pair(d: &WrData, device: &str, w: f64, l: f64, seed: u64, label: 
     };
     let vg: Vec<f64> = d.column(&d.names[0]).map_err(|e| format!("{label}: {e}"))?.iter().map(|x| x.abs()).collect();
     let (ia, ga, ib, gb) = (col(0)?, col(1)?, col(2)?, col(3)?);
+
+    // weak-inversion reading d1
     let i_ref = J_WEAK_A * w / l;
     let va = vgs_at_current(&vg, &ia, i_ref).map_err(|e| format!("{label}: XA: {e}"))?;
     let vb = vgs_at_current(&vg, &ib, i_ref).map_err(|e| format!("{label}: XB: {e}"))?;
@@ -145,6 +138,8 @@ pub fn measure_pair(d: &WrData, device: &str, w: f64, l: f64, seed: u64, label: 
         x[k] + t * (x[k + 1] - x[k])
     };
     let a = 0.5 * (i_ref / at(&ga, va) + i_ref / at(&gb, vb));
+
+    // strong-inversion reading d2
     let ks = vg
         .iter()
         .position(|g| (g - VGS_STRONG_V).abs() < 1e-9)
@@ -155,6 +150,9 @@ pub fn measure_pair(d: &WrData, device: &str, w: f64, l: f64, seed: u64, label: 
     }
     let d2 = (sa - sb) / (0.5 * (sa + sb));
     let g = (ga[ks] + gb[ks]) / (sa + sb);
+
+    // With a = ID/gm at the weak point and g = gm/ID at the strong point,
+    // d1 = dVT - a dB and d2 = dB - g dVT (dB = dbeta/beta), solved exactly.
     let den = 1.0 - a * g;
     if den <= 0.1 {
         return Err(format!("{label}: the two readings are not independent (a*g = {:.3})", a * g));
@@ -167,14 +165,16 @@ pub fn measure_pair(d: &WrData, device: &str, w: f64, l: f64, seed: u64, label: 
     Ok(PairSample { seed, dvt_v: dvt, dbeta })
 }
 
-/// Sample standard deviation (n - 1).
+//---- fit ---------------------------------------------------------------------
+
+/// Sample standard deviation (n - 1)
 pub fn stdev(x: &[f64]) -> f64 {
     let n = x.len() as f64;
     let m = x.iter().sum::<f64>() / n;
     (x.iter().map(|v| (v - m) * (v - m)).sum::<f64>() / (n - 1.0)).sqrt()
 }
 
-/// The sigma of one size: W*L and the sample sigma with its sample count.
+/// Sample sigma of one size
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct SizeSigma {
     pub wl_um2: f64,
@@ -182,7 +182,7 @@ pub struct SizeSigma {
     pub n: usize,
 }
 
-/// A fitted coefficient with its 95% interval.
+/// Coefficient and 95% interval
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Coefficient {
     pub value: f64,
@@ -192,14 +192,15 @@ pub struct Coefficient {
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Fit {
-    /// sigma = A / sqrt(W L) alone.
+    /// sigma = A / sqrt(W L)
     pub a_only: Coefficient,
-    /// sigma^2 = A^2 / (W L) + B^2.
+    /// sigma^2 = A^2 / (W L) + B^2
     pub a_with_b: Coefficient,
+    /// Printed whether or not it is needed
     pub b: Coefficient,
-    /// Whether B's 95% interval excludes zero (then `a_with_b` is the coefficient).
+    /// B's 95% interval excludes zero, so `a_with_b` is the coefficient.
     pub b_needed: bool,
-    /// Chi-square of the A-only fit over its degrees of freedom.
+    /// A-only chi-square per degree of freedom
     pub chi2_dof_a_only: f64,
 }
 
@@ -229,7 +230,7 @@ pub fn fit(sizes: &[SizeSigma]) -> Result<Fit, String> {
     let y: Vec<f64> = sizes.iter().map(|s| s.sigma * s.sigma).collect();
     let nm1: Vec<f64> = sizes.iter().map(|s| (s.n - 1) as f64).collect();
 
-    // A only: y = A2 x.
+    // A only, y = A2 x
     let mut a2 = {
         let (sxy, sxx) = x.iter().zip(&y).fold((0.0, 0.0), |(a, b), (xi, yi)| (a + xi * yi, b + xi * xi));
         sxy / sxx
@@ -245,7 +246,7 @@ pub fn fit(sizes: &[SizeSigma]) -> Result<Fit, String> {
     let chi2: f64 = (0..x.len()).map(|i| nm1[i] / (2.0 * (a2 * x[i]).powi(2)) * (y[i] - a2 * x[i]).powi(2)).sum();
     let a_only = interval(a2, var_a2);
 
-    // A and B: y = A2 x + B2.
+    // A and B, y = A2 x + B2
     let (mut p_a2, mut p_b2) = (a2, 0.0f64);
     let mut cov = [[0.0; 2]; 2];
     for _ in 0..3 {
@@ -280,7 +281,9 @@ fn interval(sq: f64, var: f64) -> Coefficient {
     Coefficient { value: r(sq), lo: r(sq - Z95 * sd), hi: r(sq + Z95 * sd) }
 }
 
-/// All samples of one device and size.
+//---- Monte Carlo runs --------------------------------------------------------
+
+/// Samples of one device and size
 #[derive(Debug, Clone, PartialEq)]
 pub struct SizeRun {
     pub w_um: f64,
@@ -300,7 +303,7 @@ impl SizeRun {
     }
 }
 
-/// Run and read one chunk of samples of one device and size (one ngspice run).
+/// One chunk, one ngspice run
 #[allow(clippy::too_many_arguments)]
 pub fn run_chunk(device: &str, size_idx: usize, seeds: &[u64], kit_root: &Path, pdk_root: &Path, dir: &Path) -> Result<Vec<PairSample>, String> {
     let (w, l) = *SIZES_UM.get(size_idx).ok_or_else(|| format!("no size {size_idx}"))?;
@@ -325,8 +328,7 @@ fn read_chunk(device: &str, size_idx: usize, seeds: &[u64], dir: &Path) -> Resul
     Ok(out)
 }
 
-/// Run the Monte Carlo of one device: every size, `samples` pairs each, in chunks of
-/// CHUNK samples a run, on the pool.
+/// All sizes of one device, on the pool
 pub fn monte_carlo(device: &str, device_idx: usize, samples: usize, kit_root: &Path, pdk_root: &Path, run_root: &Path, workers: usize) -> Result<Vec<SizeRun>, String> {
     if samples < MIN_SAMPLES {
         return Err(format!("{samples} samples per size: the fit needs at least {MIN_SAMPLES}"));
@@ -351,8 +353,9 @@ pub fn monte_carlo(device: &str, device_idx: usize, samples: usize, kit_root: &P
     Ok(out)
 }
 
-/// The kit's mismatch coefficients of one device, read from sg13g2_moslv_mismatch.lib:
-/// (delvto_mm in V*um, factuo_mm in um, dw_mm in m, dl_mm in m).
+//---- kit coefficients --------------------------------------------------------
+
+/// (delvto_mm in V*um, factuo_mm in um, dw_mm in m, dl_mm in m) of one device
 pub fn kit_mismatch(text: &str, device: &str) -> Result<(f64, f64, f64, f64), String> {
     let key = device.replace("sg13_", "sg13g2_");
     let get = |q: &str| -> Result<f64, String> {
@@ -369,7 +372,9 @@ pub fn kit_mismatch(text: &str, device: &str) -> Result<(f64, f64, f64, f64), St
 
 pub const KIT_MISMATCH_FILE: &str = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib";
 
-/// One device's result, as written to data/pelgrom.toml.
+//---- output files ------------------------------------------------------------
+
+/// One device's fit
 #[derive(Debug, Clone, PartialEq)]
 pub struct DeviceFit {
     pub device: String,
@@ -391,8 +396,7 @@ fn coef_toml(s: &mut String, name: &str, c: &Coefficient, unit: &str) {
     let _ = writeln!(s, "{name}_{unit}_ci95 = [{:.4}, {:.4}]", c.lo, c.hi);
 }
 
-/// data/pelgrom.toml: header, run settings, and per device the coefficients with
-/// their intervals and each size's sigma, sample count and seeds.
+/// data/pelgrom.toml
 pub fn toml_text(fits: &[DeviceFit], samples: usize, kit: &super::gmid::KitVersion) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Generated by ibapixelsizer fit-pelgrom (command: ibapixelsizer fit-pelgrom --samples {samples}); do not edit.");
@@ -438,7 +442,7 @@ pub fn toml_text(fits: &[DeviceFit], samples: usize, kit: &super::gmid::KitVersi
     s
 }
 
-/// data/pelgrom_samples.csv: every sample's seed and readings.
+/// data/pelgrom_samples.csv
 pub fn samples_csv(fits: &[DeviceFit]) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Generated by ibapixelsizer fit-pelgrom; do not edit. One row a pair sample.");
@@ -453,7 +457,9 @@ pub fn samples_csv(fits: &[DeviceFit]) -> String {
     s
 }
 
-/// The coefficients the sizer reads from data/pelgrom.toml (pair coefficients).
+//---- coefficients for the sizer ----------------------------------------------
+
+/// Pair coefficients from data/pelgrom.toml
 #[derive(Debug, Clone, PartialEq)]
 pub struct Coefficients {
     pub device: String,
@@ -463,8 +469,8 @@ pub struct Coefficients {
     pub b_beta_pct: f64,
 }
 
-/// Read data/pelgrom.toml's coefficients of one device. A missing file, device or
-/// key, or a value that is not a positive number, is an error naming the file.
+/// A missing file, device or key, or a value that is not a positive number,
+/// is an error naming the file.
 pub fn read_coefficients(text: &str, label: &str, device: &str) -> Result<Coefficients, String> {
     let v: toml::Value = toml::from_str(text).map_err(|e| format!("{label}: {e}"))?;
     let devs = v.get("device").and_then(|d| d.as_array()).ok_or_else(|| format!("{label}: no [[device]]"))?;

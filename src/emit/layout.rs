@@ -1,19 +1,14 @@
-//! Layout of the integrator: a plan of PCell placements (placed by KLayout) and of
-//! everything else (gate contacts, routing, guard rings, the MIM's connections, pin
-//! labels), which gds21 draws around the placed devices.
-//!
-//! Floorplan, bottom up: the NMOS row (M1, M2, SAN, SBN, SRN) inside a ptap guard
-//! ring; a channel of Metal2 tracks, one a net; the PMOS row (MB, SAP, SBP, SRP) in one
-//! NWell inside an ntap ring. Every terminal reaches its track by a Metal3 stub. Cint
-//! lies over all of it: its Metal5 bottom plate (VSS) covers the devices and the G
-//! node; its TopMetal1 top plate (INT) comes down at the left through a Metal5 island.
-//! Rules: "SG13G2 Layout Rules", the sections cited in `crate::tech`.
+//------------------------------------------------------------------------------
+// layout.rs  integrator floorplan, routing and GDS assembly
+//------------------------------------------------------------------------------
 
 use crate::num::fmt_num;
 use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
 use crate::tech::{self, Layer};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use std::collections::BTreeMap;
+
+//---- plan --------------------------------------------------------------------
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -27,7 +22,7 @@ impl Rect {
     pub fn new(x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
-    /// A rectangle of size w x h centred on (cx, cy).
+    /// w x h centred on (cx, cy)
     pub fn centred(cx: i32, cy: i32, w: i32, h: i32) -> Rect {
         Rect::new(cx - w / 2, cy - h / 2, cx + w - w / 2, cy + h - h / 2)
     }
@@ -59,23 +54,25 @@ pub struct Label {
     pub y: i32,
 }
 
-/// One PCell placement.
+/// One PCell placement
 #[derive(Debug, Clone, PartialEq)]
 pub struct Placement {
     pub name: String,
-    /// SG13_dev PCell name: nmos, pmos, cmim.
+    /// SG13_dev PCell: nmos, pmos or cmim
     pub pcell: String,
-    /// PCell parameters as strings, as KLayout takes them.
+    /// Strings, as KLayout takes them
     pub params: Vec<(String, String)>,
     pub x: i32,
     pub y: i32,
     /// The kit PCell's Activ (MOS) or MIM (cmim) box, as this plan predicts it, in the
     /// cell's coordinates; the placed GDS is checked against it.
     pub expect: Rect,
-    /// Predicted Metal1 strips of a MOS (empty for a cmim), in the cell's coordinates.
+    /// Predicted Metal1 strips of a MOS, empty for a cmim
     pub expect_m1: Vec<Rect>,
 }
 
+/// PCell placements for KLayout, and the shapes and labels that gds21 draws
+/// around the placed devices.
 #[derive(Debug, Clone, PartialEq)]
 pub struct LayoutPlan {
     pub cell: String,
@@ -83,7 +80,7 @@ pub struct LayoutPlan {
     pub boxes: Vec<(Layer, Rect)>,
     pub labels: Vec<Label>,
     pub boundary: Rect,
-    /// Named nets whose labels are drawn, for the report.
+    /// Labelled nets, for the report
     pub ports: Vec<String>,
 }
 
@@ -93,21 +90,16 @@ impl LayoutPlan {
     }
 }
 
-// ---------------------------------------------------------------------------------
-// Device templates
+//---- device templates --------------------------------------------------------
 
-/// Metal and via sizes of a terminal's stack from Metal1 (or Metal2) up to Metal3.
-const PAD: i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1 on all sides)
-const M2_PAD_LONG: i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
-/// Metal2 track and Metal3 stub width, and their pitch (Mn.b space 210).
-const TRACK_W: i32 = 290;
-const PITCH: i32 = 500;
-/// Clearance kept between device groups and the rings, and between devices in a row.
-const MARGIN: i32 = 600;
-const DEVICE_GAP: i32 = 600;
-/// Guard-ring Activ and Metal1 width, and its contact pitch.
-const RING_W: i32 = 380;
-const RING_CONT_PITCH: i32 = 500;
+const PAD:             i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1)
+const M2_PAD_LONG:     i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
+const TRACK_W:         i32 = 290; // Metal2 track, Metal3 stub
+const PITCH:           i32 = 500; // tracks and stubs, Mn.b space 210
+const MARGIN:          i32 = 600; // device groups to rings
+const DEVICE_GAP:      i32 = 600; // devices in a row
+const RING_W:          i32 = 380; // guard-ring Activ and Metal1
+const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Term {
@@ -121,21 +113,21 @@ pub enum Term {
 #[derive(Debug, Clone)]
 struct MosTemplate {
     ng: i32,
-
     wf: i32,
     p: i32,
     pmos: bool,
-    /// Added shapes, device-local.
+    /// Terminal shapes
     boxes: Vec<(Layer, Rect)>,
-    /// Stub points: terminal -> (x, y) of its Metal2/Metal3 via, device-local.
+    /// Metal2/Metal3 via per terminal
     stubs: BTreeMap<Term, (i32, i32)>,
-    /// Bounding box of everything the device and its terminal shapes draw.
+    /// Device and terminal extent
     bbox: Rect,
-    /// The source bar, device-local (Metal1), for a strap to a ring.
+    /// Metal1 source bar
     source_bar: Rect,
 }
 
 fn mos_template(d: &Device) -> Result<MosTemplate, String> {
+    // finger sizes and grid checks
     let w = d.param("w").ok_or_else(|| format!("{}: no w", d.name))?;
     let l = d.param("l").ok_or_else(|| format!("{}: no l", d.name))?;
     let ng = d.param("ng").ok_or_else(|| format!("{}: no ng", d.name))?;
@@ -164,6 +156,8 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     }
     let p = l_nm + 380; // strip pitch of the kit's PCell
     let wf = wf_nm;
+
+    // strip and gate centres, stub points
     let strip_cx = |k: i32| 150 + k * p;
     let gate_cx = |k: i32| 340 + k * p + l_nm / 2;
     let mut boxes: Vec<(Layer, Rect)> = Vec::new();
@@ -175,7 +169,7 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     let y_gate = wf + 330;
     let y_src = -310;
 
-    // Sources: even strips down to a Metal1 bar under the device.
+    // sources: even strips to a Metal1 bar below
     let last_src = if ng % 2 == 0 { ng } else { ng - 1 };
     for k in (0..=ng).step_by(2) {
         boxes.push((tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, 0)));
@@ -189,7 +183,7 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     boxes.push((tech::METAL1, source_bar));
     boxes.push((tech::VIA1, Rect::centred(x_s, y_src, tech::VIA_SIZE, tech::VIA_SIZE)));
 
-    // Drains: odd strips, a Via1 on each, joined on Metal2.
+    // drains: odd strips joined on Metal2
     let drains: Vec<i32> = (1..=ng).step_by(2).map(strip_cx).collect();
     for &cx in &drains {
         boxes.push((tech::METAL1, Rect::centred(cx, y_mid, PAD, PAD)));
@@ -202,8 +196,7 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
         ));
     }
 
-    // Gates: a GatPoly bar over the gate ends with a Cont on each gate, a Metal1 bar on
-    // the contacts (Cnt.d, Cnt.e, M1.c1), and a Via1 at the gate's stub.
+    // gates: GatPoly bar, Cont on each gate, Metal1 bar (Cnt.d, Cnt.e, M1.c1)
     let g_first = gate_cx(0);
     let g_last = gate_cx(ng - 1);
     let poly_x0 = (340).min(g_first - 150).min(x_g - 200);
@@ -251,8 +244,7 @@ impl MosTemplate {
     }
 }
 
-// ---------------------------------------------------------------------------------
-// Rings
+//---- guard rings and via stacks ----------------------------------------------
 
 /// A closed guard ring of Activ with contacts and Metal1 around `inner` (the ring's
 /// inner edge). `ptap`: pSD over it (substrate tie); otherwise an NWell tie.
@@ -273,7 +265,7 @@ fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
             boxes.push((tech::PSD, s.grow(tech::PSD_ENC_PACT_PWELL)));
         }
     }
-    // Contacts: along each side's centre line, clear of the corners by 300 nm.
+    // contacts on the centre lines, 300 nm clear of corners
     let c = tech::CONT_SIZE;
     let half = RING_W / 2;
     let along = |from: i32, to: i32, fixed: i32, horizontal: bool, boxes: &mut Vec<(Layer, Rect)>| {
@@ -301,7 +293,7 @@ fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
     outer
 }
 
-/// A stack of vias and pads from Metal(from) to Metal(to) at (x, y); levels 1..5.
+/// Via stack, Metal(from) to Metal(to), levels 1..5
 fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<(Layer, Rect)>) {
     let metals = [tech::METAL1, tech::METAL2, tech::METAL3, tech::METAL4, tech::METAL5];
     let vias = [tech::VIA1, tech::VIA2, tech::VIA3, tech::VIA4];
@@ -319,8 +311,7 @@ fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<(Layer, Rec
     }
 }
 
-// ---------------------------------------------------------------------------------
-// The integrator plan
+//---- integrator plan ---------------------------------------------------------
 
 /// Channel tracks, bottom up: NMOS-only nets, then the nets both rows share, then
 /// PMOS-only nets; the quiet bias nets VCAS and VB sit between the clocks and D/INT.
@@ -393,12 +384,17 @@ fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32
     Ok(out)
 }
 
-/// Plan the integrator's layout from its sized cell.
+/// Bottom up: the NMOS row in a ptap ring, a channel of Metal2 tracks (one a
+/// net, reached by Metal3 stubs) and the PMOS row in an ntap ring inside one
+/// NWell. Cint lies over all of it. Its Metal5 VSS plate covers the devices and
+/// G, and its TopMetal1 INT plate comes down at the left through a Metal5 island.
 pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let find = |n: &str| cell.devices.iter().find(|d| d.name == n).ok_or_else(|| format!("integrator: no device {n}"));
     let nrow: Vec<&Device> = ["M1", "M2", "SAN", "SBN", "SRN"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
     let prow: Vec<&Device> = ["MB", "SAP", "SBP", "SRP"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
     let cint = find("Cint")?;
+
+    // model checks
     for d in &nrow {
         if d.model != MODEL_NMOS {
             return Err(format!("integrator: {} must be {MODEL_NMOS}", d.name));
@@ -413,8 +409,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
         return Err(format!("integrator: Cint must be {MODEL_CMIM}"));
     }
 
-    // Vertical frame: the NMOS row's Activ bottoms at y = 0. Templates first, to know
-    // the row's extent.
+    // vertical frame, NMOS Activ bottom at y = 0
     let ntemps: Vec<MosTemplate> = nrow.iter().map(|d| mos_template(d)).collect::<Result<_, _>>()?;
     let ptemps: Vec<MosTemplate> = prow.iter().map(|d| mos_template(d)).collect::<Result<_, _>>()?;
     let n_lo = ntemps.iter().map(|t| t.bbox.y0).min().unwrap();
@@ -438,13 +433,12 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let prow_y = ntap_inner_y0 + MARGIN - p_lo;
     let ntap_inner_y1 = prow_y + p_hi + MARGIN;
 
-    // Horizontal frame: the left zone holds the pins and the INT landing; the rows
-    // start after it.
+    // horizontal frame, pins and INT landing at the left
     let left_zone = 2400;
     let row_x0 = left_zone + RING_W + MARGIN;
 
     let nplaced = place_row(&nrow, row_x0, 0, &[], &track_y, true)?;
-    // Stubs of the NMOS row, as drawn, for the PMOS row to keep clear of.
+    // NMOS stubs for the PMOS row to avoid
     let mut avoid = Vec::new();
     for pm in &nplaced {
         for term in [Term::D, Term::G, Term::S] {
@@ -464,7 +458,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let p_right = pplaced.iter().map(|p| p.x + p.t.bbox.x1).max().unwrap();
     let right = n_right.max(p_right);
 
-    // Devices, their terminal shapes and stubs.
+    // devices, terminal shapes and stubs
     let mut stub_spans: Vec<(i32, i32, i32, String)> = Vec::new();
     for pm in nplaced.iter().chain(pplaced.iter()) {
         let params = vec![
@@ -509,7 +503,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
             }
         }
     }
-    // Stubs of the two rows must keep a pitch where their spans meet.
+    // stub pitch where the rows' spans meet
     for (i, a) in stub_spans.iter().enumerate() {
         for b in &stub_spans[i + 1..] {
             let overlap = a.1 - TRACK_W <= b.2 && b.1 <= a.2 + TRACK_W;
@@ -519,8 +513,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
         }
     }
 
-    // Rings. The ptap ring closes around the NMOS row; the ntap ring around the PMOS
-    // row, inside one NWell.
+    // guard rings
     let ring_x0 = left_zone;
     let ring_x1 = right + MARGIN;
     let ptap_inner = Rect::new(ring_x0 + RING_W, ptap_inner_y0, ring_x1, ptap_inner_y1);
@@ -528,7 +521,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let ntap_inner = Rect::new(ring_x0 + RING_W, ntap_inner_y0, ring_x1, ntap_inner_y1);
     let ntap_outer = ring(ntap_inner, false, &mut boxes);
     boxes.push((tech::NWELL, ntap_outer.grow(tech::NW_ENC_NTIE + 60)));
-    // Supply pins on the rings, at their left sides.
+    // supply pins, left side of the rings
     let vss_at = (ptap_outer.x0 + RING_W / 2, (ptap_outer.y0 + ptap_outer.y1) / 2);
     let vdd_at = (ntap_outer.x0 + RING_W / 2, (ntap_outer.y0 + ntap_outer.y1) / 2);
     for (name, (x, y)) in [("VSS", vss_at), ("VDD", vdd_at)] {
@@ -538,7 +531,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
         labels.push(Label { layer: tech::METAL1_TEXT, text: name.into(), x, y });
     }
 
-    // Channel tracks: from the left edge to the last stub, each with its pin.
+    // channel tracks, left edge to last stub
     let pin_x0 = 0;
     for n in TRACKS.iter() {
         let ty = track_y[*n];
@@ -599,7 +592,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     boxes.push((tech::VIA4, Rect::centred(ix, iy, tech::VIA_SIZE, tech::VIA_SIZE)));
     via_stack(ix, iy, 2, 4, &mut boxes);
 
-    // VSS: stacks from the ptap ring's top side up to the plate, where no stub passes.
+    // VSS stacks, ptap ring to plate, clear of stubs
     let ring_top_y = ptap_outer.y1 - RING_W / 2;
     let mut vss_stacks = 0;
     let mut x = ptap_outer.x0 + 1000;
@@ -618,14 +611,14 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
         return Err(format!("integrator: only {vss_stacks} VSS stacks to the Cint plate found room"));
     }
 
-    // Boundary: everything drawn, on the grid.
+    // boundary on the grid
     let mut bb = ntap_outer.grow(tech::NW_ENC_NTIE + 60).union(&ptap_outer.grow(tech::PSD_ENC_PACT_PWELL));
     bb = bb.union(&plate).union(&tm1).union(&Rect::new(pin_x0, bb.y0, pin_x0 + 1, bb.y1));
     for (_, r) in &boxes {
         bb = bb.union(r);
     }
     let boundary = Rect::new(tech::snap(bb.x0 - 5), tech::snap(bb.y0 - 5), tech::snap_up(bb.x1), tech::snap_up(bb.y1));
-    // Move everything so the boundary starts at (0, 0).
+    // origin at the boundary's corner
     let (dx, dy) = (-boundary.x0, -boundary.y0);
     let boxes: Vec<(Layer, Rect)> = boxes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
     let labels: Vec<Label> = labels.into_iter().map(|mut l| { l.x += dx; l.y += dy; l }).collect();
@@ -652,9 +645,9 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     Ok(LayoutPlan { cell: cell.name.clone(), placements, boxes, labels, boundary, ports })
 }
 
-// ---------------------------------------------------------------------------------
-// GDS
+//---- GDS ---------------------------------------------------------------------
 
+// Fixed dates keep the GDS byte-identical between runs.
 fn fixed_dates() -> gds21::GdsDateTimes {
     let t = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
     gds21::GdsDateTimes { modified: t, accessed: t }
@@ -675,7 +668,7 @@ fn boundary_elem(layer: Layer, r: &Rect) -> GdsElement {
     })
 }
 
-/// Bounding box of one layer's boundaries in a struct (no hierarchy).
+/// Boundaries on one layer, flat
 fn layer_boxes(s: &GdsStruct, layer: Layer) -> Vec<Rect> {
     let mut out = Vec::new();
     for e in &s.elems {
@@ -728,14 +721,15 @@ pub fn check_placed(plan: &LayoutPlan, lib: &GdsLibrary) -> Result<(), String> {
     Ok(())
 }
 
-/// The routed library: the devices' cells, and the top cell with the device
-/// references and everything the plan draws.
+/// Device cells and the routed top cell
 pub fn routed_library(plan: &LayoutPlan, devices: &GdsLibrary) -> Result<GdsLibrary, String> {
     check_placed(plan, devices)?;
     let top_name = plan.devices_cell();
     let mut lib = GdsLibrary::new(plan.cell.clone());
     lib.units = devices.units.clone();
     lib.dates = fixed_dates();
+
+    // device cells by name
     let mut names: Vec<&GdsStruct> = devices.structs.iter().filter(|s| s.name != top_name).collect();
     names.sort_by(|a, b| a.name.cmp(&b.name));
     for s in names {
@@ -743,6 +737,8 @@ pub fn routed_library(plan: &LayoutPlan, devices: &GdsLibrary) -> Result<GdsLibr
         s.dates = fixed_dates();
         lib.structs.push(s);
     }
+
+    // top cell: references, shapes and labels
     let dtop = devices.structs.iter().find(|s| s.name == top_name).unwrap();
     let mut top = GdsStruct::new(plan.cell.clone());
     top.dates = fixed_dates();

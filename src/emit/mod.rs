@@ -1,4 +1,6 @@
-//! Emitters: SPICE netlists, the KLayout placement script and the routed GDS.
+//------------------------------------------------------------------------------
+// mod.rs  netlist, placement script and GDS emitters
+//------------------------------------------------------------------------------
 
 pub mod klayout;
 pub mod layout;

@@ -1,42 +1,29 @@
-* case1a_servo_integrator.sp -- second review, case 1 (a): the G servo as planned.
-*
-* What it shows: the small-signal loop of the plan's G servo (architecture,
-* section 2, DC operating point): input -> electrode (Rs, Ce) -> G; G has C_G to
-* ground and R_ps to the servo output S; the held output is OUT = Gint*V(G);
-* the servo is an ideal integrator S = -(OUT - V_rst)/(s*Ti).
-* Two slow poles: the closed-loop denominator is s^2*R*Ct*Ti + s*Ti + Gint,
-* Ct = Ce + C_G (the electrode series R adds a small s term, see zeta_rs).
-* Printed per variant: natural frequency and damping from that denominator
-* (equations; zeta_rs adds the electrode's series R: + w0*Rs*Ce/2), the Ti that
-* puts f0 at 1 Hz and the Ti that gives zeta = 0.707, the low band edge (AC
-* run, -3.01 dB = 1/sqrt(2) of the 100 kHz gain) and the peaking (narrow AC
-* run), the damping read back from the simulated peak, and the phase margin
-* with a pure frame delay Td = 4 us (broken loop through a lossless line, AC
-* run; equation 1/(w*R*Ct) + w*Rs*Ce - w*Td rad at the crossing).
-* Variants: rev = the reviewer's reading (all of the capacitance at G is 1 pF);
-* elec = the electrode model of the input spec ([electrode]: 2000 pF,
-* 20 kohm) plus C_G = 1 pF.  Ti: sc = 100:1 switched capacitor at T_f = 4 us
-* (0.4 ms); gm = 1 nA transconductor into 0.5 pF (gm = I/(n*UT), n = 1.5,
-* UT = 25.9 mV at 27 C: 19.4 us).
-* Ideal elements only: a study deck, not a signed-off cell.
-* Run: ngspice -b case1a_servo_integrator.sp
+* integrator servo with an integrating error stage
+*-------------------------------------------------------------------------------
+* case1a_servo_integrator.sp  servo with two slow poles
+*-------------------------------------------------------------------------------
 
+*---- loop parameters ----------------------------------------------------------
 .param rps=1e11 rs=20k gint=54 td=4u
 
-* One loop with its broken-loop twin; ce, cg, ti per variant.
+*---- servo loop and broken-loop twin ------------------------------------------
 .subckt servo_int in out ts r params: ce=2000p cg=1p ti=0.4m
-* closed loop, input to held output
+* electrode and G node
 RS  in e {rs}
 CE  e g {ce}
 CG  g 0 {cg}
 RPS g s {rps}
 EG  out 0 g 0 {gint}
-* ideal inverting integrator: current gm*V(out) out of s into CS = Ti*gm, gm = 1 S
+* ideal inverting integrator
+* A 1 S transconductance drives CS, so the value of CS in farads is Ti in
+* seconds. RL only gives node s a DC path.
 GI  s 0 out 0 1
 CS  s 0 {ti}
 RL  s 0 1e15
-* broken loop: test source at ts (the servo output), frame delay td, return r.
-* L = V(r)/V(ts); the loop closes with r = ts, so PM = arg(L) at |L| = 1.
+* broken loop
+* The loop is driven at ts (the servo output) and returns at r. The phase
+* margin is the phase of V(r)/V(ts) where its magnitude is 1. The matched 50 ohm
+* line adds the frame delay td and halves the signal, which EG2 makes up.
 RS2 eb 0 {rs}
 CE2 eb g2 {ce}
 CG2 g2 0 {cg}
@@ -50,20 +37,24 @@ CS2 r 0 {ti}
 RL2 r 0 1e15
 .ends
 
+*---- sources and variants -----------------------------------------------------
 VIN in 0 dc 0 ac 1
 VT  ts 0 dc 0 ac 1
+* rev is 1 pF at G, elec is the electrode plus C_G
+* sc is Ti = 0.4 ms, gm is Ti = 19.4 us
 Xrev_sc  in out_rev_sc  ts r_rev_sc  servo_int ce=1p    cg=0  ti=0.4m
 Xrev_gm  in out_rev_gm  ts r_rev_gm  servo_int ce=1p    cg=0  ti=19.4u
 Xelec_sc in out_elec_sc ts r_elec_sc servo_int ce=2000p cg=1p ti=0.4m
 Xelec_gm in out_elec_gm ts r_elec_gm servo_int ce=2000p cg=1p ti=19.4u
 
+*---- analysis -----------------------------------------------------------------
 .options reltol=1e-6 abstol=1e-18
 .control
 set num_threads=1
-* -3 dB edge (against the 100 kHz gain) and the loop's crossing and phase margin
+* band edge and phase margin
 ac dec 2000 1e-4 1e5
 foreach var rev_sc rev_gm elec_sc elec_gm
-  * equations from the denominator s^2*R*Ct*Ti + s*Ti + Gint
+  * equations from the denominator
   let ct = @c.x{$var}.ce[capacitance] + @c.x{$var}.cg[capacitance]
   let rct = @r.x{$var}.rps[resistance] * ct
   let tiv = @c.x{$var}.cs[capacitance]
@@ -84,10 +75,12 @@ foreach var rev_sc rev_gm elec_sc elec_gm
   echo "servo_int_{$var}.ti_zeta0707_s = $&ti_damp"
   echo "servo_int_{$var}.f_low_eq_hz = $&flow_eq"
   echo "servo_int_{$var}.peak_eq_db = $&pk_eq"
+  * edge against the 100 kHz gain
   let gdb = vdb(out_{$var})
   let ref = gdb[length(gdb) - 1]
   let lev = ref - 10 * log10(2)
   meas ac flow when vdb(out_{$var})=lev rise=1
+  * crossing and phase margin
   meas ac fc when vdb(r_{$var})=0 fall=1
   meas ac pmr find vp(r_{$var}) when vdb(r_{$var})=0 fall=1
   let pm = pmr * 180 / pi
@@ -99,7 +92,8 @@ foreach var rev_sc rev_gm elec_sc elec_gm
   echo "servo_int_{$var}.pm_td4us_eq_deg = $&pm_eq"
   echo "servo_int_{$var}.gain_100k_db = $&ref"
 end
-* peaking: a narrow linear sweep around each f0 (the peak is 2*zeta*f0 wide)
+* peaking around each f0
+* The peak is only 2*zeta*f0 wide, which needs a narrow linear sweep.
 foreach var rev_sc rev_gm elec_sc elec_gm
   setplot ac1
   let ct = @c.x{$var}.ce[capacitance] + @c.x{$var}.cg[capacitance]

@@ -1,35 +1,31 @@
-* case1b_servo_proportional.sp -- second review, case 1 (b): the proposed fix.
-*
-* What it shows: the G servo of case 1 with the integrator replaced by a
-* proportional error stage S = -Ap*(OUT - V_rst), so one slow pole is left:
-* f_low = (1 + Gint*Ap)/(2*pi*R*Ct), Ct = Ce + C_G.  Printed: f_low from an AC
-* run and from that equation, the largest Ap with f_low < 1 Hz for the given
-* R*Ct, the least R*Ct for the given Ap, the phase margin with a 4 us frame
-* delay (broken loop through a lossless line), and the DC residue of a 5 mV
-* input-referred offset (an .op run; equation Vos/(1 + Gint*Ap) at G,
-* Gint*Vos/(1 + Gint*Ap) at OUT).
-* Variants: rev = the reviewer's reading (all of the capacitance at G is 1 pF,
-* R = 1e11 ohm); elec = the electrode model of the input spec
-* ([electrode]: 2000 pF, 20 kohm) plus C_G = 1 pF.  ap0: no loop gain;
-* ap10: Ap = 10; apmax: the Ap that puts f_low at 1 Hz.
-* Ideal elements only: a study deck, not a signed-off cell.
-* Run: ngspice -b case1b_servo_proportional.sp
+* G servo with a proportional error stage
+*-------------------------------------------------------------------------------
+* case1b_servo_proportional.sp  servo with one slow pole
+*-------------------------------------------------------------------------------
 
+*---- loop parameters ----------------------------------------------------------
 .param rps=1e11 rs=20k gint=54 td=4u vos=5m
 .param twopi = 6.283185307179586
+* gain that puts the elec edge at 1 Hz
 .param apmax_elec = {(twopi*rps*2001p - 1)/gint}
 
+*---- servo loop and broken-loop twin ------------------------------------------
 .subckt servo_p in out ts r params: ce=2000p cg=1p ap=10
-* closed loop, input to held output; VOS is the input-referred offset at G
+* electrode and G node
 RS  in e {rs}
 CE  e g {ce}
 CG  g 0 {cg}
 RPS g s {rps}
+* input-referred offset at G
 VOS gx g dc {vos}
 EG  out 0 gx 0 {gint}
-* proportional error stage (V_rst = 0 in this small-signal model)
+* proportional error stage
+* V_rst is 0 in this small-signal model.
 EP  s 0 out 0 {-ap}
-* broken loop: test source at ts, frame delay td, return r; PM = arg(V(r)/V(ts)) at |L| = 1
+* broken loop
+* The loop is driven at ts and returns at r. The phase margin is the phase of
+* V(r)/V(ts) where its magnitude is 1. The matched 50 ohm line adds the frame
+* delay td and halves the signal, which EG2 makes up.
 RS2 eb 0 {rs}
 CE2 eb g2 {ce}
 CG2 g2 0 {cg}
@@ -41,16 +37,21 @@ RD2 d2 0 50
 EP2 r 0 d2 0 {-ap}
 .ends
 
+*---- sources and variants -----------------------------------------------------
 VIN in 0 dc 0 ac 1
 VT  ts 0 dc 0 ac 1
+* rev is 1 pF at G, elec is the electrode plus C_G
+* apmax puts the edge at 1 Hz
 Xrev_ap0    in out_rev_ap0    ts r_rev_ap0    servo_p ce=1p    cg=0  ap=0
 Xrev_ap10   in out_rev_ap10   ts r_rev_ap10   servo_p ce=1p    cg=0  ap=10
 Xelec_ap10  in out_elec_ap10  ts r_elec_ap10  servo_p ce=2000p cg=1p ap=10
 Xelec_apmax in out_elec_apmax ts r_elec_apmax servo_p ce=2000p cg=1p ap={apmax_elec}
 
+*---- analysis -----------------------------------------------------------------
 .options reltol=1e-6 abstol=1e-18
 .control
 set num_threads=1
+* DC residue of the offset
 op
 foreach var rev_ap0 rev_ap10 elec_ap10 elec_apmax
   let ap = abs(@e.x{$var}.ep[gain])
@@ -67,6 +68,7 @@ foreach var rev_ap0 rev_ap10 elec_ap10 elec_apmax
   echo "servo_p_{$var}.err_g_uv = $&res_g"
   echo "servo_p_{$var}.err_g_eq_uv = $&res_g_eq"
 end
+* band edge against its equation
 ac dec 2000 1e-5 1e5
 foreach var rev_ap0 rev_ap10 elec_ap10 elec_apmax
   let ap = abs(@e.x{$var}.ep[gain])
@@ -85,6 +87,7 @@ foreach var rev_ap0 rev_ap10 elec_ap10 elec_apmax
   echo "servo_p_{$var}.ap_max_1hz = $&ap_max"
   echo "servo_p_{$var}.rct_min_1hz_s = $&rct_min"
 end
+* crossing and phase margin
 foreach var elec_ap10 elec_apmax
   meas ac fc when vdb(r_{$var})=0 fall=1
   meas ac pmr find vp(r_{$var}) when vdb(r_{$var})=0 fall=1

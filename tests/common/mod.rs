@@ -1,8 +1,14 @@
-//! Helpers shared by the integration tests.
+//------------------------------------------------------------------------------
+// mod.rs  helpers shared by the integration tests
+//------------------------------------------------------------------------------
+
+// Each test crate uses a part of these helpers.
 #![allow(dead_code)]
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+
+//---- paths -------------------------------------------------------------------
 
 pub fn bin() -> &'static str {
     env!("CARGO_BIN_EXE_ibapixelsizer")
@@ -12,7 +18,7 @@ pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// A fresh, empty folder under the cargo target's test folder.
+// fresh empty folder under the target's test folder
 pub fn scratch(name: &str) -> PathBuf {
     let d = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
     let _ = std::fs::remove_dir_all(&d);
@@ -24,7 +30,13 @@ pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
-/// Run the tool in the project's root with PDK_ROOT set.
+pub fn p(path: &Path) -> &str {
+    path.to_str().unwrap()
+}
+
+//---- running the tool --------------------------------------------------------
+
+// in the project root, with PDK_ROOT set
 pub fn run(args: &[&str]) -> Output {
     Command::new(bin())
         .args(args)
@@ -43,11 +55,9 @@ pub fn ok(out: &Output) {
     );
 }
 
-pub fn p(path: &Path) -> &str {
-    path.to_str().unwrap()
-}
+//---- default sizes -----------------------------------------------------------
 
-/// The sizes of the default spec, from the committed tables and Pelgrom fit.
+// default spec, committed tables and Pelgrom fit
 pub fn sized_default() -> ibapixelsizer::size::Sizes {
     use ibapixelsizer::size;
     let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();

@@ -1,0 +1,306 @@
+=============================
+ibapixelsizer: review table
+=============================
+
+1. Findings
+===========
+
+The pixel's plan was read four times before and during the first steps of the
+work ("ibapixelsizer: design review"). Each finding is a case in which a row of
+the specification could fail or pass wrongly. The table below gives, for every
+finding, the failing case, its severity, the fix in the plan or the reason for
+none, the test or run that covers it and its state in this repository. A
+finding is closed only when its test or run passes. Every open item is a row of
+signoff/pending, named here by its key.
+
+Severity is *high* where a binding row of the specification could pass on a
+pixel that does not meet it, or fail on one that does. It is *medium* where a
+check or figure is weakened but a binding row still guards the pixel, and
+*low* where only the plan's bookkeeping is affected.
+
+.. list-table:: Findings of the plan's readings
+   :header-rows: 1
+   :widths: 6 30 7 25 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state today
+   * - D1
+     - Cint was reset only while SA and SB overlapped (2 x 10 ns), which left
+       26% to 65% of the last frame on Cint, and SS sampled during the overlap,
+       so Chold took V_rst.
+     - high
+     - SR resets INT to V_rst only while SA is open, SB is D's make-before-break
+       dump path and SS opens before SB closes. The sizer prints the timing
+       table.
+     - cft testbench (reset residue below 0.1%, sample before reset) and the
+       fault ss_past_sb on gain_model
+     - Partly built. SR and SB are transmission gates in the integrator, and the
+       sizer prints Ron(SR) of at most 31.02 kOhm (run: ``make``, stage
+       ``size``). Open in ibapix:bench:cft, ibapix:sizer:timing_table and
+       ibapix:fault:ss_past_sb.
+   * - D2
+     - The pseudo-resistor from G to the output pinned the output at
+       V_GS(M1), 0.07 V to 0.18 V, with M2 in triode and the FVF input out of
+       range.
+     - high
+     - The servo senses the held sample against V_rst and drives G through the
+       pseudo-resistor. V_rst comes from a replica inside every device's
+       saturation range, and the sizer prints the headroom per corner.
+     - the sizer's headroom table at six corners and cft.vds_min_mv of at
+       least 100 mV on the extracted pixel
+     - Open in ibapix:sizer:headroom, ibapix:cell:pixel and pixel:spec:m1_sat.
+   * - D3
+     - The servo's time constant of at least 159 ms is 2e5 frames, so no
+       testbench can wait for it, and a 1.6 mV error at G reads as -30 dB of
+       crosstalk.
+     - high
+     - Each clocked testbench runs a secant search for the periodic steady
+       state, starts with .ic on G, prints its drift with a failing bound and
+       takes the tone run minus the quiet run.
+     - a testbench test with a planted 2 mV offset at G, with and without the
+       search
+     - Open in ibapix:check:steady_state.
+   * - D4
+     - Extraction renumbers the devices and no port carried I(M1), so m1_on
+       could neither be measured nor fail.
+     - medium
+     - M1's source has its own pin (S1), the M1-M2 net (D1) and D are
+       labelled, and the locked rows m1_on and m1_sat hold the figures.
+     - the fault overlap_gap on m1_sat, with the clean copy passing both rows
+     - Partly built. S1 and D1 are labelled ports of the integrator, and LVS
+       matches all 16 ports (run: ``signoff run signoff/pixel.toml``, group
+       lvs). Open in ibapix:bench:cft and ibapix:fault:overlap_gap.
+   * - D5
+     - Settling and crosstalk share one budget of 6.9 tau. At ss_45 the plan
+       gave 1003 ns and a residue of -59.8 dB, and more current would cost
+       row 1.
+     - high
+     - tau is set from row 4 at ss_45 with the least bias current, rows 5 and
+       1 are checked at ss_45 and ff_45, and slew is removed by a line
+       precharge or a current boost.
+     - the sizer's printed budget and the settle and xtalk testbenches at six
+       corners
+     - Open in ibapix:sizer:budget, ibapix:bench:settle and
+       ibapix:bench:xtalk.
+   * - D6
+     - The PMOS FVF's linear range is 0.46 V to 0.74 V at tt and only 0.58 V to
+       0.69 V common to six corners, and a clipped FVF still settles.
+     - medium
+     - The sizer prints the range per corner and places V_rst within it, the
+       settle testbench prints the FVF gain at both ends of the step, and SM
+       is a PMOS or a transmission gate.
+     - settle.fvf_gain_min of at least 0.95 at six corners
+     - Open in ibapix:cell:sampler, ibapix:sizer:fvf_range and
+       ibapix:view:fvf_choice.
+   * - D7
+     - A 1:1 local mirror puts I(MB) into each pixel twice (3.2 µA, row 1
+       fails at tt), and a plain k:1 mirror multiplies the reference's noise
+       by k.
+     - high
+     - A k:1 (k of at least 5) common-centroid mirror with a filtered gate.
+       The reference branch, the biasgen's share and the servo count in row 1.
+     - the supply testbench with N pixels and the biasgen, and the reference
+       term in the noise trace
+     - Open in ibapix:cell:biasgen, ibapix:sizer:bias_mirror and
+       ibapix:bench:supply.
+   * - D8
+     - A trnoise second method of the noise does not repeat and needs 14 ms to
+       31 ms of transient.
+     - medium
+     - A coherent multitone through the clocked pixel gives the sampled
+       transfer, and the .noise density folded through it must agree within
+       20%.
+     - the one-point comparison in the noise testbench
+     - Open in ibapix:bench:noise.
+   * - D9
+     - Rows 3 and 4 are ratios, so a pixel whose gain fell a hundredfold passes
+       both.
+     - high
+     - The locked row gain_model holds the measured gain to the sizer's
+       prediction within 0.8 to 1.25, and the ac and noise testbenches use the
+       reset's conductance Cint/T_int.
+     - gain_model at six corners, the fault ss_past_sb, and ac.gain_1k against
+       gain.gain within 5%
+     - Open in pixel:spec:gain_model. The sizer prints G_int = 76 (run:
+       ``make``, stage ``size``), the prediction that gain_model will hold.
+   * - D10
+     - The plan's compute caps summed to 37 minutes on 2 cores before DRC, LVS,
+       extraction and five faults.
+     - medium
+     - Budgets come from measured costs recorded per issue, and each fault
+       points at the cheapest row that catches it.
+     - the wall time of .ci/run on 2 cores in each issue's closing note
+     - Running. Section 3 gives the recorded costs.
+   * - R2-1
+     - An integrating servo behind the pseudo-resistor gives two slow poles.
+       With the 2 nF electrode the corner is 4.1 Hz with 58 dB of peaking, and
+       a bench of 1 ms from a searched equilibrium cannot show it.
+     - high
+     - A proportional error stage with no integrator leaves one slow pole,
+       f_low = (1 + G_int A_p)/(2 pi R_ps C_G), printed per corner. The locked
+       rows band_low, band_high and band_peak judge the ac testbench.
+     - the ac testbench at six corners and the sizer's printed f_low and phase
+       margin
+     - Not built. The case held in the study of section 2. Open in
+       pixel:spec:band_low, pixel:spec:band_high, pixel:spec:band_peak,
+       ibapix:bench:ac, ibapix:sizer:headroom and ibapix:cell:pixel.
+   * - R2-2
+     - With v_final read at the end of the 1 µs slot, an output with tau =
+       300 ns reads 992 ns and passes, although it settles in 2072 ns.
+     - high
+     - v_final comes from a companion run with SM closed for at least 10 µs and
+       30 tau, and t_settle is the last time the slot leaves the 0.1% band.
+     - the measurement's RC fixture (tau = 300 ns reads 2072 +- 1 ns and
+       fails row 5)
+     - Not built. The case held in the study of section 2. Open in
+       ibapix:check:settle_measure and ibapix:bench:settle.
+   * - R3-1
+     - Four of the specification's five faults were missing from the plan,
+       so nothing would build them.
+     - high
+     - The five faults head the plan's fault table, each with the row or check
+       that must catch it. A survivor stays listed with its figure.
+     - each fault's entry in signoff/pixel.toml, added with its part
+     - Listed. All ten faults of the plan that are not built are pending rows
+       (ibapix:fault:*). The fault trace_entry_dropped is built and caught
+       (run: ``signoff run signoff/pixel.toml``, group faults).
+   * - R3-2
+     - The trnoise check of sampled kT/C noise had been dropped from the plan.
+     - medium
+     - trnoise is kept as a statistical check in ``make test`` within 15%,
+       with an estimate spread below 3%.
+     - the trnoise check's test on the static case
+     - Open in ibapix:check:trnoise_ktc.
+   * - R3-3
+     - Only the gain had a prediction row, so the predictions of gm, noise and
+       sigma went unchecked and a swapped table would not be seen.
+     - high
+     - Locked rows gm_model (0.9 to 1.1) and noise_model (0.8 to 1.25),
+       check-sizes on every sized device, and the sigma comparison from
+       signoff's report (0.67 to 1.5).
+     - the fault tables_swapped on check-sizes and the two rows at six corners
+     - Open. The two rows are in the lock and in pixel:spec:gm_model and
+       pixel:spec:noise_model. Open in ibapix:check:check_sizes,
+       ibapix:check:sigma and ibapix:fault:tables_swapped.
+   * - R3-4
+     - The next release was not on the pending list.
+     - low
+     - One pending row for each part of the next release.
+     - signoff/pending
+     - Listed in ibapix:next:bias_region, ibapix:next:local_biasgen,
+       ibapix:next:tree_supply, ibapix:next:mode_switch and ibapix:next:proof.
+   * - R4-1
+     - M1 of 20/4 µm with MB of 2/20 µm sits at 4.5 µVrms to 4.8 µVrms, and its
+       quartered copy at 7.1 µVrms to 7.6 µVrms still meets row 2.
+     - medium
+     - The sizing objective takes the least area per device with a margin of at
+       least 20% at the worst corner. A probe gives M1 of 10/4 µm at 6.3 µVrms
+       to 6.8 µVrms and 10.6 µVrms to 11.4 µVrms quartered. The design is
+       never weakened to catch a fault.
+     - the fault's entry on the noise row
+     - Open in ibapix:fault:m1_w_quartered and ibapix:sizer:objective.
+   * - R4-2
+     - A 5:1 mirror of 0.4/20 µm units reads 1.09% and 2.39% when its area is
+       cut fourfold, under the 3% of row 3.
+     - medium
+     - The sizer prints the cut copy's predicted sigma. A survivor is a listed
+       miss with its figure.
+     - the fault's entry on row 3
+     - Open in ibapix:fault:mirror_area_cut.
+   * - R4-3
+     - A netlist-only bypass of the cascode leaves M2 in the layout, and
+       crosstalk barely moves. M1's own output resistance halves the gain.
+     - high
+     - The patch acts on the cell description, so netlist and layout follow,
+       and a second entry points at gain_model.
+     - the entries cascode_bypassed and cascode_bypassed_gain
+     - Open in ibapix:fault:cascode_bypassed and
+       ibapix:fault:cascode_bypassed_gain.
+   * - R4-4
+     - The kit draws W with 4 nm of random error per device. A/sqrt(WL) on
+       square pairs predicts 0.49% for a mirror that measures 1.09%.
+     - high
+     - Fit sigma^2 = A^2/(WL) + (sigma_W/W)^2 + (sigma_L/L)^2 on narrow, short
+       and square pairs, against delvto_mm, dw and dl of the kit.
+     - the refit's test against the kit file and the sigma comparison at six
+       corners
+     - Open in ibapix:char:pelgrom_wl and ibapix:sizer:gain_spread. The
+       present fit uses square pairs only (doc/pelgrom.md).
+   * - R4-5
+     - signoff runs a samples row at the typical corners unless the row names
+       its corners, so row 3 was judged at two of six.
+     - high
+     - The locked gain_spread row names all six corners, and the Monte Carlo
+       with its fault has 12 minutes on 2 cores.
+     - signoff's row 3 at six corners and its recorded cost
+     - The lock names the six corners (signoff's lock check passes). The row
+       is open in pixel:spec:gain_spread.
+
+2. Cases of the second reading
+==============================
+
+Findings R2-1 and R2-2 were filed as cases from a reading of the plan, with no
+simulation. Each was run as the shortest linear ngspice deck that shows it,
+and both held. The decks and their hand calculations are in studies/review2.
+The figures below come from those decks (run: ``ngspice -b DECK`` in that
+folder, ngspice-45).
+
+.. list-table:: Study figures of the two cases
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - case
+     - figure
+     - value
+   * - R2-1
+     - corner of the integrating servo with 1 pF at G (Ti = 0.4 ms)
+     - f0 = 184.9 Hz, damping 0.0043, -3 dB edge at 119 Hz
+   * - R2-1
+     - the same servo with the spec's 2 nF electrode
+     - f0 = 4.13 Hz, edge at 2.66 Hz, 58 dB of peaking
+   * - R2-1
+     - proportional stage, A_p = 10, with the electrode
+     - edge at 0.43 Hz, phase margin 90.1 degrees with 4 µs of frame delay
+   * - R2-1
+     - largest A_p for an edge below 1 Hz
+     - 23.3
+   * - R2-2
+     - tau = 300 ns, v_final read at 1 µs
+     - 992.0 ns (passes row 5 wrongly)
+   * - R2-2
+     - tau = 300 ns, v_final read at 12 µs
+     - 2072.3 ns (fails row 5)
+
+The case R2-1 as filed took all of G's capacitance as 1 pF. With that value
+the proposed fix cannot meet 1 Hz, because 1/(2 pi x 0.1 s) is already 1.59 Hz
+at zero loop gain. The fix works because the electrode's series capacitance is
+also on G. A proportional loop leaves a residual output error of
+54 dV_G/(1 + 54 A_p), which is 11 mV for the 110 mV spread of V_G over corners
+at A_p = 10, so the sizer must carry it in the headroom inequality.
+
+3. Recorded costs
+=================
+
+The wall times below were measured on clean clones with an empty HOME, with
+crate downloads and builds included.
+
+.. list-table:: Cost of CI
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - run
+     - cores
+     - wall time
+   * - ``.ci/run``, integrator issue (taskset -c 0,1)
+     - 2
+     - 116 s
+   * - ``.ci/run``, integrator issue
+     - 8
+     - 77 s
+   * - ``signoff run signoff/pixel.toml``, groups drc, lvs, pex and faults
+     - 8
+     - DRC 6 s to 9 s, LVS 1 s, extraction 1 s, the trace fault 10 s to 12 s

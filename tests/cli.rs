@@ -1,0 +1,157 @@
+//------------------------------------------------------------------------------
+// cli.rs  command-line behaviour a designer meets first
+//------------------------------------------------------------------------------
+
+mod common;
+use common::*;
+
+fn stdout(out: &std::process::Output) -> String {
+    String::from_utf8_lossy(&out.stdout).to_string()
+}
+
+fn stderr(out: &std::process::Output) -> String {
+    String::from_utf8_lossy(&out.stderr).to_string()
+}
+
+//---- lookup ------------------------------------------------------------------
+
+#[test]
+fn lookup_takes_a_length_in_um_or_as_a_spice_value() {
+    let plain = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1", "--gm-id", "20"]);
+    let spice = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1u", "--gm-id", "20"]);
+    let with_unit = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1um", "--gm-id", "20"]);
+    ok(&plain);
+    ok(&spice);
+    ok(&with_unit);
+    assert_eq!(stdout(&plain), stdout(&spice));
+    assert_eq!(stdout(&plain), stdout(&with_unit));
+
+    // 2 um must differ from 1 um, or the suffix was dropped
+    let two = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "2u", "--gm-id", "20"]);
+    ok(&two);
+    assert_ne!(stdout(&plain), stdout(&two));
+
+    let millivolts = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1", "--gm-id", "20", "--vds", "300m"]);
+    let volts = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1", "--gm-id", "20", "--vds", "0.3"]);
+    ok(&millivolts);
+    assert_eq!(stdout(&millivolts), stdout(&volts));
+}
+
+#[test]
+fn lookup_refuses_a_garbled_length() {
+    let out = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1x", "--gm-id", "20"]);
+    assert!(!out.status.success());
+    assert!(stderr(&out).contains("garbled length"), "{}", stderr(&out));
+}
+
+#[test]
+fn a_missing_corner_lists_the_valid_ones() {
+    let out = run(&["lookup", "sg13_lv_nmos", "tt_99", "--l", "1", "--gm-id", "20"]);
+    assert!(!out.status.success());
+    let e = stderr(&out);
+    for c in ["tt_27", "tt_45", "ff_27", "ff_45", "ss_27", "ss_45", "sf_27", "sf_45", "fs_27", "fs_45"] {
+        assert!(e.contains(c), "{c} missing from: {e}");
+    }
+}
+
+#[test]
+fn a_missing_device_or_table_lists_the_valid_devices() {
+    let out = run(&["lookup", "nokit_nmos", "tt_27", "--l", "1", "--gm-id", "20"]);
+    assert!(!out.status.success());
+    let e = stderr(&out);
+    assert!(e.contains("sg13_lv_nmos") && e.contains("sg13_lv_pmos"), "{e}");
+
+    let empty = scratch("cli_no_tables");
+    let out = run(&["lookup", "sg13_lv_pmos", "ss_45", "--l", "1", "--gm-id", "10", "--tables", p(&empty)]);
+    assert!(!out.status.success());
+    let e = stderr(&out);
+    assert!(e.contains("sg13_lv_pmos_ss_45.csv") && e.contains("sg13_lv_nmos") && e.contains("fs_45"), "{e}");
+}
+
+#[test]
+fn lookup_help_gives_units() {
+    let out = run(&["lookup", "--help"]);
+    ok(&out);
+    let h = stdout(&out);
+    for unit in ["um", "1/V", "in V", "Hz", "uA/um"] {
+        assert!(h.contains(unit), "{unit} missing from the help:\n{h}");
+    }
+}
+
+#[test]
+fn version_prints() {
+    let out = run(&["--version"]);
+    ok(&out);
+    assert!(stdout(&out).starts_with("ibapixelsizer "), "{}", stdout(&out));
+}
+
+//---- spec values past a table ------------------------------------------------
+
+#[test]
+fn a_gm_id_past_the_table_names_the_spec_key_and_the_table() {
+    let spec = root().join("tests/cases/specs/gm_id_m1_40.toml");
+    let dir = scratch("cli_gm_id_40");
+    let out = run(&["size", "--spec", p(&spec), "--out", p(&dir.join("sizes.toml"))]);
+    assert!(!out.status.success());
+    let e = stderr(&out);
+    assert!(e.contains("sizing.gm_id_m1_per_v"), "{e}");
+    assert!(e.contains("sg13_lv_nmos_tt_27.csv"), "{e}");
+    assert!(e.contains("gm_id_m1_40.toml"), "{e}");
+}
+
+//---- other specs stay out of cells/ ------------------------------------------
+
+#[test]
+fn another_spec_never_writes_the_committed_cells() {
+    let spec = root().join("tests/cases/specs/ss_27_sizing.toml");
+    let dir = scratch("cli_other_spec");
+    let sizes = dir.join("sizes.toml");
+    ok(&run(&["size", "--spec", p(&spec), "--out", p(&sizes)]));
+
+    let before = std::fs::read(root().join("cells/integrator.spice")).unwrap();
+    let out = run(&["emit-netlists", "--sizes", p(&sizes), "--out", "cells"]);
+    assert!(!out.status.success(), "another spec's netlist went into cells/");
+    assert!(stderr(&out).contains("committed cells/"), "{}", stderr(&out));
+    assert_eq!(before, std::fs::read(root().join("cells/integrator.spice")).unwrap());
+
+    ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(&dir)]));
+    let other = std::fs::read(dir.join("integrator.spice")).unwrap();
+    assert_ne!(other, before, "the ss_27 sizes gave the default's netlist");
+}
+
+#[test]
+fn the_default_spec_given_as_a_file_counts_as_the_default() {
+    let dir = scratch("cli_default_file");
+    let sizes = dir.join("sizes.toml");
+    ok(&run(&["size", "--spec", "specs/pixel.toml", "--out", p(&sizes)]));
+    let text = std::fs::read_to_string(&sizes).unwrap();
+    assert!(text.contains("default_spec = true"), "{text}");
+}
+
+//---- trace print -------------------------------------------------------------
+
+#[test]
+fn the_trace_prints_four_significant_digits_in_aligned_columns() {
+    let dir = scratch("cli_trace");
+    let out = run(&["size", "--out", p(&dir.join("sizes.toml"))]);
+    ok(&out);
+    let text = stdout(&out);
+    let rows: Vec<&str> = text.lines().filter(|l| !l.starts_with("size:")).collect();
+    assert!(rows[0].starts_with("key "), "{}", rows[0]);
+
+    // the value column ends at the same place on every row
+    let end = rows[0].find("value").unwrap() + "value".len();
+    for r in &rows {
+        assert_eq!(r.as_bytes()[end], b' ', "misaligned row: {r}");
+        assert_ne!(r.as_bytes()[end - 1], b' ', "misaligned row: {r}");
+    }
+
+    // Cint.c_ff is 700.05175 fF, M1.ft_hz 12669778.9 Hz
+    let value = |key: &str| {
+        let r = rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap();
+        r[..end].split_whitespace().last().unwrap().to_string()
+    };
+    assert_eq!(value("Cint.c_ff"), "700.1");
+    assert_eq!(value("M1.ft_hz"), "1.267e7");
+    assert_eq!(value("Cint.w"), "21.55");
+}
