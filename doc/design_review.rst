@@ -301,6 +301,9 @@ crate downloads and builds included.
    * - ``.ci/run``, integrator issue
      - 8
      - 77 s
+   * - ``.ci/run``, plan-changes issue (taskset -c 0,1)
+     - 2
+     - 135 s
    * - ``signoff run signoff/pixel.toml``, groups drc, lvs, pex and faults
      - 8
      - DRC 6 s to 9 s, LVS 1 s, extraction 1 s, the trace fault 10 s to 12 s
