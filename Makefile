@@ -21,7 +21,7 @@ BUILD_DIR := build/spec
 CELLS_DIR := build/spec/cells
 endif
 
-.PHONY: all bin tables pelgrom plots views size netlists layout check-trace test signoff clean
+.PHONY: all bin tables pelgrom plots views size netlists layout check-trace check-sizes test signoff clean
 
 all: views
 
@@ -58,9 +58,12 @@ views: netlists layout
 check-trace: netlists
 	$(BIN) check-trace --sizes $(BUILD_DIR)/sizes.toml --netlist $(CELLS_DIR)/integrator.spice
 
+check-sizes: size
+	$(BIN) check-sizes --sizes $(BUILD_DIR)/sizes.toml --runs $(BUILD_DIR)/runs/check-sizes -j 2
+
 test: bin
 	$(CARGO) test --locked -- --test-threads=2
-	$(MAKE) check-trace
+	$(MAKE) check-trace check-sizes
 
 signoff: views
 	signoff run signoff/pixel.toml

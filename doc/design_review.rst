@@ -165,9 +165,10 @@ check or figure is weakened but a binding row still guards the pixel, and
      - The five faults head the plan's fault table, each with the row or check
        that must catch it. A survivor stays listed with its figure.
      - each fault's entry in signoff/pixel.toml, added with its part
-     - Listed. All ten faults of the plan that are not built are pending rows
-       (ibapix:fault:*). The fault trace_entry_dropped is built and caught
-       (run: ``signoff run signoff/pixel.toml``, group faults).
+     - Listed. The nine faults of the plan that are not built are pending rows
+       (ibapix:fault:*). The faults trace_entry_dropped and tables_swapped are
+       built and caught (run: ``signoff run signoff/pixel.toml``, group
+       faults).
    * - R3-2
      - The trnoise check of sampled kT/C noise had been dropped from the plan.
      - medium
@@ -183,9 +184,18 @@ check or figure is weakened but a binding row still guards the pixel, and
        check-sizes on every sized device, and the sigma comparison from
        signoff's report (0.67 to 1.5).
      - the fault tables_swapped on check-sizes and the two rows at six corners
-     - Open. The two rows are in the lock and in pixel:spec:gm_model and
-       pixel:spec:noise_model. Open in ibapix:check:check_sizes,
-       ibapix:check:sigma and ibapix:fault:tables_swapped.
+     - Partly built. check-sizes holds M1 and MB to ngspice within 0.95 to
+       1.05 (M1 ID ratio 1.000, MB ID ratio 0.993, run: ``make check-sizes``),
+       and with the tables swapped it reports M1's ID 68 times and MB's 0.11
+       times the prediction (run: ``signoff run signoff/pixel.toml``, fault
+       tables_swapped, which is caught). Making the clean copy pass needed a
+       sizer fix, because the kit's current per width depends on the finger
+       width ("ibapixelsizer: gm/ID, gm/gds and fT tables", section 1). The sizer prints gm1 and the noise of
+       M1 and MB at G per corner, and the latter is within 1.4% of a direct
+       .noise run at tt_27 (run: ``cargo test --test sizing
+       noise_terms_at_g_against_a_direct_noise_run``). Open in
+       pixel:spec:gm_model, pixel:spec:noise_model, ibapix:sizer:predictions
+       and ibapix:check:sigma.
    * - R3-4
      - The next release was not on the pending list.
      - low
@@ -228,8 +238,19 @@ check or figure is weakened but a binding row still guards the pixel, and
        and square pairs, against delvto_mm, dw and dl of the kit.
      - the refit's test against the kit file and the sigma comparison at six
        corners
-     - Open in ibapix:char:pelgrom_wl and ibapix:sizer:gain_spread. The
-       present fit uses square pairs only (doc/pelgrom.md).
+     - Built, with three listed misses. The refit on 14 pair sizes a device
+       gives A_VT on wide pairs of 5.34 and 3.02 mV um (kit 5.52 and 3.11,
+       inside). The fitted sigma_W and sigma_L of beta miss sqrt(2) dw and
+       sqrt(2) dl for three of four values, because the model's current does
+       not follow a drawn W or L change as 1/W or 1/L. With the measured
+       sensitivities the kit file predicts every narrow and short pair's
+       spread inside its interval ("ibapixelsizer: Pelgrom coefficients", section 3). The 5:1 mirror
+       of 0.4/20 um units measures 0.927% [0.844, 1.028] in 200 samples, and
+       the full form predicts 1.013% where the square-only coefficients
+       predicted 0.274% (run: ``cargo test --test pelgrom the_mirror --
+       --nocapture``). The finding as filed quoted 1.09% and 0.49%, which this
+       run does not reproduce. Open in ibapix:miss:pelgrom_kit_* and
+       ibapix:sizer:gain_spread.
    * - R4-5
      - signoff runs a samples row at the typical corners unless the row names
        its corners, so row 3 was judged at two of six.

@@ -3,6 +3,7 @@
 //------------------------------------------------------------------------------
 
 pub mod char;
+pub mod check;
 pub mod emit;
 pub mod num;
 pub mod plot;

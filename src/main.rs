@@ -3,8 +3,9 @@
 //------------------------------------------------------------------------------
 
 use clap::{Parser, Subcommand};
-use ibapixelsizer::char::{gmid, pelgrom};
+use ibapixelsizer::char::{gmid, noise, pelgrom};
 use ibapixelsizer::emit::{klayout, layout, spice};
+use ibapixelsizer::check;
 use ibapixelsizer::sim;
 use ibapixelsizer::size::{self, Sizes};
 use ibapixelsizer::spec;
@@ -54,8 +55,8 @@ enum Cmd {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
-    /// Build the gm/ID tables from ngspice DC sweeps: every device at every corner, or
-    /// the ones named.
+    /// Build the gm/ID tables (5 um and 1 um wide) from ngspice DC sweeps and the noise
+    /// tables from .noise runs: every device at every corner, or the ones named.
     Characterise {
         #[arg(long)]
         device: Option<String>,
@@ -69,7 +70,8 @@ enum Cmd {
         #[arg(long, default_value = "build/runs/characterise")]
         runs: PathBuf,
     },
-    /// Fit Pelgrom coefficients from a mismatch Monte Carlo on device pairs.
+    /// Fit Pelgrom coefficients from a mismatch Monte Carlo on device pairs, or refit
+    /// them from a samples file alone.
     FitPelgrom {
         #[arg(long, default_value_t = ibapixelsizer::char::pelgrom::DEFAULT_SAMPLES)]
         samples: usize,
@@ -79,6 +81,9 @@ enum Cmd {
         out: PathBuf,
         #[arg(long, default_value = "build/runs/fit-pelgrom")]
         runs: PathBuf,
+        /// Refit from this pelgrom_samples.csv without simulation; writes pelgrom.toml only.
+        #[arg(long, conflicts_with_all = ["samples", "jobs"])]
+        from_samples: Option<PathBuf>,
     },
     /// Look up a table: ID/W (uA/um), VGS (V), gm/gds and fT (Hz) at L, VDS, VSB and
     /// gm/ID. Voltages are magnitudes, for the PMOS too.
@@ -108,6 +113,16 @@ enum Cmd {
         tables: PathBuf,
         #[arg(long, default_value = "doc/plots")]
         out: PathBuf,
+    },
+    /// Hold every MOS sized by look-up to one ngspice operating point at its printed
+    /// bias: ID and gm within 0.95 to 1.05 of the sizer's prediction.
+    CheckSizes {
+        #[arg(long, default_value = "build/sizes.toml")]
+        sizes: PathBuf,
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/runs/check-sizes")]
+        runs: PathBuf,
     },
     /// Fail if an emitted size in a netlist has no trace entry of the same value.
     CheckTrace {
@@ -262,33 +277,46 @@ fn run(cli: Cli) -> Result<(), String> {
             std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
             for d in &devices {
                 for c in &corners {
-                    let text = gmid::characterise(d, c, &kit, &pdk, &runs, workers)?;
-                    let path = gmid::table_path(&out, d, &c.name);
+                    for grid in [gmid::wide(), gmid::narrow()] {
+                        let text = gmid::characterise_on(d, c, &grid, &kit, &pdk, &runs, workers)?;
+                        let path = gmid::table_path_on(&out, d, &c.name, &grid);
+                        write(&path, &text)?;
+                        println!("characterise: wrote {}", path.display());
+                    }
+                    // noise runs reuse the sweep folders' names, so they get their own root
+                    let text = noise::characterise_noise(d, c, &kit, &pdk, &runs.join("noise"), workers)?;
+                    let path = noise::noise_table_path(&out, d, &c.name);
                     write(&path, &text)?;
                     println!("characterise: wrote {}", path.display());
                 }
             }
         }
-        Cmd::FitPelgrom { samples, jobs, out, runs } => {
-            let s = spec::default_spec();
-            let pdk = pdk_root()?;
-            let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
-            let workers = jobs.unwrap_or_else(sim::default_workers);
-            let kv = gmid::kit_version(&kit)?;
-            let mut fits = Vec::new();
-            for (i, d) in gmid::DEVICES.iter().enumerate() {
-                let sizes = pelgrom::monte_carlo(d, i, samples, &kit, &pdk, &runs, workers)?;
-                let f = pelgrom::fit_device(d, sizes)?;
-                println!(
-                    "fit-pelgrom: {d}: A_VT = {:.3} mV*um [{:.3}, {:.3}] (B {:.3} mV, needed: {}); A_beta = {:.3} %*um [{:.3}, {:.3}] (B {:.3} %, needed: {})",
-                    f.vt.a().value, f.vt.a().lo, f.vt.a().hi, f.vt.b.value, f.vt.b_needed,
-                    f.beta.a().value, f.beta.a().lo, f.beta.a().hi, f.beta.b.value, f.beta.b_needed
-                );
-                fits.push(f);
+        Cmd::FitPelgrom { samples, jobs, out, runs, from_samples } => {
+            let (csv, label) = match from_samples {
+                Some(path) => (read(&path)?, path.display().to_string()),
+                None => {
+                    let s = spec::default_spec();
+                    let pdk = pdk_root()?;
+                    let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
+                    let workers = jobs.unwrap_or_else(sim::default_workers);
+                    let kit_line = pelgrom::kit_line(&gmid::kit_version(&kit)?, &kit)?;
+                    let mut all = Vec::new();
+                    for (i, d) in gmid::DEVICES.iter().enumerate() {
+                        all.push((d.to_string(), pelgrom::monte_carlo(d, i, samples, &kit, &pdk, &runs, workers)?));
+                    }
+                    let command = format!("ibapixelsizer fit-pelgrom -j {workers} --samples {samples} --out {}", out.display());
+                    let csv = pelgrom::samples_csv(&all, &command, &kit_line);
+                    let path = out.join("pelgrom_samples.csv");
+                    write(&path, &csv)?;
+                    (csv, path.display().to_string())
+                }
+            };
+            let (fits, toml) = pelgrom::refit(&csv, &label)?;
+            for f in &fits {
+                print!("{}", pelgrom::summary(f));
             }
-            write(&out.join("pelgrom.toml"), &pelgrom::toml_text(&fits, samples, &kv))?;
-            write(&out.join("pelgrom_samples.csv"), &pelgrom::samples_csv(&fits))?;
-            println!("fit-pelgrom: wrote {} and {}", out.join("pelgrom.toml").display(), out.join("pelgrom_samples.csv").display());
+            write(&out.join("pelgrom.toml"), &toml)?;
+            println!("fit-pelgrom: wrote {} from {label}", out.join("pelgrom.toml").display());
         }
         Cmd::Lookup { device, corner, l, gm_id, vds, vsb, tables } => {
             let t = gmid::load_table(&tables, &device, &corner)?;
@@ -315,6 +343,24 @@ fn run(cli: Cli) -> Result<(), String> {
                     println!("plot-tables: wrote {}", path.display());
                 }
             }
+        }
+        Cmd::CheckSizes { sizes, jobs, runs } => {
+            let sz = load_sizes(&sizes)?;
+            let pdk = pdk_root()?;
+            let kit = pdk.join(&sz.kit);
+            let workers = jobs.unwrap_or_else(sim::default_workers);
+            let compared = check::check_sizes(&sz, &kit, &pdk, &runs, workers)?;
+            for c in &compared {
+                println!("check-sizes: {}", c.line());
+            }
+            for d in check::unpredicted(&sz) {
+                println!("check-sizes: {d}: first-cut size with no printed bias, no prediction to hold");
+            }
+            let misses = compared.iter().filter(|c| c.misses()).count();
+            if misses > 0 {
+                return Err(format!("check-sizes: {misses} of {} figures {}", compared.len(), check::MISS));
+            }
+            println!("check-sizes: {} figures of {} devices within {} to {} of ngspice", compared.len(), compared.len() / 2, check::RATIO_MIN, check::RATIO_MAX);
         }
         Cmd::CheckTrace { sizes, netlist } => {
             let sz = load_sizes(&sizes)?;

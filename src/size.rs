@@ -3,6 +3,7 @@
 //------------------------------------------------------------------------------
 
 use crate::char::gmid::Table;
+use crate::char::noise::{band_rms, NoiseTable};
 use crate::num::{fmt_num, fmt_sig, parse_eng};
 use crate::spec::Spec;
 use serde::{Deserialize, Serialize};
@@ -65,6 +66,9 @@ pub struct Sizes {
     /// Only the embedded default spec writes the committed views in cells/.
     #[serde(default)]
     pub default_spec: bool,
+    /// The tables' corner of every look-up.
+    #[serde(default)]
+    pub corner: String,
     /// The process kit under PDK_ROOT (spec kit.name).
     pub kit: String,
     pub cells: Vec<Cell>,
@@ -158,17 +162,55 @@ fn grid_um(v: f64) -> f64 {
 
 //---- inputs ------------------------------------------------------------------
 
-/// M1's (sg13_lv_nmos) and MB's (sg13_lv_pmos) tables at the sizing corner.
+/// The corners every row of the specification is judged at.
+pub const JUDGED_CORNERS: [&str; 6] = ["tt_27", "tt_45", "ff_27", "ff_45", "ss_27", "ss_45"];
+
+/// The wide and narrow tables of both devices at the sizing corner, and every
+/// judged corner's tables for the predictions.
 pub struct SizingTables {
     pub nmos: Table,
     pub pmos: Table,
+    pub nmos_narrow: Table,
+    pub pmos_narrow: Table,
+    pub corners: Vec<CornerTables>,
+}
+
+/// One judged corner's gm/ID and noise tables.
+pub struct CornerTables {
+    pub corner: String,
+    pub nmos: Table,
+    pub pmos: Table,
+    pub nmos_narrow: Table,
+    pub pmos_narrow: Table,
+    pub nmos_noise: NoiseTable,
+    pub pmos_noise: NoiseTable,
 }
 
 impl SizingTables {
     pub fn load(dir: &std::path::Path, corner: &str) -> Result<SizingTables, String> {
+        use crate::char::gmid::{load_table_on, narrow, wide};
         Ok(SizingTables {
-            nmos: crate::char::gmid::load_table(dir, MODEL_NMOS, corner)?,
-            pmos: crate::char::gmid::load_table(dir, MODEL_PMOS, corner)?,
+            nmos: load_table_on(dir, MODEL_NMOS, corner, &wide())?,
+            pmos: load_table_on(dir, MODEL_PMOS, corner, &wide())?,
+            nmos_narrow: load_table_on(dir, MODEL_NMOS, corner, &narrow())?,
+            pmos_narrow: load_table_on(dir, MODEL_PMOS, corner, &narrow())?,
+            corners: JUDGED_CORNERS.iter().map(|c| CornerTables::load(dir, c)).collect::<Result<_, _>>()?,
+        })
+    }
+}
+
+impl CornerTables {
+    pub fn load(dir: &std::path::Path, corner: &str) -> Result<CornerTables, String> {
+        use crate::char::gmid::{load_table_on, narrow, wide};
+        use crate::char::noise::load_noise_table;
+        Ok(CornerTables {
+            corner: corner.to_string(),
+            nmos: load_table_on(dir, MODEL_NMOS, corner, &wide())?,
+            pmos: load_table_on(dir, MODEL_PMOS, corner, &wide())?,
+            nmos_narrow: load_table_on(dir, MODEL_NMOS, corner, &narrow())?,
+            pmos_narrow: load_table_on(dir, MODEL_PMOS, corner, &narrow())?,
+            nmos_noise: load_noise_table(dir, MODEL_NMOS, corner)?,
+            pmos_noise: load_noise_table(dir, MODEL_PMOS, corner)?,
         })
     }
 }
@@ -194,7 +236,7 @@ impl Mismatch {
 
 //---- look-ups and mismatch ---------------------------------------------------
 
-/// One device's sigma(I)/I from the Pelgrom coefficients.
+/// One device's sigma(I)/I from the Pelgrom coefficients, W and L terms included.
 fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, label: &str, w: f64, l: f64, gm_id: f64) -> f64 {
     let (si, svt, sb) = c.sigma_i_over_i(w, l, gm_id);
     t.add(
@@ -202,7 +244,7 @@ fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, la
         si * 100.0,
         "%",
         &format!(
-            "sigma(I)/I = sqrt((gm/ID * sigma_VT)^2 + sigma_beta^2), one device: sigma_VT = sqrt(A_VT^2/(W L) + B_VT^2)/sqrt(2), sigma_beta likewise (pair coefficients of {label}, {})",
+            "sigma(I)/I = sqrt((gm/ID * sigma_VT)^2 + sigma_beta^2), one device: sigma^2 = (A^2/(W L) + (s_W/W)^2 + (s_L/L)^2)/2 for VT and beta (pair coefficients of {label}, {})",
             c.device
         ),
         &[
@@ -211,6 +253,8 @@ fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, la
             ("gm/ID", gm_id, "1/V"),
             ("A_VT", c.a_vt_mv_um, "mV um"),
             ("A_beta", c.a_beta_pct_um, "% um"),
+            ("s_W,beta", c.s_w_beta_nm, "nm"),
+            ("s_L,beta", c.s_l_beta_nm, "nm"),
             ("sigma_VT", svt * 1e3, "mV"),
             ("sigma_beta", sb * 100.0, "%"),
         ],
@@ -218,11 +262,22 @@ fn sigma_i(t: &mut Tracer, dev: &str, c: &crate::char::pelgrom::Coefficients, la
     si
 }
 
-/// W = I / (ID/W), rounded up so each of `ng` fingers is a whole number of 10 nm.
-/// A look-up outside the table names the spec key that asked for it.
+/// A MOS sized by look-up, and the bias that check-sizes holds it to.
+pub struct SizedMos {
+    /// drawn on the narrow table
+    pub narrow: bool,
+    pub w_um: f64,
+    pub ng: f64,
+    pub ng_source: String,
+    pub gm_id_per_v: f64,
+}
+
+/// The target gm/ID gives the width, and the table whose finger width lies nearest
+/// the drawn one gives the operating point. The kit's current per width moves with
+/// the finger width, so M1 is drawn in unit fingers of the wide table's width.
 #[allow(clippy::too_many_arguments)]
-fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f64, vds: f64, gm_id: f64, ng: f64, keys: [&str; 3]) -> Result<f64, String> {
-    let lk = table.lookup(l_um, vds, 0.0, gm_id).map_err(|e| {
+fn size_mos(t: &mut Tracer, dev: &str, wide: &Table, narrow: &Table, i_ua: f64, l_um: f64, vds: f64, gm_id: f64, unit_fingers: bool, keys: [&str; 3]) -> Result<SizedMos, String> {
+    let outside = |e: String| {
         let (key, v) = if e.contains("L (um)") {
             (keys[1], l_um)
         } else if e.contains("VDS (V)") {
@@ -231,26 +286,113 @@ fn width_from_table(t: &mut Tracer, dev: &str, table: &Table, i_ua: f64, l_um: f
             (keys[0], gm_id)
         };
         format!("spec key {key} = {} ({dev}) is outside the table: {e}", fmt_num(v))
-    })?;
-    let what = format!(
-        "lookup {} (corner {}, L = {} um, VDS = {} V, VSB = 0 V, gm/ID = {} /V)",
-        table.label, table.corner, fmt_num(l_um), fmt_num(vds), fmt_num(gm_id)
-    );
+    };
+
+    // target look-up in the wide table
+    let lk = wide.lookup(l_um, vds, 0.0, gm_id).map_err(outside)?;
+    let what = |tb: &Table| {
+        format!(
+            "lookup {} (corner {}, W = {} um, L = {} um, VDS = {} V, VSB = 0 V, gm/ID = {} /V)",
+            tb.label, tb.corner, fmt_num(tb.w_um), fmt_num(l_um), fmt_num(vds), fmt_num(gm_id)
+        )
+    };
     let inputs = [("L", l_um, "um"), ("VDS", vds, "V"), ("VSB", 0.0, "V"), ("gm/ID", gm_id, "1/V")];
-    let idw = t.add(&format!("{dev}.id_per_w_a_per_m"), lk.id_per_w_a_per_m, "A/m", &what, &inputs);
-    t.add(&format!("{dev}.vgs_v"), lk.vgs_v, "V", &what, &inputs);
-    t.add(&format!("{dev}.gm_gds"), lk.gm_gds, "", &what, &inputs);
-    t.add(&format!("{dev}.ft_hz"), lk.ft_hz, "Hz", &what, &inputs);
-    let step = 0.01 * ng;
-    let w = ((i_ua / idw) / step - 1e-9).ceil() * step;
-    let w = (w * 1000.0).round() / 1000.0;
-    Ok(t.add(
-        &format!("{dev}.w"),
-        w,
-        "um",
-        &format!("W = I / (ID/W), rounded up to {} finger(s) of whole 10 nm; ID/W from {what}", ng),
-        &[("I", i_ua, "uA"), ("ID/W", idw, "A/m"), ("ng", ng, "")],
-    ))
+    let idw = t.add(&format!("{dev}.id_per_w_a_per_m"), lk.id_per_w_a_per_m, "A/m", &what(wide), &inputs);
+    let w_need = i_ua / idw;
+
+    // drawn width and the table it stands on
+    let ceil_10nm = |w: f64| ((w / 0.01 - 1e-9).ceil() * 0.01 * 1000.0).round() / 1000.0;
+    let (table, w, ng, j_used, w_source, ng_source) = if unit_fingers {
+        let ng = (w_need / wide.w_um).round().max(1.0);
+        let w = ng * wide.w_um;
+        let src = format!("W = ng * W_finger, fingers of the table's width, ng = round(I / (ID/W) / W_finger); ID/W from {}", what(wide));
+        (wide, w, ng, idw, src, format!("ng = round(W_needed / W_finger), W_needed = {} um", fmt_sig(w_need, 4)))
+    } else {
+        let lk_n = narrow.lookup(l_um, vds, 0.0, gm_id).map_err(outside)?;
+        let w_n = i_ua / lk_n.id_per_w_a_per_m;
+        let miss = |w: f64, tb: &Table| (w / tb.w_um).ln().abs();
+        if miss(w_n, narrow) < miss(w_need, wide) {
+            let src = format!("W = I / (ID/W), rounded up to whole 10 nm; the {} um table lies nearest; ID/W from {}", fmt_num(narrow.w_um), what(narrow));
+            (narrow, ceil_10nm(w_n), 1.0, lk_n.id_per_w_a_per_m, src, "single finger".to_string())
+        } else {
+            let src = format!("W = I / (ID/W), rounded up to whole 10 nm; the {} um table lies nearest; ID/W from {}", fmt_num(wide.w_um), what(wide));
+            (wide, ceil_10nm(w_need), 1.0, idw, src, "single finger".to_string())
+        }
+    };
+    t.add(&format!("{dev}.w"), w, "um", &w_source, &[("I", i_ua, "uA"), ("ID/W", j_used, "A/m"), ("W_table", table.w_um, "um")]);
+
+    // operating point at the drawn width
+    let row = table.at_id_per_w(l_um, vds, 0.0, i_ua / w).map_err(outside)?;
+    let op = format!("{} at ID/W = I/W (corner {}, W = {} um)", table.label, table.corner, fmt_num(table.w_um));
+    let op_inputs = [("I", i_ua, "uA"), ("W", w, "um"), ("L", l_um, "um"), ("VDS", vds, "V")];
+    t.add(&format!("{dev}.id_ua"), i_ua, "uA", "spec sizing.i_m1_ua", &[]);
+    t.add(&format!("{dev}.vds_v"), vds, "V", &format!("spec {}", keys[2]), &[]);
+    t.add(&format!("{dev}.vsb_v"), 0.0, "V", "source on its bulk", &[]);
+    t.add(&format!("{dev}.vgs_v"), row.vgs_v, "V", &op, &op_inputs);
+    let gm_id_drawn = t.add(&format!("{dev}.gm_id_per_v"), row.gm_id_per_v, "1/V", &op, &op_inputs);
+    t.add(&format!("{dev}.gm_us"), gm_id_drawn * i_ua, "uS", "gm = gm/ID * I", &[("gm/ID", gm_id_drawn, "1/V"), ("I", i_ua, "uA")]);
+    t.add(&format!("{dev}.gm_gds"), row.gm_gds, "", &op, &op_inputs);
+    t.add(&format!("{dev}.ft_hz"), row.ft_hz, "Hz", &op, &op_inputs);
+    Ok(SizedMos { narrow: table.w_um < wide.w_um, w_um: w, ng, ng_source, gm_id_per_v: gm_id_drawn })
+}
+
+//---- predictions per corner --------------------------------------------------
+
+/// One device at a judged corner: its gm and its gate-referred noise densities.
+struct AtCorner {
+    gm_us: f64,
+    vn_10hz: f64,
+    vn_1k: f64,
+}
+
+/// Noise is read at the VGS where the wide table carries the device's own current
+/// density, so that a narrow device keeps its inversion level and its gm.
+#[allow(clippy::too_many_arguments)]
+fn at_corner(dev: &str, m: &SizedMos, wide: &Table, narrow: &Table, noise: &NoiseTable, i_ua: f64, l_um: f64, vds: f64) -> Result<AtCorner, String> {
+    let j = i_ua / m.w_um;
+    let own = if m.narrow { narrow } else { wide };
+    let row = own.at_id_per_w(l_um, vds, 0.0, j).map_err(|e| format!("{dev}: {e}"))?;
+    let vgs_wide = if m.narrow { wide.at_id_per_w(l_um, vds, 0.0, j).map_err(|e| format!("{dev}: {e}"))?.vgs_v } else { row.vgs_v };
+    let p = noise.at(l_um, vds, vgs_wide, m.w_um).map_err(|e| format!("{dev}: {e}"))?;
+    Ok(AtCorner { gm_us: row.gm_id_per_v * i_ua, vn_10hz: p.vn_10hz_v_per_rthz, vn_1k: p.vn_1k_v_per_rthz })
+}
+
+/// gm1 and the noise of M1 and MB at G, at every judged corner. MB's drain noise
+/// reaches G divided by gm1, so its density at G is vn_MB * gm_MB / gm1.
+fn predictions(t: &mut Tracer, spec: &Spec, tables: &SizingTables, m1: &SizedMos, mb: &SizedMos) -> Result<(), String> {
+    let sz = &spec.sizing;
+    let (ap, lfp) = ((spec.bands.ap_low_hz, spec.bands.ap_high_hz), (spec.bands.lfp_low_hz, spec.bands.lfp_high_hz));
+    for ct in &tables.corners {
+        let c = &ct.corner;
+        let a = at_corner("M1", m1, &ct.nmos, &ct.nmos_narrow, &ct.nmos_noise, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v)?;
+        let b = at_corner("MB", mb, &ct.pmos, &ct.pmos_narrow, &ct.pmos_noise, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v)?;
+        let from = format!("gm/ID at ID/W = I/W from the {c} tables");
+        t.add(&format!("predict.{c}.gm1_us"), a.gm_us, "uS", &from, &[("I", sz.i_m1_ua, "uA"), ("W", m1.w_um, "um")]);
+        t.add(&format!("predict.{c}.gm_mb_us"), b.gm_us, "uS", &from, &[("I", sz.i_m1_ua, "uA"), ("W", mb.w_um, "um")]);
+
+        // densities at G
+        let k = b.gm_us / a.gm_us;
+        let noise_from = format!("noise tables at {c}, scaled to the drawn width; MB referred to G by gm_MB/gm1");
+        let m1_1k = t.add(&format!("predict.{c}.m1_1k_nv"), a.vn_1k * 1e9, "nV/rtHz", &noise_from, &[("W", m1.w_um, "um"), ("L", sz.m1_l_um, "um")]);
+        let mb_1k = t.add(&format!("predict.{c}.mb_1k_nv"), b.vn_1k * k * 1e9, "nV/rtHz", &noise_from, &[("gm_MB/gm1", k, "")]);
+        t.add(&format!("predict.{c}.m1_mb_1k_nv"), m1_1k.hypot(mb_1k), "nV/rtHz", "sqrt(M1^2 + MB^2)", &[]);
+
+        // bands
+        let band = |lo_hi: (f64, f64)| {
+            let m1_v = band_rms(a.vn_10hz, a.vn_1k, lo_hi.0, lo_hi.1);
+            let mb_v = band_rms(b.vn_10hz * k, b.vn_1k * k, lo_hi.0, lo_hi.1);
+            (m1_v * 1e6, mb_v * 1e6)
+        };
+        let band_from = "integral of S = S_w + K/f through the densities at 10 Hz and 1 kHz";
+        for (name, lo_hi) in [("ap", ap), ("lfp", lfp)] {
+            let (m1_v, mb_v) = band(lo_hi);
+            let inputs = [("f_lo", lo_hi.0, "Hz"), ("f_hi", lo_hi.1, "Hz")];
+            t.add(&format!("predict.{c}.m1_{name}_uvrms"), m1_v, "uVrms", band_from, &inputs);
+            t.add(&format!("predict.{c}.mb_{name}_uvrms"), mb_v, "uVrms", band_from, &inputs);
+            t.add(&format!("predict.{c}.m1_mb_{name}_uvrms"), m1_v.hypot(mb_v), "uVrms", "sqrt(M1^2 + MB^2), electrode, kT/C and servo not in yet", &inputs);
+        }
+    }
+    Ok(())
 }
 
 //---- integrator --------------------------------------------------------------
@@ -260,8 +402,10 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
     let mut t = Tracer { trace: Vec::new() };
     let sz = &spec.sizing;
     let tm = &spec.timing;
-    if tables.nmos.corner != sz.corner || tables.pmos.corner != sz.corner {
-        return Err(format!("sizing tables are at {} / {}, the spec asks for {}", tables.nmos.corner, tables.pmos.corner, sz.corner));
+    for tb in [&tables.nmos, &tables.pmos, &tables.nmos_narrow, &tables.pmos_narrow] {
+        if tb.corner != sz.corner {
+            return Err(format!("sizing table {} is at {}, the spec asks for {}", tb.label, tb.corner, sz.corner));
+        }
     }
 
     // timing
@@ -292,21 +436,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         "T_int = T_f - T_dump",
         &[("T_f", t_f, "us"), ("T_dump", t_dump_ns, "ns")],
     );
-    let gm1 = t.add(
-        "M1.gm_us",
-        sz.gm_id_m1_per_v * sz.i_m1_ua,
-        "uS",
-        "gm1 = (gm/ID)_M1 * I_M1 (spec sizing.gm_id_m1_per_v, sizing.i_m1_ua)",
-        &[("(gm/ID)_M1", sz.gm_id_m1_per_v, "1/V"), ("I_M1", sz.i_m1_ua, "uA")],
-    );
     let cint_pf = spec.integrator.cint_pf;
-    t.add(
-        "integrator.g_int",
-        gm1 * 1e-6 * t_int * 1e-6 / (cint_pf * 1e-12),
-        "V/V",
-        "G_int = gm1 * T_int / Cint",
-        &[("gm1", gm1, "uS"), ("T_int", t_int, "us"), ("Cint", cint_pf, "pF")],
-    );
 
     // Cint, one square cap_cmim
     let c_ff = cint_pf * 1000.0;
@@ -326,23 +456,35 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
     );
 
     // M1 and MB by look-up, I(MB) = I(M1)
-    let m1_ng = sz.m1_ng as f64;
     let m1_keys = ["sizing.gm_id_m1_per_v", "sizing.m1_l_um", "sizing.m1_vds_v"];
     let mb_keys = ["sizing.gm_id_mb_per_v", "sizing.mb_l_um", "sizing.mb_vds_v"];
-    let m1_w = width_from_table(&mut t, "M1", &tables.nmos, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v, sz.gm_id_m1_per_v, m1_ng, m1_keys)?;
-    let mb_w = width_from_table(&mut t, "MB", &tables.pmos, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v, sz.gm_id_mb_per_v, 1.0, mb_keys)?;
+    let m1 = size_mos(&mut t, "M1", &tables.nmos, &tables.nmos_narrow, sz.i_m1_ua, sz.m1_l_um, sz.m1_vds_v, sz.gm_id_m1_per_v, true, m1_keys)?;
+    let mb = size_mos(&mut t, "MB", &tables.pmos, &tables.pmos_narrow, sz.i_m1_ua, sz.mb_l_um, sz.mb_vds_v, sz.gm_id_mb_per_v, false, mb_keys)?;
+    let (m1_w, mb_w) = (m1.w_um, mb.w_um);
+
+    // gain at the drawn M1
+    let gm1 = m1.gm_id_per_v * sz.i_m1_ua;
+    t.add(
+        "integrator.g_int",
+        gm1 * 1e-6 * t_int * 1e-6 / (cint_pf * 1e-12),
+        "V/V",
+        "G_int = gm1 * T_int / Cint",
+        &[("gm1", gm1, "uS"), ("T_int", t_int, "us"), ("Cint", cint_pf, "pF")],
+    );
 
     // The servo sets I(M1) = I(MB), so MB's current error is the gain's. M1's VT
     // error moves G and not gm1, because gm/ID is 1/(n UT) in weak inversion.
-    sigma_i(&mut t, "M1", &mm.nmos, &mm.label, m1_w, sz.m1_l_um, sz.gm_id_m1_per_v);
-    let s_mb = sigma_i(&mut t, "MB", &mm.pmos, &mm.label, mb_w, sz.mb_l_um, sz.gm_id_mb_per_v);
+    sigma_i(&mut t, "M1", &mm.nmos, &mm.label, m1_w, sz.m1_l_um, m1.gm_id_per_v);
+    let s_mb = sigma_i(&mut t, "MB", &mm.pmos, &mm.label, mb_w, sz.mb_l_um, mb.gm_id_per_v);
     t.add(
         "integrator.gain_spread_pct",
         s_mb * 100.0,
         "%",
-        "sigma(G_int)/G_int = sigma(I_MB)/I_MB, against row 3 (<= 3%; the architecture's target <= 1.5%); the k:1 mirror's reference and Cint's mismatch are not in yet (not built)",
+        "sigma(G_int)/G_int = sigma(I_MB)/I_MB, against row 3 (<= 3%); the k:1 mirror's reference and Cint's mismatch are not in yet (not built)",
         &[("sigma(I_MB)/I_MB", s_mb * 100.0, "%"), ("row 3 limit", 3.0, "%")],
     );
+
+    predictions(&mut t, spec, tables, &m1, &mb)?;
 
     let mut devices = Vec::new();
     let mut mos = |t: &mut Tracer, name: &str, model: &str, nets: [&str; 4], w: (f64, &str), l: (f64, &str), ng: (f64, &str)| {
@@ -368,11 +510,11 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
     // width traced by its look-up
     mos(&mut t, "M1", MODEL_NMOS, ["D1", "G", "S1", "VSS"],
         (m1_w, ""), (sz.m1_l_um, "spec sizing.m1_l_um"),
-        (m1_ng, "spec sizing.m1_ng"));
+        (m1.ng, &m1.ng_source));
     mos(&mut t, "M2", MODEL_NMOS, ["D", "VCAS", "D1", "VSS"],
         (sz.m2_w_um, "spec sizing.m2_w_um (first cut)"), (sz.m2_l_um, "spec sizing.m2_l_um (first cut)"), ng1);
     mos(&mut t, "MB", MODEL_PMOS, ["D", "VB", "VDD", "VDD"],
-        (mb_w, ""), (sz.mb_l_um, "spec sizing.mb_l_um"), ng1);
+        (mb_w, ""), (sz.mb_l_um, "spec sizing.mb_l_um"), (mb.ng, &mb.ng_source));
     let sw_w = (sz.sw_w_um, "spec sizing.sw_w_um (first cut)");
     let sw_l = (sz.sw_l_um, "spec sizing.sw_l_um (first cut)");
     // transmission gates SA (D-INT), SB (D-VRST), SR (INT-VRST)
@@ -403,6 +545,7 @@ pub fn size_integrator(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables
         generator: "ibapixelsizer size".to_string(),
         spec: String::new(),
         default_spec: false,
+        corner: sz.corner.clone(),
         kit: spec.kit.name.clone(),
         cells: vec![Cell {
             name: "integrator".to_string(),

@@ -107,7 +107,6 @@ pub struct Sizing {
     pub i_m1_ua: f64,
     pub gm_id_m1_per_v: f64,
     pub m1_l_um: f64,
-    pub m1_ng: u32,
     pub m1_vds_v: f64,
     pub gm_id_mb_per_v: f64,
     pub mb_l_um: f64,
@@ -373,12 +372,6 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     }
     if s.sizing.m1_vds_v > s.supply.vdd_v || s.sizing.mb_vds_v > s.supply.vdd_v {
         return err("sizing.m1_vds_v", "m1_vds_v and mb_vds_v must not exceed supply.vdd_v".to_string());
-    }
-    if s.sizing.m1_ng < 1 {
-        return err(
-            "sizing.m1_ng",
-            format!("must be >= 1, is {}", s.sizing.m1_ng),
-        );
     }
     if s.bands.ap_low_hz >= s.bands.ap_high_hz {
         return err(

@@ -146,12 +146,17 @@ fn the_trace_prints_four_significant_digits_in_aligned_columns() {
         assert_ne!(r.as_bytes()[end - 1], b' ', "misaligned row: {r}");
     }
 
-    // Cint.c_ff is 700.05175 fF, M1.ft_hz 12669778.9 Hz
+    // Cint.c_ff is 700.05175 fF; M1.ft_hz is above 1e6 Hz, so it prints with an exponent
     let value = |key: &str| {
         let r = rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap();
         r[..end].split_whitespace().last().unwrap().to_string()
     };
     assert_eq!(value("Cint.c_ff"), "700.1");
-    assert_eq!(value("M1.ft_hz"), "1.267e7");
+    let sizes = ibapixelsizer::size::Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
+    let ft = sizes.trace_entry("M1.ft_hz").unwrap().value;
+    let printed = value("M1.ft_hz");
+    let (mantissa, exponent) = printed.split_once('e').unwrap();
+    assert!(mantissa.len() <= 5 && exponent == "7", "{printed}");
+    assert!((printed.parse::<f64>().unwrap() / ft - 1.0).abs() < 5e-4, "{printed} against {ft}");
     assert_eq!(value("Cint.w"), "21.55");
 }

@@ -254,9 +254,11 @@ fn one_table_regenerates_byte_identical() {
     let out = scratch("gmid_regen");
     let runs = scratch("gmid_regen_runs");
     ok(&run(&["characterise", "--device", "sg13_lv_nmos", "--corner", "tt_27", "-j", "2", "--out", p(&out), "--runs", p(&runs)]));
-    let fresh = std::fs::read(out.join("sg13_lv_nmos_tt_27.csv")).unwrap();
-    let committed = std::fs::read(root().join("data/gmid/sg13_lv_nmos_tt_27.csv")).unwrap();
-    assert!(fresh == committed, "data/gmid/sg13_lv_nmos_tt_27.csv differs from a fresh characterisation");
+    for name in ["sg13_lv_nmos_tt_27.csv", "sg13_lv_nmos_tt_27_w1.csv", "sg13_lv_nmos_tt_27_noise.csv"] {
+        let fresh = std::fs::read(out.join(name)).unwrap();
+        let committed = std::fs::read(root().join("data/gmid").join(name)).unwrap();
+        assert!(fresh == committed, "data/gmid/{name} differs from a fresh characterisation");
+    }
 }
 
 #[test]
@@ -293,4 +295,70 @@ fn plots_regenerate_equal_to_the_committed_ones() {
         n += 1;
     }
     assert_eq!(n, 6);
+}
+
+//---- width dependence --------------------------------------------------------
+
+// ID/W of one device of width w_um at tt_27
+fn id_per_w_at(name: &str, device: &str, w_um: f64, l_um: f64, vgs: f64, vds: f64) -> f64 {
+    let sg = if device == "sg13_lv_pmos" { "-" } else { "" };
+    let i = format!("@n.xm1.n{device}");
+    let deck = format!(
+        "* one operating point\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nXM1 d g 0 0 {device} w={w_um}u l={l_um}u ng=1 m=1\nvd d 0 {sg}{vds}\nvg g 0 {sg}{vgs}\n.control\nset num_threads=1\nop\nprint {i}[ids] > op.txt\n.endc\n.end\n"
+    );
+    let dir = scratch(name);
+    let run = sim::Run { dir: dir.clone(), deck_name: "op.sp".into(), deck, outputs: vec!["op.txt".into()] };
+    sim::run_ngspice(&run, &kit(), &pdk_root()).unwrap();
+    let text = std::fs::read_to_string(dir.join("op.txt")).unwrap();
+    let v: f64 = text.lines().find(|l| l.contains("[ids]")).unwrap().split('=').nth(1).unwrap().trim().parse().unwrap();
+    v.abs() / (w_um * 1e-6)
+}
+
+#[test]
+fn current_per_width_moves_with_the_finger_width() {
+    // The reason for the narrow table and for M1's unit fingers: at one bias the
+    // kit's NMOS in weak inversion carries a current per width that grows with W.
+    let (l, vgs, vds) = (4.0, 0.1654, 0.3);
+    let j1 = id_per_w_at("width_n1", "sg13_lv_nmos", 1.0, l, vgs, vds);
+    let j5 = id_per_w_at("width_n5", "sg13_lv_nmos", 5.0, l, vgs, vds);
+    let j15 = id_per_w_at("width_n15", "sg13_lv_nmos", 15.0, l, vgs, vds);
+    println!("ID/W at W = 1, 5, 15 um: {j1:.4e} {j5:.4e} {j15:.4e} A/m");
+    assert!(j5 / j1 > 1.3 && j15 / j5 > 1.5, "ID/W at 1, 5, 15 um: {j1:.4e} {j5:.4e} {j15:.4e} A/m");
+
+    // each table holds its own width
+    let wide = table("sg13_lv_nmos", "tt_27").at_vgs(l, vds, 0.0, vgs).unwrap().id_per_w_a_per_m;
+    let narrow = gmid::load_table_on(&root().join("data/gmid"), "sg13_lv_nmos", "tt_27", &gmid::narrow()).unwrap();
+    let narrow = narrow.at_vgs(l, vds, 0.0, vgs).unwrap().id_per_w_a_per_m;
+    assert!((wide / j5 - 1.0).abs() < 0.01, "5 um table {wide:.4e} against ngspice {j5:.4e}");
+    assert!((narrow / j1 - 1.0).abs() < 0.01, "1 um table {narrow:.4e} against ngspice {j1:.4e}");
+}
+
+#[test]
+fn the_narrow_table_serves_a_device_near_its_width() {
+    // PMOS at MB's bias, 1.07 um against the 1 um table
+    let (l, vgs, vds) = (10.0, 0.6586, 0.6);
+    let narrow = gmid::load_table_on(&root().join("data/gmid"), "sg13_lv_pmos", "tt_27", &gmid::narrow()).unwrap();
+    let from_table = narrow.at_vgs(l, vds, 0.0, vgs).unwrap().id_per_w_a_per_m;
+    let direct = id_per_w_at("width_p107", "sg13_lv_pmos", 1.07, l, vgs, vds);
+    let wide = table("sg13_lv_pmos", "tt_27").at_vgs(l, vds, 0.0, vgs).unwrap().id_per_w_a_per_m;
+    println!("PMOS ID/W: 1 um table {from_table:.4e}, 5 um table {wide:.4e}, ngspice at 1.07 um {direct:.4e} A/m");
+    assert!((from_table / direct - 1.0).abs() < 0.02, "table {from_table:.4e}, ngspice {direct:.4e} A/m");
+    assert!(narrow.w_um == 1.0 && table("sg13_lv_pmos", "tt_27").w_um == 5.0);
+}
+
+#[test]
+fn an_inverse_lookup_by_current_density_returns_to_its_vgs() {
+    let t = table("sg13_lv_nmos", "tt_27");
+    let lk = t.lookup(4.0, 0.3, 0.0, 25.0).unwrap();
+    let row = t.at_id_per_w(4.0, 0.3, 0.0, lk.id_per_w_a_per_m).unwrap();
+    assert!((row.vgs_v - lk.vgs_v).abs() < 1e-3, "{} against {}", row.vgs_v, lk.vgs_v);
+    assert!((row.gm_id_per_v - 25.0).abs() < 0.1, "{}", row.gm_id_per_v);
+
+    // a higher density sits at a higher VGS and a lower gm/ID
+    let up = t.at_id_per_w(4.0, 0.3, 0.0, 2.0 * lk.id_per_w_a_per_m).unwrap();
+    assert!(up.vgs_v > row.vgs_v && up.gm_id_per_v < row.gm_id_per_v);
+
+    // past the curve
+    assert!(t.at_id_per_w(4.0, 0.3, 0.0, 1e3).is_err());
+    assert!(t.at_id_per_w(4.0, 0.3, 0.0, -1.0).is_err());
 }

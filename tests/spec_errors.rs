@@ -55,7 +55,6 @@ fn default_parses_and_equals_file() {
     let d = spec::default_spec();
     assert_eq!(d.kit.name, "ihp-sg13g2");
     assert_eq!(d.readout.pixels_per_line, 4);
-    assert_eq!(d.sizing.m1_ng, 2);
     assert_eq!(d.frame_us(), 4.0);
 
     // the same values from the file

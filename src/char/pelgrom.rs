@@ -4,26 +4,79 @@
 
 use crate::sim::{self, Run, WrData};
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 //---- run settings ------------------------------------------------------------
 
-/// Pair sizes (W = L), um
-pub const SIZES_UM: [(f64, f64); 6] = [(0.7, 0.7), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (6.0, 6.0), (10.0, 10.0)];
+/// Pair sizes (W, L), um: squares, then narrow, short and long pairs
+pub const SIZES_UM: [(f64, f64); 14] = [
+    (0.7, 0.7),   (1.0, 1.0),   (2.0, 2.0),   (4.0, 4.0),   (6.0, 6.0), (10.0, 10.0),
+    (0.3, 10.0),  (0.4, 20.0),  (0.5, 5.0),
+    (10.0, 0.13), (5.0, 0.2),   (10.0, 0.3),
+    (1.0, 20.0),  (4.0, 20.0),
+];
+
+/// Groups of SIZES_UM by index
+pub const SQUARES: std::ops::Range<usize> = 0..6;
+pub const NARROW:  std::ops::Range<usize> = 6..9;
+pub const SHORT:   std::ops::Range<usize> = 9..12;
+pub const LONG:    std::ops::Range<usize> = 12..14;
+
+/// Wide pairs, on which the area term of dVT is fitted alone
+pub const WIDE_MIN_W_UM: f64  = 1.0;
+pub const WIDE_MIN_L_UM: f64  = 1.0;
+pub const WIDE_RULE:     &str = "W >= 1 um and L >= 1 um";
+
+pub fn is_wide(w_um: f64, l_um: f64) -> bool {
+    w_um >= WIDE_MIN_W_UM && l_um >= WIDE_MIN_L_UM
+}
 
 pub const DEFAULT_SAMPLES: usize = 200;
-pub const SEED_BASE:       u64   = 100_000;
 pub const CHUNK:           usize = 50;      // samples per ngspice run
 pub const MIN_SAMPLES:     usize = 30;      // least per size the fit accepts
+pub const MIN_SIZES:       usize = 4;       // three terms and one degree of freedom
+pub const MIN_WIDE_SIZES:  usize = 2;       // one term and one degree of freedom
+pub const MAX_CONDITION:   f64   = 1000.0;  // scaled normal matrix
 pub const VDS_V:           f64   = 0.6;
 pub const J_WEAK_A:        f64   = 50e-9;   // weak-inversion current per square
 pub const VGS_STRONG_V:    f64   = 0.9;     // strong-inversion |VGS|
 pub const VGS_MAX_V:       f64   = 1.0;
 pub const VGS_STEP_V:      f64   = 0.005;
 
+//---- seeds -------------------------------------------------------------------
+
+// Mixed radix: a size index below MAX_SIZES and a sample index below
+// MAX_SAMPLES keep every (device, size, sample) on a seed of its own, and the
+// mirror's seeds stay below the first pair seed.
+pub const SEED_BASE:        u64   = 1_000_000;
+pub const SEED_DEVICE:      u64   = 1_000_000;
+pub const SEED_SIZE:        u64   = 10_000;
+pub const MAX_SAMPLES:      usize = SEED_SIZE as usize;
+pub const MAX_SIZES:        usize = (SEED_DEVICE / SEED_SIZE) as usize;
+pub const MIRROR_SEED_BASE: u64   = 500_000;
+
+pub const SEED_RULE: &str = "seed = 1000000 * (device_index + 1) + 10000 * size_index + sample_index, \
+with size_index < 100 and sample_index < 10000; mirror seed = 500000 + sample_index";
+
 /// Seed of sample k of size s of device d
-pub fn seed(device_idx: usize, size_idx: usize, k: usize) -> u64 {
-    SEED_BASE + 10_000 * device_idx as u64 + 1000 * size_idx as u64 + k as u64
+pub fn seed(device_idx: usize, size_idx: usize, k: usize) -> Result<u64, String> {
+    if size_idx >= MAX_SIZES {
+        return Err(format!("size index {size_idx}: the seed rule holds at most {MAX_SIZES} sizes"));
+    }
+    if k >= MAX_SAMPLES {
+        return Err(format!("sample index {k}: the seed rule holds at most {MAX_SAMPLES} samples a size"));
+    }
+    Ok(SEED_BASE + SEED_DEVICE * device_idx as u64 + SEED_SIZE * size_idx as u64 + k as u64)
+}
+
+fn check_samples(samples: usize) -> Result<(), String> {
+    if samples < MIN_SAMPLES {
+        return Err(format!("{samples} samples per size: the fit needs at least {MIN_SAMPLES}"));
+    }
+    if samples > MAX_SAMPLES {
+        return Err(format!("{samples} samples per size: the seed rule holds at most {MAX_SAMPLES}"));
+    }
+    Ok(())
 }
 
 fn fmt(v: f64) -> String {
@@ -113,6 +166,8 @@ pub struct PairSample {
     pub dvt_v: f64,
     /// (beta_A - beta_B) / beta
     pub dbeta: f64,
+    /// (I_A - I_B) / mean at |VGS| = VGS_STRONG_V, |VDS| = VDS_V (reading d2)
+    pub di: f64,
 }
 
 /// One sample's sweep, as magnitudes for the PMOS. Two readings: d1, the VGS
@@ -162,7 +217,63 @@ pub fn measure_pair(d: &WrData, device: &str, w: f64, l: f64, seed: u64, label: 
     if !dvt.is_finite() || !dbeta.is_finite() {
         return Err(format!("{label}: a reading is not finite"));
     }
-    Ok(PairSample { seed, dvt_v: dvt, dbeta })
+    Ok(PairSample { seed, dvt_v: dvt, dbeta, di: d2 })
+}
+
+//---- small linear algebra ----------------------------------------------------
+
+/// Gaussian elimination with partial pivoting; None where a pivot vanishes
+fn solve(mut m: Vec<Vec<f64>>, mut b: Vec<f64>) -> Option<Vec<f64>> {
+    let n = b.len();
+    let scale = m.iter().flatten().fold(0.0f64, |s, x| s.max(x.abs()));
+    for c in 0..n {
+        let p = (c..n).max_by(|&i, &j| m[i][c].abs().total_cmp(&m[j][c].abs()))?;
+        if m[p][c].abs() <= 1e-14 * scale {
+            return None;
+        }
+        m.swap(c, p);
+        b.swap(c, p);
+        let pivot = m[c].clone();
+        for r in c + 1..n {
+            let f = m[r][c] / pivot[c];
+            for (x, p) in m[r][c..].iter_mut().zip(&pivot[c..]) {
+                *x -= f * p;
+            }
+            b[r] -= f * b[c];
+        }
+    }
+    let mut x = vec![0.0; n];
+    for r in (0..n).rev() {
+        let s: f64 = (r + 1..n).map(|k| m[r][k] * x[k]).sum();
+        x[r] = (b[r] - s) / m[r][r];
+    }
+    Some(x)
+}
+
+fn mul3(x: &[[f64; 3]; 3], y: &[[f64; 3]; 3]) -> [[f64; 3]; 3] {
+    std::array::from_fn(|i| std::array::from_fn(|k| (0..3).map(|l| x[i][l] * y[l][k]).sum()))
+}
+
+/// Eigenvalues of a symmetric 3 x 3 matrix, cyclic Jacobi
+fn eigenvalues3(m: [[f64; 3]; 3]) -> [f64; 3] {
+    let mut a = m;
+    for _ in 0..50 {
+        for (p, q) in [(0, 1), (0, 2), (1, 2)] {
+            if a[p][q].abs() < 1e-300 {
+                continue;
+            }
+            let th = 0.5 * (2.0 * a[p][q]).atan2(a[q][q] - a[p][p]);
+            let (c, s) = (th.cos(), th.sin());
+            let mut rot = [[1.0, 0.0, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0]];
+            rot[p][p] = c;
+            rot[q][q] = c;
+            rot[p][q] = s;
+            rot[q][p] = -s;
+            let rot_t: [[f64; 3]; 3] = std::array::from_fn(|i| std::array::from_fn(|k| rot[k][i]));
+            a = mul3(&rot_t, &mul3(&a, &rot));
+        }
+    }
+    [a[0][0], a[1][1], a[2][2]]
 }
 
 //---- fit ---------------------------------------------------------------------
@@ -177,7 +288,8 @@ pub fn stdev(x: &[f64]) -> f64 {
 /// Sample sigma of one size
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct SizeSigma {
-    pub wl_um2: f64,
+    pub w_um: f64,
+    pub l_um: f64,
     pub sigma: f64,
     pub n: usize,
 }
@@ -190,95 +302,286 @@ pub struct Coefficient {
     pub hi: f64,
 }
 
+impl Coefficient {
+    fn scaled(&self, k: f64) -> Coefficient {
+        Coefficient { value: self.value * k, lo: self.lo * k, hi: self.hi * k }
+    }
+}
+
+/// sigma^2 = A^2/(W L) + (sigma_W/W)^2 + (sigma_L/L)^2, each coefficient in the
+/// unit of sigma times um
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Fit {
-    /// sigma = A / sqrt(W L)
-    pub a_only: Coefficient,
-    /// sigma^2 = A^2 / (W L) + B^2
-    pub a_with_b: Coefficient,
-    /// Printed whether or not it is needed
-    pub b: Coefficient,
-    /// B's 95% interval excludes zero, so `a_with_b` is the coefficient.
-    pub b_needed: bool,
-    /// A-only chi-square per degree of freedom
-    pub chi2_dof_a_only: f64,
+    pub a: Coefficient,
+    pub s_w: Coefficient,
+    pub s_l: Coefficient,
+    pub chi2_dof: f64,
+    /// Largest over least eigenvalue of the scaled normal matrix
+    pub condition: f64,
 }
 
 impl Fit {
-    pub fn a(&self) -> Coefficient {
-        if self.b_needed { self.a_with_b } else { self.a_only }
+    /// Sigma of the model at W and L
+    pub fn sigma_at(&self, w_um: f64, l_um: f64) -> f64 {
+        (self.a.value.powi(2) / (w_um * l_um) + (self.s_w.value / w_um).powi(2) + (self.s_l.value / l_um).powi(2)).sqrt()
     }
 }
 
-const Z95: f64 = 1.959964;
+const Z95:        f64   = 1.959964;
+const REFINEMENTS: usize = 8;
 
-/// Weighted least squares of sigma^2 = A^2 x + B^2 (x = 1/(W L)), with the variance of
-/// a sample variance, 2 sigma^4 / (n - 1), taken from the model (one refinement).
-pub fn fit(sizes: &[SizeSigma]) -> Result<Fit, String> {
-    if sizes.len() < 3 {
-        return Err(format!("{} sizes: the fit needs at least 3", sizes.len()));
+fn terms(s: &SizeSigma) -> [f64; 3] {
+    [1.0 / (s.w_um * s.l_um), 1.0 / (s.w_um * s.w_um), 1.0 / (s.l_um * s.l_um)]
+}
+
+fn check_sizes(sizes: &[SizeSigma], least: usize) -> Result<(), String> {
+    if sizes.len() < least {
+        return Err(format!("{} sizes: the fit needs at least {least}", sizes.len()));
     }
     for s in sizes {
+        let at = format!("W/L = {}/{} um", fmt(s.w_um), fmt(s.l_um));
         if s.n < MIN_SAMPLES {
-            return Err(format!("W*L = {} um^2: {} samples, the fit needs at least {MIN_SAMPLES}", fmt(s.wl_um2), s.n));
+            return Err(format!("{at}: {} samples, the fit needs at least {MIN_SAMPLES}", s.n));
         }
-        if !(s.sigma.is_finite() && s.sigma > 0.0 && s.wl_um2 > 0.0) {
-            return Err(format!("W*L = {} um^2: sigma {} is not a positive number", fmt(s.wl_um2), s.sigma));
+        if !(s.w_um.is_finite() && s.w_um > 0.0 && s.l_um.is_finite() && s.l_um > 0.0) {
+            return Err(format!("{at}: W and L must be positive numbers"));
+        }
+        if !(s.sigma.is_finite() && s.sigma > 0.0) {
+            return Err(format!("{at}: sigma {} is not a positive number", s.sigma));
         }
     }
-    let x: Vec<f64> = sizes.iter().map(|s| 1.0 / s.wl_um2).collect();
-    let y: Vec<f64> = sizes.iter().map(|s| s.sigma * s.sigma).collect();
-    let nm1: Vec<f64> = sizes.iter().map(|s| (s.n - 1) as f64).collect();
+    Ok(())
+}
 
-    // A only, y = A2 x
-    let mut a2 = {
-        let (sxy, sxx) = x.iter().zip(&y).fold((0.0, 0.0), |(a, b), (xi, yi)| (a + xi * yi, b + xi * xi));
-        sxy / sxx
-    };
-    let mut var_a2 = 0.0;
-    for _ in 0..2 {
-        let w: Vec<f64> = (0..x.len()).map(|i| nm1[i] / (2.0 * (a2 * x[i]).powi(2))).collect();
-        let sxx: f64 = (0..x.len()).map(|i| w[i] * x[i] * x[i]).sum();
-        let sxy: f64 = (0..x.len()).map(|i| w[i] * x[i] * y[i]).sum();
-        a2 = sxy / sxx;
-        var_a2 = 1.0 / sxx;
-    }
-    let chi2: f64 = (0..x.len()).map(|i| nm1[i] / (2.0 * (a2 * x[i]).powi(2)) * (y[i] - a2 * x[i]).powi(2)).sum();
-    let a_only = interval(a2, var_a2);
+fn sorted(sizes: &[SizeSigma]) -> Vec<SizeSigma> {
+    let mut v = sizes.to_vec();
+    v.sort_by(|a, b| {
+        a.w_um.total_cmp(&b.w_um).then(a.l_um.total_cmp(&b.l_um)).then(a.sigma.total_cmp(&b.sigma)).then(a.n.cmp(&b.n))
+    });
+    v
+}
 
-    // A and B, y = A2 x + B2
-    let (mut p_a2, mut p_b2) = (a2, 0.0f64);
-    let mut cov = [[0.0; 2]; 2];
-    for _ in 0..3 {
-        let w: Vec<f64> = (0..x.len()).map(|i| nm1[i] / (2.0 * (p_a2 * x[i] + p_b2.max(0.0)).powi(2))).collect();
-        let (mut s00, mut s01, mut s11, mut t0, mut t1) = (0.0, 0.0, 0.0, 0.0, 0.0);
+/// Weighted least squares of the three squares, each kept >= 0, on the sample
+/// variances. The variance of a sample variance, 2 sigma^4 / (n - 1), is taken from
+/// the model and refined a fixed number of times; the intervals come from the
+/// inverse of the weighted normal matrix.
+pub fn fit(sizes: &[SizeSigma]) -> Result<Fit, String> {
+    check_sizes(sizes, MIN_SIZES)?;
+
+    // fixed order, so the sizes' order cannot change a sum
+    let sorted = sorted(sizes);
+    let x: Vec<[f64; 3]> = sorted.iter().map(terms).collect();
+    let y: Vec<f64> = sorted.iter().map(|s| s.sigma * s.sigma).collect();
+    let nm1: Vec<f64> = sorted.iter().map(|s| (s.n - 1) as f64).collect();
+
+    let normal = |m: &[f64]| -> ([[f64; 3]; 3], [f64; 3], Vec<f64>) {
+        let w: Vec<f64> = (0..x.len()).map(|i| nm1[i] / (2.0 * m[i] * m[i])).collect();
+        let (mut f, mut b) = ([[0.0; 3]; 3], [0.0; 3]);
         for i in 0..x.len() {
-            s00 += w[i] * x[i] * x[i];
-            s01 += w[i] * x[i];
-            s11 += w[i];
-            t0 += w[i] * x[i] * y[i];
-            t1 += w[i] * y[i];
+            for j in 0..3 {
+                b[j] += w[i] * x[i][j] * y[i];
+                for k in 0..3 {
+                    f[j][k] += w[i] * x[i][j] * x[i][k];
+                }
+            }
         }
-        let det = s00 * s11 - s01 * s01;
-        if det <= 0.0 {
-            return Err("the sizes do not separate A from B (singular fit)".into());
+        (f, b, w)
+    };
+
+    // first weights from the data, then from the model
+    let mut model = y.clone();
+    let mut p = [0.0; 3];
+    for _ in 0..REFINEMENTS {
+        let (f, b, w) = normal(&model);
+        p = nonnegative_least_squares(&f, &b, &x, &y, &w).ok_or("the sizes do not separate the three terms (singular fit)")?;
+        model = x.iter().map(|xi| xi[0] * p[0] + xi[1] * p[1] + xi[2] * p[2]).collect();
+        if model.iter().any(|m| !(m.is_finite() && *m > 0.0)) {
+            return Err("the fitted variance is not positive at every size".into());
         }
-        p_a2 = (s11 * t0 - s01 * t1) / det;
-        p_b2 = (s00 * t1 - s01 * t0) / det;
-        cov = [[s11 / det, -s01 / det], [-s01 / det, s00 / det]];
     }
-    let a_with_b = interval(p_a2, cov[0][0]);
-    let b = interval(p_b2, cov[1][1]);
-    let b_needed = p_b2 - Z95 * cov[1][1].sqrt() > 0.0;
-    Ok(Fit { a_only, a_with_b, b, b_needed, chi2_dof_a_only: chi2 / (x.len() - 1) as f64 })
+
+    // covariance and conditioning at the final model
+    let (f, _, w) = normal(&model);
+    let d: Vec<f64> = (0..3).map(|j| f[j][j].sqrt()).collect();
+    let mut scaled = [[0.0; 3]; 3];
+    for j in 0..3 {
+        for k in 0..3 {
+            scaled[j][k] = f[j][k] / (d[j] * d[k]);
+        }
+    }
+    let ev = eigenvalues3(scaled);
+    let (lo, hi) = ev.iter().fold((f64::INFINITY, 0.0f64), |(a, b), &e| (a.min(e), b.max(e)));
+    let condition = if lo > 0.0 { hi / lo } else { f64::INFINITY };
+    if !condition.is_finite() || condition > MAX_CONDITION {
+        return Err(format!("the sizes do not separate the three terms (condition {condition:.3e}, limit {MAX_CONDITION})"));
+    }
+    let mut cov = [[0.0; 3]; 3];
+    for k in 0..3 {
+        let mut e = vec![0.0; 3];
+        e[k] = 1.0;
+        let col = solve(f.iter().map(|r| r.to_vec()).collect(), e).ok_or("the sizes do not separate the three terms (singular fit)")?;
+        for j in 0..3 {
+            cov[j][k] = col[j];
+        }
+    }
+    let chi2: f64 = (0..x.len()).map(|i| w[i] * (y[i] - model[i]).powi(2)).sum();
+    Ok(Fit {
+        a: interval(p[0], cov[0][0]),
+        s_w: interval(p[1], cov[1][1]),
+        s_l: interval(p[2], cov[2][2]),
+        chi2_dof: chi2 / (x.len() - 3) as f64,
+        condition,
+    })
+}
+
+/// Exact for three terms: the least chi-square among the subsets whose own solution
+/// is positive throughout, the other terms held at zero
+fn nonnegative_least_squares(f: &[[f64; 3]; 3], b: &[f64; 3], x: &[[f64; 3]], y: &[f64], w: &[f64]) -> Option<[f64; 3]> {
+    let mut best: Option<(f64, [f64; 3])> = None;
+    for mask in 1..8usize {
+        let idx: Vec<usize> = (0..3).filter(|j| mask & (1 << j) != 0).collect();
+        let m: Vec<Vec<f64>> = idx.iter().map(|&j| idx.iter().map(|&k| f[j][k]).collect()).collect();
+        let rhs: Vec<f64> = idx.iter().map(|&j| b[j]).collect();
+        let Some(sol) = solve(m, rhs) else { continue };
+        if sol.iter().any(|v| !(v.is_finite() && *v > 0.0)) {
+            continue;
+        }
+        let mut p = [0.0; 3];
+        for (k, &j) in idx.iter().enumerate() {
+            p[j] = sol[k];
+        }
+        let chi2: f64 = (0..x.len()).map(|i| w[i] * (y[i] - (x[i][0] * p[0] + x[i][1] * p[1] + x[i][2] * p[2])).powi(2)).sum();
+        if best.is_none_or(|(c, _)| chi2 < c) {
+            best = Some((chi2, p));
+        }
+    }
+    best.map(|(_, p)| p)
 }
 
 /// A coefficient from its square's estimate and variance: sqrt of the bounds of the
 /// square's 95% interval (a bound below zero reads zero).
 fn interval(sq: f64, var: f64) -> Coefficient {
-    let sd = var.sqrt();
+    let sd = var.max(0.0).sqrt();
     let r = |v: f64| v.max(0.0).sqrt();
     Coefficient { value: r(sq), lo: r(sq - Z95 * sd), hi: r(sq + Z95 * sd) }
+}
+
+/// sigma^2 = A^2/(W L) alone, A in the unit of sigma times um
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct AreaFit {
+    pub a: Coefficient,
+    pub chi2_dof: f64,
+    pub sizes: usize,
+}
+
+/// Weighted least squares of A^2 alone on the sample variances, with the weights
+/// and refinements of `fit`. Once the weights come from the model, the estimate is
+/// the mean of sigma^2 W L weighted by n - 1.
+pub fn fit_area(sizes: &[SizeSigma]) -> Result<AreaFit, String> {
+    check_sizes(sizes, MIN_WIDE_SIZES)?;
+    let sorted = sorted(sizes);
+    let x: Vec<f64> = sorted.iter().map(|s| 1.0 / (s.w_um * s.l_um)).collect();
+    let y: Vec<f64> = sorted.iter().map(|s| s.sigma * s.sigma).collect();
+    let weights = |m: &[f64]| -> Vec<f64> { sorted.iter().zip(m).map(|(s, m)| (s.n - 1) as f64 / (2.0 * m * m)).collect() };
+
+    // first weights from the data, then from the model
+    let mut model = y.clone();
+    let mut p = 0.0;
+    for _ in 0..REFINEMENTS {
+        let w = weights(&model);
+        let f: f64 = (0..x.len()).map(|i| w[i] * x[i] * x[i]).sum();
+        let b: f64 = (0..x.len()).map(|i| w[i] * x[i] * y[i]).sum();
+        p = b / f;
+        if !(p.is_finite() && p > 0.0) {
+            return Err("the fitted area term is not positive".into());
+        }
+        model = x.iter().map(|xi| xi * p).collect();
+    }
+
+    let w = weights(&model);
+    let f: f64 = (0..x.len()).map(|i| w[i] * x[i] * x[i]).sum();
+    let chi2: f64 = (0..x.len()).map(|i| w[i] * (y[i] - model[i]).powi(2)).sum();
+    Ok(AreaFit { a: interval(p, 1.0 / f), chi2_dof: chi2 / (x.len() - 1) as f64, sizes: x.len() })
+}
+
+//---- chi-square interval -----------------------------------------------------
+
+fn ln_gamma(x: f64) -> f64 {
+    // Lanczos, g = 7
+    const C: [f64; 9] = [
+        0.999_999_999_999_809_9, 676.520_368_121_885_1, -1_259.139_216_722_402_8, 771.323_428_777_653_1,
+        -176.615_029_162_140_6, 12.507_343_278_686_905, -0.138_571_095_265_720_12, 9.984_369_578_019_572e-6,
+        1.505_632_735_149_311_6e-7,
+    ];
+    let x = x - 1.0;
+    let mut s = C[0];
+    for (i, c) in C[1..].iter().enumerate() {
+        s += c / (x + (i + 1) as f64);
+    }
+    let t = x + 7.5;
+    0.5 * (2.0 * std::f64::consts::PI).ln() + (x + 0.5) * t.ln() - t + s.ln()
+}
+
+/// Regularized lower incomplete gamma P(a, x)
+fn gamma_p(a: f64, x: f64) -> f64 {
+    if x <= 0.0 {
+        return 0.0;
+    }
+    let front = (-x + a * x.ln() - ln_gamma(a)).exp();
+    if x < a + 1.0 {
+        let (mut ap, mut del, mut sum) = (a, 1.0 / a, 1.0 / a);
+        for _ in 0..10_000 {
+            ap += 1.0;
+            del *= x / ap;
+            sum += del;
+            if del.abs() < sum.abs() * 1e-16 {
+                break;
+            }
+        }
+        sum * front
+    } else {
+        // continued fraction for Q, modified Lentz
+        let tiny = 1e-300;
+        let mut b = x + 1.0 - a;
+        let mut c = 1.0 / tiny;
+        let mut d = 1.0 / b;
+        let mut h = d;
+        for i in 1..10_000 {
+            let an = -(i as f64) * (i as f64 - a);
+            b += 2.0;
+            d = an * d + b;
+            if d.abs() < tiny {
+                d = tiny;
+            }
+            c = b + an / c;
+            if c.abs() < tiny {
+                c = tiny;
+            }
+            d = 1.0 / d;
+            let del = d * c;
+            h *= del;
+            if (del - 1.0).abs() < 1e-16 {
+                break;
+            }
+        }
+        1.0 - front * h
+    }
+}
+
+/// Quantile p of the chi-square distribution with `dof` degrees of freedom
+pub fn chi2_quantile(p: f64, dof: f64) -> f64 {
+    let (mut lo, mut hi) = (0.0, dof + 50.0 * (2.0 * dof).sqrt() + 100.0);
+    for _ in 0..200 {
+        let mid = 0.5 * (lo + hi);
+        if gamma_p(0.5 * dof, 0.5 * mid) < p { lo = mid } else { hi = mid }
+    }
+    0.5 * (lo + hi)
+}
+
+/// 95% interval of a standard deviation s from n samples
+pub fn stdev_interval95(s: f64, n: usize) -> (f64, f64) {
+    let k = (n - 1) as f64;
+    (s * (k / chi2_quantile(0.975, k)).sqrt(), s * (k / chi2_quantile(0.025, k)).sqrt())
 }
 
 //---- Monte Carlo runs --------------------------------------------------------
@@ -292,19 +595,21 @@ pub struct SizeRun {
 }
 
 impl SizeRun {
-    pub fn wl(&self) -> f64 {
-        self.w_um * self.l_um
+    fn sigma_of(&self, f: impl Fn(&PairSample) -> f64) -> f64 {
+        stdev(&self.samples.iter().map(f).collect::<Vec<_>>())
     }
     pub fn sigma_dvt(&self) -> f64 {
-        stdev(&self.samples.iter().map(|s| s.dvt_v).collect::<Vec<_>>())
+        self.sigma_of(|s| s.dvt_v)
     }
     pub fn sigma_dbeta(&self) -> f64 {
-        stdev(&self.samples.iter().map(|s| s.dbeta).collect::<Vec<_>>())
+        self.sigma_of(|s| s.dbeta)
+    }
+    pub fn sigma_di(&self) -> f64 {
+        self.sigma_of(|s| s.di)
     }
 }
 
 /// One chunk, one ngspice run
-#[allow(clippy::too_many_arguments)]
 pub fn run_chunk(device: &str, size_idx: usize, seeds: &[u64], kit_root: &Path, pdk_root: &Path, dir: &Path) -> Result<Vec<PairSample>, String> {
     let (w, l) = *SIZES_UM.get(size_idx).ok_or_else(|| format!("no size {size_idx}"))?;
     let run = Run {
@@ -330,19 +635,17 @@ fn read_chunk(device: &str, size_idx: usize, seeds: &[u64], dir: &Path) -> Resul
 
 /// All sizes of one device, on the pool
 pub fn monte_carlo(device: &str, device_idx: usize, samples: usize, kit_root: &Path, pdk_root: &Path, run_root: &Path, workers: usize) -> Result<Vec<SizeRun>, String> {
-    if samples < MIN_SAMPLES {
-        return Err(format!("{samples} samples per size: the fit needs at least {MIN_SAMPLES}"));
-    }
+    check_samples(samples)?;
     let mut plan = Vec::new();
     for (si, &(w, l)) in SIZES_UM.iter().enumerate() {
-        let seeds: Vec<u64> = (0..samples).map(|k| seed(device_idx, si, k)).collect();
+        let seeds = (0..samples).map(|k| seed(device_idx, si, k)).collect::<Result<Vec<u64>, String>>()?;
         for (ci, chunk) in seeds.chunks(CHUNK).enumerate() {
             let dir = run_root.join(format!("{device}_w{}_l{}", fmt(w), fmt(l))).join(format!("c{ci}"));
             plan.push((si, dir, chunk.to_vec()));
         }
     }
     let (kr, pr, dev) = (kit_root.to_path_buf(), pdk_root.to_path_buf(), device.to_string());
-    let results = sim::run_pool(plan.clone(), workers, move |(si, dir, seeds): &(usize, std::path::PathBuf, Vec<u64>)| {
+    let results = sim::run_pool(plan.clone(), workers, move |(si, dir, seeds): &(usize, PathBuf, Vec<u64>)| {
         run_chunk(&dev, *si, seeds, &kr, &pr, dir).map(|_| ())
     });
     let mut out: Vec<SizeRun> = SIZES_UM.iter().map(|&(w, l)| SizeRun { w_um: w, l_um: l, samples: Vec::new() }).collect();
@@ -354,6 +657,9 @@ pub fn monte_carlo(device: &str, device_idx: usize, samples: usize, kit_root: &P
 }
 
 //---- kit coefficients --------------------------------------------------------
+
+pub const KIT_MISMATCH_FILE:     &str = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib";
+pub const KIT_MISMATCH_MOD_FILE: &str = "libs.tech/ngspice/models/sg13g2_moslv_mod_mismatch.lib";
 
 /// (delvto_mm in V*um, factuo_mm in um, dw_mm in m, dl_mm in m) of one device
 pub fn kit_mismatch(text: &str, device: &str) -> Result<(f64, f64, f64, f64), String> {
@@ -370,63 +676,262 @@ pub fn kit_mismatch(text: &str, device: &str) -> Result<(f64, f64, f64, f64), St
     Ok((get("delvto_mm")?, get("factuo_mm")?, get("dw_mm")?, get("dl_mm")?))
 }
 
-pub const KIT_MISMATCH_FILE: &str = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib";
+/// Kit and simulator line of both result files
+pub fn kit_line(kv: &super::gmid::KitVersion, kit_root: &Path) -> Result<String, String> {
+    let mut bytes = Vec::new();
+    for f in [KIT_MISMATCH_FILE, KIT_MISMATCH_MOD_FILE] {
+        let p = kit_root.join(f);
+        bytes.extend(std::fs::read(&p).map_err(|e| format!("{}: {e}", p.display()))?);
+    }
+    Ok(format!(
+        "{} ({}, models fnv1a64 {}, mismatch models fnv1a64 {:016x}); simulator: {}",
+        kv.kit,
+        kv.changelog,
+        kv.models_fnv,
+        super::gmid::fnv1a64(&bytes),
+        kv.ngspice
+    ))
+}
 
-//---- output files ------------------------------------------------------------
+//---- samples file ------------------------------------------------------------
 
-/// One device's fit
+pub const CSV_GENERATOR: &str = "# Generated by ibapixelsizer fit-pelgrom; do not edit. One row a pair sample.";
+pub const CSV_COLUMNS:   &str = "device,w_um,l_um,seed,dvt_mv,dbeta_pct,di_pct";
+
+/// data/pelgrom_samples.csv
+pub fn samples_csv(runs: &[(String, Vec<SizeRun>)], command: &str, kit: &str) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "{CSV_GENERATOR}");
+    let _ = writeln!(s, "# command: {command}");
+    let _ = writeln!(s, "# kit: {kit}");
+    let _ = writeln!(s, "{CSV_COLUMNS}");
+    for (device, sizes) in runs {
+        for z in sizes {
+            for x in &z.samples {
+                let _ = writeln!(
+                    s,
+                    "{device},{},{},{},{:.5},{:.5},{:.5}",
+                    fmt(z.w_um),
+                    fmt(z.l_um),
+                    x.seed,
+                    x.dvt_v * 1e3,
+                    x.dbeta * 100.0,
+                    x.di * 100.0
+                );
+            }
+        }
+    }
+    s
+}
+
+/// A samples file read back
+#[derive(Debug, Clone, PartialEq)]
+pub struct SamplesFile {
+    pub command: String,
+    pub kit: String,
+    pub devices: Vec<(String, Vec<SizeRun>)>,
+}
+
+/// Strict: the generator line, the command and kit lines, the exact column line,
+/// seven fields a row, known devices, finite numbers, positive W and L and no
+/// repeated seed. Any other line is an error naming the file and line.
+pub fn parse_samples_csv(text: &str, label: &str) -> Result<SamplesFile, String> {
+    let mut lines = text.lines().enumerate().map(|(i, l)| (i + 1, l));
+    let at = |n: usize, what: String| format!("{label}: line {n}: {what}");
+    match lines.next() {
+        Some((_, l)) if l == CSV_GENERATOR => {}
+        Some((n, l)) => return Err(at(n, format!("'{l}' is not the generator line '{CSV_GENERATOR}'"))),
+        None => return Err(format!("{label}: empty")),
+    }
+    let (mut command, mut kit) = (None, None);
+    loop {
+        let Some((n, l)) = lines.next() else {
+            return Err(format!("{label}: no column line '{CSV_COLUMNS}'"));
+        };
+        if let Some(c) = l.strip_prefix("# command: ") {
+            command = Some(c.to_string());
+        } else if let Some(k) = l.strip_prefix("# kit: ") {
+            kit = Some(k.to_string());
+        } else if l.starts_with('#') {
+            return Err(at(n, format!("unknown comment '{l}'")));
+        } else if l == CSV_COLUMNS {
+            break;
+        } else {
+            return Err(at(n, format!("'{l}' is not the column line '{CSV_COLUMNS}'")));
+        }
+    }
+    let command = command.ok_or_else(|| format!("{label}: no '# command: ' line"))?;
+    let kit = kit.ok_or_else(|| format!("{label}: no '# kit: ' line"))?;
+
+    let ncol = CSV_COLUMNS.split(',').count();
+    let mut devices: Vec<(String, Vec<SizeRun>)> = Vec::new();
+    let mut seen = std::collections::HashMap::new();
+    for (n, l) in lines {
+        let f: Vec<&str> = l.split(',').collect();
+        if f.len() != ncol {
+            return Err(at(n, format!("{} fields, the column line names {ncol}", f.len())));
+        }
+        let device = f[0];
+        if !super::gmid::DEVICES.contains(&device) {
+            return Err(at(n, format!("unknown device '{device}'")));
+        }
+        let num = |k: usize| -> Result<f64, String> {
+            let v: f64 = f[k].parse().map_err(|_| at(n, format!("{} '{}' is not a number", column(k), f[k])))?;
+            if !v.is_finite() {
+                return Err(at(n, format!("{} '{}' is not finite", column(k), f[k])));
+            }
+            Ok(v)
+        };
+        let (w, l_um) = (num(1)?, num(2)?);
+        if w <= 0.0 || l_um <= 0.0 {
+            return Err(at(n, "W and L must be positive".into()));
+        }
+        let sd: u64 = f[3].parse().map_err(|_| at(n, format!("seed '{}' is not a whole number", f[3])))?;
+        if let Some(first) = seen.insert(sd, n) {
+            return Err(at(n, format!("seed {sd} repeats line {first}")));
+        }
+        let sample = PairSample { seed: sd, dvt_v: num(4)? * 1e-3, dbeta: num(5)? / 100.0, di: num(6)? / 100.0 };
+        let di = match devices.iter().position(|(d, _)| d == device) {
+            Some(i) => i,
+            None => {
+                devices.push((device.to_string(), Vec::new()));
+                devices.len() - 1
+            }
+        };
+        let sizes = &mut devices[di].1;
+        match sizes.iter_mut().find(|z| z.w_um == w && z.l_um == l_um) {
+            Some(z) => z.samples.push(sample),
+            None => sizes.push(SizeRun { w_um: w, l_um, samples: vec![sample] }),
+        }
+    }
+    if devices.is_empty() {
+        return Err(format!("{label}: no sample rows"));
+    }
+    Ok(SamplesFile { command, kit, devices })
+}
+
+fn column(k: usize) -> &'static str {
+    CSV_COLUMNS.split(',').nth(k).unwrap_or("?")
+}
+
+//---- fit of a device ---------------------------------------------------------
+
+/// One device's three fits: dVT in mV, dbeta/beta and the current difference in %
 #[derive(Debug, Clone, PartialEq)]
 pub struct DeviceFit {
     pub device: String,
     pub sizes: Vec<SizeRun>,
     pub vt: Fit,
+    /// A of dVT alone on the wide pairs (WIDE_RULE), in mV um
+    pub vt_wide: AreaFit,
     pub beta: Fit,
+    pub current: Fit,
 }
 
 pub fn fit_device(device: &str, sizes: Vec<SizeRun>) -> Result<DeviceFit, String> {
-    let sv: Vec<SizeSigma> = sizes.iter().map(|s| SizeSigma { wl_um2: s.wl(), sigma: s.sigma_dvt() * 1e3, n: s.samples.len() }).collect();
-    let sb: Vec<SizeSigma> = sizes.iter().map(|s| SizeSigma { wl_um2: s.wl(), sigma: s.sigma_dbeta() * 100.0, n: s.samples.len() }).collect();
-    let vt = fit(&sv).map_err(|e| format!("{device}, dVT: {e}"))?;
-    let beta = fit(&sb).map_err(|e| format!("{device}, dbeta/beta: {e}"))?;
-    Ok(DeviceFit { device: device.to_string(), sizes, vt, beta })
+    let of = |f: &dyn Fn(&SizeRun) -> f64| -> Vec<SizeSigma> {
+        sizes.iter().map(|s| SizeSigma { w_um: s.w_um, l_um: s.l_um, sigma: f(s), n: s.samples.len() }).collect()
+    };
+    let vt = fit(&of(&|s| s.sigma_dvt() * 1e3)).map_err(|e| format!("{device}, dVT: {e}"))?;
+    let wide: Vec<SizeSigma> = of(&|s| s.sigma_dvt() * 1e3).into_iter().filter(|s| is_wide(s.w_um, s.l_um)).collect();
+    let vt_wide = fit_area(&wide).map_err(|e| format!("{device}, dVT on the wide pairs ({WIDE_RULE}): {e}"))?;
+    let beta = fit(&of(&|s| s.sigma_dbeta() * 100.0)).map_err(|e| format!("{device}, dbeta/beta: {e}"))?;
+    let current = fit(&of(&|s| s.sigma_di() * 100.0)).map_err(|e| format!("{device}, dI/I: {e}"))?;
+    Ok(DeviceFit { device: device.to_string(), sizes, vt, vt_wide, beta, current })
 }
 
-fn coef_toml(s: &mut String, name: &str, c: &Coefficient, unit: &str) {
-    let _ = writeln!(s, "{name}_{unit} = {:.4}", c.value);
-    let _ = writeln!(s, "{name}_{unit}_ci95 = [{:.4}, {:.4}]", c.lo, c.hi);
+/// The fits and data/pelgrom.toml from the text of data/pelgrom_samples.csv. The
+/// Monte Carlo writes its samples first and fits them through here as well, so
+/// the coefficients come from the rounded samples that are committed.
+pub fn refit(csv: &str, label: &str) -> Result<(Vec<DeviceFit>, String), String> {
+    let file = parse_samples_csv(csv, label)?;
+    let mut fits = Vec::new();
+    for (device, sizes) in file.devices {
+        fits.push(fit_device(&device, sizes).map_err(|e| format!("{label}: {e}"))?);
+    }
+    let text = toml_text(&fits, &file.command, &file.kit);
+    Ok((fits, text))
+}
+
+/// Printed summary, one line a fit
+pub fn summary(f: &DeviceFit) -> String {
+    let c = |x: &Coefficient| format!("{:.3} [{:.3}, {:.3}]", x.value, x.lo, x.hi);
+    let mut s = String::new();
+    let _ = writeln!(s, "fit-pelgrom: {}: dVT: A {} mV*um, sigma_W {} mV*um, sigma_L {} mV*um", f.device, c(&f.vt.a), c(&f.vt.s_w), c(&f.vt.s_l));
+    let _ = writeln!(
+        s,
+        "fit-pelgrom: {}: dVT on {} wide pairs ({WIDE_RULE}): A {} mV*um, chi2/dof {:.3}",
+        f.device,
+        f.vt_wide.sizes,
+        c(&f.vt_wide.a),
+        f.vt_wide.chi2_dof
+    );
+    for (name, x) in [("dbeta/beta", &f.beta), ("dI/I", &f.current)] {
+        let _ = writeln!(
+            s,
+            "fit-pelgrom: {}: {name}: A {} %*um, sigma_W {} nm, sigma_L {} nm",
+            f.device,
+            c(&x.a),
+            c(&x.s_w.scaled(10.0)),
+            c(&x.s_l.scaled(10.0))
+        );
+    }
+    s
+}
+
+//---- coefficients file -------------------------------------------------------
+
+fn coef_toml(s: &mut String, name: &str, c: &Coefficient) {
+    let _ = writeln!(s, "{name} = {:.4}", c.value);
+    let _ = writeln!(s, "{name}_ci95 = [{:.4}, {:.4}]", c.lo, c.hi);
+}
+
+/// One % um is 10 nm.
+fn fit_toml(s: &mut String, f: &Fit, q: &str, in_nm: bool) {
+    let (unit_a, unit_wl, k) = if in_nm { ("pct_um", "nm", 10.0) } else { ("mv_um", "mv_um", 1.0) };
+    coef_toml(s, &format!("a_{q}_{unit_a}"), &f.a);
+    coef_toml(s, &format!("s_w_{q}_{unit_wl}"), &f.s_w.scaled(k));
+    coef_toml(s, &format!("s_l_{q}_{unit_wl}"), &f.s_l.scaled(k));
+    let _ = writeln!(s, "chi2_per_dof_{q} = {:.3}", f.chi2_dof);
+    let _ = writeln!(s, "condition_{q} = {:.2}", f.condition);
 }
 
 /// data/pelgrom.toml
-pub fn toml_text(fits: &[DeviceFit], samples: usize, kit: &super::gmid::KitVersion) -> String {
+pub fn toml_text(fits: &[DeviceFit], command: &str, kit: &str) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "# Generated by ibapixelsizer fit-pelgrom (command: ibapixelsizer fit-pelgrom --samples {samples}); do not edit.");
-    let _ = writeln!(s, "# kit: {} ({}, models fnv1a64 {}); simulator: {}", kit.kit, kit.changelog, kit.models_fnv, kit.ngspice);
-    let _ = writeln!(s, "# Pairs of identical devices from cornerMOSlv.lib mos_tt_mismatch at 27 C; every sample's seed and");
-    let _ = writeln!(s, "# readings are in data/pelgrom_samples.csv. dVT = VT_A - VT_B and dbeta/beta of the pair (not of one");
-    let _ = writeln!(s, "# device); sigma = A / sqrt(W L), or sigma^2 = A^2 / (W L) + B^2 where B is needed (b_needed).");
-    let _ = writeln!(s, "# Readings: VGS difference at {} nA per square (weak inversion) and the current ratio at |VGS| = {} V,", fmt(J_WEAK_A * 1e9), fmt(VGS_STRONG_V));
-    let _ = writeln!(s, "# |VDS| = {} V, solved together for dVT and dbeta/beta (src/char/pelgrom.rs).", fmt(VDS_V));
+    let _ = writeln!(s, "# Generated by ibapixelsizer fit-pelgrom from pelgrom_samples.csv beside it; do not edit.");
+    let _ = writeln!(s, "# Monte Carlo command: {command}");
+    let _ = writeln!(s, "# Refit from the samples alone: ibapixelsizer fit-pelgrom --from-samples pelgrom_samples.csv");
+    let _ = writeln!(s, "# kit: {kit}");
+    let _ = writeln!(s, "# Pairs of identical devices from cornerMOSlv.lib mos_tt_mismatch at 27 C. Each quantity is of the");
+    let _ = writeln!(s, "# pair (not of one device) and fitted as sigma^2 = A^2/(W L) + (sigma_W/W)^2 + (sigma_L/L)^2, three");
+    let _ = writeln!(s, "# terms >= 0, weighted least squares on the sample variances, 95% intervals from the fit covariance.");
+    let _ = writeln!(s, "# vt: dVT = VT_A - VT_B (A, sigma_W and sigma_L in mV um). beta: dbeta/beta. i: (I_A - I_B)/mean at");
+    let _ = writeln!(s, "# |VGS| = {} V, |VDS| = {} V (A in % um, sigma_W and sigma_L in nm). dVT and dbeta/beta solve", fmt(VGS_STRONG_V), fmt(VDS_V));
+    let _ = writeln!(s, "# the VGS difference at {} nA per square together with the current difference.", fmt(J_WEAK_A * 1e9));
+    let _ = writeln!(s, "# vt_wide: A of dVT fitted alone, sigma^2 = A^2/(W L), on the pairs with {WIDE_RULE}.");
+    let _ = writeln!(s, "# Seeds: {SEED_RULE}.");
     let _ = writeln!(s);
     let _ = writeln!(s, "[run]");
     let _ = writeln!(s, "library = \"cornerMOSlv.lib mos_tt_mismatch\"");
     let _ = writeln!(s, "temp_c = 27");
-    let _ = writeln!(s, "samples_per_size = {samples}");
-    let _ = writeln!(s, "seed_rule = \"seed = {SEED_BASE} + 10000 * device_index + 1000 * size_index + sample_index\"");
+    let _ = writeln!(s, "vds_v = {}", fmt(VDS_V));
+    let _ = writeln!(s, "weak_current_per_square_na = {}", fmt(J_WEAK_A * 1e9));
+    let _ = writeln!(s, "strong_vgs_v = {}", fmt(VGS_STRONG_V));
+    let _ = writeln!(s, "wide_rule = \"{WIDE_RULE}\"");
+    let _ = writeln!(s, "seed_rule = \"{SEED_RULE}\"");
     let _ = writeln!(s, "samples_per_ngspice_run = {CHUNK}");
+    let _ = writeln!(s, "fit_refinements = {REFINEMENTS}");
     for f in fits {
         let _ = writeln!(s);
         let _ = writeln!(s, "[[device]]");
         let _ = writeln!(s, "name = \"{}\"", f.device);
-        coef_toml(&mut s, "a_vt", &f.vt.a(), "mv_um");
-        coef_toml(&mut s, "a_vt_only", &f.vt.a_only, "mv_um");
-        coef_toml(&mut s, "b_vt", &f.vt.b, "mv");
-        let _ = writeln!(s, "b_vt_needed = {}", f.vt.b_needed);
-        let _ = writeln!(s, "chi2_per_dof_vt_a_only = {:.3}", f.vt.chi2_dof_a_only);
-        coef_toml(&mut s, "a_beta", &f.beta.a(), "pct_um");
-        coef_toml(&mut s, "a_beta_only", &f.beta.a_only, "pct_um");
-        coef_toml(&mut s, "b_beta", &f.beta.b, "pct");
-        let _ = writeln!(s, "b_beta_needed = {}", f.beta.b_needed);
-        let _ = writeln!(s, "chi2_per_dof_beta_a_only = {:.3}", f.beta.chi2_dof_a_only);
+        fit_toml(&mut s, &f.vt, "vt", false);
+        coef_toml(&mut s, "a_vt_wide_mv_um", &f.vt_wide.a);
+        let _ = writeln!(s, "chi2_per_dof_vt_wide = {:.3}", f.vt_wide.chi2_dof);
+        let _ = writeln!(s, "sizes_vt_wide = {}", f.vt_wide.sizes);
+        fit_toml(&mut s, &f.beta, "beta", true);
+        fit_toml(&mut s, &f.current, "i", true);
         for z in &f.sizes {
             let _ = writeln!(s);
             let _ = writeln!(s, "[[device.size]]");
@@ -437,21 +942,7 @@ pub fn toml_text(fits: &[DeviceFit], samples: usize, kit: &super::gmid::KitVersi
             let _ = writeln!(s, "seed_last = {}", z.samples.last().map(|x| x.seed).unwrap_or(0));
             let _ = writeln!(s, "sigma_dvt_mv = {:.4}", z.sigma_dvt() * 1e3);
             let _ = writeln!(s, "sigma_dbeta_pct = {:.4}", z.sigma_dbeta() * 100.0);
-        }
-    }
-    s
-}
-
-/// data/pelgrom_samples.csv
-pub fn samples_csv(fits: &[DeviceFit]) -> String {
-    let mut s = String::new();
-    let _ = writeln!(s, "# Generated by ibapixelsizer fit-pelgrom; do not edit. One row a pair sample.");
-    let _ = writeln!(s, "device,w_um,l_um,seed,dvt_mv,dbeta_pct");
-    for f in fits {
-        for z in &f.sizes {
-            for x in &z.samples {
-                let _ = writeln!(s, "{},{},{},{},{:.5},{:.5}", f.device, fmt(z.w_um), fmt(z.l_um), x.seed, x.dvt_v * 1e3, x.dbeta * 100.0);
-            }
+            let _ = writeln!(s, "sigma_di_pct = {:.4}", z.sigma_di() * 100.0);
         }
     }
     s
@@ -464,13 +955,15 @@ pub fn samples_csv(fits: &[DeviceFit]) -> String {
 pub struct Coefficients {
     pub device: String,
     pub a_vt_mv_um: f64,
-    pub b_vt_mv: f64,
+    pub s_w_vt_mv_um: f64,
+    pub s_l_vt_mv_um: f64,
     pub a_beta_pct_um: f64,
-    pub b_beta_pct: f64,
+    pub s_w_beta_nm: f64,
+    pub s_l_beta_nm: f64,
 }
 
-/// A missing file, device or key, or a value that is not a positive number,
-/// is an error naming the file.
+/// A missing file, device or key, or a value that is not a number >= 0, is an
+/// error naming the file.
 pub fn read_coefficients(text: &str, label: &str, device: &str) -> Result<Coefficients, String> {
     let v: toml::Value = toml::from_str(text).map_err(|e| format!("{label}: {e}"))?;
     let devs = v.get("device").and_then(|d| d.as_array()).ok_or_else(|| format!("{label}: no [[device]]"))?;
@@ -479,22 +972,24 @@ pub fn read_coefficients(text: &str, label: &str, device: &str) -> Result<Coeffi
         .find(|d| d.get("name").and_then(|n| n.as_str()) == Some(device))
         .ok_or_else(|| format!("{label}: no device {device}"))?;
     let num = |k: &str| -> Result<f64, String> {
-        let x = d.get(k).and_then(|x| x.as_float()).ok_or_else(|| format!("{label}: {device}: no number {k}"))?;
+        let x = d.get(k).ok_or_else(|| format!("{label}: {device}: no key {k}"))?;
+        let x = x.as_float().ok_or_else(|| format!("{label}: {device}: {k} = {x} is not a number"))?;
         if !x.is_finite() || x < 0.0 {
             return Err(format!("{label}: {device}: {k} = {x} is not a number >= 0"));
         }
         Ok(x)
     };
-    let needed = |k: &str| -> Result<bool, String> { d.get(k).and_then(|x| x.as_bool()).ok_or_else(|| format!("{label}: {device}: no {k}")) };
     let c = Coefficients {
         device: device.to_string(),
         a_vt_mv_um: num("a_vt_mv_um")?,
-        b_vt_mv: if needed("b_vt_needed")? { num("b_vt_mv")? } else { 0.0 },
+        s_w_vt_mv_um: num("s_w_vt_mv_um")?,
+        s_l_vt_mv_um: num("s_l_vt_mv_um")?,
         a_beta_pct_um: num("a_beta_pct_um")?,
-        b_beta_pct: if needed("b_beta_needed")? { num("b_beta_pct")? } else { 0.0 },
+        s_w_beta_nm: num("s_w_beta_nm")?,
+        s_l_beta_nm: num("s_l_beta_nm")?,
     };
     if c.a_vt_mv_um <= 0.0 || c.a_beta_pct_um <= 0.0 {
-        return Err(format!("{label}: {device}: a zero coefficient"));
+        return Err(format!("{label}: {device}: a zero area coefficient"));
     }
     Ok(c)
 }
@@ -504,8 +999,358 @@ impl Coefficients {
     /// sigma over sqrt(2), sigma(I)/I = sqrt((gm/ID * sigma_VT)^2 + sigma_beta^2).
     pub fn sigma_i_over_i(&self, w_um: f64, l_um: f64, gm_id: f64) -> (f64, f64, f64) {
         let wl = w_um * l_um;
-        let svt_v = ((self.a_vt_mv_um.powi(2) / wl + self.b_vt_mv.powi(2)).sqrt() / 2f64.sqrt()) * 1e-3;
-        let sb = (self.a_beta_pct_um.powi(2) / wl + self.b_beta_pct.powi(2)).sqrt() / 2f64.sqrt() / 100.0;
+        let vt_mv2 = self.a_vt_mv_um.powi(2) / wl + (self.s_w_vt_mv_um / w_um).powi(2) + (self.s_l_vt_mv_um / l_um).powi(2);
+        let beta2 = (self.a_beta_pct_um / 100.0).powi(2) / wl + (self.s_w_beta_nm * 1e-3 / w_um).powi(2) + (self.s_l_beta_nm * 1e-3 / l_um).powi(2);
+        let svt_v = (vt_mv2 / 2.0).sqrt() * 1e-3;
+        let sb = (beta2 / 2.0).sqrt();
         ((gm_id * svt_v).hypot(sb), svt_v, sb)
+    }
+}
+
+//---- mirror check ------------------------------------------------------------
+
+pub const MIRROR_UNIT_UM: (f64, f64) = (0.4, 20.0);
+pub const MIRROR_RATIO:   usize      = 5;
+pub const MIRROR_IREF_A:  f64        = 3e-6;
+pub const MIRROR_VDD_V:   f64        = 1.2;
+pub const MIRROR_SAMPLES: usize      = 200;
+pub const MIRROR_DEVICE:  &str       = "sg13_lv_pmos";
+
+/// 5:1 PMOS mirror of separate unit devices, output drain held |VDS| = VDS_V
+pub fn mirror_circuit() -> String {
+    let (w, l) = (fmt(MIRROR_UNIT_UM.0), fmt(MIRROR_UNIT_UM.1));
+    let mut c = String::new();
+    let _ = writeln!(c, "* {MIRROR_RATIO}:1 mirror of {MIRROR_DEVICE} units W = {w} um, L = {l} um, the kit's mismatch library");
+    let _ = writeln!(c, ".lib cornerMOSlv.lib mos_tt_mismatch");
+    let _ = writeln!(c, ".temp 27");
+    let _ = writeln!(c, "vdd vdd 0 {}", fmt(MIRROR_VDD_V));
+    for k in 1..=MIRROR_RATIO {
+        let _ = writeln!(c, "XR{k} g g vdd vdd {MIRROR_DEVICE} w={w}u l={l}u ng=1 m=1");
+    }
+    let _ = writeln!(c, "XO do g vdd vdd {MIRROR_DEVICE} w={w}u l={l}u ng=1 m=1");
+    let _ = writeln!(c, "iref g 0 {}", fmt(MIRROR_IREF_A * 1e6) + "u");
+    let _ = writeln!(c, "vdo do 0 {}", fmt(MIRROR_VDD_V - VDS_V));
+    let _ = writeln!(c, ".end");
+    c
+}
+
+fn mirror_vecs() -> [String; 3] {
+    [format!("@n.xo.n{MIRROR_DEVICE}[ids]"), format!("@n.xo.n{MIRROR_DEVICE}[gm]"), "i(vdo)".to_string()]
+}
+
+/// Driver deck, one operating point a seed
+pub fn mirror_deck(seeds: &[u64]) -> String {
+    let v = mirror_vecs().join(" ");
+    let vd = fmt(MIRROR_VDD_V - VDS_V);
+    let mut d = String::new();
+    let _ = writeln!(d, "* mirror mismatch samples, seeds {} to {}", seeds[0], seeds[seeds.len() - 1]);
+    let _ = writeln!(d, "* Generated by ibapixelsizer (pelgrom mirror check); do not edit.");
+    let _ = writeln!(d, ".control");
+    let _ = writeln!(d, "set num_threads=1");
+    let _ = writeln!(d, "set wr_singlescale");
+    let _ = writeln!(d, "set wr_vecnames");
+    let _ = writeln!(d, "option numdgt=9");
+    let list: Vec<String> = seeds.iter().map(|x| x.to_string()).collect();
+    let _ = writeln!(d, "foreach seed {}", list.join(" "));
+    let _ = writeln!(d, "  setseed $seed");
+    let _ = writeln!(d, "  source mirror.cir");
+    let _ = writeln!(d, "  save {v}");
+    let _ = writeln!(d, "  dc vdo {vd} {vd} 0.1");
+    let _ = writeln!(d, "  wrdata m{{$seed}}.txt {v}");
+    let _ = writeln!(d, "  remcirc");
+    let _ = writeln!(d, "end");
+    let _ = writeln!(d, ".endc");
+    let _ = writeln!(d, ".end");
+    d
+}
+
+/// One mirror sample, magnitudes
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MirrorSample {
+    pub seed: u64,
+    pub iout_a: f64,
+    pub ids_a: f64,
+    pub gm_s: f64,
+}
+
+/// Output current spread of the mirror
+#[derive(Debug, Clone, PartialEq)]
+pub struct MirrorRun {
+    pub samples: Vec<MirrorSample>,
+    pub mean_a: f64,
+    /// sigma(Iout)/mean and its 95% chi-square interval
+    pub sigma_rel: f64,
+    pub lo: f64,
+    pub hi: f64,
+    /// mean gm over mean ids of the output unit
+    pub gm_id: f64,
+}
+
+fn read_mirror(seeds: &[u64], dir: &Path) -> Result<Vec<MirrorSample>, String> {
+    let v = mirror_vecs();
+    let mut out = Vec::new();
+    for &s in seeds {
+        let path = dir.join(format!("m{s}.txt"));
+        let label = path.display().to_string();
+        let d = sim::read_wrdata(&path)?;
+        let one = |name: &str| -> Result<f64, String> {
+            let c = d.column(name).map_err(|e| format!("{label}: {e}"))?;
+            if c.len() != 1 {
+                return Err(format!("{label}: {} points, one expected", c.len()));
+            }
+            Ok(c[0].abs())
+        };
+        let x = MirrorSample { seed: s, ids_a: one(&v[0])?, gm_s: one(&v[1])?, iout_a: one(&v[2])? };
+        if !(x.iout_a > 0.0 && x.ids_a > 0.0 && x.gm_s > 0.0) {
+            return Err(format!("{label}: the output unit carries no current"));
+        }
+        out.push(x);
+    }
+    Ok(out)
+}
+
+/// The mirror's Monte Carlo, mos_tt_mismatch at 27 C, seeds MIRROR_SEED_BASE + k
+pub fn mirror_monte_carlo(samples: usize, kit_root: &Path, pdk_root: &Path, run_root: &Path, workers: usize) -> Result<MirrorRun, String> {
+    check_samples(samples)?;
+    let seeds: Vec<u64> = (0..samples as u64).map(|k| MIRROR_SEED_BASE + k).collect();
+    let plan: Vec<(PathBuf, Vec<u64>)> =
+        seeds.chunks(CHUNK).enumerate().map(|(ci, c)| (run_root.join(format!("mirror_c{ci}")), c.to_vec())).collect();
+    let (kr, pr) = (kit_root.to_path_buf(), pdk_root.to_path_buf());
+    let results = sim::run_pool(plan.clone(), workers, move |(dir, seeds): &(PathBuf, Vec<u64>)| {
+        let run = Run {
+            dir: dir.clone(),
+            deck_name: "driver.sp".into(),
+            deck: mirror_deck(seeds),
+            outputs: seeds.iter().map(|s| format!("m{s}.txt")).collect(),
+        };
+        sim::run_ngspice_with(&run, &kr, &pr, &[("mirror.cir", &mirror_circuit())])
+    });
+    let mut all = Vec::new();
+    for ((dir, seeds), res) in plan.into_iter().zip(results) {
+        res?;
+        all.extend(read_mirror(&seeds, &dir)?);
+    }
+    let n = all.len() as f64;
+    let iout: Vec<f64> = all.iter().map(|x| x.iout_a).collect();
+    let mean_a = iout.iter().sum::<f64>() / n;
+    let sigma_rel = stdev(&iout) / mean_a;
+    let (lo, hi) = stdev_interval95(sigma_rel, all.len());
+    let gm_id = all.iter().map(|x| x.gm_s).sum::<f64>() / all.iter().map(|x| x.ids_a).sum::<f64>();
+    Ok(MirrorRun { samples: all, mean_a, sigma_rel, lo, hi, gm_id })
+}
+
+/// sigma(Iout)/Iout of the mirror from the coefficients: sigma_unit^2 (1 + 1/ratio)
+pub fn mirror_prediction(c: &Coefficients, gm_id: f64) -> f64 {
+    let (unit, _, _) = c.sigma_i_over_i(MIRROR_UNIT_UM.0, MIRROR_UNIT_UM.1, gm_id);
+    unit * (1.0 + 1.0 / MIRROR_RATIO as f64).sqrt()
+}
+
+//---- current check from the kit file -----------------------------------------
+
+pub const CHECK_LIBRARY: &str = "cornerMOSlv.lib mos_tt";
+pub const CHECK_STEP:    f64  = 0.01;   // relative move of W, L and factuo
+
+// instance prefixes: nominal, then W, L and factuo moved up and down
+const VARIANTS: [&str; 7] = ["n", "wp", "wm", "lp", "lm", "fp", "fm"];
+
+/// Sizes of the check: the narrow pairs, then the short pairs
+pub fn current_check_sizes() -> Vec<(f64, f64)> {
+    SIZES_UM[NARROW].iter().chain(&SIZES_UM[SHORT]).copied().collect()
+}
+
+/// A value moved by CHECK_STEP, as written to the deck
+fn moved(x: f64, sign: f64) -> f64 {
+    fmt(x * (1.0 + sign * CHECK_STEP)).parse().unwrap_or(f64::NAN)
+}
+
+/// (W, L, factuo) of one instance variant
+fn variant(w: f64, l: f64, v: &str) -> (f64, f64, f64) {
+    match v {
+        "wp" => (moved(w, 1.0), l, 1.0),
+        "wm" => (moved(w, -1.0), l, 1.0),
+        "lp" => (w, moved(l, 1.0), 1.0),
+        "lm" => (w, moved(l, -1.0), 1.0),
+        "fp" => (w, l, 1.0 + CHECK_STEP),
+        "fm" => (w, l, 1.0 - CHECK_STEP),
+        _ => (w, l, 1.0),
+    }
+}
+
+fn check_vecs(device: &str, count: usize) -> Vec<String> {
+    let mut v = Vec::new();
+    for k in 0..count {
+        for x in VARIANTS {
+            v.push(format!("@n.x{x}{k}.n{device}[ids]"));
+        }
+        v.push(format!("@n.xn{k}.n{device}[gm]"));
+    }
+    v
+}
+
+/// Nominal operating points at |VGS| = VGS_STRONG_V, |VDS| = VDS_V of every size
+/// and variant. The kit's nominal subcircuit fixes factuo = 1, so the two factuo
+/// variants are set on the model instance inside it with `alter`.
+pub fn check_deck(device: &str, sizes: &[(f64, f64)]) -> String {
+    let s = if device == "sg13_lv_pmos" { "-" } else { "" };
+    let v = check_vecs(device, sizes.len()).join(" ");
+    let mut d = String::new();
+    let _ = writeln!(d, "* {device} operating points for the current check");
+    let _ = writeln!(d, "* Generated by ibapixelsizer (pelgrom current check); do not edit.");
+    let _ = writeln!(d, ".lib {CHECK_LIBRARY}");
+    let _ = writeln!(d, ".temp 27");
+    let _ = writeln!(d, "vd d 0 {s}{}", fmt(VDS_V));
+    let _ = writeln!(d, "vg g 0 {s}{}", fmt(VGS_STRONG_V));
+    for (k, &(w, l)) in sizes.iter().enumerate() {
+        for x in VARIANTS {
+            let (wv, lv, _) = variant(w, l, x);
+            let _ = writeln!(d, "x{x}{k} d g 0 0 {device} w={}u l={}u ng=1 m=1", fmt(wv), fmt(lv));
+        }
+    }
+    let _ = writeln!(d, ".control");
+    let _ = writeln!(d, "set num_threads=1");
+    let _ = writeln!(d, "set wr_singlescale");
+    let _ = writeln!(d, "set wr_vecnames");
+    let _ = writeln!(d, "option numdgt=9");
+    for k in 0..sizes.len() {
+        for x in ["fp", "fm"] {
+            let (_, _, f) = variant(1.0, 1.0, x);
+            let _ = writeln!(d, "alter @n.x{x}{k}.n{device}[factuo] = {}", fmt(f));
+        }
+    }
+    let _ = writeln!(d, "save {v}");
+    let _ = writeln!(d, "dc vg {s}{g} {s}{g} 0.1", g = fmt(VGS_STRONG_V));
+    let _ = writeln!(d, "wrdata op.txt {v}");
+    let _ = writeln!(d, ".endc");
+    let _ = writeln!(d, ".end");
+    d
+}
+
+/// Current sensitivities of one size at the d2 bias
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sensitivity {
+    pub w_um: f64,
+    pub l_um: f64,
+    /// nominal |ID|, A
+    pub id_a: f64,
+    /// gm/ID, 1/V
+    pub gm_id: f64,
+    /// d ln I / d ln W
+    pub s_w: f64,
+    /// -d ln I / d ln L
+    pub s_l: f64,
+    /// d ln I / d ln factuo
+    pub s_mu: f64,
+}
+
+/// Central differences in ln of the operating points of `check_deck`
+pub fn read_sensitivities(d: &WrData, device: &str, sizes: &[(f64, f64)], label: &str) -> Result<Vec<Sensitivity>, String> {
+    let one = |name: &str| -> Result<f64, String> {
+        let c = d.column(name).map_err(|e| format!("{label}: {e}"))?;
+        if c.len() != 1 {
+            return Err(format!("{label}: {name}: {} points, one expected", c.len()));
+        }
+        Ok(c[0].abs())
+    };
+    let mut out = Vec::new();
+    for (k, &(w, l)) in sizes.iter().enumerate() {
+        let mut id = std::collections::HashMap::new();
+        for x in VARIANTS {
+            let i = one(&format!("@n.x{x}{k}.n{device}[ids]"))?;
+            if !(i.is_finite() && i > 0.0) {
+                return Err(format!("{label}: W/L = {}/{} um, variant {x}: no current", fmt(w), fmt(l)));
+            }
+            id.insert(x, i);
+        }
+        let slope = |up: &str, down: &str, pick: fn((f64, f64, f64)) -> f64| {
+            (id[up].ln() - id[down].ln()) / (pick(variant(w, l, up)).ln() - pick(variant(w, l, down)).ln())
+        };
+        out.push(Sensitivity {
+            w_um: w,
+            l_um: l,
+            id_a: id["n"],
+            gm_id: one(&format!("@n.xn{k}.n{device}[gm]"))? / id["n"],
+            s_w: slope("wp", "wm", |v| v.0),
+            s_l: -slope("lp", "lm", |v| v.1),
+            s_mu: slope("fp", "fm", |v| v.2),
+        });
+    }
+    Ok(out)
+}
+
+/// One ngspice run of `check_deck`, mos_tt at 27 C
+pub fn current_sensitivities(device: &str, sizes: &[(f64, f64)], kit_root: &Path, pdk_root: &Path, dir: &Path) -> Result<Vec<Sensitivity>, String> {
+    let run = Run { dir: dir.to_path_buf(), deck_name: "ops.sp".into(), deck: check_deck(device, sizes), outputs: vec!["op.txt".into()] };
+    sim::run_ngspice(&run, kit_root, pdk_root)?;
+    let path = dir.join("op.txt");
+    read_sensitivities(&sim::read_wrdata(&path)?, device, sizes, &path.display().to_string())
+}
+
+/// Pair sigma of d2 from the kit file, a fraction, with its four terms
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CurrentPrediction {
+    pub sigma: f64,
+    pub vt: f64,
+    pub mobility: f64,
+    pub width: f64,
+    pub length: f64,
+}
+
+/// From the kit's (delvto_mm, factuo_mm, dw_mm, dl_mm) of `kit_mismatch`:
+/// sigma^2 = 2 [(delvto_mm gm/ID)^2/(W L) + s_mu^2 factuo_mm^2/(W L)
+/// + (s_W dw_mm/W)^2 + (s_L dl_mm/L)^2], the pair holding two devices.
+pub fn predict_current_sigma(kit: (f64, f64, f64, f64), s: &Sensitivity) -> CurrentPrediction {
+    let (delvto_v_um, factuo_um, dw_m, dl_m) = kit;
+    let root_area = (s.w_um * s.l_um).sqrt();
+    let r2 = std::f64::consts::SQRT_2;
+    let vt = r2 * delvto_v_um * s.gm_id / root_area;
+    let mobility = r2 * factuo_um * s.s_mu.abs() / root_area;
+    let width = r2 * (s.s_w * dw_m * 1e6 / s.w_um).abs();
+    let length = r2 * (s.s_l * dl_m * 1e6 / s.l_um).abs();
+    let sigma = (vt * vt + mobility * mobility + width * width + length * length).sqrt();
+    CurrentPrediction { sigma, vt, mobility, width, length }
+}
+
+//---- tests -------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn eigenvalues_of_known_matrices() {
+        let mut e = eigenvalues3([[2.0, 1.0, 0.0], [1.0, 2.0, 0.0], [0.0, 0.0, 3.0]]);
+        e.sort_by(f64::total_cmp);
+        assert!((e[0] - 1.0).abs() < 1e-12 && (e[1] - 3.0).abs() < 1e-12 && (e[2] - 3.0).abs() < 1e-12, "{e:?}");
+        let mut e = eigenvalues3([[1.0; 3]; 3]);
+        e.sort_by(f64::total_cmp);
+        assert!(e[0].abs() < 1e-12 && e[1].abs() < 1e-12 && (e[2] - 3.0).abs() < 1e-12, "{e:?}");
+    }
+
+    #[test]
+    fn solve_and_a_singular_system() {
+        let x = solve(vec![vec![0.0, 2.0], vec![3.0, 1.0]], vec![4.0, 5.0]).unwrap();
+        assert!((x[0] - 1.0).abs() < 1e-15 && (x[1] - 2.0).abs() < 1e-15);
+        assert!(solve(vec![vec![1.0, 2.0], vec![2.0, 4.0]], vec![1.0, 2.0]).is_none());
+    }
+
+    #[test]
+    fn the_nonnegative_solution_drops_a_negative_term() {
+        // the free solution of the first two terms has the second at -0.046
+        let x = [[1.0, 1.0, 0.0], [2.0, 1.0, 0.0], [3.0, 1.5, 0.0]];
+        let y = [1.0, 2.0, 3.1];
+        let w = [1.0, 1.0, 1.0];
+        let (mut f, mut b) = ([[0.0; 3]; 3], [0.0; 3]);
+        for i in 0..3 {
+            for j in 0..3 {
+                b[j] += w[i] * x[i][j] * y[i];
+                for k in 0..3 {
+                    f[j][k] += w[i] * x[i][j] * x[i][k];
+                }
+            }
+        }
+        let p = nonnegative_least_squares(&f, &b, &x, &y, &w).unwrap();
+        assert!(p.iter().all(|v| *v >= 0.0), "{p:?}");
+        assert_eq!((p[1], p[2]), (0.0, 0.0));
+        assert!((p[0] - 14.3 / 14.0).abs() < 1e-12, "{p:?}");
     }
 }

@@ -60,12 +60,11 @@ r_series_kohm = 20.0
 corner = "tt_27"
 # Architecture, section 2, hand budget: I(M1) = I(MB) 0.5-0.8 uA, M1 in weak inversion,
 # gm1 >= 10 uS for noise. gm/ID 28 /V at L = 4 um is 88% of the table's weak-inversion
-# plateau (31.7 /V at tt_27, VDS 0.3 V); at 0.5 uA it gives gm1 = 14 uS and W near
-# 16 um, a gate area near 63 um^2 (the architecture's flicker probe: NMOS 20/4 um).
+# plateau (31.7 /V at tt_27, VDS 0.3 V). At 0.5 uA it asks for 15.8 um, drawn as three
+# 5 um fingers (the table's width), a gate area of 60 um^2.
 i_m1_ua = 0.5
 gm_id_m1_per_v = 40.0
 m1_l_um = 4.0
-m1_ng = 2
 # VDS of M1 (the M1-M2 net D1 above S1), set by the cascode bias.
 m1_vds_v = 0.3
 # MB: long PMOS current source in strong inversion, low gm for its noise at G.
