@@ -212,7 +212,11 @@ check or figure is weakened but a binding row still guards the pixel, and
        to 6.8 µVrms and 10.6 µVrms to 11.4 µVrms quartered. The design is
        never weakened to catch a fault.
      - the fault's entry on the noise row
-     - Open in ibapix:fault:m1_w_quartered and ibapix:sizer:objective.
+     - Open in ibapix:fault:m1_w_quartered and ibapix:sizer:objective. The
+       sizer now predicts M1 (15/4 µm) and MB (1.07/10 µm) at G at 5.62 µVrms
+       to 6.19 µVrms in the AP band over the six corners, MB being the larger
+       term, before the electrode, kT/C and servo terms are added (run:
+       ``make``, stage ``size``, keys predict.CORNER.m1_mb_ap_uvrms).
    * - R4-2
      - A 5:1 mirror of 0.4/20 µm units reads 1.09% and 2.39% when its area is
        cut fourfold, under the 3% of row 3.
@@ -325,6 +329,9 @@ crate downloads and builds included.
    * - ``.ci/run``, plan-changes issue (taskset -c 0,1)
      - 2
      - 135 s
+   * - ``.ci/run``, device-data issue (taskset -c 0,1)
+     - 2
+     - 149 s
    * - ``signoff run signoff/pixel.toml``, groups drc, lvs, pex and faults
      - 8
-     - DRC 6 s to 9 s, LVS 1 s, extraction 1 s, the trace fault 10 s to 12 s
+     - DRC 5 s to 9 s, LVS 1 s, extraction 1 s, the two faults 20 s to 30 s

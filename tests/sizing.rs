@@ -124,3 +124,25 @@ fn noise_terms_at_g_against_a_direct_noise_run() {
     let m1 = v(&s, "predict.tt_27.m1_1k_nv");
     assert!((m1.hypot(mb) / direct - 1.0).abs() < 0.10 && (m1.hypot(mb / 2.0) / direct - 1.0).abs() > 0.15);
 }
+
+//---- table choice ------------------------------------------------------------
+
+#[test]
+fn the_table_nearest_the_drawn_width_is_chosen_either_way() {
+    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
+    let mim = size::mim_coefficients(&json).unwrap();
+    let mm = size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap();
+    let tabs = size::SizingTables::load(&root().join("data/gmid"), "tt_27").unwrap();
+
+    // gm/ID 6 /V asks for about 1.1 um, nearer the 1 um table
+    let narrow = sized();
+    assert!(narrow.trace_entry("MB.w").unwrap().source.contains("_w1.csv"));
+
+    // gm/ID 10 /V asks for about 3.7 um, nearer the 5 um table
+    let mut spec = ibapixelsizer::spec::default_spec();
+    spec.sizing.gm_id_mb_per_v = 10.0;
+    let wide = size::size_integrator(&spec, &mim, &tabs, &mm).unwrap();
+    let w = v(&wide, "MB.w");
+    let src = &wide.trace_entry("MB.w").unwrap().source;
+    assert!(w > (5.0f64).sqrt() && !src.contains("_w1.csv"), "{w} um from {src}");
+}
