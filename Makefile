@@ -15,11 +15,14 @@ ifeq ($(strip $(SPEC)),)
 SPEC_ARG  :=
 BUILD_DIR := build
 CELLS_DIR := cells
+BENCH_DIR := benches
 else
 SPEC_ARG  := --spec $(SPEC)
 BUILD_DIR := build/spec
 CELLS_DIR := build/spec/cells
+BENCH_DIR := build/spec/benches
 endif
+CELLS     := integrator sampler servo pixel biasgen
 
 .PHONY: all bin tables pelgrom plots views size netlists layout check-trace check-sizes test signoff clean
 
@@ -46,7 +49,7 @@ size: bin
 	$(BIN) size $(SPEC_ARG) --tables data/gmid --pelgrom data/pelgrom.toml --out $(BUILD_DIR)/sizes.toml
 
 netlists: size
-	$(BIN) emit-netlists --sizes $(BUILD_DIR)/sizes.toml --out $(CELLS_DIR)
+	$(BIN) emit-netlists --sizes $(BUILD_DIR)/sizes.toml --out $(CELLS_DIR) --benches $(BENCH_DIR)
 
 layout: size
 	$(BIN) emit-layout --sizes $(BUILD_DIR)/sizes.toml --build $(BUILD_DIR)
@@ -56,7 +59,7 @@ views: netlists layout
 #---- checks -------------------------------------------------------------------
 
 check-trace: netlists
-	$(BIN) check-trace --sizes $(BUILD_DIR)/sizes.toml --netlist $(CELLS_DIR)/integrator.spice
+	$(BIN) check-trace --sizes $(BUILD_DIR)/sizes.toml $(foreach c,$(CELLS),--netlist $(CELLS_DIR)/$(c).spice)
 
 check-sizes: size
 	$(BIN) check-sizes --sizes $(BUILD_DIR)/sizes.toml --runs $(BUILD_DIR)/runs/check-sizes -j 2

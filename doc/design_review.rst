@@ -38,10 +38,12 @@ check or figure is weakened but a binding row still guards the pixel, and
        table.
      - cft testbench (reset residue below 0.1%, sample before reset) and the
        fault ss_past_sb on gain_model
-     - Partly built. SR and SB are transmission gates in the integrator, and the
-       sizer prints Ron(SR) of at most 31.02 kOhm (run: ``make``, stage
-       ``size``). Open in ibapix:bench:cft, ibapix:sizer:timing_table and
-       ibapix:fault:ss_past_sb.
+     - Partly built. The sizer prints the timing table with every edge
+       (T_int = 3800 ns, SS opens at the frame's start and SB closes 10 ns
+       later), and SR of two fingers has at most 20.26 kOhm (ss_27) against its
+       bound of 29.11 kOhm (run: ``make size``, this sizer's landing).
+       benches/phases.sp carries the table into testbenches. Open in
+       ibapix:bench:cft and ibapix:fault:ss_past_sb.
    * - D2
      - The pseudo-resistor from G to the output pinned the output at
        V_GS(M1), 0.07 V to 0.18 V, with M2 in triode and the FVF input out of
@@ -52,7 +54,13 @@ check or figure is weakened but a binding row still guards the pixel, and
        saturation range, and the sizer prints the headroom per corner.
      - the sizer's headroom table at six corners and cft.vds_min_mv of at
        least 100 mV on the extracted pixel
-     - Open in ibapix:sizer:headroom, ibapix:cell:pixel and pixel:spec:m1_sat.
+     - Partly built. The sizer prints the headroom at all ten table corners.
+       V_rst comes from a PMOS diode replica in the biasgen and moves from
+       0.5576 V (ss_27) to 0.6483 V (ff_45) with the window. The held output,
+       with the swing, the servo's residual and three sigma of its offset, keeps
+       at least 13.7 mV from the window's edges (ff_45), and V(D1) = VDS(M1) is
+       at least 0.2664 V (run: ``make size``). Open in ibapix:cell:pixel and
+       pixel:spec:m1_sat.
    * - D3
      - The servo's time constant of at least 159 ms is 2e5 frames, so no
        testbench can wait for it, and a 1.6 mV error at G reads as -30 dB of
@@ -84,8 +92,15 @@ check or figure is weakened but a binding row still guards the pixel, and
        precharge or a current boost.
      - the sizer's printed budget and the settle and xtalk testbenches at six
        corners
-     - Open in ibapix:sizer:budget, ibapix:bench:settle and
-       ibapix:bench:xtalk.
+     - Partly built. The line is precharged to VSS for 100 ns, and the FVF's
+       sink is the least footprint whose settling meets rows 4 and 5 at every
+       judged corner with the least reference current. At ss_45 it carries
+       1.25 µA: tau = 15.64 ns, the overshoot slews down in 478.4 ns, and
+       t_settle = 720.6 ns; the line's residue of B is under -200 dB. The
+       current at ff_45 with the greatest reference is 2.21 µA (run: ``make
+       size``). The sizer's tau reads 1.434 times a transient of the drawn FVF
+       (run: ``cargo test --test second_calc``). The 150 ns boost is
+       not built. Open in ibapix:bench:settle and ibapix:bench:xtalk.
    * - D6
      - The PMOS FVF's linear range is 0.46 V to 0.74 V at tt and only 0.58 V to
        0.69 V common to six corners, and a clipped FVF still settles.
@@ -94,7 +109,11 @@ check or figure is weakened but a binding row still guards the pixel, and
        settle testbench prints the FVF gain at both ends of the step, and SM
        is a PMOS or a transmission gate.
      - settle.fvf_gain_min of at least 0.95 at six corners
-     - Open in ibapix:cell:sampler, ibapix:sizer:fvf_range and
+     - Partly built. The sizer prints the FVF's range per corner, 0.1322 V wide
+       at ff_45 to 0.3012 V at ss_27, and places the held output inside it at
+       every corner (run: ``make size``). The range's upper edge leaves Ms
+       4 kT/q of VSD, so the settle testbench's gain at both ends must confirm
+       it. Open in ibapix:cell:sampler, ibapix:bench:settle and
        ibapix:view:fvf_choice.
    * - D7
      - A 1:1 local mirror puts I(MB) into each pixel twice (3.2 µA, row 1
@@ -105,8 +124,13 @@ check or figure is weakened but a binding row still guards the pixel, and
        The reference branch, the biasgen's share and the servo count in row 1.
      - the supply testbench with N pixels and the biasgen, and the reference
        term in the noise trace
-     - Open in ibapix:cell:biasgen, ibapix:sizer:bias_mirror and
-       ibapix:bench:supply.
+     - Partly built. The mirror is 5:1 in units of 1 µm x 4 µm. MB's gate
+       filter (6 pseudo-resistor pairs and a 0.70 pF PMOS gate) has its corner
+       at most at 0.7091 Hz (ff_45), so the reference's term at G is
+       0.0147 µVrms in the AP band. Row 1 counts MB (0.5 µA), the reference
+       branch (0.1 µA), the FVF (0.3587 µA), the line (0.2563 µA), the servo
+       (0.1 µA) and the biasgen over N (0.7 µA), 2.015 µA at tt_27 (run:
+       ``make size``). Open in ibapix:cell:biasgen and ibapix:bench:supply.
    * - D8
      - A trnoise second method of the noise does not repeat and needs 14 ms to
        31 ms of transient.
@@ -125,8 +149,10 @@ check or figure is weakened but a binding row still guards the pixel, and
        reset's conductance Cint/T_int.
      - gain_model at six corners, the fault ss_past_sb, and ac.gain_1k against
        gain.gain within 5%
-     - Open in pixel:spec:gain_model. The sizer prints G_int = 76 (run:
-       ``make``, stage ``size``), the prediction that gain_model will hold.
+     - Open in pixel:spec:gain_model. The sizer predicts
+       G = (gm1/g_INT)(1 - exp(-T_int/tau)) with C_INT and g_INT at every
+       corner, 68.80 to 73.08 (run: ``make size``), the prediction that
+       gain_model will hold.
    * - D10
      - The plan's compute caps summed to 37 minutes on 2 cores before DRC, LVS,
        extraction and five faults.
@@ -145,9 +171,13 @@ check or figure is weakened but a binding row still guards the pixel, and
        rows band_low, band_high and band_peak judge the ac testbench.
      - the ac testbench at six corners and the sizer's printed f_low and phase
        margin
-     - Not built. The case held in the study of section 2. Open in
-       pixel:spec:band_low, pixel:spec:band_high, pixel:spec:band_peak,
-       ibapix:bench:ac, ibapix:sizer:headroom and ibapix:cell:pixel.
+     - Partly built. The servo is a proportional five-transistor stage with
+       A_p of 40.02 to 44.37 and 6 pseudo-resistor pairs. The sizer prints
+       f_low of at most 0.7394 Hz (ff_45), a phase margin of 90.0 degrees with
+       one frame of delay, and a residual of at most 1.849 mV with a one-sigma
+       offset of 3.25 mV (run: ``make size``). Open in pixel:spec:band_low,
+       pixel:spec:band_high, pixel:spec:band_peak, ibapix:bench:ac and
+       ibapix:cell:pixel.
    * - R2-2
      - With v_final read at the end of the 1 µs slot, an output with tau =
        300 ns reads 992 ns and passes, although it settles in 2072 ns.
@@ -184,18 +214,15 @@ check or figure is weakened but a binding row still guards the pixel, and
        check-sizes on every sized device, and the sigma comparison from
        signoff's report (0.67 to 1.5).
      - the fault tables_swapped on check-sizes and the two rows at six corners
-     - Partly built. check-sizes holds M1 and MB to ngspice within 0.95 to
-       1.05 (M1 ID ratio 1.000, MB ID ratio 0.993, run: ``make check-sizes``),
-       and with the tables swapped it reports M1's ID 68 times and MB's 0.11
-       times the prediction (run: ``signoff run signoff/pixel.toml``, fault
-       tables_swapped, which is caught). Making the clean copy pass needed a
-       sizer fix, because the kit's current per width depends on the finger
-       width ("ibapixelsizer: gm/ID, gm/gds and fT tables", section 1). The sizer prints gm1 and the noise of
-       M1 and MB at G per corner, and the latter is within 1.4% of a direct
-       .noise run at tt_27 (run: ``cargo test --test sizing
-       noise_terms_at_g_against_a_direct_noise_run``). Open in
-       pixel:spec:gm_model, pixel:spec:noise_model, ibapix:sizer:predictions
-       and ibapix:check:sigma.
+     - Partly built. check-sizes holds 22 devices of every cell (the searches'
+       devices, the biasgen's diodes and copies, SR's Ron point and the
+       pseudo-resistors' off current) to ngspice within 0.95 to 1.05 (run:
+       ``make check-sizes``, 44 figures). With the operating-point look-up
+       reading the other device's table, 36 of 44 figures miss (run: the
+       fault tables_swapped on a copy). The sizer's noise of M1, M2 and MB at
+       G is 0.970 of a direct .noise at 1 kHz and 0.974 in the AP band at
+       tt_27 (run: ``cargo test --test second_calc``). Open in
+       pixel:spec:gm_model, pixel:spec:noise_model and ibapix:check:sigma.
    * - R3-4
      - The next release was not on the pending list.
      - low
@@ -212,11 +239,12 @@ check or figure is weakened but a binding row still guards the pixel, and
        to 6.8 µVrms and 10.6 µVrms to 11.4 µVrms quartered. The design is
        never weakened to catch a fault.
      - the fault's entry on the noise row
-     - Open in ibapix:fault:m1_w_quartered and ibapix:sizer:objective. The
-       sizer now predicts M1 (15/4 µm) and MB (1.07/10 µm) at G at 5.62 µVrms
-       to 6.19 µVrms in the AP band over the six corners, MB being the larger
-       term, before the electrode, kT/C and servo terms are added (run:
-       ``make``, stage ``size``, keys predict.CORNER.m1_mb_ap_uvrms).
+     - Open in ibapix:fault:m1_w_quartered. The sizer searches M1 and the
+       mirror's unit for the least footprint with 20% margin and draws M1 at
+       35/2 µm (7 fingers). The whole pixel's AP noise is predicted at
+       6.884 µVrms to 7.474 µVrms over the six corners, and 9.662 µVrms with
+       M1's W quartered, which would fail row 2 (run: ``make size``, keys
+       predict.CORNER.noise_ap_uvrms and fault.m1_w_quartered.noise_ap_uvrms).
    * - R4-2
      - A 5:1 mirror of 0.4/20 µm units reads 1.09% and 2.39% when its area is
        cut fourfold, under the 3% of row 3.
@@ -224,7 +252,10 @@ check or figure is weakened but a binding row still guards the pixel, and
      - The sizer prints the cut copy's predicted sigma. A survivor is a listed
        miss with its figure.
      - the fault's entry on row 3
-     - Open in ibapix:fault:mirror_area_cut.
+     - Open in ibapix:fault:mirror_area_cut. The sizer predicts 2.356% at the
+       worst corner for the 5:1 mirror of 1/4 µm units with the biasgen's sink,
+       and 4.133% with the unit's area cut fourfold, which would fail row 3
+       (run: ``make size``, key fault.mirror_area_cut.spread_pct).
    * - R4-3
      - A netlist-only bypass of the cascode leaves M2 in the layout, and
        crosstalk barely moves. M1's own output resistance halves the gain.
@@ -253,8 +284,8 @@ check or figure is weakened but a binding row still guards the pixel, and
        the full form predicts 1.013% where the square-only coefficients
        predicted 0.274% (run: ``cargo test --test pelgrom the_mirror --
        --nocapture``). The finding as filed quoted 1.09% and 0.49%, which this
-       run does not reproduce. Open in ibapix:miss:pelgrom_kit_* and
-       ibapix:sizer:gain_spread.
+       run does not reproduce. Open in ibapix:miss:pelgrom_kit_*. The sizer's
+       gain spread now holds the k:1 mirror and the biasgen's sink.
    * - R4-5
      - signoff runs a samples row at the typical corners unless the row names
        its corners, so row 3 was judged at two of six.

@@ -47,6 +47,9 @@ enum Cmd {
         sizes: PathBuf,
         #[arg(long, default_value = "cells")]
         out: PathBuf,
+        /// Folder of the generated testbench includes (the phase sources).
+        #[arg(long, default_value = "benches")]
+        benches: PathBuf,
     },
     /// Write the KLayout placement script, run it, and route the layout with gds21.
     EmitLayout {
@@ -69,6 +72,9 @@ enum Cmd {
         out: PathBuf,
         #[arg(long, default_value = "build/runs/characterise")]
         runs: PathBuf,
+        /// Only this table: wide, narrow, minimum or noise; default: all four.
+        #[arg(long)]
+        grid: Option<String>,
     },
     /// Fit Pelgrom coefficients from a mismatch Monte Carlo on device pairs, or refit
     /// them from a samples file alone.
@@ -128,8 +134,9 @@ enum Cmd {
     CheckTrace {
         #[arg(long, default_value = "build/sizes.toml")]
         sizes: PathBuf,
-        #[arg(long, default_value = "cells/integrator.spice")]
-        netlist: PathBuf,
+        /// Netlists to check; each may be given more than once.
+        #[arg(long, required = true)]
+        netlist: Vec<PathBuf>,
     },
 }
 
@@ -193,14 +200,15 @@ fn run(cli: Cli) -> Result<(), String> {
             let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?)?;
             let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
             let mm = size::Mismatch::load(&pelgrom_path)?;
-            let mut sizes = size::size_integrator(&s, &mim, &tabs, &mm).map_err(|e| format!("{label}: {e}"))?;
+            let mut sizes = size::size_pixel(&s, &mim, &tabs, &mm).map_err(|e| format!("{label}: {e}"))?;
             sizes.spec = label;
             sizes.default_spec = default;
             print!("{}", sizes.trace_table());
+            print!("{}", sizes.report);
             write(&out, &sizes.to_toml()?)?;
             println!("size: wrote {}", out.display());
         }
-        Cmd::EmitNetlists { sizes, out } => {
+        Cmd::EmitNetlists { sizes, out, benches } => {
             let sz = load_sizes(&sizes)?;
             // cells/ holds the committed views of the embedded default spec only.
             if !sz.default_spec && is_committed_cells(&out) {
@@ -210,8 +218,16 @@ fn run(cli: Cli) -> Result<(), String> {
                     sz.spec
                 ));
             }
-            let path = out.join("integrator.spice");
-            write(&path, &spice::integrator_netlist(&sz)?)?;
+            if !sz.default_spec && benches.components().eq(Path::new("benches").components()) {
+                return Err(format!("emit-netlists: {} was sized from {}, not the embedded default spec; its phase sources never go into the committed benches/", sizes.display(), sz.spec));
+            }
+            for (name, text) in spice::all_netlists(&sz)? {
+                let path = out.join(name);
+                write(&path, &text)?;
+                println!("emit-netlists: wrote {}", path.display());
+            }
+            let path = benches.join("phases.sp");
+            write(&path, &ibapixelsizer::emit::phases::phases_deck(&sz)?)?;
             println!("emit-netlists: wrote {}", path.display());
         }
         Cmd::EmitLayout { sizes, build } => {
@@ -261,7 +277,7 @@ fn run(cli: Cli) -> Result<(), String> {
                 ibapixelsizer::num::fmt_num(plan.boundary.height() as f64 / 1000.0)
             );
         }
-        Cmd::Characterise { device, corner, jobs, out, runs } => {
+        Cmd::Characterise { device, corner, jobs, out, runs, grid } => {
             let s = spec::default_spec();
             let pdk = pdk_root()?;
             let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
@@ -277,11 +293,19 @@ fn run(cli: Cli) -> Result<(), String> {
             std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
             for d in &devices {
                 for c in &corners {
-                    for grid in [gmid::wide(), gmid::narrow()] {
+                    let grids = match grid.as_deref() {
+                        None => vec![gmid::wide(), gmid::narrow(), gmid::minimum()],
+                        Some("noise") => vec![],
+                        Some(name) => vec![gmid::grid_named(name)?],
+                    };
+                    for grid in grids {
                         let text = gmid::characterise_on(d, c, &grid, &kit, &pdk, &runs, workers)?;
                         let path = gmid::table_path_on(&out, d, &c.name, &grid);
                         write(&path, &text)?;
                         println!("characterise: wrote {}", path.display());
+                    }
+                    if !matches!(grid.as_deref(), None | Some("noise")) {
+                        continue;
                     }
                     // noise runs reuse the sweep folders' names, so they get their own root
                     let text = noise::characterise_noise(d, c, &kit, &pdk, &runs.join("noise"), workers)?;
@@ -354,7 +378,7 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("check-sizes: {}", c.line());
             }
             for d in check::unpredicted(&sz) {
-                println!("check-sizes: {d}: first-cut size with no printed bias, no prediction to hold");
+                println!("check-sizes: {d}: no printed bias (a copy of a checked device, a switch or a capacitor)");
             }
             let misses = compared.iter().filter(|c| c.misses()).count();
             if misses > 0 {
@@ -364,12 +388,14 @@ fn run(cli: Cli) -> Result<(), String> {
         }
         Cmd::CheckTrace { sizes, netlist } => {
             let sz = load_sizes(&sizes)?;
-            let text = read(&netlist)?;
-            let missing = spice::untraced(&text, &sz).map_err(|e| format!("{}: {e}", netlist.display()))?;
-            if !missing.is_empty() {
-                return Err(format!("check-trace: untraced size in {}:\n  {}", netlist.display(), missing.join("\n  ")));
+            for path in &netlist {
+                let text = read(path)?;
+                let missing = spice::untraced(&text, &sz).map_err(|e| format!("{}: {e}", path.display()))?;
+                if !missing.is_empty() {
+                    return Err(format!("check-trace: untraced size in {}:\n  {}", path.display(), missing.join("\n  ")));
+                }
+                println!("check-trace: every size in {} has its trace entry", path.display());
             }
-            println!("check-trace: every size in {} has its trace entry", netlist.display());
         }
     }
     Ok(())

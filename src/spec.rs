@@ -30,6 +30,11 @@ pub struct Spec {
     pub timing: Timing,
     pub electrode: Electrode,
     pub sizing: Sizing,
+    pub sampler: Sampler,
+    pub servo: Servo,
+    pub bias: Bias,
+    pub signal: Signal,
+    pub limits: Limits,
 }
 
 /// `[kit]`: the process kit under PDK_ROOT.
@@ -69,6 +74,7 @@ pub struct Bands {
 #[serde(deny_unknown_fields)]
 pub struct Integrator {
     pub cint_pf: f64,
+    pub c_int_wiring_ff: f64,
 }
 
 /// `[readout]`.
@@ -88,6 +94,7 @@ pub struct Timing {
     pub t_nov_ns: f64,
     pub t_reset_ns: f64,
     pub t_track_ns: f64,
+    pub t_precharge_ns: f64,
 }
 
 /// `[electrode]`: bench-only series C and series R.
@@ -105,16 +112,55 @@ pub struct Sizing {
     /// The gm/ID tables' corner the look-ups use (tt_27 ...).
     pub corner: String,
     pub i_m1_ua: f64,
-    pub gm_id_m1_per_v: f64,
-    pub m1_l_um: f64,
+    pub gm_id_m1_min_per_v: f64,
     pub m1_vds_v: f64,
-    pub gm_id_mb_per_v: f64,
-    pub mb_l_um: f64,
     pub mb_vds_v: f64,
-    pub m2_w_um: f64,
-    pub m2_l_um: f64,
-    pub sw_w_um: f64,
-    pub sw_l_um: f64,
+    pub gm_id_m2_per_v: f64,
+}
+
+/// `[sampler]`: Chold and the PMOS FVF.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sampler {
+    pub chold_pf: f64,
+    pub follower_l_um: f64,
+    pub gm_id_follower_per_v: f64,
+    pub shunt_l_um: f64,
+    pub gm_id_shunt_per_v: f64,
+}
+
+/// `[servo]`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Servo {
+    pub residual_max_mv: f64,
+}
+
+/// `[bias]`: the chip's reference current and the local mirror.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    pub i_ref_ua: f64,
+    pub i_ref_tol_pct: f64,
+    pub mirror_k: u32,
+}
+
+/// `[signal]`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Signal {
+    pub input_peak_uv: f64,
+}
+
+/// `[limits]`: rows 2 to 5 of the specification and band_low.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Limits {
+    pub noise_ap_uvrms: f64,
+    pub gain_spread_pct: f64,
+    pub crosstalk_db: f64,
+    pub settle_ns: f64,
+    pub band_low_hz: f64,
 }
 
 impl Spec {
@@ -310,7 +356,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
 
     // finite and positive
     let s = spec;
-    let positive: [(&str, f64); 27] = [
+    let positive: [(&str, f64); 35] = [
         ("supply.vdd_v",               s.supply.vdd_v),
         ("pixel.i_max_ua",             s.pixel.i_max_ua),
         ("pixel.pitch_um",             s.pixel.pitch_um),
@@ -327,17 +373,25 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
         ("timing.t_track_ns",          s.timing.t_track_ns),
         ("electrode.c_series_pf",      s.electrode.c_series_pf),
         ("electrode.r_series_kohm",    s.electrode.r_series_kohm),
+        ("integrator.c_int_wiring_ff", s.integrator.c_int_wiring_ff),
+        ("timing.t_precharge_ns",      s.timing.t_precharge_ns),
         ("sizing.i_m1_ua",             s.sizing.i_m1_ua),
-        ("sizing.gm_id_m1_per_v",      s.sizing.gm_id_m1_per_v),
-        ("sizing.m1_l_um",             s.sizing.m1_l_um),
+        ("sizing.gm_id_m1_min_per_v",  s.sizing.gm_id_m1_min_per_v),
         ("sizing.m1_vds_v",            s.sizing.m1_vds_v),
-        ("sizing.gm_id_mb_per_v",      s.sizing.gm_id_mb_per_v),
-        ("sizing.mb_l_um",             s.sizing.mb_l_um),
         ("sizing.mb_vds_v",            s.sizing.mb_vds_v),
-        ("sizing.m2_w_um",             s.sizing.m2_w_um),
-        ("sizing.m2_l_um",             s.sizing.m2_l_um),
-        ("sizing.sw_w_um",             s.sizing.sw_w_um),
-        ("sizing.sw_l_um",             s.sizing.sw_l_um),
+        ("sizing.gm_id_m2_per_v",      s.sizing.gm_id_m2_per_v),
+        ("sampler.chold_pf",           s.sampler.chold_pf),
+        ("sampler.follower_l_um",      s.sampler.follower_l_um),
+        ("sampler.shunt_l_um",         s.sampler.shunt_l_um),
+        ("sampler.gm_id_follower_per_v", s.sampler.gm_id_follower_per_v),
+        ("sampler.gm_id_shunt_per_v",  s.sampler.gm_id_shunt_per_v),
+        ("servo.residual_max_mv",      s.servo.residual_max_mv),
+        ("bias.i_ref_ua",              s.bias.i_ref_ua),
+        ("signal.input_peak_uv",       s.signal.input_peak_uv),
+        ("limits.noise_ap_uvrms",      s.limits.noise_ap_uvrms),
+        ("limits.gain_spread_pct",     s.limits.gain_spread_pct),
+        ("limits.settle_ns",           s.limits.settle_ns),
+        ("limits.band_low_hz",         s.limits.band_low_hz),
     ];
     for (key, v) in positive {
         if !(v.is_finite() && v > 0.0) {
@@ -350,6 +404,15 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
             "supply.vdd_v",
             format!("must be <= 5 V, is {} V", s.supply.vdd_v),
         );
+    }
+    if !(s.bias.i_ref_tol_pct.is_finite() && (0.0..100.0).contains(&s.bias.i_ref_tol_pct)) {
+        return err("bias.i_ref_tol_pct", format!("must be >= 0 and < 100, is {}", s.bias.i_ref_tol_pct));
+    }
+    if s.bias.mirror_k < 5 {
+        return err("bias.mirror_k", format!("must be >= 5 (review D7), is {}", s.bias.mirror_k));
+    }
+    if !(s.limits.crosstalk_db.is_finite() && s.limits.crosstalk_db < 0.0) {
+        return err("limits.crosstalk_db", format!("must be a negative number of dB, is {}", s.limits.crosstalk_db));
     }
     if s.readout.pixels_per_line < 2 {
         return err(
@@ -394,6 +457,13 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
 
     // switch edges within one frame
     let t = &s.timing;
+    let slot_ns = 1000.0 * s.readout.slot_us;
+    if t.t_precharge_ns + 2.0 * t.t_nov_ns >= slot_ns {
+        return err(
+            "timing.t_precharge_ns",
+            format!("t_precharge_ns + 2*t_nov_ns = {} ns must be < the slot, {slot_ns} ns", t.t_precharge_ns + 2.0 * t.t_nov_ns),
+        );
+    }
     let sum_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_reset_ns + t.t_track_ns;
     let frame_ns = 1000.0 * s.frame_us();
     if sum_ns >= frame_ns {

@@ -13,6 +13,8 @@ fn stderr(out: &std::process::Output) -> String {
     String::from_utf8_lossy(&out.stderr).to_string()
 }
 
+const CELLS: [&str; 5] = ["integrator", "sampler", "servo", "pixel", "biasgen"];
+
 //---- lookup ------------------------------------------------------------------
 
 #[test]
@@ -89,34 +91,44 @@ fn version_prints() {
 
 #[test]
 fn a_gm_id_past_the_table_names_the_spec_key_and_the_table() {
-    let spec = root().join("tests/cases/specs/gm_id_m1_40.toml");
+    let spec = root().join("tests/cases/specs/gm_id_follower_40.toml");
     let dir = scratch("cli_gm_id_40");
     let out = run(&["size", "--spec", p(&spec), "--out", p(&dir.join("sizes.toml"))]);
     assert!(!out.status.success());
     let e = stderr(&out);
-    assert!(e.contains("sizing.gm_id_m1_per_v"), "{e}");
-    assert!(e.contains("sg13_lv_nmos_tt_27.csv"), "{e}");
-    assert!(e.contains("gm_id_m1_40.toml"), "{e}");
+    assert!(e.contains("sampler.gm_id_follower_per_v") && e.contains("outside the table"), "{e}");
+    assert!(e.contains("sg13_lv_pmos_tt_27_w1.csv") && e.contains("above the table's largest"), "{e}");
+    assert!(e.contains("gm_id_follower_40.toml"), "{e}");
+    assert!(!dir.join("sizes.toml").exists());
 }
 
 //---- other specs stay out of cells/ ------------------------------------------
 
 #[test]
-fn another_spec_never_writes_the_committed_cells() {
+fn another_spec_never_writes_the_committed_cells_or_benches() {
     let spec = root().join("tests/cases/specs/ss_27_sizing.toml");
     let dir = scratch("cli_other_spec");
     let sizes = dir.join("sizes.toml");
     ok(&run(&["size", "--spec", p(&spec), "--out", p(&sizes)]));
+    let views = || -> Vec<Vec<u8>> {
+        let mut v: Vec<Vec<u8>> = CELLS.iter().map(|c| std::fs::read(root().join(format!("cells/{c}.spice"))).unwrap()).collect();
+        v.push(std::fs::read(root().join("benches/phases.sp")).unwrap());
+        v
+    };
+    let before = views();
 
-    let before = std::fs::read(root().join("cells/integrator.spice")).unwrap();
     let out = run(&["emit-netlists", "--sizes", p(&sizes), "--out", "cells"]);
     assert!(!out.status.success(), "another spec's netlist went into cells/");
     assert!(stderr(&out).contains("committed cells/"), "{}", stderr(&out));
-    assert_eq!(before, std::fs::read(root().join("cells/integrator.spice")).unwrap());
+    let out = run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(&dir), "--benches", "benches"]);
+    assert!(!out.status.success(), "another spec's phase sources went into benches/");
+    assert!(stderr(&out).contains("committed benches/"), "{}", stderr(&out));
+    assert!(before == views(), "a committed view changed");
 
-    ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(&dir)]));
-    let other = std::fs::read(dir.join("integrator.spice")).unwrap();
-    assert_ne!(other, before, "the ss_27 sizes gave the default's netlist");
+    // every cell, since the search may pick the default's integrator at ss_27 too
+    ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(&dir), "--benches", p(&dir)]));
+    let other: Vec<Vec<u8>> = CELLS.iter().map(|c| std::fs::read(dir.join(format!("{c}.spice"))).unwrap()).collect();
+    assert!(other[..] != before[..CELLS.len()], "the ss_27 sizes gave the default's netlists");
 }
 
 #[test]
@@ -136,7 +148,8 @@ fn the_trace_prints_four_significant_digits_in_aligned_columns() {
     let out = run(&["size", "--out", p(&dir.join("sizes.toml"))]);
     ok(&out);
     let text = stdout(&out);
-    let rows: Vec<&str> = text.lines().filter(|l| !l.starts_with("size:")).collect();
+    let sizes = ibapixelsizer::size::Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
+    let rows: Vec<&str> = text.lines().take(sizes.trace.len() + 1).collect();
     assert!(rows[0].starts_with("key "), "{}", rows[0]);
 
     // the value column ends at the same place on every row
@@ -146,17 +159,17 @@ fn the_trace_prints_four_significant_digits_in_aligned_columns() {
         assert_ne!(r.as_bytes()[end - 1], b' ', "misaligned row: {r}");
     }
 
-    // Cint.c_ff is 700.05175 fF; M1.ft_hz is above 1e6 Hz, so it prints with an exponent
+    // Cint.c_ff is 700.05175 fF; the pseudo-resistor's current is far under
+    // 1e-3 uA, so it prints with an exponent
     let value = |key: &str| {
-        let r = rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap();
+        let r = rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap_or_else(|| panic!("{key} is not printed"));
         r[..end].split_whitespace().last().unwrap().to_string()
     };
     assert_eq!(value("Cint.c_ff"), "700.1");
-    let sizes = ibapixelsizer::size::Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
-    let ft = sizes.trace_entry("M1.ft_hz").unwrap().value;
-    let printed = value("M1.ft_hz");
-    let (mantissa, exponent) = printed.split_once('e').unwrap();
-    assert!(mantissa.len() <= 5 && exponent == "7", "{printed}");
-    assert!((printed.parse::<f64>().unwrap() / ft - 1.0).abs() < 5e-4, "{printed} against {ft}");
     assert_eq!(value("Cint.w"), "21.55");
+    let id = sizes.trace_entry("RA1.id_ua").unwrap().value;
+    let printed = value("RA1.id_ua");
+    let (mantissa, exponent) = printed.split_once('e').unwrap_or_else(|| panic!("{printed} has no exponent"));
+    assert!(mantissa.len() <= 5 && exponent.parse::<i32>().unwrap() < -3, "{printed}");
+    assert!((printed.parse::<f64>().unwrap() / id - 1.0).abs() < 5e-4, "{printed} against {id}");
 }

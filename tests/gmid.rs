@@ -254,7 +254,7 @@ fn one_table_regenerates_byte_identical() {
     let out = scratch("gmid_regen");
     let runs = scratch("gmid_regen_runs");
     ok(&run(&["characterise", "--device", "sg13_lv_nmos", "--corner", "tt_27", "-j", "2", "--out", p(&out), "--runs", p(&runs)]));
-    for name in ["sg13_lv_nmos_tt_27.csv", "sg13_lv_nmos_tt_27_w1.csv", "sg13_lv_nmos_tt_27_noise.csv"] {
+    for name in ["sg13_lv_nmos_tt_27.csv", "sg13_lv_nmos_tt_27_w1.csv", "sg13_lv_nmos_tt_27_w015.csv", "sg13_lv_nmos_tt_27_noise.csv"] {
         let fresh = std::fs::read(out.join(name)).unwrap();
         let committed = std::fs::read(root().join("data/gmid").join(name)).unwrap();
         assert!(fresh == committed, "data/gmid/{name} differs from a fresh characterisation");

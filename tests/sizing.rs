@@ -1,148 +1,503 @@
 //------------------------------------------------------------------------------
-// sizing.rs  sizer figures against hand calculations
+// sizing.rs  sizer figures, feasibility edges and worst-corner picks
 //------------------------------------------------------------------------------
 
 mod common;
 use common::*;
-use ibapixelsizer::size::{self, Sizes};
+use ibapixelsizer::char::gmid;
+use ibapixelsizer::size::{self, MimCoefficients, Mismatch, Sizes, SizingTables, JUDGED_CORNERS, TABLE_CORNERS};
+use ibapixelsizer::spec::{self, Spec};
+use std::sync::OnceLock;
 
-//---- helpers -----------------------------------------------------------------
+//---- shared inputs -----------------------------------------------------------
 
-fn sized() -> Sizes {
-    sized_default()
+// Loading the tables takes longer than a sizing in a debug build, so the tests
+// of this file share one load and one default sizing.
+fn tables() -> &'static SizingTables {
+    static TABLES: OnceLock<SizingTables> = OnceLock::new();
+    TABLES.get_or_init(|| SizingTables::load(&root().join("data/gmid"), "tt_27").unwrap())
 }
 
-fn v(s: &Sizes, k: &str) -> f64 {
-    s.trace_entry(k).unwrap_or_else(|| panic!("no trace entry {k}")).value
+fn mismatch() -> &'static Mismatch {
+    static MISMATCH: OnceLock<Mismatch> = OnceLock::new();
+    MISMATCH.get_or_init(|| Mismatch::load(&root().join("data/pelgrom.toml")).unwrap())
+}
+
+fn mim() -> MimCoefficients {
+    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
+    size::mim_coefficients(&json).unwrap()
+}
+
+fn size_with(spec: &Spec) -> Result<Sizes, String> {
+    size::size_pixel(spec, &mim(), tables(), mismatch())
+}
+
+fn sized() -> &'static Sizes {
+    static SIZES: OnceLock<Sizes> = OnceLock::new();
+    SIZES.get_or_init(|| size_with(&spec::default_spec()).unwrap())
+}
+
+//---- trace and report --------------------------------------------------------
+
+fn v(s: &Sizes, key: &str) -> f64 {
+    s.trace_entry(key).unwrap_or_else(|| panic!("no trace entry {key}")).value
+}
+
+fn source(s: &Sizes, key: &str) -> String {
+    s.trace_entry(key).unwrap_or_else(|| panic!("no trace entry {key}")).source.clone()
+}
+
+// figure of an upper-limit row from its traced margin, limit / figure - 1
+fn upper_figure(s: &Sizes, row: &str, limit: f64) -> f64 {
+    limit / (1.0 + v(s, &format!("margin.{row}_pct")) / 100.0)
+}
+
+/// A printed table of the report: the head row (the first line after the title
+/// that starts with `first_head`) and the rows under it, up to the blank line.
+/// Cells are split on runs of two or more spaces, which no cell holds.
+struct Report {
+    head: Vec<String>,
+    rows: Vec<Vec<String>>,
+}
+
+fn cells(line: &str) -> Vec<String> {
+    line.split("  ").map(str::trim).filter(|c| !c.is_empty()).map(str::to_string).collect()
+}
+
+fn printed(s: &Sizes, title: &str, first_head: &str) -> Report {
+    let lines: Vec<&str> = s.report.lines().collect();
+    let at = lines.iter().position(|l| l.starts_with(title)).unwrap_or_else(|| panic!("no printed table `{title}`"));
+    let body: Vec<&str> = lines[at + 1..].iter().copied().take_while(|l| !l.is_empty()).collect();
+    let h = body.iter().position(|l| l.starts_with(first_head)).unwrap_or_else(|| panic!("`{title}` has no head `{first_head}`"));
+    Report { head: cells(body[h]), rows: body[h + 1..].iter().map(|l| cells(l)).collect() }
+}
+
+impl Report {
+    fn row(&self, label: &str) -> &[String] {
+        self.rows.iter().find(|r| r[0] == label).unwrap_or_else(|| panic!("no row {label}"))
+    }
+    fn at(&self, label: &str, column: &str) -> f64 {
+        let j = self.head.iter().position(|h| h == column).unwrap_or_else(|| panic!("no column {column}"));
+        let cell = &self.row(label)[j];
+        cell.parse().unwrap_or_else(|_| panic!("{label} {column}: `{cell}` is not a number"))
+    }
+    fn text(&self, label: &str, column: &str) -> String {
+        let j = self.head.iter().position(|h| h == column).unwrap_or_else(|| panic!("no column {column}"));
+        self.row(label)[j].clone()
+    }
+}
+
+// the test's own worst picks
+fn max_of(values: &[(&str, f64)]) -> (String, f64) {
+    let (c, x) = values.iter().copied().fold(("", f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
+    (c.to_string(), x)
+}
+
+fn min_of(values: &[(&str, f64)]) -> (String, f64) {
+    let (c, x) = values.iter().copied().fold(("", f64::INFINITY), |a, b| if b.1 < a.1 { b } else { a });
+    (c.to_string(), x)
+}
+
+fn close(a: f64, b: f64, rel: f64) -> bool {
+    (a - b).abs() <= rel * a.abs().max(b.abs())
 }
 
 //---- hand calculations -------------------------------------------------------
 
 #[test]
-fn cint_side_against_hand_calculation() {
+fn cint_and_chold_sides_against_hand_calculation() {
     // Ca = 1.5 fF/um^2, Cp = 0.04 fF/um (cmim_caspec, cmim_cpspec)
-    // 1.5 s^2 + 0.16 s - 700 = 0  ->  s = 21.549 um, 21.55 on the grid
-    // C = 1.5 * 21.55^2 + 0.16 * 21.55 = 696.60 + 3.45 = 700.05 fF
+    // Cint   1.5 s^2 + 0.16 s - 700 = 0  ->  s = 21.549 um, 21.55 on the grid
+    //        C = 1.5 * 21.55^2 + 0.16 * 21.55 = 696.60 + 3.45 = 700.05 fF
+    // Chold  1.5 s^2 + 0.16 s - 100 = 0  ->  s = 8.1118 um, 8.11 on the grid
+    //        C = 1.5 * 8.11^2 + 0.16 * 8.11 = 98.66 + 1.30 = 99.96 fF
+    // C_INT  700.05 + 46 fF of wiring = 746.05 fF
     let s = sized();
-    assert!((v(&s, "Cint.w") - 21.55).abs() < 1e-9);
-    assert!((v(&s, "Cint.c_ff") - 700.05).abs() < 0.01, "{}", v(&s, "Cint.c_ff"));
+    assert!((v(s, "Cint.w") - 21.55).abs() < 1e-9);
+    assert!((v(s, "Cint.c_ff") - 700.05).abs() < 0.01, "{}", v(s, "Cint.c_ff"));
+    assert!((v(s, "Chold.w") - 8.11).abs() < 1e-9);
+    assert!((v(s, "Chold.c_ff") - 99.956).abs() < 0.01, "{}", v(s, "Chold.c_ff"));
+    assert!((v(s, "integrator.c_int_ff") - 746.05).abs() < 0.01, "{}", v(s, "integrator.c_int_ff"));
 }
 
 #[test]
-fn timing_gain_and_reset_bound_against_hand_calculation() {
-    // T_f    = N x slot = 4 x 1 us = 4 us
-    // T_dump = 10 + 10 + 10 + 150 + 10 + 10 = 200 ns, T_int = 3.8 us
-    // M1 drawn at 15 um carries 0.0333 A/m, a little above the 0.03167 A/m of
-    // 28 /V, so its gm/ID sits just under 28 /V
-    // gm1    = gm/ID x 0.5 uA, G_int = gm1 x 3.8e-6 / 0.7e-12 = 5.4286 x gm1 in uS
-    // Ron(SR) <= 150 ns / (ln(1000) x 0.7 pF) = 31.02 kohm
+fn timing_gain_and_switch_bounds_against_hand_calculation() {
+    // T_f      = N x slot = 4 x 1 us = 4 us
+    // T_dump   = 10 + 10 + 10 + 150 + 10 + 10 = 200 ns, T_int = 3.8 us
+    // window   = 1000 - 100 - 2 x 10 = 880 ns with SM closed
+    // gm1      = gm/ID x 0.5 uA
+    // G        = (gm1 / g_INT) (1 - exp(-T_int g_INT / C_INT)) at every corner
+    // Ron(SR) <= 150 ns / (ln(1000) x 746.05 fF) = 29.106 kohm
     let s = sized();
-    assert!((v(&s, "timing.t_int_us") - 3.8).abs() < 1e-12);
-    let gm_id = v(&s, "M1.gm_id_per_v");
-    assert!(gm_id > 27.5 && gm_id < 28.0, "{gm_id}");
-    assert!((v(&s, "M1.gm_us") - 0.5 * gm_id).abs() < 1e-9);
-    assert!((v(&s, "integrator.g_int") - 5.428571 * v(&s, "M1.gm_us")).abs() < 1e-4);
-    assert!((v(&s, "integrator.g_int") - 75.6).abs() < 0.1, "{}", v(&s, "integrator.g_int"));
-    assert!((v(&s, "SR.ron_max_kohm") - 31.02).abs() < 0.01);
+    assert!((v(s, "timing.t_frame_us") - 4.0).abs() < 1e-12);
+    assert!((v(s, "timing.t_int_us") - 3.8).abs() < 1e-12);
+    assert!((v(s, "timing.t_window_ns") - 880.0).abs() < 1e-9);
+    assert!((v(s, "M1.gm_us") - 0.5 * v(s, "M1.gm_id_per_v")).abs() < 1e-9);
+    assert!((v(s, "predict.tt_27.gm1_us") - v(s, "M1.gm_us")).abs() < 1e-9);
+    let c_int = v(s, "integrator.c_int_ff") * 1e-15;
+    for c in TABLE_CORNERS {
+        let gm1 = v(s, &format!("predict.{c}.gm1_us")) * 1e-6;
+        let g = v(s, &format!("predict.{c}.g_int_ns")) * 1e-9;
+        let hand = gm1 / g * (1.0 - (-3.8e-6 * g / c_int).exp());
+        let gain = v(s, &format!("predict.{c}.gain"));
+        assert!(close(gain, hand, 1e-9), "{c}: sizer {gain}, hand {hand}");
+    }
+    assert!((v(s, "SR.ron_max_kohm") - 29.106).abs() < 0.001, "{}", v(s, "SR.ron_max_kohm"));
+}
+
+//---- tables of the traced sizes ----------------------------------------------
+
+const WIDTHS: [f64; 3] = [gmid::W_UM, gmid::NARROW_W_UM, gmid::MINIMUM_W_UM];
+
+fn grid_of(width: f64) -> gmid::Grid {
+    if width == gmid::W_UM {
+        gmid::wide()
+    } else if width == gmid::NARROW_W_UM {
+        gmid::narrow()
+    } else {
+        gmid::minimum()
+    }
+}
+
+// VGS of a printed bias read again from the table of a finger width
+fn vgs_from(s: &Sizes, name: &str, model: &str, width: f64) -> Result<f64, String> {
+    let t = gmid::load_table_on(&root().join("data/gmid"), model, &s.corner, &grid_of(width))?;
+    let w = v(s, &format!("{name}.w"));
+    let j = v(s, &format!("{name}.id_ua")) / w;
+    Ok(t.at_id_per_w(v(s, &format!("{name}.l")), v(s, &format!("{name}.vds_v")), v(s, &format!("{name}.vsb_v")), j)?.vgs_v)
 }
 
 #[test]
-fn widths_from_lookups_against_hand_calculation() {
-    // W = I / (ID/W)
-    // M1  0.5 uA / 0.031669 A/m = 15.79 um, round(15.79 / 5) = 3 fingers of 5 um
-    // MB  0.5 uA / 0.421208 A/m = 1.187 um on the 5 um table; the 1 um table lies
-    //     nearer, and its ID/W gives the drawn width on the 10 nm grid
+fn each_traced_size_names_its_table() {
+    // Every MOS is whole fingers of a characterised width, and its W names it.
     let s = sized();
-    let m1 = 0.5e-6 / v(&s, "M1.id_per_w_a_per_m") * 1e6;
-    assert!((m1 - 15.79).abs() < 0.01, "{m1}");
-    assert!((v(&s, "M1.w") - 15.0).abs() < 1e-9);
-    assert!((v(&s, "M1.ng") - 3.0).abs() < 1e-9);
-    let mb = 0.5e-6 / v(&s, "MB.id_per_w_a_per_m") * 1e6;
-    assert!((mb - 1.187).abs() < 0.002, "{mb}");
-    let narrow = ibapixelsizer::char::gmid::load_table_on(&root().join("data/gmid"), "sg13_lv_pmos", "tt_27", &ibapixelsizer::char::gmid::narrow()).unwrap();
-    let j = narrow.lookup(10.0, 0.6, 0.0, 6.0).unwrap().id_per_w_a_per_m;
-    let mb_n = ((0.5 / j) / 0.01 - 1e-9).ceil() * 0.01;
-    assert!((v(&s, "MB.w") - mb_n).abs() < 1e-9, "{} against {mb_n}", v(&s, "MB.w"));
-    assert!((v(&s, "MB.w") - 1.07).abs() < 1e-9);
-    assert!(s.trace_entry("MB.w").unwrap().source.contains("sg13_lv_pmos_tt_27_w1.csv"));
+    let mut count = 0;
+    for d in s.cells.iter().flat_map(|c| &c.devices).filter(|d| d.is_mos()) {
+        let (w, ng) = (v(s, &format!("{}.w", d.name)), v(s, &format!("{}.ng", d.name)));
+        let finger = w / ng;
+        let width = WIDTHS.iter().copied().find(|x| close(*x, finger, 1e-9));
+        let width = width.unwrap_or_else(|| panic!("{}: fingers of {finger} um, not a table's width", d.name));
+        let from = source(s, &format!("{}.w", d.name));
+        assert!(from.contains(&format!("fingers of the {} um table", ibapixelsizer::num::fmt_num(width))), "{}: {from}", d.name);
+        count += 1;
+    }
+    assert!(count > 20, "{count} MOS devices");
 
-    // trace names table, corner, L, gm/ID
-    let src = &s.trace_entry("M1.id_per_w_a_per_m").unwrap().source;
-    assert!(src.contains("sg13_lv_nmos_tt_27.csv") && src.contains("corner tt_27") && src.contains("L = 4 um") && src.contains("gm/ID = 28"), "{src}");
+    // every printed bias names its model and the sizing corner
+    for t in s.trace.iter().filter(|t| t.key.ends_with(".vgs_v")) {
+        let name = t.key.trim_end_matches(".vgs_v");
+        let model = &s.cells.iter().flat_map(|c| &c.devices).find(|d| d.name == name).unwrap().model;
+        assert!(t.source.contains(model.as_str()) && t.source.contains("corner tt_27"), "{}: {}", t.key, t.source);
+    }
 }
 
-//---- outside the tables ------------------------------------------------------
-
 #[test]
-fn a_gm_id_above_the_table_fails_the_sizer() {
-    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
-    let mim = size::mim_coefficients(&json).unwrap();
-    let mut spec = ibapixelsizer::spec::default_spec();
-    spec.sizing.gm_id_m1_per_v = 40.0;
-    let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
-    let e = size::size_integrator(&spec, &mim, &tabs, &size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap()).unwrap_err();
-    assert!(e.contains("above the table's largest"), "{e}");
-}
-
-//---- noise terms against a second simulation ---------------------------------
-
-#[test]
-fn noise_terms_at_g_against_a_direct_noise_run() {
-    // M1 and MB as drawn, each at its printed bias at tt_27; both drain currents
-    // summed into one noiseless output, referred to M1's gate by ngspice
+fn the_table_of_the_finger_width_is_read_either_way() {
+    // The finger width, not the device's total width, picks the table: each
+    // printed VGS comes back from its own table and not from the next one.
     let s = sized();
-    let (w1, ng1, l1) = (v(&s, "M1.w"), v(&s, "M1.ng"), 4.0);
-    let (wb, lb) = (v(&s, "MB.w"), 10.0);
-    let deck = format!(
-        "* M1 and MB noise at G\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n\
-         XM1 d1 g 0 0 sg13_lv_nmos w={w1}u l={l1}u ng={ng1} m=1\n\
-         vd1 d1 0 dc {vd1}\nvg g 0 dc {vg1} ac 1\n\
-         XMB db gb vdd vdd sg13_lv_pmos w={wb}u l={lb}u ng=1 m=1\n\
-         vdd vdd 0 dc 1.2\nvdb db 0 dc {vdb}\nvgb gb 0 dc {vgb}\n\
-         h1 o1 0 vd1 1\nh2 out o1 vdb 1\n\
-         .control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n\
-         noise v(out) vg dec 1 10 1000\nsetplot previous\nwrdata n.txt inoise_spectrum\n.endc\n.end\n",
-        vd1 = v(&s, "M1.vds_v"),
-        vg1 = v(&s, "M1.vgs_v"),
-        vdb = 1.2 - v(&s, "MB.vds_v"),
-        vgb = 1.2 - v(&s, "MB.vgs_v"),
-    );
-    let dir = scratch("sizing_noise_direct");
-    let run = ibapixelsizer::sim::Run { dir: dir.clone(), deck_name: "n.sp".into(), deck, outputs: vec!["n.txt".into()] };
-    ibapixelsizer::sim::run_ngspice(&run, &pdk_root().join("ihp-sg13g2"), &pdk_root()).unwrap();
-    let d = ibapixelsizer::sim::read_wrdata(&dir.join("n.txt")).unwrap();
-    let (f, vn) = (d.column(&d.names[0]).unwrap(), d.column("inoise_spectrum").unwrap());
-    let at = |hz: f64| vn[f.iter().position(|x| (x / hz - 1.0).abs() < 1e-6).unwrap()] * 1e9;
-
-    let predicted = v(&s, "predict.tt_27.m1_mb_1k_nv");
-    let direct = at(1000.0);
-    println!("M1 and MB at G, 1 kHz: sizer {predicted:.2} nV/rtHz, direct .noise {direct:.2} nV/rtHz");
-    assert!((predicted / direct - 1.0).abs() < 0.10, "sizer {predicted} against direct {direct} nV/rtHz");
-
-    // MB alone referred to G is the larger term; half of it would show
-    let mb = v(&s, "predict.tt_27.mb_1k_nv");
-    let m1 = v(&s, "predict.tt_27.m1_1k_nv");
-    assert!((m1.hypot(mb) / direct - 1.0).abs() < 0.10 && (m1.hypot(mb / 2.0) / direct - 1.0).abs() > 0.15);
+    for (name, model, own, other) in [("M1", "sg13_lv_nmos", gmid::W_UM, gmid::NARROW_W_UM), ("MB", "sg13_lv_pmos", gmid::NARROW_W_UM, gmid::W_UM)] {
+        assert!(close(v(s, &format!("{name}.w")) / v(s, &format!("{name}.ng")), own, 1e-9), "{name}");
+        let printed = v(s, &format!("{name}.vgs_v"));
+        let mine = vgs_from(s, name, model, own).unwrap();
+        assert!((mine - printed).abs() < 1e-6, "{name}: printed {printed} V, own table {mine} V");
+        let theirs = vgs_from(s, name, model, other).unwrap();
+        assert!((theirs - printed).abs() > 2e-3, "{name}: printed {printed} V, the other table {theirs} V");
+    }
 }
 
-//---- table choice ------------------------------------------------------------
+//---- look-ups outside the tables ---------------------------------------------
 
 #[test]
-fn the_table_nearest_the_drawn_width_is_chosen_either_way() {
-    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
-    let mim = size::mim_coefficients(&json).unwrap();
-    let mm = size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap();
-    let tabs = size::SizingTables::load(&root().join("data/gmid"), "tt_27").unwrap();
+fn a_gm_id_outside_the_table_names_the_spec_key() {
+    for (gm_id, side) in [(40.0, "above the table's largest"), (1.0, "below the table's smallest")] {
+        let mut spec = spec::default_spec();
+        spec.sizing.gm_id_m2_per_v = gm_id;
+        let e = size_with(&spec).unwrap_err();
+        assert!(e.contains("sizing.gm_id_m2_per_v") && e.contains("outside the table"), "{e}");
+        assert!(e.contains(side) && e.contains("sg13_lv_nmos_tt_27.csv"), "{e}");
+    }
+}
 
-    // gm/ID 6 /V asks for about 1.1 um, nearer the 1 um table
-    let narrow = sized();
-    assert!(narrow.trace_entry("MB.w").unwrap().source.contains("_w1.csv"));
+#[test]
+fn a_follower_gm_id_above_the_pmos_table_names_the_spec_key() {
+    let mut spec = spec::default_spec();
+    spec.sampler.gm_id_follower_per_v = 40.0;
+    let e = size_with(&spec).unwrap_err();
+    assert!(e.contains("sampler.gm_id_follower_per_v") && e.contains("outside the table"), "{e}");
+    assert!(e.contains("above the table's largest") && e.contains("sg13_lv_pmos_tt_27_w1.csv"), "{e}");
+}
 
-    // gm/ID 10 /V asks for about 3.7 um, nearer the 5 um table
-    let mut spec = ibapixelsizer::spec::default_spec();
-    spec.sizing.gm_id_mb_per_v = 10.0;
-    let wide = size::size_integrator(&spec, &mim, &tabs, &mm).unwrap();
-    let w = v(&wide, "MB.w");
-    let src = &wide.trace_entry("MB.w").unwrap().source;
-    assert!(w > (5.0f64).sqrt() && !src.contains("_w1.csv"), "{w} um from {src}");
+//---- feasibility edges -------------------------------------------------------
+
+#[test]
+fn mim_area_just_over_the_pitch_fails_row_6_and_just_under_passes() {
+    // The sides sit on a 5 nm grid, so the edge is the largest Cint side whose
+    // square and Chold's stay within pitch^2. Cint is set to that side's
+    // capacitance and to the next grid step's.
+    let m = mim();
+    let d = spec::default_spec();
+    let pitch2 = d.pixel.pitch_um.powi(2);
+    let side = |c_ff: f64| size::mim_side_um(c_ff, m.ca_ff_per_um2, m.cp_ff_per_um);
+    let hold = side(d.sampler.chold_pf * 1000.0);
+    let step = 0.005;
+    let inside = ((pitch2 - hold * hold).sqrt() / step).floor() * step;
+    let cap_pf = |s: f64| (m.ca_ff_per_um2 * s * s + 4.0 * m.cp_ff_per_um * s) / 1000.0;
+
+    let mut past = d.clone();
+    past.integrator.cint_pf = cap_pf(inside + step);
+    let s = side(past.integrator.cint_pf * 1000.0);
+    assert!(s * s + hold * hold > pitch2);
+    let e = size_with(&past).unwrap_err();
+    for key in ["row 6", "integrator.cint_pf", "sampler.chold_pf", "pixel.pitch_um"] {
+        assert!(e.contains(key), "{key} missing from: {e}");
+    }
+
+    let mut within = d.clone();
+    within.integrator.cint_pf = cap_pf(inside);
+    let s = side(within.integrator.cint_pf * 1000.0);
+    assert!(s * s + hold * hold <= pitch2);
+    let sizes = size_with(&within).unwrap_or_else(|e| panic!("Cint of {} um: {e}", inside));
+    let margin = v(&sizes, "margin.6_MIM_area_pct");
+    assert!((0.0..0.1).contains(&margin), "row 6 margin {margin} %");
+}
+
+#[test]
+fn current_just_over_row_1_at_ff_45_fails_and_just_under_passes() {
+    // greatest current of the default, from its row 1 margin
+    let d = spec::default_spec();
+    let i = upper_figure(sized(), "1_supply_current", d.pixel.i_max_ua);
+
+    let mut past = d.clone();
+    past.pixel.i_max_ua = i * (1.0 - 1e-6);
+    let e = size_with(&past).unwrap_err();
+    assert!(e.contains("row 1") && e.contains("ff_45") && e.contains("pixel.i_max_ua"), "{e}");
+
+    let mut within = d.clone();
+    within.pixel.i_max_ua = i * (1.0 + 1e-6);
+    let sizes = size_with(&within).unwrap_or_else(|e| panic!("i_max {} uA: {e}", within.pixel.i_max_ua));
+    assert!(v(&sizes, "margin.1_supply_current_pct") < 1e-3);
+}
+
+// Threshold of limits.noise_ap_uvrms: bisected to 2e-5 uVrms with `ibapixelsizer
+// size --spec` on copies of specs/pixel.toml. Under it no candidate of the
+// search keeps its worst-corner AP noise within limit / 1.2.
+const NOISE_EDGE_UVRMS: f64 = 6.02042;
+
+#[test]
+fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
+    let d = spec::default_spec();
+
+    let mut past = d.clone();
+    past.limits.noise_ap_uvrms = NOISE_EDGE_UVRMS * 0.999;
+    let e = size_with(&past).unwrap_err();
+    assert!(e.contains("row 2") && e.contains("limits.noise_ap_uvrms"), "{e}");
+
+    let mut within = d.clone();
+    within.limits.noise_ap_uvrms = NOISE_EDGE_UVRMS * 1.001;
+    let sizes = size_with(&within).unwrap_or_else(|e| panic!("noise limit {} uVrms: {e}", within.limits.noise_ap_uvrms));
+    let worst = upper_figure(&sizes, "2_noise_AP", within.limits.noise_ap_uvrms);
+    let edge = 1.2 * worst;
+    assert!(edge <= within.limits.noise_ap_uvrms * (1.0 + 1e-6) && edge > past.limits.noise_ap_uvrms, "worst AP noise {worst} uVrms");
+}
+
+// Threshold of signal.input_peak_uv that the V_rst replica meets at every
+// corner: bisected to 0.01 uV with `ibapixelsizer size --spec`. Past it the
+// replica misses; the windows themselves close further out.
+const REPLICA_EDGE_UV: f64 = 699.352;
+
+#[test]
+fn an_input_peak_past_the_replica_or_every_window_fails_the_headroom() {
+    let d = spec::default_spec();
+    let peak = |uv: f64| {
+        let mut s = d.clone();
+        s.signal.input_peak_uv = uv;
+        size_with(&s)
+    };
+
+    // replica edge
+    let sizes = peak(REPLICA_EDGE_UV * 0.999).unwrap_or_else(|e| panic!("{e}"));
+    let head = printed(&sizes, "Headroom per corner", "corner");
+    let least = TABLE_CORNERS.iter().map(|c| head.at(c, "margin")).fold(f64::INFINITY, f64::min);
+    assert!((0.0..2e-3).contains(&least), "least headroom margin {least} V");
+    let e = peak(REPLICA_EDGE_UV * 1.001).unwrap_err();
+    assert!(e.contains("headroom") && e.contains("replica"), "{e}");
+
+    // The window edge: the least over the corners of the window less twice the
+    // offset, over twice the gain, from the default's printed headroom table.
+    // Its four digits leave the edge within about 0.1%, so the cases sit 1% off.
+    let base = printed(sized(), "Headroom per corner", "corner");
+    let window = |c: &str| {
+        let lo = base.at(c, "M2 lo").max(base.at(c, "FVF lo"));
+        let hi = base.at(c, "MB hi").min(base.at(c, "FVF hi")).min(base.at(c, "servo hi"));
+        (hi - lo - 2.0 * base.at(c, "3 sigma")) / (2.0 * v(sized(), &format!("predict.{c}.gain")) * 1e-6)
+    };
+    let edge = TABLE_CORNERS.iter().map(|c| window(c)).fold(f64::INFINITY, f64::min);
+    assert!(edge > REPLICA_EDGE_UV, "window edge {edge} uV");
+    let e = peak(edge * 1.01).unwrap_err();
+    assert!(e.contains("no V_rst meets") && e.contains("signal.input_peak_uv"), "{e}");
+    let e = peak(edge * 0.99).unwrap_err();
+    assert!(!e.contains("no V_rst meets") && e.contains("replica"), "{e}");
+}
+
+//---- worst-corner picks ------------------------------------------------------
+
+#[test]
+fn greatest_and_least_in_both_orders_and_ties_to_the_first() {
+    let a = [("tt_27", 1.0), ("ff_45", 3.0), ("ss_45", 2.0)];
+    let mut b = a;
+    b.reverse();
+    for values in [&a[..], &b[..]] {
+        assert_eq!(size::greatest(values), Some(("ff_45", 3.0)));
+        assert_eq!(size::least(values), Some(("tt_27", 1.0)));
+    }
+    let tie = [("tt_27", 2.0), ("ss_45", 2.0)];
+    assert_eq!(size::greatest(&tie), Some(("tt_27", 2.0)));
+    assert_eq!(size::least(&[tie[1], tie[0]]), Some(("ss_45", 2.0)));
+    assert_eq!(size::least(&[]), None);
+}
+
+#[test]
+fn a_nan_figure_is_picked_alike_in_both_orders() {
+    let a = [("tt_27", 1.0), ("ss_45", f64::NAN)];
+    let b = [a[1], a[0]];
+    let name = |x: Option<(&str, f64)>| x.map(|(c, _)| c.to_string());
+    assert_eq!(name(size::greatest(&a)), name(size::greatest(&b)));
+    assert_eq!(name(size::least(&a)), name(size::least(&b)));
+    // a figure that is not a number is never passed over
+    assert!(size::greatest(&a).is_none() && size::least(&b).is_none());
+}
+
+#[test]
+fn each_margin_row_names_its_worst_corner() {
+    let s = sized();
+    let d = spec::default_spec();
+    let rows = printed(s, "Rows at their worst corner", "row");
+    let of = |key: &str| JUDGED_CORNERS.iter().map(|c| (*c, v(s, &format!("predict.{c}.{key}")))).collect::<Vec<_>>();
+
+    // greatest noise, AP and LFP, and greatest f_low
+    for (row, label, key, limit) in [
+        ("2_noise_AP", "2 noise AP", "noise_ap_uvrms", d.limits.noise_ap_uvrms),
+        ("LFP_noise_stretch", "LFP noise (stretch)", "noise_lfp_uvrms", size::LFP_LIMIT_UVRMS),
+        ("band_low", "band_low", "f_low_hz", d.limits.band_low_hz),
+    ] {
+        let values = of(key);
+        let (corner, worst) = max_of(&values);
+        assert!(min_of(&values).1 < worst, "{row}: every corner alike");
+        assert!(close(upper_figure(s, row, limit), worst, 1e-9), "{row}: {} against {worst}", upper_figure(s, row, limit));
+        assert_eq!(rows.text(label, "worst corner"), corner, "{row}");
+    }
+
+    // greatest gain spread of the judged corners
+    let gain = printed(s, "Gain per corner", "corner");
+    let spread: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, gain.at(c, "spread %"))).collect();
+    let (corner, worst) = max_of(&spread);
+    assert!(close(v(s, "integrator.gain_spread_pct"), worst, 5e-4), "{worst}");
+    assert_eq!(rows.text("3 gain spread", "worst corner"), corner);
+
+    // least VDS of M1 and MB: V(D1), or VDD less the held output's top
+    let head = printed(s, "Headroom per corner", "corner");
+    let vds: Vec<(&str, f64)> = JUDGED_CORNERS
+        .iter()
+        .map(|c| (*c, head.at(c, "V(D1)").min(d.supply.vdd_v - head.at(c, "V_rst") - head.at(c, "residual") - head.at(c, "swing"))))
+        .collect();
+    let (corner, worst) = min_of(&vds);
+    let figure = size::M1_SAT_V * (1.0 + v(s, "margin.m1_sat_pct") / 100.0);
+    assert!((figure - worst).abs() < 2e-4, "m1_sat {figure} V against {worst} V");
+    assert_eq!(rows.text("m1_sat", "worst corner"), corner);
+
+    // every one of the ten corners inside its window
+    let least = TABLE_CORNERS.iter().map(|c| head.at(c, "margin")).fold(f64::INFINITY, f64::min);
+    assert!(least >= 0.0, "least headroom margin {least} V");
+}
+
+#[test]
+fn the_fixed_corners_of_rows_1_and_5_are_the_worst() {
+    // Row 1 is judged at ff_45 with the greatest reference current and row 5 at
+    // ss_45 with the least; both must be the worst of their tables.
+    let s = sized();
+    let current = printed(s, "Current budget per pixel", "corner");
+    let totals: Vec<(&str, f64)> = current.rows.iter().map(|r| (r[0].as_str(), current.at(&r[0], "total"))).collect();
+    assert_eq!(max_of(&totals).0, "ff_45 greatest", "{totals:?}");
+    let i_max = spec::default_spec().pixel.i_max_ua;
+    assert!(close(upper_figure(s, "1_supply_current", i_max), current.at("ff_45 greatest", "total"), 5e-4));
+
+    let fvf = printed(s, "FVF linear range per corner", "corner");
+    let tau: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, fvf.at(c, "tau least ns"))).collect();
+    assert_eq!(max_of(&tau).0, "ss_45", "{tau:?}");
+    let settle = printed(s, "Settling and crosstalk", "case");
+    assert!(close(settle.at("ss_45 least", "tau_FVF ns"), max_of(&tau).1, 1e-9));
+}
+
+#[test]
+fn switch_fingers_are_the_least_that_meet_their_bound_at_the_worst_corner() {
+    // Ron falls as 1/fingers: a finger fewer must miss the bound / 1.2 at the
+    // worst judged corner, which is not the corner a best-case pick would take.
+    let s = sized();
+    let sw = printed(s, "Switches: Ron per judged corner", "switch");
+    let mut checked = 0;
+    for r in sw.rows.iter().filter(|r| r[0] != "SA" && r[0] != "SB") {
+        let name = r[0].as_str();
+        let ng = sw.at(name, "fingers");
+        let bound = sw.at(name, "bound") / 1.2;
+        let ron: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, sw.at(name, c))).collect();
+        let (worst_corner, worst) = max_of(&ron);
+        assert!(worst <= bound * (1.0 + 5e-4), "{name}: {worst} kohm at {worst_corner} over {bound}");
+        if ng > 1.0 {
+            assert!(worst * ng / (ng - 1.0) > bound, "{name}: {ng} fingers where {} would do", ng - 1.0);
+            if min_of(&ron).1 * ng / (ng - 1.0) <= bound {
+                checked += 1;
+            }
+        }
+    }
+    assert!(checked > 0, "no switch whose best corner alone would take a finger fewer");
+}
+
+#[test]
+fn m1_type_compares_the_worst_corner_of_each_type() {
+    let s = sized();
+    let m1 = printed(s, "M1's type", "corner");
+    let n: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, m1.at(c, "NMOS uVrms"))).collect();
+    let p: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, m1.at(c, "PMOS uVrms"))).collect();
+    let note = s.report.lines().skip_while(|l| !l.starts_with("M1's type")).nth(1).unwrap();
+    let want = format!("NMOS chosen: {} uVrms against {} uVrms", m1.text(&max_of(&n).0, "NMOS uVrms"), m1.text(&max_of(&p).0, "PMOS uVrms"));
+    assert!(note.contains(&want), "{note}\nwants: {want}");
+}
+
+//---- damaged tables ----------------------------------------------------------
+
+// data/gmid linked file by file into a scratch folder, one file left out
+fn tables_without(name: &str, left_out: &str) -> std::path::PathBuf {
+    let dir = scratch(name);
+    for e in std::fs::read_dir(root().join("data/gmid")).unwrap() {
+        let e = e.unwrap();
+        if e.file_name() != left_out {
+            std::os::unix::fs::symlink(e.path(), dir.join(e.file_name())).unwrap();
+        }
+    }
+    dir
+}
+
+#[test]
+fn a_missing_or_garbled_table_fails_naming_the_file() {
+    // missing gm/ID and noise tables, at corners other than the sizing corner
+    for (case, file) in [("tables_no_w015", "sg13_lv_pmos_ss_45_w015.csv"), ("tables_no_noise", "sg13_lv_nmos_ff_27_noise.csv")] {
+        let dir = tables_without(case, file);
+        let e = SizingTables::load(&dir, "tt_27").err().unwrap_or_else(|| panic!("{file} left out, the tables loaded"));
+        assert!(e.contains(file), "{e}");
+    }
+
+    // one number garbled: ID/W of a gm/ID table, vn at 1 kHz of a noise table
+    for (case, file, column) in [("tables_bad_gmid", "sg13_lv_nmos_tt_27_w1.csv", 4), ("tables_bad_noise", "sg13_lv_pmos_tt_27_noise.csv", 7)] {
+        let dir = tables_without(case, file);
+        let text = std::fs::read_to_string(root().join("data/gmid").join(file)).unwrap();
+        let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+        let row = lines.iter().position(|l| l.starts_with(|c: char| c.is_ascii_digit())).unwrap() + 20;
+        let mut fields: Vec<String> = lines[row].split(',').map(str::to_string).collect();
+        fields[column] = fields[column].replacen('e', "e-e", 1);
+        lines[row] = fields.join(",");
+        std::fs::write(dir.join(file), lines.join("\n") + "\n").unwrap();
+        let e = SizingTables::load(&dir, "tt_27").err().unwrap_or_else(|| panic!("{file} garbled, the tables loaded"));
+        assert!(e.contains(file) && e.contains(&format!("line {}", row + 1)), "{e}");
+    }
 }

@@ -68,7 +68,13 @@ fn default_parses_and_equals_file() {
     assert_eq!(f.readout.slot_us, d.readout.slot_us);
     assert_eq!(f.readout.pixels_per_line, d.readout.pixels_per_line);
     assert_eq!(f.timing.t_reset_ns, d.timing.t_reset_ns);
-    assert_eq!(f.sizing.sw_l_um, d.sizing.sw_l_um);
+    assert_eq!(f.timing.t_precharge_ns, d.timing.t_precharge_ns);
+    assert_eq!(f.sizing.gm_id_m1_min_per_v, d.sizing.gm_id_m1_min_per_v);
+    assert_eq!(f.sampler.gm_id_follower_per_v, d.sampler.gm_id_follower_per_v);
+    assert_eq!(f.servo.residual_max_mv, d.servo.residual_max_mv);
+    assert_eq!(f.bias.mirror_k, d.bias.mirror_k);
+    assert_eq!(f.signal.input_peak_uv, d.signal.input_peak_uv);
+    assert_eq!(f.limits.noise_ap_uvrms, d.limits.noise_ap_uvrms);
 }
 
 //---- one edited key ----------------------------------------------------------
@@ -174,6 +180,22 @@ fn lookup_vds_within_the_supply() {
     expect_err(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.25\n"), "sizing.m1_vds_v");
 }
 
+#[test]
+fn bias_crosstalk_and_precharge_limits() {
+    expect_err(&edit("mirror_k = 5\n", "mirror_k = 4\n"), "bias.mirror_k");
+    assert_eq!(expect_ok(&edit("mirror_k = 5\n", "mirror_k = 6\n")).bias.mirror_k, 6);
+    expect_err(&edit("i_ref_tol_pct = 10.0\n", "i_ref_tol_pct = 100.0\n"), "bias.i_ref_tol_pct");
+    expect_ok(&edit("i_ref_tol_pct = 10.0\n", "i_ref_tol_pct = 99.0\n"));
+    expect_err(&edit("crosstalk_db = -60.0\n", "crosstalk_db = 0.0\n"), "limits.crosstalk_db");
+    expect_ok(&edit("crosstalk_db = -60.0\n", "crosstalk_db = -0.1\n"));
+
+    // precharge and its two gaps filling the slot, then one ns shorter
+    let d = spec::default_spec();
+    let at_limit = 1000.0 * d.readout.slot_us - 2.0 * d.timing.t_nov_ns;
+    expect_err(&edit("t_precharge_ns = 100.0\n", &format!("t_precharge_ns = {at_limit:?}\n")), "timing.t_precharge_ns");
+    expect_ok(&edit("t_precharge_ns = 100.0\n", &format!("t_precharge_ns = {:?}\n", at_limit - 1.0)));
+}
+
 //---- syntax and unreadable files ---------------------------------------------
 
 #[test]
@@ -240,15 +262,42 @@ fn bad_spec_files_name_the_file_and_the_key() {
     assert!(shown.contains(&file) && shown.contains(&format!("line {line},")), "{shown}");
 
     // The parser does not know the tables' gm/ID range, so 40 /V parses.
-    let s = spec::load(&case("gm_id_m1_40.toml")).unwrap_or_else(|e| panic!("{e}"));
-    assert_eq!(s.sizing.gm_id_m1_per_v, 40.0);
+    let s = spec::load(&case("gm_id_follower_40.toml")).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(s.sampler.gm_id_follower_per_v, 40.0);
 }
 
 #[test]
 fn slow_corner_spec_file_loads() {
     let s = spec::load(&case("ss_27_sizing.toml")).unwrap_or_else(|e| panic!("{e}"));
     assert_eq!(s.sizing.corner, "ss_27");
-    assert_eq!(s.sizing.gm_id_m1_per_v, spec::default_spec().sizing.gm_id_m1_per_v);
+    let d = spec::default_spec();
+    assert_eq!(s.sizing.gm_id_m1_min_per_v, d.sizing.gm_id_m1_min_per_v);
+    assert_eq!(s.sampler.gm_id_follower_per_v, d.sampler.gm_id_follower_per_v);
+}
+
+// Each case file is the default spec with its banner, less the default's note
+// under it, and one edited line.
+#[test]
+fn every_case_file_is_the_default_with_one_edit() {
+    let default: Vec<&str> = DEFAULT_SPEC_TEXT.lines().collect();
+    let mut names = Vec::new();
+    for e in std::fs::read_dir(root().join("tests/cases/specs")).unwrap() {
+        let path = e.unwrap().path();
+        let name = path.file_name().unwrap().to_str().unwrap().to_string();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines[1].starts_with(&format!("# {name}  ")), "{name}: banner {}", lines[1]);
+        let mut body: Vec<&str> = default.clone();
+        body.drain(3..5);
+        let (a, b) = (&body[2..], &lines[2..]);
+        let head = a.iter().zip(b.iter()).take_while(|(x, y)| x == y).count();
+        let tail = a.iter().rev().zip(b.iter().rev()).take_while(|(x, y)| x == y).count();
+        let (edited, kept) = (b.len() - head - tail.min(b.len() - head), a.len() - head - tail.min(a.len() - head));
+        assert!(edited <= 1 && kept <= 1 && edited + kept >= 1, "{name}: {kept} default lines became {edited} lines");
+        names.push(name);
+    }
+    names.sort();
+    assert_eq!(names, ["garbled_value.toml", "gm_id_follower_40.toml", "missing_key.toml", "ss_27_sizing.toml", "syntax_error.toml"]);
 }
 
 //---- kit root ----------------------------------------------------------------

@@ -1,29 +1,61 @@
 //------------------------------------------------------------------------------
-// views.rs  deterministic netlist and layout, kit devices only
+// views.rs  deterministic netlists and layout, kit devices only
 //------------------------------------------------------------------------------
 
 mod common;
 use common::*;
-use ibapixelsizer::emit::spice;
+use ibapixelsizer::emit::{phases, spice};
+use std::path::Path;
 
 //---- helpers -----------------------------------------------------------------
 
-fn emit_netlist(dir: &std::path::Path) -> Vec<u8> {
+const CELLS: [&str; 5] = ["integrator", "sampler", "servo", "pixel", "biasgen"];
+
+// one library sizing for every test of this file
+fn sized() -> &'static ibapixelsizer::size::Sizes {
+    static SIZES: std::sync::OnceLock<ibapixelsizer::size::Sizes> = std::sync::OnceLock::new();
+    SIZES.get_or_init(sized_default)
+}
+
+// every netlist, then the phase sources, as (file, bytes)
+fn read_views(cells: &Path, benches: &Path) -> Vec<(String, Vec<u8>)> {
+    let mut out: Vec<(String, Vec<u8>)> = CELLS.iter().map(|c| format!("{c}.spice")).map(|f| (f.clone(), std::fs::read(cells.join(&f)).unwrap())).collect();
+    out.push(("phases.sp".into(), std::fs::read(benches.join("phases.sp")).unwrap()));
+    out
+}
+
+// sized and emitted by the command line
+fn emit_by_command(dir: &Path) -> Vec<(String, Vec<u8>)> {
     let sizes = dir.join("sizes.toml");
     ok(&run(&["size", "--out", p(&sizes)]));
-    ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(dir)]));
-    std::fs::read(dir.join("integrator.spice")).unwrap()
+    ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(&dir.join("cells")), "--benches", p(&dir.join("benches"))]));
+    read_views(&dir.join("cells"), &dir.join("benches"))
+}
+
+// sized and emitted by the library
+fn emit_by_library(dir: &Path) -> Vec<(String, Vec<u8>)> {
+    let sizes = sized();
+    std::fs::create_dir_all(dir.join("cells")).unwrap();
+    std::fs::create_dir_all(dir.join("benches")).unwrap();
+    for (name, text) in spice::all_netlists(sizes).unwrap() {
+        std::fs::write(dir.join("cells").join(name), text).unwrap();
+    }
+    std::fs::write(dir.join("benches/phases.sp"), phases::phases_deck(sizes).unwrap()).unwrap();
+    read_views(&dir.join("cells"), &dir.join("benches"))
 }
 
 //---- determinism -------------------------------------------------------------
 
 #[test]
-fn netlist_regenerates_byte_identical_and_equals_the_committed_one() {
-    let a = emit_netlist(&scratch("det_a"));
-    let b = emit_netlist(&scratch("det_b"));
-    assert_eq!(a, b, "two emissions differ");
-    let committed = std::fs::read(root().join("cells/integrator.spice")).unwrap();
-    assert_eq!(a, committed, "cells/integrator.spice differs from a fresh emission: run `make`");
+fn every_netlist_regenerates_byte_identical_and_equals_the_committed_one() {
+    let a = emit_by_command(&scratch("det_a"));
+    let b = emit_by_library(&scratch("det_b"));
+    let committed = read_views(&root().join("cells"), &root().join("benches"));
+    assert_eq!(a.len(), 6);
+    for ((name, x), ((_, y), (_, z))) in a.iter().zip(b.iter().zip(&committed)) {
+        assert!(x == y, "{name}: two emissions differ");
+        assert!(x == z, "{name} differs from a fresh emission: run `make netlists`");
+    }
 }
 
 #[test]
@@ -44,10 +76,14 @@ fn layout_regenerates_byte_identical() {
 //---- kit devices only --------------------------------------------------------
 
 #[test]
-fn committed_netlist_holds_only_kit_devices() {
-    let text = std::fs::read_to_string(root().join("cells/integrator.spice")).unwrap();
-    assert_eq!(spice::non_kit_elements(&text), Vec::<String>::new());
-    assert!(text.contains(".subckt integrator "));
+fn every_committed_netlist_holds_only_kit_devices_and_traced_sizes() {
+    let sizes = sized();
+    for c in CELLS {
+        let text = std::fs::read_to_string(root().join("cells").join(format!("{c}.spice"))).unwrap();
+        assert_eq!(spice::non_kit_elements(&text), Vec::<String>::new(), "{c}");
+        assert!(text.contains(&format!(".subckt {c} ")), "{c}");
+        assert_eq!(spice::untraced(&text, sizes).unwrap(), Vec::<String>::new(), "{c}");
+    }
 }
 
 #[test]
@@ -86,7 +122,7 @@ fn a_kit_that_is_not_on_this_machine_fails_cleanly() {
 //---- printed trace -----------------------------------------------------------
 
 #[test]
-fn size_prints_every_trace_entry() {
+fn size_prints_every_trace_entry_then_the_report() {
     let dir = scratch("print");
     let out = run(&["size", "--out", p(&dir.join("sizes.toml"))]);
     ok(&out);
@@ -95,5 +131,12 @@ fn size_prints_every_trace_entry() {
     for t in &sizes.trace {
         assert!(text.lines().any(|l| l.starts_with(&format!("{} ", t.key))), "{} is not printed", t.key);
     }
-    assert_eq!(text.lines().filter(|l| !l.starts_with("size:")).count(), sizes.trace.len() + 1);
+
+    // the trace, the report's tables, the file written
+    let table = sizes.trace_table();
+    assert_eq!(table.lines().count(), sizes.trace.len() + 1);
+    let rest = text.strip_prefix(table.as_str()).expect("stdout begins with the trace");
+    let rest = rest.strip_prefix(sizes.report.as_str()).expect("the report follows the trace");
+    assert!(!sizes.report.is_empty());
+    assert_eq!(rest.lines().collect::<Vec<_>>(), [format!("size: wrote {}", dir.join("sizes.toml").display())]);
 }

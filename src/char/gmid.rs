@@ -21,10 +21,11 @@ pub const VGS_POINTS:  usize     = (VGS_MAX_MV / VGS_STEP_MV) as usize + 1;
 
 // The kit's current per width moves with the finger width (at L = 4 um in weak
 // inversion the NMOS carries 0.018 A/m at W = 1 um and 0.029 A/m at 5 um), so a
-// second table serves narrow devices, on fewer VDS and VSB points.
+// second table serves narrow devices. It holds VDS = 0.1 V and VSB up to 0.6 V for
+// the switches' on-resistance at mid-rail.
 pub const NARROW_W_UM:  f64      = 1.0;
-pub const NARROW_VDS_V: [f64; 2] = [0.3, 0.6];
-pub const NARROW_VSB_V: [f64; 1] = [0.0];
+pub const NARROW_VDS_V: [f64; 3] = [0.1, 0.3, 0.6];
+pub const NARROW_VSB_V: [f64; 3] = [0.0, 0.3, 0.6];
 
 /// One table's width and bias grid.
 #[derive(Debug, Clone, PartialEq)]
@@ -44,7 +45,27 @@ pub fn narrow() -> Grid {
     Grid { w_um: NARROW_W_UM, vds_v: NARROW_VDS_V.to_vec(), vsb_v: NARROW_VSB_V.to_vec(), suffix: "_w1" }
 }
 
-pub const COLUMNS: [&str; 10] = [
+// The pseudo-resistors are drawn at the kit's least width, where the off current
+// per width differs again from the 1 um table's, so they have a table of their own.
+pub const MINIMUM_W_UM:  f64      = 0.15;
+pub const MINIMUM_VDS_V: [f64; 1] = [0.3];
+pub const MINIMUM_VSB_V: [f64; 1] = [0.0];
+
+pub fn minimum() -> Grid {
+    Grid { w_um: MINIMUM_W_UM, vds_v: MINIMUM_VDS_V.to_vec(), vsb_v: MINIMUM_VSB_V.to_vec(), suffix: "_w015" }
+}
+
+/// The gm/ID grids by name: wide, narrow, minimum.
+pub fn grid_named(name: &str) -> Result<Grid, String> {
+    match name {
+        "wide" => Ok(wide()),
+        "narrow" => Ok(narrow()),
+        "minimum" => Ok(minimum()),
+        _ => Err(format!("grid `{name}` is not one of wide, narrow, minimum")),
+    }
+}
+
+pub const COLUMNS: [&str; 11] = [
     "l_um",
     "vds_v",
     "vsb_v",
@@ -55,6 +76,7 @@ pub const COLUMNS: [&str; 10] = [
     "ft_hz",
     "vt_v",
     "cgg_per_w_f_per_m",
+    "cdd_per_w_f_per_m",
 ];
 
 //---- corners -----------------------------------------------------------------
@@ -111,7 +133,7 @@ fn inst(device: &str) -> String {
     format!("@n.xm1.n{device}")
 }
 
-const QUANTITIES: [&str; 6] = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"];
+const QUANTITIES: [&str; 8] = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cjd", "cdd"];
 
 fn vname(device: &str, q: &str) -> String {
     format!("{}[{q}]", inst(device))
@@ -180,6 +202,8 @@ pub struct Row {
     pub ft_hz: f64,
     pub vt_v: f64,
     pub cgg_per_w_f_per_m: f64,
+    /// drain junction, gate-drain overlap and intrinsic drain capacitance
+    pub cdd_per_w_f_per_m: f64,
 }
 
 /// A sweep off the 241-point grid or a zero current is an error.
@@ -199,6 +223,7 @@ pub fn rows_of_run_on(dir: &Path, device: &str, l_um: f64, grid: &Grid) -> Resul
             let vg = d.column(&d.names[0]).map_err(|e| format!("{label}: {e}"))?;
             let (ids, gm, gds, cgg, cgs, cgd) = (col("ids")?, col("gm")?, col("gds")?, col("cgg")?, col("cgsol")?, col("cgdol")?);
             let vth = col("vth")?;
+            let (cjd, cdd) = (col("cjd")?, col("cdd")?);
             if vg.len() != VGS_POINTS {
                 return Err(format!("{label}: {} points, the sweep has {VGS_POINTS}", vg.len()));
             }
@@ -223,6 +248,7 @@ pub fn rows_of_run_on(dir: &Path, device: &str, l_um: f64, grid: &Grid) -> Resul
                     ft_hz: gm[k].abs() / (2.0 * std::f64::consts::PI * cgg_t),
                     vt_v: vth[k].abs(),
                     cgg_per_w_f_per_m: cgg_t / w_m,
+                    cdd_per_w_f_per_m: (cjd[k].abs() + cgd[k].abs() + cdd[k].abs()) / w_m,
                 });
             }
         }
@@ -293,13 +319,13 @@ pub fn csv_text_on(device: &str, c: &Corner, kv: &KitVersion, rows: &[Row], grid
     let vds: Vec<String> = grid.vds_v.iter().map(|v| fmt_v(*v)).collect();
     let vsb: Vec<String> = grid.vsb_v.iter().map(|v| fmt_v(*v)).collect();
     let _ = writeln!(s, "# grid: L = {} um; VDS = {} V; VSB = {} V; VGS = 0 to 1.2 V in 5 mV steps; every voltage and current is a magnitude", ls.join(" "), vds.join(" "), vsb.join(" "));
-    let _ = writeln!(s, "# from ngspice operating points through the kit's subcircuit: id = ids, gm, gds, cgg = cgg + cgsol + cgdol, vt = vth; ft = gm / (2 pi cgg)");
+    let _ = writeln!(s, "# from ngspice operating points through the kit's subcircuit: id = ids, gm, gds, cgg = cgg + cgsol + cgdol, vt = vth, cdd = cjd + cgdol + cdd; ft = gm / (2 pi cgg)");
     let _ = writeln!(s, "{}", COLUMNS.join(","));
     for r in rows {
         let _ = writeln!(
             s,
-            "{:.2},{:.1},{:.1},{:.3},{:.6e},{:.5e},{:.5e},{:.5e},{:.5},{:.5e}",
-            r.l_um, r.vds_v, r.vsb_v, r.vgs_v, r.id_per_w_a_per_m, r.gm_id_per_v, r.gm_gds, r.ft_hz, r.vt_v, r.cgg_per_w_f_per_m
+            "{:.2},{:.1},{:.1},{:.3},{:.6e},{:.5e},{:.5e},{:.5e},{:.5},{:.5e},{:.5e}",
+            r.l_um, r.vds_v, r.vsb_v, r.vgs_v, r.id_per_w_a_per_m, r.gm_id_per_v, r.gm_gds, r.ft_hz, r.vt_v, r.cgg_per_w_f_per_m, r.cdd_per_w_f_per_m
         );
     }
     s
@@ -391,7 +417,7 @@ pub fn parse_table(text: &str, label: &str, device: &str, corner: &str) -> Resul
         if toks.len() != cols.len() {
             return Err(format!("{label}: line {}: {} fields, the column line has {}", i + 1, toks.len(), cols.len()));
         }
-        let mut v = [0.0f64; 10];
+        let mut v = [0.0f64; 11];
         for (j, &k) in idx.iter().enumerate() {
             let x: f64 = toks[k].trim().parse().map_err(|_| format!("{label}: line {}: '{}' is not a number", i + 1, toks[k]))?;
             if !x.is_finite() {
@@ -410,6 +436,7 @@ pub fn parse_table(text: &str, label: &str, device: &str, corner: &str) -> Resul
             ft_hz: v[7],
             vt_v: v[8],
             cgg_per_w_f_per_m: v[9],
+            cdd_per_w_f_per_m: v[10],
         };
         if r.id_per_w_a_per_m <= 0.0 || r.gm_id_per_v <= 0.0 {
             return Err(format!("{label}: line {}: a current or gm/ID that is not positive", i + 1));
@@ -580,6 +607,7 @@ impl Curve {
             ft_hz: lin(a.ft_hz, b.ft_hz),
             vt_v: lin(a.vt_v, b.vt_v),
             cgg_per_w_f_per_m: lin(a.cgg_per_w_f_per_m, b.cgg_per_w_f_per_m),
+            cdd_per_w_f_per_m: lin(a.cdd_per_w_f_per_m, b.cdd_per_w_f_per_m),
         })
     }
 }

@@ -41,6 +41,10 @@ impl Rect {
     pub fn height(&self) -> i32 {
         self.y1 - self.y0
     }
+    /// At least `space` away along x or y; corners count as near
+    pub fn clear_of(&self, o: &Rect, space: i32) -> bool {
+        o.x0 - self.x1 >= space || self.x0 - o.x1 >= space || o.y0 - self.y1 >= space || self.y0 - o.y1 >= space
+    }
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v.rem_euclid(tech::GRID) == 0)
     }
@@ -120,8 +124,10 @@ struct MosTemplate {
     boxes: Vec<(Layer, Rect)>,
     /// Metal2/Metal3 via per terminal
     stubs: BTreeMap<Term, (i32, i32)>,
-    /// Device and terminal extent
+    /// Device and terminal extent, a PMOS's NWell included
     bbox: Rect,
+    /// The same without the NWell, for neighbours in one well
+    body: Rect,
     /// Metal1 source bar
     source_bar: Rect,
 }
@@ -151,9 +157,6 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     if wf_nm < 500 {
         return Err(format!("{}: finger width {} nm is below the 500 nm this template needs for a drain via", d.name, wf_nm));
     }
-    if ng >= 2 && wf_nm < 1200 {
-        return Err(format!("{}: {} fingers need a finger width >= 1.2 um for the drain bar", d.name, ng));
-    }
     let p = l_nm + 380; // strip pitch of the kit's PCell
     let wf = wf_nm;
 
@@ -170,9 +173,10 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     let y_src = -310;
 
     // sources: even strips to a Metal1 bar below
+    let mut metal: Vec<(Term, Layer, Rect)> = Vec::new();
     let last_src = if ng % 2 == 0 { ng } else { ng - 1 };
     for k in (0..=ng).step_by(2) {
-        boxes.push((tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, 0)));
+        metal.push((Term::S, tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, 0)));
     }
     let source_bar = Rect::new(
         (strip_cx(0) - 80).min(x_s - PAD / 2),
@@ -180,20 +184,18 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
         (strip_cx(last_src) + 80).max(x_s + PAD / 2),
         -200,
     );
-    boxes.push((tech::METAL1, source_bar));
+    metal.push((Term::S, tech::METAL1, source_bar));
     boxes.push((tech::VIA1, Rect::centred(x_s, y_src, tech::VIA_SIZE, tech::VIA_SIZE)));
 
     // drains: odd strips joined on Metal2
     let drains: Vec<i32> = (1..=ng).step_by(2).map(strip_cx).collect();
     for &cx in &drains {
-        boxes.push((tech::METAL1, Rect::centred(cx, y_mid, PAD, PAD)));
+        metal.push((Term::D, tech::METAL1, Rect::centred(cx, y_mid, PAD, PAD)));
         boxes.push((tech::VIA1, Rect::centred(cx, y_mid, tech::VIA_SIZE, tech::VIA_SIZE)));
     }
     if drains.len() > 1 {
-        boxes.push((
-            tech::METAL2,
-            Rect::new(drains[0] - PAD / 2, y_mid - PAD / 2, drains[drains.len() - 1] + PAD / 2, y_mid + PAD / 2),
-        ));
+        let bar = Rect::new(drains[0] - PAD / 2, y_mid - PAD / 2, drains[drains.len() - 1] + PAD / 2, y_mid + PAD / 2);
+        metal.push((Term::D, tech::METAL2, bar));
     }
 
     // gates: GatPoly bar, Cont on each gate, Metal1 bar (Cnt.d, Cnt.e, M1.c1)
@@ -205,7 +207,8 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     for k in 0..ng {
         boxes.push((tech::CONT, Rect::new(gate_cx(k) - 80, wf + 250, gate_cx(k) + 80, wf + 410)));
     }
-    boxes.push((
+    metal.push((
+        Term::G,
         tech::METAL1,
         // 400 nm wide at least, for M1.d (0.09 um^2 at 260 nm tall).
         Rect::new((g_first - 80).min(x_g - 200), wf + 200, (g_last + 80).max(x_g + 200), wf + 460),
@@ -217,22 +220,48 @@ fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     stubs.insert(Term::S, (x_s, y_src));
     stubs.insert(Term::D, (x_d, y_mid));
     stubs.insert(Term::G, (x_g, y_gate));
-    for &(x, y) in stubs.values() {
-        boxes.push((tech::METAL2, Rect::centred(x, y, PAD, M2_PAD_LONG)));
+    for (&term, &(x, y)) in &stubs {
+        metal.push((term, tech::METAL2, Rect::centred(x, y, PAD, M2_PAD_LONG)));
     }
 
-    // The PCell's own extent: Activ and the gate poly; a PMOS adds its NWell (0.31 um
-    // around the Activ, as the PCell draws it).
+    // terminal clearances, the PCell's strips included
+    let mut checked = metal.clone();
+    for k in 0..=ng {
+        let term = if k % 2 == 0 { Term::S } else { Term::D };
+        checked.push((term, tech::METAL1, Rect::new(70 + k * p, 0, 230 + k * p, wf)));
+    }
+    for (i, (ta, la, a)) in checked.iter().enumerate() {
+        for (tb, lb, b) in &checked[i + 1..] {
+            let space = if *la == tech::METAL1 { tech::M1_SPACE } else { tech::MN_SPACE };
+            if ta != tb && la == lb && !a.clear_of(b, space) {
+                return Err(format!(
+                    "{}: its {:?} and {:?} shapes on {}/{} come closer than {} nm at a finger width of {} um",
+                    d.name,
+                    ta,
+                    tb,
+                    la.layer,
+                    la.datatype,
+                    space,
+                    fmt_num(wf as f64 / 1000.0)
+                ));
+            }
+        }
+    }
+    boxes.extend(metal.iter().map(|&(_, layer, r)| (layer, r)));
+
+    // The PCell's own extent: Activ and the gate poly; a PMOS adds its pSD (0.18 um
+    // beside the Activ, 0.3 um above and below) and its NWell (0.31 um around).
     let activ = Rect::new(0, 0, ng * p + 300, wf);
-    let mut bbox = activ.union(&Rect::new(340, -180, 340 + (ng - 1) * p + l_nm, wf + 180));
+    let mut body = activ.union(&Rect::new(340, -180, 340 + (ng - 1) * p + l_nm, wf + 180));
+    for (_, r) in &boxes {
+        body = body.union(r);
+    }
     let pmos = d.model == MODEL_PMOS;
     if pmos {
-        bbox = bbox.union(&activ.grow(310));
+        body = body.union(&Rect::new(activ.x0 - 180, activ.y0 - 300, activ.x1 + 180, activ.y1 + 300));
     }
-    for (_, r) in &boxes {
-        bbox = bbox.union(r);
-    }
-    Ok(MosTemplate { ng, wf, p, pmos, boxes, stubs, bbox, source_bar })
+    let bbox = if pmos { body.union(&activ.grow(310)) } else { body };
+    Ok(MosTemplate { ng, wf, p, pmos, boxes, stubs, bbox, body, source_bar })
 }
 
 impl MosTemplate {
@@ -343,12 +372,13 @@ impl PlacedMos {
 
 fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool) -> Result<Vec<PlacedMos>, String> {
     // avoid: (x, y_lo, y_hi) of Metal3 stubs already drawn; a new stub keeps a pitch
-    // away from any whose span it overlaps.
+    // away from any whose span it overlaps. Only the first device keeps its NWell off
+    // the ring; the PMOS after it share the ring's well, so bodies set their gaps.
     let mut out: Vec<PlacedMos> = Vec::new();
     let mut x_next = x_start;
     for d in devs {
         let t = mos_template(d)?;
-        let mut x = x_next - t.bbox.x0;
+        let mut x = if out.is_empty() { x_next - t.bbox.x0 } else { x_next - t.body.x0 };
         // Slide right in 5 nm steps until no stub of this device meets a drawn stub.
         let mut tries = 0;
         loop {
@@ -378,7 +408,7 @@ fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32
                 return Err(format!("{}: no place for its stubs within 20 um", d.name));
             }
         }
-        x_next = x + t.bbox.x1 + DEVICE_GAP;
+        x_next = x + t.body.x1 + DEVICE_GAP;
         out.push(PlacedMos { dev: (*d).clone(), t, x, y: y_row });
     }
     Ok(out)
@@ -386,12 +416,15 @@ fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32
 
 /// Bottom up: the NMOS row in a ptap ring, a channel of Metal2 tracks (one a
 /// net, reached by Metal3 stubs) and the PMOS row in an ntap ring inside one
-/// NWell. Cint lies over all of it. Its Metal5 VSS plate covers the devices and
-/// G, and its TopMetal1 INT plate comes down at the left through a Metal5 island.
+/// NWell. Cint lies over it from the left edge: its Metal5 VSS plate covers the
+/// devices up to the plate's width, G among them, and its TopMetal1 INT plate comes
+/// down at the left through a Metal5 island.
 pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let find = |n: &str| cell.devices.iter().find(|d| d.name == n).ok_or_else(|| format!("integrator: no device {n}"));
     let nrow: Vec<&Device> = ["M1", "M2", "SAN", "SBN", "SRN"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
-    let prow: Vec<&Device> = ["MB", "SAP", "SBP", "SRP"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
+    // PMOS switches at the left: their stubs come down over M1, whose own stubs end on
+    // the lowest tracks, so no stub slides the long MB to the right.
+    let prow: Vec<&Device> = ["SAP", "SBP", "SRP", "MB"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
     let cint = find("Cint")?;
 
     // model checks
@@ -548,8 +581,8 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
         labels.push(Label { layer: tech::METAL2_TEXT, text: n.to_string(), x: lx, y: ly });
     }
 
-    // Cint over everything: MIM from x = left_zone, bottom at the ptap ring's bottom
-    // plus the Metal5 enclosure, so the VSS plate covers the NMOS row and G.
+    // Cint from the left: MIM from x = left_zone, bottom at the ptap ring's bottom plus
+    // the Metal5 enclosure, so the VSS plate reaches down over the NMOS row and G.
     let side_w = (cint.param("w").unwrap() * 1000.0).round() as i32;
     let side_l = (cint.param("l").unwrap() * 1000.0).round() as i32;
     if side_w % tech::GRID != 0 || side_l % tech::GRID != 0 {
@@ -596,8 +629,11 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let ring_top_y = ptap_outer.y1 - RING_W / 2;
     let mut vss_stacks = 0;
     let mut x = ptap_outer.x0 + 1000;
-    while x < plate.x1 - 1000 && vss_stacks < 4 {
-        let free = stub_spans.iter().all(|s| (s.0 - x).abs() >= PITCH + 100 || ring_top_y + 400 < s.1 || ring_top_y - 400 > s.2);
+    while x < plate.x1.min(ptap_outer.x1) - 1000 && vss_stacks < 4 {
+        let pad = Rect::centred(x, ring_top_y, M2_PAD_LONG, PAD);
+        let free = stub_spans
+            .iter()
+            .all(|s| pad.clear_of(&Rect::new(s.0 - TRACK_W / 2, s.1 - PAD / 2, s.0 + TRACK_W / 2, s.2 + PAD / 2), tech::MN_SPACE));
         let under_plate = x - 400 > plate.x0 && x + 400 < plate.x1 && ring_top_y - 400 > plate.y0 && ring_top_y + 400 < plate.y1;
         if free && under_plate {
             via_stack(x, ring_top_y, 1, 5, &mut boxes);

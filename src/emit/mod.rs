@@ -4,4 +4,5 @@
 
 pub mod klayout;
 pub mod layout;
+pub mod phases;
 pub mod spice;

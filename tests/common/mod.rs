@@ -65,5 +65,5 @@ pub fn sized_default() -> ibapixelsizer::size::Sizes {
     let spec = ibapixelsizer::spec::default_spec();
     let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
     let mm = size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap();
-    size::size_integrator(&spec, &mim, &tabs, &mm).unwrap()
+    size::size_pixel(&spec, &mim, &tabs, &mm).unwrap()
 }

@@ -28,6 +28,48 @@ lfp_high_hz = 1000.0
 # since cap_cmim shares the 900 um^2 pixel with Chold. 0.7 pF keeps the integrator
 # gain G_int = gm1*T_int/Cint near the architecture's ~54-80 (printed by `size`).
 cint_pf = 0.7
+# Wiring and junction capacitance at INT beyond the MIM. A probe on the extracted
+# integrator at tt_27 read 0.746 pF at INT against the MIM's 0.700 pF.
+c_int_wiring_ff = 46.0
+
+[sampler]
+# Hold capacitor Chold (cap_cmim); its kT/C reaches G divided by the gain.
+chold_pf = 0.1
+# PMOS FVF: the follower Mf near weak inversion for its gm per current and a small
+# Vdsat; the shunt Ms short and in strong inversion, because the linear range is
+# about VSG(Ms) - Vdsat(Ms) - Vdsat(Mf), close to Ms's threshold.
+follower_l_um = 0.5
+gm_id_follower_per_v = 18.0
+shunt_l_um = 0.13
+gm_id_shunt_per_v = 4.0
+
+[servo]
+# Largest residual output error of the proportional servo at any corner: the held
+# output's offset from V_rst, which the headroom table carries.
+residual_max_mv = 15.0
+
+[bias]
+# The chip's reference current into the biasgen and its tolerance. Assumed values of
+# this project, like the electrode's; the least and greatest current budgets use them.
+i_ref_ua = 1.0
+i_ref_tol_pct = 10.0
+# Local k:1 mirror into MB (review D7: k >= 5).
+mirror_k = 5
+
+[signal]
+# Largest input at G, peak, that the held output must follow (an LFP amplitude).
+# Assumed value of this project; it sets the swing at INT for the headroom table.
+input_peak_uv = 500.0
+
+[limits]
+# Specification, section 6: rows 2 to 5 (rows 1 and 6 are pixel.i_max_ua and
+# pixel.pitch_um). The sizer keeps 20% margin against each at its worst corner.
+noise_ap_uvrms = 9.0
+gain_spread_pct = 3.0
+crosstalk_db = -60.0
+settle_ns = 1000.0
+# Specification, section 11: band_low, the servo's high-pass corner.
+band_low_hz = 1.0
 
 [readout]
 # Architecture, section 2: read slot 1 us, N pixels per line (start point 4).
@@ -43,6 +85,9 @@ t_ov_ns = 10.0
 t_nov_ns = 10.0
 t_reset_ns 150.0
 t_track_ns = 200.0
+# The column precharges the line to VSS at the start of every slot, before SM closes,
+# so that the PMOS FVF always pulls up through its shunt device.
+t_precharge_ns = 100.0
 
 [electrode]
 # Bench-only electrode model: a series capacitance and a series resistance.
@@ -54,27 +99,17 @@ c_series_pf = 2000.0
 r_series_kohm = 20.0
 
 [sizing]
-# The integrator's operating point and the inputs of its table look-ups. M1's and MB's
-# widths come from the gm/ID tables at `corner` (the tool's own, data/gmid); M2 and the
-# switches keep first-cut sizes until their own look-ups come with the sizer.
+# The integrator's operating point and the inputs of its table look-ups at `corner`
+# (the tool's own tables, data/gmid). The sizer searches M1's L and fingers and the
+# mirror's unit for the least area that meets rows 2 and 3 with 20% margin.
 corner = "tt_27"
-# Architecture, section 2, hand budget: I(M1) = I(MB) 0.5-0.8 uA, M1 in weak inversion,
-# gm1 >= 10 uS for noise. gm/ID 28 /V at L = 4 um is 88% of the table's weak-inversion
-# plateau (31.7 /V at tt_27, VDS 0.3 V). At 0.5 uA it asks for 15.8 um, drawn as three
-# 5 um fingers (the table's width), a gate area of 60 um^2.
+# Architecture, section 2, hand budget: I(M1) = I(MB) 0.5-0.8 uA, M1 in weak inversion.
 i_m1_ua = 0.5
-gm_id_m1_per_v = 28.0
-m1_l_um = 4.0
+# Least gm/ID of M1 that the search accepts, to keep M1 in weak inversion.
+gm_id_m1_min_per_v = 22.0
 # VDS of M1 (the M1-M2 net D1 above S1), set by the cascode bias.
 m1_vds_v = 0.3
-# MB: long PMOS current source in strong inversion, low gm for its noise at G.
-gm_id_mb_per_v = 6.0
-mb_l_um = 10.0
-# VSD of MB: VDD - V_rst, with V_rst near mid-supply.
+# VSD of MB and of the mirror's units: VDD - V_rst, with V_rst near mid-supply.
 mb_vds_v = 0.6
-# First cuts: the cascode M2 and the transmission-gate switches SA, SB, SR (NMOS and
-# PMOS of one size each).
-m2_w_um = 4.0
-m2_l_um = 0.5
-sw_w_um = 0.5
-sw_l_um = 0.13
+# Cascode M2: its gm/ID sets its width; its L is the least that keeps gm/gds >= 20.
+gm_id_m2_per_v = 20.0

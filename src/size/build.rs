@@ -1,0 +1,159 @@
+//------------------------------------------------------------------------------
+// build.rs  the cells of the pixel from their sizes
+//------------------------------------------------------------------------------
+
+use super::biasgen::Units;
+use super::cells::{Cell, Device, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS};
+use super::headroom::Headroom;
+use super::integrator::{Drawn, Integrator};
+use super::lookup::{draw, Mos};
+use super::mirror::Filter;
+use super::sampler::Fvf;
+use super::servo::Servo;
+use super::switches::SWITCH_L_UM;
+use super::tables::Kind;
+use super::trace::Tracer;
+use crate::num::fmt_num;
+
+/// Switch fingers by name.
+pub struct SwitchSizes {
+    pub sa: f64,
+    pub sb: f64,
+    pub sr: f64,
+    pub ss: f64,
+    pub sm: f64,
+    pub mg: f64,
+    pub precharge: f64,
+    pub narrow_um: f64,
+}
+
+fn mos<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], d: &Drawn, ng_from: &str, l_from: &str) -> Mos<'a> {
+    Mos { name, kind, nets, finger_um: d.finger_um, ng: d.ng, l_um: d.l_um, ng_from: ng_from.to_string(), l_from: l_from.to_string() }
+}
+
+fn switch<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], ng: f64, sw: &SwitchSizes, why: &str) -> Mos<'a> {
+    Mos { name, kind, nets, finger_um: sw.narrow_um, ng, l_um: SWITCH_L_UM, ng_from: why.to_string(), l_from: "least L of the tables; switches are drawn short".to_string() }
+}
+
+fn mim(t: &mut Tracer, devices: &mut Vec<Device>, name: &str, nets: [&str; 2], side: f64, pf_key: &str) {
+    let eq = format!("square cap_cmim of {pf_key}: Ca s^2 + 4 Cp s = C, on the 5 nm grid");
+    t.add(&format!("{name}.w"), side, "um", &eq, &[]);
+    t.add(&format!("{name}.l"), side, "um", &eq, &[]);
+    t.add(&format!("{name}.m"), 1.0, "", "one unit (the unit array comes with the pixel's layout)", &[]);
+    devices.push(Device {
+        name: name.to_string(),
+        model: MODEL_CMIM.to_string(),
+        nets: nets.iter().map(|s| s.to_string()).collect(),
+        params: vec![("w".into(), side), ("l".into(), side), ("m".into(), 1.0)],
+    });
+}
+
+fn cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
+    Cell { name: name.to_string(), ports: ports.iter().map(|s| s.to_string()).collect(), devices }
+}
+
+//---- cells -------------------------------------------------------------------
+
+pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes, cint_side: f64) -> Cell {
+    let mut d = Vec::new();
+    let search = "least-area search on rows 2 and 3 (integrator.area_um2)";
+    draw(t, &mut d, mos("M1", Kind::N, ["D1", "G", "S1", "VSS"], &it.m1, search, search));
+    draw(t, &mut d, mos("M2", Kind::N, ["D", "VCAS", "D1", "VSS"], m2, "fingers for sizing.gm_id_m2_per_v", "least L with gm/gds >= 20 at every judged corner"));
+    let mb = it.mb();
+    draw(t, &mut d, mos("MB", Kind::P, ["D", "VB", "VDD", "VDD"], &mb, &format!("k = {} mirror units of {} fingers", fmt_num(it.k), fmt_num(it.unit.ng)), search));
+    let (a, b, r) = ("least: carries the integration current only", "least: carries D's current while SA is open", "least fingers with Ron <= SR.ron_max_kohm / 1.2 at every judged corner");
+    draw(t, &mut d, switch("SAN", Kind::N, ["INT", "PHA", "D", "VSS"], sw.sa, sw, a));
+    draw(t, &mut d, switch("SAP", Kind::P, ["INT", "PHAN", "D", "VDD"], sw.sa, sw, a));
+    draw(t, &mut d, switch("SBN", Kind::N, ["VRST", "PHB", "D", "VSS"], sw.sb, sw, b));
+    draw(t, &mut d, switch("SBP", Kind::P, ["VRST", "PHBN", "D", "VDD"], sw.sb, sw, b));
+    draw(t, &mut d, switch("SRN", Kind::N, ["VRST", "PHR", "INT", "VSS"], sw.sr, sw, r));
+    draw(t, &mut d, switch("SRP", Kind::P, ["VRST", "PHRN", "INT", "VDD"], sw.sr, sw, r));
+    mim(t, &mut d, "Cint", ["INT", "VSS"], cint_side, "integrator.cint_pf");
+    cell("integrator", &INTEGRATOR_PORTS, d)
+}
+
+pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, chold_side: f64) -> Cell {
+    let mut d = Vec::new();
+    let ss = "least fingers with Ron (Cint series Chold) <= t_track / ln(1000) / 1.2 at every judged corner";
+    draw(t, &mut d, switch("SSN", Kind::N, ["HOLD", "PHS", "INT", "VSS"], sw.ss, sw, ss));
+    draw(t, &mut d, switch("SSP", Kind::P, ["HOLD", "PHSN", "INT", "VDD"], sw.ss, sw, ss));
+    mim(t, &mut d, "Chold", ["HOLD", "VSS"], chold_side, "sampler.chold_pf");
+    draw(t, &mut d, mos("MF", Kind::P, ["X", "HOLD", "OUT", "OUT"], &fvf.mf, "I / (ID/W at sampler.gm_id_follower_per_v), whole fingers", "spec sampler.follower_l_um"));
+    draw(t, &mut d, mos("MS", Kind::P, ["OUT", "X", "VDD", "VDD"], &fvf.ms, "I / (ID/W at sampler.gm_id_shunt_per_v), whole fingers", "spec sampler.shunt_l_um"));
+    draw(t, &mut d, switch("MG", Kind::N, ["X", "EN", "Y", "VSS"], sw.mg, sw, "least: in series with the sink, it drops I(FVF) Ron of a few mV"));
+    draw(t, &mut d, mos("MK", Kind::N, ["Y", "VBF", "VSS", "VSS"], &fvf.sink, "fingers of the biasgen's VBF diode, one per I_u of the FVF's current (fvf.i_ua)", "least-footprint FVF search: the VBF mirror's L"));
+    draw(t, &mut d, switch("SM", Kind::P, ["COL", "SELN", "OUT", "VDD"], sw.sm, sw, "least fingers with Ron C_L <= tau_max / 10 at every judged corner"));
+    cell("sampler", &SAMPLER_PORTS, d)
+}
+
+/// Back-to-back PMOS pairs from `from` to `to`, gates and well at each pair's middle.
+fn pseudo_chain(t: &mut Tracer, d: &mut Vec<Device>, prefix: &str, from: &str, to: &str, pairs: f64, unit: &Drawn, why: &str) {
+    let n = pairs as usize;
+    let nodes: Vec<String> = (0..=n).map(|i| if i == 0 { from.to_string() } else if i == n { to.to_string() } else { format!("{prefix}N{i}") }).collect();
+    for i in 1..=n {
+        let mid = format!("{prefix}M{i}");
+        let (a, b) = (format!("{prefix}A{i}"), format!("{prefix}B{i}"));
+        let l_from = "the tables' longest L, for the least off current";
+        let ma = Mos { name: &a, kind: Kind::P, nets: [&nodes[i - 1], &mid, &mid, &mid], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
+        draw(t, d, ma);
+        let mb = Mos { name: &b, kind: Kind::P, nets: [&nodes[i], &mid, &mid, &mid], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
+        draw(t, d, mb);
+    }
+}
+
+pub fn servo(t: &mut Tracer, sv: &Servo) -> Cell {
+    let mut d = Vec::new();
+    let why = "least-area servo search (residual and f_low with 20% margin)";
+    draw(t, &mut d, mos("MT", Kind::P, ["T", "VBP", "VDD", "VDD"], &sv.tail, "one biasgen PMOS unit", "the biasgen unit's L"));
+    draw(t, &mut d, mos("MP1", Kind::P, ["A", "HOLD", "T", "T"], &sv.input, why, why));
+    draw(t, &mut d, mos("MP2", Kind::P, ["SO", "VRST", "T", "T"], &sv.input, why, why));
+    draw(t, &mut d, mos("MN1", Kind::N, ["A", "A", "VSS", "VSS"], &sv.load, why, why));
+    draw(t, &mut d, mos("MN2", Kind::N, ["SO", "A", "VSS", "VSS"], &sv.load, why, why));
+    pseudo_chain(t, &mut d, "R", "SO", "G", sv.pairs, &sv.pseudo, "least pairs with f_low <= limits.band_low_hz / 1.2 at every judged corner");
+    cell("servo", &SERVO_PORTS, d)
+}
+
+pub fn pixel(t: &mut Tracer, it: &Integrator, f: &Filter) -> Cell {
+    let mut d = Vec::new();
+    draw(t, &mut d, mos("MR", Kind::P, ["IB", "IB", "VDD", "VDD"], &it.unit, "one mirror unit (the k:1 mirror's input)", "the mirror unit's L"));
+    pseudo_chain(t, &mut d, "F", "IB", "VB", f.pairs, &f.pseudo, "least-area filter with its corner <= limits.band_low_hz / 1.2");
+    draw(t, &mut d, mos("CF", Kind::P, ["VDD", "VB", "VDD", "VDD"], &f.cap, "least fingers of the filter's capacitance", "the tables' longest L"));
+    cell("pixel", &PIXEL_PORTS, d)
+}
+
+/// The pixel's subcircuit instances: (instance, cell, nets in the cell's port order).
+pub fn pixel_instances() -> Vec<(&'static str, &'static str, Vec<&'static str>)> {
+    vec![
+        ("XI", "integrator", vec!["G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "VDD", "VSS"]),
+        ("XS", "sampler", vec!["INT", "HOLD", "OUT", "COL", "PHS", "PHSN", "EN", "SELN", "VBF", "VDD", "VSS"]),
+        ("XV", "servo", vec!["G", "HOLD", "VRST", "SO", "VBP", "VDD", "VSS"]),
+    ]
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn biasgen(t: &mut Tracer, n_pixels: u32, u: &Units, m2: &Drawn, md: &Drawn, fvf: &Fvf, head: &Headroom, k: f64, sw: &SwitchSizes) -> Cell {
+    let _ = fvf;
+    let mut d = Vec::new();
+    let unit = "the biasgen unit's L";
+    let n = |ng: f64, base: &Drawn| Drawn { ng: ng * base.ng, ..*base };
+    draw(t, &mut d, mos("MNREF", Kind::N, ["VBN", "VBN", "VSS", "VSS"], &n(u.n_ref, &u.nmos), "round(bias.i_ref_ua / I_u) units", unit));
+    let names: Vec<String> = (1..=n_pixels).map(|i| format!("MNIB{i}")).collect();
+    let lines: Vec<String> = (1..=n_pixels).map(|i| format!("IB{i}")).collect();
+    for (name, line) in names.iter().zip(&lines) {
+        draw(t, &mut d, mos(name.as_str(), Kind::N, [line.as_str(), "VBN", "VSS", "VSS"], &u.nmos, "one unit: the pixel's reference branch I(MB)/k", unit));
+    }
+    draw(t, &mut d, mos("MNP", Kind::N, ["VBP", "VBN", "VSS", "VSS"], &u.nmos, "one unit into the PMOS diode", unit));
+    draw(t, &mut d, mos("MPB", Kind::P, ["VBP", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit: the servo tails' reference", unit));
+    draw(t, &mut d, mos("MPC", Kind::P, ["VCAS", "VBP", "VDD", "VDD"], &n(k, &u.pmos), "k PMOS units: I(M1) into the VCAS stack", unit));
+    draw(t, &mut d, mos("M2R", Kind::N, ["VCAS", "VCAS", "N1", "VSS"], m2, "copy of M2 at M2's current", "M2's L"));
+    draw(t, &mut d, mos("MD", Kind::N, ["N1", "N1", "VSS", "VSS"], md, "nearest sizing.m1_vds_v at I(M1)", "nearest sizing.m1_vds_v at I(M1)"));
+    draw(t, &mut d, mos("MRV", Kind::P, ["VRST", "VRST", "VDD", "VDD"], &head.diode, "one finger", "V_rst diode: L and current with the greatest least headroom margin"));
+    draw(t, &mut d, mos("MPF", Kind::P, ["VBF", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit into the VBF diode", unit));
+    draw(t, &mut d, mos("MNF", Kind::N, ["VBF", "VBF", "VSS", "VSS"], &u.fvf_nmos, "one finger at I_u: the FVF sinks' and the V_rst replica's reference", "the FVF sink's L"));
+    draw(t, &mut d, mos("MNR", Kind::N, ["VRST", "VBF", "VSS", "VSS"], &n(head.n_rep, &u.fvf_nmos), "replica fingers with the greatest least headroom margin", "the VBF diode's L"));
+    draw(t, &mut d, switch("MPRE", Kind::N, ["COL", "PHP", "VSS", "VSS"], sw.precharge, sw, "least fingers whose Ron C_L leaves B's residue under 1.1 x limits.crosstalk_db in t_precharge"));
+    let mut ports = vec!["VBN", "VBP", "VBF", "VCAS", "VRST", "COL", "PHP"];
+    ports.extend(lines.iter().map(String::as_str));
+    ports.extend(["VDD", "VSS"]);
+    cell("biasgen", &ports, d)
+}

@@ -1,0 +1,146 @@
+//------------------------------------------------------------------------------
+// cells.rs  devices, cells, kit models and the MIM coefficients
+//------------------------------------------------------------------------------
+
+use crate::num::parse_eng;
+use serde::{Deserialize, Serialize};
+
+//---- trace and views ---------------------------------------------------------
+
+/// One traced value: where it comes from and what went in. Every size an emitter
+/// writes is one, keyed `<instance>.<param>`, and check-trace holds the netlist to it.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Trace {
+    /// `<instance>.<param>` for a size (M1.w), or a figure name (timing.t_int_us).
+    pub key: String,
+    pub value: f64,
+    pub unit: String,
+    /// The equation or the spec key.
+    pub source: String,
+    /// The inputs, as `name = value unit`.
+    pub inputs: Vec<String>,
+}
+
+/// A device of a cell, in kit terms.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Device {
+    /// Instance name without the SPICE prefix: M1, SAN, Cint.
+    pub name: String,
+    /// sg13_lv_nmos, sg13_lv_pmos or cap_cmim.
+    pub model: String,
+    /// Nets in the model's terminal order: d g s b for a MOS, plus minus for a MIM.
+    pub nets: Vec<String>,
+    /// Parameters in emitted order: w, l, ng, m for a MOS; w, l, m for a MIM. Values in
+    /// um for lengths, plain numbers for ng and m.
+    pub params: Vec<(String, f64)>,
+}
+
+impl Device {
+    pub fn param(&self, name: &str) -> Option<f64> {
+        self.params.iter().find(|(n, _)| n == name).map(|(_, v)| *v)
+    }
+    pub fn is_mos(&self) -> bool {
+        self.model == MODEL_NMOS || self.model == MODEL_PMOS
+    }
+}
+
+/// A cell: its ports in order and its devices.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+/// What `size` writes to build/sizes.toml and the emitters read.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Sizes {
+    pub generator: String,
+    /// The spec file sized, or the embedded default's label.
+    #[serde(default)]
+    pub spec: String,
+    /// Only the embedded default spec writes the committed views in cells/.
+    #[serde(default)]
+    pub default_spec: bool,
+    /// The tables' corner of every look-up.
+    #[serde(default)]
+    pub corner: String,
+    /// The process kit under PDK_ROOT (spec kit.name).
+    pub kit: String,
+    pub cells: Vec<Cell>,
+    pub trace: Vec<Trace>,
+    /// The printed budget tables, as printed.
+    #[serde(default)]
+    pub report: String,
+}
+
+//---- kit models and ports ----------------------------------------------------
+
+pub const MODEL_NMOS: &str      = "sg13_lv_nmos";
+pub const MODEL_PMOS: &str      = "sg13_lv_pmos";
+pub const MODEL_CMIM: &str      = "cap_cmim";
+pub const KIT_MODELS: [&str; 3] = [MODEL_NMOS, MODEL_PMOS, MODEL_CMIM];
+
+/// Subcircuit order. S1 is M1's own source pin, joined to VSS by the level above,
+/// so that a testbench can measure I(M1); D1 is the M1-M2 net.
+pub const INTEGRATOR_PORTS: [&str; 16] = [
+    "G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR",
+    "PHRN", "VDD", "VSS",
+];
+
+/// Sampler: SS from INT to HOLD, the FVF from HOLD to OUT, SM from OUT to COL.
+pub const SAMPLER_PORTS: [&str; 11] = ["INT", "HOLD", "OUT", "COL", "PHS", "PHSN", "EN", "SELN", "VBF", "VDD", "VSS"];
+
+/// Servo: error stage on HOLD against VRST, pseudo-resistor from its output SO to G.
+pub const SERVO_PORTS: [&str; 7] = ["G", "HOLD", "VRST", "SO", "VBP", "VDD", "VSS"];
+
+/// Pixel top. Internal nets that a testbench measures are ports as well.
+pub const PIXEL_PORTS: [&str; 25] = [
+    "G", "S1", "D1", "D", "INT", "HOLD", "OUT", "COL", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN",
+    "PHS", "PHSN", "EN", "SELN", "VRST", "VCAS", "VBF", "VBP", "IB", "VDD", "VSS",
+];
+
+//---- kit MIM coefficients ----------------------------------------------------
+
+/// cmim_caspec (F/m^2) and cmim_cpspec (F/m) of the kit's PCell technology file.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MimCoefficients {
+    pub ca_ff_per_um2: f64,
+    pub cp_ff_per_um: f64,
+    pub source: &'static str,
+}
+
+pub const MIM_TECH_FILE: &str =
+    "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
+
+pub fn mim_coefficients(tech_json: &str) -> Result<MimCoefficients, String> {
+    let ca = json_eng_value(tech_json, "cmim_caspec")?; // F/m^2
+    let cp = json_eng_value(tech_json, "cmim_cpspec")?; // F/m
+    // F/m^2 to fF/um^2 and F/m to fF/um
+    Ok(MimCoefficients {
+        ca_ff_per_um2: ca * 1e3,
+        cp_ff_per_um: cp * 1e9,
+        source: MIM_TECH_FILE,
+    })
+}
+
+/// `"key": "<number><suffix>"`, found once.
+fn json_eng_value(text: &str, key: &str) -> Result<f64, String> {
+    let pat = format!("\"{key}\"");
+    let mut found = None;
+    for line in text.lines() {
+        if let Some(pos) = line.find(&pat) {
+            if found.is_some() {
+                return Err(format!("{MIM_TECH_FILE}: key {key} appears twice"));
+            }
+            let rest = &line[pos + pat.len()..];
+            let rest = rest.trim_start().strip_prefix(':').ok_or_else(|| {
+                format!("{MIM_TECH_FILE}: key {key}: no ':' after the key")
+            })?;
+            let v = rest.trim().trim_end_matches(',').trim().trim_matches('"');
+            found = Some(parse_eng(v).map_err(|e| format!("{MIM_TECH_FILE}: key {key}: {e}"))?);
+        }
+    }
+    found.ok_or_else(|| format!("{MIM_TECH_FILE}: key {key} not found"))
+}
+

@@ -1,0 +1,156 @@
+//------------------------------------------------------------------------------
+// headroom.rs  V_rst and the headroom inequality at every table corner
+//------------------------------------------------------------------------------
+
+use super::biasgen::{self, Units};
+use super::integrator::{Drawn, Integrator};
+use super::lookup::{op, vdsat};
+use super::sampler::Fvf;
+use super::servo::Servo;
+use super::tables::{Finger, Kind, SizingTables};
+use crate::char::gmid::L_UM;
+use super::trace::Printed;
+use crate::num::{fmt_num, fmt_sig};
+use crate::spec::Spec;
+
+#[derive(Debug, Clone)]
+pub struct Corner {
+    pub corner: String,
+    pub v_d1: f64,
+    pub lo_int: f64,
+    pub hi_int: f64,
+    pub fvf_lo: f64,
+    pub fvf_hi: f64,
+    pub cm_max: f64,
+    pub v_rst: f64,
+    pub residual: f64,
+    /// three sigma of the servo's offset, either sign
+    pub offset: f64,
+    pub swing: f64,
+}
+
+impl Corner {
+    pub fn lo(&self) -> f64 {
+        self.lo_int.max(self.fvf_lo)
+    }
+    pub fn hi(&self) -> f64 {
+        self.hi_int.min(self.fvf_hi).min(self.cm_max)
+    }
+    /// The least distance of the held output's range from the window's edges.
+    pub fn margin(&self) -> f64 {
+        let (a, b) = (self.v_rst + self.residual - self.swing - self.offset, self.v_rst + self.residual + self.swing + self.offset);
+        (a - self.lo()).min(self.hi() - b).min(self.cm_max - self.v_rst)
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Headroom {
+    pub diode: Drawn,
+    pub n_rep: f64,
+    pub i_rep_ua: f64,
+    pub corners: Vec<Corner>,
+}
+
+/// Every corner's window without V_rst.
+fn windows(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: &Servo, md: &Drawn, units: &Units) -> Result<Vec<Corner>, String> {
+    let vdd = spec.supply.vdd_v;
+    let mut out = Vec::new();
+    for ct in &tables.corners {
+        let a = it.at(&ct.corner);
+        let f = fvf.at(&ct.corner);
+        let s = sv.at(&ct.corner);
+        let v_d1 = biasgen::v_d1(spec, ct, md)?.vgs();
+        let tail = op(ct, Kind::P, units.pmos.finger, units.pmos.l_um, 0.3, 0.0, sv.i_tail_ua, units.pmos.w())?;
+        out.push(Corner {
+            corner: ct.corner.clone(),
+            v_d1,
+            lo_int: v_d1 + a.vdsat_2,
+            hi_int: vdd - a.vdsat_mb,
+            fvf_lo: f.lo,
+            fvf_hi: f.hi,
+            cm_max: vdd - s.vsg_in - vdsat(&tail, ct.ut()),
+            v_rst: f64::NAN,
+            residual: s.residual_v,
+            offset: 3.0 * s.offset_v,
+            swing: a.gain * spec.signal.input_peak_uv * 1e-6,
+        });
+    }
+    Ok(out)
+}
+
+/// The V_rst diode's L and its current, in biasgen units up to 20: the least
+/// current whose least margin over the ten corners is within a tenth of the
+/// greatest. A window narrower than the swing
+/// and the residual at any corner is an error: no V_rst meets it.
+pub fn size(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: &Servo, md: &Drawn, units: &Units) -> Result<Headroom, String> {
+    let base = windows(spec, tables, it, fvf, sv, md, units)?;
+    for c in &base {
+        if c.hi() - c.lo() < 2.0 * (c.swing + c.offset) {
+            return Err(format!(
+                "headroom at {}: the window {} V to {} V is narrower than twice the swing and the servo's 3-sigma offset, {} V (G = {} times signal.input_peak_uv = {} uV); no V_rst meets the inequality (rows m1_sat and settling)",
+                c.corner,
+                fmt_sig(c.lo(), 4),
+                fmt_sig(c.hi(), 4),
+                fmt_sig(2.0 * (c.swing + c.offset), 4),
+                fmt_sig(c.swing / (spec.signal.input_peak_uv * 1e-6), 4),
+                fmt_num(spec.signal.input_peak_uv)
+            ));
+        }
+    }
+    let fw = tables.sizing().table(Kind::P, Finger::Narrow).w_um;
+    let mut all: Vec<(f64, Headroom)> = Vec::new();
+    for &l in &L_UM {
+        let diode = Drawn { finger: Finger::Narrow, finger_um: fw, ng: 1.0, l_um: l };
+        for n in 1..=20 {
+            let i_rep = f64::from(n) * units.i_ua;
+            let mut corners = base.clone();
+            let placed: Result<(), String> = corners.iter_mut().zip(&tables.corners).try_for_each(|(c, ct)| {
+                c.v_rst = replica_v_rst(spec, ct, &diode, &Drawn { ng: 1.0, ..fvf.sink }, units.i_ua, f64::from(n))?;
+                Ok(())
+            });
+            // a candidate whose look-up leaves the tables is not a candidate
+            if placed.is_err() {
+                continue;
+            }
+            let least = corners.iter().map(Corner::margin).fold(f64::INFINITY, f64::min);
+            all.push((least, Headroom { diode, n_rep: f64::from(n), i_rep_ua: i_rep, corners }));
+        }
+    }
+    // the least current within a tenth of the greatest least margin; row 1 pays for the rest
+    let top = all.iter().map(|(m, _)| *m).fold(f64::NEG_INFINITY, f64::max);
+    let (least, h) = all
+        .into_iter()
+        .filter(|(m, _)| *m >= top - 0.1 * top.abs())
+        .min_by(|a, b| a.1.i_rep_ua.total_cmp(&b.1.i_rep_ua))
+        .ok_or("headroom: no replica current")?;
+    if least < 0.0 {
+        let worst = h.corners.iter().min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|c| c.corner.clone()).unwrap_or_default();
+        return Err(format!("headroom: the V_rst replica leaves the held output outside the window by {} mV at {worst}; no replica current meets every corner", fmt_sig(-least * 1e3, 4)));
+    }
+    Ok(h)
+}
+
+/// V_rst of the replica: its sink carries its mirror's current at VDS = V_rst.
+fn replica_v_rst(spec: &Spec, ct: &super::tables::CornerTables, diode: &Drawn, unit: &Drawn, i_u: f64, n: f64) -> Result<f64, String> {
+    let mut v = biasgen::v_rst(spec, ct, diode, n * i_u)?;
+    for _ in 0..3 {
+        v = biasgen::v_rst(spec, ct, diode, super::sampler::sink_current(ct, unit, i_u, n, v)?)?;
+    }
+    Ok(v)
+}
+
+pub fn table(h: &Headroom, spec: &Spec) -> Printed {
+    let mut p = Printed::new(
+        "Headroom per corner (V; reviews D2 and D6)",
+        &format!(
+            "INT must stay within lo = max(V(D1) + Vdsat(M2), FVF lo) and hi = min(VDD - Vdsat(MB), FVF hi, servo input range); V_rst from the replica's diode at {} uA nominal, its sink's current taken at VDS = V_rst; the held output spans V_rst + residual +- (swing + 3 sigma of the servo's offset), swing = G x {} uV",
+            fmt_sig(h.i_rep_ua, 4),
+            fmt_num(spec.signal.input_peak_uv)
+        ),
+        &["corner", "V(D1)", "M2 lo", "MB hi", "FVF lo", "FVF hi", "servo hi", "V_rst", "residual", "3 sigma", "swing", "margin"],
+    );
+    for c in &h.corners {
+        p.nums(&c.corner, &[c.v_d1, c.lo_int, c.hi_int, c.fvf_lo, c.fvf_hi, c.cm_max, c.v_rst, c.residual, c.offset, c.swing, c.margin()]);
+    }
+    p
+}

@@ -45,15 +45,15 @@ listed below.
 
 | command | reads | writes |
 |---------|-------|--------|
-| `characterise [--device D] [--corner C] [-j N]` | the kit's models | data/gmid/DEVICE_CORNER.csv (W = 5 µm), DEVICE_CORNER_w1.csv (W = 1 µm) and DEVICE_CORNER_noise.csv (committed, `make tables`) |
+| `characterise [--device D] [--corner C] [--grid G] [-j N]` | the kit's models | data/gmid/DEVICE_CORNER.csv (W = 5 µm), DEVICE_CORNER_w1.csv (W = 1 µm), DEVICE_CORNER_w015.csv (W = 0.15 µm) and DEVICE_CORNER_noise.csv (committed, `make tables`); `--grid` wide, narrow, minimum or noise writes one of them |
 | `fit-pelgrom [--samples N] [-j N]` | the kit's mismatch models | data/pelgrom.toml and data/pelgrom_samples.csv (committed, `make pelgrom`) |
 | `fit-pelgrom --from-samples data/pelgrom_samples.csv` | the committed samples | data/pelgrom.toml again, byte for byte |
 | `lookup DEVICE CORNER --l L --gm-id X [--vds V] [--vsb V]` | one table | one line of ID/W, VGS, gm/gds and fT |
 | `plot-tables` | the tt_27 tables | doc/plots/*.svg (committed, `make plots`) |
-| `size [--spec FILE]` | the spec, the tables, the Pelgrom fit, the kit's MIM coefficients | build/sizes.toml and the printed trace |
-| `emit-netlists` | build/sizes.toml | cells/integrator.spice (committed) |
+| `size [--spec FILE]` | the spec, the tables, the Pelgrom fit, the kit's MIM coefficients | build/sizes.toml, the printed trace and the printed budget tables ("ibapixelsizer: pixel sizer") |
+| `emit-netlists` | build/sizes.toml | cells/integrator.spice, sampler.spice, servo.spice, pixel.spice, biasgen.spice and benches/phases.sp (committed) |
 | `emit-layout` | build/sizes.toml | build/layout/integrator_place.py and build/gds/integrator.gds (never committed) |
-| `check-trace` | build/sizes.toml and a netlist | fails on an emitted size with no trace entry of its value |
+| `check-trace --netlist FILE ...` | build/sizes.toml and netlists | fails on an emitted size with no trace entry of its value |
 | `check-sizes [-j N]` | build/sizes.toml, the kit's models | one ngspice operating point per MOS sized by look-up, at its printed VGS, VDS and VSB; fails with "misses ngspice" where ID or gm falls outside 0.95 to 1.05 of the sizer's prediction |
 
 `lookup` takes L in µm (`--l 4`) or as a SPICE value in metres (`--l 4u`),
@@ -63,25 +63,25 @@ devices and corners. `--version` prints the tool's version. The trace prints
 every traced value to four significant digits, and a spec value outside a
 table names its spec key and the table.
 
-The kit's current per width depends on the finger width, so one table width
-does not serve every device. The sizer draws M1 in fingers of the wide table's
-5 µm and takes a narrow device such as MB from the 1 µm table when that width
-lies nearer. check-sizes holds the result to ngspice, and M2 and the switches,
-which still have first-cut sizes and no printed bias, are listed by it as
-having no prediction. The sizer also prints gm1 and the noise of M1 and MB
-referred to G at every judged corner (keys predict.CORNER.*).
+The kit's current per width depends on the finger width, so every MOS is drawn
+in fingers of a characterised width (5 µm, 1 µm, or 0.15 µm for the
+pseudo-resistors) and looked up on that width's table. check-sizes holds every
+device with a printed bias to ngspice (the search's devices, the biasgen's
+diodes and copies, SR's Ron point and the pseudo-resistors' off current); it
+lists the rest (matched copies, other switches, the filter's capacitor). The
+sizer, its circuit choices and its printed tables are described in
+"ibapixelsizer: pixel sizer".
 
 ## 4. Status
-The gm/ID tables of both devices at every corner at two widths ("ibapixelsizer:
-gm/ID, gm/gds and fT tables"), the noise tables ("ibapixelsizer: input-referred noise tables")
-and the Pelgrom coefficients with W and L terms from the tool's own mismatch
-Monte Carlo ("ibapixelsizer: Pelgrom coefficients") are built, and
-check-sizes holds the sized devices to ngspice. The integrator cell (M1, M2, MB, SA/SB/SR transmission gates, Cint)
-is built, with M1 and MB sized by table look-ups and M2 and the switches from
-first-cut sizes. Its netlist and layout are clean in DRC and LVS and are
-extracted by `signoff`. Everything else that the specification and the plan
-ask for is a row of signoff/pending, which CI prints. The review table is
-doc/design_review.rst.
+The gm/ID tables of both devices at every corner at three widths ("ibapixelsizer:
+gm/ID, gm/gds and fT tables"), the noise tables ("ibapixelsizer: input-referred
+noise tables") and the Pelgrom coefficients with W and L terms from the tool's
+own mismatch Monte Carlo ("ibapixelsizer: Pelgrom coefficients") are built. The
+sizer sizes every cell (integrator, sampler, servo, pixel and biasgen) with its
+printed budgets per corner, and their netlists are committed. The integrator's
+layout is clean in DRC and LVS and is extracted by `signoff`. Everything else
+that the specification and the plan ask for is a row of signoff/pending, which
+CI prints. The review table is doc/design_review.rst.
 
 ## 5. Repository
 The folders are listed below.
@@ -91,8 +91,9 @@ The folders are listed below.
 | specs/ | the input spec, embedded as the default |
 | data/ | gm/ID tables and Pelgrom fit, generated and committed |
 | src/ | the tool (spec, sim, char, size, emit, plot, tech, num) |
-| cells/ | generated netlists, committed |
+| cells/ | generated cell netlists, committed |
+| benches/ | generated testbench includes (the phase sources), committed |
 | signoff/ | pixel.toml, pixel.limits.toml (an equal copy of the locked file), pending |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere and faults/ for the planted patches |
 | studies/ | study decks of the plan's findings |
-| doc/ | review table, tables, noise tables, Pelgrom fit, plots |
+| doc/ | review table, sizer, tables, noise tables, Pelgrom fit, plots |
