@@ -363,6 +363,15 @@ crate downloads and builds included.
    * - ``.ci/run``, device-data issue (taskset -c 0,1)
      - 2
      - 149 s
+   * - ``.ci/run``, sizer issue (taskset -c 0,1)
+     - 2
+     - 241 s
+   * - ``.ci/run``, sizer issue
+     - 8
+     - 164 s
    * - ``signoff run signoff/pixel.toml``, groups drc, lvs, pex and faults
      - 8
      - DRC 5 s to 9 s, LVS 1 s, extraction 1 s, the two faults 20 s to 30 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, sizer issue (taskset -c 0,1)
+     - 2
+     - DRC 9 s, LVS 1 s, extraction 1 s, the two faults 38 s
