@@ -56,9 +56,9 @@ check or figure is weakened but a binding row still guards the pixel, and
        least 100 mV on the extracted pixel
      - Partly built. The sizer prints the headroom at all ten table corners.
        V_rst comes from a PMOS diode replica in the biasgen and moves from
-       0.5576 V (ss_27) to 0.6483 V (ff_45) with the window. The held output,
+       0.5958 V (ss_27) to 0.6936 V (ff_45) with the window. The held output,
        with the swing, the servo's residual and three sigma of its offset, keeps
-       at least 13.7 mV from the window's edges (ff_45), and V(D1) = VDS(M1) is
+       at least 31.2 mV from the window's edges (sf_27), and V(D1) = VDS(M1) is
        at least 0.2664 V (run: ``make size``). Open in ibapix:cell:pixel and
        pixel:spec:m1_sat.
    * - D3
@@ -96,11 +96,13 @@ check or figure is weakened but a binding row still guards the pixel, and
        sink is the least footprint whose settling meets rows 4 and 5 at every
        judged corner with the least reference current. At ss_45 it carries
        1.25 µA: tau = 15.64 ns, the overshoot slews down in 478.4 ns, and
-       t_settle = 720.6 ns; the line's residue of B is under -200 dB. The
-       current at ff_45 with the greatest reference is 2.21 µA (run: ``make
+       t_settle = 718.4 ns; the line's residue of B is under -200 dB. The
+       current at ff_45 with the greatest reference is 2.028 µA (run: ``make
        size``). The sizer's tau reads 1.434 times a transient of the drawn FVF
-       (run: ``cargo test --test second_calc``). The 150 ns boost is
-       not built. Open in ibapix:bench:settle and ibapix:bench:xtalk.
+       (run: ``cargo test --test second_calc``). The 150 ns boost is not built.
+       The settle testbench on the extracted sampler reads 273 ns to 288 ns at
+       six corners (run: ``signoff run signoff/pixel.toml``). Open in
+       pixel:spec:settling (the row names the pixel) and ibapix:bench:xtalk.
    * - D6
      - The PMOS FVF's linear range is 0.46 V to 0.74 V at tt and only 0.58 V to
        0.69 V common to six corners, and a clipped FVF still settles.
@@ -109,12 +111,16 @@ check or figure is weakened but a binding row still guards the pixel, and
        settle testbench prints the FVF gain at both ends of the step, and SM
        is a PMOS or a transmission gate.
      - settle.fvf_gain_min of at least 0.95 at six corners
-     - Partly built. The sizer prints the FVF's range per corner, 0.1322 V wide
-       at ff_45 to 0.3012 V at ss_27, and places the held output inside it at
-       every corner (run: ``make size``). The range's upper edge leaves Ms
-       4 kT/q of VSD, so the settle testbench's gain at both ends must confirm
-       it. Open in ibapix:cell:sampler, ibapix:bench:settle and
-       ibapix:view:fvf_choice.
+     - Met on the sampler. The sizer prints the FVF's range per corner, 0.1596 V
+       wide at ff_45 to 0.3271 V at ss_27, and places the held output inside
+       it at every corner (run: ``make size``). Its edges at Vdsat alone left
+       the low end at ff_45 where the settle testbench read a gain of 0.9465;
+       with kT/q past Vdsat at lo and 2 kT/q at hi, from the FVF study's DC
+       sweeps ("ibapixelsizer: FVF choice", section 4), settle.fvf_gain_min is
+       at least 0.97 (ff_45) on the extracted sampler at six corners (run:
+       ``signoff run signoff/pixel.toml``). SM is a PMOS. The PMOS FVF is kept
+       against the NMOS FVF in an isolbox ("ibapixelsizer: FVF choice",
+       section 8). The pixel's own settle run is open in pixel:spec:settling.
    * - D7
      - A 1:1 local mirror puts I(MB) into each pixel twice (3.2 µA, row 1
        fails at tt), and a plain k:1 mirror multiplies the reference's noise
@@ -128,8 +134,8 @@ check or figure is weakened but a binding row still guards the pixel, and
        filter (6 pseudo-resistor pairs and a 0.70 pF PMOS gate) has its corner
        at most at 0.7091 Hz (ff_45), so the reference's term at G is
        0.0147 µVrms in the AP band. Row 1 counts MB (0.5 µA), the reference
-       branch (0.1 µA), the FVF (0.3587 µA), the line (0.2563 µA), the servo
-       (0.1 µA) and the biasgen over N (0.7 µA), 2.015 µA at tt_27 (run:
+       branch (0.1 µA), the FVF (0.3587 µA), the line (0.2671 µA), the servo
+       (0.1 µA) and the biasgen over N (0.525 µA), 1.851 µA at tt_27 (run:
        ``make size``). Open in ibapix:cell:biasgen and ibapix:bench:supply.
    * - D8
      - A trnoise second method of the noise does not repeat and needs 14 ms to
@@ -186,8 +192,18 @@ check or figure is weakened but a binding row still guards the pixel, and
        30 tau, and t_settle is the last time the slot leaves the 0.1% band.
      - the measurement's RC fixture (tau = 300 ns reads 2072 +- 1 ns and
        fails row 5)
-     - Not built. The case held in the study of section 2. Open in
-       ibapix:check:settle_measure and ibapix:bench:settle.
+     - Closed for the measurement. ``measure-settle`` reads the slot against a
+       line fitted through the companion run's last 2 µs (the held value
+       drifts by 2.4 µV/µs to 22.1 µV/µs with leakage into Chold), and its RC
+       fixture of tau = 300 ns reads 2072.3 ns, just inside and just past
+       1000 ns read on their sides, and a garbled or truncated waveform fails
+       (run: ``cargo test --lib measure``). The settle testbench applies it at
+       six corners on the extracted sampler; the row itself is open in
+       pixel:spec:settling until the pixel exists. Its settle.droop_uv over a
+       whole frame, 2.6 mV (ss_27) to 13.5 mV (ff_45), is mostly the FVF's
+       floating output after its slot and the follower's gate leakage; the
+       held value is read in the slot right after SS opens, where the drift
+       above applies.
    * - R3-1
      - Four of the specification's five faults were missing from the plan,
        so nothing would build them.

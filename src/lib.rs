@@ -5,6 +5,7 @@
 pub mod char;
 pub mod check;
 pub mod emit;
+pub mod measure;
 pub mod num;
 pub mod plot;
 pub mod sim;

@@ -131,12 +131,38 @@ enum Cmd {
         runs: PathBuf,
     },
     /// Fail if an emitted size in a netlist has no trace entry of the same value.
+    /// Settling time of the settle testbench's runs, printed as figures for signoff.
+    MeasureSettle {
+        /// The run folder; default: $SIGNOFF_DIR.
+        #[arg(long)]
+        dir: Option<PathBuf>,
+        /// The cases the deck ran, each with settle_CASE.txt and final_CASE.txt.
+        #[arg(long, value_delimiter = ',', default_value = "low,high")]
+        cases: Vec<String>,
+    },
     CheckTrace {
         #[arg(long, default_value = "build/sizes.toml")]
         sizes: PathBuf,
         /// Netlists to check; each may be given more than once.
         #[arg(long, required = true)]
         netlist: Vec<PathBuf>,
+    },
+    /// Size the NMOS FVF rival beside the PMOS FVF and print both per judged corner;
+    /// optionally write their ngspice decks and run them at the six judged corners.
+    FvfStudy {
+        #[arg(long, default_value = "data/gmid")]
+        tables: PathBuf,
+        #[arg(long, default_value = "data/pelgrom.toml")]
+        pelgrom: PathBuf,
+        /// Write the two decks here (studies/fvf).
+        #[arg(long)]
+        decks: Option<PathBuf>,
+        /// Run the decks in folders under this one and print ngspice's figures.
+        #[arg(long)]
+        runs: Option<PathBuf>,
+        /// ngspice processes at once, at most 2.
+        #[arg(short = 'j', long, default_value_t = 2)]
+        jobs: usize,
     },
 }
 
@@ -178,6 +204,58 @@ fn is_committed_cells(dir: &Path) -> bool {
         (Ok(a), Some(b)) => a == b,
         _ => dir.components().eq(Path::new("cells").components()),
     }
+}
+
+//---- layout ------------------------------------------------------------------
+
+/// Place a cell's devices with the kit's PCells, then route it with gds21 into
+/// build/gds/CELL.gds.
+fn emit_layout(cell: &ibapixelsizer::size::Cell, kit: &str, build: &Path) -> Result<(), String> {
+    let name = &cell.name;
+    let plan = layout::plan_cell(cell)?;
+    let dir = build.join("layout");
+    let script_name = format!("{name}_place.py");
+    let script = dir.join(&script_name);
+    let dev_gds = format!("{name}_devices.gds");
+    write(&script, &klayout::place_script(&plan, &dev_gds))?;
+    let kit_klayout = pdk_root()?.join(kit).join("libs.tech/klayout");
+    if !kit_klayout.is_dir() {
+        return Err(format!("{}: the kit's KLayout folder is missing", kit_klayout.display()));
+    }
+    let _ = std::fs::remove_file(dir.join(&dev_gds));
+    // The kit's PCell library writes modules under TMPDIR by fixed names, so each
+    // run gets a folder of its own to keep two runs apart.
+    let tmp = dir.join("tmp");
+    std::fs::create_dir_all(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
+    let tmp = std::fs::canonicalize(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
+    let outp = Command::new("klayout")
+        .args(["-zz", "-r", &script_name])
+        .current_dir(&dir)
+        .env("KLAYOUT_PATH", &kit_klayout)
+        .env("TMPDIR", &tmp)
+        .output()
+        .map_err(|e| format!("klayout: {e}"))?;
+    if !outp.status.success() {
+        return Err(format!(
+            "klayout -zz -r {} failed ({}):\n{}{}",
+            script.display(),
+            outp.status,
+            String::from_utf8_lossy(&outp.stdout),
+            String::from_utf8_lossy(&outp.stderr)
+        ));
+    }
+    let devices = gds21::GdsLibrary::load(dir.join(&dev_gds)).map_err(|e| format!("{}: {e:?}", dir.join(&dev_gds).display()))?;
+    let lib = layout::routed_library(&plan, &devices)?;
+    let gds = build.join("gds").join(format!("{name}.gds"));
+    std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| e.to_string())?;
+    lib.save(&gds).map_err(|e| format!("{}: {e:?}", gds.display()))?;
+    println!(
+        "emit-layout: wrote {} ({} x {} um)",
+        gds.display(),
+        ibapixelsizer::num::fmt_num(plan.boundary.width() as f64 / 1000.0),
+        ibapixelsizer::num::fmt_num(plan.boundary.height() as f64 / 1000.0)
+    );
+    Ok(())
 }
 
 //---- stages ------------------------------------------------------------------
@@ -226,56 +304,18 @@ fn run(cli: Cli) -> Result<(), String> {
                 write(&path, &text)?;
                 println!("emit-netlists: wrote {}", path.display());
             }
-            let path = benches.join("phases.sp");
-            write(&path, &ibapixelsizer::emit::phases::phases_deck(&sz)?)?;
-            println!("emit-netlists: wrote {}", path.display());
+            for (name, text) in [("phases.sp", ibapixelsizer::emit::phases::phases_deck(&sz)?), ("settle.sp", ibapixelsizer::emit::benches::settle_deck(&sz)?)] {
+                let path = benches.join(name);
+                write(&path, &text)?;
+                println!("emit-netlists: wrote {}", path.display());
+            }
         }
         Cmd::EmitLayout { sizes, build } => {
             let sz = load_sizes(&sizes)?;
-            let cell = sz.cell("integrator").ok_or("sizes: no cell integrator")?;
-            let plan = layout::plan_integrator(cell)?;
-            let dir = build.join("layout");
-            let script = dir.join("integrator_place.py");
-            let dev_gds = "integrator_devices.gds";
-            write(&script, &klayout::place_script(&plan, dev_gds))?;
-            let kit_klayout = pdk_root()?.join(&sz.kit).join("libs.tech/klayout");
-            if !kit_klayout.is_dir() {
-                return Err(format!("{}: the kit's KLayout folder is missing", kit_klayout.display()));
+            for name in layout::LAYOUT_CELLS {
+                let cell = sz.cell(name).ok_or_else(|| format!("sizes: no cell {name}"))?;
+                emit_layout(cell, &sz.kit, &build)?;
             }
-            let _ = std::fs::remove_file(dir.join(dev_gds));
-            // The kit's PCell library writes modules under TMPDIR by fixed names, so each
-            // run gets a folder of its own to keep two runs apart.
-            let tmp = dir.join("tmp");
-            std::fs::create_dir_all(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
-            let tmp = std::fs::canonicalize(&tmp).map_err(|e| format!("{}: {e}", tmp.display()))?;
-            let outp = Command::new("klayout")
-                .args(["-zz", "-r", "integrator_place.py"])
-                .current_dir(&dir)
-                .env("KLAYOUT_PATH", &kit_klayout)
-                .env("TMPDIR", &tmp)
-                .output()
-                .map_err(|e| format!("klayout: {e}"))?;
-            if !outp.status.success() {
-                return Err(format!(
-                    "klayout -zz -r {} failed ({}):\n{}{}",
-                    script.display(),
-                    outp.status,
-                    String::from_utf8_lossy(&outp.stdout),
-                    String::from_utf8_lossy(&outp.stderr)
-                ));
-            }
-            let devices = gds21::GdsLibrary::load(dir.join(dev_gds))
-                .map_err(|e| format!("{}: {e:?}", dir.join(dev_gds).display()))?;
-            let lib = layout::routed_library(&plan, &devices)?;
-            let gds = build.join("gds").join("integrator.gds");
-            std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| e.to_string())?;
-            lib.save(&gds).map_err(|e| format!("{}: {e:?}", gds.display()))?;
-            println!(
-                "emit-layout: wrote {} ({} x {} um)",
-                gds.display(),
-                ibapixelsizer::num::fmt_num(plan.boundary.width() as f64 / 1000.0),
-                ibapixelsizer::num::fmt_num(plan.boundary.height() as f64 / 1000.0)
-            );
         }
         Cmd::Characterise { device, corner, jobs, out, runs, grid } => {
             let s = spec::default_spec();
@@ -386,6 +426,23 @@ fn run(cli: Cli) -> Result<(), String> {
             }
             println!("check-sizes: {} figures of {} devices within {} to {} of ngspice", compared.len(), compared.len() / 2, check::RATIO_MIN, check::RATIO_MAX);
         }
+        Cmd::MeasureSettle { dir, cases } => {
+            let dir = match dir {
+                Some(d) => d,
+                None => PathBuf::from(std::env::var_os("SIGNOFF_DIR").ok_or("measure-settle: no --dir and no SIGNOFF_DIR")?),
+            };
+            let mut worst: f64 = 0.0;
+            for case in &cases {
+                let slot = ibapixelsizer::measure::read_wave(&dir.join(format!("settle_{case}.txt")), "v(col)")?;
+                let fin = ibapixelsizer::measure::read_wave(&dir.join(format!("final_{case}.txt")), "v(col)")?;
+                let line = ibapixelsizer::measure::final_line(&fin)?;
+                let t = ibapixelsizer::measure::settle_time(&slot, slot.t[0], line)?;
+                println!("t_settle_{case}_ns = {}", ibapixelsizer::num::fmt_sig(t * 1e9, 6));
+                println!("drift_{case}_uv_per_us = {}", ibapixelsizer::num::fmt_sig(line.slope, 4));
+                worst = worst.max(t);
+            }
+            println!("t_settle_ns = {}", ibapixelsizer::num::fmt_sig(worst * 1e9, 6));
+        }
         Cmd::CheckTrace { sizes, netlist } => {
             let sz = load_sizes(&sizes)?;
             for path in &netlist {
@@ -396,6 +453,30 @@ fn run(cli: Cli) -> Result<(), String> {
                 }
                 println!("check-trace: every size in {} has its trace entry", path.display());
             }
+        }
+        Cmd::FvfStudy { tables, pelgrom, decks, runs, jobs } => {
+            let s = spec::default_spec();
+            let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
+            let st = size::fvf_rival::study(&s, &tabs, &size::Mismatch::load(&pelgrom)?)?;
+            let mut command = format!("ibapixelsizer fvf-study --tables {} --pelgrom {}", tables.display(), pelgrom.display());
+            if let Some(dir) = &decks {
+                command += &format!(" --decks {}", dir.display());
+            }
+            if let Some(dir) = &decks {
+                for (name, text) in size::fvf_rival::decks(&st, &s, &command) {
+                    write(&dir.join(&name), &text)?;
+                    println!("fvf-study: wrote {}", dir.join(&name).display());
+                }
+            }
+            let measured = match &runs {
+                Some(dir) => {
+                    let pdk = pdk_root()?;
+                    let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
+                    size::fvf_rival::simulate(&st, &s, &size::JUDGED_CORNERS, &kit, &pdk, dir, jobs.clamp(1, 2), &command)?
+                }
+                None => Vec::new(),
+            };
+            print!("{}", size::fvf_rival::report(&st, &measured)?);
         }
     }
     Ok(())

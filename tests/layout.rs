@@ -7,18 +7,23 @@ use common::*;
 use gds21::{GdsElement, GdsLibrary};
 use ibapixelsizer::emit::layout;
 use ibapixelsizer::size::Sizes;
+use ibapixelsizer::tech;
 
 //---- helpers -----------------------------------------------------------------
 
 // sized, emitted and read back: plan, devices GDS, folder
 fn placed(name: &str) -> (layout::LayoutPlan, GdsLibrary, std::path::PathBuf) {
+    placed_cell(name, "integrator")
+}
+
+fn placed_cell(name: &str, cell: &str) -> (layout::LayoutPlan, GdsLibrary, std::path::PathBuf) {
     let dir = scratch(name);
     let sizes = dir.join("sizes.toml");
     ok(&run(&["size", "--out", p(&sizes)]));
     ok(&run(&["emit-layout", "--sizes", p(&sizes), "--build", p(&dir)]));
     let s = Sizes::from_toml(&std::fs::read_to_string(&sizes).unwrap(), "sizes").unwrap();
-    let plan = layout::plan_integrator(s.cell("integrator").unwrap()).unwrap();
-    let lib = GdsLibrary::load(dir.join("layout/integrator_devices.gds")).unwrap();
+    let plan = layout::plan_cell(s.cell(cell).unwrap()).unwrap();
+    let lib = GdsLibrary::load(dir.join(format!("layout/{cell}_devices.gds"))).unwrap();
     (plan, lib, dir)
 }
 
@@ -41,6 +46,37 @@ fn placed_devices_match_the_plan() {
     let mut want: Vec<String> = ibapixelsizer::size::INTEGRATOR_PORTS.iter().map(|s| s.to_string()).collect();
     want.sort();
     assert_eq!(ports, want);
+}
+
+#[test]
+fn the_sampler_is_placed_as_planned_with_every_port_pinned() {
+    let (plan, lib, dir) = placed_cell("lay_sampler", "sampler");
+    layout::check_placed(&plan, &lib).unwrap();
+
+    // each MOS once, Chold as its m units
+    let s = Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
+    let cell = s.cell("sampler").unwrap();
+    let mos = cell.devices.iter().filter(|d| d.is_mos()).count();
+    let m = cell.devices.iter().find(|d| d.name == "Chold").unwrap().param("m").unwrap() as usize;
+    let units = plan.placements.iter().filter(|p| p.pcell == "cmim").count();
+    assert_eq!((plan.placements.len() - units, units), (mos, m));
+    assert!(m > 1, "Chold is one cmim, not a unit array");
+
+    // one pin label on metal per port
+    let pin_layers = [tech::METAL1_PIN, tech::METAL2_PIN, tech::METAL3_PIN];
+    let mut pinned: Vec<&str> = plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
+    pinned.sort();
+    let mut want = ibapixelsizer::size::SAMPLER_PORTS.to_vec();
+    want.sort();
+    assert_eq!(pinned, want);
+    let mut ports: Vec<&str> = plan.ports.iter().map(|s| s.as_str()).collect();
+    ports.sort();
+    assert_eq!(ports, want);
+
+    // shapes inside the boundary
+    for (_, r) in &plan.boxes {
+        assert!(r.x0 >= plan.boundary.x0 && r.x1 <= plan.boundary.x1 && r.y0 >= plan.boundary.y0 && r.y1 <= plan.boundary.y1);
+    }
 }
 
 #[test]

@@ -109,14 +109,14 @@ fn cint_and_chold_sides_against_hand_calculation() {
     // Ca = 1.5 fF/um^2, Cp = 0.04 fF/um (cmim_caspec, cmim_cpspec)
     // Cint   1.5 s^2 + 0.16 s - 700 = 0  ->  s = 21.549 um, 21.55 on the grid
     //        C = 1.5 * 21.55^2 + 0.16 * 21.55 = 696.60 + 3.45 = 700.05 fF
-    // Chold  1.5 s^2 + 0.16 s - 100 = 0  ->  s = 8.1118 um, 8.11 on the grid
-    //        C = 1.5 * 8.11^2 + 0.16 * 8.11 = 98.66 + 1.30 = 99.96 fF
+    // Chold  four units of 25 fF: 1.5 s^2 + 0.16 s - 25 = 0  ->  s = 4.0295 um, 4.03
+    //        on the grid; C = 4 (1.5 * 4.03^2 + 0.16 * 4.03) = 4 (24.361 + 0.645) = 100.02 fF
     // C_INT  700.05 + 46 fF of wiring = 746.05 fF
     let s = sized();
     assert!((v(s, "Cint.w") - 21.55).abs() < 1e-9);
     assert!((v(s, "Cint.c_ff") - 700.05).abs() < 0.01, "{}", v(s, "Cint.c_ff"));
-    assert!((v(s, "Chold.w") - 8.11).abs() < 1e-9);
-    assert!((v(s, "Chold.c_ff") - 99.956).abs() < 0.01, "{}", v(s, "Chold.c_ff"));
+    assert!((v(s, "Chold.w") - 4.03).abs() < 1e-9 && v(s, "Chold.m") == 4.0);
+    assert!((v(s, "Chold.c_ff") - 100.0246).abs() < 0.01, "{}", v(s, "Chold.c_ff"));
     assert!((v(s, "integrator.c_int_ff") - 746.05).abs() < 0.01, "{}", v(s, "integrator.c_int_ff"));
 }
 
@@ -233,21 +233,22 @@ fn a_follower_gm_id_above_the_pmos_table_names_the_spec_key() {
 #[test]
 fn mim_area_just_over_the_pitch_fails_row_6_and_just_under_passes() {
     // The sides sit on a 5 nm grid, so the edge is the largest Cint side whose
-    // square and Chold's stay within pitch^2. Cint is set to that side's
-    // capacitance and to the next grid step's.
+    // square and Chold's four unit squares stay within pitch^2. Cint is set to
+    // that side's capacitance and to the next grid step's.
     let m = mim();
     let d = spec::default_spec();
     let pitch2 = d.pixel.pitch_um.powi(2);
     let side = |c_ff: f64| size::mim_side_um(c_ff, m.ca_ff_per_um2, m.cp_ff_per_um);
-    let hold = side(d.sampler.chold_pf * 1000.0);
+    let unit = side(d.sampler.chold_pf * 1000.0 / 4.0);
+    let hold2 = 4.0 * unit * unit;
     let step = 0.005;
-    let inside = ((pitch2 - hold * hold).sqrt() / step).floor() * step;
+    let inside = ((pitch2 - hold2).sqrt() / step).floor() * step;
     let cap_pf = |s: f64| (m.ca_ff_per_um2 * s * s + 4.0 * m.cp_ff_per_um * s) / 1000.0;
 
     let mut past = d.clone();
     past.integrator.cint_pf = cap_pf(inside + step);
     let s = side(past.integrator.cint_pf * 1000.0);
-    assert!(s * s + hold * hold > pitch2);
+    assert!(s * s + hold2 > pitch2);
     let e = size_with(&past).unwrap_err();
     for key in ["row 6", "integrator.cint_pf", "sampler.chold_pf", "pixel.pitch_um"] {
         assert!(e.contains(key), "{key} missing from: {e}");
@@ -256,7 +257,7 @@ fn mim_area_just_over_the_pitch_fails_row_6_and_just_under_passes() {
     let mut within = d.clone();
     within.integrator.cint_pf = cap_pf(inside);
     let s = side(within.integrator.cint_pf * 1000.0);
-    assert!(s * s + hold * hold <= pitch2);
+    assert!(s * s + hold2 <= pitch2);
     let sizes = size_with(&within).unwrap_or_else(|e| panic!("Cint of {} um: {e}", inside));
     let margin = v(&sizes, "margin.6_MIM_area_pct");
     assert!((0.0..0.1).contains(&margin), "row 6 margin {margin} %");
@@ -304,7 +305,7 @@ fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
 // Threshold of signal.input_peak_uv that the V_rst replica meets at every
 // corner: bisected to 0.01 uV with `ibapixelsizer size --spec`. Past it the
 // replica misses; the windows themselves close further out.
-const REPLICA_EDGE_UV: f64 = 699.352;
+const REPLICA_EDGE_UV: f64 = 935.182;
 
 #[test]
 fn an_input_peak_past_the_replica_or_every_window_fails_the_headroom() {

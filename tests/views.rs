@@ -4,7 +4,7 @@
 
 mod common;
 use common::*;
-use ibapixelsizer::emit::{phases, spice};
+use ibapixelsizer::emit::{benches, phases, spice};
 use std::path::Path;
 
 //---- helpers -----------------------------------------------------------------
@@ -17,10 +17,12 @@ fn sized() -> &'static ibapixelsizer::size::Sizes {
     SIZES.get_or_init(sized_default)
 }
 
-// every netlist, then the phase sources, as (file, bytes)
+// every netlist, then the phase sources and the settle testbench, as (file, bytes)
 fn read_views(cells: &Path, benches: &Path) -> Vec<(String, Vec<u8>)> {
     let mut out: Vec<(String, Vec<u8>)> = CELLS.iter().map(|c| format!("{c}.spice")).map(|f| (f.clone(), std::fs::read(cells.join(&f)).unwrap())).collect();
-    out.push(("phases.sp".into(), std::fs::read(benches.join("phases.sp")).unwrap()));
+    for name in ["phases.sp", "settle.sp"] {
+        out.push((name.into(), std::fs::read(benches.join(name)).unwrap()));
+    }
     out
 }
 
@@ -41,6 +43,7 @@ fn emit_by_library(dir: &Path) -> Vec<(String, Vec<u8>)> {
         std::fs::write(dir.join("cells").join(name), text).unwrap();
     }
     std::fs::write(dir.join("benches/phases.sp"), phases::phases_deck(sizes).unwrap()).unwrap();
+    std::fs::write(dir.join("benches/settle.sp"), benches::settle_deck(sizes).unwrap()).unwrap();
     read_views(&dir.join("cells"), &dir.join("benches"))
 }
 
@@ -51,7 +54,7 @@ fn every_netlist_regenerates_byte_identical_and_equals_the_committed_one() {
     let a = emit_by_command(&scratch("det_a"));
     let b = emit_by_library(&scratch("det_b"));
     let committed = read_views(&root().join("cells"), &root().join("benches"));
-    assert_eq!(a.len(), 6);
+    assert_eq!(a.len(), 7);
     for ((name, x), ((_, y), (_, z))) in a.iter().zip(b.iter().zip(&committed)) {
         assert!(x == y, "{name}: two emissions differ");
         assert!(x == z, "{name} differs from a fresh emission: run `make netlists`");

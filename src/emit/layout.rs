@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// layout.rs  integrator floorplan, routing and GDS assembly
+// layout.rs  integrator plan, shared routing and GDS assembly
 //------------------------------------------------------------------------------
 
 use crate::num::fmt_num;
@@ -96,14 +96,14 @@ impl LayoutPlan {
 
 //---- device templates --------------------------------------------------------
 
-const PAD:             i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1)
-const M2_PAD_LONG:     i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
-const TRACK_W:         i32 = 290; // Metal2 track, Metal3 stub
-const PITCH:           i32 = 500; // tracks and stubs, Mn.b space 210
-const MARGIN:          i32 = 600; // device groups to rings
-const DEVICE_GAP:      i32 = 600; // devices in a row
-const RING_W:          i32 = 380; // guard-ring Activ and Metal1
-const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
+pub(super) const PAD:             i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1)
+pub(super) const M2_PAD_LONG:     i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
+pub(super) const TRACK_W:         i32 = 290; // Metal2 track, Metal3 stub
+pub(super) const PITCH:           i32 = 500; // tracks and stubs, Mn.b space 210
+pub(super) const MARGIN:          i32 = 600; // device groups to rings
+pub(super) const DEVICE_GAP:      i32 = 600; // devices in a row
+pub(super) const RING_W:          i32 = 380; // guard-ring Activ and Metal1
+pub(super) const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Term {
@@ -115,24 +115,24 @@ pub enum Term {
 /// A MOS as the PCell draws it (device-local, origin at the Activ's lower-left), with
 /// the terminal shapes this plan adds.
 #[derive(Debug, Clone)]
-struct MosTemplate {
-    ng: i32,
-    wf: i32,
-    p: i32,
-    pmos: bool,
+pub(super) struct MosTemplate {
+    pub(super) ng: i32,
+    pub(super) wf: i32,
+    pub(super) p: i32,
+    pub(super) pmos: bool,
     /// Terminal shapes
-    boxes: Vec<(Layer, Rect)>,
+    pub(super) boxes: Vec<(Layer, Rect)>,
     /// Metal2/Metal3 via per terminal
-    stubs: BTreeMap<Term, (i32, i32)>,
+    pub(super) stubs: BTreeMap<Term, (i32, i32)>,
     /// Device and terminal extent, a PMOS's NWell included
-    bbox: Rect,
+    pub(super) bbox: Rect,
     /// The same without the NWell, for neighbours in one well
-    body: Rect,
+    pub(super) body: Rect,
     /// Metal1 source bar
-    source_bar: Rect,
+    pub(super) source_bar: Rect,
 }
 
-fn mos_template(d: &Device) -> Result<MosTemplate, String> {
+pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     // finger sizes and grid checks
     let w = d.param("w").ok_or_else(|| format!("{}: no w", d.name))?;
     let l = d.param("l").ok_or_else(|| format!("{}: no l", d.name))?;
@@ -277,7 +277,7 @@ impl MosTemplate {
 
 /// A closed guard ring of Activ with contacts and Metal1 around `inner` (the ring's
 /// inner edge). `ptap`: pSD over it (substrate tie); otherwise an NWell tie.
-fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
+pub(super) fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
     let outer = inner.grow(RING_W);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
@@ -323,7 +323,7 @@ fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
 }
 
 /// Via stack, Metal(from) to Metal(to), levels 1..5
-fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<(Layer, Rect)>) {
+pub(super) fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<(Layer, Rect)>) {
     let metals = [tech::METAL1, tech::METAL2, tech::METAL3, tech::METAL4, tech::METAL5];
     let vias = [tech::VIA1, tech::VIA2, tech::VIA3, tech::VIA4];
     for lvl in from..=to {
@@ -340,27 +340,21 @@ fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<(Layer, Rec
     }
 }
 
-//---- integrator plan ---------------------------------------------------------
+//---- rows of devices ---------------------------------------------------------
 
-/// Channel tracks, bottom up: NMOS-only nets, then the nets both rows share, then
-/// PMOS-only nets; the quiet bias nets VCAS and VB sit between the clocks and D/INT.
-pub const TRACKS: [&str; 13] = [
-    "S1", "D1", "PHA", "PHB", "PHR", "VCAS", "D", "INT", "VRST", "VB", "PHAN", "PHBN", "PHRN",
-];
-
-struct PlacedMos {
-    dev: Device,
-    t: MosTemplate,
-    x: i32,
-    y: i32,
+pub(super) struct PlacedMos {
+    pub(super) dev: Device,
+    pub(super) t: MosTemplate,
+    pub(super) x: i32,
+    pub(super) y: i32,
 }
 
 impl PlacedMos {
-    fn stub(&self, term: Term) -> (i32, i32) {
+    pub(super) fn stub(&self, term: Term) -> (i32, i32) {
         let (x, y) = self.t.stubs[&term];
         (x + self.x, y + self.y)
     }
-    fn net(&self, term: Term) -> &str {
+    pub(super) fn net(&self, term: Term) -> &str {
         // nets: d g s b
         match term {
             Term::D => &self.dev.nets[0],
@@ -370,7 +364,7 @@ impl PlacedMos {
     }
 }
 
-fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool) -> Result<Vec<PlacedMos>, String> {
+pub(super) fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool) -> Result<Vec<PlacedMos>, String> {
     // avoid: (x, y_lo, y_hi) of Metal3 stubs already drawn; a new stub keeps a pitch
     // away from any whose span it overlaps. Only the first device keeps its NWell off
     // the ring; the PMOS after it share the ring's well, so bodies set their gaps.
@@ -413,6 +407,214 @@ fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32
     }
     Ok(out)
 }
+
+//---- layout cells ------------------------------------------------------------
+
+/// The cells that have a layout generator
+pub const LAYOUT_CELLS: [&str; 2] = ["integrator", "sampler"];
+
+/// The plan of a cell by its name
+pub fn plan_cell(cell: &Cell) -> Result<LayoutPlan, String> {
+    match cell.name.as_str() {
+        "integrator" => plan_integrator(cell),
+        "sampler" => super::sampler_layout::plan_sampler(cell),
+        other => Err(format!("cell {other} has no layout generator")),
+    }
+}
+
+//---- shared drawing ----------------------------------------------------------
+
+/// A Metal3 stub: x, lowest y, highest y, net
+pub(super) type StubSpan = (i32, i32, i32, String);
+
+/// The PCell placement of a placed MOS
+pub(super) fn mos_placement(pm: &PlacedMos) -> Placement {
+    let params = vec![
+        ("w".to_string(), format!("{}u", fmt_num(pm.dev.param("w").unwrap()))),
+        ("l".to_string(), format!("{}u", fmt_num(pm.dev.param("l").unwrap()))),
+        ("ng".to_string(), format!("{}", pm.t.ng)),
+    ];
+    Placement {
+        name: pm.dev.name.clone(),
+        pcell: if pm.t.pmos { "pmos" } else { "nmos" }.to_string(),
+        params,
+        x: pm.x,
+        y: pm.y,
+        expect: pm.t.activ().shift(pm.x, pm.y),
+        expect_m1: pm.t.strips().iter().map(|r| r.shift(pm.x, pm.y)).collect(),
+    }
+}
+
+/// The PCell placement of one cmim, lower-left MIM corner at (x, y)
+pub(super) fn cmim_placement(cell: &str, name: &str, d: &Device, x: i32, y: i32) -> Result<Placement, String> {
+    let (w, l) = (d.param("w").unwrap_or(0.0), d.param("l").unwrap_or(0.0));
+    let (w_nm, l_nm) = ((w * 1000.0).round() as i32, (l * 1000.0).round() as i32);
+    if w_nm <= 0 || l_nm <= 0 || w_nm % tech::GRID != 0 || l_nm % tech::GRID != 0 {
+        return Err(format!("{cell}: {} side off the 5 nm grid", d.name));
+    }
+    Ok(Placement {
+        name: name.to_string(),
+        pcell: "cmim".into(),
+        params: vec![("w".to_string(), format!("{}u", fmt_num(w))), ("l".to_string(), format!("{}u", fmt_num(l)))],
+        x,
+        y,
+        expect: Rect::new(x, y, x + w_nm, y + l_nm),
+        expect_m1: vec![],
+    })
+}
+
+/// Via2, the Metal3 stub and Via2 from a terminal at (x, y) to the track at `ty`
+pub(super) fn stub_to_track(x: i32, y: i32, ty: i32, boxes: &mut Vec<(Layer, Rect)>) {
+    boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+    boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, y.min(ty) - PAD / 2, x + TRACK_W / 2, y.max(ty) + PAD / 2)));
+    boxes.push((tech::VIA2, Rect::centred(x, ty, tech::VIA_SIZE, tech::VIA_SIZE)));
+}
+
+/// Metal1 from a MOS's source bar to the ring side at `ring_y`
+pub(super) fn source_strap(pm: &PlacedMos, ring_y: i32) -> Rect {
+    let sb = pm.t.source_bar.shift(pm.x, pm.y);
+    Rect::new(sb.x0, ring_y, sb.x0 + PAD, sb.y1)
+}
+
+/// Stub pitch where the spans of two nets meet
+pub(super) fn check_stub_pitch(cell: &str, spans: &[StubSpan]) -> Result<(), String> {
+    for (i, a) in spans.iter().enumerate() {
+        for b in &spans[i + 1..] {
+            let overlap = a.1 - TRACK_W <= b.2 && b.1 <= a.2 + TRACK_W;
+            if (a.0 - b.0).abs() < PITCH && overlap && a.3 != b.3 {
+                return Err(format!("{cell}: stubs of {} and {} at x {} and {} are too close", a.3, b.3, a.0, b.0));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// A pin shape on Metal(level + 1) and its labels at the shape's centre
+pub(super) fn pin(level: usize, text: &str, shape: Rect, boxes: &mut Vec<(Layer, Rect)>, labels: &mut Vec<Label>) {
+    let (_, pin_layer, text_layer) = tech::METALS[level];
+    let (x, y) = ((shape.x0 + shape.x1) / 2, (shape.y0 + shape.y1) / 2);
+    boxes.push((pin_layer, shape));
+    labels.push(Label { layer: pin_layer, text: text.into(), x, y });
+    labels.push(Label { layer: text_layer, text: text.into(), x, y });
+}
+
+/// A supply pin on a ring's left side, half-way up
+pub(super) fn ring_pin(name: &str, outer: Rect, boxes: &mut Vec<(Layer, Rect)>, labels: &mut Vec<Label>) {
+    let x = tech::snap(outer.x0 + RING_W / 2);
+    let y = tech::snap((outer.y0 + outer.y1) / 2);
+    pin(0, name, Rect::centred(x, y, RING_W, RING_W), boxes, labels);
+}
+
+/// A Metal2 track to its last stub. A port's track starts at `pin_x0` with its pin;
+/// an inner net's starts at its first stub.
+pub(super) fn draw_track(cell: &str, net: &str, ty: i32, pin_x0: Option<i32>, spans: &[StubSpan], boxes: &mut Vec<(Layer, Rect)>, labels: &mut Vec<Label>) -> Result<(), String> {
+    let xs: Vec<i32> = spans.iter().filter(|s| s.3 == net).map(|s| s.0).collect();
+    let (Some(&first), Some(&last)) = (xs.iter().min(), xs.iter().max()) else {
+        return Err(format!("{cell}: track {net} has no stub"));
+    };
+    let x0 = pin_x0.unwrap_or(first - PAD / 2);
+    boxes.push((tech::METAL2, Rect::new(x0, ty - TRACK_W / 2, last + PAD / 2, ty + TRACK_W / 2)));
+    if let Some(px) = pin_x0 {
+        pin(1, net, Rect::new(px, ty - TRACK_W / 2, px + PITCH, ty + TRACK_W / 2), boxes, labels);
+    }
+    Ok(())
+}
+
+/// The MIM's TopMetal1 (reaching right to `tm1_x1`) widened to the left over a
+/// Metal5 island beside the plate, TopVia1 down to it, and a stack down to the
+/// net's track at `ty`. Returns the TopMetal1.
+pub(super) fn land_top_plate(cell: &str, net: &str, ty: i32, mim: Rect, tm1_x1: i32, boxes: &mut Vec<(Layer, Rect)>) -> Result<Rect, String> {
+    let plate = mim.grow(tech::M5_ENC_MIM);
+    let island_x1 = plate.x0 - tech::MN_SPACE_PLATE;
+    let island_w = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
+    let island = Rect::new(island_x1 - island_w, ty - island_w / 2, island_x1, ty + island_w / 2);
+    let ix = (island.x0 + island.x1) / 2;
+    let tv = Rect::centred(ix, ty, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE);
+    // A track beyond the MIM's height stretches the TopMetal1 up or down to it.
+    let reach = tv.grow(tech::TM1_ENC_TOPVIA1);
+    let tm1 = Rect::new(reach.x0, reach.y0.min(mim.y0 - 40), tm1_x1, reach.y1.max(mim.y1 + 40));
+    if tm1.x0 < 0 {
+        return Err(format!("{cell}: the left zone is too narrow for the {net} landing"));
+    }
+    boxes.push((tech::METAL5, island));
+    boxes.push((tech::TOPVIA1, tv));
+    boxes.push((tech::TOPMETAL1, tm1));
+    boxes.push((tech::VIA4, Rect::centred(ix, ty, tech::VIA_SIZE, tech::VIA_SIZE)));
+    via_stack(ix, ty, 2, 4, boxes);
+    Ok(tm1)
+}
+
+/// Up to four sites on the ptap ring's top side for stacks to the Metal5 plate
+/// above it, 3 um apart and clear of the stubs
+pub(super) fn vss_stack_sites(ptap_outer: Rect, plate: Rect, spans: &[StubSpan]) -> Vec<(i32, i32)> {
+    let ring_top_y = ptap_outer.y1 - RING_W / 2;
+    let mut sites = Vec::new();
+    let mut x = ptap_outer.x0 + 1000;
+    while x < plate.x1.min(ptap_outer.x1) - 1000 && sites.len() < 4 {
+        let pad = Rect::centred(x, ring_top_y, M2_PAD_LONG, PAD);
+        let free = spans
+            .iter()
+            .all(|s| pad.clear_of(&Rect::new(s.0 - TRACK_W / 2, s.1 - PAD / 2, s.0 + TRACK_W / 2, s.2 + PAD / 2), tech::MN_SPACE));
+        let under_plate = x - 400 > plate.x0 && x + 400 < plate.x1 && ring_top_y - 400 > plate.y0 && ring_top_y + 400 < plate.y1;
+        if free && under_plate {
+            sites.push((x, ring_top_y));
+            x += 3000;
+        } else {
+            x += 100;
+        }
+    }
+    sites
+}
+
+/// Metal1 to Metal5 stacks at the sites, two at least
+pub(super) fn vss_stacks(cell: &str, sites: &[(i32, i32)], boxes: &mut Vec<(Layer, Rect)>) -> Result<(), String> {
+    if sites.len() < 2 {
+        return Err(format!("{cell}: only {} VSS stacks to the MIM plate found room", sites.len()));
+    }
+    for &(x, y) in sites {
+        via_stack(x, y, 1, 5, boxes);
+    }
+    Ok(())
+}
+
+/// The boundary on the grid around `extent` and every shape, with the origin moved
+/// to its lower-left corner
+pub(super) fn finish_plan(cell: &str, extent: Rect, placements: Vec<Placement>, boxes: Vec<(Layer, Rect)>, labels: Vec<Label>, ports: Vec<String>) -> Result<LayoutPlan, String> {
+    let mut bb = extent;
+    for (_, r) in &boxes {
+        bb = bb.union(r);
+    }
+    let boundary = Rect::new(tech::snap(bb.x0 - 5), tech::snap(bb.y0 - 5), tech::snap_up(bb.x1), tech::snap_up(bb.y1));
+    let (dx, dy) = (-boundary.x0, -boundary.y0);
+    let mut boxes: Vec<(Layer, Rect)> = boxes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
+    let labels: Vec<Label> = labels.into_iter().map(|mut l| { l.x += dx; l.y += dy; l }).collect();
+    let placements: Vec<Placement> = placements
+        .into_iter()
+        .map(|mut p| {
+            p.x += dx;
+            p.y += dy;
+            p.expect = p.expect.shift(dx, dy);
+            p.expect_m1 = p.expect_m1.iter().map(|r| r.shift(dx, dy)).collect();
+            p
+        })
+        .collect();
+    let boundary = boundary.shift(dx, dy);
+    for (l, r) in &boxes {
+        if !r.on_grid() {
+            return Err(format!("{cell}: shape {:?} on layer {}/{} is off the 5 nm grid", r, l.layer, l.datatype));
+        }
+    }
+    boxes.push((tech::PR_BOUNDARY, boundary));
+    Ok(LayoutPlan { cell: cell.to_string(), placements, boxes, labels, boundary, ports })
+}
+
+//---- integrator plan ---------------------------------------------------------
+
+/// Channel tracks, bottom up: NMOS-only nets, then the nets both rows share, then
+/// PMOS-only nets; the quiet bias nets VCAS and VB sit between the clocks and D/INT.
+pub const TRACKS: [&str; 13] = [
+    "S1", "D1", "PHA", "PHB", "PHR", "VCAS", "D", "INT", "VRST", "VB", "PHAN", "PHBN", "PHRN",
+];
 
 /// Bottom up: the NMOS row in a ptap ring, a channel of Metal2 tracks (one a
 /// net, reached by Metal3 stubs) and the PMOS row in an ntap ring inside one
@@ -492,22 +694,9 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let right = n_right.max(p_right);
 
     // devices, terminal shapes and stubs
-    let mut stub_spans: Vec<(i32, i32, i32, String)> = Vec::new();
+    let mut stub_spans: Vec<StubSpan> = Vec::new();
     for pm in nplaced.iter().chain(pplaced.iter()) {
-        let params = vec![
-            ("w".to_string(), format!("{}u", fmt_num(pm.dev.param("w").unwrap()))),
-            ("l".to_string(), format!("{}u", fmt_num(pm.dev.param("l").unwrap()))),
-            ("ng".to_string(), format!("{}", pm.t.ng)),
-        ];
-        placements.push(Placement {
-            name: pm.dev.name.clone(),
-            pcell: if pm.t.pmos { "pmos" } else { "nmos" }.to_string(),
-            params,
-            x: pm.x,
-            y: pm.y,
-            expect: pm.t.activ().shift(pm.x, pm.y),
-            expect_m1: pm.t.strips().iter().map(|r| r.shift(pm.x, pm.y)).collect(),
-        });
+        placements.push(mos_placement(pm));
         for (ly, r) in &pm.t.boxes {
             boxes.push((*ly, r.shift(pm.x, pm.y)));
         }
@@ -515,36 +704,22 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
             let net = pm.net(term).to_string();
             let (x, y) = pm.stub(term);
             if let Some(&ty) = track_y.get(&net) {
-                boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
-                boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, y.min(ty) - PAD / 2, x + TRACK_W / 2, y.max(ty) + PAD / 2)));
-                boxes.push((tech::VIA2, Rect::centred(x, ty, tech::VIA_SIZE, tech::VIA_SIZE)));
+                stub_to_track(x, y, ty, &mut boxes);
                 stub_spans.push((x, y.min(ty), y.max(ty), net));
             } else if net == "VDD" && pm.t.pmos && term == Term::S {
                 // MB's source: a Metal1 strap from its source bar down to the ntap ring.
-                let sb = pm.t.source_bar.shift(pm.x, pm.y);
-                boxes.push((tech::METAL1, Rect::new(sb.x0, ntap_outer_y0, sb.x0 + PAD, sb.y1)));
+                boxes.push((tech::METAL1, source_strap(pm, ntap_outer_y0)));
             } else if net == "G" {
                 boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
                 // M1's gate: the G pin, a Metal3 pad one pitch above the gate stub.
                 boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, y - PAD / 2, x + TRACK_W / 2, y + PITCH + PAD / 2)));
-                let pin = Rect::centred(x, y + PITCH, TRACK_W, PAD);
-                boxes.push((tech::METAL3_PIN, pin));
-                labels.push(Label { layer: tech::METAL3_PIN, text: "G".into(), x, y: y + PITCH });
-                labels.push(Label { layer: tech::METAL3_TEXT, text: "G".into(), x, y: y + PITCH });
+                pin(2, "G", Rect::centred(x, y + PITCH, TRACK_W, PAD), &mut boxes, &mut labels);
             } else {
                 return Err(format!("integrator: {}.{:?} on net {net} has no route", pm.dev.name, term));
             }
         }
     }
-    // stub pitch where the rows' spans meet
-    for (i, a) in stub_spans.iter().enumerate() {
-        for b in &stub_spans[i + 1..] {
-            let overlap = a.1 - TRACK_W <= b.2 && b.1 <= a.2 + TRACK_W;
-            if (a.0 - b.0).abs() < PITCH && overlap && a.3 != b.3 {
-                return Err(format!("integrator: stubs of {} and {} at x {} and {} are too close", a.3, b.3, a.0, b.0));
-            }
-        }
-    }
+    check_stub_pitch("integrator", &stub_spans)?;
 
     // guard rings
     let ring_x0 = left_zone;
@@ -554,131 +729,30 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let ntap_inner = Rect::new(ring_x0 + RING_W, ntap_inner_y0, ring_x1, ntap_inner_y1);
     let ntap_outer = ring(ntap_inner, false, &mut boxes);
     boxes.push((tech::NWELL, ntap_outer.grow(tech::NW_ENC_NTIE + 60)));
-    // supply pins, left side of the rings
-    let vss_at = (ptap_outer.x0 + RING_W / 2, (ptap_outer.y0 + ptap_outer.y1) / 2);
-    let vdd_at = (ntap_outer.x0 + RING_W / 2, (ntap_outer.y0 + ntap_outer.y1) / 2);
-    for (name, (x, y)) in [("VSS", vss_at), ("VDD", vdd_at)] {
-        let (x, y) = (tech::snap(x), tech::snap(y));
-        boxes.push((tech::METAL1_PIN, Rect::centred(x, y, RING_W, RING_W)));
-        labels.push(Label { layer: tech::METAL1_PIN, text: name.into(), x, y });
-        labels.push(Label { layer: tech::METAL1_TEXT, text: name.into(), x, y });
-    }
+    ring_pin("VSS", ptap_outer, &mut boxes, &mut labels);
+    ring_pin("VDD", ntap_outer, &mut boxes, &mut labels);
 
     // channel tracks, left edge to last stub
     let pin_x0 = 0;
     for n in TRACKS.iter() {
-        let ty = track_y[*n];
-        let xs: Vec<i32> = stub_spans.iter().filter(|s| s.3 == *n).map(|s| s.0).collect();
-        if xs.is_empty() {
-            return Err(format!("integrator: track {n} has no stub"));
-        }
-        let x1 = xs.iter().max().unwrap() + PAD / 2;
-        boxes.push((tech::METAL2, Rect::new(pin_x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)));
-        let pin = Rect::new(pin_x0, ty - TRACK_W / 2, pin_x0 + PITCH, ty + TRACK_W / 2);
-        boxes.push((tech::METAL2_PIN, pin));
-        let (lx, ly) = (pin_x0 + PITCH / 2, ty);
-        labels.push(Label { layer: tech::METAL2_PIN, text: n.to_string(), x: lx, y: ly });
-        labels.push(Label { layer: tech::METAL2_TEXT, text: n.to_string(), x: lx, y: ly });
+        draw_track("integrator", n, track_y[*n], Some(pin_x0), &stub_spans, &mut boxes, &mut labels)?;
     }
 
     // Cint from the left: MIM from x = left_zone, bottom at the ptap ring's bottom plus
     // the Metal5 enclosure, so the VSS plate reaches down over the NMOS row and G.
-    let side_w = (cint.param("w").unwrap() * 1000.0).round() as i32;
-    let side_l = (cint.param("l").unwrap() * 1000.0).round() as i32;
-    if side_w % tech::GRID != 0 || side_l % tech::GRID != 0 {
-        return Err("integrator: Cint side off the 5 nm grid".into());
-    }
-    let mim_x0 = left_zone;
-    let mim_y0 = ptap_outer.y0 + tech::M5_ENC_MIM;
-    let mim = Rect::new(mim_x0, mim_y0, mim_x0 + side_w, mim_y0 + side_l);
-    placements.push(Placement {
-        name: "Cint".into(),
-        pcell: "cmim".into(),
-        params: vec![
-            ("w".to_string(), format!("{}u", fmt_num(cint.param("w").unwrap()))),
-            ("l".to_string(), format!("{}u", fmt_num(cint.param("l").unwrap()))),
-        ],
-        x: mim.x0,
-        y: mim.y0,
-        expect: mim,
-        expect_m1: vec![],
-    });
+    let cint_at = cmim_placement("integrator", "Cint", cint, left_zone, ptap_outer.y0 + tech::M5_ENC_MIM)?;
+    let mim = cint_at.expect;
+    placements.push(cint_at);
     let plate = mim.grow(tech::M5_ENC_MIM);
-    // INT: the top plate widened to the left over a Metal5 island, TopVia1 down to it,
-    // and a stack down to the INT track.
-    let int_y = track_y["INT"];
-    if int_y - 700 < mim.y0 || int_y + 700 > mim.y1 {
-        return Err("integrator: the INT track is not under the MIM; cannot land the top plate".into());
-    }
-    let island_x1 = plate.x0 - tech::MN_SPACE_PLATE;
-    let island_w = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
-    let island = Rect::new(island_x1 - island_w, int_y - island_w / 2, island_x1, int_y + island_w / 2);
-    let (ix, iy) = ((island.x0 + island.x1) / 2, int_y);
-    let tv = Rect::centred(ix, iy, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE);
-    let tm1 = Rect::new(tv.x0 - tech::TM1_ENC_TOPVIA1, mim.y0 - 40, mim.x0 + 1000, mim.y1 + 40);
-    if tm1.x0 < 0 {
-        return Err("integrator: the left zone is too narrow for the INT landing".into());
-    }
-    boxes.push((tech::METAL5, island));
-    boxes.push((tech::TOPVIA1, tv));
-    boxes.push((tech::TOPMETAL1, tm1));
-    boxes.push((tech::VIA4, Rect::centred(ix, iy, tech::VIA_SIZE, tech::VIA_SIZE)));
-    via_stack(ix, iy, 2, 4, &mut boxes);
-
-    // VSS stacks, ptap ring to plate, clear of stubs
-    let ring_top_y = ptap_outer.y1 - RING_W / 2;
-    let mut vss_stacks = 0;
-    let mut x = ptap_outer.x0 + 1000;
-    while x < plate.x1.min(ptap_outer.x1) - 1000 && vss_stacks < 4 {
-        let pad = Rect::centred(x, ring_top_y, M2_PAD_LONG, PAD);
-        let free = stub_spans
-            .iter()
-            .all(|s| pad.clear_of(&Rect::new(s.0 - TRACK_W / 2, s.1 - PAD / 2, s.0 + TRACK_W / 2, s.2 + PAD / 2), tech::MN_SPACE));
-        let under_plate = x - 400 > plate.x0 && x + 400 < plate.x1 && ring_top_y - 400 > plate.y0 && ring_top_y + 400 < plate.y1;
-        if free && under_plate {
-            via_stack(x, ring_top_y, 1, 5, &mut boxes);
-            vss_stacks += 1;
-            x += 3000;
-        } else {
-            x += 100;
-        }
-    }
-    if vss_stacks < 2 {
-        return Err(format!("integrator: only {vss_stacks} VSS stacks to the Cint plate found room"));
-    }
+    let tm1 = land_top_plate("integrator", "INT", track_y["INT"], mim, mim.x0 + 1000, &mut boxes)?;
+    vss_stacks("integrator", &vss_stack_sites(ptap_outer, plate, &stub_spans), &mut boxes)?;
 
     // boundary on the grid
     let mut bb = ntap_outer.grow(tech::NW_ENC_NTIE + 60).union(&ptap_outer.grow(tech::PSD_ENC_PACT_PWELL));
     bb = bb.union(&plate).union(&tm1).union(&Rect::new(pin_x0, bb.y0, pin_x0 + 1, bb.y1));
-    for (_, r) in &boxes {
-        bb = bb.union(r);
-    }
-    let boundary = Rect::new(tech::snap(bb.x0 - 5), tech::snap(bb.y0 - 5), tech::snap_up(bb.x1), tech::snap_up(bb.y1));
-    // origin at the boundary's corner
-    let (dx, dy) = (-boundary.x0, -boundary.y0);
-    let boxes: Vec<(Layer, Rect)> = boxes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
-    let labels: Vec<Label> = labels.into_iter().map(|mut l| { l.x += dx; l.y += dy; l }).collect();
-    let placements: Vec<Placement> = placements
-        .into_iter()
-        .map(|mut p| {
-            p.x += dx;
-            p.y += dy;
-            p.expect = p.expect.shift(dx, dy);
-            p.expect_m1 = p.expect_m1.iter().map(|r| r.shift(dx, dy)).collect();
-            p
-        })
-        .collect();
-    let boundary = boundary.shift(dx, dy);
-    for (l, r) in &boxes {
-        if !r.on_grid() {
-            return Err(format!("integrator: shape {:?} on layer {}/{} is off the 5 nm grid", r, l.layer, l.datatype));
-        }
-    }
-    let mut boxes = boxes;
-    boxes.push((tech::PR_BOUNDARY, boundary));
     let mut ports: Vec<String> = TRACKS.iter().map(|s| s.to_string()).collect();
     ports.extend(["G", "VDD", "VSS"].iter().map(|s| s.to_string()));
-    Ok(LayoutPlan { cell: cell.name.clone(), placements, boxes, labels, boundary, ports })
+    finish_plan(&cell.name, bb, placements, boxes, labels, ports)
 }
 
 //---- GDS ---------------------------------------------------------------------

@@ -36,15 +36,16 @@ fn subckt(cell: &Cell, instances: &[(&str, &str, Vec<&str>)]) -> Result<String, 
     Ok(s)
 }
 
+/// A generated deck's opening: the title line, the ruled banner with the file's
+/// name and `summary`, and the generated-by line.
+pub fn deck_banner(title: &str, file: &str, summary: &str) -> String {
+    let rule = format!("*{}", "-".repeat(79));
+    format!("* {title}\n{rule}\n* {file}  {summary}\n{rule}\n{GENERATED}\n")
+}
+
 /// Title line `about`, then the ruled banner with the file name and `summary`.
 fn header(name: &str, about: &str, summary: &str) -> String {
-    let rule = format!("*{}", "-".repeat(79));
-    let mut s = String::new();
-    let _ = writeln!(s, "* {name}: {about}");
-    let _ = writeln!(s, "{rule}");
-    let _ = writeln!(s, "* {name}.spice  {summary}");
-    let _ = writeln!(s, "{rule}");
-    let _ = writeln!(s, "{GENERATED}");
+    let mut s = deck_banner(&format!("{name}: {about}"), &format!("{name}.spice"), summary);
     let _ = writeln!(s, "* Devices: the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim only.");
     s
 }

@@ -163,6 +163,9 @@ pub fn noise_totals(it: &Integrator, sv: &Servo) -> Vec<(String, f64, f64)> {
 
 //---- MIM area ----------------------------------------------------------------
 
+/// Chold is drawn as 2 x 2 unit cap_cmims.
+pub const CHOLD_UNITS: f64 = 4.0;
+
 /// Side of a square cap_cmim of C fF: Ca s^2 + 4 Cp s = C.
 pub fn mim_side_um(c_ff: f64, ca: f64, cp: f64) -> f64 {
     let s = (-4.0 * cp + (16.0 * cp * cp + 4.0 * ca * c_ff).sqrt()) / (2.0 * ca);
@@ -173,8 +176,8 @@ pub fn mim_side_um(c_ff: f64, ca: f64, cp: f64) -> f64 {
 /// before any view is written.
 pub fn check_mim(spec: &Spec, ca: f64, cp: f64) -> Result<(f64, f64), String> {
     let si = mim_side_um(spec.integrator.cint_pf * 1000.0, ca, cp);
-    let sh = mim_side_um(spec.sampler.chold_pf * 1000.0, ca, cp);
-    let area = si * si + sh * sh;
+    let sh = mim_side_um(spec.sampler.chold_pf * 1000.0 / CHOLD_UNITS, ca, cp);
+    let area = si * si + CHOLD_UNITS * sh * sh;
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
     if area > pitch2 {
         return Err(format!(
@@ -190,10 +193,15 @@ pub fn check_mim(spec: &Spec, ca: f64, cp: f64) -> Result<(f64, f64), String> {
 
 pub fn mim_table(spec: &Spec, si: f64, sh: f64) -> Printed {
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
-    let mut p = Printed::new("MIM area against the pitch", &format!("pitch {} um; square cap_cmim of each capacitor", fmt_num(spec.pixel.pitch_um)), &["capacitor", "pF", "side um", "area um^2", "of pitch^2 %"]);
-    p.nums("Cint", &[spec.integrator.cint_pf, si, si * si, si * si / pitch2 * 100.0]);
-    p.nums("Chold", &[spec.sampler.chold_pf, sh, sh * sh, sh * sh / pitch2 * 100.0]);
-    p.nums("both", &[spec.integrator.cint_pf + spec.sampler.chold_pf, f64::NAN, si * si + sh * sh, (si * si + sh * sh) / pitch2 * 100.0]);
+    let mut p = Printed::new(
+        "MIM area against the pitch",
+        &format!("pitch {} um; Cint one square cap_cmim, Chold {} square units", fmt_num(spec.pixel.pitch_um), fmt_num(CHOLD_UNITS)),
+        &["capacitor", "pF", "units", "side um", "area um^2", "of pitch^2 %"],
+    );
+    let (ai, ah) = (si * si, CHOLD_UNITS * sh * sh);
+    p.nums("Cint", &[spec.integrator.cint_pf, 1.0, si, ai, ai / pitch2 * 100.0]);
+    p.nums("Chold", &[spec.sampler.chold_pf, CHOLD_UNITS, sh, ah, ah / pitch2 * 100.0]);
+    p.nums("both", &[spec.integrator.cint_pf + spec.sampler.chold_pf, 1.0 + CHOLD_UNITS, f64::NAN, ai + ah, (ai + ah) / pitch2 * 100.0]);
     p
 }
 

@@ -35,16 +35,17 @@ fn switch<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], ng: f64, sw: &Switc
     Mos { name, kind, nets, finger_um: sw.narrow_um, ng, l_um: SWITCH_L_UM, ng_from: why.to_string(), l_from: "least L of the tables; switches are drawn short".to_string() }
 }
 
-fn mim(t: &mut Tracer, devices: &mut Vec<Device>, name: &str, nets: [&str; 2], side: f64, pf_key: &str) {
-    let eq = format!("square cap_cmim of {pf_key}: Ca s^2 + 4 Cp s = C, on the 5 nm grid");
+fn mim(t: &mut Tracer, devices: &mut Vec<Device>, name: &str, nets: [&str; 2], side: f64, units: f64, pf_key: &str) {
+    let eq = format!("square cap_cmim unit of {pf_key} / m: Ca s^2 + 4 Cp s = C / m, on the 5 nm grid");
     t.add(&format!("{name}.w"), side, "um", &eq, &[]);
     t.add(&format!("{name}.l"), side, "um", &eq, &[]);
-    t.add(&format!("{name}.m"), 1.0, "", "one unit (the unit array comes with the pixel's layout)", &[]);
+    let m_from = if units > 1.0 { "unit cap_cmims in an array" } else { "one cap_cmim (a unit array comes with the pixel's layout)" };
+    t.add(&format!("{name}.m"), units, "", m_from, &[]);
     devices.push(Device {
         name: name.to_string(),
         model: MODEL_CMIM.to_string(),
         nets: nets.iter().map(|s| s.to_string()).collect(),
-        params: vec![("w".into(), side), ("l".into(), side), ("m".into(), 1.0)],
+        params: vec![("w".into(), side), ("l".into(), side), ("m".into(), units)],
     });
 }
 
@@ -68,7 +69,7 @@ pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes,
     draw(t, &mut d, switch("SBP", Kind::P, ["VRST", "PHBN", "D", "VDD"], sw.sb, sw, b));
     draw(t, &mut d, switch("SRN", Kind::N, ["VRST", "PHR", "INT", "VSS"], sw.sr, sw, r));
     draw(t, &mut d, switch("SRP", Kind::P, ["VRST", "PHRN", "INT", "VDD"], sw.sr, sw, r));
-    mim(t, &mut d, "Cint", ["INT", "VSS"], cint_side, "integrator.cint_pf");
+    mim(t, &mut d, "Cint", ["INT", "VSS"], cint_side, 1.0, "integrator.cint_pf");
     cell("integrator", &INTEGRATOR_PORTS, d)
 }
 
@@ -77,7 +78,7 @@ pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, chold_side: f64) -> 
     let ss = "least fingers with Ron (Cint series Chold) <= t_track / ln(1000) / 1.2 at every judged corner";
     draw(t, &mut d, switch("SSN", Kind::N, ["HOLD", "PHS", "INT", "VSS"], sw.ss, sw, ss));
     draw(t, &mut d, switch("SSP", Kind::P, ["HOLD", "PHSN", "INT", "VDD"], sw.ss, sw, ss));
-    mim(t, &mut d, "Chold", ["HOLD", "VSS"], chold_side, "sampler.chold_pf");
+    mim(t, &mut d, "Chold", ["HOLD", "VSS"], chold_side, super::budget::CHOLD_UNITS, "sampler.chold_pf");
     draw(t, &mut d, mos("MF", Kind::P, ["X", "HOLD", "OUT", "OUT"], &fvf.mf, "I / (ID/W at sampler.gm_id_follower_per_v), whole fingers", "spec sampler.follower_l_um"));
     draw(t, &mut d, mos("MS", Kind::P, ["OUT", "X", "VDD", "VDD"], &fvf.ms, "I / (ID/W at sampler.gm_id_shunt_per_v), whole fingers", "spec sampler.shunt_l_um"));
     draw(t, &mut d, switch("MG", Kind::N, ["X", "EN", "Y", "VSS"], sw.mg, sw, "least: in series with the sink, it drops I(FVF) Ron of a few mV"));

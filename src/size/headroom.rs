@@ -139,6 +139,15 @@ fn replica_v_rst(spec: &Spec, ct: &super::tables::CornerTables, diode: &Drawn, u
     Ok(v)
 }
 
+/// The figures a testbench needs: the biasgen's unit current and the held
+/// output's greatest excursion from V_rst over the judged corners.
+pub fn trace(t: &mut super::trace::Tracer, h: &Headroom, units: &Units) {
+    t.add("biasgen.i_u_ua", units.i_ua, "uA", "I(MB) / k, the current of every biasgen unit", &[]);
+    let judged = h.corners.iter().filter(|c| super::tables::JUDGED_CORNERS.contains(&c.corner.as_str()));
+    let span = judged.map(|c| c.residual.abs() + c.swing + c.offset).fold(0.0, f64::max);
+    t.add("headroom.hold_span_v", span, "V", "greatest |residual| + swing + 3 sigma of the servo's offset over the judged corners: the held output's excursion from V_rst", &[]);
+}
+
 pub fn table(h: &Headroom, spec: &Spec) -> Printed {
     let mut p = Printed::new(
         "Headroom per corner (V; reviews D2 and D6)",

@@ -6,6 +6,7 @@ mod biasgen;
 mod budget;
 mod build;
 mod cells;
+pub mod fvf_rival;
 mod headroom;
 mod integrator;
 mod lookup;
@@ -95,13 +96,13 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
         sink: units.nmos,
         m2,
         c_int_f: cap(sides.0) + spec.integrator.c_int_wiring_ff * 1e-15,
-        c_hold_f: cap(sides.1),
+        c_hold_f: budget::CHOLD_UNITS * cap(sides.1),
         t_int_s: timing.t_int_ns * 1e-9,
         t_frame_s: timing.t_frame_ns * 1e-9,
         f_filter_hz: with_margin(spec.limits.band_low_hz),
     };
     t.add("Cint.c_ff", cap(sides.0) * 1e15, "fF", "C = Ca s^2 + Cp 4 s", &[("s", sides.0, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")]);
-    t.add("Chold.c_ff", cap(sides.1) * 1e15, "fF", "C = Ca s^2 + Cp 4 s", &[("s", sides.1, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")]);
+    t.add("Chold.c_ff", budget::CHOLD_UNITS * cap(sides.1) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s)", &[("m", budget::CHOLD_UNITS, ""), ("s", sides.1, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")]);
     let it = integrator::search(spec, tables, mm, &fx)?;
     integrator::trace(t, spec, tables, &fx, &it);
     t.table(m1_type(spec, tables, &it)?);
@@ -116,6 +117,7 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
     let md = biasgen::size_md(spec, tables)?;
     let head = headroom::size(spec, tables, &it, &fvf, &sv, &md, &units)?;
     bias_traces(t, spec, tables, &units, &it, &md, &m2, &head)?;
+    headroom::trace(t, &head, &units);
     t.table(headroom::table(&head, spec));
     t.table(sampler::range_table(&fvf, spec));
     t.table(servo::table(&sv, spec));
@@ -308,7 +310,7 @@ fn margins(t: &mut Tracer, spec: &Spec, s: &Sized, greatest_i: f64, st: &budget:
     let (c_f, w_f) = greatest(&f_low).ok_or("band_low: no f_low figure, or one that is not a number")?;
     let (c_v, w_v) = least(&vds).ok_or("m1_sat: no VDS figure, or one that is not a number")?;
     let (si, sh) = s.sides;
-    let mim_area = si * si + sh * sh;
+    let mim_area = si * si + budget::CHOLD_UNITS * sh * sh;
     let l = &spec.limits;
     let rows: Vec<Margin> = vec![
         ("1 supply current".into(), greatest_i, "uA".into(), "ff_45 greatest".into(), spec.pixel.i_max_ua, upper(greatest_i, spec.pixel.i_max_ua)),

@@ -17,7 +17,8 @@ pub struct FvfCorner {
     pub vsg_f: f64,
     pub vsg_s: f64,
     pub vdsat_sink: f64,
-    /// HOLD range: Mf saturated above lo, Ms with 4 kT/q of VSD below hi
+    /// HOLD range where the gain stays at 0.95: Mf kT/q past its saturation above
+    /// lo, Ms with 2 kT/q of VSD below hi
     pub lo: f64,
     pub hi: f64,
     /// Ms's gate, which the sink must stay saturated under
@@ -144,8 +145,8 @@ fn at_corner(spec: &Spec, ct: &CornerTables, d: (&Drawn, &Drawn, &Drawn), i_u: f
         vsg_f: r.of.vgs(),
         vsg_s: r.os.vgs(),
         vdsat_sink: vdsat(&r.ok, ct.ut()),
-        lo: vdd - r.os.vgs() - r.of.vgs() + vdsat_f,
-        hi: vdd - 4.0 * ct.ut() - r.of.vgs(),
+        lo: vdd - r.os.vgs() - r.of.vgs() + vdsat_f + ct.ut(),
+        hi: vdd - 2.0 * ct.ut() - r.of.vgs(),
         vx: vdd - r.os.vgs(),
         i_ua: r.i_ua,
         tau_ns: r.tau * 1e9,
@@ -241,7 +242,7 @@ pub fn range_table(fvf: &Fvf, spec: &Spec) -> Printed {
     let mut p = Printed::new(
         "FVF linear range per corner (HOLD, V; review D6)",
         &format!(
-            "lo = VDD - VSG(Ms) - VSG(Mf) + Vdsat(Mf) keeps Mf saturated; hi = VDD - 4 kT/q - VSG(Mf) leaves Ms the least VSD to source the line (the loop keeps the gain while Ms is in triode); common to the judged corners {} V to {} V; the sink's current per corner from the VBF mirror ({} fingers at L = {} um); tau into {} pF at the nominal and the least current; the overshoot of a step slews down at the least sink current; the sink's margin is V(X) - Vdsat(MK)",
+            "lo = VDD - VSG(Ms) - VSG(Mf) + Vdsat(Mf) + kT/q keeps Mf saturated; hi = VDD - 2 kT/q - VSG(Mf) leaves Ms the least VSD to source the line (the loop keeps the gain while Ms is in triode); both edges from DC sweeps of the FVF, where the gain of 0.95 lies 13 mV to 26 mV above Mf's Vdsat and 1.3 to 1.4 kT/q below VDD - VSG(Mf); common to the judged corners {} V to {} V; the sink's current per corner from the VBF mirror ({} fingers at L = {} um); tau into {} pF at the nominal and the least current; the overshoot of a step slews down at the least sink current; the sink's margin is V(X) - Vdsat(MK)",
             fmt_sig(lo, 4),
             fmt_sig(hi, 4),
             fmt_num(fvf.sink.ng),
@@ -258,13 +259,38 @@ pub fn range_table(fvf: &Fvf, spec: &Spec) -> Printed {
 
 /// The common range of the judged corners: the greatest lo and the least hi.
 pub fn common_range(fvf: &Fvf) -> (f64, f64) {
-    let judged = fvf.corners.iter().filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str()));
-    judged.fold((f64::NEG_INFINITY, f64::INFINITY), |(lo, hi), a| (lo.max(a.lo), hi.min(a.hi)))
+    common(&fvf.corners)
+}
+
+/// The greatest lo and the least hi of the judged corners; a figure that is not
+/// a number gives NaN, never a range.
+fn common(corners: &[FvfCorner]) -> (f64, f64) {
+    let judged: Vec<&FvfCorner> = corners.iter().filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str())).collect();
+    let los: Vec<(&str, f64)> = judged.iter().map(|a| (a.corner.as_str(), a.lo)).collect();
+    let his: Vec<(&str, f64)> = judged.iter().map(|a| (a.corner.as_str(), a.hi)).collect();
+    let lo = super::tables::greatest(&los).map(|x| x.1).unwrap_or(f64::NAN);
+    let hi = super::tables::least(&his).map(|x| x.1).unwrap_or(f64::NAN);
+    (lo, hi)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn corner(name: &str, lo: f64, hi: f64) -> FvfCorner {
+        FvfCorner { corner: name.into(), vsg_f: 0.4, vsg_s: 0.4, vdsat_sink: 0.1, lo, hi, vx: 0.7, i_ua: 1.0, tau_ns: 10.0, tau_least_ns: 11.0, overshoot: 0.0, slew_least_ns: 0.0 }
+    }
+
+    #[test]
+    fn common_range_in_both_orders() {
+        let (a, b) = (corner("ss_45", 0.35, 0.62), corner("ff_27", 0.57, 0.72));
+        assert_eq!(common(&[a.clone(), b.clone()]), (0.57, 0.62));
+        assert_eq!(common(&[b.clone(), a.clone()]), (0.57, 0.62));
+        // a table corner that is not judged is left out either way
+        let c = corner("sf_27", 0.9, 0.1);
+        assert_eq!(common(&[c.clone(), a.clone(), b.clone()]), (0.57, 0.62));
+        assert!(common(&[corner("tt_27", f64::NAN, 0.7), a]).0.is_nan());
+    }
 
     #[test]
     fn tau_of_a_plain_follower() {

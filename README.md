@@ -51,8 +51,9 @@ listed below.
 | `lookup DEVICE CORNER --l L --gm-id X [--vds V] [--vsb V]` | one table | one line of ID/W, VGS, gm/gds and fT |
 | `plot-tables` | the tt_27 tables | doc/plots/*.svg (committed, `make plots`) |
 | `size [--spec FILE]` | the spec, the tables, the Pelgrom fit, the kit's MIM coefficients | build/sizes.toml, the printed trace and the printed budget tables ("ibapixelsizer: pixel sizer") |
-| `emit-netlists` | build/sizes.toml | cells/integrator.spice, sampler.spice, servo.spice, pixel.spice, biasgen.spice and benches/phases.sp (committed) |
-| `emit-layout` | build/sizes.toml | build/layout/integrator_place.py and build/gds/integrator.gds (never committed) |
+| `emit-netlists` | build/sizes.toml | cells/integrator.spice, sampler.spice, servo.spice, pixel.spice, biasgen.spice, benches/phases.sp and benches/settle.sp (committed) |
+| `measure-settle [--dir D]` | a settle testbench run's waveforms (default $SIGNOFF_DIR) | settle.t_settle_ns and the drift of the held value, as signoff figures; `signoff run` calls it after each settle run |
+| `emit-layout` | build/sizes.toml | build/layout/CELL_place.py and build/gds/CELL.gds for the integrator and the sampler (never committed) |
 | `check-trace --netlist FILE ...` | build/sizes.toml and netlists | fails on an emitted size with no trace entry of its value |
 | `check-sizes [-j N]` | build/sizes.toml, the kit's models | one ngspice operating point per MOS sized by look-up, at its printed VGS, VDS and VSB; fails with "misses ngspice" where ID or gm falls outside 0.95 to 1.05 of the sizer's prediction |
 

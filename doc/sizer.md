@@ -21,7 +21,7 @@ The table below lists how each device is sized.
 | integrator | SR | least fingers with Ron at most T_reset / (ln(1000) C_INT) / 1.2 |
 | integrator | Cint | one square cap_cmim of integrator.cint_pf |
 | sampler | SS | least fingers with Ron at most t_track / (ln(1000) C_series) / 1.2 |
-| sampler | Chold | one square cap_cmim of sampler.chold_pf |
+| sampler | Chold | four square unit cap_cmims of sampler.chold_pf, a 2 x 2 array |
 | sampler | MF, MS | fingers for the spec's gm/ID of the follower and the shunt |
 | sampler | MK | fingers of the biasgen's VBF diode and their L, the least footprint whose settling meets rows 4 and 5 with margin at every judged corner with the least reference current |
 | sampler | SM | least fingers with Ron C_L at most a tenth of the settling budget's tau |
@@ -30,7 +30,7 @@ The table below lists how each device is sized.
 | pixel | FA/FB pairs, CF | least-footprint filter with its corner under limits.band_low_hz / 1.2 |
 | biasgen | NMOS unit (MNIB, MNREF) | least footprint whose sigma(I)/I is under half of row 3's budget |
 | biasgen | M2R, MD | M2's copy, and the diode nearest sizing.m1_vds_v at I(M1) |
-| biasgen | MRV, MNR | the V_rst diode's L and current with the greatest least headroom margin at all ten table corners |
+| biasgen | MRV, MNR | the V_rst diode's L and the least current whose least headroom margin at all ten table corners is within a tenth of the greatest |
 | biasgen | MPRE | least fingers whose Ron C_L erases the line within t_precharge to 1.1 times the crosstalk limit in dB |
 
 Every size is a trace entry with its equation or look-up and its inputs, and
@@ -71,10 +71,14 @@ in moves with the PMOS threshold (the FVF's range and the servo's input range),
 and one PMOS VSG follows it. A replica of both FVF devices in series was tried
 first; it moves twice as far as the window and misses at ss_27 and ff_45.
 
-The FVF's range is taken from lo = VDD − VSG(Ms) − VSG(Mf) + Vdsat(Mf), where
-Mf leaves saturation, to hi = VDD − 4 kT/q − VSG(Mf), where Ms has the least VSD
-left to source the line. The settle testbench's gain at both step ends is the
-judge of this range.
+The FVF's range, where its gain stays at 0.95, is taken from
+lo = VDD − VSG(Ms) − VSG(Mf) + Vdsat(Mf) + kT/q to hi = VDD − 2 kT/q − VSG(Mf).
+DC sweeps of the drawn FVF ("ibapixelsizer: FVF choice", section 4) place the
+gain of 0.95 13 mV to 26 mV past Mf's Vdsat and 1.3 to 1.4 kT/q below
+VDD − VSG(Mf), so both edges lie inside the simulated range. An edge at Vdsat
+alone left the held output's low end at ff_45 where the settle testbench read
+a gain of 0.9465. The settle testbench's gain at both step ends is the judge of
+this range.
 
 ## 3. Output
 `ibapixelsizer size` prints the trace and then these tables, each once: the
@@ -102,10 +106,10 @@ sizer's landing).
 
 | row | predicted | worst corner | limit | margin |
 |-----|-----------|--------------|-------|--------|
-| 1 supply current | 2.21 µA | ff_45, greatest reference | 3 µA | 36% |
+| 1 supply current | 2.028 µA | ff_45, greatest reference | 3 µA | 48% |
 | 2 noise, AP band | 7.474 µVrms | ss_45 | 9 µVrms | 20% |
 | 3 gain spread | 2.356% | ff_27 | 3% | 27% |
-| 5 settling | 720.6 ns | ss_45, least reference | 1000 ns | 39% |
+| 5 settling | 718.4 ns | ss_45, least reference | 1000 ns | 39% |
 | band_low | 0.7394 Hz | ff_45 | 1 Hz | 35% |
 | m1_sat | 0.2664 V | ff_45 | 0.1 V | 166% |
 | LFP noise (stretch) | 10.15 µVrms | ss_45 | 12 µVrms | 18% |
@@ -130,12 +134,19 @@ against a second simulation at tt_27 (run: `cargo test --test second_calc --
 | FVF's tau into 1 pF | 13.20 ns | 9.21 ns (5 mV step, transient) | 1.434 |
 | timing table edges | every edge | PULSE crossings of benches/phases.sp | within 0.1 ns |
 
+The settle testbench runs on the extracted sampler at the six judged corners
+(run: `signoff run signoff/pixel.toml`). It reads 273 ns to 288 ns of settling,
+where the sizer predicts 532.1 ns to 718.4 ns, because its small-signal overshoot
+on the full step from VSS is pessimistic. The FVF's gain at both ends of the
+held range is at least 0.97 (ff_45).
+
 ## 5. Limits of the predictions
 - The band noise integrates S = S_w + K/f fitted through the densities at 10 Hz
   and 1 kHz, both mostly flicker, so the white floor is poorly set.
 - The FVF's tau reads 43% long against the transient, and its overshoot on a
-  full step from VSS is the small-signal fraction, which the settle testbench
-  must confirm. The kT/C of Chold is taken as kT/Chold.
+  full step from VSS is the small-signal fraction, which makes the predicted
+  settling about 2.5 times the settle testbench's and the FVF's current larger
+  than the rows need. The kT/C of Chold is taken as kT/Chold.
 - The current budget scales every bias with the chip's reference and leaves
   out the systematic errors of the mirrors other than the FVF's sink.
 - V_rst's output resistance and the kick of a pixel's reset on it are not
