@@ -391,3 +391,9 @@ crate downloads and builds included.
    * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, sizer issue (taskset -c 0,1)
      - 2
      - DRC 9 s, LVS 1 s, extraction 1 s, the two faults 38 s
+   * - ``.ci/run``, sampler issue (taskset -c 0,1)
+     - 2
+     - 333 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, sampler issue (taskset -c 0,1), integrator and sampler
+     - 2
+     - DRC 21 s, LVS 1 s, extraction 1 s, the two faults 37 s, the settle testbench at six corners in the spec group
