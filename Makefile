@@ -24,7 +24,7 @@ BENCH_DIR := build/spec/benches
 endif
 CELLS     := integrator sampler servo pixel biasgen
 
-.PHONY: all bin tables pelgrom plots views size netlists layout check-trace check-sizes test signoff clean
+.PHONY: all bin tables pelgrom plots picture views size netlists layout check-trace check-sizes check-layout-rules test signoff clean
 
 all: views
 
@@ -42,6 +42,10 @@ pelgrom: bin
 
 plots: bin
 	$(BIN) plot-tables --tables data/gmid --out doc/plots
+
+# the pixel's layout in the kit's colours, for the documents
+picture: layout
+	$(or $(PYTHON_EXE),python3) doc/scripts/render_layout.py $(BUILD_DIR)/gds/pixel.gds pixel doc/pictures/pixel_layout.png 400
 
 #---- views --------------------------------------------------------------------
 
@@ -63,6 +67,9 @@ check-trace: netlists
 
 check-sizes: size
 	$(BIN) check-sizes --sizes $(BUILD_DIR)/sizes.toml --runs $(BUILD_DIR)/runs/check-sizes -j 2
+
+check-layout-rules: layout
+	$(or $(PYTHON_EXE),python3) rules/pixel_rules.py $(BUILD_DIR)/gds/pixel.gds pixel
 
 test: bin
 	$(CARGO) test --locked -- --test-threads=2

@@ -211,10 +211,11 @@ check or figure is weakened but a binding row still guards the pixel, and
      - The five faults head the plan's fault table, each with the row or check
        that must catch it. A survivor stays listed with its figure.
      - each fault's entry in signoff/pixel.toml, added with its part
-     - Listed. The nine faults of the plan that are not built are pending rows
-       (ibapix:fault:*). The faults trace_entry_dropped and tables_swapped are
-       built and caught (run: ``signoff run signoff/pixel.toml``, group
-       faults).
+     - Listed. The seven faults of the plan that are not built are pending
+       rows (ibapix:fault:*). The faults trace_entry_dropped, tables_swapped,
+       g_shield_removed and guard_ring_removed are built and caught (run:
+       ``signoff run signoff/pixel.toml``, group faults); the last two run the
+       layout rule script on the pixel.
    * - R3-2
      - The trnoise check of sampled kT/C noise had been dropped from the plan.
      - medium

@@ -210,9 +210,9 @@ fn is_committed_cells(dir: &Path) -> bool {
 
 /// Place a cell's devices with the kit's PCells, then route it with gds21 into
 /// build/gds/CELL.gds.
-fn emit_layout(cell: &ibapixelsizer::size::Cell, kit: &str, build: &Path) -> Result<(), String> {
-    let name = &cell.name;
-    let plan = layout::plan_cell(cell)?;
+fn emit_layout(cell: &ibapixelsizer::size::Cell, sizes: &ibapixelsizer::size::Sizes, build: &Path) -> Result<(), String> {
+    let (name, kit) = (&cell.name, &sizes.kit);
+    let plan = layout::plan_cell(cell, sizes)?;
     let dir = build.join("layout");
     let script_name = format!("{name}_place.py");
     let script = dir.join(&script_name);
@@ -314,7 +314,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let sz = load_sizes(&sizes)?;
             for name in layout::LAYOUT_CELLS {
                 let cell = sz.cell(name).ok_or_else(|| format!("sizes: no cell {name}"))?;
-                emit_layout(cell, &sz.kit, &build)?;
+                emit_layout(cell, &sz, &build)?;
             }
         }
         Cmd::Characterise { device, corner, jobs, out, runs, grid } => {

@@ -159,14 +159,14 @@ fn the_trace_prints_four_significant_digits_in_aligned_columns() {
         assert_ne!(r.as_bytes()[end - 1], b' ', "misaligned row: {r}");
     }
 
-    // Cint.c_ff is 700.05175 fF; the pseudo-resistor's current is far under
-    // 1e-3 uA, so it prints with an exponent
+    // Cint.c_ff is 700.1722 fF (28 units of 25.00615 fF); the pseudo-resistor's
+    // current is far under 1e-3 uA, so it prints with an exponent
     let value = |key: &str| {
         let r = rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap_or_else(|| panic!("{key} is not printed"));
         r[..end].split_whitespace().last().unwrap().to_string()
     };
-    assert_eq!(value("Cint.c_ff"), "700.1");
-    assert_eq!(value("Cint.w"), "21.55");
+    assert_eq!(value("Cint.c_ff"), "700.2");
+    assert_eq!(value("Cint.w"), "4.03");
     let id = sizes.trace_entry("RA1.id_ua").unwrap().value;
     let printed = value("RA1.id_ua");
     let (mantissa, exponent) = printed.split_once('e').unwrap_or_else(|| panic!("{printed} has no exponent"));

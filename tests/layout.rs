@@ -22,7 +22,7 @@ fn placed_cell(name: &str, cell: &str) -> (layout::LayoutPlan, GdsLibrary, std::
     ok(&run(&["size", "--out", p(&sizes)]));
     ok(&run(&["emit-layout", "--sizes", p(&sizes), "--build", p(&dir)]));
     let s = Sizes::from_toml(&std::fs::read_to_string(&sizes).unwrap(), "sizes").unwrap();
-    let plan = layout::plan_cell(s.cell(cell).unwrap()).unwrap();
+    let plan = layout::plan_cell(s.cell(cell).unwrap(), &s).unwrap();
     let lib = GdsLibrary::load(dir.join(format!("layout/{cell}_devices.gds"))).unwrap();
     (plan, lib, dir)
 }
@@ -31,9 +31,16 @@ fn placed_cell(name: &str, cell: &str) -> (layout::LayoutPlan, GdsLibrary, std::
 
 #[test]
 fn placed_devices_match_the_plan() {
-    let (plan, lib, _) = placed("lay_ok");
+    let (plan, lib, dir) = placed("lay_ok");
     layout::check_placed(&plan, &lib).unwrap();
-    assert_eq!(plan.placements.len(), 10);
+
+    // each MOS once, Cint as its m units
+    let s = Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
+    let cell = s.cell("integrator").unwrap();
+    let mos = cell.devices.iter().filter(|d| d.is_mos()).count();
+    let m = cell.devices.iter().find(|d| d.name == "Cint").unwrap().param("m").unwrap() as usize;
+    let units = plan.placements.iter().filter(|p| p.pcell == "cmim").count();
+    assert_eq!((plan.placements.len() - units, units), (mos, m));
 
     // shapes inside the boundary
     for (_, r) in &plan.boxes {
@@ -76,6 +83,89 @@ fn the_sampler_is_placed_as_planned_with_every_port_pinned() {
     // shapes inside the boundary
     for (_, r) in &plan.boxes {
         assert!(r.x0 >= plan.boundary.x0 && r.x1 <= plan.boundary.x1 && r.y0 >= plan.boundary.y0 && r.y1 <= plan.boundary.y1);
+    }
+}
+
+#[test]
+fn the_biasgen_plan_pins_every_port_and_centres_the_mirror() {
+    let sizes = sized_default();
+    let cell = sizes.cell("biasgen").unwrap();
+    let plan = layout::plan_cell(cell, &sizes).unwrap();
+
+    // one pin label on metal per port
+    let pin_layers = [tech::METAL1_PIN, tech::METAL2_PIN, tech::METAL3_PIN];
+    let mut pinned: Vec<&str> = plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
+    pinned.sort();
+    let mut want: Vec<&str> = cell.ports.iter().map(|s| s.as_str()).collect();
+    want.sort();
+    assert_eq!(pinned, want);
+
+    // shapes inside the boundary
+    let b = plan.boundary;
+    for (_, r) in &plan.boxes {
+        assert!(r.x0 >= b.x0 && r.x1 <= b.x1 && r.y0 >= b.y0 && r.y1 <= b.y1, "{r:?} outside {b:?}");
+    }
+
+    // each mirror device's fingers share the array's centre
+    let mirror: Vec<_> = cell.devices.iter().filter(|d| d.nets[1] == "VBN").collect();
+    let centre = |prefixes: &[String]| {
+        let at: Vec<_> = plan.placements.iter().filter(|p| prefixes.iter().any(|f| p.name.starts_with(f.as_str()))).collect();
+        let n = at.len() as f64;
+        (at.len(), at.iter().map(|p| p.x as f64).sum::<f64>() / n, at.iter().map(|p| p.y as f64).sum::<f64>() / n)
+    };
+    let all: Vec<String> = mirror.iter().map(|d| format!("{}_", d.name)).collect();
+    let (_, cx, cy) = centre(&all);
+    for d in &mirror {
+        let (n, x, y) = centre(&[format!("{}_", d.name)]);
+        assert_eq!(n as f64, d.param("ng").unwrap(), "{} fingers", d.name);
+        assert!((x - cx).abs() < 1.0 && (y - cy).abs() < 1.0, "{} centred at ({x}, {y}), the array at ({cx}, {cy})", d.name);
+    }
+    assert!(plan.placements.iter().any(|p| p.name.starts_with("DUMMY")));
+}
+
+#[test]
+fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
+    let (plan, lib, dir) = placed_cell("lay_pixel", "pixel");
+    layout::check_placed(&plan, &lib).unwrap();
+
+    // one pin label on metal per port, and G's on the pad
+    let pin_layers = [tech::METAL1_PIN, tech::METAL2_PIN, tech::METAL3_PIN];
+    let mut pinned: Vec<&str> = plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
+    pinned.sort();
+    let mut want = ibapixelsizer::size::PIXEL_PORTS.to_vec();
+    want.sort();
+    assert_eq!(pinned, want);
+    assert!(plan.labels.iter().any(|l| l.text == "G" && l.layer.layer == 134), "no G label on the TopMetal2 pad");
+
+    // shapes inside the boundary
+    let b = plan.boundary;
+    for (_, r) in &plan.boxes {
+        assert!(r.x0 >= b.x0 && r.x1 <= b.x1 && r.y0 >= b.y0 && r.y1 <= b.y1, "{r:?} outside {b:?}");
+    }
+
+    // each MOS inside ring sides of Activ on all four sides, p+ round the NMOS
+    let sides: Vec<layout::Rect> = plan.boxes.iter().filter(|(l, _)| *l == tech::ACTIV).map(|(_, r)| *r).collect();
+    let psd: Vec<layout::Rect> = plan.boxes.iter().filter(|(l, _)| *l == tech::PSD).map(|(_, r)| *r).collect();
+    for p in plan.placements.iter().filter(|p| p.pcell != "cmim") {
+        let a = p.expect;
+        let below = sides.iter().filter(|s| s.y1 <= a.y0 && s.x0 <= a.x0 && s.x1 >= a.x1).max_by_key(|s| s.y1);
+        let above = sides.iter().filter(|s| s.y0 >= a.y1 && s.x0 <= a.x0 && s.x1 >= a.x1).min_by_key(|s| s.y0);
+        let left = sides.iter().filter(|s| s.x1 <= a.x0 && s.y0 <= a.y0 && s.y1 >= a.y1).max_by_key(|s| s.x1);
+        let right = sides.iter().filter(|s| s.x0 >= a.x1 && s.y0 <= a.y0 && s.y1 >= a.y1).min_by_key(|s| s.x0);
+        let (Some(below), Some(_), Some(_), Some(_)) = (below, above, left, right) else {
+            panic!("{} at {a:?} is not closed in a ring", p.name);
+        };
+        let ptap = psd.iter().any(|s| *s == below.grow(tech::PSD_ENC_PACT_PWELL));
+        assert_eq!(ptap, p.pcell == "nmos", "{} sits in the wrong kind of ring", p.name);
+    }
+
+    // Cint and Chold as units of one array, M1 and the mirror with dummies
+    let s = Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
+    let m = |cell: &str, dev: &str| s.cell(cell).unwrap().devices.iter().find(|d| d.name == dev).unwrap().param("m").unwrap() as usize;
+    let units = plan.placements.iter().filter(|p| p.pcell == "cmim").count();
+    assert_eq!(units, m("integrator", "Cint") + m("sampler", "Chold"));
+    for name in ["XI.M1_dummy_left", "XI.M1_dummy_right", "XI.MB_1_dummy_lower_left", "XI.MB_1_dummy_upper_right"] {
+        assert!(plan.placements.iter().any(|p| p.name == name), "no {name}");
     }
 }
 

@@ -107,17 +107,17 @@ fn close(a: f64, b: f64, rel: f64) -> bool {
 #[test]
 fn cint_and_chold_sides_against_hand_calculation() {
     // Ca = 1.5 fF/um^2, Cp = 0.04 fF/um (cmim_caspec, cmim_cpspec)
-    // Cint   1.5 s^2 + 0.16 s - 700 = 0  ->  s = 21.549 um, 21.55 on the grid
-    //        C = 1.5 * 21.55^2 + 0.16 * 21.55 = 696.60 + 3.45 = 700.05 fF
-    // Chold  four units of 25 fF: 1.5 s^2 + 0.16 s - 25 = 0  ->  s = 4.0295 um, 4.03
-    //        on the grid; C = 4 (1.5 * 4.03^2 + 0.16 * 4.03) = 4 (24.361 + 0.645) = 100.02 fF
-    // C_INT  700.05 + 46 fF of wiring = 746.05 fF
+    // unit   a quarter of Chold: 1.5 s^2 + 0.16 s - 25 = 0  ->  s = 4.0295 um,
+    //        4.03 on the grid; C_unit = 1.5 * 4.03^2 + 0.16 * 4.03 = 25.006 fF
+    // Cint   round(700 / 25.006) = 28 units, 700.17 fF
+    // Chold  4 units, 100.02 fF
+    // C_INT  700.17 + 46 fF of wiring = 746.17 fF
     let s = sized();
-    assert!((v(s, "Cint.w") - 21.55).abs() < 1e-9);
-    assert!((v(s, "Cint.c_ff") - 700.05).abs() < 0.01, "{}", v(s, "Cint.c_ff"));
+    assert!((v(s, "Cint.w") - 4.03).abs() < 1e-9 && v(s, "Cint.m") == 28.0);
+    assert!((v(s, "Cint.c_ff") - 700.172).abs() < 0.01, "{}", v(s, "Cint.c_ff"));
     assert!((v(s, "Chold.w") - 4.03).abs() < 1e-9 && v(s, "Chold.m") == 4.0);
     assert!((v(s, "Chold.c_ff") - 100.0246).abs() < 0.01, "{}", v(s, "Chold.c_ff"));
-    assert!((v(s, "integrator.c_int_ff") - 746.05).abs() < 0.01, "{}", v(s, "integrator.c_int_ff"));
+    assert!((v(s, "integrator.c_int_ff") - 746.172).abs() < 0.01, "{}", v(s, "integrator.c_int_ff"));
 }
 
 #[test]
@@ -127,7 +127,7 @@ fn timing_gain_and_switch_bounds_against_hand_calculation() {
     // window   = 1000 - 100 - 2 x 10 = 880 ns with SM closed
     // gm1      = gm/ID x 0.5 uA
     // G        = (gm1 / g_INT) (1 - exp(-T_int g_INT / C_INT)) at every corner
-    // Ron(SR) <= 150 ns / (ln(1000) x 746.05 fF) = 29.106 kohm
+    // Ron(SR) <= 150 ns / (ln(1000) x 746.17 fF) = 29.102 kohm
     let s = sized();
     assert!((v(s, "timing.t_frame_us") - 4.0).abs() < 1e-12);
     assert!((v(s, "timing.t_int_us") - 3.8).abs() < 1e-12);
@@ -142,7 +142,7 @@ fn timing_gain_and_switch_bounds_against_hand_calculation() {
         let gain = v(s, &format!("predict.{c}.gain"));
         assert!(close(gain, hand, 1e-9), "{c}: sizer {gain}, hand {hand}");
     }
-    assert!((v(s, "SR.ron_max_kohm") - 29.106).abs() < 0.001, "{}", v(s, "SR.ron_max_kohm"));
+    assert!((v(s, "SR.ron_max_kohm") - 29.1015).abs() < 0.001, "{}", v(s, "SR.ron_max_kohm"));
 }
 
 //---- tables of the traced sizes ----------------------------------------------
@@ -232,35 +232,28 @@ fn a_follower_gm_id_above_the_pmos_table_names_the_spec_key() {
 
 #[test]
 fn mim_area_just_over_the_pitch_fails_row_6_and_just_under_passes() {
-    // The sides sit on a 5 nm grid, so the edge is the largest Cint side whose
-    // square and Chold's four unit squares stay within pitch^2. Cint is set to
-    // that side's capacitance and to the next grid step's.
+    // Cint and Chold are units of a quarter of Chold (4.03 um, 16.24 um^2), so
+    // the edge is a whole number of units: 55 units cover 893.2 um^2 and 56
+    // cover 909.5 um^2 of the 900. With Chold's 4, Cint takes 51 or 52 units.
     let m = mim();
     let d = spec::default_spec();
     let pitch2 = d.pixel.pitch_um.powi(2);
-    let side = |c_ff: f64| size::mim_side_um(c_ff, m.ca_ff_per_um2, m.cp_ff_per_um);
-    let unit = side(d.sampler.chold_pf * 1000.0 / 4.0);
-    let hold2 = 4.0 * unit * unit;
-    let step = 0.005;
-    let inside = ((pitch2 - hold2).sqrt() / step).floor() * step;
-    let cap_pf = |s: f64| (m.ca_ff_per_um2 * s * s + 4.0 * m.cp_ff_per_um * s) / 1000.0;
+    let unit = size::mim_side_um(d.sampler.chold_pf * 1000.0 / 4.0, m.ca_ff_per_um2, m.cp_ff_per_um);
+    let unit_pf = (m.ca_ff_per_um2 * unit * unit + 4.0 * m.cp_ff_per_um * unit) / 1000.0;
+    assert!(55.0 * unit * unit <= pitch2 && 56.0 * unit * unit > pitch2);
 
     let mut past = d.clone();
-    past.integrator.cint_pf = cap_pf(inside + step);
-    let s = side(past.integrator.cint_pf * 1000.0);
-    assert!(s * s + hold2 > pitch2);
+    past.integrator.cint_pf = 52.0 * unit_pf;
     let e = size_with(&past).unwrap_err();
     for key in ["row 6", "integrator.cint_pf", "sampler.chold_pf", "pixel.pitch_um"] {
         assert!(e.contains(key), "{key} missing from: {e}");
     }
 
     let mut within = d.clone();
-    within.integrator.cint_pf = cap_pf(inside);
-    let s = side(within.integrator.cint_pf * 1000.0);
-    assert!(s * s + hold2 <= pitch2);
-    let sizes = size_with(&within).unwrap_or_else(|e| panic!("Cint of {} um: {e}", inside));
+    within.integrator.cint_pf = 51.0 * unit_pf;
+    let sizes = size_with(&within).unwrap_or_else(|e| panic!("Cint of 51 units: {e}"));
     let margin = v(&sizes, "margin.6_MIM_area_pct");
-    assert!((0.0..0.1).contains(&margin), "row 6 margin {margin} %");
+    assert!((0.0..1.0).contains(&margin), "row 6 margin {margin} %");
 }
 
 #[test]

@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 
 use crate::num::fmt_num;
-use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::size::{Cell, Device, Sizes, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
 use crate::tech::{self, Layer};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use std::collections::BTreeMap;
@@ -104,6 +104,7 @@ pub(super) const MARGIN:          i32 = 600; // device groups to rings
 pub(super) const DEVICE_GAP:      i32 = 600; // devices in a row
 pub(super) const RING_W:          i32 = 380; // guard-ring Activ and Metal1
 pub(super) const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
+pub(super) const MIM_SPACE:       i32 = 600; // MIM.b  space between cmim units
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Term {
@@ -365,6 +366,11 @@ impl PlacedMos {
 }
 
 pub(super) fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool) -> Result<Vec<PlacedMos>, String> {
+    place_row_gap(devs, x_start, y_row, avoid, track_y, up, DEVICE_GAP)
+}
+
+/// place_row with `gap` between device bodies
+pub(super) fn place_row_gap(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool, gap: i32) -> Result<Vec<PlacedMos>, String> {
     // avoid: (x, y_lo, y_hi) of Metal3 stubs already drawn; a new stub keeps a pitch
     // away from any whose span it overlaps. Only the first device keeps its NWell off
     // the ring; the PMOS after it share the ring's well, so bodies set their gaps.
@@ -402,7 +408,7 @@ pub(super) fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i3
                 return Err(format!("{}: no place for its stubs within 20 um", d.name));
             }
         }
-        x_next = x + t.body.x1 + DEVICE_GAP;
+        x_next = x + t.body.x1 + gap;
         out.push(PlacedMos { dev: (*d).clone(), t, x, y: y_row });
     }
     Ok(out)
@@ -411,13 +417,15 @@ pub(super) fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i3
 //---- layout cells ------------------------------------------------------------
 
 /// The cells that have a layout generator
-pub const LAYOUT_CELLS: [&str; 2] = ["integrator", "sampler"];
+pub const LAYOUT_CELLS: [&str; 4] = ["integrator", "sampler", "biasgen", "pixel"];
 
-/// The plan of a cell by its name
-pub fn plan_cell(cell: &Cell) -> Result<LayoutPlan, String> {
+/// The plan of a cell by its name; a cell made of others reads them from `sizes`
+pub fn plan_cell(cell: &Cell, sizes: &Sizes) -> Result<LayoutPlan, String> {
     match cell.name.as_str() {
         "integrator" => plan_integrator(cell),
         "sampler" => super::sampler_layout::plan_sampler(cell),
+        "biasgen" => super::biasgen_layout::plan_biasgen(cell),
+        "pixel" => super::pixel_layout::plan_pixel(sizes, cell),
         other => Err(format!("cell {other} has no layout generator")),
     }
 }
@@ -461,6 +469,44 @@ pub(super) fn cmim_placement(cell: &str, name: &str, d: &Device, x: i32, y: i32)
         expect: Rect::new(x, y, x + w_nm, y + l_nm),
         expect_m1: vec![],
     })
+}
+
+/// The whole unit count m of a unit cmim
+pub(super) fn cmim_units(cell: &str, d: &Device) -> Result<i32, String> {
+    let m = d.param("m").unwrap_or(1.0);
+    if m < 1.0 || m.fract() != 0.0 {
+        return Err(format!("{cell}: {} m = {m} is not a whole number >= 1", d.name));
+    }
+    Ok(m as i32)
+}
+
+/// Lower-left corners of `m` units of side w x l in rows of `cols` from (x0, y0),
+/// the MIM space apart
+pub(super) fn grid_slots(m: i32, cols: i32, x0: i32, y0: i32, w: i32, l: i32) -> Vec<(i32, i32)> {
+    (0..m).map(|i| (x0 + (i % cols) * (w + MIM_SPACE), y0 + (i / cols) * (l + MIM_SPACE))).collect()
+}
+
+/// The least column count of a near-square array of m units
+pub(super) fn square_cols(m: i32) -> i32 {
+    (1..=m).find(|c| c * c >= m).unwrap_or(1)
+}
+
+/// One unit cmim of `d` at each slot, named NAME_1 up; returns the MIM extent.
+/// The caller draws the Metal5 plate and joins the TopMetal1 plates.
+pub(super) fn cmim_array(cell: &str, d: &Device, slots: &[(i32, i32)], placements: &mut Vec<Placement>) -> Result<Rect, String> {
+    let mut mim: Option<Rect> = None;
+    for (i, &(x, y)) in slots.iter().enumerate() {
+        let unit = cmim_placement(cell, &format!("{}_{}", d.name, i + 1), d, x, y)?;
+        mim = Some(mim.map_or(unit.expect, |r| r.union(&unit.expect)));
+        placements.push(unit);
+    }
+    mim.ok_or_else(|| format!("{cell}: {} has no units", d.name))
+}
+
+/// The drawn side of a unit cmim, w x l
+pub(super) fn cmim_side(cell: &str, d: &Device) -> Result<(i32, i32), String> {
+    let r = cmim_placement(cell, &d.name, d, 0, 0)?.expect;
+    Ok((r.width(), r.height()))
 }
 
 /// Via2, the Metal3 stub and Via2 from a terminal at (x, y) to the track at `ty`
@@ -738,13 +784,16 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
         draw_track("integrator", n, track_y[*n], Some(pin_x0), &stub_spans, &mut boxes, &mut labels)?;
     }
 
-    // Cint from the left: MIM from x = left_zone, bottom at the ptap ring's bottom plus
-    // the Metal5 enclosure, so the VSS plate reaches down over the NMOS row and G.
-    let cint_at = cmim_placement("integrator", "Cint", cint, left_zone, ptap_outer.y0 + tech::M5_ENC_MIM)?;
-    let mim = cint_at.expect;
-    placements.push(cint_at);
+    // Cint's unit array from the left: MIM from x = left_zone, bottom at the ptap ring's
+    // bottom plus the Metal5 enclosure, so the VSS plate reaches down over the NMOS
+    // row and G.
+    let m = cmim_units("integrator", cint)?;
+    let (w, l) = cmim_side("integrator", cint)?;
+    let slots = grid_slots(m, square_cols(m), left_zone, ptap_outer.y0 + tech::M5_ENC_MIM, w, l);
+    let mim = cmim_array("integrator", cint, &slots, &mut placements)?;
     let plate = mim.grow(tech::M5_ENC_MIM);
-    let tm1 = land_top_plate("integrator", "INT", track_y["INT"], mim, mim.x0 + 1000, &mut boxes)?;
+    boxes.push((tech::METAL5, plate));
+    let tm1 = land_top_plate("integrator", "INT", track_y["INT"], mim, mim.x1 + 40, &mut boxes)?;
     vss_stacks("integrator", &vss_stack_sites(ptap_outer, plate, &stub_spans), &mut boxes)?;
 
     // boundary on the grid

@@ -3,8 +3,10 @@
 //------------------------------------------------------------------------------
 
 pub mod benches;
+pub mod biasgen_layout;
 pub mod klayout;
 pub mod layout;
 pub mod phases;
+pub mod pixel_layout;
 pub mod sampler_layout;
 pub mod spice;

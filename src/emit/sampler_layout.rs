@@ -3,9 +3,9 @@
 //------------------------------------------------------------------------------
 
 use super::layout::{
-    check_stub_pitch, cmim_placement, draw_track, finish_plan, land_top_plate, mos_placement, mos_template, place_row,
-    ring, ring_pin, source_strap, stub_to_track, vss_stack_sites, vss_stacks, Label, LayoutPlan, PlacedMos, Placement, Rect, StubSpan,
-    Term, MARGIN, PITCH, RING_W, TRACK_W,
+    check_stub_pitch, cmim_array, cmim_side, cmim_units, draw_track, finish_plan, grid_slots, land_top_plate, mos_placement, mos_template,
+    place_row, ring, ring_pin, source_strap, square_cols, stub_to_track, vss_stack_sites, vss_stacks, Label, LayoutPlan, PlacedMos, Placement,
+    Rect, StubSpan, Term, MARGIN, PITCH, RING_W, TRACK_W,
 };
 use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
 use crate::tech::{self, Layer};
@@ -21,7 +21,6 @@ pub const SAMPLER_TRACKS: [&str; 11] = ["Y", "EN", "PHS", "INT", "VBF", "HOLD", 
 
 const LEFT_ZONE: i32 = 2400; // pins and the HOLD landing
 const WELL_GAP:  i32 = 1800; // NW.b1  PWell between NWells on different nets
-const MIM_SPACE: i32 = 600;  // MIM.b  space between Chold units
 const NW_ENC:    i32 = tech::NW_ENC_NTIE + 60; // NWell past an ntap ring
 
 /// The sampler's devices by where they go
@@ -178,27 +177,13 @@ fn pmos_wells(g: &Groups, f: &Frame, avoid: &[(i32, i32, i32)], sheet: &mut Shee
 
 //---- hold capacitor ----------------------------------------------------------
 
-/// Chold as a near-square array of its m unit cmims from (x0, y0), the MIM space
-/// apart. Their Metal5 plates merge into one VSS plate, drawn whole here; the caller
-/// joins their TopMetal1 plates. Returns the array's MIM extent.
+/// Chold as a near-square array of its m unit cmims from (x0, y0) under one VSS
+/// Metal5 plate; the caller joins their TopMetal1 plates. Returns the MIM extent.
 fn chold_array(d: &Device, x0: i32, y0: i32, sheet: &mut Sheet) -> Result<Rect, String> {
-    let m = d.param("m").unwrap_or(1.0);
-    if m < 1.0 || m.fract() != 0.0 {
-        return Err(format!("sampler: {} m = {m} is not a whole number >= 1", d.name));
-    }
-    let m = m as i32;
-    let cols = (1..=m).find(|c| c * c >= m).unwrap();
-
-    // unit sides, checked on the grid
-    let first = cmim_placement("sampler", &d.name, d, x0, y0)?.expect;
-    let (w, l) = (first.width(), first.height());
-    let mut mim = first;
-    for i in 0..m {
-        let (x, y) = (x0 + (i % cols) * (w + MIM_SPACE), y0 + (i / cols) * (l + MIM_SPACE));
-        let unit = cmim_placement("sampler", &format!("{}_{}", d.name, i + 1), d, x, y)?;
-        mim = mim.union(&unit.expect);
-        sheet.placements.push(unit);
-    }
+    let m = cmim_units("sampler", d)?;
+    let (w, l) = cmim_side("sampler", d)?;
+    let slots = grid_slots(m, square_cols(m), x0, y0, w, l);
+    let mim = cmim_array("sampler", d, &slots, &mut sheet.placements)?;
     sheet.boxes.push((tech::METAL5, mim.grow(tech::M5_ENC_MIM)));
     Ok(mim)
 }

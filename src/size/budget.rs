@@ -172,36 +172,53 @@ pub fn mim_side_um(c_ff: f64, ca: f64, cp: f64) -> f64 {
     (s * 200.0).round() / 200.0
 }
 
+/// Cint and Chold as arrays of one square unit cap_cmim, so that their ratio is
+/// matched: the unit is a quarter of Chold, and Cint is the whole number of units
+/// nearest integrator.cint_pf.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Mims {
+    pub side_um: f64,
+    pub unit_ff: f64,
+    pub cint_units: f64,
+    pub chold_units: f64,
+}
+
+impl Mims {
+    pub fn area_um2(&self) -> f64 {
+        (self.cint_units + self.chold_units) * self.side_um * self.side_um
+    }
+}
+
 /// A spec whose Cint and Chold alone cover more than the pixel is an error,
 /// before any view is written.
-pub fn check_mim(spec: &Spec, ca: f64, cp: f64) -> Result<(f64, f64), String> {
-    let si = mim_side_um(spec.integrator.cint_pf * 1000.0, ca, cp);
-    let sh = mim_side_um(spec.sampler.chold_pf * 1000.0 / CHOLD_UNITS, ca, cp);
-    let area = si * si + CHOLD_UNITS * sh * sh;
+pub fn check_mim(spec: &Spec, ca: f64, cp: f64) -> Result<Mims, String> {
+    let side = mim_side_um(spec.sampler.chold_pf * 1000.0 / CHOLD_UNITS, ca, cp);
+    let unit = ca * side * side + 4.0 * cp * side;
+    let m = Mims { side_um: side, unit_ff: unit, cint_units: (spec.integrator.cint_pf * 1000.0 / unit).round().max(1.0), chold_units: CHOLD_UNITS };
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
-    if area > pitch2 {
+    if m.area_um2() > pitch2 {
         return Err(format!(
             "row 6 (pixel area): the MIM of integrator.cint_pf = {} pF and sampler.chold_pf = {} pF covers {} um^2, over the pixel's pixel.pitch_um^2 = {} um^2",
             fmt_num(spec.integrator.cint_pf),
             fmt_num(spec.sampler.chold_pf),
-            fmt_sig(area, 4),
+            fmt_sig(m.area_um2(), 4),
             fmt_sig(pitch2, 4)
         ));
     }
-    Ok((si, sh))
+    Ok(m)
 }
 
-pub fn mim_table(spec: &Spec, si: f64, sh: f64) -> Printed {
+pub fn mim_table(spec: &Spec, m: &Mims) -> Printed {
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
     let mut p = Printed::new(
         "MIM area against the pitch",
-        &format!("pitch {} um; Cint one square cap_cmim, Chold {} square units", fmt_num(spec.pixel.pitch_um), fmt_num(CHOLD_UNITS)),
-        &["capacitor", "pF", "units", "side um", "area um^2", "of pitch^2 %"],
+        &format!("pitch {} um; Cint and Chold in square cap_cmim units of {} um ({} fF)", fmt_num(spec.pixel.pitch_um), fmt_num(m.side_um), fmt_sig(m.unit_ff, 4)),
+        &["capacitor", "pF", "units", "area um^2", "of pitch^2 %"],
     );
-    let (ai, ah) = (si * si, CHOLD_UNITS * sh * sh);
-    p.nums("Cint", &[spec.integrator.cint_pf, 1.0, si, ai, ai / pitch2 * 100.0]);
-    p.nums("Chold", &[spec.sampler.chold_pf, CHOLD_UNITS, sh, ah, ah / pitch2 * 100.0]);
-    p.nums("both", &[spec.integrator.cint_pf + spec.sampler.chold_pf, 1.0 + CHOLD_UNITS, f64::NAN, ai + ah, (ai + ah) / pitch2 * 100.0]);
+    let a = |n: f64| n * m.side_um * m.side_um;
+    p.nums("Cint", &[m.cint_units * m.unit_ff / 1000.0, m.cint_units, a(m.cint_units), a(m.cint_units) / pitch2 * 100.0]);
+    p.nums("Chold", &[m.chold_units * m.unit_ff / 1000.0, m.chold_units, a(m.chold_units), a(m.chold_units) / pitch2 * 100.0]);
+    p.nums("both", &[(m.cint_units + m.chold_units) * m.unit_ff / 1000.0, m.cint_units + m.chold_units, m.area_um2(), m.area_um2() / pitch2 * 100.0]);
     p
 }
 

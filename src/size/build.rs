@@ -36,11 +36,12 @@ fn switch<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], ng: f64, sw: &Switc
 }
 
 fn mim(t: &mut Tracer, devices: &mut Vec<Device>, name: &str, nets: [&str; 2], side: f64, units: f64, pf_key: &str) {
-    let eq = format!("square cap_cmim unit of {pf_key} / m: Ca s^2 + 4 Cp s = C / m, on the 5 nm grid");
+    let eq = "square cap_cmim unit, a quarter of sampler.chold_pf: Ca s^2 + 4 Cp s = C_unit, on the 5 nm grid".to_string();
+    let _ = pf_key;
     t.add(&format!("{name}.w"), side, "um", &eq, &[]);
     t.add(&format!("{name}.l"), side, "um", &eq, &[]);
-    let m_from = if units > 1.0 { "unit cap_cmims in an array" } else { "one cap_cmim (a unit array comes with the pixel's layout)" };
-    t.add(&format!("{name}.m"), units, "", m_from, &[]);
+    let m_from = format!("unit cap_cmims in an array: round({pf_key} / C_unit)");
+    t.add(&format!("{name}.m"), units, "", &m_from, &[]);
     devices.push(Device {
         name: name.to_string(),
         model: MODEL_CMIM.to_string(),
@@ -55,7 +56,7 @@ fn cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
 
 //---- cells -------------------------------------------------------------------
 
-pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes, cint_side: f64) -> Cell {
+pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes, mims: &super::budget::Mims) -> Cell {
     let mut d = Vec::new();
     let search = "least-area search on rows 2 and 3 (integrator.area_um2)";
     draw(t, &mut d, mos("M1", Kind::N, ["D1", "G", "S1", "VSS"], &it.m1, search, search));
@@ -69,16 +70,16 @@ pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes,
     draw(t, &mut d, switch("SBP", Kind::P, ["VRST", "PHBN", "D", "VDD"], sw.sb, sw, b));
     draw(t, &mut d, switch("SRN", Kind::N, ["VRST", "PHR", "INT", "VSS"], sw.sr, sw, r));
     draw(t, &mut d, switch("SRP", Kind::P, ["VRST", "PHRN", "INT", "VDD"], sw.sr, sw, r));
-    mim(t, &mut d, "Cint", ["INT", "VSS"], cint_side, 1.0, "integrator.cint_pf");
+    mim(t, &mut d, "Cint", ["INT", "VSS"], mims.side_um, mims.cint_units, "integrator.cint_pf");
     cell("integrator", &INTEGRATOR_PORTS, d)
 }
 
-pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, chold_side: f64) -> Cell {
+pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget::Mims) -> Cell {
     let mut d = Vec::new();
     let ss = "least fingers with Ron (Cint series Chold) <= t_track / ln(1000) / 1.2 at every judged corner";
     draw(t, &mut d, switch("SSN", Kind::N, ["HOLD", "PHS", "INT", "VSS"], sw.ss, sw, ss));
     draw(t, &mut d, switch("SSP", Kind::P, ["HOLD", "PHSN", "INT", "VDD"], sw.ss, sw, ss));
-    mim(t, &mut d, "Chold", ["HOLD", "VSS"], chold_side, super::budget::CHOLD_UNITS, "sampler.chold_pf");
+    mim(t, &mut d, "Chold", ["HOLD", "VSS"], mims.side_um, mims.chold_units, "sampler.chold_pf");
     draw(t, &mut d, mos("MF", Kind::P, ["X", "HOLD", "OUT", "OUT"], &fvf.mf, "I / (ID/W at sampler.gm_id_follower_per_v), whole fingers", "spec sampler.follower_l_um"));
     draw(t, &mut d, mos("MS", Kind::P, ["OUT", "X", "VDD", "VDD"], &fvf.ms, "I / (ID/W at sampler.gm_id_shunt_per_v), whole fingers", "spec sampler.shunt_l_um"));
     draw(t, &mut d, switch("MG", Kind::N, ["X", "EN", "Y", "VSS"], sw.mg, sw, "least: in series with the sink, it drops I(FVF) Ron of a few mV"));

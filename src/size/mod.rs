@@ -51,7 +51,7 @@ struct Sized {
     filter: mirror::Filter,
     md: integrator::Drawn,
     head: headroom::Headroom,
-    sides: (f64, f64),
+    mims: budget::Mims,
 }
 
 /// Sizes every cell of the pixel and the biasgen from the spec, the kit's MIM
@@ -62,12 +62,12 @@ pub fn size_pixel(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm:
         return Err(format!("the sizing tables are at {}, the spec asks for {}", tables.sizing, spec.sizing.corner));
     }
     let mut t = Tracer::default();
-    let sides = budget::check_mim(spec, mim.ca_ff_per_um2, mim.cp_ff_per_um)?;
-    let s = size_all(&mut t, spec, mim, tables, mm, sides)?;
+    let mims = budget::check_mim(spec, mim.ca_ff_per_um2, mim.cp_ff_per_um)?;
+    let s = size_all(&mut t, spec, mim, tables, mm, mims)?;
     budgets(&mut t, spec, tables, mm, &s)?;
     let cells = vec![
-        build::integrator(&mut t, &s.it, &s.m2, &s.sw, s.sides.0),
-        build::sampler(&mut t, &s.fvf, &s.sw, s.sides.1),
+        build::integrator(&mut t, &s.it, &s.m2, &s.sw, &s.mims),
+        build::sampler(&mut t, &s.fvf, &s.sw, &s.mims),
         build::servo(&mut t, &s.sv),
         build::pixel(&mut t, &s.it, &s.filter),
         build::biasgen(&mut t, spec.readout.pixels_per_line, &s.units, &s.m2, &s.md, &s.fvf, &s.head, s.it.k, &s.sw),
@@ -87,7 +87,7 @@ pub fn size_pixel(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm:
     })
 }
 
-fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm: &Mismatch, sides: (f64, f64)) -> Result<Sized, String> {
+fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm: &Mismatch, mims: budget::Mims) -> Result<Sized, String> {
     let timing = timing::size(t, spec);
     let mut units = biasgen::units(spec, tables, mm)?;
     let m2 = integrator::size_m2(spec, tables)?;
@@ -95,14 +95,15 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
     let fx = Fixed {
         sink: units.nmos,
         m2,
-        c_int_f: cap(sides.0) + spec.integrator.c_int_wiring_ff * 1e-15,
-        c_hold_f: budget::CHOLD_UNITS * cap(sides.1),
+        c_int_f: mims.cint_units * cap(mims.side_um) + spec.integrator.c_int_wiring_ff * 1e-15,
+        c_hold_f: mims.chold_units * cap(mims.side_um),
         t_int_s: timing.t_int_ns * 1e-9,
         t_frame_s: timing.t_frame_ns * 1e-9,
         f_filter_hz: with_margin(spec.limits.band_low_hz),
     };
-    t.add("Cint.c_ff", cap(sides.0) * 1e15, "fF", "C = Ca s^2 + Cp 4 s", &[("s", sides.0, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")]);
-    t.add("Chold.c_ff", budget::CHOLD_UNITS * cap(sides.1) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s)", &[("m", budget::CHOLD_UNITS, ""), ("s", sides.1, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")]);
+    let unit_ins = |n: f64| [("m", n, ""), ("s", mims.side_um, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")];
+    t.add("Cint.c_ff", mims.cint_units * cap(mims.side_um) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s), m = round(integrator.cint_pf / unit)", &unit_ins(mims.cint_units));
+    t.add("Chold.c_ff", mims.chold_units * cap(mims.side_um) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s)", &unit_ins(mims.chold_units));
     let it = integrator::search(spec, tables, mm, &fx)?;
     integrator::trace(t, spec, tables, &fx, &it);
     t.table(m1_type(spec, tables, &it)?);
@@ -122,7 +123,7 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
     t.table(sampler::range_table(&fvf, spec));
     t.table(servo::table(&sv, spec));
     t.table(mirror::table(&filter, spec));
-    Ok(Sized { timing, units, fx, it, m2, sw, fvf, sv, filter, md, head, sides })
+    Ok(Sized { timing, units, fx, it, m2, sw, fvf, sv, filter, md, head, mims })
 }
 
 /// The printed biases of the mirror's input and the biasgen's devices, which
@@ -242,7 +243,7 @@ fn budgets(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mismatch, s:
     let st = settle_table(t, spec, tables, s, &plan)?;
     let (noise_ap, noise_lfp) = noise_rows(t, spec, s)?;
     t.table(integrator::gain_table(spec, tables, mm, &s.fx, &s.it)?);
-    t.table(budget::mim_table(spec, s.sides.0, s.sides.1));
+    t.table(budget::mim_table(spec, &s.mims));
     let faults = budget::fault_table(t, spec, tables, mm, &s.fx, &s.it, &s.sv, &s.units)?;
     t.table(faults);
     margins(t, spec, s, greatest_i, &st, noise_ap, noise_lfp)
@@ -309,8 +310,7 @@ fn margins(t: &mut Tracer, spec: &Spec, s: &Sized, greatest_i: f64, st: &budget:
     let vds: Vec<(&str, f64)> = s.head.corners.iter().filter(|c| judged(&c.corner)).map(|c| (c.corner.as_str(), c.v_d1.min(vdd - c.v_rst - c.residual - c.swing - c.offset))).collect();
     let (c_f, w_f) = greatest(&f_low).ok_or("band_low: no f_low figure, or one that is not a number")?;
     let (c_v, w_v) = least(&vds).ok_or("m1_sat: no VDS figure, or one that is not a number")?;
-    let (si, sh) = s.sides;
-    let mim_area = si * si + budget::CHOLD_UNITS * sh * sh;
+    let mim_area = s.mims.area_um2();
     let l = &spec.limits;
     let rows: Vec<Margin> = vec![
         ("1 supply current".into(), greatest_i, "uA".into(), "ff_45 greatest".into(), spec.pixel.i_max_ua, upper(greatest_i, spec.pixel.i_max_ua)),

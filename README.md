@@ -17,6 +17,9 @@ default spec (specs/pixel.toml) and the second runs every test.
     make        # size, netlists and layout of the default spec
     make test   # cargo test, then check-trace and check-sizes
 
+`make check-layout-rules` runs the layout rule script rules/pixel_rules.py on
+the pixel's layout (guard rings closed around every device group, G shielded),
+and `make picture` renders the pixel's layout into doc/pictures.
 `make signoff` judges the views with `signoff run signoff/pixel.toml`, and CI
 is `.ci/run`. `make SPEC=path/to/spec.toml` sizes another spec into
 build/spec/ (sizes, netlists in build/spec/cells, layout). Only the embedded
@@ -53,7 +56,7 @@ listed below.
 | `size [--spec FILE]` | the spec, the tables, the Pelgrom fit, the kit's MIM coefficients | build/sizes.toml, the printed trace and the printed budget tables ("ibapixelsizer: pixel sizer") |
 | `emit-netlists` | build/sizes.toml | cells/integrator.spice, sampler.spice, servo.spice, pixel.spice, biasgen.spice, benches/phases.sp and benches/settle.sp (committed) |
 | `measure-settle [--dir D]` | a settle testbench run's waveforms (default $SIGNOFF_DIR) | settle.t_settle_ns and the drift of the held value, as signoff figures; `signoff run` calls it after each settle run |
-| `emit-layout` | build/sizes.toml | build/layout/CELL_place.py and build/gds/CELL.gds for the integrator and the sampler (never committed) |
+| `emit-layout` | build/sizes.toml | build/layout/CELL_place.py and build/gds/CELL.gds for the integrator, the sampler, the pixel and the biasgen (never committed) |
 | `check-trace --netlist FILE ...` | build/sizes.toml and netlists | fails on an emitted size with no trace entry of its value |
 | `check-sizes [-j N]` | build/sizes.toml, the kit's models | one ngspice operating point per MOS sized by look-up, at its printed VGS, VDS and VSB; fails with "misses ngspice" where ID or gm falls outside 0.95 to 1.05 of the sizer's prediction |
 
@@ -79,10 +82,13 @@ gm/ID, gm/gds and fT tables"), the noise tables ("ibapixelsizer: input-referred
 noise tables") and the Pelgrom coefficients with W and L terms from the tool's
 own mismatch Monte Carlo ("ibapixelsizer: Pelgrom coefficients") are built. The
 sizer sizes every cell (integrator, sampler, servo, pixel and biasgen) with its
-printed budgets per corner, and their netlists are committed. The integrator's
-layout is clean in DRC and LVS and is extracted by `signoff`. Everything else
-that the specification and the plan ask for is a row of signoff/pending, which
-CI prints. The review table is doc/design_review.rst.
+printed budgets per corner, and their netlists are committed. The integrator,
+sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
+`signoff`; the pixel is 29.87 µm wide but 79.665 µm tall, over row 6's 30 µm
+("ibapixelsizer: pixel layout"). The settle testbench runs on the extracted
+sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF
+choice". Everything else that the specification and the plan ask for is a row
+of signoff/pending, which CI prints. The review table is doc/design_review.rst.
 
 ## 5. Repository
 The folders are listed below.
@@ -97,4 +103,5 @@ The folders are listed below.
 | signoff/ | pixel.toml, pixel.limits.toml (an equal copy of the locked file), pending |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere and faults/ for the planted patches |
 | studies/ | study decks of the plan's findings |
-| doc/ | review table, sizer, tables, noise tables, Pelgrom fit, plots |
+| doc/ | review table, sizer, pixel layout, FVF choice, tables, noise tables, Pelgrom fit, plots and pictures |
+| rules/ | the layout rule script |

@@ -19,9 +19,9 @@ The table below lists how each device is sized.
 | integrator | MB | k mirror units of the search |
 | integrator | SA, SB | one finger each, because they carry the integration current only |
 | integrator | SR | least fingers with Ron at most T_reset / (ln(1000) C_INT) / 1.2 |
-| integrator | Cint | one square cap_cmim of integrator.cint_pf |
+| integrator | Cint | the whole number of unit cap_cmims (a quarter of Chold, 4.03 µm square) nearest integrator.cint_pf, 28 units |
 | sampler | SS | least fingers with Ron at most t_track / (ln(1000) C_series) / 1.2 |
-| sampler | Chold | four square unit cap_cmims of sampler.chold_pf, a 2 x 2 array |
+| sampler | Chold | four unit cap_cmims of sampler.chold_pf, so that Cint and Chold share one unit and their ratio is matched |
 | sampler | MF, MS | fingers for the spec's gm/ID of the follower and the shunt |
 | sampler | MK | fingers of the biasgen's VBF diode and their L, the least footprint whose settling meets rows 4 and 5 with margin at every judged corner with the least reference current |
 | sampler | SM | least fingers with Ron C_L at most a tenth of the settling budget's tau |
