@@ -79,9 +79,10 @@ check or figure is weakened but a binding row still guards the pixel, and
      - M1's source has its own pin (S1), the M1-M2 net (D1) and D are
        labelled, and the locked rows m1_on and m1_sat hold the figures.
      - the fault overlap_gap on m1_sat, with the clean copy passing both rows
-     - Partly built. S1 and D1 are labelled ports of the integrator, and LVS
-       matches all 16 ports (run: ``signoff run signoff/pixel.toml``, group
-       lvs). Open in ibapix:bench:cft and ibapix:fault:overlap_gap.
+     - Partly built. S1, D1, D, INT and HOLD are labelled ports of the pixel's
+       top cell, and LVS matches all 25 of its ports and the integrator's 16
+       (run: ``signoff run signoff/pixel.toml``, group lvs). Open in
+       ibapix:bench:cft and ibapix:fault:overlap_gap.
    * - D5
      - Settling and crosstalk share one budget of 6.9 tau. At ss_45 the plan
        gave 1003 ns and a residue of -59.8 dB, and more current would cost
@@ -398,3 +399,9 @@ crate downloads and builds included.
    * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, sampler issue (taskset -c 0,1), integrator and sampler
      - 2
      - DRC 21 s, LVS 1 s, extraction 1 s, the two faults 37 s, the settle testbench at six corners in the spec group
+   * - ``.ci/run``, pixel-layout issue (taskset -c 0,1)
+     - 2
+     - 466 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, pixel-layout issue (taskset -c 0,1), four cells
+     - 2
+     - DRC 26 s, LVS 10 s, extraction 10 s, spec group 56 s, the four faults 103 s
