@@ -180,7 +180,7 @@ check or figure is weakened but a binding row still guards the pixel, and
        margin
      - Partly built. The servo is a proportional five-transistor stage with
        A_p of 40.02 to 44.37 and 6 pseudo-resistor pairs. The sizer prints
-       f_low of at most 0.7394 Hz (ff_45), a phase margin of 90.0 degrees with
+       f_low of at most 0.7393 Hz (ff_45), a phase margin of 90.0 degrees with
        one frame of delay, and a residual of at most 1.849 mV with a one-sigma
        offset of 3.25 mV (run: ``make size``). Open in pixel:spec:band_low,
        pixel:spec:band_high, pixel:spec:band_peak, ibapix:bench:ac and

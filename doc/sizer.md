@@ -110,7 +110,7 @@ sizer's landing).
 | 2 noise, AP band | 7.474 µVrms | ss_45 | 9 µVrms | 20% |
 | 3 gain spread | 2.356% | ff_27 | 3% | 27% |
 | 5 settling | 718.4 ns | ss_45, least reference | 1000 ns | 39% |
-| band_low | 0.7394 Hz | ff_45 | 1 Hz | 35% |
+| band_low | 0.7393 Hz | ff_45 | 1 Hz | 35% |
 | m1_sat | 0.2664 V | ff_45 | 0.1 V | 166% |
 | LFP noise (stretch) | 10.15 µVrms | ss_45 | 12 µVrms | 18% |
 
@@ -129,7 +129,7 @@ against a second simulation at tt_27 (run: `cargo test --test second_calc --
 |--------|-------|-------------------|-------|
 | M1, M2 and MB at G, 1 kHz | 111.95 nV/√Hz | 115.39 nV/√Hz (.noise of the three alone) | 0.970 |
 | M1, M2 and MB at G, 300 Hz to 7.5 kHz | 6.804 µVrms | 6.987 µVrms | 0.974 |
-| f_low of the servo loop | 0.02331 Hz | 0.02331 Hz (linear AC loop) | 1.000 |
+| f_low of the servo loop | 0.02330 Hz | 0.02330 Hz (linear AC loop) | 1.000 |
 | FVF's sink current | 1.435 µA | 1.475 µA (drawn mirror) | 0.973 |
 | FVF's tau into 1 pF | 13.20 ns | 9.21 ns (5 mV step, transient) | 1.434 |
 | timing table edges | every edge | PULSE crossings of benches/phases.sp | within 0.1 ns |
