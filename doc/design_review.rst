@@ -313,6 +313,19 @@ check or figure is weakened but a binding row still guards the pixel, and
      - signoff's row 3 at six corners and its recorded cost
      - The lock names the six corners (signoff's lock check passes). The row
        is open in pixel:spec:gain_spread.
+   * - L1
+     - Found while drawing the pixel, not in a reading: the plan's 900 µm²
+       pixel cannot hold its own parts. The guard rings' outlines alone add up
+       to 1073.1 µm² in 11 rings, and the MB gate filter's take 322 µm² of it.
+     - high
+     - None within the plan. One well per pseudo-resistor chain took the height
+       from 79.665 µm to 62.865 µm; a 30 µm × 30 µm pixel needs a change of the
+       circuit or of the area its parts may take.
+     - the ring outlines printed by the layout rule script and signoff's
+       height row
+     - Open in pixel:spec:height, with two attempts recorded in
+       "ibapixelsizer: pixel layout", section 4 (runs: ``make
+       check-layout-rules`` and ``signoff run signoff/pixel.toml``).
 
 2. Cases of the second reading
 ==============================

@@ -237,6 +237,9 @@ def check_rings(flat, errors):
         print("guard ring least width %d nm, ring %s" % (least.width, least.name))
     else:
         print("guard ring least width: no closed ring")
+    # each ring's outline to its outer tap edge, for the area study
+    outlines = sum(r.region.bbox().area() for r in rings)
+    print("guard ring outlines: %d rings, %.3f um2 in all" % (len(rings), outlines / 1e6))
 
 
 #---- nets ---------------------------------------------------------------------

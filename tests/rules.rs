@@ -59,6 +59,14 @@ fn the_clean_fixture_passes() {
     assert!(text.ends_with("pixel_rules: PASS\n"), "{text}");
 }
 
+// By hand: each device's outline (1.0 x 1.34 um) grows by its 0.6 um margin and
+// the 0.38 um ring on every side, 2.96 x 3.30 um = 9.768 um^2, for two rings.
+#[test]
+fn the_ring_outlines_add_up_as_by_hand() {
+    let (_, text) = fixture("clean.gds");
+    assert!(text.contains("guard ring outlines: 2 rings, 19.536 um2 in all"), "{text}");
+}
+
 #[test]
 fn a_ring_with_one_gap_fails() {
     let (code, text) = fixture("ring_gap.gds");

@@ -22,6 +22,11 @@ const TOPMETAL2_TEXT: Layer = Layer { layer: 134, datatype: 25 };
 const TOPVIA2_SIZE:   i32 = 900;  // TV2.a  width
 const TM2_SPACE:      i32 = 2000; // TM2.b  space
 
+// "SG13G2 Layout Rules", section 5.27: the opening in the passivation over the pad
+const PASSIV:         Layer = Layer { layer: 9, datatype: 0 };
+const TM2_ENC_PASSIV: i32 = 2100; // Pas.c  TopMetal2 enclosure of Passiv
+const PASSIV_WIDTH:   i32 = 2100; // Pas.a  width
+
 //---- floorplan ---------------------------------------------------------------
 
 const X0:         i32 = 600;  // outer left edge of every ring
@@ -306,23 +311,25 @@ fn tie_to_source(pm: &PlacedMos, gate: bool, sheet: &mut Sheet) {
 
 //---- pseudo-resistor wells ---------------------------------------------------
 
-const PAIR_UPPER: i32 = 600; // the upper device's offset in its well
+const PAIR_UPPER: i32 = 600;  // the upper device's offset in its pair
+const PAIR_PITCH: i32 = 1300; // pair to pair in a chain's well, Gat.b between their gates
 
 /// Back-to-back pseudo-resistor pairs from `start`: (A, B) with A's drain on the
-/// chain's last node and B beside it in the well of their gate and source
+/// chain's last node and B beside it on their gate and source. Every device of
+/// the chain sits in one well on `start`.
 fn chain(pool: &mut Pool, start: &str) -> Result<Vec<(Device, Device)>, String> {
-    let pseudo = |d: &Device| d.model == MODEL_PMOS && d.nets.len() == 4 && d.nets[1] == d.nets[2] && d.nets[2] == d.nets[3];
+    let pseudo = |d: &Device| d.model == MODEL_PMOS && d.nets.len() == 4 && d.nets[1] == d.nets[2] && d.nets[3] == start;
     let mut pairs = Vec::new();
     let mut node = start.to_string();
     while let Some(a) = pool.0.iter().find(|d| pseudo(d) && d.nets[0] == node).map(|d| d.name.clone()) {
         let a = pool.take(&a)?;
         let b = pool.0.iter().find(|d| pseudo(d) && d.nets[2] == a.nets[2]).map(|d| d.name.clone());
-        let b = pool.take(&b.ok_or_else(|| format!("pixel: {} has no partner in its well", a.name))?)?;
+        let b = pool.take(&b.ok_or_else(|| format!("pixel: {} has no partner on its gate", a.name))?)?;
         node = b.nets[0].clone();
         pairs.push((a, b));
     }
     if pairs.is_empty() {
-        return Err(format!("pixel: no pseudo-resistor chain starts at {start}"));
+        return Err(format!("pixel: no pseudo-resistor chain starts at {start} with its well on {start}"));
     }
     Ok(pairs)
 }
@@ -351,15 +358,15 @@ fn pseudo_placement(d: &Device, x: i32, y: i32, l: i32) -> Placement {
     }
 }
 
-/// Size of a pair's well, NWell outer to outer
-fn well_size(l: i32) -> (i32, i32) {
-    (l + 1250 + 2 * (RING_W + NW_ENC), PAIR_UPPER + 900 + 2 * (RING_W + NW_ENC))
+/// Size of a chain's well of `pairs` pairs, NWell outer to outer
+fn well_size(l: i32, pairs: i32) -> (i32, i32) {
+    (l + 1250 + 2 * (RING_W + NW_ENC), (pairs - 1) * PAIR_PITCH + PAIR_UPPER + 900 + 2 * (RING_W + NW_ENC))
 }
 
-/// One pair in its well, the lower device's origin at (ox, oy): the gates and the
-/// shared source joined by a Metal1 spine at the right, which ties the ring; the
-/// drains at the left on Metal1 pads with Via1.
-fn pair_well(lower: &Device, upper: &Device, ox: i32, oy: i32, sheet: &mut Sheet) -> Result<(), String> {
+/// One pair, the lower device's origin at (ox, oy): the gates and the shared
+/// source joined by a Metal1 spine at the right; the drains at the left on Metal1
+/// pads. The spine stays clear of the ring, which is on the chain's start.
+fn pair(lower: &Device, upper: &Device, ox: i32, oy: i32, sheet: &mut Sheet) -> Result<(), String> {
     let l = pseudo_length(lower)?;
     if pseudo_length(upper)? != l {
         return Err(format!("pixel: {} and {} differ in length", lower.name, upper.name));
@@ -377,15 +384,9 @@ fn pair_well(lower: &Device, upper: &Device, ox: i32, oy: i32, sheet: &mut Sheet
     sheet.add(tech::METAL1, at(Rect::new(l + 80, mid - 130, l + 670, mid + 130)));
     sheet.add(tech::METAL1, at(Rect::new(l + 510, 20, l + 670, PAIR_UPPER + 280)));
 
-    // ring on the spine's net
-    let inner = at(Rect::new(-250, -300, l + 1000, PAIR_UPPER + 600));
-    sheet.add(tech::METAL1, at(Rect::new(l + 670, mid - 130, l + 1000 + RING_W / 2, mid + 130)));
-    well_ring(inner, sheet);
-
     // drain pads
     for y in [150, PAIR_UPPER + 150] {
         sheet.add(tech::METAL1, at(Rect::new(5, y - 160, 295, y + 160)));
-        sheet.via(tech::VIA1, ox + 150, oy + y);
     }
     Ok(())
 }
@@ -397,54 +398,65 @@ struct ChainEnd {
     y: i32,
 }
 
-/// The rising chain in the left column and the falling one in the right, from y0
-/// up, joined well to well on Metal2 at their drains. Returns the chains' ends and
-/// the block's top.
-fn pseudo_block(rising: &[(Device, Device)], falling: &[(Device, Device)], y0: i32, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
-    let l = pseudo_length(&rising[0].0)?;
-    let (w, h) = well_size(l);
-    let rows = rising.len().max(falling.len()) as i32;
-    let mut ends = Vec::new();
-    for (col, pairs) in [rising, falling].iter().enumerate() {
-        let nx = X0 - NW_ENC + col as i32 * (w + WELL_GAP);
-        let ox = nx + NW_ENC + RING_W + 250;
-        let mut drains: Vec<(i32, i32)> = Vec::new();
-        for (i, (a, b)) in pairs.iter().enumerate() {
-            if pseudo_length(a)? != l {
-                return Err(format!("pixel: {} differs in length from {}", a.name, rising[0].0.name));
-            }
-            let row = if col == 0 { i as i32 } else { pairs.len() as i32 - 1 - i as i32 };
-            let oy = y0 + row * (h + WELL_GAP) + NW_ENC + RING_W + 300;
-            let (low, up) = if col == 0 { (a, b) } else { (b, a) };
-            pair_well(low, up, ox, oy, sheet)?;
-            let (ya, yb) = if col == 0 { (oy + 150, oy + PAIR_UPPER + 150) } else { (oy + PAIR_UPPER + 150, oy + 150) };
-            drains.push((ya, yb));
+/// One chain in one well and ring on its start net, pairs stacked from y0 up:
+/// `rising` puts the start at the bottom, otherwise at the top. Each pair's upper
+/// drain meets the next pair's lower drain on Metal1 at the left, and the two
+/// ends rise to Metal2 pads. Returns the ends and the well's top.
+fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, rising: bool, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
+    let l = pseudo_length(&pairs[0].0)?;
+    let n = pairs.len() as i32;
+    let (_, h) = well_size(l, n);
+    let ox = nx + NW_ENC + RING_W + 250;
+    let oy0 = y0 + NW_ENC + RING_W + 300;
+    for (i, (a, b)) in pairs.iter().enumerate() {
+        if pseudo_length(a)? != l {
+            return Err(format!("pixel: {} differs in length from {}", a.name, pairs[0].0.name));
         }
-        chain_metal2(ox + 150, &drains, sheet);
-        let (first, last) = (drains[0].0, drains[drains.len() - 1].1);
-        ends.push(ChainEnd { net: pairs[0].0.nets[0].clone(), x: ox + 150, y: first });
-        ends.push(ChainEnd { net: pairs[pairs.len() - 1].1.nets[0].clone(), x: ox + 150, y: last });
+        let row = if rising { i as i32 } else { n - 1 - i as i32 };
+        let (low, up) = if rising { (a, b) } else { (b, a) };
+        pair(low, up, ox, oy0 + row * PAIR_PITCH, sheet)?;
     }
-    Ok((ends, y0 + rows * (h + WELL_GAP) - WELL_GAP))
-}
+    for row in 1..n {
+        let (from, to) = (oy0 + (row - 1) * PAIR_PITCH + PAIR_UPPER + 150, oy0 + row * PAIR_PITCH + 150);
+        sheet.add(tech::METAL1, Rect::new(ox + 5, from, ox + 295, to));
+    }
 
-/// Metal2 links from each pair's B drain to the next pair's A drain, and a pad of
-/// Mn.d area at both ends of the chain
-fn chain_metal2(x: i32, drains: &[(i32, i32)], sheet: &mut Sheet) {
-    for k in 1..drains.len() {
-        let (from, to) = (drains[k - 1].1, drains[k].0);
-        sheet.add(tech::METAL2, Rect::new(x - 145, from.min(to) - 145, x + 145, from.max(to) + 145));
-    }
-    let (first, last) = (drains[0], drains[drains.len() - 1]);
-    for (y, away) in [(first.0, first.0 - first.1), (last.1, last.1 - last.0)] {
-        let reach = if away > 0 { 355 } else { -355 };
+    // ring on the start net, tied to the start's drain
+    let top = oy0 + (n - 1) * PAIR_PITCH;
+    let inner = Rect::new(ox - 250, oy0 - 300, ox + l + 1000, top + PAIR_UPPER + 600);
+    well_ring(inner, sheet);
+    let (bottom_y, top_y) = (oy0 + 150, top + PAIR_UPPER + 150);
+    let start_y = if rising { bottom_y } else { top_y };
+    sheet.add(tech::METAL1, Rect::new(inner.x0 - RING_W / 2, start_y - 130, ox + 150, start_y + 130));
+
+    // ends on Metal2, each pad reaching away from the chain for Mn.d
+    let x = ox + 150;
+    for (y, reach) in [(bottom_y, -355), (top_y, 355)] {
+        sheet.via(tech::VIA1, x, y);
         sheet.add(tech::METAL2, Rect::new(x - 145, y.min(y + reach).min(y - 145), x + 145, y.max(y + reach).max(y + 145)));
     }
+    let (first, last) = if rising { (bottom_y, top_y) } else { (top_y, bottom_y) };
+    let ends = vec![
+        ChainEnd { net: pairs[0].0.nets[0].clone(), x, y: first },
+        ChainEnd { net: pairs[pairs.len() - 1].1.nets[0].clone(), x, y: last },
+    ];
+    Ok((ends, y0 + h))
+}
+
+/// The rising chain in the left well and the falling one in the right, from y0 up.
+/// Returns the chains' ends and the block's top.
+fn pseudo_block(rising: &[(Device, Device)], falling: &[(Device, Device)], y0: i32, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
+    let (w, _) = well_size(pseudo_length(&rising[0].0)?, 1);
+    let (mut ends, top_a) = chain_well(rising, X0 - NW_ENC, y0, true, sheet)?;
+    let (ends_b, top_b) = chain_well(falling, X0 - NW_ENC + w + WELL_GAP, y0, false, sheet)?;
+    ends.extend(ends_b);
+    Ok((ends, top_a.max(top_b)))
 }
 
 //---- G wire, shield and electrode pad ----------------------------------------
 
 const PAD_SIDE:   i32 = 8000; // electrode pad, TopMetal2
+const _: () = assert!(PAD_SIDE - 2 * TM2_ENC_PASSIV >= PASSIV_WIDTH, "the pad's opening is narrower than Pas.a");
 const TM1_PLATE:  (i32, i32) = (8000, 5000); // half-sides of the VSS TopMetal1 under the pad
 const GATE_RAISE: i32 = 370;  // M1's gate bar above a VSS Metal1 line
 const M1_WIDE:    i32 = 230;  // M1.e  space of lines wider than 0.15 um, with margin
@@ -587,7 +599,8 @@ fn g_shield(g: &GPath, sheet: &mut Sheet) -> Result<(), String> {
     Ok(())
 }
 
-/// The electrode pad on TopMetal2 over M1 and its stack down to the G wire, each
+/// The electrode pad on TopMetal2 over M1, open through the passivation, and its
+/// stack down to the G wire, each
 /// island in a holed VSS plate, the pad between VSS TopMetal2 strips over a VSS
 /// TopMetal1 plate
 fn g_pad(g: &GPath, sheet: &mut Sheet) {
@@ -605,6 +618,7 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
     let pad = Rect::centred(x, y, PAD_SIDE, PAD_SIDE);
     sheet.add(TOPMETAL2, pad);
     sheet.add(TOPMETAL2_PIN, pad);
+    sheet.add(PASSIV, pad.grow(-TM2_ENC_PASSIV));
     sheet.labels.push(Label { layer: TOPMETAL2_PIN, text: "G".into(), x, y });
     sheet.labels.push(Label { layer: TOPMETAL2_TEXT, text: "G".into(), x, y });
 

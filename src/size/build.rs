@@ -88,7 +88,9 @@ pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget
     cell("sampler", &SAMPLER_PORTS, d)
 }
 
-/// Back-to-back PMOS pairs from `from` to `to`, gates and well at each pair's middle.
+/// Back-to-back PMOS pairs from `from` to `to`, the gates at each pair's middle.
+/// The chain carries no DC current, so every node sits at `from`'s DC level, and
+/// one well on `from` holds the whole chain at VSB = 0 with no junction bias.
 fn pseudo_chain(t: &mut Tracer, d: &mut Vec<Device>, prefix: &str, from: &str, to: &str, pairs: f64, unit: &Drawn, why: &str) {
     let n = pairs as usize;
     let nodes: Vec<String> = (0..=n).map(|i| if i == 0 { from.to_string() } else if i == n { to.to_string() } else { format!("{prefix}N{i}") }).collect();
@@ -96,9 +98,9 @@ fn pseudo_chain(t: &mut Tracer, d: &mut Vec<Device>, prefix: &str, from: &str, t
         let mid = format!("{prefix}M{i}");
         let (a, b) = (format!("{prefix}A{i}"), format!("{prefix}B{i}"));
         let l_from = "the tables' longest L, for the least off current";
-        let ma = Mos { name: &a, kind: Kind::P, nets: [&nodes[i - 1], &mid, &mid, &mid], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
+        let ma = Mos { name: &a, kind: Kind::P, nets: [&nodes[i - 1], &mid, &mid, from], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
         draw(t, d, ma);
-        let mb = Mos { name: &b, kind: Kind::P, nets: [&nodes[i], &mid, &mid, &mid], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
+        let mb = Mos { name: &b, kind: Kind::P, nets: [&nodes[i], &mid, &mid, from], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
         draw(t, d, mb);
     }
 }

@@ -84,8 +84,9 @@ own mismatch Monte Carlo ("ibapixelsizer: Pelgrom coefficients") are built. The
 sizer sizes every cell (integrator, sampler, servo, pixel and biasgen) with its
 printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
-`signoff`; the pixel is 29.87 µm wide but 79.665 µm tall, over row 6's 30 µm
-("ibapixelsizer: pixel layout"). The settle testbench runs on the extracted
+`signoff`; the pixel is 29.87 µm wide but 62.865 µm tall, over row 6's 30 µm,
+which its guard rings' outlines alone show out of reach at the present sizes
+("ibapixelsizer: pixel layout", section 4). The settle testbench runs on the extracted
 sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF
 choice". Everything else that the specification and the plan ask for is a row
 of signoff/pending, which CI prints. The review table is doc/design_review.rst.

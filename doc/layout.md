@@ -10,30 +10,35 @@ subcircuits, and LVS flattens both sides.
 The pixel is built bottom up in bands, each with its own channel of Metal2
 tracks, and Metal4 trunks join the nets across the bands. Cint (28 units) and
 Chold (4 units) form one array of the same 4.03 µm cap_cmim unit, which lies
-over the pseudo-resistor wells. The picture below shows the layout in the kit's
+over the pseudo-resistor wells and the servo. The electrode pad is open through
+the passivation, 2.1 µm inside its edge (SG13G2 Layout Rules, section 5.27,
+rules Pas.a and Pas.c). The picture below shows the layout in the kit's
 colours (run: `make picture`, with `doc/scripts/render_layout.py`).
 
 ![pixel layout](pictures/pixel_layout.png)
 
 ## 2. Parts and area
-The layout is 29.87 µm wide and 79.665 µm tall (run: `signoff run
-signoff/pixel.toml`, figure pixel.area_um2 = 2379.6 µm²). The bands are listed
-below, bottom up, with the height each takes.
+The layout is 29.87 µm wide and 62.865 µm tall (run: `signoff run
+signoff/pixel.toml`, figure pixel.area_um2 = 1877.8 µm²). The bands are listed
+below, bottom up, with the height each takes between the outer edges of its
+rings and wells (run: `make check-layout-rules`, the ring table).
 
 | band | holds | height |
 |------|-------|--------|
 | switches | SA, SB, SR, SS, MG, MK, MF, MS and SM, with a shared channel | 13.3 µm |
-| M1 and M2 | M1's seven fingers with a dummy at each end, M2, and the electrode pad over them | 9.7 µm |
-| pseudo-resistors | the servo's and the filter's twelve pairs, each pair in its own well and ring, under the MIM array | 26.2 µm |
-| servo | the error stage, MT and CF, whose 10 µm fingers set the height | 16.3 µm |
+| M1 and M2 | M1's seven fingers with a dummy at each end, M2, and the electrode pad over them | 10.1 µm |
+| pseudo-resistors | the servo's and the filter's chains, each in one well and ring, under the MIM array | 9.4 µm |
+| servo | the error stage, MT and CF, whose 5 µm fingers set its lower row | 16.3 µm |
 | mirror | MB's five units and MR in two rows with a dummy unit at each end of each row | 10.3 µm |
 | well gaps | two NWell spacings between bands of other wells | 3.6 µm |
 
-The pseudo-resistor wells take most of the height. Each pair keeps its own well
-at its middle node, and wells of different nets stand 1.8 µm apart (SG13G2
-Layout Rules, section 5.1, rule NW.b1), so a pair with 3 µm² of gate costs
-about 63 µm² of drawn area. The sizer's footprint counts 17 µm² for it, which is
-why its search does not see the cost.
+Each pseudo-resistor chain lies in one NWell on the net where it starts: the
+servo's on SO, the filter's on IB. A chain carries no DC current, so every node
+sits at its start's DC level, and every device keeps VSB = 0 with no junction
+bias, as the sizer's R_ps assumes. The six pairs of a chain stack 1.3 µm apart,
+each pair's upper drain meets the next pair's lower drain on Metal1, and a
+chain takes 12.6 µm × 9.4 µm with its ring and well. With a well and ring for
+every pair, as first drawn, the two chains took 26.2 µm of height.
 
 ## 3. Rings and shield
 Every device group sits inside its own guard ring, a p+ ring on VSS around the
@@ -51,7 +56,36 @@ and on the layer above or below it (run: `make check-layout-rules`). The faults
 g_shield_removed and guard_ring_removed remove one shield wire and the NMOS
 rings from the generator, and the script must fail on each.
 
-## 4. Open points
-The pixel is not within 30 µm × 30 µm. The 5:1 mirror's MR unit is centred in x
-but 3.7 µm off the array's centre in y, because one MR unit cannot be centred
-against five MB units. The electrode pad has no passivation opening.
+## 4. Area study
+Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The guard rings'
+outlines alone, to their outer tap edges, add up to 1073.1 µm² in 11 rings
+(run: `make check-layout-rules`, line "guard ring outlines"), 1.19 times the
+row's area before any channel, trunk or NWell spacing. The outlines that the
+MB gate filter needs (its chain's ring and the VDD ring that CF sets, with MT)
+are 322 µm², and the servo's chain takes 105 µm². With no filter in the pixel
+the rings would still add up to about 750 µm², 83% of the row, before any
+routing. The pixel is therefore out of reach of row 6 at the present sizes,
+with every device group in its own ring at this generator's margins. A pixel of
+30 µm × 30 µm needs a change of the circuit or of the area each part may take,
+which is the specification's and the architecture's to make.
+
+Attempts, each recorded with its figure:
+
+| attempt | change | result |
+|---------|--------|--------|
+| 1 | the sizer counts a pseudo-resistor pair at its drawn cost in its own well (63 µm²) | 5 servo pairs, 3 filter pairs and CF of 4 fingers; the generator found no room for the VSS trunk over its 3 rings, and the change was reverted (previous session) |
+| 2 | one well and ring per chain on its start net, pairs stacked | 79.665 µm to 62.865 µm tall, clean in DRC, LVS and PEX, both layout faults caught (run: `signoff run signoff/pixel.toml`) |
+
+With one well per chain, a pair costs 12.6 µm × 1.3 µm = 16.4 µm² of drawn
+area, close to the 16.8 µm² that the sizer's footprint counts for it. The
+sizer's servo and filter searches therefore weigh a pair at about its drawn
+cost.
+
+## 5. Open points
+The pixel is not within 30 µm × 30 µm (section 4). The 5:1 mirror's MR unit is
+centred in x but 3.7 µm off the array's centre in y. In two rows it cannot be
+centred: the five MB units' mean row would have to be MR's row, so all five
+would share it, and that row with its dummies is about 42 µm long. Three rows
+could centre it, with MR in the middle row and the MB units at (-1, 0), (1, 0),
+(-1, 1), (0, 2) and (1, 2) in unit pitches about MR at (0, 1), at the cost of a
+third row and about 3 µm of height.

@@ -52,6 +52,13 @@ load's VGS at half the tail current sits near M1's VGS, so the residual
 reaches the held output undivided, so three sigma of it enter the headroom
 inequality.
 
+Each pseudo-resistor chain, the servo's from SO to G and the filter's from IB to
+VB, sits in one NWell on the net where it starts. A chain carries no DC
+current, so every node sits at its start's DC level and each device works at
+VGS = 0 and VSB = 0, where the minimum-width table gives I0 and R_ps. One well
+per chain costs a pair about 16.4 µm² of drawn area, close to the 16.8 µm² of
+its footprint in the searches ("ibapixelsizer: pixel layout", section 4).
+
 The line is precharged to VSS for t_precharge at the start of every slot, and
 the 150 ns boost is not built. The precharge erases B's charge, so row 4 does
 not rest on the FVF's settling, and the PMOS FVF always pulls the line up
