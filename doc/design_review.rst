@@ -58,7 +58,7 @@ check or figure is weakened but a binding row still guards the pixel, and
        V_rst comes from a PMOS diode replica in the biasgen and moves from
        0.5958 V (ss_27) to 0.6936 V (ff_45) with the window. The held output,
        with the swing, the servo's residual and three sigma of its offset, keeps
-       at least 31.2 mV from the window's edges (sf_27), and V(D1) = VDS(M1) is
+       at least 29.1 mV from the window's edges (sf_27), and V(D1) = VDS(M1) is
        at least 0.2664 V (run: ``make size``). Open in ibapix:cell:pixel and
        pixel:spec:m1_sat.
    * - D3
@@ -101,7 +101,7 @@ check or figure is weakened but a binding row still guards the pixel, and
        current at ff_45 with the greatest reference is 2.028 µA (run: ``make
        size``). The sizer's tau reads 1.434 times a transient of the drawn FVF
        (run: ``cargo test --test second_calc``). The 150 ns boost is not built.
-       The settle testbench on the extracted sampler reads 273 ns to 288 ns at
+       The settle testbench on the extracted sampler reads 272 ns to 288 ns at
        six corners (run: ``signoff run signoff/pixel.toml``). Open in
        pixel:spec:settling (the row names the pixel) and ibapix:bench:xtalk.
    * - D6
@@ -118,7 +118,7 @@ check or figure is weakened but a binding row still guards the pixel, and
        the low end at ff_45 where the settle testbench read a gain of 0.9465;
        with kT/q past Vdsat at lo and 2 kT/q at hi, from the FVF study's DC
        sweeps ("ibapixelsizer: FVF choice", section 4), settle.fvf_gain_min is
-       at least 0.97 (ff_45) on the extracted sampler at six corners (run:
+       at least 0.9699 (ff_45) on the extracted sampler at six corners (run:
        ``signoff run signoff/pixel.toml``). SM is a PMOS. The PMOS FVF is kept
        against the NMOS FVF in an isolbox ("ibapixelsizer: FVF choice",
        section 8). The pixel's own settle run is open in pixel:spec:settling.
@@ -179,10 +179,11 @@ check or figure is weakened but a binding row still guards the pixel, and
      - the ac testbench at six corners and the sizer's printed f_low and phase
        margin
      - Partly built. The servo is a proportional five-transistor stage with
-       A_p of 40.02 to 44.37 and 6 pseudo-resistor pairs. The sizer prints
-       f_low of at most 0.7393 Hz (ff_45), a phase margin of 90.0 degrees with
-       one frame of delay, and a residual of at most 1.849 mV with a one-sigma
-       offset of 3.25 mV (run: ``make size``). Open in pixel:spec:band_low,
+       A_p of 24.05 to 27.45 and 4 pseudo-resistor pairs; its input pair and
+       load have two and four fingers each, drawn A B B A with dummies. The
+       sizer prints f_low of at most 0.685 Hz (ff_45), a phase margin of 90.0
+       degrees with one frame of delay, and a residual of at most 0.8899 mV
+       with a one-sigma offset of at most 3.61 mV (run: ``make size``). Open in pixel:spec:band_low,
        pixel:spec:band_high, pixel:spec:band_peak, ibapix:bench:ac and
        ibapix:cell:pixel.
    * - R2-2
@@ -316,14 +317,16 @@ check or figure is weakened but a binding row still guards the pixel, and
    * - L1
      - Found while drawing the pixel, not in a reading: the plan's 900 µm²
        pixel cannot hold its own parts. The guard rings' outlines alone add up
-       to 1073.1 µm² in 11 rings, and the MB gate filter's take 322 µm² of it.
+       to 1040.1 µm² in 11 rings at the rules' least ring sizes, and the MB
+       gate filter's take 310 µm² of it.
      - high
-     - None within the plan. One well per pseudo-resistor chain took the height
-       from 79.665 µm to 62.865 µm; a 30 µm × 30 µm pixel needs a change of the
-       circuit or of the area its parts may take.
+     - None within the plan. One well per pseudo-resistor chain and rings at
+       the rules' least sizes took the height from 79.665 µm to 62.905 µm; a
+       30 µm × 30 µm pixel needs a change of the circuit or of the area its
+       parts may take.
      - the ring outlines printed by the layout rule script and signoff's
        height row
-     - Open in pixel:spec:height, with two attempts recorded in
+     - Open in pixel:spec:height, with three attempts recorded in
        "ibapixelsizer: pixel layout", section 4 (runs: ``make
        check-layout-rules`` and ``signoff run signoff/pixel.toml``).
 

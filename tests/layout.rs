@@ -167,6 +167,27 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
     for name in ["XI.M1_dummy_left", "XI.M1_dummy_right", "XI.MB_1_dummy_lower_left", "XI.MB_1_dummy_upper_right"] {
         assert!(plan.placements.iter().any(|p| p.name == name), "no {name}");
     }
+
+    // the servo's input pair and load: every finger drawn, the two devices of a
+    // pair on one centroid, a dummy at each end of the row (invariant 5)
+    let fingers = |dev: &str| -> Vec<&layout::Placement> {
+        plan.placements.iter().filter(|p| p.name.strip_prefix(dev).and_then(|r| r.strip_prefix('_')).is_some_and(|r| r.parse::<u32>().is_ok())).collect()
+    };
+    let centroid = |at: &[&layout::Placement]| {
+        let n = at.len() as f64;
+        let mid = |a: i32, b: i32| f64::from(a + b) / 2.0;
+        (at.iter().map(|p| mid(p.expect.x0, p.expect.x1)).sum::<f64>() / n, at.iter().map(|p| mid(p.expect.y0, p.expect.y1)).sum::<f64>() / n)
+    };
+    for (a, b) in [("XV.MP1", "XV.MP2"), ("XV.MN1", "XV.MN2")] {
+        let ng = |d: &str| s.cell("servo").unwrap().devices.iter().find(|x| format!("XV.{}", x.name) == d).unwrap().param("ng").unwrap() as usize;
+        let (fa, fb) = (fingers(a), fingers(b));
+        assert_eq!((fa.len(), fb.len()), (ng(a), ng(b)), "{a} and {b} fingers");
+        let ((xa, ya), (xb, yb)) = (centroid(&fa), centroid(&fb));
+        assert!((xa - xb).abs() < 1.0 && (ya - yb).abs() < 1.0, "{a} at ({xa}, {ya}), {b} at ({xb}, {yb})");
+        let row: Vec<&layout::Placement> = plan.placements.iter().filter(|p| p.y == fa[0].y).collect();
+        let (first, last) = (row.iter().min_by_key(|p| p.x).unwrap(), row.iter().max_by_key(|p| p.x).unwrap());
+        assert_eq!((first.name.as_str(), last.name.as_str()), (format!("{a}_dummy_left").as_str(), format!("{a}_dummy_right").as_str()));
+    }
 }
 
 #[test]

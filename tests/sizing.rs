@@ -298,7 +298,7 @@ fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
 // Threshold of signal.input_peak_uv that the V_rst replica meets at every
 // corner: bisected to 0.01 uV with `ibapixelsizer size --spec`. Past it the
 // replica misses; the windows themselves close further out.
-const REPLICA_EDGE_UV: f64 = 935.182;
+const REPLICA_EDGE_UV: f64 = 931.145;
 
 #[test]
 fn an_input_peak_past_the_replica_or_every_window_fails_the_headroom() {

@@ -102,7 +102,7 @@ pub(super) const TRACK_W:         i32 = 290; // Metal2 track, Metal3 stub
 pub(super) const PITCH:           i32 = 500; // tracks and stubs, Mn.b space 210
 pub(super) const MARGIN:          i32 = 600; // device groups to rings
 pub(super) const DEVICE_GAP:      i32 = 600; // devices in a row
-pub(super) const RING_W:          i32 = 380; // guard-ring Activ and Metal1
+pub(super) const RING_W:          i32 = 300; // guard-ring Activ and Metal1
 pub(super) const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
 pub(super) const MIM_SPACE:       i32 = 600; // MIM.b  space between cmim units
 

@@ -31,15 +31,15 @@ const PASSIV_WIDTH:   i32 = 2100; // Pas.a  width
 
 const X0:         i32 = 600;  // outer left edge of every ring
 const WELL_GAP:   i32 = 1800; // NW.b1  PWell between NWells on different nets
-const NW_ENC:     i32 = tech::NW_ENC_NTIE + 60; // NWell past an ntap ring
+const NW_ENC:     i32 = tech::NW_ENC_NTIE; // NWell past an ntap ring
 const GROUP_GAP:  i32 = 2 * NW_ENC + WELL_GAP;  // ring to ring in a row
 const SPACE:      i32 = 250;  // metal to metal of two nets, Mn.e with margin
 const TRUNK_STEP: i32 = 100;  // trunk search step
 
 // A device's extent to its ring: past pSD.j (0.30 um from an NFET gate to the
 // ring's pSD) with margin; the NWell of a PMOS is part of its extent already.
-const ROW_MARGIN:     i32 = 350;
-const CHANNEL_MARGIN: i32 = 300; // ring or band edge to the nearest track
+const ROW_MARGIN:     i32 = 300;
+const CHANNEL_MARGIN: i32 = 250; // ring or band edge to the nearest track
 const ROW_GAP:        i32 = 400; // device bodies in a row, past pSD.b (0.31 um)
 
 /// Channel tracks of each band, bottom up; nets of the lower row low, of the upper
@@ -50,6 +50,7 @@ const SWITCH_TRACKS: [&str; 19] = [
 ];
 const INPUT_TRACKS:  [&str; 4] = ["VCAS", "D", "D1", "S1"];
 const SERVO_TRACKS:  [&str; 7] = ["VBP", "VB", "XV.T", "XV.A", "SO", "HOLD", "VRST"];
+const LOAD_TRACKS:   [&str; 2] = ["XV.A", "SO"];
 const MIRROR_TRACKS: [&str; 3] = ["VB", "D", "IB"];
 
 /// Nets that never come within 2 um of G or M1's gate
@@ -849,8 +850,8 @@ fn trunks(bands: &[&Band], ends: &[ChainEnd], mim: &MimArray, sheet: &mut Sheet)
 
 /// A supply's Metal4 trunk over one side of each of its rings, with a Metal1 to
 /// Metal4 stack on each; the rings of one net in different bands meet nowhere else
-fn supply_trunk(net: &str, rings: &[Rect], sheet: &mut Sheet) -> Result<Rect, String> {
-    let lo = rings.iter().map(|r| r.x0 + 2 * RING_W).max().unwrap_or(X0);
+fn supply_trunk(net: &str, rings: &[Rect], from_x: i32, sheet: &mut Sheet) -> Result<Rect, String> {
+    let lo = rings.iter().map(|r| r.x0 + 2 * RING_W).max().unwrap_or(X0).max(from_x);
     let hi = rings.iter().map(|r| r.x1 - 2 * RING_W).min().unwrap_or(X0);
     let free = |x: i32, y: i32, sheet: &Sheet| {
         let pad = Rect::centred(x, y, M2_PAD_LONG, PAD);
@@ -907,12 +908,18 @@ fn draw_tracks(bands: &[&Band], trunks: &BTreeMap<String, i32>, ports: &[String]
     Ok(pinned)
 }
 
+/// Via4 ties to the array's plate keep this far inside its edges
+const PLATE_TIE_INSET: i32 = 1000;
+
 /// Via4 from the VSS trunk up to the array's Metal5 plate, 3 um apart
 fn plate_ties(trunk: Rect, plate: Rect, sheet: &mut Sheet) -> Result<(), String> {
-    let (lo, hi) = (trunk.y0.max(plate.y0) + 1000, trunk.y1.min(plate.y1) - 1000);
+    let (lo, hi) = (trunk.y0.max(plate.y0) + PLATE_TIE_INSET, trunk.y1.min(plate.y1) - PLATE_TIE_INSET);
     let x = (trunk.x0 + trunk.x1) / 2;
     let ys: Vec<i32> = (0..).map(|i| lo + i * 3000).take_while(|&y| y <= hi).collect();
-    if ys.len() < 2 || x < plate.x0 + 1000 || x > plate.x1 - 1000 {
+    if x < plate.x0 + PLATE_TIE_INSET || x > plate.x1 - PLATE_TIE_INSET {
+        return Err(format!("pixel: the VSS trunk at x {x} is not {PLATE_TIE_INSET} nm inside the array's plate ({} to {})", plate.x0, plate.x1));
+    }
+    if ys.len() < 2 {
         return Err(format!("pixel: the VSS trunk meets the array's plate at {} points, 2 at least wanted", ys.len()));
     }
     for y in ys {
@@ -1022,13 +1029,34 @@ fn input_band(pool: &mut Pool) -> Result<BandSpec, String> {
     Ok(spec(vec![], &INPUT_TRACKS, vec![group("VSS", true, row)?]))
 }
 
-/// The servo's error stage and MB's gate filter: the tail and the filter capacitor
-/// in the VDD well under the input pair's well and the NMOS load
+/// A matched pair as unit fingers, A B B A for every two fingers of each, with a
+/// dummy unit at each end on the ring's net: both devices share one centroid.
+fn common_centroid(a: &Device, b: &Device, net: &str) -> Result<Vec<Device>, String> {
+    let ng = a.param("ng").unwrap_or(0.0);
+    if ng != b.param("ng").unwrap_or(0.0) || ng < 2.0 || ng % 2.0 != 0.0 || (a.param("w"), a.param("l")) != (b.param("w"), b.param("l")) {
+        return Err(format!("pixel: {} and {} are no pair of equal, even fingers to draw A B B A", a.name, b.name));
+    }
+    let unit = |d: &Device, i: usize| unit_of(d, &format!("{}_{i}", d.name), [&d.nets[0], &d.nets[1], &d.nets[2], &d.nets[3]]);
+    let mut row = vec![dummy_of(a, "left", net)?];
+    for k in 0..(ng as usize) / 2 {
+        row.extend([unit(a, 2 * k + 1)?, unit(b, 2 * k + 1)?, unit(b, 2 * k + 2)?, unit(a, 2 * k + 2)?]);
+    }
+    row.push(dummy_of(a, "right", net)?);
+    Ok(row)
+}
+
+/// The servo's tail, MB's filter capacitor and the error stage's input pair: the
+/// tail and the capacitor in the VDD well under the pair's well
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let vdd = pool.take_all(&["XV.MT", "CF"])?;
-    let pair = pool.take_all(&["XV.MP1", "XV.MP2"])?;
-    let nmos = pool.take_all(&["XV.MN1", "XV.MN2"])?;
-    Ok(spec(vec![group("VDD", false, vdd)?], &SERVO_TRACKS, vec![group("XV.T", false, pair)?, group("VSS", true, nmos)?]))
+    let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
+    Ok(spec(vec![group("VDD", false, vdd)?], &SERVO_TRACKS, vec![group("XV.T", false, common_centroid(&mp1, &mp2, "XV.T")?)?]))
+}
+
+/// The error stage's load mirror over its own channel
+fn load_band(pool: &mut Pool) -> Result<BandSpec, String> {
+    let (mn1, mn2) = (pool.take("XV.MN1")?, pool.take("XV.MN2")?);
+    Ok(spec(vec![], &LOAD_TRACKS, vec![group("VSS", true, common_centroid(&mn1, &mn2, "VSS")?)?]))
 }
 
 /// MB's k units and MR in two rows, MR in the middle of the upper, a dummy unit at
@@ -1083,7 +1111,7 @@ fn lower_well(spec: &BandSpec) -> bool {
 /// bands' channels, and G runs on Metal2 from M1's gate to the servo in its shield.
 pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let mut pool = Pool(flatten(sizes, pixel)?);
-    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, mirror_band(&mut pool)?];
+    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, load_band(&mut pool)?, mirror_band(&mut pool)?];
     let rising = chain(&mut pool, "IB")?;
     let falling = chain(&mut pool, "SO")?;
     let (cint, chold) = (pool.take("XI.Cint")?, pool.take("XS.Chold")?);
@@ -1098,8 +1126,9 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let input = packed_band(&specs[1], next_y(switch.top, lower_well(&specs[1])), &own, &mut sheet)?;
     let (ends, block_top) = pseudo_block(&rising, &falling, next_y(input.top, true), &mut sheet)?;
     let servo = packed_band(&specs[2], next_y((block_top, true), lower_well(&specs[2])), &own, &mut sheet)?;
-    let mirror = packed_band(&specs[3], next_y(servo.top, lower_well(&specs[3])), &own, &mut sheet)?;
-    let bands = [&switch, &input, &servo, &mirror];
+    let load = packed_band(&specs[3], next_y(servo.top, lower_well(&specs[3])), &own, &mut sheet)?;
+    let mirror = packed_band(&specs[4], next_y(load.top, lower_well(&specs[4])), &own, &mut sheet)?;
+    let bands = [&switch, &input, &servo, &load, &mirror];
 
     // G from M1's gate to the servo, its shield and the pad
     let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;
@@ -1116,7 +1145,9 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let mut supply = Vec::new();
     for net in ["VSS", "VDD"] {
         let rings: Vec<Rect> = bands.iter().flat_map(|b| b.rings.iter()).filter(|r| r.0 == net).map(|r| r.1).collect();
-        supply.push(supply_trunk(net, &rings, &mut sheet)?);
+        // VSS ties the array's plate, whose left edge is the wells' (mim_array below)
+        let from_x = if net == "VSS" { X0 - NW_ENC + PLATE_TIE_INSET } else { X0 };
+        supply.push(supply_trunk(net, &rings, from_x, &mut sheet)?);
     }
 
     // capacitor array clear of the pad's TopMetal1 plate, trunks and landings

@@ -80,6 +80,10 @@ pub fn phase_margin_deg(l0: f64, wp: f64, t_frame: f64) -> f64 {
 
 //---- one candidate -----------------------------------------------------------
 
+/// Fingers of each device of the input pair and of the load mirror: an even
+/// count, so that each pair is drawn common-centroid, A B B A (invariant 5).
+pub const MATCHED_FINGERS: [f64; 2] = [2.0, 4.0];
+
 struct Candidate {
     input: Drawn,
     load: Drawn,
@@ -169,11 +173,11 @@ pub fn size(spec: &Spec, tables: &SizingTables, it: &Integrator, mm: &Mismatch, 
     let cx = Ctx { spec, tables, it, mm, tail, pseudo, i_t, t_frame };
     let mut best: Option<(f64, Servo)> = None;
     for &li in &L_UM {
-        for ngi in 1..=4 {
-            for &ll in &L_UM {
+        for ngi in MATCHED_FINGERS {
+            for (&ll, ngl) in L_UM.iter().flat_map(|l| MATCHED_FINGERS.map(|n| (l, n))) {
                 let cand = Candidate {
-                    input: Drawn { finger: Finger::Narrow, finger_um: fw, ng: f64::from(ngi), l_um: li },
-                    load: Drawn { finger: Finger::Narrow, finger_um: fw, ng: 1.0, l_um: ll },
+                    input: Drawn { finger: Finger::Narrow, finger_um: fw, ng: ngi, l_um: li },
+                    load: Drawn { finger: Finger::Narrow, finger_um: fw, ng: ngl, l_um: ll },
                 };
                 let Some(s) = fit_pairs(&cx, &cand)? else { continue };
                 let area = 2.0 * (cand.input.footprint() + cand.load.footprint()) + tail.footprint() + 2.0 * s.pairs * pseudo.footprint();

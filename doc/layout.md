@@ -18,27 +18,33 @@ colours (run: `make picture`, with `doc/scripts/render_layout.py`).
 ![pixel layout](pictures/pixel_layout.png)
 
 ## 2. Parts and area
-The layout is 29.87 µm wide and 62.865 µm tall (run: `signoff run
-signoff/pixel.toml`, figure pixel.area_um2 = 1877.8 µm²). The bands are listed
+The layout is 29.82 µm wide and 62.905 µm tall (run: `signoff run
+signoff/pixel.toml`, figure pixel.area_um2 = 1875.8 µm²). The bands are listed
 below, bottom up, with the height each takes between the outer edges of its
 rings and wells (run: `make check-layout-rules`, the ring table).
 
 | band | holds | height |
 |------|-------|--------|
-| switches | SA, SB, SR, SS, MG, MK, MF, MS and SM, with a shared channel | 13.3 µm |
-| M1 and M2 | M1's seven fingers with a dummy at each end, M2, and the electrode pad over them | 10.1 µm |
-| pseudo-resistors | the servo's and the filter's chains, each in one well and ring, under the MIM array | 9.4 µm |
-| servo | the error stage, MT and CF, whose 5 µm fingers set its lower row | 16.3 µm |
-| mirror | MB's five units and MR in two rows with a dummy unit at each end of each row | 10.3 µm |
-| well gaps | two NWell spacings between bands of other wells | 3.6 µm |
+| switches | SA, SB, SR, SS, MG, MK, MF, MS and SM, with a shared channel | 12.5 µm |
+| M1 and M2 | M1's seven fingers with a dummy at each end, M2, and the electrode pad over them | 9.5 µm |
+| pseudo-resistors | the servo's and the filter's chains, each in one well and ring, under the MIM array | 9.3 µm |
+| well gap | NW.b1 between the chains' wells and the servo's VDD well | 1.8 µm |
+| servo | MT and CF in a VDD well, whose 5 µm fingers set its height, the channel, and the input pair A B B A in its own well | 15.4 µm |
+| load | the error stage's load mirror, A B B A | 4.7 µm |
+| mirror | MB's five units and MR in two rows with a dummy unit at each end of each row | 9.7 µm |
 
 Each pseudo-resistor chain lies in one NWell on the net where it starts: the
 servo's on SO, the filter's on IB. A chain carries no DC current, so every node
 sits at its start's DC level, and every device keeps VSB = 0 with no junction
-bias, as the sizer's R_ps assumes. The six pairs of a chain stack 1.3 µm apart,
-each pair's upper drain meets the next pair's lower drain on Metal1, and a
-chain takes 12.6 µm × 9.4 µm with its ring and well. With a well and ring for
-every pair, as first drawn, the two chains took 26.2 µm of height.
+bias, as the sizer's R_ps assumes. The pairs of a chain stack 1.3 µm apart, each
+pair's upper drain meets the next pair's lower drain on Metal1, and the
+filter's six pairs take 11.9 µm × 8.6 µm with their ring. With a well and ring
+for every pair, as first drawn, the two chains took 26.2 µm of height.
+
+The servo's input pair and its load mirror are drawn as unit fingers, A B B A
+for every two fingers of each device, with a dummy unit at each end, so that
+each pair shares one centroid (invariant 5). The sizer gives each device of
+both pairs an even number of fingers for this.
 
 ## 3. Rings and shield
 Every device group sits inside its own guard ring, a p+ ring on VSS around the
@@ -58,25 +64,33 @@ rings from the generator, and the script must fail on each.
 
 ## 4. Area study
 Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The guard rings'
-outlines alone, to their outer tap edges, add up to 1073.1 µm² in 11 rings
-(run: `make check-layout-rules`, line "guard ring outlines"), 1.19 times the
-row's area before any channel, trunk or NWell spacing. The outlines that the
-MB gate filter needs (its chain's ring and the VDD ring that CF sets, with MT)
-are 322 µm², and the servo's chain takes 105 µm². With no filter in the pixel
-the rings would still add up to about 750 µm², 83% of the row, before any
-routing. The pixel is therefore out of reach of row 6 at the present sizes,
-with every device group in its own ring at this generator's margins. A pixel of
-30 µm × 30 µm needs a change of the circuit or of the area each part may take,
-which is the specification's and the architecture's to make.
+outlines alone, to their outer tap edges, add up to 1040.1 µm² in 11 rings
+(run: `make check-layout-rules`, line "guard ring outlines"), 1.16 times the
+row's area before any channel, trunk or NWell spacing. The rings that the MB
+gate filter needs (its chain's ring and the VDD ring that CF sets, with MT) take
+310 µm² of it, and the servo's chain 71 µm². With no filter in the pixel the
+rings would still add up to about 730 µm², 81% of the row, before any routing.
+The rings are drawn at the rules' least sizes: 0.30 µm of Activ for one row of
+contacts, 0.24 µm of NWell past an ntap (NW.e) and 0.30 µm from a device's
+outline to its ring (pSD.j asks 0.30 µm from an NMOS gate). The pixel is therefore out of reach of row 6 at the present sizes
+with every device group in its own ring. A pixel of 30 µm × 30 µm needs a
+change of the circuit or of the area its parts may take, which is the
+specification's and the architecture's to make.
 
-Attempts, each recorded with its figure:
+The attempts at the row are listed below, each with its figure.
 
 | attempt | change | result |
 |---------|--------|--------|
 | 1 | the sizer counts a pseudo-resistor pair at its drawn cost in its own well (63 µm²) | 5 servo pairs, 3 filter pairs and CF of 4 fingers; the generator found no room for the VSS trunk over its 3 rings, and the change was reverted (previous session) |
-| 2 | one well and ring per chain on its start net, pairs stacked | 79.665 µm to 62.865 µm tall, clean in DRC, LVS and PEX, both layout faults caught (run: `signoff run signoff/pixel.toml`) |
+| 2 | one well and ring per chain on its start net, pairs stacked | 79.665 µm to 62.865 µm tall |
+| 3 | rings, NWell enclosures and channel margins at the rules' least sizes | 66.415 µm to 62.905 µm tall |
 
-With one well per chain, a pair costs 12.6 µm × 1.3 µm = 16.4 µm² of drawn
+Between attempts 2 and 3 the servo's input pair and load went to A B B A with
+dummies, which took the height from 62.865 µm to 66.415 µm; matching is an
+invariant and is not traded for area. Each figure comes from `signoff run
+signoff/pixel.toml` on that change, clean in DRC, LVS and PEX.
+
+With one well per chain, a pair costs 12.3 µm × 1.3 µm = 16.0 µm² of drawn
 area, close to the 16.8 µm² that the sizer's footprint counts for it. The
 sizer's servo and filter searches therefore weigh a pair at about its drawn
 cost.

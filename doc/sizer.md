@@ -25,7 +25,7 @@ The table below lists how each device is sized.
 | sampler | MF, MS | fingers for the spec's gm/ID of the follower and the shunt |
 | sampler | MK | fingers of the biasgen's VBF diode and their L, the least footprint whose settling meets rows 4 and 5 with margin at every judged corner with the least reference current |
 | sampler | SM | least fingers with Ron C_L at most a tenth of the settling budget's tau |
-| servo | MP1, MP2, MN1, MN2, RA/RB pairs | least-footprint search on the residual and three sigma of offset under servo.residual_max_mv / 1.2 and f_low under limits.band_low_hz / 1.2 |
+| servo | MP1, MP2, MN1, MN2, RA/RB pairs | least-footprint search on the residual and three sigma of offset under servo.residual_max_mv / 1.2 and f_low under limits.band_low_hz / 1.2; the input pair and the load in two or four fingers each, to be drawn A B B A |
 | pixel | MR | one mirror unit |
 | pixel | FA/FB pairs, CF | least-footprint filter with its corner under limits.band_low_hz / 1.2 |
 | biasgen | NMOS unit (MNIB, MNREF) | least footprint whose sigma(I)/I is under half of row 3's budget |
@@ -117,7 +117,7 @@ sizer's landing).
 | 2 noise, AP band | 7.474 µVrms | ss_45 | 9 µVrms | 20% |
 | 3 gain spread | 2.356% | ff_27 | 3% | 27% |
 | 5 settling | 718.4 ns | ss_45, least reference | 1000 ns | 39% |
-| band_low | 0.7393 Hz | ff_45 | 1 Hz | 35% |
+| band_low | 0.685 Hz | ff_45 | 1 Hz | 46% |
 | m1_sat | 0.2664 V | ff_45 | 0.1 V | 166% |
 | LFP noise (stretch) | 10.15 µVrms | ss_45 | 12 µVrms | 18% |
 
@@ -125,7 +125,7 @@ Row 4's line residue is under −200 dB after the precharge, so the row rests on
 the other coupling paths, which only the xtalk testbench measures. MB's
 current noise is the largest noise term (5.8 µVrms to 6.2 µVrms of the AP total
 at G), ahead of M1 (3.5 µVrms to 3.8 µVrms). The pixel's devices take
-578.5 µm² of footprint, 64% of the pitch squared, before rings, dummies and
+550.6 µm² of footprint, 61% of the pitch squared, before rings, dummies and
 routing.
 
 The sizer's figures that signoff does not re-simulate are held at one point
@@ -136,16 +136,16 @@ against a second simulation at tt_27 (run: `cargo test --test second_calc --
 |--------|-------|-------------------|-------|
 | M1, M2 and MB at G, 1 kHz | 111.95 nV/√Hz | 115.39 nV/√Hz (.noise of the three alone) | 0.970 |
 | M1, M2 and MB at G, 300 Hz to 7.5 kHz | 6.804 µVrms | 6.987 µVrms | 0.974 |
-| f_low of the servo loop | 0.02330 Hz | 0.02330 Hz (linear AC loop) | 1.000 |
+| f_low of the servo loop | 0.02132 Hz | 0.02132 Hz (linear AC loop) | 1.000 |
 | FVF's sink current | 1.435 µA | 1.475 µA (drawn mirror) | 0.973 |
 | FVF's tau into 1 pF | 13.20 ns | 9.21 ns (5 mV step, transient) | 1.434 |
 | timing table edges | every edge | PULSE crossings of benches/phases.sp | within 0.1 ns |
 
 The settle testbench runs on the extracted sampler at the six judged corners
-(run: `signoff run signoff/pixel.toml`). It reads 273 ns to 288 ns of settling,
+(run: `signoff run signoff/pixel.toml`). It reads 272 ns to 288 ns of settling,
 where the sizer predicts 532.1 ns to 718.4 ns, because its small-signal overshoot
 on the full step from VSS is pessimistic. The FVF's gain at both ends of the
-held range is at least 0.97 (ff_45).
+held range is at least 0.9699 (ff_45).
 
 ## 5. Limits of the predictions
 - The band noise integrates S = S_w + K/f fitted through the densities at 10 Hz
