@@ -317,13 +317,14 @@ check or figure is weakened but a binding row still guards the pixel, and
    * - L1
      - Found while drawing the pixel, not in a reading: the plan's 900 µm²
        pixel cannot hold its own parts. The guard rings' outlines alone add up
-       to 1040.1 µm² in 11 rings at the rules' least ring sizes, and the MB
+       to 1132.8 µm² in 12 rings at the rules' least ring sizes, and the MB
        gate filter's take 310 µm² of it.
      - high
      - None within the plan. One well per pseudo-resistor chain and rings at
-       the rules' least sizes took the height from 79.665 µm to 62.905 µm; a
-       30 µm × 30 µm pixel needs a change of the circuit or of the area its
-       parts may take.
+       the rules' least sizes took the height from 79.665 µm to 62.905 µm; the
+       common-centroid servo pairs and the three-row mirror (invariant 5) then
+       took it to 68.515 µm. A 30 µm × 30 µm pixel needs a change of the
+       circuit or of the area its parts may take.
      - the ring outlines printed by the layout rule script and signoff's
        height row
      - Open in pixel:spec:height, with three attempts recorded in

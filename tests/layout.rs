@@ -164,7 +164,7 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
     let m = |cell: &str, dev: &str| s.cell(cell).unwrap().devices.iter().find(|d| d.name == dev).unwrap().param("m").unwrap() as usize;
     let units = plan.placements.iter().filter(|p| p.pcell == "cmim").count();
     assert_eq!(units, m("integrator", "Cint") + m("sampler", "Chold"));
-    for name in ["XI.M1_dummy_left", "XI.M1_dummy_right", "XI.MB_1_dummy_lower_left", "XI.MB_1_dummy_upper_right"] {
+    for name in ["XI.M1_dummy_left", "XI.M1_dummy_right", "XI.MB_1_dummy_bottom_left", "XI.MB_1_dummy_top_right"] {
         assert!(plan.placements.iter().any(|p| p.name == name), "no {name}");
     }
 
@@ -178,6 +178,13 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
         let mid = |a: i32, b: i32| f64::from(a + b) / 2.0;
         (at.iter().map(|p| mid(p.expect.x0, p.expect.x1)).sum::<f64>() / n, at.iter().map(|p| mid(p.expect.y0, p.expect.y1)).sum::<f64>() / n)
     };
+    // MB's k units on MR's centroid, within 1 nm
+    let units = fingers("XI.MB");
+    assert_eq!(units.len() as f64, s.cell("integrator").unwrap().devices.iter().find(|d| d.name == "MB").unwrap().param("ng").unwrap());
+    let mr: Vec<&layout::Placement> = plan.placements.iter().filter(|p| p.name == "MR").collect();
+    let ((xb, yb), (xr, yr)) = (centroid(&units), centroid(&mr));
+    assert!((xb - xr).abs() < 1.0 && (yb - yr).abs() < 1.0, "MB at ({xb}, {yb}), MR at ({xr}, {yr})");
+
     for (a, b) in [("XV.MP1", "XV.MP2"), ("XV.MN1", "XV.MN2")] {
         let ng = |d: &str| s.cell("servo").unwrap().devices.iter().find(|x| format!("XV.{}", x.name) == d).unwrap().param("ng").unwrap() as usize;
         let (fa, fb) = (fingers(a), fingers(b));

@@ -371,9 +371,23 @@ pub(super) fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i3
 
 /// place_row with `gap` between device bodies
 pub(super) fn place_row_gap(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool, gap: i32) -> Result<Vec<PlacedMos>, String> {
-    // avoid: (x, y_lo, y_hi) of Metal3 stubs already drawn; a new stub keeps a pitch
-    // away from any whose span it overlaps. Only the first device keeps its NWell off
-    // the ring; the PMOS after it share the ring's well, so bodies set their gaps.
+    let spans: Vec<StubSpan> = avoid.iter().map(|&(x, lo, hi)| (x, lo, hi, String::new())).collect();
+    place_row_spans(devs, x_start, y_row, &spans, track_y, up, gap, false)
+}
+
+/// place_row_gap where a stub may meet a drawn stub of its own net at the same x:
+/// the two Metal3 stubs merge into one line and share the track's Via2
+#[allow(clippy::too_many_arguments)]
+pub(super) fn place_row_sharing(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[StubSpan], track_y: &BTreeMap<String, i32>, up: bool, gap: i32) -> Result<Vec<PlacedMos>, String> {
+    place_row_spans(devs, x_start, y_row, avoid, track_y, up, gap, true)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn place_row_spans(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[StubSpan], track_y: &BTreeMap<String, i32>, up: bool, gap: i32, share: bool) -> Result<Vec<PlacedMos>, String> {
+    // avoid: (x, y_lo, y_hi, net) of Metal3 stubs already drawn; a new stub keeps a
+    // pitch away from any whose span it overlaps. Only the first device keeps its
+    // NWell off the ring; the PMOS after it share the ring's well, so bodies set
+    // their gaps.
     let mut out: Vec<PlacedMos> = Vec::new();
     let mut x_next = x_start;
     for d in devs {
@@ -392,9 +406,10 @@ pub(super) fn place_row_gap(devs: &[&Device], x_start: i32, y_row: i32, avoid: &
                 let Some(&ty) = track_y.get(net.as_str()) else { continue };
                 let sy = sy + y_row;
                 let (lo, hi) = if up { (sy, ty) } else { (ty, sy) };
-                for &(ax, alo, ahi) in avoid {
+                for (ax, alo, ahi, anet) in avoid {
                     let xx = sx + x;
-                    if (xx - ax).abs() < PITCH && lo - TRACK_W <= ahi && alo <= hi + TRACK_W {
+                    let shared = share && xx == *ax && anet == net;
+                    if (xx - ax).abs() < PITCH && lo - TRACK_W <= *ahi && *alo <= hi + TRACK_W && !shared {
                         clash = true;
                     }
                 }

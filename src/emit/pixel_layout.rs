@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 
 use super::layout::{
-    cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_gap, ring, ring_pin, source_strap,
+    cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing, ring, ring_pin, source_strap,
     square_cols, stub_to_track, via_stack, Label, LayoutPlan, MosTemplate, PlacedMos, Placement, Rect, StubSpan, Term, M2_PAD_LONG,
     MIM_SPACE, PAD, PITCH, RING_W, TRACK_W,
 };
@@ -52,6 +52,7 @@ const INPUT_TRACKS:  [&str; 4] = ["VCAS", "D", "D1", "S1"];
 const SERVO_TRACKS:  [&str; 7] = ["VBP", "VB", "XV.T", "XV.A", "SO", "HOLD", "VRST"];
 const LOAD_TRACKS:   [&str; 2] = ["XV.A", "SO"];
 const MIRROR_TRACKS: [&str; 3] = ["VB", "D", "IB"];
+const TOP_TRACKS:    [&str; 2] = ["VB", "D"];
 
 /// Nets that never come within 2 um of G or M1's gate
 const CLOCKS: [&str; 10] = ["PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", "PHSN", "EN", "SELN"];
@@ -130,6 +131,8 @@ struct BandSpec {
     tracks: Vec<String>,
     lanes: Vec<i32>,
     upper: Vec<Group>,
+    /// Empty lanes over the channel's last, so that two bands' rows keep one pitch
+    spare: i32,
 }
 
 /// A drawn band
@@ -198,7 +201,7 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
     for (n, lane) in spec.tracks.iter().zip(&spec.lanes) {
         out.track_y.insert(n.clone(), y + TRACK_W / 2 + lane * PITCH);
     }
-    y += spec.lanes.iter().max().copied().unwrap_or(0) * PITCH + TRACK_W + CHANNEL_MARGIN;
+    y += (spec.lanes.iter().max().copied().unwrap_or(0) + spec.spare) * PITCH + TRACK_W + CHANNEL_MARGIN;
 
     // upper row frame
     let upper = row_extent(&spec.upper)?.map(|(lo, hi, well)| {
@@ -212,28 +215,23 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
         None => (y, false),
     };
 
-    // rows, the upper avoiding the lower's stubs
+    // rows, the upper avoiding the lower's stubs but where it shares one of its net
     if let Some((inner, row_y)) = lower {
         draw_row(&spec.lower, inner, row_y, true, &[], &mut out, sheet)?;
     }
     if let Some((inner, row_y, _)) = upper {
-        let avoid = stub_obstacles(&out.spans);
+        let avoid = out.spans.clone();
         draw_row(&spec.upper, inner, row_y, false, &avoid, &mut out, sheet)?;
     }
     Ok(out)
 }
 
-/// Stubs drawn so far, as obstacles for place_row
-fn stub_obstacles(spans: &[StubSpan]) -> Vec<(i32, i32, i32)> {
-    spans.iter().map(|s| (s.0, s.1, s.2)).collect()
-}
-
 /// The groups of a row left to right, each closed in its ring
-fn draw_row(groups: &[Group], inner_y: (i32, i32), row_y: i32, up: bool, avoid: &[(i32, i32, i32)], band: &mut Band, sheet: &mut Sheet) -> Result<(), String> {
+fn draw_row(groups: &[Group], inner_y: (i32, i32), row_y: i32, up: bool, avoid: &[StubSpan], band: &mut Band, sheet: &mut Sheet) -> Result<(), String> {
     let mut gx = X0;
     for g in groups {
         let devs: Vec<&Device> = g.devs.iter().collect();
-        let placed = place_row_gap(&devs, gx + RING_W + ROW_MARGIN, row_y, avoid, &band.track_y, up, ROW_GAP)?;
+        let placed = place_row_sharing(&devs, gx + RING_W + ROW_MARGIN, row_y, avoid, &band.track_y, up, ROW_GAP)?;
         for pm in &placed {
             draw_mos(pm, &g.net, inner_y.0 - RING_W, band, sheet)?;
         }
@@ -1009,7 +1007,7 @@ fn group(net: &str, ptap: bool, devs: Vec<Device>) -> Result<Group, String> {
 fn spec(lower: Vec<Group>, names: &[&str], upper: Vec<Group>) -> BandSpec {
     let tracks: Vec<String> = names.iter().map(|s| s.to_string()).collect();
     let lanes = (0..tracks.len() as i32).collect();
-    BandSpec { lower, tracks, lanes, upper }
+    BandSpec { lower, tracks, lanes, upper, spare: 0 }
 }
 
 /// The integrator's and the sampler's switches with the FVF
@@ -1059,27 +1057,57 @@ fn load_band(pool: &mut Pool) -> Result<BandSpec, String> {
     Ok(spec(vec![], &LOAD_TRACKS, vec![group("VSS", true, common_centroid(&mn1, &mn2, "VSS")?)?]))
 }
 
-/// MB's k units and MR in two rows, MR in the middle of the upper, a dummy unit at
-/// each end of each row
-fn mirror_band(pool: &mut Pool) -> Result<BandSpec, String> {
+/// Slots of MB's k units about MR at (0, 0), in unit pitches, rows -1 to 1: a
+/// triangle about MR when k is odd, then pairs symmetric about MR, nearest first,
+/// so that the units' centroid is MR's
+fn mirror_slots(k: usize) -> Vec<(i32, i32)> {
+    let mut slots: Vec<(i32, i32)> = if k % 2 == 1 { vec![(1, -1), (-1, 0), (0, 1)] } else { Vec::new() };
+    let mut pairs: Vec<(i32, i32)> = (1..=k as i32).flat_map(|x| [(x, 0), (x, 1), (x, -1)]).chain([(0, 1)]).collect();
+    pairs.sort_by_key(|&(x, y)| (x * x + y * y, -y, x));
+    for (x, y) in pairs {
+        if slots.len() + 2 > k {
+            break;
+        }
+        if !slots.contains(&(x, y)) && !slots.contains(&(-x, -y)) {
+            slots.extend([(x, y), (-x, -y)]);
+        }
+    }
+    slots
+}
+
+/// MB's k units and MR as one common-centroid array in three rows, MR in the
+/// middle of the middle row, the free slots and each row's ends filled with
+/// dummy units. The lower two rows share a band; the top row's band keeps the
+/// same row pitch, so that the array's centroid is MR's.
+fn mirror_rows(pool: &mut Pool) -> Result<[Vec<Device>; 3], String> {
     let mb = pool.take("XI.MB")?;
     let mr = pool.take("MR")?;
     let k = mb.param("ng").unwrap_or(0.0) as usize;
     let unit = unit_of(&mb, "XI.MB_1", [&mb.nets[0], &mb.nets[1], &mb.nets[2], &mb.nets[3]])?;
-    if (unit.param("w"), unit.param("l")) != (mr.param("w"), mr.param("l")) || k < 1 {
+    if (unit.param("w"), unit.param("l")) != (mr.param("w"), mr.param("l")) || k < 2 {
         return Err(format!("pixel: MR is not one unit of MB's {k} fingers"));
     }
-    let mut units: Vec<Device> = (1..=k).map(|i| Device { name: format!("XI.MB_{i}"), ..unit.clone() }).collect();
-    let upper_n = (k + 1) / 2;
-    let mut upper: Vec<Device> = units.split_off(k + 1 - upper_n);
-    upper.insert(upper_n / 2, mr);
-    let ends = |row: Vec<Device>, side: &str| -> Result<Vec<Device>, String> {
-        let mut v = vec![dummy_of(&unit, &format!("{side}_left"), "VDD")?];
-        v.extend(row);
-        v.push(dummy_of(&unit, &format!("{side}_right"), "VDD")?);
-        Ok(v)
-    };
-    Ok(spec(vec![group("VDD", false, ends(units, "lower")?)?], &MIRROR_TRACKS, vec![group("VDD", false, ends(upper, "upper")?)?]))
+    let slots = mirror_slots(k);
+    if slots.len() != k {
+        return Err(format!("pixel: no common-centroid slots for {k} MB units in three rows"));
+    }
+    let half = slots.iter().map(|s| s.0.abs()).max().unwrap_or(0);
+    let mut rows: [Vec<Device>; 3] = Default::default();
+    for (r, name) in [(-1, "bottom"), (0, "middle"), (1, "top")] {
+        let row = &mut rows[(r + 1) as usize];
+        row.push(dummy_of(&unit, &format!("{name}_left"), "VDD")?);
+        for x in -half..=half {
+            if (x, r) == (0, 0) {
+                row.push(mr.clone());
+            } else if let Some(i) = slots.iter().position(|&s| s == (x, r)) {
+                row.push(Device { name: format!("XI.MB_{}", i + 1), ..unit.clone() });
+            } else {
+                row.push(dummy_of(&unit, &format!("{name}_{}", x + half + 1), "VDD")?);
+            }
+        }
+        row.push(dummy_of(&unit, &format!("{name}_right"), "VDD")?);
+    }
+    Ok(rows)
 }
 
 /// Nets that will have a trunk: on the tracks of two bands, at a chain's end or on
@@ -1111,7 +1139,10 @@ fn lower_well(spec: &BandSpec) -> bool {
 /// bands' channels, and G runs on Metal2 from M1's gate to the servo in its shield.
 pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let mut pool = Pool(flatten(sizes, pixel)?);
-    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, load_band(&mut pool)?, mirror_band(&mut pool)?];
+    let [bottom, middle, top] = mirror_rows(&mut pool)?;
+    let mirror_spec = spec(vec![group("VDD", false, bottom)?], &MIRROR_TRACKS, vec![group("VDD", false, middle)?]);
+    let top_spec = spec(vec![], &TOP_TRACKS, vec![group("VDD", false, top)?]);
+    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, load_band(&mut pool)?, mirror_spec, top_spec];
     let rising = chain(&mut pool, "IB")?;
     let falling = chain(&mut pool, "SO")?;
     let (cint, chold) = (pool.take("XI.Cint")?, pool.take("XS.Chold")?);
@@ -1128,7 +1159,13 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let servo = packed_band(&specs[2], next_y((block_top, true), lower_well(&specs[2])), &own, &mut sheet)?;
     let load = packed_band(&specs[3], next_y(servo.top, lower_well(&specs[3])), &own, &mut sheet)?;
     let mirror = packed_band(&specs[4], next_y(load.top, lower_well(&specs[4])), &own, &mut sheet)?;
-    let bands = [&switch, &input, &servo, &load, &mirror];
+    let lanes = |b: &Band| b.track_y.values().collect::<std::collections::BTreeSet<_>>().len() as i32;
+    let top_spec = BandSpec { spare: lanes(&mirror) - specs[5].tracks.len() as i32, ..specs[5].clone() };
+    let top = packed_band(&top_spec, next_y(mirror.top, lower_well(&top_spec)), &own, &mut sheet)?;
+    if lanes(&top) + top_spec.spare != lanes(&mirror) {
+        return Err("pixel: the mirror's two channels differ in lanes, so its rows differ in pitch".into());
+    }
+    let bands = [&switch, &input, &servo, &load, &mirror, &top];
 
     // G from M1's gate to the servo, its shield and the pad
     let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;

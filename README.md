@@ -84,7 +84,7 @@ own mismatch Monte Carlo ("ibapixelsizer: Pelgrom coefficients") are built. The
 sizer sizes every cell (integrator, sampler, servo, pixel and biasgen) with its
 printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
-`signoff`; the pixel is 29.82 µm wide but 62.905 µm tall, over row 6's 30 µm,
+`signoff`; the pixel is 29.82 µm wide but 68.515 µm tall, over row 6's 30 µm,
 which its guard rings' outlines alone show out of reach at the present sizes
 ("ibapixelsizer: pixel layout", section 4). The settle testbench runs on the extracted
 sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF

@@ -18,8 +18,8 @@ colours (run: `make picture`, with `doc/scripts/render_layout.py`).
 ![pixel layout](pictures/pixel_layout.png)
 
 ## 2. Parts and area
-The layout is 29.82 µm wide and 62.905 µm tall (run: `signoff run
-signoff/pixel.toml`, figure pixel.area_um2 = 1875.8 µm²). The bands are listed
+The layout is 29.82 µm wide and 68.515 µm tall (run: `signoff run
+signoff/pixel.toml`, figure pixel.area_um2 = 2043.1 µm²). The bands are listed
 below, bottom up, with the height each takes between the outer edges of its
 rings and wells (run: `make check-layout-rules`, the ring table).
 
@@ -31,7 +31,7 @@ rings and wells (run: `make check-layout-rules`, the ring table).
 | well gap | NW.b1 between the chains' wells and the servo's VDD well | 1.8 µm |
 | servo | MT and CF in a VDD well, whose 5 µm fingers set its height, the channel, and the input pair A B B A in its own well | 15.4 µm |
 | load | the error stage's load mirror, A B B A | 4.7 µm |
-| mirror | MB's five units and MR in two rows with a dummy unit at each end of each row | 9.7 µm |
+| mirror | MB's five units and MR in three rows of five slots, MR in the middle, dummy units in the free slots and at each row's ends | 15.3 µm |
 
 Each pseudo-resistor chain lies in one NWell on the net where it starts: the
 servo's on SO, the filter's on IB. A chain carries no DC current, so every node
@@ -45,6 +45,17 @@ The servo's input pair and its load mirror are drawn as unit fingers, A B B A
 for every two fingers of each device, with a dummy unit at each end, so that
 each pair shares one centroid (invariant 5). The sizer gives each device of
 both pairs an even number of fingers for this.
+
+The k:1 mirror is one array of three rows of unit devices. MR sits in the middle
+of the middle row, at (0, 0) in unit pitches, and MB's five units at (1, -1),
+(-1, 0) and (0, 1), a triangle about MR, and at (-1, -1) and (1, 1), a pair
+symmetric about it, so that their centroid is MR's. In two rows no placement
+can do this: the units' mean row would have to be MR's row. The lower two rows
+share a channel and the top row has its own, padded to as many lanes, so that
+the three rows keep one pitch (5.61 µm, run: `make check-layout-rules`, the
+ring table). Where an upper row's stub meets a lower row's stub of its own net
+at the same x, the two merge into one line, so that the rows keep one column
+pitch too.
 
 ## 3. Rings and shield
 Every device group sits inside its own guard ring, a p+ ring on VSS around the
@@ -64,18 +75,19 @@ rings from the generator, and the script must fail on each.
 
 ## 4. Area study
 Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The guard rings'
-outlines alone, to their outer tap edges, add up to 1040.1 µm² in 11 rings
-(run: `make check-layout-rules`, line "guard ring outlines"), 1.16 times the
+outlines alone, to their outer tap edges, add up to 1132.8 µm² in 12 rings
+(run: `make check-layout-rules`, line "guard ring outlines"), 1.26 times the
 row's area before any channel, trunk or NWell spacing. The rings that the MB
 gate filter needs (its chain's ring and the VDD ring that CF sets, with MT) take
 310 µm² of it, and the servo's chain 71 µm². With no filter in the pixel the
-rings would still add up to about 730 µm², 81% of the row, before any routing.
+rings would still add up to about 823 µm², 91% of the row, before any routing.
 The rings are drawn at the rules' least sizes: 0.30 µm of Activ for one row of
 contacts, 0.24 µm of NWell past an ntap (NW.e) and 0.30 µm from a device's
-outline to its ring (pSD.j asks 0.30 µm from an NMOS gate). The pixel is therefore out of reach of row 6 at the present sizes
-with every device group in its own ring. A pixel of 30 µm × 30 µm needs a
-change of the circuit or of the area its parts may take, which is the
-specification's and the architecture's to make.
+outline to its ring (pSD.j asks 0.30 µm from an NMOS gate). The pixel is
+therefore out of reach of row 6 at the present sizes with every device group
+in its own ring. A pixel of 30 µm × 30 µm needs a change of the circuit or of
+the area its parts may take, which is the specification's and the
+architecture's to make.
 
 The attempts at the row are listed below, each with its figure.
 
@@ -86,9 +98,11 @@ The attempts at the row are listed below, each with its figure.
 | 3 | rings, NWell enclosures and channel margins at the rules' least sizes | 66.415 µm to 62.905 µm tall |
 
 Between attempts 2 and 3 the servo's input pair and load went to A B B A with
-dummies, which took the height from 62.865 µm to 66.415 µm; matching is an
-invariant and is not traded for area. Each figure comes from `signoff run
-signoff/pixel.toml` on that change, clean in DRC, LVS and PEX.
+dummies, which took the height from 62.865 µm to 66.415 µm, and after attempt 3
+the k:1 mirror went to three rows on one centroid, from 62.905 µm to
+68.515 µm. Matching is an invariant and is not traded for area. Each figure
+comes from `signoff run signoff/pixel.toml` on that change, clean in DRC, LVS
+and PEX.
 
 With one well per chain, a pair costs 12.3 µm × 1.3 µm = 16.0 µm² of drawn
 area, close to the 16.8 µm² that the sizer's footprint counts for it. The
@@ -96,10 +110,4 @@ sizer's servo and filter searches therefore weigh a pair at about its drawn
 cost.
 
 ## 5. Open points
-The pixel is not within 30 µm × 30 µm (section 4). The 5:1 mirror's MR unit is
-centred in x but 3.7 µm off the array's centre in y. In two rows it cannot be
-centred: the five MB units' mean row would have to be MR's row, so all five
-would share it, and that row with its dummies is about 42 µm long. Three rows
-could centre it, with MR in the middle row and the MB units at (-1, 0), (1, 0),
-(-1, 1), (0, 2) and (1, 2) in unit pitches about MR at (0, 1), at the cost of a
-third row and about 3 µm of height.
+The pixel is not within 30 µm × 30 µm (section 4).
