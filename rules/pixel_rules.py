@@ -31,6 +31,7 @@ METALS = [
     Metal("Metal4",    (50, 0),  ((50, 0),  (50, 2),  (50, 25)),  210),
     Metal("Metal5",    (67, 0),  ((67, 0),  (67, 2),  (67, 25)),  210),
     Metal("TopMetal1", (126, 0), ((126, 0), (126, 2), (126, 25)), 1640),
+    Metal("TopMetal2", (134, 0), ((134, 0), (134, 2), (134, 25)), 2000),
 ]
 
 # cuts between metal k and k + 1
@@ -40,6 +41,7 @@ VIAS = [
     ("Via3",    (49, 0)),
     ("Via4",    (66, 0)),
     ("TopVia1", (125, 0)),
+    ("TopVia2", (133, 0)),
 ]
 
 # layers every check needs

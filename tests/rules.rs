@@ -59,6 +59,23 @@ fn the_clean_fixture_passes() {
     assert!(text.ends_with("pixel_rules: PASS\n"), "{text}");
 }
 
+// The electrode pad on TopMetal2: its VSS ring must lie within TM2.b (2000 nm)
+// plus the 100 nm tolerance of every side, and the VSS TopMetal1 plate under it
+#[test]
+fn the_pad_needs_its_ring_on_every_side_within_reach() {
+    let (code, text) = fixture("pad.gds");
+    assert_eq!(code, 0, "{text}");
+    assert!(text.contains("TopMetal2  64.000     2100 nm"), "{text}");
+    let (code, text) = fixture("pad_open_top.gds");
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("G not shielded at (12.000, 17.050) on TopMetal2: no VSS beside it within 2100 nm"), "{text}");
+    let (code, text) = fixture("pad_ring_2095.gds");
+    assert_eq!(code, 0, "{text}");
+    let (code, text) = fixture("pad_ring_2105.gds");
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("on TopMetal2: no VSS beside it within 2100 nm"), "{text}");
+}
+
 // By hand: each device's outline (1.0 x 1.34 um) grows by its 0.6 um margin and
 // the 0.38 um ring on every side, 2.96 x 3.30 um = 9.768 um^2, for two rings.
 #[test]

@@ -455,6 +455,7 @@ fn pseudo_block(rising: &[(Device, Device)], falling: &[(Device, Device)], y0: i
 //---- G wire, shield and electrode pad ----------------------------------------
 
 const PAD_SIDE:   i32 = 8000; // electrode pad, TopMetal2
+const PAD_RING_W: i32 = 2000; // its VSS ring on TopMetal2, TM2.a width
 const _: () = assert!(PAD_SIDE - 2 * TM2_ENC_PASSIV >= PASSIV_WIDTH, "the pad's opening is narrower than Pas.a");
 const TM1_PLATE:  (i32, i32) = (8000, 5000); // half-sides of the VSS TopMetal1 under the pad
 const GATE_RAISE: i32 = 370;  // M1's gate bar above a VSS Metal1 line
@@ -599,9 +600,8 @@ fn g_shield(g: &GPath, sheet: &mut Sheet) -> Result<(), String> {
 }
 
 /// The electrode pad on TopMetal2 over M1, open through the passivation, and its
-/// stack down to the G wire, each
-/// island in a holed VSS plate, the pad between VSS TopMetal2 strips over a VSS
-/// TopMetal1 plate
+/// stack down to the G wire, each island in a holed VSS plate, the pad inside a
+/// VSS TopMetal2 ring over a VSS TopMetal1 plate
 fn g_pad(g: &GPath, sheet: &mut Sheet) {
     let (x, y) = (g.x, g.y_gate);
 
@@ -632,10 +632,17 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
     }
     sheet.m4.push((Rect::centred(x, y, 5000, 5000), "VSS".into()));
 
-    // VSS strips beside the pad
-    let half = PAD_SIDE / 2;
-    for dx in [-(half + TM2_SPACE + 1000), half + TM2_SPACE + 1000] {
-        sheet.add(TOPMETAL2, Rect::centred(x + dx, y, 2000, PAD_SIDE));
+    // a VSS ring round the pad, tied down at its sides over the TopMetal1 plate
+    let (inner, outer) = (pad.grow(TM2_SPACE), pad.grow(TM2_SPACE + PAD_RING_W));
+    for r in [
+        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
+        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
+        Rect::new(inner.x0, outer.y0, inner.x1, inner.y0),
+        Rect::new(inner.x0, inner.y1, inner.x1, outer.y1),
+    ] {
+        sheet.add(TOPMETAL2, r);
+    }
+    for dx in [-(PAD_SIDE / 2 + TM2_SPACE + PAD_RING_W / 2), PAD_SIDE / 2 + TM2_SPACE + PAD_RING_W / 2] {
         for dy in [-2000, 0, 2000] {
             sheet.add(TOPVIA2, Rect::centred(x + dx, y + dy, TOPVIA2_SIZE, TOPVIA2_SIZE));
         }

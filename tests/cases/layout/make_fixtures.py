@@ -22,6 +22,11 @@ METAL2_TEXT = (10, 25)
 VIA2        = (29, 0)
 METAL3      = (30, 0)
 NWELL       = (31, 0)
+TOPMETAL1      = (126, 0)
+TOPMETAL1_TEXT = (126, 25)
+TOPVIA2        = (133, 0)
+TOPMETAL2      = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
 
 #---- geometry (nm) ------------------------------------------------------------
 
@@ -140,10 +145,42 @@ def g_column(fixture, ptap_outer, ptap_width, sides=(True, True), cover=True, g_
     fixture.shape(METAL3, db.Box(G_X - offset - 200, 1300, G_X + offset + 200, top))
 
 
+#---- electrode pad ------------------------------------------------------------
+
+PAD_X, PAD_Y = 12000, 12000  # clear of the devices and the G column
+PAD_SIDE     = 8000
+TM2_SPACE    = 2000          # TM2.b
+TM2_RING     = 2000          # TM2.a
+
+
+def electrode_pad(fixture, open_side=None, space=TM2_SPACE):
+    # G on TopMetal2 over a VSS TopMetal1 plate, in a VSS TopMetal2 ring that is
+    # tied to the plate by TopVia2; open_side leaves out the ring's top or left
+    pad = db.Box(PAD_X - PAD_SIDE // 2, PAD_Y - PAD_SIDE // 2, PAD_X + PAD_SIDE // 2, PAD_Y + PAD_SIDE // 2)
+    fixture.shape(TOPMETAL2, pad)
+    fixture.label(TOPMETAL2_TEXT, "G", PAD_X, PAD_Y)
+    plate = pad.enlarged(space + TM2_RING, space + TM2_RING)
+    fixture.shape(TOPMETAL1, plate)
+    fixture.label(TOPMETAL1_TEXT, "VSS", plate.left + 500, plate.bottom + 500)
+    inner = pad.enlarged(space, space)
+    sides = {
+        "left": db.Box(plate.left, plate.bottom, inner.left, plate.top),
+        "right": db.Box(inner.right, plate.bottom, plate.right, plate.top),
+        "bottom": db.Box(inner.left, plate.bottom, inner.right, inner.bottom),
+        "top": db.Box(inner.left, inner.top, inner.right, plate.top),
+    }
+    for name, side in sides.items():
+        if name == open_side:
+            continue
+        fixture.shape(TOPMETAL2, side)
+        c = side.center()
+        fixture.shape(TOPVIA2, db.Box(c.x - 450, c.y - 450, c.x + 450, c.y + 450))
+
+
 #---- fixtures -----------------------------------------------------------------
 
 
-def pixel(path, ptap_width=380, ntap_width=380, ntap_first=False, gap=0, **g_options):
+def pixel(path, ptap_width=380, ntap_width=380, ntap_first=False, gap=0, pad=False, open_side=None, pad_space=TM2_SPACE, **g_options):
     fixture = Fixture()
     nmos = mos(fixture, "nmos_device", 0, False)
     pmos = mos(fixture, "pmos_device", PMOS_X, True)
@@ -154,6 +191,8 @@ def pixel(path, ptap_width=380, ntap_width=380, ntap_first=False, gap=0, **g_opt
         ntap_ring(fixture, pmos, ntap_width)
     fixture.label(METAL1_TEXT, "VSS", ptap_outer.left + ptap_width // 2, ptap_outer.center().y)
     g_column(fixture, ptap_outer, ptap_width, **g_options)
+    if pad:
+        electrode_pad(fixture, open_side, pad_space)
     fixture.write(path)
 
 
@@ -174,6 +213,11 @@ def main(argv):
     pixel(at("no_g_label.gds"), g_label=False)
     pixel(at("rings_narrow_first.gds"), ptap_width=300, ntap_width=500)
     pixel(at("rings_wide_first.gds"), ptap_width=300, ntap_width=500, ntap_first=True)
+    pixel(at("pad.gds"), pad=True)
+    pixel(at("pad_open_top.gds"), pad=True, open_side="top")
+    # the side reach on TopMetal2 is TM2.b (2000 nm) plus 100 nm
+    pixel(at("pad_ring_2095.gds"), pad=True, pad_space=2095)
+    pixel(at("pad_ring_2105.gds"), pad=True, pad_space=2105)
 
     # garbled streams
     with open(at("clean.gds"), "rb") as f:

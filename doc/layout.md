@@ -62,14 +62,15 @@ Every device group sits inside its own guard ring, a p+ ring on VSS around the
 NMOS and an n+ ring on the well's net around each PMOS well. G runs on one
 Metal2 wire with VSS Metal2 on both sides and a VSS Metal3 plate over it. M1's
 gate bar has VSS Metal1 lines above and below it and VSS Metal2 over it. The
-electrode pad is an 8 µm TopMetal2 square on G, between VSS TopMetal2 strips
-over a VSS TopMetal1 plate, and its via stack lands on M1's gate bar inside
-M1's ring. No clock wire comes within 2 µm of G or of M1's gate, which the
+electrode pad is an 8 µm TopMetal2 square on G, inside a 2 µm VSS TopMetal2
+ring 2 µm from its edges (TM2.a and TM2.b), over a VSS TopMetal1 plate, and its
+via stack lands on M1's gate bar inside M1's ring. No clock wire comes within 2 µm of G or of M1's gate, which the
 generator checks as it draws.
 
 The layout rule script rules/pixel_rules.py checks that every MOS lies inside a
-closed ring of the right kind and that every G shape has VSS metal beside it
-and on the layer above or below it (run: `make check-layout-rules`). The faults
+closed ring of the right kind and that every G shape, from Metal1 to the pad on
+TopMetal2, has VSS metal beside it and on the layer above or below it (run:
+`make check-layout-rules`). The faults
 g_shield_removed and guard_ring_removed remove one shield wire and the NMOS
 rings from the generator, and the script must fail on each.
 
@@ -79,8 +80,9 @@ outlines alone, to their outer tap edges, add up to 1132.8 µm² in 12 rings
 (run: `make check-layout-rules`, line "guard ring outlines"), 1.26 times the
 row's area before any channel, trunk or NWell spacing. The rings that the MB
 gate filter needs (its chain's ring and the VDD ring that CF sets, with MT) take
-310 µm² of it, and the servo's chain 71 µm². With no filter in the pixel the
-rings would still add up to about 823 µm², 91% of the row, before any routing.
+310 µm² of it, and the servo's chain 71 µm². With no filter in the pixel, and
+MT in a ring of its own of about 18 µm², the rings would still add up to about
+840 µm², 93% of the row, before any routing.
 The rings are drawn at the rules' least sizes: 0.30 µm of Activ for one row of
 contacts, 0.24 µm of NWell past an ntap (NW.e) and 0.30 µm from a device's
 outline to its ring (pSD.j asks 0.30 µm from an NMOS gate). The pixel is
