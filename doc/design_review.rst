@@ -422,3 +422,9 @@ crate downloads and builds included.
    * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, pixel-layout issue (taskset -c 0,1), four cells
      - 2
      - DRC 26 s, LVS 10 s, extraction 10 s, spec group 56 s, the four faults 103 s
+   * - ``.ci/run``, pixel-layout issue, second session (taskset -c 0,1)
+     - 2
+     - 546 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, pixel-layout issue, second session (taskset -c 0,1), four cells
+     - 2
+     - DRC 31 s, LVS 26 s, extraction 26 s, spec group 66 s, the four faults 126 s
