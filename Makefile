@@ -50,6 +50,7 @@ picture: layout
 #---- views --------------------------------------------------------------------
 
 size: bin
+	mkdir -p $(BUILD_DIR)
 	$(BIN) size $(SPEC_ARG) --tables data/gmid --pelgrom data/pelgrom.toml --out $(BUILD_DIR)/sizes.toml
 
 netlists: size

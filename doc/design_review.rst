@@ -55,12 +55,15 @@ check or figure is weakened but a binding row still guards the pixel, and
      - the sizer's headroom table at six corners and cft.vds_min_mv of at
        least 100 mV on the extracted pixel
      - Partly built. The sizer prints the headroom at all ten table corners.
-       V_rst comes from a PMOS diode replica in the biasgen and moves from
-       0.5958 V (ss_27) to 0.6936 V (ff_45) with the window. The held output,
-       with the swing, the servo's residual and three sigma of its offset, keeps
-       at least 29.1 mV from the window's edges (sf_27), and V(D1) = VDS(M1) is
-       at least 0.2664 V (run: ``make size``). Open in ibapix:cell:pixel and
-       pixel:spec:m1_sat.
+       V_rst comes from a PMOS diode replica in the biasgen through a level
+       shift and the V_rst buffer, and moves from 0.6316 V (ss_27) to
+       0.7237 V (ff_45) with the window. The held output, with the swing, the
+       servo's residual and three sigma of its offset, keeps at least 5.7 mV
+       from the window's edges (ss_27), down from 29.1 mV, because the FVF's
+       trimmed current narrows its range; the FVF's search holds its range to
+       1.2 times the held span. V(D1) = VDS(M1) is at least 0.221 V (ff_45)
+       with the VCAS stack at one biasgen unit (run: ``make size``). Open in
+       ibapix:cell:pixel and pixel:spec:m1_sat.
    * - D3
      - The servo's time constant of at least 159 ms is 2e5 frames, so no
        testbench can wait for it, and a 1.6 mV error at G reads as -30 dB of
@@ -93,16 +96,17 @@ check or figure is weakened but a binding row still guards the pixel, and
        precharge or a current boost.
      - the sizer's printed budget and the settle and xtalk testbenches at six
        corners
-     - Partly built. The line is precharged to VSS for 100 ns, and the FVF's
-       sink is the least footprint whose settling meets rows 4 and 5 at every
-       judged corner with the least reference current. At ss_45 it carries
-       1.25 µA: tau = 15.64 ns, the overshoot slews down in 478.4 ns, and
-       t_settle = 718.4 ns; the line's residue of B is under -200 dB. The
-       current at ff_45 with the greatest reference is 2.028 µA (run: ``make
-       size``). The sizer's tau reads 1.434 times a transient of the drawn FVF
-       (run: ``cargo test --test second_calc``). The 150 ns boost is not built.
-       The settle testbench on the extracted sampler reads 272 ns to 288 ns at
-       six corners (run: ``signoff run signoff/pixel.toml``). Open in
+     - Partly built. The line is precharged to VSS for 100 ns. The FVF's
+       settling is now predicted as the line's rise at Ms's full current and
+       ln(1000) tau, which let its current be trimmed to 0.5 µA (5 units, sink
+       at L = 4 µm): at ss_45 with the least reference tau = 33.21 ns, the rise
+       takes 7.6 ns and t_settle = 367.6 ns; the line's residue of B is under
+       -200 dB (run: ``make size``). The settle testbench on the extracted
+       sampler reads 444.9 ns to 483.5 ns at six corners and an FVF gain of at
+       least 0.9658 (run: ``signoff run signoff/pixel.toml``). The prediction
+       at ss_45 now reads 24% short of the testbench, where the small-signal
+       overshoot's slew read 2.5 times long, because the overshoot of about
+       20 mV comes down at the sink's current. The 150 ns boost is not built. Open in
        pixel:spec:settling (the row names the pixel) and ibapix:bench:xtalk.
    * - D6
      - The PMOS FVF's linear range is 0.46 V to 0.74 V at tt and only 0.58 V to
@@ -131,13 +135,15 @@ check or figure is weakened but a binding row still guards the pixel, and
        The reference branch, the biasgen's share and the servo count in row 1.
      - the supply testbench with N pixels and the biasgen, and the reference
        term in the noise trace
-     - Partly built. The mirror is 5:1 in units of 1 µm x 4 µm. MB's gate
-       filter (6 pseudo-resistor pairs and a 0.70 pF PMOS gate) has its corner
-       at most at 0.7091 Hz (ff_45), so the reference's term at G is
-       0.0147 µVrms in the AP band. Row 1 counts MB (0.5 µA), the reference
-       branch (0.1 µA), the FVF (0.3587 µA), the line (0.2671 µA), the servo
-       (0.1 µA) and the biasgen over N (0.525 µA), 1.851 µA at tt_27 (run:
-       ``make size``). Open in ibapix:cell:biasgen and ibapix:bench:supply.
+     - Superseded by R5-1 and R5-2. The pixel's k:1 mirror and gate filter
+       are gone, and MB takes the line's VB from a diode array of k_d = 2
+       copies of MB, fed by an NMOS mirror of the reference. The diode's and
+       its feed's terms at G are 2.8 µVrms and 3.0 µVrms at ss_45 (run:
+       ``make size``). Row 1 counts MB (0.55 µA), the FVF (0.17 µA), the line
+       (0.27 µA), the servo (0.11 µA) and over N the VB diode (0.275 µA), the
+       V_rst buffer (0.49 µA) and the rest of the biasgen (0.50 µA), 2.361 µA
+       at ff_45 with the greatest reference, 27% inside row 1. Open in
+       ibapix:bench:supply.
    * - D8
      - A trnoise second method of the noise does not repeat and needs 14 ms to
        31 ms of transient.
@@ -330,6 +336,73 @@ check or figure is weakened but a binding row still guards the pixel, and
      - Open in pixel:spec:height, with three attempts recorded in
        "ibapixelsizer: pixel layout", section 4 (runs: ``make
        check-layout-rules`` and ``signoff run signoff/pixel.toml``).
+
+   * - R5-1
+     - The pixel cannot fit 30 µm × 30 µm with a k:1 mirror, a gate filter
+       and a ring per group (finding L1 above).
+     - high
+     - MR, the gate filter's chain and CF left the pixel. MB's gate takes the
+       line's VB, and the pixel holds no devices of its own beyond the
+       integrator, the sampler and the servo. The layout drops the mirror
+       rows and the filter's well, and the pixel is 35.865 µm × 57.245 µm
+       (run: ``signoff run signoff/pixel.toml --only drc,lvs,pex``, clean).
+       Rings shared by well, the floorplan and the area table follow in the
+       next step of the plan.
+     - rows width and height in signoff; the area table of the pixel layout
+       document
+     - Open in pixel:spec:height and pixel:spec:width.
+   * - R5-2
+     - A filtered, high-impedance VB divides a kick from D by Cgd over the
+       line's capacitance at every frequency.
+     - medium
+     - VB is the output of a diode array of k_d = 2 copies of MB in the
+       biasgen, with no filter. The sizer prints k_d against noise and current
+       (table "VB diode: k_d between noise and current") and the diode's and
+       its feed's noise terms (4.15 µVrms together at ss_45, run: ``make
+       size``). The VSS wire between VB, V_rst, VCAS and COL comes with the
+       floorplan.
+     - the xtalk testbench on the column
+     - Open in ibapix:bench:xtalk.
+   * - R5-3
+     - mirror_area_cut cannot be caught by an MB that keeps row 2.
+     - medium
+     - MB is sized for row 2 (one finger of 1 µm × 10 µm) and never shrunk for
+       the fault. The sizer predicts MB's gain spread against its diode and
+       feed at 1.19% and, with MB's and the diode's unit area cut fourfold,
+       1.48% (run: ``make size``, table "Faults, predicted effect"), under the
+       row's 3%, so the fault is expected to survive.
+     - the fault's [[fault]] entry with the gain Monte Carlo
+     - Open in ibapix:fault:mirror_area_cut, with the predicted figure.
+   * - R5-4
+     - A diode-driven V_rst leaves 17% to 53% of the previous sample on Cint.
+     - high
+     - V_rst is driven by a PMOS flipped voltage follower in the biasgen
+       behind a level shift matched to its follower, with VRI decoupled and a
+       sink of its own at L = 1 µm. The sizer prints R_out (2.8 kΩ to
+       4.6 kΩ), the reset time constant and the residue per corner for a step
+       of each sign, and the worst residue is 2.99 × 10⁻⁴ of the step at
+       ss_45 against e^(−7.6) = 5.0 × 10⁻⁴ (run: ``make size``, table "V_rst
+       buffer and reset residue per corner"). A second simulation of the
+       buffer and SR on Cint at ss_45 reads −2.45 × 10⁻⁴ (step up) and
+       −1.41 × 10⁻⁴ (step down) against the printed −2.99 × 10⁻⁴ and
+       −1.69 × 10⁻⁴, ratios 1.22 and 1.20 inside the factor of 1.5 (run:
+       ``cargo test --test vrst -- --nocapture``). Its DC V_rst is 0.6437 V
+       against the sizer's 0.6351 V.
+     - the sizer's printed residue and its second simulation; xtalk and
+       gain_model on the column
+     - The residue is met at every judged corner. The column's rows are open
+       in pixel:spec:crosstalk and pixel:spec:gain_model.
+   * - R5-5
+     - MB and its diode share VB and VDD but lie a line apart, and a gradient
+       along the line is not in the kit's random mismatch.
+     - medium
+     - The biasgen's VBN, VBP and VBF mirrors are common-centroid arrays with
+       dummies, and MB is drawn with a dummy at each end. The sizer prints the
+       distance to the farthest pixel (120 µm at N = 4) and MB's current error
+       per 1 mV of threshold difference, 0.56%/mV to 0.59%/mV (run: ``make
+       size``, table "MB against the VB diode a line away").
+     - the printed figure; the next release's local bias generator
+     - The figure is printed. The distance is open in ibapix:next:local_biasgen.
 
 2. Cases of the second reading
 ==============================

@@ -99,16 +99,16 @@ enum Cmd {
         /// tt, ff, ss, sf or fs at 27 or 45 C (tt_27)
         corner: String,
         /// Channel length: um (4), or a SPICE value in metres (4u)
-        #[arg(long, value_parser = parse_length)]
+        #[arg(long, value_parser = parse_length, allow_hyphen_values = true)]
         l: f64,
         /// gm/ID in 1/V
-        #[arg(long = "gm-id")]
+        #[arg(long = "gm-id", value_parser = parse_gm_id, allow_negative_numbers = true)]
         gm_id: f64,
         /// |VDS| in V (0.6 or 600m)
-        #[arg(long, default_value = "0.6", value_parser = parse_voltage)]
+        #[arg(long, default_value = "0.6", value_parser = parse_vds, allow_hyphen_values = true)]
         vds: f64,
         /// |VSB| in V
-        #[arg(long, default_value = "0", value_parser = parse_voltage)]
+        #[arg(long, default_value = "0", value_parser = parse_vsb, allow_hyphen_values = true)]
         vsb: f64,
         #[arg(long, default_value = "data/gmid")]
         tables: PathBuf,
@@ -130,7 +130,6 @@ enum Cmd {
         #[arg(long, default_value = "build/runs/check-sizes")]
         runs: PathBuf,
     },
-    /// Fail if an emitted size in a netlist has no trace entry of the same value.
     /// Settling time of the settle testbench's runs, printed as figures for signoff.
     MeasureSettle {
         /// The run folder; default: $SIGNOFF_DIR.
@@ -140,6 +139,7 @@ enum Cmd {
         #[arg(long, value_delimiter = ',', default_value = "low,high")]
         cases: Vec<String>,
     },
+    /// Fail if an emitted size in a netlist has no trace entry of the same value.
     CheckTrace {
         #[arg(long, default_value = "build/sizes.toml")]
         sizes: PathBuf,
@@ -170,8 +170,29 @@ fn parse_length(s: &str) -> Result<f64, String> {
     ibapixelsizer::num::parse_length_um(s)
 }
 
-fn parse_voltage(s: &str) -> Result<f64, String> {
-    ibapixelsizer::num::parse_volts(s)
+// A sign given to a magnitude would otherwise reach the table as a VDS off its grid.
+fn magnitude(s: &str, v: f64, name: &str, unit: &str) -> Result<f64, String> {
+    if v < 0.0 {
+        return Err(format!(
+            "{s} is negative; {name} is taken as a magnitude for the NMOS and the PMOS alike, \
+             so give |{name}| = {}{unit}",
+            ibapixelsizer::num::fmt_sig(-v, 4)
+        ));
+    }
+    Ok(v)
+}
+
+fn parse_vds(s: &str) -> Result<f64, String> {
+    magnitude(s, ibapixelsizer::num::parse_volts(s)?, "VDS", " V")
+}
+
+fn parse_vsb(s: &str) -> Result<f64, String> {
+    magnitude(s, ibapixelsizer::num::parse_volts(s)?, "VSB", " V")
+}
+
+fn parse_gm_id(s: &str) -> Result<f64, String> {
+    let v: f64 = s.trim().parse().map_err(|_| format!("garbled gm/ID '{s}'"))?;
+    magnitude(s, v, "gm/ID", " /V")
 }
 
 //---- file helpers ------------------------------------------------------------
@@ -191,6 +212,52 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
         std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     }
     std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// The folder of `size --out` must exist, so that a mistyped path fails instead of
+/// leaving the sizes in a new folder.
+fn out_folder(out: &Path) -> Result<(), String> {
+    let dir = match out.parent() {
+        Some(d) if !d.as_os_str().is_empty() => d,
+        _ => return Ok(()),
+    };
+    if dir.is_dir() {
+        return Ok(());
+    }
+    if dir.exists() {
+        return Err(format!("size: --out {}: {} is not a folder", out.display(), dir.display()));
+    }
+    Err(format!("size: --out {}: the folder {} does not exist; create it first", out.display(), dir.display()))
+}
+
+/// The switches' gates swing to the supply, so a supply.vdd_v above the VGS the
+/// tables were swept to fails in a switch's look-up; this names the spec key instead.
+fn supply_within_tables(s: &spec::Spec, tabs: &size::SizingTables, label: &str) -> Result<(), String> {
+    use ibapixelsizer::num::fmt_sig;
+    let vdd = s.supply.vdd_v;
+    for ct in &tabs.corners {
+        for tb in ct.nmos.iter().chain(ct.pmos.iter()) {
+            let top = tb.curves.values().filter_map(|c| c.rows.last()).map(|r| r.vgs_v).fold(f64::INFINITY, f64::min);
+            if vdd > top + 1e-9 {
+                let e = spec::SpecError {
+                    file: label.to_string(),
+                    key: "supply.vdd_v".to_string(),
+                    message: format!(
+                        "{} V is above {} V, the largest |VGS| the gm/ID tables were characterised at ({}, {}); \
+                         the switches' gates swing to the supply, so give a supply.vdd_v of at most {} V \
+                         or characterise tables up to it",
+                        fmt_sig(vdd, 4),
+                        fmt_sig(top, 4),
+                        tb.device,
+                        tb.label,
+                        fmt_sig(top, 4)
+                    ),
+                };
+                return Err(e.to_string());
+            }
+        }
+    }
+    Ok(())
 }
 
 fn load_sizes(path: &Path) -> Result<Sizes, String> {
@@ -263,6 +330,7 @@ fn emit_layout(cell: &ibapixelsizer::size::Cell, sizes: &ibapixelsizer::size::Si
 fn run(cli: Cli) -> Result<(), String> {
     match cli.cmd {
         Cmd::Size { spec: spec_path, tables, pelgrom: pelgrom_path, out } => {
+            out_folder(&out)?;
             let (s, label, default) = match &spec_path {
                 Some(p) => {
                     let text = read(p)?;
@@ -275,8 +343,9 @@ fn run(cli: Cli) -> Result<(), String> {
                 }
             };
             let kit = spec::kit_root(&s, &pdk_root()?).map_err(|e| e.to_string())?;
-            let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?)?;
+            let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?, &read(&kit.join(size::MIM_CORNER_FILE))?)?;
             let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
+            supply_within_tables(&s, &tabs, &label)?;
             let mm = size::Mismatch::load(&pelgrom_path)?;
             let mut sizes = size::size_pixel(&s, &mim, &tabs, &mm).map_err(|e| format!("{label}: {e}"))?;
             sizes.spec = label;

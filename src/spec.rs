@@ -136,13 +136,14 @@ pub struct Servo {
     pub residual_max_mv: f64,
 }
 
-/// `[bias]`: the chip's reference current and the local mirror.
+/// `[bias]`: the chip's reference current, the biasgen's unit and the V_rst line.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Bias {
     pub i_ref_ua: f64,
     pub i_ref_tol_pct: f64,
-    pub mirror_k: u32,
+    pub units_per_mb: u32,
+    pub vrst_line_ff: f64,
 }
 
 /// `[signal]`.
@@ -356,7 +357,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
 
     // finite and positive
     let s = spec;
-    let positive: [(&str, f64); 35] = [
+    let positive: [(&str, f64); 36] = [
         ("supply.vdd_v",               s.supply.vdd_v),
         ("pixel.i_max_ua",             s.pixel.i_max_ua),
         ("pixel.pitch_um",             s.pixel.pitch_um),
@@ -387,6 +388,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
         ("sampler.gm_id_shunt_per_v",  s.sampler.gm_id_shunt_per_v),
         ("servo.residual_max_mv",      s.servo.residual_max_mv),
         ("bias.i_ref_ua",              s.bias.i_ref_ua),
+        ("bias.vrst_line_ff",          s.bias.vrst_line_ff),
         ("signal.input_peak_uv",       s.signal.input_peak_uv),
         ("limits.noise_ap_uvrms",      s.limits.noise_ap_uvrms),
         ("limits.gain_spread_pct",     s.limits.gain_spread_pct),
@@ -408,8 +410,8 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     if !(s.bias.i_ref_tol_pct.is_finite() && (0.0..100.0).contains(&s.bias.i_ref_tol_pct)) {
         return err("bias.i_ref_tol_pct", format!("must be >= 0 and < 100, is {}", s.bias.i_ref_tol_pct));
     }
-    if s.bias.mirror_k < 5 {
-        return err("bias.mirror_k", format!("must be >= 5 (review D7), is {}", s.bias.mirror_k));
+    if s.bias.units_per_mb < 2 {
+        return err("bias.units_per_mb", format!("must be >= 2, is {}", s.bias.units_per_mb));
     }
     if !(s.limits.crosstalk_db.is_finite() && s.limits.crosstalk_db < 0.0) {
         return err("limits.crosstalk_db", format!("must be a negative number of dB, is {}", s.limits.crosstalk_db));
@@ -467,11 +469,19 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     let sum_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_reset_ns + t.t_track_ns;
     let frame_ns = 1000.0 * s.frame_us();
     if sum_ns >= frame_ns {
+        // the longest part of the sum names the key
+        let parts = [
+            ("timing.t_ov_ns", "2*t_ov_ns", 2.0 * t.t_ov_ns),
+            ("timing.t_nov_ns", "4*t_nov_ns", 4.0 * t.t_nov_ns),
+            ("timing.t_reset_ns", "t_reset_ns", t.t_reset_ns),
+            ("timing.t_track_ns", "t_track_ns", t.t_track_ns),
+        ];
+        let (key, part, ns) = parts.into_iter().fold(parts[0], |a, b| if b.2 > a.2 { b } else { a });
         return err(
-            "timing.t_reset_ns",
+            key,
             format!(
-                "2*t_ov_ns + 4*t_nov_ns + t_reset_ns + t_track_ns = {sum_ns} ns must be < \
-                 frame = 1000 * readout.pixels_per_line * readout.slot_us = {frame_ns} ns"
+                "{part} = {ns} ns is the longest part of 2*t_ov_ns + 4*t_nov_ns + t_reset_ns + t_track_ns = {sum_ns} ns, \
+                 which must be < frame = 1000 * readout.pixels_per_line * readout.slot_us = {frame_ns} ns"
             ),
         );
     }

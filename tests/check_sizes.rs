@@ -19,9 +19,9 @@ fn sized() -> ibapixelsizer::size::Sizes {
 //---- clean sizes -------------------------------------------------------------
 
 // devices with a printed bias, one of each pseudo-resistor chain
-const PRINTED: [&str; 22] = [
-    "M1", "M2", "MB", "MF", "MS", "MK", "SRN", "SRP", "MP1", "MN1", "MT", "RA1", "FA1", "MR", "MNREF", "MNIB1", "MPB",
-    "MNF", "M2R", "MD", "MRV", "MNR",
+const PRINTED: [&str; 26] = [
+    "M1", "M2", "MB", "MF", "MS", "MK", "SRN", "SRP", "MP1", "MN1", "MT", "RA1", "MNREF", "MNB", "MBD", "MPB", "MNF",
+    "M2R", "MD", "MRV", "MNR", "MNRB", "MLS", "MVF", "MVS", "MVK",
 ];
 
 #[test]
@@ -40,7 +40,7 @@ fn the_default_sizes_meet_ngspice() {
     assert_eq!(c.len(), 2 * PRINTED.len());
 }
 
-// Every MOS without a printed bias is a switch at the least L, the filter's MOS
+// Every MOS without a printed bias is a switch at the least L, VRI's MOS
 // capacitor, or a copy of a checked device: same model, L and finger width.
 #[test]
 fn every_unchecked_device_is_a_switch_or_a_copy() {
@@ -55,7 +55,7 @@ fn every_unchecked_device_is_a_switch_or_a_copy() {
         let copy = devices.iter().any(|c| {
             PRINTED.contains(&c.name.as_str()) && c.model == d.model && c.param("l") == d.param("l") && (finger(c) - finger(d)).abs() < 1e-9
         });
-        assert!(switch || copy || name == "CF", "{name} is sized without a printed bias");
+        assert!(switch || copy || name == "CRI", "{name} is sized without a printed bias");
     }
     assert_eq!(unchecked.len() + PRINTED.len(), devices.len());
 }

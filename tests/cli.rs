@@ -70,6 +70,32 @@ fn a_missing_device_or_table_lists_the_valid_devices() {
     assert!(e.contains("sg13_lv_pmos_ss_45.csv") && e.contains("sg13_lv_nmos") && e.contains("fs_45"), "{e}");
 }
 
+// Voltages and gm/ID are magnitudes, for the PMOS too; a sign must say so, not read
+// as an unknown flag or as a VDS off the table.
+#[test]
+fn lookup_wants_magnitudes() {
+    for (args, name) in [
+        (["--vds", "-0.3"], "|VDS|"),
+        (["--vds", "-300m"], "|VDS|"),
+        (["--vsb", "-0.3"], "|VSB|"),
+        (["--gm-id", "-20"], "|gm/ID|"),
+    ] {
+        let mut all = vec!["lookup", "sg13_lv_pmos", "tt_27", "--l", "1"];
+        if args[0] != "--gm-id" {
+            all.extend(["--gm-id", "20"]);
+        }
+        all.extend(args);
+        let out = run(&all);
+        assert!(!out.status.success(), "{all:?} passed");
+        let e = stderr(&out);
+        assert!(e.contains("magnitude") && e.contains(name), "{all:?}: {e}");
+        assert!(!e.contains("unexpected argument"), "{all:?}: {e}");
+    }
+    let out = run(&["lookup", "sg13_lv_nmos", "tt_27", "--l", "1", "--gm-id", "20", "--vds=-0.3"]);
+    assert!(!out.status.success() && stderr(&out).contains("|VDS| = 0.3 V"), "{}", stderr(&out));
+    ok(&run(&["lookup", "sg13_lv_pmos", "tt_27", "--l", "1", "--gm-id", "20", "--vds", "0.3", "--vsb", "0"]));
+}
+
 #[test]
 fn lookup_help_gives_units() {
     let out = run(&["lookup", "--help"]);
@@ -78,6 +104,24 @@ fn lookup_help_gives_units() {
     for unit in ["um", "1/V", "in V", "Hz", "uA/um"] {
         assert!(h.contains(unit), "{unit} missing from the help:\n{h}");
     }
+}
+
+#[test]
+fn each_subcommand_help_describes_itself() {
+    let settle = stdout(&run(&["measure-settle", "--help"]));
+    let trace = stdout(&run(&["check-trace", "--help"]));
+    assert!(settle.starts_with("Settling time of the settle testbench") && !settle.contains("trace entry"), "{settle}");
+    assert!(trace.starts_with("Fail if an emitted size") && !trace.contains("Settling"), "{trace}");
+
+    // the listing of the top-level help
+    let top = stdout(&run(&["--help"]));
+    let line = |cmd: &str| {
+        let row = top.lines().find(|l| l.trim_start().starts_with(&format!("{cmd} ")));
+        row.unwrap_or_else(|| panic!("{cmd} not listed:\n{top}")).to_string()
+    };
+    let (settle, trace) = (line("measure-settle"), line("check-trace"));
+    assert!(settle.contains("Settling time") && !settle.contains("trace entry"), "{top}");
+    assert!(trace.contains("trace entry") && !trace.contains("Settling"), "{top}");
 }
 
 #[test]
@@ -102,11 +146,72 @@ fn a_gm_id_past_the_table_names_the_spec_key_and_the_table() {
     assert!(!dir.join("sizes.toml").exists());
 }
 
+// The switches' gates swing to the supply, past the tables' 1.2 V of VGS.
+#[test]
+fn a_supply_past_the_tables_names_the_spec_key_and_the_device() {
+    let dir = scratch("cli_supply_1v5");
+    let spec = root().join("tests/cases/specs/supply_1v5.toml");
+    let out = run(&["size", "--spec", p(&spec), "--out", p(&dir.join("sizes.toml"))]);
+    assert!(!out.status.success());
+    let e = stderr(&out);
+    assert!(e.contains("supply_1v5.toml") && e.contains("key `supply.vdd_v`"), "{e}");
+    assert!(e.contains("sg13_lv_nmos") || e.contains("sg13_lv_pmos"), "{e}");
+    assert!(e.contains("1.5 V is above 1.2 V"), "{e}");
+    assert!(!dir.join("sizes.toml").exists());
+
+    // just past the tables, in four significant digits
+    let spec = dir.join("supply_1v201.toml");
+    let default = std::fs::read_to_string(root().join("specs/pixel.toml")).unwrap();
+    assert_eq!(default.matches("vdd_v = 1.2\n").count(), 1);
+    std::fs::write(&spec, default.replacen("vdd_v = 1.2\n", "vdd_v = 1.201\n", 1)).unwrap();
+    let out = run(&["size", "--spec", p(&spec), "--out", p(&dir.join("sizes.toml"))]);
+    assert!(!out.status.success());
+    let e = stderr(&out);
+    assert!(e.contains("key `supply.vdd_v`: 1.201 V is above 1.2 V"), "{e}");
+}
+
+//---- output folder -----------------------------------------------------------
+
+#[test]
+fn size_into_a_missing_folder_fails() {
+    let dir = scratch("cli_missing_folder");
+    let missing = dir.join("missing");
+    let out = run(&["size", "--out", p(&missing.join("sizes.toml"))]);
+    assert_eq!(out.status.code(), Some(1), "{}", stderr(&out));
+    let e = stderr(&out);
+    assert!(e.contains(&format!("the folder {} does not exist", p(&missing))), "{e}");
+    assert!(!e.contains("panicked"), "{e}");
+    assert!(!missing.exists(), "size created {}", missing.display());
+}
+
+// A fresh clone has no build/: make creates it, size does not.
+#[test]
+fn size_into_a_fresh_clone_needs_its_build_folder() {
+    let dir = scratch("cli_fresh_build");
+    let _ = std::fs::remove_dir_all(dir.join("build"));
+    let size = || {
+        std::process::Command::new(bin())
+            .args(["size", "--tables", p(&root().join("data/gmid")), "--pelgrom", p(&root().join("data/pelgrom.toml"))])
+            .args(["--out", "build/spec/sizes.toml"])
+            .current_dir(&dir)
+            .env("PDK_ROOT", pdk_root())
+            .output()
+            .unwrap()
+    };
+    let out = size();
+    assert_eq!(out.status.code(), Some(1), "{}", stderr(&out));
+    assert!(stderr(&out).contains("the folder build/spec does not exist"), "{}", stderr(&out));
+    std::fs::create_dir_all(dir.join("build/spec")).unwrap();
+    ok(&size());
+    assert!(dir.join("build/spec/sizes.toml").is_file());
+}
+
 //---- other specs stay out of cells/ ------------------------------------------
 
 #[test]
 fn another_spec_never_writes_the_committed_cells_or_benches() {
-    let spec = root().join("tests/cases/specs/ss_27_sizing.toml");
+    // a smaller Cint changes the integrator's netlist, so an overwrite would show
+    let spec = root().join("tests/cases/specs/cint_0p6.toml");
     let dir = scratch("cli_other_spec");
     let sizes = dir.join("sizes.toml");
     ok(&run(&["size", "--spec", p(&spec), "--out", p(&sizes)]));
@@ -125,10 +230,9 @@ fn another_spec_never_writes_the_committed_cells_or_benches() {
     assert!(stderr(&out).contains("committed benches/"), "{}", stderr(&out));
     assert!(before == views(), "a committed view changed");
 
-    // every cell, since the search may pick the default's integrator at ss_27 too
     ok(&run(&["emit-netlists", "--sizes", p(&sizes), "--out", p(&dir), "--benches", p(&dir)]));
     let other: Vec<Vec<u8>> = CELLS.iter().map(|c| std::fs::read(dir.join(format!("{c}.spice"))).unwrap()).collect();
-    assert!(other[..] != before[..CELLS.len()], "the ss_27 sizes gave the default's netlists");
+    assert!(other[..] != before[..CELLS.len()], "the Cint of 0.6 pF gave the default's netlists");
 }
 
 #[test]

@@ -204,7 +204,7 @@ fn fvf_current_and_tau_against_a_small_step() {
     let s = sized_default();
     let spec = ibapixelsizer::spec::default_spec();
     let vdd = v(&s, "supply.vdd_v");
-    let i_unit = spec.sizing.i_m1_ua / f64::from(spec.bias.mirror_k);
+    let i_unit = spec.sizing.i_m1_ua / f64::from(spec.bias.units_per_mb);
     let i_fvf = v(&s, "predict.tt_27.fvf_i_ua");
     let (hold, step, t_step) = (0.6, 5e-3, 100e-9);
 

@@ -5,7 +5,7 @@
 mod common;
 use common::*;
 use ibapixelsizer::char::gmid;
-use ibapixelsizer::size::{self, MimCoefficients, Mismatch, Sizes, SizingTables, JUDGED_CORNERS, TABLE_CORNERS};
+use ibapixelsizer::size::{self, Mismatch, Sizes, SizingTables, JUDGED_CORNERS, TABLE_CORNERS};
 use ibapixelsizer::spec::{self, Spec};
 use std::sync::OnceLock;
 
@@ -21,11 +21,6 @@ fn tables() -> &'static SizingTables {
 fn mismatch() -> &'static Mismatch {
     static MISMATCH: OnceLock<Mismatch> = OnceLock::new();
     MISMATCH.get_or_init(|| Mismatch::load(&root().join("data/pelgrom.toml")).unwrap())
-}
-
-fn mim() -> MimCoefficients {
-    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
-    size::mim_coefficients(&json).unwrap()
 }
 
 fn size_with(spec: &Spec) -> Result<Sizes, String> {
@@ -134,8 +129,8 @@ fn timing_gain_and_switch_bounds_against_hand_calculation() {
     assert!((v(s, "timing.t_window_ns") - 880.0).abs() < 1e-9);
     assert!((v(s, "M1.gm_us") - 0.5 * v(s, "M1.gm_id_per_v")).abs() < 1e-9);
     assert!((v(s, "predict.tt_27.gm1_us") - v(s, "M1.gm_us")).abs() < 1e-9);
-    let c_int = v(s, "integrator.c_int_ff") * 1e-15;
     for c in TABLE_CORNERS {
+        let c_int = v(s, &format!("predict.{c}.c_int_ff")) * 1e-15;
         let gm1 = v(s, &format!("predict.{c}.gm1_us")) * 1e-6;
         let g = v(s, &format!("predict.{c}.g_int_ns")) * 1e-9;
         let hand = gm1 / g * (1.0 - (-3.8e-6 * g / c_int).exp());
@@ -273,10 +268,10 @@ fn current_just_over_row_1_at_ff_45_fails_and_just_under_passes() {
     assert!(v(&sizes, "margin.1_supply_current_pct") < 1e-3);
 }
 
-// Threshold of limits.noise_ap_uvrms: bisected to 2e-5 uVrms with `ibapixelsizer
+// Threshold of limits.noise_ap_uvrms: bisected to 6e-5 uVrms with `ibapixelsizer
 // size --spec` on copies of specs/pixel.toml. Under it no candidate of the
 // search keeps its worst-corner AP noise within limit / 1.2.
-const NOISE_EDGE_UVRMS: f64 = 6.02042;
+const NOISE_EDGE_UVRMS: f64 = 6.99997;
 
 #[test]
 fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
@@ -295,13 +290,15 @@ fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
     assert!(edge <= within.limits.noise_ap_uvrms * (1.0 + 1e-6) && edge > past.limits.noise_ap_uvrms, "worst AP noise {worst} uVrms");
 }
 
-// Threshold of signal.input_peak_uv that the V_rst replica meets at every
-// corner: bisected to 0.01 uV with `ibapixelsizer size --spec`. Past it the
-// replica misses; the windows themselves close further out.
-const REPLICA_EDGE_UV: f64 = 931.145;
+// Thresholds of signal.input_peak_uv, bisected to 0.01 uV with `ibapixelsizer
+// size --spec`. A larger swing needs a wider FVF range, which the FVF buys with
+// current: past the first, row 1 fails at ff_45 with the greatest reference;
+// past the second, no FVF current holds the span at every corner.
+const CURRENT_EDGE_UV: f64 = 853.52;
+const WINDOW_EDGE_UV: f64 = 1217.93;
 
 #[test]
-fn an_input_peak_past_the_replica_or_every_window_fails_the_headroom() {
+fn an_input_peak_past_the_current_or_every_window_fails() {
     let d = spec::default_spec();
     let peak = |uv: f64| {
         let mut s = d.clone();
@@ -309,29 +306,19 @@ fn an_input_peak_past_the_replica_or_every_window_fails_the_headroom() {
         size_with(&s)
     };
 
-    // replica edge
-    let sizes = peak(REPLICA_EDGE_UV * 0.999).unwrap_or_else(|e| panic!("{e}"));
+    // row 1: the FVF's current for the range
+    let sizes = peak(CURRENT_EDGE_UV * 0.999).unwrap_or_else(|e| panic!("{e}"));
     let head = printed(&sizes, "Headroom per corner", "corner");
     let least = TABLE_CORNERS.iter().map(|c| head.at(c, "margin")).fold(f64::INFINITY, f64::min);
-    assert!((0.0..2e-3).contains(&least), "least headroom margin {least} V");
-    let e = peak(REPLICA_EDGE_UV * 1.001).unwrap_err();
-    assert!(e.contains("headroom") && e.contains("replica"), "{e}");
+    assert!(least > 0.0, "least headroom margin {least} V");
+    let e = peak(CURRENT_EDGE_UV * 1.001).unwrap_err();
+    assert!(e.contains("row 1 (supply current)") && e.contains("pixel.i_max_ua"), "{e}");
 
-    // The window edge: the least over the corners of the window less twice the
-    // offset, over twice the gain, from the default's printed headroom table.
-    // Its four digits leave the edge within about 0.1%, so the cases sit 1% off.
-    let base = printed(sized(), "Headroom per corner", "corner");
-    let window = |c: &str| {
-        let lo = base.at(c, "M2 lo").max(base.at(c, "FVF lo"));
-        let hi = base.at(c, "MB hi").min(base.at(c, "FVF hi")).min(base.at(c, "servo hi"));
-        (hi - lo - 2.0 * base.at(c, "3 sigma")) / (2.0 * v(sized(), &format!("predict.{c}.gain")) * 1e-6)
-    };
-    let edge = TABLE_CORNERS.iter().map(|c| window(c)).fold(f64::INFINITY, f64::min);
-    assert!(edge > REPLICA_EDGE_UV, "window edge {edge} uV");
-    let e = peak(edge * 1.01).unwrap_err();
+    // the window: no FVF current holds the span
+    let e = peak(WINDOW_EDGE_UV * 1.001).unwrap_err();
     assert!(e.contains("no V_rst meets") && e.contains("signal.input_peak_uv"), "{e}");
-    let e = peak(edge * 0.99).unwrap_err();
-    assert!(!e.contains("no V_rst meets") && e.contains("replica"), "{e}");
+    let e = peak(WINDOW_EDGE_UV * 0.999).unwrap_err();
+    assert!(!e.contains("no V_rst meets") && e.contains("row 1"), "{e}");
 }
 
 //---- worst-corner picks ------------------------------------------------------
@@ -494,4 +481,52 @@ fn a_missing_or_garbled_table_fails_naming_the_file() {
         let e = SizingTables::load(&dir, "tt_27").err().unwrap_or_else(|| panic!("{file} garbled, the tables loaded"));
         assert!(e.contains(file) && e.contains(&format!("line {}", row + 1)), "{e}");
     }
+}
+
+//---- MIM corners -------------------------------------------------------------
+
+fn traced(s: &Sizes, key: &str) -> f64 {
+    s.trace.iter().find(|t| t.key == key).unwrap_or_else(|| panic!("no trace entry {key}")).value
+}
+
+#[test]
+fn the_gain_at_ss_45_takes_the_worst_case_mim() {
+    // hand calculation: cornerCAP.lib's cap_wcs is 1.1 times cap_typ in area and
+    // perimeter; 28 units of 4.03 um at 1.5 fF/um^2 and 0.04 fF/um, 46 fF of wiring
+    let s = common::sized_default();
+    let unit_ff = 1.5 * 4.03 * 4.03 + 4.0 * 0.04 * 4.03;
+    let c_int = (1.1 * 28.0 * unit_ff + 46.0) * 1e-15;
+    let (gm1, g_int) = (traced(&s, "predict.ss_45.gm1_us") * 1e-6, traced(&s, "predict.ss_45.g_int_ns") * 1e-9);
+    let t_int = traced(&s, "timing.t_int_us") * 1e-6;
+    let hand = gm1 / g_int * (1.0 - (-t_int * g_int / c_int).exp());
+    let printed = traced(&s, "predict.ss_45.gain");
+    assert!((printed / hand - 1.0).abs() < 0.005, "printed {printed}, hand {hand}");
+
+    // the typical MIM would read 9% higher, the best case 20% higher
+    let typical = gm1 / g_int * (1.0 - (-t_int * g_int / (28.0 * unit_ff * 1e-15 + 46e-15)).exp());
+    assert!(typical / printed > 1.08, "typical {typical} against {printed}");
+    assert!((traced(&s, "predict.ss_45.c_int_ff") - c_int * 1e15).abs() < 0.5);
+    assert!((traced(&s, "predict.ff_45.c_int_ff") - (0.9 * 28.0 * unit_ff + 46.0)).abs() < 0.5);
+    assert!((traced(&s, "predict.tt_27.c_int_ff") - (28.0 * unit_ff + 46.0)).abs() < 0.5);
+}
+
+#[test]
+fn the_mim_corner_file_is_read_and_a_broken_one_fails() {
+    let m = common::mim();
+    let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).abs() < 1e-12 && (a.1 - b.1).abs() < 1e-12;
+    assert!(near(m.bcs, (0.9, 0.9)) && near(m.wcs, (1.1, 1.1)), "{:?} {:?}", m.bcs, m.wcs);
+    assert!(near(m.factor("ss_45"), (1.1, 1.1)));
+    assert!(near(m.factor("ff_27"), (0.9, 0.9)));
+    assert!(near(m.factor("sf_45"), (1.0, 1.0)));
+    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
+    let lib = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_CORNER_FILE)).unwrap();
+
+    // a missing section, a missing parameter and a garbled factor
+    let no_wcs = lib.replace(".LIB cap_wcs", ".LIB cap_other");
+    assert!(size::mim_coefficients(&json, &no_wcs).unwrap_err().contains("cap_wcs"));
+    let no_area = lib.replace(".param cap_carea = 0.9*1.5E-15", "");
+    assert!(size::mim_coefficients(&json, &no_area).unwrap_err().contains("cap_bcs"));
+    let garbled = lib.replace("cap_carea = 1.1*1.5E-15", "cap_carea = 1.1*x1.5E-15");
+    assert!(size::mim_coefficients(&json, &garbled).unwrap_err().contains("garbled"));
+    assert!(size::mim_coefficients(&json, "").is_err());
 }

@@ -72,7 +72,7 @@ fn default_parses_and_equals_file() {
     assert_eq!(f.sizing.gm_id_m1_min_per_v, d.sizing.gm_id_m1_min_per_v);
     assert_eq!(f.sampler.gm_id_follower_per_v, d.sampler.gm_id_follower_per_v);
     assert_eq!(f.servo.residual_max_mv, d.servo.residual_max_mv);
-    assert_eq!(f.bias.mirror_k, d.bias.mirror_k);
+    assert_eq!(f.bias.units_per_mb, d.bias.units_per_mb);
     assert_eq!(f.signal.input_peak_uv, d.signal.input_peak_uv);
     assert_eq!(f.limits.noise_ap_uvrms, d.limits.noise_ap_uvrms);
 }
@@ -166,6 +166,24 @@ fn timing_fits_in_frame() {
     assert_eq!(s.timing.t_reset_ns, inside);
 }
 
+// The frame error names the longest part of the sum, in either order of the two.
+#[test]
+fn a_long_track_names_t_track_ns() {
+    let d = spec::default_spec();
+    let t = &d.timing;
+    let frame_ns = 1000.0 * d.frame_us();
+    let at_limit = frame_ns - (2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_reset_ns);
+    let e = expect_err(&edit("t_track_ns = 200.0\n", &format!("t_track_ns = {at_limit:?}\n")), "timing.t_track_ns");
+    assert!(e.message.contains("t_track_ns = ") && e.message.contains("longest part"), "{e}");
+    assert!(!e.to_string().contains("timing.t_reset_ns"), "{e}");
+    let s = expect_ok(&edit("t_track_ns = 200.0\n", &format!("t_track_ns = {:?}\n", at_limit - 1.0)));
+    assert_eq!(s.timing.t_track_ns, at_limit - 1.0);
+
+    // the overlap, counted twice, past the frame
+    let ov = (frame_ns - (4.0 * t.t_nov_ns + t.t_reset_ns + t.t_track_ns)) / 2.0;
+    expect_err(&edit("t_ov_ns = 10.0\n", &format!("t_ov_ns = {ov:?}\n")), "timing.t_ov_ns");
+}
+
 #[test]
 fn sizing_corner_must_be_a_table_corner() {
     let e = expect_err(&edit("corner = \"tt_27\"\n", "corner = \"tt_85\"\n"), "sizing.corner");
@@ -182,8 +200,8 @@ fn lookup_vds_within_the_supply() {
 
 #[test]
 fn bias_crosstalk_and_precharge_limits() {
-    expect_err(&edit("mirror_k = 5\n", "mirror_k = 4\n"), "bias.mirror_k");
-    assert_eq!(expect_ok(&edit("mirror_k = 5\n", "mirror_k = 6\n")).bias.mirror_k, 6);
+    expect_err(&edit("units_per_mb = 5\n", "units_per_mb = 1\n"), "bias.units_per_mb");
+    assert_eq!(expect_ok(&edit("units_per_mb = 5\n", "units_per_mb = 2\n")).bias.units_per_mb, 2);
     expect_err(&edit("i_ref_tol_pct = 10.0\n", "i_ref_tol_pct = 100.0\n"), "bias.i_ref_tol_pct");
     expect_ok(&edit("i_ref_tol_pct = 10.0\n", "i_ref_tol_pct = 99.0\n"));
     expect_err(&edit("crosstalk_db = -60.0\n", "crosstalk_db = 0.0\n"), "limits.crosstalk_db");
@@ -264,6 +282,10 @@ fn bad_spec_files_name_the_file_and_the_key() {
     // The parser does not know the tables' gm/ID range, so 40 /V parses.
     let s = spec::load(&case("gm_id_follower_40.toml")).unwrap_or_else(|e| panic!("{e}"));
     assert_eq!(s.sampler.gm_id_follower_per_v, 40.0);
+
+    // nor their VGS range, so 1.5 V parses; size refuses it (tests/cli.rs)
+    let s = spec::load(&case("supply_1v5.toml")).unwrap_or_else(|e| panic!("{e}"));
+    assert_eq!(s.supply.vdd_v, 1.5);
 }
 
 #[test]
@@ -297,7 +319,10 @@ fn every_case_file_is_the_default_with_one_edit() {
         names.push(name);
     }
     names.sort();
-    assert_eq!(names, ["garbled_value.toml", "gm_id_follower_40.toml", "missing_key.toml", "ss_27_sizing.toml", "syntax_error.toml"]);
+    assert_eq!(
+        names,
+        ["cint_0p6.toml", "garbled_value.toml", "gm_id_follower_40.toml", "missing_key.toml", "ss_27_sizing.toml", "supply_1v5.toml", "syntax_error.toml"]
+    );
 }
 
 //---- kit root ----------------------------------------------------------------

@@ -135,6 +135,7 @@ fn planted_patch_dropping_trace_entries_fails_the_check() {
     // size, emit, check
     let bin = target.join("debug/ibapixelsizer");
     let tool = |args: &[&str]| Command::new(&bin).args(args).current_dir(&copy).env("PDK_ROOT", pdk_root()).output().unwrap();
+    std::fs::create_dir_all(copy.join("build")).unwrap();
     ok(&tool(&["size", "--out", "build/sizes.toml"]));
     ok(&tool(&["emit-netlists", "--sizes", "build/sizes.toml", "--out", "cells"]));
     let mut args = vec!["check-trace".to_string(), "--sizes".into(), "build/sizes.toml".into()];

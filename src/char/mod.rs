@@ -5,3 +5,4 @@
 pub mod gmid;
 pub mod noise;
 pub mod pelgrom;
+pub mod pseudo;

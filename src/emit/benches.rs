@@ -121,10 +121,22 @@ fn testbench(s: &mut String, sizes: &Sizes, st: &Slots, slot: f64, pre: f64, nov
     let _ = writeln!(s, "VSS vss 0 0");
     let _ = writeln!(s, "\n*---- biasgen parts {}", "-".repeat(59));
     let _ = writeln!(s, "IU vdd vbf {}u", fmt_num(i_u));
-    let _ = writeln!(s, "{}", copy(sizes, "biasgen", "MNF", "vbf vbf vss vss")?);
-    let _ = writeln!(s, "{}", copy(sizes, "biasgen", "MRV", "vrst vrst vdd vdd")?);
-    let _ = writeln!(s, "{}", copy(sizes, "biasgen", "MNR", "vrst vbf vss vss")?);
-    let _ = writeln!(s, "{}", copy(sizes, "biasgen", "MPRE", "col php vss vss")?);
+    let _ = writeln!(s, "IUR vdd vbr {}u", fmt_num(i_u));
+    let parts = [
+        ("MNF", "vbf vbf vss vss"),
+        ("MRV", "vrr vrr vdd vdd"),
+        ("MLS", "vri vri vrr vrr"),
+        ("MNR", "vri vbf vss vss"),
+        ("MNRB", "vbr vbr vss vss"),
+        ("MVF", "vrx vri vrst vrst"),
+        ("MVS", "vrst vrx vdd vdd"),
+        ("MVK", "vrx vbr vss vss"),
+        ("CRI", "vdd vri vdd vdd"),
+        ("MPRE", "col php vss vss"),
+    ];
+    for (name, nets) in parts {
+        let _ = writeln!(s, "{}", copy(sizes, "biasgen", name, nets)?);
+    }
     let _ = writeln!(s, "\n*---- line and held input {}", "-".repeat(53));
     let _ = writeln!(s, "CL col 0 1p");
     let _ = writeln!(s, "VDV intd 0 dc {{dvop}} PWL(0 {{dvf}} {{tsw}} {{dvf}} {{tsw+1n}} {{dvn}})");

@@ -105,6 +105,7 @@ pub(super) const DEVICE_GAP:      i32 = 600; // devices in a row
 pub(super) const RING_W:          i32 = 300; // guard-ring Activ and Metal1
 pub(super) const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
 pub(super) const MIM_SPACE:       i32 = 600; // MIM.b  space between cmim units
+pub(super) const NARROW_PAD:      i32 = 300; // PCell's Activ square on a narrow finger
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Term {
@@ -121,6 +122,8 @@ pub(super) struct MosTemplate {
     pub(super) wf: i32,
     pub(super) p: i32,
     pub(super) pmos: bool,
+    /// One finger under 300 nm, on the PCell's 300 nm Activ pads
+    pub(super) narrow: bool,
     /// Terminal shapes
     pub(super) boxes: Vec<(Layer, Rect)>,
     /// Metal2/Metal3 via per terminal
@@ -155,29 +158,41 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
             fmt_num(l)
         ));
     }
-    if wf_nm < 500 {
-        return Err(format!("{}: finger width {} nm is below the 500 nm this template needs for a drain via", d.name, wf_nm));
+    // Under 300 nm the PCell contacts its one finger through 300 nm squares of
+    // Activ at each end, 70 nm clear of the gate; the terminals then sit as on a
+    // 300 nm finger.
+    let narrow = wf_nm < NARROW_PAD;
+    if narrow && ng != 1 {
+        return Err(format!("{}: a finger of {wf_nm} nm needs ng = 1, not {ng}", d.name));
     }
-    let p = l_nm + 380; // strip pitch of the kit's PCell
+    if !narrow && wf_nm < 500 {
+        let why = "needs for a drain via, and it is not one finger under 300 nm";
+        return Err(format!("{}: finger width {wf_nm} nm is below the 500 nm this template {why}", d.name));
+    }
+
+    // gate start and strip pitch of the kit's PCell
+    let (gate_x0, p) = if narrow { (370, l_nm + 440) } else { (340, l_nm + 380) };
     let wf = wf_nm;
+    let act_h = if narrow { NARROW_PAD } else { wf };
 
     // strip and gate centres, stub points
     let strip_cx = |k: i32| 150 + k * p;
-    let gate_cx = |k: i32| 340 + k * p + l_nm / 2;
+    let gate_cx = |k: i32| gate_x0 + k * p + l_nm / 2;
     let mut boxes: Vec<(Layer, Rect)> = Vec::new();
 
     let x_s = strip_cx(0);
     let x_d = strip_cx(1);
     let x_g = if p >= 2 * PITCH { gate_cx(0) } else { x_d + PITCH };
-    let y_mid = tech::snap(wf / 2);
-    let y_gate = wf + 330;
+    let y_mid = tech::snap(act_h / 2);
+    let y_gate = act_h + 330;
     let y_src = -310;
 
     // sources: even strips to a Metal1 bar below
     let mut metal: Vec<(Term, Layer, Rect)> = Vec::new();
     let last_src = if ng % 2 == 0 { ng } else { ng - 1 };
+    let (strip_y0, strip_y1) = strip_span(narrow, wf);
     for k in (0..=ng).step_by(2) {
-        metal.push((Term::S, tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, 0)));
+        metal.push((Term::S, tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, strip_y0)));
     }
     let source_bar = Rect::new(
         (strip_cx(0) - 80).min(x_s - PAD / 2),
@@ -190,8 +205,10 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
 
     // drains: odd strips joined on Metal2
     let drains: Vec<i32> = (1..=ng).step_by(2).map(strip_cx).collect();
+    // A narrow finger's pad alone must meet M1.d (0.09 um^2), so it is wider.
+    let drain_pad_w = if narrow { PAD + 40 } else { PAD };
     for &cx in &drains {
-        metal.push((Term::D, tech::METAL1, Rect::centred(cx, y_mid, PAD, PAD)));
+        metal.push((Term::D, tech::METAL1, Rect::centred(cx, y_mid, drain_pad_w, PAD)));
         boxes.push((tech::VIA1, Rect::centred(cx, y_mid, tech::VIA_SIZE, tech::VIA_SIZE)));
     }
     if drains.len() > 1 {
@@ -202,17 +219,20 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     // gates: GatPoly bar, Cont on each gate, Metal1 bar (Cnt.d, Cnt.e, M1.c1)
     let g_first = gate_cx(0);
     let g_last = gate_cx(ng - 1);
-    let poly_x0 = (340).min(g_first - 150).min(x_g - 200);
-    let poly_x1 = (340 + (ng - 1) * p + l_nm).max(g_last + 150).max(x_g + 200);
-    boxes.push((tech::GATPOLY, Rect::new(poly_x0, wf + 170, poly_x1, wf + 480)));
+    let poly_x0 = gate_x0.min(g_first - 150).min(x_g - 200);
+    let poly_x1 = (gate_x0 + (ng - 1) * p + l_nm).max(g_last + 150).max(x_g + 200);
+    boxes.push((tech::GATPOLY, Rect::new(poly_x0, act_h + 170, poly_x1, act_h + 480)));
+    if narrow {
+        boxes.push((tech::GATPOLY, Rect::new(gate_x0, NARROW_PAD, gate_x0 + l_nm, act_h + 170)));
+    }
     for k in 0..ng {
-        boxes.push((tech::CONT, Rect::new(gate_cx(k) - 80, wf + 250, gate_cx(k) + 80, wf + 410)));
+        boxes.push((tech::CONT, Rect::new(gate_cx(k) - 80, act_h + 250, gate_cx(k) + 80, act_h + 410)));
     }
     metal.push((
         Term::G,
         tech::METAL1,
         // 400 nm wide at least, for M1.d (0.09 um^2 at 260 nm tall).
-        Rect::new((g_first - 80).min(x_g - 200), wf + 200, (g_last + 80).max(x_g + 200), wf + 460),
+        Rect::new((g_first - 80).min(x_g - 200), act_h + 200, (g_last + 80).max(x_g + 200), act_h + 460),
     ));
     boxes.push((tech::VIA1, Rect::centred(x_g, y_gate, tech::VIA_SIZE, tech::VIA_SIZE)));
 
@@ -229,7 +249,7 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     let mut checked = metal.clone();
     for k in 0..=ng {
         let term = if k % 2 == 0 { Term::S } else { Term::D };
-        checked.push((term, tech::METAL1, Rect::new(70 + k * p, 0, 230 + k * p, wf)));
+        checked.push((term, tech::METAL1, Rect::new(70 + k * p, strip_y0, 230 + k * p, strip_y1)));
     }
     for (i, (ta, la, a)) in checked.iter().enumerate() {
         for (tb, lb, b) in &checked[i + 1..] {
@@ -252,8 +272,9 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
 
     // The PCell's own extent: Activ and the gate poly; a PMOS adds its pSD (0.18 um
     // beside the Activ, 0.3 um above and below) and its NWell (0.31 um around).
-    let activ = Rect::new(0, 0, ng * p + 300, wf);
-    let mut body = activ.union(&Rect::new(340, -180, 340 + (ng - 1) * p + l_nm, wf + 180));
+    let activ = Rect::new(0, 0, ng * p + 300, act_h);
+    let endcap = (act_h - wf) / 2 - 180;
+    let mut body = activ.union(&Rect::new(gate_x0, endcap, gate_x0 + (ng - 1) * p + l_nm, act_h - endcap));
     for (_, r) in &boxes {
         body = body.union(r);
     }
@@ -262,15 +283,27 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
         body = body.union(&Rect::new(activ.x0 - 180, activ.y0 - 300, activ.x1 + 180, activ.y1 + 300));
     }
     let bbox = if pmos { body.union(&activ.grow(310)) } else { body };
-    Ok(MosTemplate { ng, wf, p, pmos, boxes, stubs, bbox, body, source_bar })
+    Ok(MosTemplate { ng, wf, p, pmos, narrow, boxes, stubs, bbox, body, source_bar })
+}
+
+/// Bottom and top of the PCell's Metal1 strips: a narrow finger's keep 20 nm inside
+/// its Activ pads, or lie within 5 nm of the channel's edge where that is closer
+fn strip_span(narrow: bool, wf: i32) -> (i32, i32) {
+    if narrow {
+        let y0 = 20.min((NARROW_PAD - wf) / 2);
+        (y0, NARROW_PAD - y0)
+    } else {
+        (0, wf)
+    }
 }
 
 impl MosTemplate {
     fn activ(&self) -> Rect {
-        Rect::new(0, 0, self.ng * self.p + 300, self.wf)
+        Rect::new(0, 0, self.ng * self.p + 300, if self.narrow { NARROW_PAD } else { self.wf })
     }
     fn strips(&self) -> Vec<Rect> {
-        (0..=self.ng).map(|k| Rect::new(70 + k * self.p, 0, 230 + k * self.p, self.wf)).collect()
+        let (y0, y1) = strip_span(self.narrow, self.wf);
+        (0..=self.ng).map(|k| Rect::new(70 + k * self.p, y0, 230 + k * self.p, y1)).collect()
     }
 }
 
@@ -535,6 +568,27 @@ pub(super) fn stub_to_track(x: i32, y: i32, ty: i32, boxes: &mut Vec<(Layer, Rec
 pub(super) fn source_strap(pm: &PlacedMos, ring_y: i32) -> Rect {
     let sb = pm.t.source_bar.shift(pm.x, pm.y);
     Rect::new(sb.x0, ring_y, sb.x0 + PAD, sb.y1)
+}
+
+/// Metal1 from every drain strip to the source bar, and from the gate bar to the
+/// last strip where `gate`: a dummy tied to its ring
+pub(super) fn tie_to_source(pm: &PlacedMos, gate: bool, boxes: &mut Vec<(Layer, Rect)>) {
+    let t = &pm.t;
+    let strip = |k: i32| 150 + k * t.p;
+    let last = strip(t.ng);
+    let bar = t.source_bar;
+    boxes.push((tech::METAL1, Rect::new(bar.x0, bar.y0, last + 80, bar.y1).shift(pm.x, pm.y)));
+    let (strip_y0, act_h) = (strip_span(t.narrow, t.wf).0, t.activ().y1);
+    for k in (1..=t.ng).step_by(2) {
+        boxes.push((tech::METAL1, Rect::new(strip(k) - 80, bar.y0, strip(k) + 80, strip_y0).shift(pm.x, pm.y)));
+    }
+    if gate {
+        let (gate_x0, l) = if t.narrow { (370, t.p - 440) } else { (340, t.p - 380) };
+        let x_g = t.stubs[&Term::G].0;
+        let x0 = (gate_x0 + l / 2 - 80).min(x_g - 200);
+        boxes.push((tech::METAL1, Rect::new(x0, act_h + 200, last + 80, act_h + 460).shift(pm.x, pm.y)));
+        boxes.push((tech::METAL1, Rect::new(last - 80, act_h - 10, last + 80, act_h + 460).shift(pm.x, pm.y)));
+    }
 }
 
 /// Stub pitch where the spans of two nets meet

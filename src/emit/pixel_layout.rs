@@ -3,9 +3,9 @@
 //------------------------------------------------------------------------------
 
 use super::layout::{
-    cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing, ring, ring_pin, source_strap,
-    square_cols, stub_to_track, via_stack, Label, LayoutPlan, MosTemplate, PlacedMos, Placement, Rect, StubSpan, Term, M2_PAD_LONG,
-    MIM_SPACE, PAD, PITCH, RING_W, TRACK_W,
+    cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing, ring, ring_pin,
+    source_strap, square_cols, stub_to_track, tie_to_source, via_stack, Label, LayoutPlan, MosTemplate, PlacedMos,
+    Placement, Rect, StubSpan, Term, M2_PAD_LONG, MIM_SPACE, PAD, PITCH, RING_W, TRACK_W,
 };
 use crate::num::fmt_num;
 use crate::size::{pixel_instances, Cell, Device, Sizes, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
@@ -48,11 +48,9 @@ const SWITCH_TRACKS: [&str; 19] = [
     "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "COL", "SELN", "PHSN", "PHAN",
     "PHBN", "PHRN",
 ];
-const INPUT_TRACKS:  [&str; 4] = ["VCAS", "D", "D1", "S1"];
-const SERVO_TRACKS:  [&str; 7] = ["VBP", "VB", "XV.T", "XV.A", "SO", "HOLD", "VRST"];
-const LOAD_TRACKS:   [&str; 2] = ["XV.A", "SO"];
-const MIRROR_TRACKS: [&str; 3] = ["VB", "D", "IB"];
-const TOP_TRACKS:    [&str; 2] = ["VB", "D"];
+const INPUT_TRACKS: [&str; 4] = ["VCAS", "D", "D1", "S1"];
+const SERVO_TRACKS: [&str; 6] = ["VBP", "XV.T", "XV.A", "SO", "HOLD", "VRST"];
+const LOAD_TRACKS:  [&str; 4] = ["VB", "D", "XV.A", "SO"];
 
 /// Nets that never come within 2 um of G or M1's gate
 const CLOCKS: [&str; 10] = ["PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", "PHSN", "EN", "SELN"];
@@ -101,6 +99,9 @@ fn unit_of(d: &Device, name: &str, nets: [&str; 4]) -> Result<Device, String> {
     if w <= 0.0 || ng < 1.0 {
         return Err(format!("pixel: {} has no finger to copy", d.name));
     }
+    if ng.fract() != 0.0 {
+        return Err(format!("pixel: {} has ng = {ng}, not a whole number of fingers", d.name));
+    }
     let mut u = d.clone();
     u.name = name.to_string();
     u.nets = nets.iter().map(|s| s.to_string()).collect();
@@ -131,8 +132,6 @@ struct BandSpec {
     tracks: Vec<String>,
     lanes: Vec<i32>,
     upper: Vec<Group>,
-    /// Empty lanes over the channel's last, so that two bands' rows keep one pitch
-    spare: i32,
 }
 
 /// A drawn band
@@ -201,7 +200,7 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
     for (n, lane) in spec.tracks.iter().zip(&spec.lanes) {
         out.track_y.insert(n.clone(), y + TRACK_W / 2 + lane * PITCH);
     }
-    y += (spec.lanes.iter().max().copied().unwrap_or(0) + spec.spare) * PITCH + TRACK_W + CHANNEL_MARGIN;
+    y += spec.lanes.iter().max().copied().unwrap_or(0) * PITCH + TRACK_W + CHANNEL_MARGIN;
 
     // upper row frame
     let upper = row_extent(&spec.upper)?.map(|(lo, hi, well)| {
@@ -272,7 +271,7 @@ fn draw_mos(pm: &PlacedMos, ring_net: &str, ring_y: i32, band: &mut Band, sheet:
         sheet.add(tech::METAL1, source_strap(pm, ring_y));
     }
     if tied(Term::D) && tied(Term::S) {
-        tie_to_source(pm, tied(Term::G), sheet);
+        tie_to_source(pm, tied(Term::G), &mut sheet.boxes);
     }
     for term in [Term::D, Term::G, Term::S] {
         let net = pm.net(term).to_string();
@@ -286,26 +285,6 @@ fn draw_mos(pm: &PlacedMos, ring_net: &str, ring_y: i32, band: &mut Band, sheet:
         }
     }
     Ok(())
-}
-
-/// Metal1 from every drain strip to the source bar, and from the gate bar to the
-/// last strip where `gate`: a dummy, or a MOS capacitor's shorted channel
-fn tie_to_source(pm: &PlacedMos, gate: bool, sheet: &mut Sheet) {
-    let t = &pm.t;
-    let strip = |k: i32| 150 + k * t.p;
-    let last = strip(t.ng);
-    let bar = t.source_bar;
-    sheet.add(tech::METAL1, Rect::new(bar.x0, bar.y0, last + 80, bar.y1).shift(pm.x, pm.y));
-    for k in (1..=t.ng).step_by(2) {
-        sheet.add(tech::METAL1, Rect::new(strip(k) - 80, bar.y0, strip(k) + 80, 0).shift(pm.x, pm.y));
-    }
-    if gate {
-        let l = t.p - 380;
-        let x_g = t.stubs[&Term::G].0;
-        let x0 = (340 + l / 2 - 80).min(x_g - 200);
-        sheet.add(tech::METAL1, Rect::new(x0, t.wf + 200, last + 80, t.wf + 460).shift(pm.x, pm.y));
-        sheet.add(tech::METAL1, Rect::new(last - 80, t.wf - 10, last + 80, t.wf + 460).shift(pm.x, pm.y));
-    }
 }
 
 //---- pseudo-resistor wells ---------------------------------------------------
@@ -357,9 +336,9 @@ fn pseudo_placement(d: &Device, x: i32, y: i32, l: i32) -> Placement {
     }
 }
 
-/// Size of a chain's well of `pairs` pairs, NWell outer to outer
-fn well_size(l: i32, pairs: i32) -> (i32, i32) {
-    (l + 1250 + 2 * (RING_W + NW_ENC), (pairs - 1) * PAIR_PITCH + PAIR_UPPER + 900 + 2 * (RING_W + NW_ENC))
+/// Height of a chain's well of `pairs` pairs, NWell outer to outer
+fn well_height(pairs: i32) -> i32 {
+    (pairs - 1) * PAIR_PITCH + PAIR_UPPER + 900 + 2 * (RING_W + NW_ENC)
 }
 
 /// One pair, the lower device's origin at (ox, oy): the gates and the shared
@@ -397,23 +376,21 @@ struct ChainEnd {
     y: i32,
 }
 
-/// One chain in one well and ring on its start net, pairs stacked from y0 up:
-/// `rising` puts the start at the bottom, otherwise at the top. Each pair's upper
+/// The chain in one well and ring on its start net, pairs stacked from y0 down
+/// from the start at the top, the well's left edge at `nx`. Each pair's upper
 /// drain meets the next pair's lower drain on Metal1 at the left, and the two
 /// ends rise to Metal2 pads. Returns the ends and the well's top.
-fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, rising: bool, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
+fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
     let l = pseudo_length(&pairs[0].0)?;
     let n = pairs.len() as i32;
-    let (_, h) = well_size(l, n);
+    let h = well_height(n);
     let ox = nx + NW_ENC + RING_W + 250;
     let oy0 = y0 + NW_ENC + RING_W + 300;
     for (i, (a, b)) in pairs.iter().enumerate() {
         if pseudo_length(a)? != l {
             return Err(format!("pixel: {} differs in length from {}", a.name, pairs[0].0.name));
         }
-        let row = if rising { i as i32 } else { n - 1 - i as i32 };
-        let (low, up) = if rising { (a, b) } else { (b, a) };
-        pair(low, up, ox, oy0 + row * PAIR_PITCH, sheet)?;
+        pair(b, a, ox, oy0 + (n - 1 - i as i32) * PAIR_PITCH, sheet)?;
     }
     for row in 1..n {
         let (from, to) = (oy0 + (row - 1) * PAIR_PITCH + PAIR_UPPER + 150, oy0 + row * PAIR_PITCH + 150);
@@ -425,8 +402,7 @@ fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, rising: bool, sheet:
     let inner = Rect::new(ox - 250, oy0 - 300, ox + l + 1000, top + PAIR_UPPER + 600);
     well_ring(inner, sheet);
     let (bottom_y, top_y) = (oy0 + 150, top + PAIR_UPPER + 150);
-    let start_y = if rising { bottom_y } else { top_y };
-    sheet.add(tech::METAL1, Rect::new(inner.x0 - RING_W / 2, start_y - 130, ox + 150, start_y + 130));
+    sheet.add(tech::METAL1, Rect::new(inner.x0 - RING_W / 2, top_y - 130, ox + 150, top_y + 130));
 
     // ends on Metal2, each pad reaching away from the chain for Mn.d
     let x = ox + 150;
@@ -434,22 +410,23 @@ fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, rising: bool, sheet:
         sheet.via(tech::VIA1, x, y);
         sheet.add(tech::METAL2, Rect::new(x - 145, y.min(y + reach).min(y - 145), x + 145, y.max(y + reach).max(y + 145)));
     }
-    let (first, last) = if rising { (bottom_y, top_y) } else { (top_y, bottom_y) };
     let ends = vec![
-        ChainEnd { net: pairs[0].0.nets[0].clone(), x, y: first },
-        ChainEnd { net: pairs[pairs.len() - 1].1.nets[0].clone(), x, y: last },
+        ChainEnd { net: pairs[0].0.nets[0].clone(), x, y: top_y },
+        ChainEnd { net: pairs[pairs.len() - 1].1.nets[0].clone(), x, y: bottom_y },
     ];
     Ok((ends, y0 + h))
 }
 
-/// The rising chain in the left well and the falling one in the right, from y0 up.
-/// Returns the chains' ends and the block's top.
-fn pseudo_block(rising: &[(Device, Device)], falling: &[(Device, Device)], y0: i32, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
-    let (w, _) = well_size(pseudo_length(&rising[0].0)?, 1);
-    let (mut ends, top_a) = chain_well(rising, X0 - NW_ENC, y0, true, sheet)?;
-    let (ends_b, top_b) = chain_well(falling, X0 - NW_ENC + w + WELL_GAP, y0, false, sheet)?;
-    ends.extend(ends_b);
-    Ok((ends, top_a.max(top_b)))
+/// The chain's well from y0 up, shifted right from the left edge until its G end
+/// lies at `x_end` over M1's gate bar. Returns the chain's ends and the well's top.
+fn servo_chain(
+    pairs: &[(Device, Device)],
+    x_end: i32,
+    y0: i32,
+    sheet: &mut Sheet,
+) -> Result<(Vec<ChainEnd>, i32), String> {
+    let nx = (tech::snap(x_end) - 150 - 250 - RING_W - NW_ENC).max(X0 - NW_ENC);
+    chain_well(pairs, nx, y0, sheet)
 }
 
 //---- G wire, shield and electrode pad ----------------------------------------
@@ -490,11 +467,16 @@ struct GPath {
     ring_inner: Rect,
 }
 
+/// M1's raised Metal1 gate bar
+fn gate_bar(m1: &PlacedMos) -> Rect {
+    let t = &m1.t;
+    let (l, y) = (t.p - 380, m1.y + t.wf + GATE_RAISE);
+    Rect::new(m1.x + 260 + l / 2, y + 200, m1.x + 420 + (t.ng - 1) * t.p + l / 2, y + 460)
+}
+
 /// G's path, checked against M1's gate bar and its ring
 fn g_path(m1: &PlacedMos, dummies: (&PlacedMos, &PlacedMos), ring: Rect, end: &ChainEnd) -> Result<GPath, String> {
-    let t = &m1.t;
-    let l = t.p - 380;
-    let bar = Rect::new(m1.x + 260 + l / 2, m1.y + t.wf + 200 + GATE_RAISE, m1.x + 420 + (t.ng - 1) * t.p + l / 2, m1.y + t.wf + 460 + GATE_RAISE);
+    let bar = gate_bar(m1);
     if end.x - PAD < bar.x0 || end.x + PAD > bar.x1 {
         return Err(format!("pixel: the servo's G end at x {} misses M1's gate bar ({} to {})", end.x, bar.x0, bar.x1));
     }
@@ -1014,7 +996,7 @@ fn group(net: &str, ptap: bool, devs: Vec<Device>) -> Result<Group, String> {
 fn spec(lower: Vec<Group>, names: &[&str], upper: Vec<Group>) -> BandSpec {
     let tracks: Vec<String> = names.iter().map(|s| s.to_string()).collect();
     let lanes = (0..tracks.len() as i32).collect();
-    BandSpec { lower, tracks, lanes, upper, spare: 0 }
+    BandSpec { lower, tracks, lanes, upper }
 }
 
 /// The integrator's and the sampler's switches with the FVF
@@ -1025,12 +1007,16 @@ fn switch_band(pool: &mut Pool) -> Result<BandSpec, String> {
     Ok(spec(vec![group("VSS", true, nmos)?], &SWITCH_TRACKS, vec![group("VDD", false, vdd)?, group("OUT", false, out)?]))
 }
 
+/// A device's fingers as one row with a dummy finger at each end on `net`
+fn dummied(d: Device, net: &str) -> Result<Vec<Device>, String> {
+    let (left, right) = (dummy_of(&d, "left", net)?, dummy_of(&d, "right", net)?);
+    Ok(vec![left, d, right])
+}
+
 /// M1 as its fingers' row with a dummy finger at each end, and the cascode
 fn input_band(pool: &mut Pool) -> Result<BandSpec, String> {
-    let m1 = pool.take("XI.M1")?;
-    let m2 = pool.take("XI.M2")?;
-    let row = vec![dummy_of(&m1, "left", "VSS")?, dummy_of(&m1, "right", "VSS")?];
-    let row = vec![row[0].clone(), m1, row[1].clone(), m2];
+    let mut row = dummied(pool.take("XI.M1")?, "VSS")?;
+    row.push(pool.take("XI.M2")?);
     Ok(spec(vec![], &INPUT_TRACKS, vec![group("VSS", true, row)?]))
 }
 
@@ -1050,77 +1036,26 @@ fn common_centroid(a: &Device, b: &Device, net: &str) -> Result<Vec<Device>, Str
     Ok(row)
 }
 
-/// The servo's tail, MB's filter capacitor and the error stage's input pair: the
-/// tail and the capacitor in the VDD well under the pair's well
+/// The servo's tail in the VDD well under the error stage's input pair
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
-    let vdd = pool.take_all(&["XV.MT", "CF"])?;
+    let vdd = pool.take_all(&["XV.MT"])?;
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
     Ok(spec(vec![group("VDD", false, vdd)?], &SERVO_TRACKS, vec![group("XV.T", false, common_centroid(&mp1, &mp2, "XV.T")?)?]))
 }
 
-/// The error stage's load mirror over its own channel
+/// MB's fingers with a dummy finger at each end in the VDD well under the
+/// channel, and the error stage's load mirror over it
 fn load_band(pool: &mut Pool) -> Result<BandSpec, String> {
+    let mb = dummied(pool.take("XI.MB")?, "VDD")?;
     let (mn1, mn2) = (pool.take("XV.MN1")?, pool.take("XV.MN2")?);
-    Ok(spec(vec![], &LOAD_TRACKS, vec![group("VSS", true, common_centroid(&mn1, &mn2, "VSS")?)?]))
+    let load = common_centroid(&mn1, &mn2, "VSS")?;
+    Ok(spec(vec![group("VDD", false, mb)?], &LOAD_TRACKS, vec![group("VSS", true, load)?]))
 }
 
-/// Slots of MB's k units about MR at (0, 0), in unit pitches, rows -1 to 1: a
-/// triangle about MR when k is odd, then pairs symmetric about MR, nearest first,
-/// so that the units' centroid is MR's
-fn mirror_slots(k: usize) -> Vec<(i32, i32)> {
-    let mut slots: Vec<(i32, i32)> = if k % 2 == 1 { vec![(1, -1), (-1, 0), (0, 1)] } else { Vec::new() };
-    let mut pairs: Vec<(i32, i32)> = (1..=k as i32).flat_map(|x| [(x, 0), (x, 1), (x, -1)]).chain([(0, 1)]).collect();
-    pairs.sort_by_key(|&(x, y)| (x * x + y * y, -y, x));
-    for (x, y) in pairs {
-        if slots.len() + 2 > k {
-            break;
-        }
-        if !slots.contains(&(x, y)) && !slots.contains(&(-x, -y)) {
-            slots.extend([(x, y), (-x, -y)]);
-        }
-    }
-    slots
-}
-
-/// MB's k units and MR as one common-centroid array in three rows, MR in the
-/// middle of the middle row, the free slots and each row's ends filled with
-/// dummy units. The lower two rows share a band; the top row's band keeps the
-/// same row pitch, so that the array's centroid is MR's.
-fn mirror_rows(pool: &mut Pool) -> Result<[Vec<Device>; 3], String> {
-    let mb = pool.take("XI.MB")?;
-    let mr = pool.take("MR")?;
-    let k = mb.param("ng").unwrap_or(0.0) as usize;
-    let unit = unit_of(&mb, "XI.MB_1", [&mb.nets[0], &mb.nets[1], &mb.nets[2], &mb.nets[3]])?;
-    if (unit.param("w"), unit.param("l")) != (mr.param("w"), mr.param("l")) || k < 2 {
-        return Err(format!("pixel: MR is not one unit of MB's {k} fingers"));
-    }
-    let slots = mirror_slots(k);
-    if slots.len() != k {
-        return Err(format!("pixel: no common-centroid slots for {k} MB units in three rows"));
-    }
-    let half = slots.iter().map(|s| s.0.abs()).max().unwrap_or(0);
-    let mut rows: [Vec<Device>; 3] = Default::default();
-    for (r, name) in [(-1, "bottom"), (0, "middle"), (1, "top")] {
-        let row = &mut rows[(r + 1) as usize];
-        row.push(dummy_of(&unit, &format!("{name}_left"), "VDD")?);
-        for x in -half..=half {
-            if (x, r) == (0, 0) {
-                row.push(mr.clone());
-            } else if let Some(i) = slots.iter().position(|&s| s == (x, r)) {
-                row.push(Device { name: format!("XI.MB_{}", i + 1), ..unit.clone() });
-            } else {
-                row.push(dummy_of(&unit, &format!("{name}_{}", x + half + 1), "VDD")?);
-            }
-        }
-        row.push(dummy_of(&unit, &format!("{name}_right"), "VDD")?);
-    }
-    Ok(rows)
-}
-
-/// Nets that will have a trunk: on the tracks of two bands, at a chain's end or on
-/// a capacitor plate
+/// Nets that will have a trunk: on the tracks of two bands, at the chain's end or
+/// on a capacitor plate
 fn trunk_nets(specs: &[BandSpec]) -> Vec<String> {
-    let mut nets: Vec<String> = ["IB", "VB", "SO", "INT", "HOLD"].map(String::from).to_vec();
+    let mut nets: Vec<String> = ["SO", "INT", "HOLD"].map(String::from).to_vec();
     for (i, a) in specs.iter().enumerate() {
         for b in &specs[i + 1..] {
             nets.extend(a.tracks.iter().filter(|n| b.tracks.contains(n)).cloned());
@@ -1140,18 +1075,14 @@ fn lower_well(spec: &BandSpec) -> bool {
 
 //---- pixel plan --------------------------------------------------------------
 
-/// Bottom up: the switch band, M1's band under the electrode pad, the servo's and
-/// the filter's pseudo-resistor wells, the servo with the filter capacitor, and the
-/// k:1 mirror. The Cint and Chold array lies over the wells, Metal4 trunks join the
-/// bands' channels, and G runs on Metal2 from M1's gate to the servo in its shield.
+/// Bottom up: the switch band, M1's band under the electrode pad, the servo's
+/// pseudo-resistor well, the servo, and MB with the servo's load. The Cint and
+/// Chold array lies over the wells, Metal4 trunks join the bands' channels, and G
+/// runs on Metal2 from M1's gate to the servo in its shield.
 pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let mut pool = Pool(flatten(sizes, pixel)?);
-    let [bottom, middle, top] = mirror_rows(&mut pool)?;
-    let mirror_spec = spec(vec![group("VDD", false, bottom)?], &MIRROR_TRACKS, vec![group("VDD", false, middle)?]);
-    let top_spec = spec(vec![], &TOP_TRACKS, vec![group("VDD", false, top)?]);
-    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, load_band(&mut pool)?, mirror_spec, top_spec];
-    let rising = chain(&mut pool, "IB")?;
-    let falling = chain(&mut pool, "SO")?;
+    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, load_band(&mut pool)?];
+    let pairs = chain(&mut pool, "SO")?;
     let (cint, chold) = (pool.take("XI.Cint")?, pool.take("XS.Chold")?);
     if let Some(d) = pool.0.first() {
         return Err(format!("pixel: {} ({}) has no place in the floorplan", d.name, d.model));
@@ -1162,23 +1093,17 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let own = trunk_nets(&specs);
     let switch = packed_band(&specs[0], 0, &own, &mut sheet)?;
     let input = packed_band(&specs[1], next_y(switch.top, lower_well(&specs[1])), &own, &mut sheet)?;
-    let (ends, block_top) = pseudo_block(&rising, &falling, next_y(input.top, true), &mut sheet)?;
-    let servo = packed_band(&specs[2], next_y((block_top, true), lower_well(&specs[2])), &own, &mut sheet)?;
+    let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;
+    let bar = gate_bar(m1);
+    let (ends, chain_top) = servo_chain(&pairs, (bar.x0 + bar.x1) / 2, next_y(input.top, true), &mut sheet)?;
+    let servo = packed_band(&specs[2], next_y((chain_top, true), lower_well(&specs[2])), &own, &mut sheet)?;
     let load = packed_band(&specs[3], next_y(servo.top, lower_well(&specs[3])), &own, &mut sheet)?;
-    let mirror = packed_band(&specs[4], next_y(load.top, lower_well(&specs[4])), &own, &mut sheet)?;
-    let lanes = |b: &Band| b.track_y.values().collect::<std::collections::BTreeSet<_>>().len() as i32;
-    let top_spec = BandSpec { spare: lanes(&mirror) - specs[5].tracks.len() as i32, ..specs[5].clone() };
-    let top = packed_band(&top_spec, next_y(mirror.top, lower_well(&top_spec)), &own, &mut sheet)?;
-    if lanes(&top) + top_spec.spare != lanes(&mirror) {
-        return Err("pixel: the mirror's two channels differ in lanes, so its rows differ in pitch".into());
-    }
-    let bands = [&switch, &input, &servo, &load, &mirror, &top];
+    let bands = [&switch, &input, &servo, &load];
 
     // G from M1's gate to the servo, its shield and the pad
-    let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;
     let find = |name: &str| input.placed.iter().find(|p| p.dev.name == name).ok_or(format!("pixel: {name} is not placed"));
     let dummies = (find("XI.M1_dummy_left")?, find("XI.M1_dummy_right")?);
-    let m1_ring = input.rings[0].1;
+    let m1_ring = input.rings.iter().find(|r| r.0 == "VSS").ok_or("pixel: M1 has no ring")?.1;
     let g_end = ends.iter().find(|e| e.net == "G").ok_or("pixel: the servo's chain does not end on G")?;
     let g = g_path(m1, dummies, m1_ring, g_end)?;
     g_wire(&g, &mut sheet);

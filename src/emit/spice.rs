@@ -78,15 +78,15 @@ pub fn servo_netlist(sizes: &Sizes) -> Result<String, String> {
 pub fn biasgen_netlist(sizes: &Sizes) -> Result<String, String> {
     cell_netlist(
         find(sizes, "biasgen")?,
-        "mirror of the chip's reference into VBN, VBP and VBF, the pixels' reference sinks, VCAS and V_rst replicas, line precharge",
+        "mirror of the chip's reference into VBN, the VB diode array, VBP and VBF, the VCAS stack, the V_rst replica and buffer, line precharge",
         "line bias generator",
     )
 }
 
-/// The pixel with its hierarchy: the integrator, sampler and servo subcircuits,
-/// then the pixel's own devices (the mirror's input, MB's gate filter).
+/// The pixel with its hierarchy: the integrator, sampler and servo subcircuits
+/// and the pixel's own devices, if any.
 pub fn pixel_netlist(sizes: &Sizes) -> Result<String, String> {
-    let mut s = header("pixel", "integrator, sampler and servo with the k:1 mirror's input and MB's gate filter", "pixel top with its hierarchy");
+    let mut s = header("pixel", "integrator, sampler and servo; MB's gate on the line's VB", "pixel top with its hierarchy");
     for name in ["integrator", "sampler", "servo"] {
         s.push('\n');
         s.push_str(&subckt(find(sizes, name)?, &[])?);

@@ -19,16 +19,20 @@ use crate::spec::Spec;
 #[derive(Debug, Clone, Copy)]
 pub struct Current {
     pub mb: f64,
-    pub reference: f64,
     pub fvf: f64,
     pub line: f64,
     pub servo: f64,
+    /// the VB diode's k_d I(MB) over N
+    pub diode: f64,
+    /// the V_rst buffer over N
+    pub buffer: f64,
+    /// the rest of the biasgen over N
     pub biasgen: f64,
 }
 
 impl Current {
     pub fn total(&self) -> f64 {
-        self.mb + self.reference + self.fvf + self.line + self.servo + self.biasgen
+        self.mb + self.fvf + self.line + self.servo + self.diode + self.buffer + self.biasgen
     }
 }
 
@@ -40,6 +44,9 @@ pub struct Plan<'a> {
     pub fvf: &'a Fvf,
     pub servo: &'a Servo,
     pub head: &'a Headroom,
+    pub k_d: f64,
+    /// the V_rst buffer's current per line at each corner
+    pub buffer: &'a dyn Fn(&str) -> f64,
     pub i_cas_ua: f64,
     pub t_frame_ns: f64,
     pub t_slot_ns: f64,
@@ -47,20 +54,21 @@ pub struct Plan<'a> {
 
 impl Plan<'_> {
     pub fn current(&self, corner: &str, scale: f64) -> Current {
-        let k = f64::from(self.spec.bias.mirror_k);
         let n = f64::from(self.spec.readout.pixels_per_line);
         let u = self.units.i_ua;
+        let i_mb = self.spec.sizing.i_m1_ua;
         let v_rst = self.head.corners.iter().find(|c| c.corner == corner).map(|c| c.v_rst + c.residual).unwrap_or(f64::NAN);
         let v_out = v_rst + self.fvf.at(corner).vsg_f;
         let line = self.spec.readout.line_load_pf * 1e-12 * v_out / (self.t_frame_ns * 1e-9) * 1e6;
-        // the reference, the VBP and VBF branches, the VCAS stack and the V_rst replica
-        let biasgen = self.spec.bias.i_ref_ua + 2.0 * u + self.i_cas_ua + self.head.i_rep_ua;
+        // the reference, the VBP, VBF and VBR branches, the VCAS stack and the V_rst replica
+        let biasgen = self.spec.bias.i_ref_ua + 3.0 * u + self.i_cas_ua + self.head.i_rep_ua;
         Current {
-            mb: k * u * scale,
-            reference: u * scale,
+            mb: i_mb * scale,
             fvf: self.fvf.at(corner).i_ua * scale * self.t_slot_ns / self.t_frame_ns,
             line,
             servo: self.servo.i_tail_ua * scale,
+            diode: self.k_d * i_mb * scale / n,
+            buffer: (self.buffer)(corner) * scale / n,
             biasgen: biasgen * scale / n,
         }
     }
@@ -69,16 +77,16 @@ impl Plan<'_> {
 pub fn current_table(plan: &Plan) -> Printed {
     let tol = plan.spec.bias.i_ref_tol_pct / 100.0;
     let mut p = Printed::new(
-        "Current budget per pixel (row 1, uA; review D7)",
+        "Current budget per pixel (row 1, uA)",
         &format!(
-            "MB, its reference branch I(MB)/k, the FVF's sink current at the corner on for one slot of N, the line charged from VSS once a slot, the servo's tail and the biasgen divided by N; bias.i_ref_ua +- {} %",
+            "MB, the FVF's sink current at the corner on for one slot of N, the line charged from VSS once a slot, the servo's tail, and divided by N the VB diode (k_d I(MB)), the V_rst buffer and the rest of the biasgen (reference, VBP, VBF, VBR, VCAS and the V_rst replica); bias.i_ref_ua +- {} %; the greatest total must stay 20 % inside row 1",
             fmt_num(plan.spec.bias.i_ref_tol_pct)
         ),
-        &["corner", "MB", "reference", "FVF", "line", "servo", "biasgen/N", "total", "row 1"],
+        &["corner", "MB", "FVF", "line", "servo", "diode/N", "buffer/N", "biasgen/N", "total", "row 1"],
     );
     let mut row = |label: &str, corner: &str, scale: f64| {
         let c = plan.current(corner, scale);
-        p.nums(label, &[c.mb, c.reference, c.fvf, c.line, c.servo, c.biasgen, c.total(), plan.spec.pixel.i_max_ua]);
+        p.nums(label, &[c.mb, c.fvf, c.line, c.servo, c.diode, c.buffer, c.biasgen, c.total(), plan.spec.pixel.i_max_ua]);
     };
     for c in JUDGED_CORNERS {
         row(c, c, 1.0);
@@ -130,19 +138,19 @@ pub fn noise_table(spec: &Spec, it: &Integrator, sv: &Servo) -> Printed {
     let mut p = Printed::new(
         "Noise budget at G (uVrms, AP band; review D7)",
         &format!(
-            "{} to {} Hz; M2 referred by 1/(gm/gds) of M1, MB and the reference by gm(MB)/gm1, the reference through MB's gate filter, kT/C of C_INT and Chold over the Nyquist band divided by G, the servo through R_ps with C_G; against row 2 (<= {} uVrms)",
+            "{} to {} Hz; M2 referred by 1/(gm/gds) of M1, MB and the VB diode by gm(MB)/gm1 (the diode k_d times MB), the diode's feed and the reference diode by gm(feed)/(k_d gm1), kT/C of C_INT and Chold at the corner's MIM over the Nyquist band divided by G, the servo through R_ps with C_G; against row 2 (<= {} uVrms)",
             fmt_num(spec.bands.ap_low_hz),
             fmt_num(spec.bands.ap_high_hz),
             fmt_num(spec.limits.noise_ap_uvrms)
         ),
-        &["corner", "M1", "M2", "MB", "reference", "electrode", "kT/Cint", "kT/Chold", "servo", "AP total", "LFP total"],
+        &["corner", "M1", "M2", "MB", "VB diode", "feed", "electrode", "kT/Cint", "kT/Chold", "servo", "AP total", "LFP total"],
     );
     for c in it.corners.iter().filter(|c| JUDGED_CORNERS.contains(&c.corner.as_str())) {
         let s = sv.at(&c.corner);
         let ap = super::integrator::Terms { servo: s.noise_ap, ..c.terms_ap };
         let lfp = super::integrator::Terms { servo: s.noise_lfp, ..c.terms_lfp };
         let u = 1e6;
-        p.nums(&c.corner, &[ap.m1 * u, ap.m2 * u, ap.mb * u, ap.reference * u, ap.electrode * u, ap.ktc_int * u, ap.ktc_hold * u, ap.servo * u, ap.total() * u, lfp.total() * u]);
+        p.nums(&c.corner, &[ap.m1 * u, ap.m2 * u, ap.mb * u, ap.diode * u, ap.reference * u, ap.electrode * u, ap.ktc_int * u, ap.ktc_hold * u, ap.servo * u, ap.total() * u, lfp.total() * u]);
     }
     p
 }
@@ -296,7 +304,7 @@ pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mism
     let quarter = Drawn { ng: it.m1.ng / 4.0, ..it.m1 };
     let mut worst: f64 = 0.0;
     for ct in tables.judged() {
-        let a = evaluate(spec, ct, fx, quarter, it.unit, it.k)?;
+        let a = evaluate(spec, ct, fx, quarter, it.mb(), it.k_d)?;
         let s = sv.at(&ct.corner);
         worst = worst.max(super::integrator::Terms { servo: s.noise_ap, ..a.terms_ap }.total() * 1e6);
     }
@@ -307,7 +315,7 @@ pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mism
     let mut ratio_worst: f64 = 1.0;
     for a in it.corners.iter().filter(|a| JUDGED_CORNERS.contains(&a.corner.as_str())) {
         let g = a.mb.gds_us() + a.m1.gds_us();
-        let tau = fx.c_int_f / (g * 1e-6);
+        let tau = a.c_int_f / (g * 1e-6);
         let gain = a.gm1_us / g * (1.0 - (-fx.t_int_s / tau).exp());
         ratio_worst = ratio_worst.min(gain / a.gain);
     }
@@ -315,12 +323,19 @@ pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mism
     p.cells(&["cascode_bypassed_gain".into(), "gain_model".into(), fmt_sig(ratio_worst, 4), "0.8 .. 1.25".into(), yes(!(0.8..=1.25).contains(&ratio_worst))]);
     p.cells(&["cascode_bypassed".into(), "crosstalk".into(), "not predicted".into(), fmt_num(spec.limits.crosstalk_db), "review R4-3 expects it to survive".into()]);
 
-    // mirror area cut fourfold: the unit's L over four
-    let gm_id = it.at(&tables.sizing).mb.row.gm_id_per_v;
-    let su = super::lookup::sigma_i(mm.of(super::tables::Kind::P), it.unit.w(), it.unit.l_um / 4.0, gm_id);
-    let cut = ((su * su * (1.0 + 1.0 / it.k)) + (it.sigma_sink_pct / 100.0).powi(2)).sqrt() * 100.0;
-    t.add("fault.mirror_area_cut.spread_pct", cut, "%", "gain spread with the mirror unit's L / 4", &[]);
-    p.cells(&["mirror_area_cut".into(), "gain_spread".into(), fmt_sig(cut, 4), fmt_num(spec.limits.gain_spread_pct), yes(cut > spec.limits.gain_spread_pct)]);
+    // MB's unit area cut fourfold with the VB diode: L over four at the same gm/ID
+    let (mut nominal, mut cut): (f64, f64) = (0.0, 0.0);
+    for a in it.corners.iter().filter(|a| JUDGED_CORNERS.contains(&a.corner.as_str())) {
+        let ct = tables.at(&a.corner)?;
+        let gm_id = a.mb.row.gm_id_per_v;
+        let short = Drawn { l_um: it.unit.l_um / 4.0, ..it.mb() };
+        nominal = nominal.max(super::integrator::spread(spec, ct, mm, fx, it.mb(), it.k_d, gm_id)?.total);
+        cut = cut.max(super::integrator::spread(spec, ct, mm, fx, short, it.k_d, gm_id)?.total);
+    }
+    t.add("fault.mirror_area_cut.nominal_spread_pct", nominal, "%", "MB against its VB diode and the diode's feed, worst judged corner", &[]);
+    t.add("fault.mirror_area_cut.spread_pct", cut, "%", "the same with MB's and the diode's unit L / 4 at the same gm/ID", &[("nominal", nominal, "%")]);
+    let expect = if cut > spec.limits.gain_spread_pct { yes(true) } else { "no (survives; MB is sized for row 2)".to_string() };
+    p.cells(&["mirror_area_cut".into(), "gain_spread".into(), format!("{} (nominal {})", fmt_sig(cut, 4), fmt_sig(nominal, 4)), fmt_num(spec.limits.gain_spread_pct), expect]);
     for (f, row) in [("tables_swapped", "check-sizes"), ("trace_entry_dropped", "check-trace"), ("g_shield_removed", "layout rules"), ("guard_ring_removed", "layout rules"), ("overlap_gap", "m1_sat"), ("ss_past_sb", "gain_model"), ("cascode_wrong_bias", "m1_sat")] {
         p.cells(&[f.into(), row.into(), "not predicted".into(), "".into(), "its check or testbench".into()]);
     }

@@ -3,11 +3,10 @@
 //------------------------------------------------------------------------------
 
 use super::biasgen::Units;
-use super::cells::{Cell, Device, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS};
+use super::cells::{Cell, Device, BIASGEN_PORTS, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS};
 use super::headroom::Headroom;
 use super::integrator::{Drawn, Integrator};
 use super::lookup::{draw, Mos};
-use super::mirror::Filter;
 use super::sampler::Fvf;
 use super::servo::Servo;
 use super::switches::SWITCH_L_UM;
@@ -62,7 +61,7 @@ pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes,
     draw(t, &mut d, mos("M1", Kind::N, ["D1", "G", "S1", "VSS"], &it.m1, search, search));
     draw(t, &mut d, mos("M2", Kind::N, ["D", "VCAS", "D1", "VSS"], m2, "fingers for sizing.gm_id_m2_per_v", "least L with gm/gds >= 20 at every judged corner"));
     let mb = it.mb();
-    draw(t, &mut d, mos("MB", Kind::P, ["D", "VB", "VDD", "VDD"], &mb, &format!("k = {} mirror units of {} fingers", fmt_num(it.k), fmt_num(it.unit.ng)), search));
+    draw(t, &mut d, mos("MB", Kind::P, ["D", "VB", "VDD", "VDD"], &mb, &format!("{} unit fingers: {search}", fmt_num(it.m)), search));
     let (a, b, r) = ("least: carries the integration current only", "least: carries D's current while SA is open", "least fingers with Ron <= SR.ron_max_kohm / 1.2 at every judged corner");
     draw(t, &mut d, switch("SAN", Kind::N, ["INT", "PHA", "D", "VSS"], sw.sa, sw, a));
     draw(t, &mut d, switch("SAP", Kind::P, ["INT", "PHAN", "D", "VDD"], sw.sa, sw, a));
@@ -83,7 +82,7 @@ pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget
     draw(t, &mut d, mos("MF", Kind::P, ["X", "HOLD", "OUT", "OUT"], &fvf.mf, "I / (ID/W at sampler.gm_id_follower_per_v), whole fingers", "spec sampler.follower_l_um"));
     draw(t, &mut d, mos("MS", Kind::P, ["OUT", "X", "VDD", "VDD"], &fvf.ms, "I / (ID/W at sampler.gm_id_shunt_per_v), whole fingers", "spec sampler.shunt_l_um"));
     draw(t, &mut d, switch("MG", Kind::N, ["X", "EN", "Y", "VSS"], sw.mg, sw, "least: in series with the sink, it drops I(FVF) Ron of a few mV"));
-    draw(t, &mut d, mos("MK", Kind::N, ["Y", "VBF", "VSS", "VSS"], &fvf.sink, "fingers of the biasgen's VBF diode, one per I_u of the FVF's current (fvf.i_ua)", "least-footprint FVF search: the VBF mirror's L"));
+    draw(t, &mut d, mos("MK", Kind::N, ["Y", "VBF", "VSS", "VSS"], &fvf.sink, "fingers of the biasgen's VBF diode, one per I_u of the FVF's current (fvf.i_ua)", "FVF search of the least current: the VBF mirror's L"));
     draw(t, &mut d, switch("SM", Kind::P, ["COL", "SELN", "OUT", "VDD"], sw.sm, sw, "least fingers with Ron C_L <= tau_max / 10 at every judged corner"));
     cell("sampler", &SAMPLER_PORTS, d)
 }
@@ -113,16 +112,13 @@ pub fn servo(t: &mut Tracer, sv: &Servo) -> Cell {
     draw(t, &mut d, mos("MP2", Kind::P, ["SO", "VRST", "T", "T"], &sv.input, why, why));
     draw(t, &mut d, mos("MN1", Kind::N, ["A", "A", "VSS", "VSS"], &sv.load, why, why));
     draw(t, &mut d, mos("MN2", Kind::N, ["SO", "A", "VSS", "VSS"], &sv.load, why, why));
-    pseudo_chain(t, &mut d, "R", "SO", "G", sv.pairs, &sv.pseudo, "least pairs with f_low <= limits.band_low_hz / 1.2 at every judged corner");
+    pseudo_chain(t, &mut d, "R", "SO", "G", sv.pairs, &sv.pseudo, "least drawn area of the servo trade with f_low <= 0.8 limits.band_low_hz at every judged corner");
     cell("servo", &SERVO_PORTS, d)
 }
 
-pub fn pixel(t: &mut Tracer, it: &Integrator, f: &Filter) -> Cell {
-    let mut d = Vec::new();
-    draw(t, &mut d, mos("MR", Kind::P, ["IB", "IB", "VDD", "VDD"], &it.unit, "one mirror unit (the k:1 mirror's input)", "the mirror unit's L"));
-    pseudo_chain(t, &mut d, "F", "IB", "VB", f.pairs, &f.pseudo, "least-area filter with its corner <= limits.band_low_hz / 1.2");
-    draw(t, &mut d, mos("CF", Kind::P, ["VDD", "VB", "VDD", "VDD"], &f.cap, "least fingers of the filter's capacitance", "the tables' longest L"));
-    cell("pixel", &PIXEL_PORTS, d)
+/// The pixel holds no devices of its own: MB's gate takes the line's VB.
+pub fn pixel() -> Cell {
+    cell("pixel", &PIXEL_PORTS, Vec::new())
 }
 
 /// The pixel's subcircuit instances: (instance, cell, nets in the cell's port order).
@@ -134,30 +130,31 @@ pub fn pixel_instances() -> Vec<(&'static str, &'static str, Vec<&'static str>)>
     ]
 }
 
+/// The line's bias generator from the chip's reference current into VBN: the VB
+/// diode array and its feed, the servo tails' VBP, the VCAS stack, the FVF sinks'
+/// VBF, the V_rst replica and the line's precharge.
 #[allow(clippy::too_many_arguments)]
-pub fn biasgen(t: &mut Tracer, n_pixels: u32, u: &Units, m2: &Drawn, md: &Drawn, fvf: &Fvf, head: &Headroom, k: f64, sw: &SwitchSizes) -> Cell {
-    let _ = fvf;
+pub fn biasgen(t: &mut Tracer, spec: &crate::spec::Spec, u: &Units, it: &Integrator, vcas: &super::biasgen::Vcas, head: &Headroom, buf: &super::vrst::Buffer, sw: &SwitchSizes) -> Cell {
     let mut d = Vec::new();
     let unit = "the biasgen unit's L";
     let n = |ng: f64, base: &Drawn| Drawn { ng: ng * base.ng, ..*base };
+    let i_mb = spec.sizing.i_m1_ua;
     draw(t, &mut d, mos("MNREF", Kind::N, ["VBN", "VBN", "VSS", "VSS"], &n(u.n_ref, &u.nmos), "round(bias.i_ref_ua / I_u) units", unit));
-    let names: Vec<String> = (1..=n_pixels).map(|i| format!("MNIB{i}")).collect();
-    let lines: Vec<String> = (1..=n_pixels).map(|i| format!("IB{i}")).collect();
-    for (name, line) in names.iter().zip(&lines) {
-        draw(t, &mut d, mos(name.as_str(), Kind::N, [line.as_str(), "VBN", "VSS", "VSS"], &u.nmos, "one unit: the pixel's reference branch I(MB)/k", unit));
-    }
+    let feed = (it.k_d * i_mb / u.i_ua).round();
+    draw(t, &mut d, mos("MNB", Kind::N, ["VB", "VBN", "VSS", "VSS"], &n(feed, &u.nmos), "k_d I(MB) / I_u units: the VB diode's feed", unit));
+    draw(t, &mut d, mos("MBD", Kind::P, ["VB", "VB", "VDD", "VDD"], &it.diode(), &format!("k_d = {} copies of MB's {} unit fingers", fmt_num(it.k_d), fmt_num(it.m)), "MB's L"));
     draw(t, &mut d, mos("MNP", Kind::N, ["VBP", "VBN", "VSS", "VSS"], &u.nmos, "one unit into the PMOS diode", unit));
     draw(t, &mut d, mos("MPB", Kind::P, ["VBP", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit: the servo tails' reference", unit));
-    draw(t, &mut d, mos("MPC", Kind::P, ["VCAS", "VBP", "VDD", "VDD"], &n(k, &u.pmos), "k PMOS units: I(M1) into the VCAS stack", unit));
-    draw(t, &mut d, mos("M2R", Kind::N, ["VCAS", "VCAS", "N1", "VSS"], m2, "copy of M2 at M2's current", "M2's L"));
-    draw(t, &mut d, mos("MD", Kind::N, ["N1", "N1", "VSS", "VSS"], md, "nearest sizing.m1_vds_v at I(M1)", "nearest sizing.m1_vds_v at I(M1)"));
-    draw(t, &mut d, mos("MRV", Kind::P, ["VRST", "VRST", "VDD", "VDD"], &head.diode, "one finger", "V_rst diode: L and current with the greatest least headroom margin"));
+    draw(t, &mut d, mos("MPC", Kind::P, ["VCAS", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit: I_u into the VCAS stack", unit));
+    draw(t, &mut d, mos("M2R", Kind::N, ["VCAS", "VCAS", "N1", "VSS"], &vcas.m2r, "VCAS stack whose V(D1) strays least from sizing.m1_vds_v over the judged corners", "M2's L"));
+    draw(t, &mut d, mos("MD", Kind::N, ["N1", "N1", "VSS", "VSS"], &vcas.md, "VCAS stack whose V(D1) strays least from sizing.m1_vds_v over the judged corners", "the same search"));
+    draw(t, &mut d, mos("MRV", Kind::P, ["VRR", "VRR", "VDD", "VDD"], &head.diode, "one finger", "V_rst diode: L and current with the greatest least headroom margin"));
     draw(t, &mut d, mos("MPF", Kind::P, ["VBF", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit into the VBF diode", unit));
     draw(t, &mut d, mos("MNF", Kind::N, ["VBF", "VBF", "VSS", "VSS"], &u.fvf_nmos, "one finger at I_u: the FVF sinks' and the V_rst replica's reference", "the FVF sink's L"));
-    draw(t, &mut d, mos("MNR", Kind::N, ["VRST", "VBF", "VSS", "VSS"], &n(head.n_rep, &u.fvf_nmos), "replica fingers with the greatest least headroom margin", "the VBF diode's L"));
+    draw(t, &mut d, mos("MNR", Kind::N, ["VRI", "VBF", "VSS", "VSS"], &n(head.n_rep, &u.fvf_nmos), "replica fingers with the greatest least headroom margin", "the VBF diode's L"));
+    draw(t, &mut d, mos("MPR", Kind::P, ["VBR", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit into the V_rst buffer's diode", unit));
+    draw(t, &mut d, mos("MNRB", Kind::N, ["VBR", "VBR", "VSS", "VSS"], &u.vrst_nmos, "one finger at I_u: the V_rst buffer sink's reference", "the V_rst buffer sink's L"));
+    super::vrst::draw(t, &mut d, buf);
     draw(t, &mut d, switch("MPRE", Kind::N, ["COL", "PHP", "VSS", "VSS"], sw.precharge, sw, "least fingers whose Ron C_L leaves B's residue under 1.1 x limits.crosstalk_db in t_precharge"));
-    let mut ports = vec!["VBN", "VBP", "VBF", "VCAS", "VRST", "COL", "PHP"];
-    ports.extend(lines.iter().map(String::as_str));
-    ports.extend(["VDD", "VSS"]);
-    cell("biasgen", &ports, d)
+    cell("biasgen", &BIASGEN_PORTS, d)
 }

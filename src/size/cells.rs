@@ -97,31 +97,107 @@ pub const SERVO_PORTS: [&str; 7] = ["G", "HOLD", "VRST", "SO", "VBP", "VDD", "VS
 /// Pixel top. Internal nets that a testbench measures are ports as well.
 pub const PIXEL_PORTS: [&str; 25] = [
     "G", "S1", "D1", "D", "INT", "HOLD", "OUT", "COL", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN",
-    "PHS", "PHSN", "EN", "SELN", "VRST", "VCAS", "VBF", "VBP", "IB", "VDD", "VSS",
+    "PHS", "PHSN", "EN", "SELN", "VRST", "VCAS", "VBF", "VBP", "VB", "VDD", "VSS",
 ];
+
+/// Biasgen: the chip's reference current into VBN, the line's biases out.
+pub const BIASGEN_PORTS: [&str; 10] = ["VBN", "VB", "VBP", "VBF", "VCAS", "VRST", "COL", "PHP", "VDD", "VSS"];
 
 //---- kit MIM coefficients ----------------------------------------------------
 
-/// cmim_caspec (F/m^2) and cmim_cpspec (F/m) of the kit's PCell technology file.
+/// cmim_caspec (F/m^2) and cmim_cpspec (F/m) of the kit's PCell technology file,
+/// and the area and perimeter factors of the kit's MIM corners.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct MimCoefficients {
     pub ca_ff_per_um2: f64,
     pub cp_ff_per_um: f64,
+    /// cap_bcs over cap_typ: (area, perimeter)
+    pub bcs: (f64, f64),
+    /// cap_wcs over cap_typ: (area, perimeter)
+    pub wcs: (f64, f64),
     pub source: &'static str,
+}
+
+impl MimCoefficients {
+    /// The MIM corner that a process corner is judged with: the fast corners take
+    /// the least capacitance (cap_bcs), the slow ones the greatest (cap_wcs), the
+    /// others the typical.
+    pub fn factor(&self, corner: &str) -> (f64, f64) {
+        match corner.split('_').next().unwrap_or("") {
+            "ff" => self.bcs,
+            "ss" => self.wcs,
+            _ => (1.0, 1.0),
+        }
+    }
+    /// The kit's cornerCAP.lib section of a process corner.
+    pub fn section(&self, corner: &str) -> &'static str {
+        match corner.split('_').next().unwrap_or("") {
+            "ff" => "cap_bcs",
+            "ss" => "cap_wcs",
+            _ => "cap_typ",
+        }
+    }
+    /// C in F of m square units of side s um at a corner.
+    pub fn c_units_f(&self, corner: &str, m: f64, side_um: f64) -> f64 {
+        let (fa, fp) = self.factor(corner);
+        m * (self.ca_ff_per_um2 * fa * side_um * side_um + 4.0 * self.cp_ff_per_um * fp * side_um) * 1e-15
+    }
 }
 
 pub const MIM_TECH_FILE: &str =
     "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
+pub const MIM_CORNER_FILE: &str = "libs.tech/ngspice/models/cornerCAP.lib";
 
-pub fn mim_coefficients(tech_json: &str) -> Result<MimCoefficients, String> {
+pub fn mim_coefficients(tech_json: &str, corner_lib: &str) -> Result<MimCoefficients, String> {
     let ca = json_eng_value(tech_json, "cmim_caspec")?; // F/m^2
     let cp = json_eng_value(tech_json, "cmim_cpspec")?; // F/m
+    let typ = lib_params(corner_lib, "cap_typ")?;
+    let ratio = |name: &str| -> Result<(f64, f64), String> {
+        let c = lib_params(corner_lib, name)?;
+        Ok((c.0 / typ.0, c.1 / typ.1))
+    };
     // F/m^2 to fF/um^2 and F/m to fF/um
     Ok(MimCoefficients {
         ca_ff_per_um2: ca * 1e3,
         cp_ff_per_um: cp * 1e9,
+        bcs: ratio("cap_bcs")?,
+        wcs: ratio("cap_wcs")?,
         source: MIM_TECH_FILE,
     })
+}
+
+/// cap_carea and cap_cpara of one `.LIB name` .. `.ENDL name` section, each a
+/// number or a product of numbers.
+pub fn lib_params(text: &str, section: &str) -> Result<(f64, f64), String> {
+    let mut inside = false;
+    let (mut area, mut perim) = (None, None);
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let head = words.first().map(|w| w.to_ascii_lowercase());
+        match head.as_deref() {
+            Some(".lib") if words.get(1) == Some(&section) => inside = true,
+            Some(".endl") if inside => break,
+            Some(".param") if inside => {
+                let rest = line.trim_start()[".param".len()..].trim();
+                let (name, value) = rest.split_once('=').ok_or_else(|| format!("{MIM_CORNER_FILE}: {section}: no '=' in: {line}"))?;
+                let v = product(value.trim()).map_err(|e| format!("{MIM_CORNER_FILE}: {section}: {e}"))?;
+                match name.trim() {
+                    "cap_carea" => area = Some(v),
+                    "cap_cpara" => perim = Some(v),
+                    _ => {}
+                }
+            }
+            _ => {}
+        }
+    }
+    match (area, perim) {
+        (Some(a), Some(p)) if a > 0.0 && p > 0.0 => Ok((a, p)),
+        _ => Err(format!("{MIM_CORNER_FILE}: section {section} with positive cap_carea and cap_cpara not found")),
+    }
+}
+
+fn product(expr: &str) -> Result<f64, String> {
+    expr.split('*').try_fold(1.0, |acc, f| parse_eng(f.trim()).map(|v| acc * v))
 }
 
 /// `"key": "<number><suffix>"`, found once.

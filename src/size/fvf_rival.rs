@@ -331,7 +331,8 @@ pub fn size_rival(spec: &Spec, tables: &SizingTables, i_unit_ua: f64, window_ns:
 pub fn study(spec: &Spec, tables: &SizingTables, mm: &Mismatch) -> Result<Study, String> {
     let timing = super::timing::size(&mut Tracer::default(), spec);
     let units = super::biasgen::units(spec, tables, mm)?;
-    let fvf = size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns)?;
+    // the range is held to the window by the pixel's sizer, not here
+    let fvf = size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns, &|_| true)?;
     let gate = Drawn { finger: Finger::Narrow, finger_um: tables.sizing().table(Kind::N, Finger::Narrow).w_um, ng: 1.0, l_um: SWITCH_L_UM };
     let pmos = Devices { mf: fvf.mf, ms: fvf.ms, source: fvf.sink, gate };
     let mut figures = Vec::new();
@@ -352,9 +353,10 @@ pub fn study(spec: &Spec, tables: &SizingTables, mm: &Mismatch) -> Result<Study,
                 tau_ns: c.tau_ns,
                 tau_least_ns: c.tau_least_ns,
                 overshoot: c.overshoot,
-                slew_least_ns: c.slew_least_ns,
+                // the chosen PMOS FVF's rise at Ms's full current
+                slew_least_ns: c.rise_ns,
                 margin: c.vx - c.vdsat_sink,
-                settles: settles(spec, timing.t_window_ns, c.tau_least_ns, c.slew_least_ns),
+                settles: settles(spec, timing.t_window_ns, c.tau_least_ns, c.rise_ns),
             },
         ));
     }

@@ -92,11 +92,6 @@ pub fn fingers(w_wanted_um: f64, finger_w_um: f64) -> f64 {
     (w_wanted_um / finger_w_um).round().max(1.0)
 }
 
-/// Whole fingers at least covering a wanted width, at least one.
-pub fn fingers_up(w_wanted_um: f64, finger_w_um: f64) -> f64 {
-    (w_wanted_um / finger_w_um - 1e-9).ceil().max(1.0)
-}
-
 //---- drawn devices -----------------------------------------------------------
 
 /// A MOS to draw: fingers of one characterised width.
@@ -153,12 +148,10 @@ mod tests {
     use super::*;
 
     #[test]
-    fn fingers_round_and_cover() {
+    fn fingers_round() {
         assert_eq!(fingers(7.4, 5.0), 1.0);
         assert_eq!(fingers(7.6, 5.0), 2.0);
         assert_eq!(fingers(0.1, 5.0), 1.0);
-        assert_eq!(fingers_up(5.0, 5.0), 1.0);
-        assert_eq!(fingers_up(5.01, 5.0), 2.0);
     }
 
     #[test]

@@ -10,10 +10,10 @@ pub mod fvf_rival;
 mod headroom;
 mod integrator;
 mod lookup;
-mod mirror;
 mod noise;
 mod sampler;
 mod servo;
+pub mod vrst;
 mod switches;
 mod tables;
 mod timing;
@@ -34,7 +34,6 @@ use crate::num::{fmt_num, fmt_sig};
 use crate::spec::Spec;
 use budget::{Margin, Plan};
 use integrator::{Fixed, Integrator};
-use lookup::with_margin;
 
 //---- sizer -------------------------------------------------------------------
 
@@ -48,9 +47,9 @@ struct Sized {
     sw: build::SwitchSizes,
     fvf: sampler::Fvf,
     sv: servo::Servo,
-    filter: mirror::Filter,
-    md: integrator::Drawn,
+    vcas: biasgen::Vcas,
     head: headroom::Headroom,
+    buf: vrst::Buffer,
     mims: budget::Mims,
 }
 
@@ -69,8 +68,8 @@ pub fn size_pixel(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm:
         build::integrator(&mut t, &s.it, &s.m2, &s.sw, &s.mims),
         build::sampler(&mut t, &s.fvf, &s.sw, &s.mims),
         build::servo(&mut t, &s.sv),
-        build::pixel(&mut t, &s.it, &s.filter),
-        build::biasgen(&mut t, spec.readout.pixels_per_line, &s.units, &s.m2, &s.md, &s.fvf, &s.head, s.it.k, &s.sw),
+        build::pixel(),
+        build::biasgen(&mut t, spec, &s.units, &s.it, &s.vcas, &s.head, &s.buf, &s.sw),
     ];
     unique_names(&cells)?;
     t.table(budget::area_table(spec, &cells));
@@ -92,64 +91,100 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
     let mut units = biasgen::units(spec, tables, mm)?;
     let m2 = integrator::size_m2(spec, tables)?;
     let cap = |side: f64| (mim.ca_ff_per_um2 * side * side + 4.0 * mim.cp_ff_per_um * side) * 1e-15;
+    let wiring_f = spec.integrator.c_int_wiring_ff * 1e-15;
     let fx = Fixed {
-        sink: units.nmos,
+        nmos_unit: units.nmos,
+        i_u_ua: units.i_ua,
+        n_ref: units.n_ref,
         m2,
-        c_int_f: mims.cint_units * cap(mims.side_um) + spec.integrator.c_int_wiring_ff * 1e-15,
+        c_int_f: mims.cint_units * cap(mims.side_um) + wiring_f,
         c_hold_f: mims.chold_units * cap(mims.side_um),
         t_int_s: timing.t_int_ns * 1e-9,
         t_frame_s: timing.t_frame_ns * 1e-9,
-        f_filter_hz: with_margin(spec.limits.band_low_hz),
+        mim: *mim,
+        mims,
+        wiring_f,
     };
     let unit_ins = |n: f64| [("m", n, ""), ("s", mims.side_um, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")];
     t.add("Cint.c_ff", mims.cint_units * cap(mims.side_um) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s), m = round(integrator.cint_pf / unit)", &unit_ins(mims.cint_units));
     t.add("Chold.c_ff", mims.chold_units * cap(mims.side_um) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s)", &unit_ins(mims.chold_units));
-    let it = integrator::search(spec, tables, mm, &fx)?;
+    let (it, diodes) = integrator::search(spec, tables, mm, &fx)?;
+    t.table(integrator::diode_table(spec, &diodes, it.k_d));
     integrator::trace(t, spec, tables, &fx, &it);
+    let distance = mb_distance(t, spec, &it);
+    t.table(distance);
     t.table(m1_type(spec, tables, &it)?);
-    let fvf = sampler::size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns)?;
+    let sv = servo::size(spec, tables, &it, mm, units.pmos, units.i_ua, fx.t_frame_s)?;
+    let vcas = biasgen::size_vcas(spec, tables, &m2, units.i_ua)?;
+    let edges = headroom::other_edges(spec, tables, &it, &sv, &vcas, &units)?;
+    let fits = |f: &sampler::FvfCorner| {
+        edges.iter().find(|e| e.0 == f.corner).map(|e| e.2.min(f.hi) - e.1.max(f.lo) >= e.3 * (1.0 + lookup::MARGIN)).unwrap_or(false)
+    };
+    let fvf = sampler::size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns, &fits)?;
     units.fvf_nmos.l_um = fvf.sink.l_um;
     sampler::trace(t, tables, &fvf, spec)?;
     let sw = switch_sizes(t, spec, tables, &fx, &fvf)?;
-    let sv = servo::size(spec, tables, &it, mm, units.pmos, units.i_ua, fx.t_frame_s)?;
     servo::trace(t, tables, &sv)?;
-    let filter = mirror::size(spec, tables, &it)?;
-    servo::pseudo_bias(t, tables.sizing(), &filter.pseudo, "FA1")?;
-    let md = biasgen::size_md(spec, tables)?;
-    let head = headroom::size(spec, tables, &it, &fvf, &sv, &md, &units)?;
-    bias_traces(t, spec, tables, &units, &it, &md, &m2, &head)?;
+    let head = headroom::size(spec, tables, &it, &fvf, &sv, &vcas, &units)?;
+    let c_int_at = |corner: &str| fx.c_int_at(corner);
+    let buf = vrst::size(spec, tables, &units, &head, &units.vrst_nmos, &units.fvf_nmos, &c_int_at)?;
+    let mut sw = sw;
+    sw.sr = buf.sr_fingers;
+    vrst::trace(t, &buf);
+    bias_traces(t, spec, tables, &units, &it, &vcas, &head)?;
     headroom::trace(t, &head, &units);
     t.table(headroom::table(&head, spec));
     t.table(sampler::range_table(&fvf, spec));
     t.table(servo::table(&sv, spec));
-    t.table(mirror::table(&filter, spec));
-    Ok(Sized { timing, units, fx, it, m2, sw, fvf, sv, filter, md, head, mims })
+    t.table(vrst::table(&buf, spec));
+    Ok(Sized { timing, units, fx, it, m2, sw, fvf, sv, vcas, head, buf, mims })
 }
 
-/// The printed biases of the mirror's input and the biasgen's devices, which
-/// check-sizes holds against ngspice. Diodes are read at VDS = 0.3 V, the
-/// narrow table's least.
+/// The printed biases of the biasgen's devices, which check-sizes holds against
+/// ngspice. Diodes are read at VDS = 0.3 V, the narrow table's least.
 #[allow(clippy::too_many_arguments)]
-fn bias_traces(t: &mut Tracer, spec: &Spec, tables: &SizingTables, u: &biasgen::Units, it: &Integrator, md: &integrator::Drawn, m2: &integrator::Drawn, head: &headroom::Headroom) -> Result<(), String> {
+fn bias_traces(t: &mut Tracer, spec: &Spec, tables: &SizingTables, u: &biasgen::Units, it: &Integrator, vcas: &biasgen::Vcas, head: &headroom::Headroom) -> Result<(), String> {
     let s = tables.sizing();
     let c = s.corner.clone();
     let i1 = spec.sizing.i_m1_ua;
+    let feed = integrator::Drawn { ng: (it.k_d * i1 / u.i_ua).round() * u.nmos.ng, ..u.nmos };
     let ops = [
-        ("MR", Kind::P, it.unit, 0.3, 0.0, u.i_ua),
         ("MNREF", Kind::N, integrator::Drawn { ng: u.n_ref * u.nmos.ng, ..u.nmos }, 0.3, 0.0, u.n_ref * u.i_ua),
-        ("MNIB1", Kind::N, u.nmos, spec.sizing.mb_vds_v, 0.0, u.i_ua),
+        ("MNB", Kind::N, feed, spec.sizing.mb_vds_v, 0.0, it.k_d * i1),
+        ("MBD", Kind::P, it.diode(), 0.3, 0.0, it.k_d * i1),
         ("MPB", Kind::P, u.pmos, 0.3, 0.0, u.i_ua),
         ("MNF", Kind::N, u.fvf_nmos, 0.3, 0.0, u.i_ua),
-        ("M2R", Kind::N, *m2, spec.sizing.mb_vds_v, spec.sizing.m1_vds_v, i1),
-        ("MD", Kind::N, *md, 0.3, 0.0, i1),
+        ("M2R", Kind::N, vcas.m2r, 0.3, spec.sizing.m1_vds_v, u.i_ua),
+        ("MD", Kind::N, vcas.md, 0.3, 0.0, u.i_ua),
+        ("MNRB", Kind::N, u.vrst_nmos, 0.3, 0.0, u.i_ua),
         ("MRV", Kind::P, head.diode, 0.6, 0.0, head.i_rep_ua),
-        ("MNR", Kind::N, integrator::Drawn { ng: head.n_rep * u.fvf_nmos.ng, ..u.fvf_nmos }, 0.6, 0.0, head.i_rep_ua),
+        ("MNR", Kind::N, integrator::Drawn { ng: head.n_rep * u.fvf_nmos.ng, ..u.fvf_nmos }, 0.3, 0.0, head.i_rep_ua),
     ];
     for (name, kind, d, vds, vsb, i) in ops {
         let o = lookup::op(s, kind, d.finger, d.l_um, vds, vsb, i, d.w())?;
         lookup::bias(t, name, &o, &c, &format!("{} table", kind.model()));
     }
     Ok(())
+}
+
+//---- MB against its diode ----------------------------------------------------
+
+/// MB and the VB diode lie a line's length apart and cannot be common-centroid:
+/// the distance to the farthest pixel and MB's current error per 1 mV of
+/// threshold difference, (gm/ID)(MB) x 1 mV, per judged corner.
+fn mb_distance(t: &mut Tracer, spec: &Spec, it: &Integrator) -> Printed {
+    let n = f64::from(spec.readout.pixels_per_line);
+    let d = t.add("mb.diode_distance_um", n * spec.pixel.pitch_um, "um", "N x pixel.pitch_um: the farthest pixel's MB from the VB diode, the biasgen at the line's end", &[("N", n, ""), ("pitch", spec.pixel.pitch_um, "um")]);
+    let mut p = Printed::new(
+        "MB against the VB diode a line away",
+        &format!("distance to the farthest pixel {} um; MB's current error per 1 mV of threshold difference between MB and the diode is (gm/ID)(MB) x 1 mV", fmt_num(d)),
+        &["corner", "gm/ID(MB) 1/V", "error %/mV"],
+    );
+    for a in it.corners.iter().filter(|a| JUDGED_CORNERS.contains(&a.corner.as_str())) {
+        let e = t.add(&format!("predict.{}.mb_error_pct_per_mv", a.corner), a.mb.row.gm_id_per_v * 0.1, "%/mV", "(gm/ID)(MB) x 1 mV", &[("gm/ID", a.mb.row.gm_id_per_v, "1/V")]);
+        p.nums(&a.corner, &[a.mb.row.gm_id_per_v, e]);
+    }
+    p
 }
 
 //---- switches ----------------------------------------------------------------
@@ -230,7 +265,9 @@ fn budgets(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mismatch, s:
         fvf: &s.fvf,
         servo: &s.sv,
         head: &s.head,
-        i_cas_ua: spec.sizing.i_m1_ua,
+        k_d: s.it.k_d,
+        buffer: &|c| s.buf.at(c).i_ua,
+        i_cas_ua: s.units.i_ua,
         t_frame_ns: s.timing.t_frame_ns,
         t_slot_ns: s.timing.t_slot_ns,
     };
@@ -261,25 +298,24 @@ fn settle_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, s: &Sized, p
         let ron_pc = switches::ron_n_to_vss(ct, vdd, s.sw.precharge)?;
         let f = s.fvf.at(corner);
         let tau = if least { f.tau_least_ns } else { f.tau_ns };
-        // the overshoot slews down at the sink's current
-        let slew = if least { f.slew_least_ns } else { f.slew_least_ns * (1.0 - tol) / (1.0 + tol) };
+        let slew = f.rise_ns;
         Ok(budget::settle(spec, s.timing.t_window_ns, tau, slew, ron_sm, ron_pc))
     };
     let (ss, ff) = (at("ss_45", true)?, at("ff_45", false)?);
     let mut p = Printed::new(
         "Settling and crosstalk (rows 4 and 5; review D5)",
         &format!(
-            "line precharged to VSS for {} ns, then SM closed for {} ns; t_settle = t_precharge + t_nov + t_slew + ln(1000) (tau_FVF + Ron(SM) C_L), t_slew the FVF's small-signal overshoot of the step from VSS slewed down at the sink's current; B's residue on the line at A's sample, floored at {} dB; the 150 ns boost is not built",
+            "line precharged to VSS for {} ns, then SM closed for {} ns; t_settle = t_precharge + t_nov + t_rise + ln(1000) (tau_FVF + Ron(SM) C_L), t_rise the line's rise from VSS at Ms's full current; B's residue on the line at A's sample, floored at {} dB; the 150 ns boost is not built",
             fmt_num(spec.timing.t_precharge_ns),
             fmt_num(s.timing.t_window_ns),
             fmt_num(budget::RESIDUE_FLOOR_DB)
         ),
-        &["case", "tau_FVF ns", "Ron(SM) C_L ns", "t_slew ns", "t_settle ns", "precharge dB", "residue dB", "current uA"],
+        &["case", "tau_FVF ns", "Ron(SM) C_L ns", "t_rise ns", "t_settle ns", "precharge dB", "residue dB", "current uA"],
     );
     p.nums("ss_45 least", &[ss.tau_fvf_ns, ss.tau_sm_ns, ss.slew_ns, ss.t_settle_ns, ss.precharge_db, ss.residue_db, plan.current("ss_45", 1.0 - tol).total()]);
     p.nums("ff_45 greatest", &[ff.tau_fvf_ns, ff.tau_sm_ns, ff.slew_ns, ff.t_settle_ns, ff.precharge_db, ff.residue_db, plan.current("ff_45", 1.0 + tol).total()]);
     t.table(p);
-    t.add("predict.ss_45.t_settle_ns", ss.t_settle_ns, "ns", "t_precharge + t_nov + t_slew + ln(1000) (tau_FVF + Ron(SM) C_L), least reference current", &[("t_slew", ss.slew_ns, "ns"), ("tau_FVF", ss.tau_fvf_ns, "ns")]);
+    t.add("predict.ss_45.t_settle_ns", ss.t_settle_ns, "ns", "t_precharge + t_nov + t_rise + ln(1000) (tau_FVF + Ron(SM) C_L), least reference current", &[("t_rise", ss.slew_ns, "ns"), ("tau_FVF", ss.tau_fvf_ns, "ns")]);
     t.add("predict.ss_45.residue_db", ss.residue_db, "dB", "B's residue at A's sample: precharge, then the FVF over SM's window", &[]);
     Ok(ss)
 }

@@ -27,10 +27,10 @@ pub struct FvfCorner {
     pub i_ua: f64,
     pub tau_ns: f64,
     pub tau_least_ns: f64,
-    /// the small-signal overshoot over the step, least reference
+    /// the small-signal overshoot over the step, least reference, printed only
     pub overshoot: f64,
-    /// the overshoot slewed down at the least sink current
-    pub slew_least_ns: f64,
+    /// the line's rise from VSS at Ms's full current, X pulled to VSS
+    pub rise_ns: f64,
 }
 
 #[derive(Debug, Clone)]
@@ -137,9 +137,12 @@ fn at_corner(spec: &Spec, ct: &CornerTables, d: (&Drawn, &Drawn, &Drawn), i_u: f
     let r = response(spec, ct, d, i_u, 1.0)?;
     let rl = response(spec, ct, d, i_u, least)?;
     let vdsat_f = vdsat(&r.of, ct.ut());
-    // the line rises from VSS; an overshoot comes down at the sink's current only
+    // the line rises from VSS while Mf is off and the sink holds X at VSS
     let step = vdd - spec.sizing.mb_vds_v + r.of.vgs();
     let c_l = spec.readout.line_load_pf * 1e-12;
+    let (_, ms, _) = d;
+    let full = at_vgs(ct, Kind::P, ms.finger, ms.l_um, RISE_VSD_V, 0.0, vdd)?;
+    let i_full = full.id_per_w_a_per_m * ms.w() * 1e-6;
     Ok(FvfCorner {
         corner: ct.corner.clone(),
         vsg_f: r.of.vgs(),
@@ -152,9 +155,12 @@ fn at_corner(spec: &Spec, ct: &CornerTables, d: (&Drawn, &Drawn, &Drawn), i_u: f
         tau_ns: r.tau * 1e9,
         tau_least_ns: rl.tau * 1e9,
         overshoot: rl.overshoot,
-        slew_least_ns: c_l * rl.overshoot * step / (rl.i_ua * 1e-6) * 1e9,
+        rise_ns: c_l * step / i_full * 1e9,
     })
 }
+
+/// Ms's VSD at which its full current is read: the middle of the line's rise.
+pub const RISE_VSD_V: f64 = 0.6;
 
 //---- sizing ------------------------------------------------------------------
 
@@ -166,20 +172,23 @@ pub fn tau_target_ns(spec: &Spec, window_ns: f64) -> (f64, f64, f64) {
     (row5.min(row4), row5, row4)
 }
 
-/// The FVF settles once an overshoot has slewed down at the sink's current and
-/// the rest has decayed: t = t_slew + ln(1000) tau, held to 0.9 of row 5's
-/// budget (SM's share is a tenth) with the least reference current.
+/// The FVF settles once Ms has charged the line from VSS at its full current
+/// and the rest has decayed: t = t_rise + ln(1000) tau, held to 0.9 of row 5's
+/// budget (SM's share is a tenth) with the least reference current. The
+/// two-node loop's small-signal overshoot (about half the step) is not taken:
+/// the settle testbench reads about 1% on the full step from VSS.
 fn settles(spec: &Spec, window_ns: f64, c: &FvfCorner) -> bool {
-    let (tau_max, _, row4) = tau_target_ns(spec, window_ns);
-    let _ = tau_max;
+    let (_, _, row4) = tau_target_ns(spec, window_ns);
     let budget = with_margin(spec.limits.settle_ns) - spec.timing.t_precharge_ns - spec.timing.t_nov_ns;
-    c.slew_least_ns + 1000f64.ln() * c.tau_least_ns <= 0.9 * budget && c.tau_least_ns <= 0.9 * row4 * (1.0 - c.slew_least_ns / window_ns)
+    c.rise_ns + 1000f64.ln() * c.tau_least_ns <= 0.9 * budget && c.tau_least_ns <= 0.9 * row4 * (1.0 - c.rise_ns / window_ns)
 }
 
-/// The least-footprint FVF: the VBF mirror's L and the current in biasgen units
-/// whose settling with the least reference current meets rows 4 and 5 at
-/// every judged corner.
-pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64, window_ns: f64) -> Result<Fvf, String> {
+/// The FVF of the least current: the VBF mirror's L and the current in biasgen
+/// units whose settling with the least reference current meets rows 4 and 5 at
+/// every judged corner, with the least current at its greatest corner (a short
+/// sink carries up to half again its ratio), then the least footprint. `fits`
+/// holds each table corner's range to the rest of the headroom window.
+pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64, window_ns: f64, fits: &dyn Fn(&FvfCorner) -> bool) -> Result<Fvf, String> {
     let s = &spec.sampler;
     let least = 1.0 - spec.bias.i_ref_tol_pct / 100.0;
     let (tau_max, _, _) = tau_target_ns(spec, window_ns);
@@ -189,7 +198,8 @@ pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64,
     let j_f = j_at_gm_id(narrow(Kind::P), s.follower_l_um, 0.3, s.gm_id_follower_per_v).map_err(outside("sampler.gm_id_follower_per_v", s.gm_id_follower_per_v))?;
     let j_s = j_at_gm_id(narrow(Kind::P), s.shunt_l_um, 0.3, s.gm_id_shunt_per_v).map_err(outside("sampler.gm_id_shunt_per_v", s.gm_id_shunt_per_v))?;
     let fw = narrow(Kind::P).w_um;
-    let mut best: Option<(f64, Fvf)> = None;
+    let mut best: Option<(f64, f64, Fvf)> = None;
+    let mut fitted = false;
     for &l in L_UM.iter().filter(|l| **l >= 1.0) {
         for n in 1..=40 {
             let i = f64::from(n) * i_unit_ua;
@@ -198,21 +208,36 @@ pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64,
             let sink = Drawn { ng: f64::from(n), l_um: l, ..unit };
             // a candidate whose look-up leaves the tables is not a candidate
             let Ok(corners) = tables.corners.iter().map(|c| at_corner(spec, c, (&mf, &ms, &sink), i_unit_ua, least)).collect::<Result<Vec<FvfCorner>, _>>() else { continue };
-            if corners.iter().filter(|c| super::tables::JUDGED_CORNERS.contains(&c.corner.as_str())).all(|c| settles(spec, window_ns, c)) {
+            let judged = || corners.iter().filter(|c| super::tables::JUDGED_CORNERS.contains(&c.corner.as_str()));
+            if !corners.iter().all(fits) {
+                continue;
+            }
+            fitted = true;
+            if judged().all(|c| settles(spec, window_ns, c)) {
+                // the greatest corner's current first, to a hundredth of a unit, then the footprint
+                let greatest = (judged().map(|c| c.i_ua).fold(0.0, f64::max) / i_unit_ua * 100.0).round();
                 let area = mf.footprint() + ms.footprint() + sink.footprint();
-                if best.as_ref().map(|(a, _)| area < *a).unwrap_or(true) {
-                    best = Some((area, Fvf { mf, ms, sink, i_ua: i, tau_max_ns: tau_max, corners }));
+                if best.as_ref().map(|(g, a, _)| (greatest, area) < (*g, *a)).unwrap_or(true) {
+                    best = Some((greatest, area, Fvf { mf, ms, sink, i_ua: i, tau_max_ns: tau_max, corners }));
                 }
                 break;
             }
         }
     }
-    best.map(|(_, f)| f).ok_or_else(|| {
-        format!(
-            "row 5 (settling): no FVF current up to 40 units of {} uA settles within limits.settle_ns = {} ns with 20% margin",
-            fmt_sig(i_unit_ua, 4),
-            fmt_num(spec.limits.settle_ns)
-        )
+    best.map(|(_, _, f)| f).ok_or_else(|| {
+        if fitted {
+            format!(
+                "row 5 (settling): no FVF current up to 40 units of {} uA settles within limits.settle_ns = {} ns with 20% margin",
+                fmt_sig(i_unit_ua, 4),
+                fmt_num(spec.limits.settle_ns)
+            )
+        } else {
+            format!(
+                "headroom: no FVF current up to 40 units of {} uA leaves a range that holds the held output's span (the swing at signal.input_peak_uv = {} uV and the servo's offset) with 20% margin at every corner; no V_rst meets the inequality (rows m1_sat and settling)",
+                fmt_sig(i_unit_ua, 4),
+                fmt_num(spec.signal.input_peak_uv)
+            )
+        }
     })
 }
 
@@ -228,7 +253,7 @@ pub fn trace(t: &mut Tracer, tables: &SizingTables, fvf: &Fvf, spec: &Spec) -> R
     super::lookup::bias(t, "MF", &of, c, "sg13_lv_pmos table");
     super::lookup::bias(t, "MS", &os, c, "sg13_lv_pmos table");
     super::lookup::bias(t, "MK", &ok, c, "sg13_lv_nmos table");
-    t.add("fvf.i_ua", fvf.i_ua, "uA", "least-footprint current in biasgen units whose slew and decay with the least reference current meet rows 4 and 5 with margin at every judged corner", &[("sink fingers", fvf.sink.ng, ""), ("sink L", fvf.sink.l_um, "um")]);
+    t.add("fvf.i_ua", fvf.i_ua, "uA", "least current at its greatest corner, in biasgen units, whose rise and decay with the least reference current meet rows 4 and 5 with margin and whose range fits the headroom window at every corner", &[("sink fingers", fvf.sink.ng, ""), ("sink L", fvf.sink.l_um, "um")]);
     for a in fvf.corners.iter().filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str())) {
         t.add(&format!("predict.{}.fvf_tau_ns", a.corner), a.tau_ns, "ns", "slowest root of the FVF's two-node loop into the line load, at the sink's current of the corner", &[("C_L", spec.readout.line_load_pf, "pF"), ("I", a.i_ua, "uA")]);
         t.add(&format!("predict.{}.fvf_i_ua", a.corner), a.i_ua, "uA", "the sink's fingers at the VBF diode's VGS and their own VDS", &[]);
@@ -242,17 +267,17 @@ pub fn range_table(fvf: &Fvf, spec: &Spec) -> Printed {
     let mut p = Printed::new(
         "FVF linear range per corner (HOLD, V; review D6)",
         &format!(
-            "lo = VDD - VSG(Ms) - VSG(Mf) + Vdsat(Mf) + kT/q keeps Mf saturated; hi = VDD - 2 kT/q - VSG(Mf) leaves Ms the least VSD to source the line (the loop keeps the gain while Ms is in triode); both edges from DC sweeps of the FVF, where the gain of 0.95 lies 13 mV to 26 mV above Mf's Vdsat and 1.3 to 1.4 kT/q below VDD - VSG(Mf); common to the judged corners {} V to {} V; the sink's current per corner from the VBF mirror ({} fingers at L = {} um); tau into {} pF at the nominal and the least current; the overshoot of a step slews down at the least sink current; the sink's margin is V(X) - Vdsat(MK)",
+            "lo = VDD - VSG(Ms) - VSG(Mf) + Vdsat(Mf) + kT/q keeps Mf saturated; hi = VDD - 2 kT/q - VSG(Mf) leaves Ms the least VSD to source the line (the loop keeps the gain while Ms is in triode); both edges from DC sweeps of the FVF, where the gain of 0.95 lies 13 mV to 26 mV above Mf's Vdsat and 1.3 to 1.4 kT/q below VDD - VSG(Mf); common to the judged corners {} V to {} V; the sink's current per corner from the VBF mirror ({} fingers at L = {} um); tau into {} pF at the nominal and the least current; the line rises from VSS at Ms's full current (VSG = VDD, VSD = 0.6 V); the small-signal overshoot is printed only; the sink's margin is V(X) - Vdsat(MK)",
             fmt_sig(lo, 4),
             fmt_sig(hi, 4),
             fmt_num(fvf.sink.ng),
             fmt_num(fvf.sink.l_um),
             fmt_num(spec.readout.line_load_pf)
         ),
-        &["corner", "I uA", "VSG(Mf)", "VSG(Ms)", "lo", "hi", "width", "sink margin", "tau ns", "tau least ns", "overshoot", "slew least ns"],
+        &["corner", "I uA", "VSG(Mf)", "VSG(Ms)", "lo", "hi", "width", "sink margin", "tau ns", "tau least ns", "overshoot", "rise ns"],
     );
     for a in &fvf.corners {
-        p.nums(&a.corner, &[a.i_ua, a.vsg_f, a.vsg_s, a.lo, a.hi, a.hi - a.lo, a.vx - a.vdsat_sink, a.tau_ns, a.tau_least_ns, a.overshoot, a.slew_least_ns]);
+        p.nums(&a.corner, &[a.i_ua, a.vsg_f, a.vsg_s, a.lo, a.hi, a.hi - a.lo, a.vx - a.vdsat_sink, a.tau_ns, a.tau_least_ns, a.overshoot, a.rise_ns]);
     }
     p
 }
@@ -278,7 +303,7 @@ mod tests {
     use super::*;
 
     fn corner(name: &str, lo: f64, hi: f64) -> FvfCorner {
-        FvfCorner { corner: name.into(), vsg_f: 0.4, vsg_s: 0.4, vdsat_sink: 0.1, lo, hi, vx: 0.7, i_ua: 1.0, tau_ns: 10.0, tau_least_ns: 11.0, overshoot: 0.0, slew_least_ns: 0.0 }
+        FvfCorner { corner: name.into(), vsg_f: 0.4, vsg_s: 0.4, vdsat_sink: 0.1, lo, hi, vx: 0.7, i_ua: 1.0, tau_ns: 10.0, tau_least_ns: 11.0, overshoot: 0.0, rise_ns: 0.0 }
     }
 
     #[test]

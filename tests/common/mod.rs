@@ -57,11 +57,19 @@ pub fn ok(out: &Output) {
 
 //---- default sizes -----------------------------------------------------------
 
+// the kit's MIM coefficients and corners
+pub fn mim() -> ibapixelsizer::size::MimCoefficients {
+    use ibapixelsizer::size;
+    let kit = pdk_root().join("ihp-sg13g2");
+    let json = std::fs::read_to_string(kit.join(size::MIM_TECH_FILE)).unwrap();
+    let lib = std::fs::read_to_string(kit.join(size::MIM_CORNER_FILE)).unwrap();
+    size::mim_coefficients(&json, &lib).unwrap()
+}
+
 // default spec, committed tables and Pelgrom fit
 pub fn sized_default() -> ibapixelsizer::size::Sizes {
     use ibapixelsizer::size;
-    let json = std::fs::read_to_string(pdk_root().join("ihp-sg13g2").join(size::MIM_TECH_FILE)).unwrap();
-    let mim = size::mim_coefficients(&json).unwrap();
+    let mim = mim();
     let spec = ibapixelsizer::spec::default_spec();
     let tabs = size::SizingTables::load(&root().join("data/gmid"), &spec.sizing.corner).unwrap();
     let mm = size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap();

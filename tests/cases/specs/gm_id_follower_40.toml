@@ -53,8 +53,13 @@ residual_max_mv = 15.0
 # this project, like the electrode's; the least and greatest current budgets use them.
 i_ref_ua = 1.0
 i_ref_tol_pct = 10.0
-# Local k:1 mirror into MB (review D7: k >= 5).
-mirror_k = 5
+# The biasgen's unit current I_u = sizing.i_m1_ua / units_per_mb: its mirrors are
+# whole numbers of units of I_u.
+units_per_mb = 5
+# Capacitance of the V_rst line that the V_rst buffer drives: the wire along the N
+# pixels and to the biasgen and the SR and SB junctions on it. Assumed value of this
+# project until the extracted column replaces it.
+vrst_line_ff = 200.0
 
 [signal]
 # Largest input at G, peak, that the held output must follow (an LFP amplitude).

@@ -1,0 +1,19 @@
+#-------------------------------------------------------------------------------
+# corner_twice.toml  tt_27 twice, a repeated-corner error
+#-------------------------------------------------------------------------------
+
+[pair]
+device = "sg13_lv_pmos"
+w_um = 0.15
+l_um = 10.0
+gmin = 1e-16
+
+[[corner]]
+name = "tt_27"
+pair_gohm = 1700.9243
+end_fs = 7.9597
+
+[[corner]]
+name = "tt_27"
+pair_gohm = 1700.9243
+end_fs = 7.9597

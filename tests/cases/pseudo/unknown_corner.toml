@@ -1,0 +1,14 @@
+#-------------------------------------------------------------------------------
+# unknown_corner.toml  tt_85, an unknown-corner error
+#-------------------------------------------------------------------------------
+
+[pair]
+device = "sg13_lv_pmos"
+w_um = 0.15
+l_um = 10.0
+gmin = 1e-16
+
+[[corner]]
+name = "tt_85"
+pair_gohm = 1700.9243
+end_fs = 7.9597

@@ -84,9 +84,11 @@ own mismatch Monte Carlo ("ibapixelsizer: Pelgrom coefficients") are built. The
 sizer sizes every cell (integrator, sampler, servo, pixel and biasgen) with its
 printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
-`signoff`; the pixel is 29.82 µm wide but 68.515 µm tall, over row 6's 30 µm,
-which its guard rings' outlines alone show out of reach at the present sizes
-("ibapixelsizer: pixel layout", section 4). The settle testbench runs on the extracted
+`signoff`. MB takes the line's VB from a diode array in the biasgen, and V_rst
+comes from a buffer there, so the pixel holds no bias circuit of its own. The
+pixel is 35.865 µm × 57.245 µm, over row 6's 30 µm, until the floorplan of the
+architecture's area budget is drawn ("ibapixelsizer: pixel layout", section 4).
+The settle testbench runs on the extracted
 sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF
 choice". Everything else that the specification and the plan ask for is a row
 of signoff/pending, which CI prints. The review table is doc/design_review.rst.
