@@ -4,8 +4,8 @@
 
 use clap::{Parser, Subcommand};
 use ibapixelsizer::char::{gmid, noise, pelgrom};
-use ibapixelsizer::emit::{klayout, layout, spice};
 use ibapixelsizer::check;
+use ibapixelsizer::emit::{klayout, layout, spice};
 use ibapixelsizer::sim;
 use ibapixelsizer::size::{self, Sizes};
 use ibapixelsizer::spec;
@@ -277,7 +277,11 @@ fn is_committed_cells(dir: &Path) -> bool {
 
 /// Place a cell's devices with the kit's PCells, then route it with gds21 into
 /// build/gds/CELL.gds.
-fn emit_layout(cell: &ibapixelsizer::size::Cell, sizes: &ibapixelsizer::size::Sizes, build: &Path) -> Result<(), String> {
+fn emit_layout(
+    cell: &ibapixelsizer::size::Cell,
+    sizes: &ibapixelsizer::size::Sizes,
+    build: &Path,
+) -> Result<(), String> {
     let (name, kit) = (&cell.name, &sizes.kit);
     let plan = layout::plan_cell(cell, sizes)?;
     let dir = build.join("layout");
@@ -311,7 +315,8 @@ fn emit_layout(cell: &ibapixelsizer::size::Cell, sizes: &ibapixelsizer::size::Si
             String::from_utf8_lossy(&outp.stderr)
         ));
     }
-    let devices = gds21::GdsLibrary::load(dir.join(&dev_gds)).map_err(|e| format!("{}: {e:?}", dir.join(&dev_gds).display()))?;
+    let devices =
+        gds21::GdsLibrary::load(dir.join(&dev_gds)).map_err(|e| format!("{}: {e:?}", dir.join(&dev_gds).display()))?;
     let lib = layout::routed_library(&plan, &devices)?;
     let gds = build.join("gds").join(format!("{name}.gds"));
     std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| e.to_string())?;
@@ -338,12 +343,16 @@ fn run(cli: Cli) -> Result<(), String> {
                     (s, p.display().to_string(), text == spec::DEFAULT_SPEC_TEXT)
                 }
                 None => {
-                    let s = spec::parse(spec::DEFAULT_SPEC_TEXT, spec::DEFAULT_SPEC_LABEL).map_err(|e| e.to_string())?;
+                    let s =
+                        spec::parse(spec::DEFAULT_SPEC_TEXT, spec::DEFAULT_SPEC_LABEL).map_err(|e| e.to_string())?;
                     (s, spec::DEFAULT_SPEC_LABEL.to_string(), true)
                 }
             };
             let kit = spec::kit_root(&s, &pdk_root()?).map_err(|e| e.to_string())?;
-            let mim = size::mim_coefficients(&read(&kit.join(size::MIM_TECH_FILE))?, &read(&kit.join(size::MIM_CORNER_FILE))?)?;
+            let mim = size::mim_coefficients(
+                &read(&kit.join(size::MIM_TECH_FILE))?,
+                &read(&kit.join(size::MIM_CORNER_FILE))?,
+            )?;
             let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
             supply_within_tables(&s, &tabs, &label)?;
             let mm = size::Mismatch::load(&pelgrom_path)?;
@@ -360,20 +369,29 @@ fn run(cli: Cli) -> Result<(), String> {
             // cells/ holds the committed views of the embedded default spec only.
             if !sz.default_spec && is_committed_cells(&out) {
                 return Err(format!(
-                    "emit-netlists: {} was sized from {}, not the embedded default spec; its netlists go under build/ (make SPEC=... writes build/spec/cells), never into the committed cells/",
+                    "emit-netlists: {} was sized from {}, not the embedded default spec; its netlists go under build/ \
+                        (make SPEC=... writes build/spec/cells), never into the committed cells/",
                     sizes.display(),
                     sz.spec
                 ));
             }
             if !sz.default_spec && benches.components().eq(Path::new("benches").components()) {
-                return Err(format!("emit-netlists: {} was sized from {}, not the embedded default spec; its phase sources never go into the committed benches/", sizes.display(), sz.spec));
+                return Err(format!(
+                    "emit-netlists: {} was sized from {}, not the embedded default spec; its phase sources never go \
+                        into the committed benches/",
+                    sizes.display(),
+                    sz.spec
+                ));
             }
             for (name, text) in spice::all_netlists(&sz)? {
                 let path = out.join(name);
                 write(&path, &text)?;
                 println!("emit-netlists: wrote {}", path.display());
             }
-            for (name, text) in [("phases.sp", ibapixelsizer::emit::phases::phases_deck(&sz)?), ("settle.sp", ibapixelsizer::emit::benches::settle_deck(&sz)?)] {
+            for (name, text) in [
+                ("phases.sp", ibapixelsizer::emit::phases::phases_deck(&sz)?),
+                ("settle.sp", ibapixelsizer::emit::benches::settle_deck(&sz)?),
+            ] {
                 let path = benches.join(name);
                 write(&path, &text)?;
                 println!("emit-netlists: wrote {}", path.display());
@@ -437,7 +455,8 @@ fn run(cli: Cli) -> Result<(), String> {
                     for (i, d) in gmid::DEVICES.iter().enumerate() {
                         all.push((d.to_string(), pelgrom::monte_carlo(d, i, samples, &kit, &pdk, &runs, workers)?));
                     }
-                    let command = format!("ibapixelsizer fit-pelgrom -j {workers} --samples {samples} --out {}", out.display());
+                    let command =
+                        format!("ibapixelsizer fit-pelgrom -j {workers} --samples {samples} --out {}", out.display());
                     let csv = pelgrom::samples_csv(&all, &command, &kit_line);
                     let path = out.join("pelgrom_samples.csv");
                     write(&path, &csv)?;
@@ -493,12 +512,20 @@ fn run(cli: Cli) -> Result<(), String> {
             if misses > 0 {
                 return Err(format!("check-sizes: {misses} of {} figures {}", compared.len(), check::MISS));
             }
-            println!("check-sizes: {} figures of {} devices within {} to {} of ngspice", compared.len(), compared.len() / 2, check::RATIO_MIN, check::RATIO_MAX);
+            println!(
+                "check-sizes: {} figures of {} devices within {} to {} of ngspice",
+                compared.len(),
+                compared.len() / 2,
+                check::RATIO_MIN,
+                check::RATIO_MAX
+            );
         }
         Cmd::MeasureSettle { dir, cases } => {
             let dir = match dir {
                 Some(d) => d,
-                None => PathBuf::from(std::env::var_os("SIGNOFF_DIR").ok_or("measure-settle: no --dir and no SIGNOFF_DIR")?),
+                None => {
+                    PathBuf::from(std::env::var_os("SIGNOFF_DIR").ok_or("measure-settle: no --dir and no SIGNOFF_DIR")?)
+                }
             };
             let mut worst: f64 = 0.0;
             for case in &cases {
@@ -518,7 +545,11 @@ fn run(cli: Cli) -> Result<(), String> {
                 let text = read(path)?;
                 let missing = spice::untraced(&text, &sz).map_err(|e| format!("{}: {e}", path.display()))?;
                 if !missing.is_empty() {
-                    return Err(format!("check-trace: untraced size in {}:\n  {}", path.display(), missing.join("\n  ")));
+                    return Err(format!(
+                        "check-trace: untraced size in {}:\n  {}",
+                        path.display(),
+                        missing.join("\n  ")
+                    ));
                 }
                 println!("check-trace: every size in {} has its trace entry", path.display());
             }
@@ -527,7 +558,8 @@ fn run(cli: Cli) -> Result<(), String> {
             let s = spec::default_spec();
             let tabs = size::SizingTables::load(&tables, &s.sizing.corner)?;
             let st = size::fvf_rival::study(&s, &tabs, &size::Mismatch::load(&pelgrom)?)?;
-            let mut command = format!("ibapixelsizer fvf-study --tables {} --pelgrom {}", tables.display(), pelgrom.display());
+            let mut command =
+                format!("ibapixelsizer fvf-study --tables {} --pelgrom {}", tables.display(), pelgrom.display());
             if let Some(dir) = &decks {
                 command += &format!(" --decks {}", dir.display());
             }
@@ -541,7 +573,16 @@ fn run(cli: Cli) -> Result<(), String> {
                 Some(dir) => {
                     let pdk = pdk_root()?;
                     let kit = spec::kit_root(&s, &pdk).map_err(|e| e.to_string())?;
-                    size::fvf_rival::simulate(&st, &s, &size::JUDGED_CORNERS, &kit, &pdk, dir, jobs.clamp(1, 2), &command)?
+                    size::fvf_rival::simulate(
+                        &st,
+                        &s,
+                        &size::JUDGED_CORNERS,
+                        &kit,
+                        &pdk,
+                        dir,
+                        jobs.clamp(1, 2),
+                        &command,
+                    )?
                 }
                 None => Vec::new(),
             };

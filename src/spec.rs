@@ -9,7 +9,9 @@ use serde::Deserialize;
 
 //---- embedded default --------------------------------------------------------
 
+#[rustfmt::skip]
 pub const DEFAULT_SPEC_TEXT: &str  = include_str!("../specs/pixel.toml");
+#[rustfmt::skip]
 pub const DEFAULT_SPEC_LABEL: &str = "specs/pixel.toml";
 
 // an installed kit holds its corner library
@@ -184,11 +186,7 @@ pub struct SpecError {
 
 impl SpecError {
     fn new(file: &str, key: &str, message: impl Into<String>) -> Self {
-        SpecError {
-            file: file.to_string(),
-            key: key.to_string(),
-            message: message.into(),
-        }
+        SpecError { file: file.to_string(), key: key.to_string(), message: message.into() }
     }
 }
 
@@ -212,10 +210,7 @@ fn line_col(text: &str, pos: usize) -> (usize, usize) {
     let pos = pos.min(text.len());
     let before = &text.as_bytes()[..pos];
     let line = before.iter().filter(|&&b| b == b'\n').count() + 1;
-    let line_start = before
-        .iter()
-        .rposition(|&b| b == b'\n')
-        .map_or(0, |i| i + 1);
+    let line_start = before.iter().rposition(|&b| b == b'\n').map_or(0, |i| i + 1);
     let col = text[line_start..pos].chars().count() + 1;
     (line, col)
 }
@@ -255,10 +250,7 @@ pub fn parse(text: &str, file_label: &str) -> Result<Spec, SpecError> {
         return Err(SpecError::new(
             file_label,
             "",
-            format!(
-                "TOML syntax error at {at}: {}",
-                e.message().trim().replace('\n', "; ")
-            ),
+            format!("TOML syntax error at {at}: {}", e.message().trim().replace('\n', "; ")),
         ));
     }
 
@@ -293,8 +285,8 @@ pub fn parse(text: &str, file_label: &str) -> Result<Spec, SpecError> {
 /// Reads the spec file at `path`, then parses it; errors carry the path as given.
 pub fn load(path: &Path) -> Result<Spec, SpecError> {
     let label = path.display().to_string();
-    let text = std::fs::read_to_string(path)
-        .map_err(|e| SpecError::new(&label, "", format!("cannot read spec file: {e}")))?;
+    let text =
+        std::fs::read_to_string(path).map_err(|e| SpecError::new(&label, "", format!("cannot read spec file: {e}")))?;
     parse(&text, &label)
 }
 
@@ -316,13 +308,8 @@ fn check_kit_name(name: &str) -> Result<(), String> {
     if name == "." || name == ".." {
         return Err(format!("kit name `{name}` is not a directory name"));
     }
-    if let Some(c) = name
-        .chars()
-        .find(|c| !(c.is_ascii_alphanumeric() || matches!(c, '_' | '.' | '-')))
-    {
-        return Err(format!(
-            "kit name `{name}` holds `{c}`; only A-Z a-z 0-9 _ . - are allowed"
-        ));
+    if let Some(c) = name.chars().find(|c| !(c.is_ascii_alphanumeric() || matches!(c, '_' | '.' | '-'))) {
+        return Err(format!("kit name `{name}` holds `{c}`; only A-Z a-z 0-9 _ . - are allowed"));
     }
     Ok(())
 }
@@ -331,8 +318,7 @@ fn check_kit_name(name: &str) -> Result<(), String> {
 /// for, because a `Spec` holds no file label.
 pub fn kit_root(spec: &Spec, pdk_root: &Path) -> Result<PathBuf, SpecError> {
     let name = &spec.kit.name;
-    check_kit_name(name)
-        .map_err(|m| SpecError::new(&pdk_root.display().to_string(), "kit.name", m))?;
+    check_kit_name(name).map_err(|m| SpecError::new(&pdk_root.display().to_string(), "kit.name", m))?;
     let root = pdk_root.join(name);
     let marker = root.join(KIT_MARKER);
     if marker.is_file() {
@@ -341,10 +327,7 @@ pub fn kit_root(spec: &Spec, pdk_root: &Path) -> Result<PathBuf, SpecError> {
         Err(SpecError::new(
             &marker.display().to_string(),
             "kit.name",
-            format!(
-                "kit `{name}` is not installed under PDK_ROOT {}: this file does not exist",
-                pdk_root.display()
-            ),
+            format!("kit `{name}` is not installed under PDK_ROOT {}: this file does not exist", pdk_root.display()),
         ))
     }
 }
@@ -357,6 +340,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
 
     // finite and positive
     let s = spec;
+    #[rustfmt::skip]
     let positive: [(&str, f64); 36] = [
         ("supply.vdd_v",               s.supply.vdd_v),
         ("pixel.i_max_ua",             s.pixel.i_max_ua),
@@ -402,10 +386,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     }
 
     if s.supply.vdd_v > 5.0 {
-        return err(
-            "supply.vdd_v",
-            format!("must be <= 5 V, is {} V", s.supply.vdd_v),
-        );
+        return err("supply.vdd_v", format!("must be <= 5 V, is {} V", s.supply.vdd_v));
     }
     if !(s.bias.i_ref_tol_pct.is_finite() && (0.0..100.0).contains(&s.bias.i_ref_tol_pct)) {
         return err("bias.i_ref_tol_pct", format!("must be >= 0 and < 100, is {}", s.bias.i_ref_tol_pct));
@@ -417,10 +398,7 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
         return err("limits.crosstalk_db", format!("must be a negative number of dB, is {}", s.limits.crosstalk_db));
     }
     if s.readout.pixels_per_line < 2 {
-        return err(
-            "readout.pixels_per_line",
-            format!("must be >= 2, is {}", s.readout.pixels_per_line),
-        );
+        return err("readout.pixels_per_line", format!("must be >= 2, is {}", s.readout.pixels_per_line));
     }
     let processes = ["tt", "ff", "ss", "sf", "fs"];
     let corner_ok = s
@@ -441,19 +419,13 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     if s.bands.ap_low_hz >= s.bands.ap_high_hz {
         return err(
             "bands.ap_low_hz",
-            format!(
-                "must be < bands.ap_high_hz ({} Hz), is {} Hz",
-                s.bands.ap_high_hz, s.bands.ap_low_hz
-            ),
+            format!("must be < bands.ap_high_hz ({} Hz), is {} Hz", s.bands.ap_high_hz, s.bands.ap_low_hz),
         );
     }
     if s.bands.lfp_low_hz >= s.bands.lfp_high_hz {
         return err(
             "bands.lfp_low_hz",
-            format!(
-                "must be < bands.lfp_high_hz ({} Hz), is {} Hz",
-                s.bands.lfp_high_hz, s.bands.lfp_low_hz
-            ),
+            format!("must be < bands.lfp_high_hz ({} Hz), is {} Hz", s.bands.lfp_high_hz, s.bands.lfp_low_hz),
         );
     }
 
@@ -463,7 +435,10 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
     if t.t_precharge_ns + 2.0 * t.t_nov_ns >= slot_ns {
         return err(
             "timing.t_precharge_ns",
-            format!("t_precharge_ns + 2*t_nov_ns = {} ns must be < the slot, {slot_ns} ns", t.t_precharge_ns + 2.0 * t.t_nov_ns),
+            format!(
+                "t_precharge_ns + 2*t_nov_ns = {} ns must be < the slot, {slot_ns} ns",
+                t.t_precharge_ns + 2.0 * t.t_nov_ns
+            ),
         );
     }
     let sum_ns = 2.0 * t.t_ov_ns + 4.0 * t.t_nov_ns + t.t_reset_ns + t.t_track_ns;
@@ -480,7 +455,8 @@ fn check(spec: &Spec, file: &str) -> Result<(), SpecError> {
         return err(
             key,
             format!(
-                "{part} = {ns} ns is the longest part of 2*t_ov_ns + 4*t_nov_ns + t_reset_ns + t_track_ns = {sum_ns} ns, \
+                "{part} = {ns} ns is the longest part of 2*t_ov_ns + 4*t_nov_ns + t_reset_ns + t_track_ns = \
+                 {sum_ns} ns, \
                  which must be < frame = 1000 * readout.pixels_per_line * readout.slot_us = {frame_ns} ns"
             ),
         );

@@ -53,7 +53,10 @@ fn every_unchecked_device_is_a_switch_or_a_copy() {
         let d = devices.iter().find(|d| &d.name == name).unwrap();
         let switch = d.param("l") == Some(0.13);
         let copy = devices.iter().any(|c| {
-            PRINTED.contains(&c.name.as_str()) && c.model == d.model && c.param("l") == d.param("l") && (finger(c) - finger(d)).abs() < 1e-9
+            PRINTED.contains(&c.name.as_str())
+                && c.model == d.model
+                && c.param("l") == d.param("l")
+                && (finger(c) - finger(d)).abs() < 1e-9
         });
         assert!(switch || copy || name == "CRI", "{name} is sized without a printed bias");
     }

@@ -216,7 +216,8 @@ fn another_spec_never_writes_the_committed_cells_or_benches() {
     let sizes = dir.join("sizes.toml");
     ok(&run(&["size", "--spec", p(&spec), "--out", p(&sizes)]));
     let views = || -> Vec<Vec<u8>> {
-        let mut v: Vec<Vec<u8>> = CELLS.iter().map(|c| std::fs::read(root().join(format!("cells/{c}.spice"))).unwrap()).collect();
+        let mut v: Vec<Vec<u8>> =
+            CELLS.iter().map(|c| std::fs::read(root().join(format!("cells/{c}.spice"))).unwrap()).collect();
         v.push(std::fs::read(root().join("benches/phases.sp")).unwrap());
         v
     };
@@ -252,7 +253,9 @@ fn the_trace_prints_four_significant_digits_in_aligned_columns() {
     let out = run(&["size", "--out", p(&dir.join("sizes.toml"))]);
     ok(&out);
     let text = stdout(&out);
-    let sizes = ibapixelsizer::size::Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
+    let sizes =
+        ibapixelsizer::size::Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes")
+            .unwrap();
     let rows: Vec<&str> = text.lines().take(sizes.trace.len() + 1).collect();
     assert!(rows[0].starts_with("key "), "{}", rows[0]);
 
@@ -266,7 +269,8 @@ fn the_trace_prints_four_significant_digits_in_aligned_columns() {
     // Cint.c_ff is 700.1722 fF (28 units of 25.00615 fF); the pseudo-resistor's
     // current is far under 1e-3 uA, so it prints with an exponent
     let value = |key: &str| {
-        let r = rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap_or_else(|| panic!("{key} is not printed"));
+        let r =
+            rows.iter().find(|r| r.starts_with(&format!("{key} "))).unwrap_or_else(|| panic!("{key} is not printed"));
         r[..end].split_whitespace().last().unwrap().to_string()
     };
     assert_eq!(value("Cint.c_ff"), "700.2");

@@ -44,7 +44,12 @@ fn placed_devices_match_the_plan() {
 
     // shapes inside the boundary
     for (_, r) in &plan.boxes {
-        assert!(r.x0 >= plan.boundary.x0 && r.x1 <= plan.boundary.x1 && r.y0 >= plan.boundary.y0 && r.y1 <= plan.boundary.y1);
+        assert!(
+            r.x0 >= plan.boundary.x0
+                && r.x1 <= plan.boundary.x1
+                && r.y0 >= plan.boundary.y0
+                && r.y1 <= plan.boundary.y1
+        );
     }
 
     // labelled ports
@@ -71,7 +76,8 @@ fn the_sampler_is_placed_as_planned_with_every_port_pinned() {
 
     // one pin label on metal per port
     let pin_layers = [tech::METAL1_PIN, tech::METAL2_PIN, tech::METAL3_PIN];
-    let mut pinned: Vec<&str> = plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
+    let mut pinned: Vec<&str> =
+        plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
     pinned.sort();
     let mut want = ibapixelsizer::size::SAMPLER_PORTS.to_vec();
     want.sort();
@@ -82,7 +88,12 @@ fn the_sampler_is_placed_as_planned_with_every_port_pinned() {
 
     // shapes inside the boundary
     for (_, r) in &plan.boxes {
-        assert!(r.x0 >= plan.boundary.x0 && r.x1 <= plan.boundary.x1 && r.y0 >= plan.boundary.y0 && r.y1 <= plan.boundary.y1);
+        assert!(
+            r.x0 >= plan.boundary.x0
+                && r.x1 <= plan.boundary.x1
+                && r.y0 >= plan.boundary.y0
+                && r.y1 <= plan.boundary.y1
+        );
     }
 }
 
@@ -140,7 +151,8 @@ fn the_biasgen_plan_pins_every_port_and_centres_the_vbn_mirror() {
 
     // one pin label on metal per port
     let pin_layers = [tech::METAL1_PIN, tech::METAL2_PIN, tech::METAL3_PIN];
-    let mut pinned: Vec<&str> = plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
+    let mut pinned: Vec<&str> =
+        plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
     pinned.sort();
     let mut want: Vec<&str> = cell.ports.iter().map(|s| s.as_str()).collect();
     want.sort();
@@ -379,7 +391,8 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
 
     // one pin label on metal per port, and G's on the pad
     let pin_layers = [tech::METAL1_PIN, tech::METAL2_PIN, tech::METAL3_PIN];
-    let mut pinned: Vec<&str> = plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
+    let mut pinned: Vec<&str> =
+        plan.labels.iter().filter(|l| pin_layers.contains(&l.layer)).map(|l| l.text.as_str()).collect();
     pinned.sort();
     let mut want = ibapixelsizer::size::PIXEL_PORTS.to_vec();
     want.sort();
@@ -410,7 +423,9 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
 
     // Cint and Chold as units of one array, M1 with dummies
     let s = Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
-    let m = |cell: &str, dev: &str| s.cell(cell).unwrap().devices.iter().find(|d| d.name == dev).unwrap().param("m").unwrap() as usize;
+    let m = |cell: &str, dev: &str| {
+        s.cell(cell).unwrap().devices.iter().find(|d| d.name == dev).unwrap().param("m").unwrap() as usize
+    };
     let units = plan.placements.iter().filter(|p| p.pcell == "cmim").count();
     assert_eq!(units, m("integrator", "Cint") + m("sampler", "Chold"));
     for name in ["XI.M1_dummy_left", "XI.M1_dummy_right"] {
@@ -441,14 +456,26 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
     let fingers = |dev: &str| fingers(&plan, dev);
 
     for (a, b) in [("XV.MP1", "XV.MP2"), ("XV.MN1", "XV.MN2")] {
-        let ng = |d: &str| s.cell("servo").unwrap().devices.iter().find(|x| format!("XV.{}", x.name) == d).unwrap().param("ng").unwrap() as usize;
+        let ng = |d: &str| {
+            s.cell("servo")
+                .unwrap()
+                .devices
+                .iter()
+                .find(|x| format!("XV.{}", x.name) == d)
+                .unwrap()
+                .param("ng")
+                .unwrap() as usize
+        };
         let (fa, fb) = (fingers(a), fingers(b));
         assert_eq!((fa.len(), fb.len()), (ng(a), ng(b)), "{a} and {b} fingers");
         let ((xa, ya), (xb, yb)) = (centroid(&fa), centroid(&fb));
         assert!((xa - xb).abs() < 1.0 && (ya - yb).abs() < 1.0, "{a} at ({xa}, {ya}), {b} at ({xb}, {yb})");
         let row: Vec<&layout::Placement> = plan.placements.iter().filter(|p| p.y == fa[0].y).collect();
         let (first, last) = (row.iter().min_by_key(|p| p.x).unwrap(), row.iter().max_by_key(|p| p.x).unwrap());
-        assert_eq!((first.name.as_str(), last.name.as_str()), (format!("{a}_dummy_left").as_str(), format!("{a}_dummy_right").as_str()));
+        assert_eq!(
+            (first.name.as_str(), last.name.as_str()),
+            (format!("{a}_dummy_left").as_str(), format!("{a}_dummy_right").as_str())
+        );
     }
 }
 

@@ -4,7 +4,7 @@
 
 mod common;
 use common::*;
-use ibapixelsizer::sim::{read_wrdata, run_ngspice_with, Run, WrData};
+use ibapixelsizer::sim::{Run, WrData, read_wrdata, run_ngspice_with};
 use ibapixelsizer::size::Sizes;
 
 //---- helpers -----------------------------------------------------------------
@@ -17,7 +17,9 @@ fn v(s: &Sizes, key: &str) -> f64 {
 fn device(s: &Sizes, cell: &str, name: &str, renames: &[(&str, &str)]) -> String {
     let c = s.cell(cell).unwrap_or_else(|| panic!("no cell {cell}"));
     let d = c.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("no device {name} in {cell}"));
-    let node = |n: &String| renames.iter().find(|(from, _)| from == n).map_or_else(|| n.to_ascii_lowercase(), |(_, to)| to.to_string());
+    let node = |n: &String| {
+        renames.iter().find(|(from, _)| from == n).map_or_else(|| n.to_ascii_lowercase(), |(_, to)| to.to_string())
+    };
     let nets: Vec<String> = d.nets.iter().map(node).collect();
     let p = |k: &str| d.param(k).unwrap_or_else(|| panic!("{name} has no {k}"));
     format!("X{name} {} {} w={}u l={}u ng={} m={}", nets.join(" "), d.model, p("w"), p("l"), p("ng"), p("m"))
@@ -26,7 +28,12 @@ fn device(s: &Sizes, cell: &str, name: &str, renames: &[(&str, &str)]) -> String
 // run in a fresh folder; the wrdata files and the log come back
 fn simulate(folder: &str, deck: String, outputs: &[&str], files: &[(&str, &str)]) -> (Vec<WrData>, String) {
     let dir = scratch(folder);
-    let run = Run { dir: dir.clone(), deck_name: "deck.sp".into(), deck, outputs: outputs.iter().map(|o| o.to_string()).collect() };
+    let run = Run {
+        dir: dir.clone(),
+        deck_name: "deck.sp".into(),
+        deck,
+        outputs: outputs.iter().map(|o| o.to_string()).collect(),
+    };
     run_ngspice_with(&run, &pdk_root().join("ihp-sg13g2"), &pdk_root(), files).unwrap();
     let data = outputs.iter().map(|o| read_wrdata(&dir.join(o)).unwrap()).collect();
     (data, std::fs::read_to_string(dir.join("ngspice.log")).unwrap())
@@ -95,7 +102,9 @@ fn noise_of_m1_m2_mb_at_g_against_a_direct_noise_run() {
         vcas = v(&s, "M1.vds_v") + v(&s, "M2.vgs_v"),
         vb = vdd - v(&s, "MB.vgs_v"),
         vd = vdd - v(&s, "MB.vds_v"),
-        shares = [("m1", "nmos"), ("m2", "nmos"), ("mb", "pmos")].map(|(d, k)| format!("let {d} = onoise_n.x{d}.nsg13_lv_{k} / gain\n")).concat(),
+        shares = [("m1", "nmos"), ("m2", "nmos"), ("mb", "pmos")]
+            .map(|(d, k)| format!("let {d} = onoise_n.x{d}.nsg13_lv_{k} / gain\n"))
+            .concat(),
     );
     let (data, _) = simulate("second_noise", deck, &["op.txt", "n.txt"], &[]);
     let i_m1 = column(&data[0], "i(vs1)")[0] * 1e6;
@@ -109,7 +118,10 @@ fn noise_of_m1_m2_mb_at_g_against_a_direct_noise_run() {
     let predicted_1k = v(&s, "predict.tt_27.m1_m2_mb_1k_nv");
     let direct_1k = log_interp(&f, &vn, 1000.0) * 1e9;
     let direct_10 = log_interp(&f, &vn, 10.0) * 1e9;
-    println!("M1, M2, MB at G, 1 kHz: sizer {predicted_1k:.2} nV/rtHz, .noise {direct_1k:.2} nV/rtHz, ratio {:.3}", predicted_1k / direct_1k);
+    println!(
+        "M1, M2, MB at G, 1 kHz: sizer {predicted_1k:.2} nV/rtHz, .noise {direct_1k:.2} nV/rtHz, ratio {:.3}",
+        predicted_1k / direct_1k
+    );
     // Table interpolation in VGS and W keeps the density within 10 %; half or double misses.
     assert!((predicted_1k / direct_1k - 1.0).abs() < 0.10, "sizer {predicted_1k} against .noise {direct_1k} nV/rtHz");
 
@@ -118,9 +130,15 @@ fn noise_of_m1_m2_mb_at_g_against_a_direct_noise_run() {
     for (device, bound) in [("M1", 0.10), ("M2", 0.25), ("MB", 0.10)] {
         let predicted = input(&s, key, device);
         let direct = log_interp(&f, &column(&data[1], &device.to_ascii_lowercase()), 1000.0) * 1e9;
-        println!("  {device} share: sizer {predicted:.2} nV/rtHz, .noise {direct:.2} nV/rtHz, ratio {:.3}", predicted / direct);
+        println!(
+            "  {device} share: sizer {predicted:.2} nV/rtHz, .noise {direct:.2} nV/rtHz, ratio {:.3}",
+            predicted / direct
+        );
         // M2 reaches G through M1's gds/gm, which the tables give more coarsely: 25 %; half or double misses.
-        assert!((predicted / direct - 1.0).abs() < bound, "{device}: sizer {predicted} against .noise {direct} nV/rtHz");
+        assert!(
+            (predicted / direct - 1.0).abs() < bound,
+            "{device}: sizer {predicted} against .noise {direct} nV/rtHz"
+        );
     }
 
     // AP band
@@ -128,8 +146,14 @@ fn noise_of_m1_m2_mb_at_g_against_a_direct_noise_run() {
     let predicted_ap = v(&s, "predict.tt_27.m1_m2_mb_ap_uvrms");
     let direct_ap = band_integral(&f, &psd, lo, hi).sqrt() * 1e6;
     let fit_ap = ibapixelsizer::char::noise::band_rms(direct_10 * 1e-9, direct_1k * 1e-9, lo, hi) * 1e6;
-    println!("M1, M2, MB at G, {lo}..{hi} Hz: sizer {predicted_ap:.3} uVrms, .noise {direct_ap:.3} uVrms, ratio {:.3}", predicted_ap / direct_ap);
-    println!("  Sw + K/f through the .noise densities at 10 Hz ({direct_10:.1} nV/rtHz) and 1 kHz: {fit_ap:.4} uVrms against {direct_ap:.4}");
+    println!(
+        "M1, M2, MB at G, {lo}..{hi} Hz: sizer {predicted_ap:.3} uVrms, .noise {direct_ap:.3} uVrms, ratio {:.3}",
+        predicted_ap / direct_ap
+    );
+    println!(
+        "  Sw + K/f through the .noise densities at 10 Hz ({direct_10:.1} nV/rtHz) and 1 kHz: {fit_ap:.4} uVrms \
+            against {direct_ap:.4}"
+    );
     // The Sw + K/f fit through 10 Hz and 1 kHz adds its own error to the densities'; 15 % holds both, sqrt 2 misses.
     assert!((predicted_ap / direct_ap - 1.0).abs() < 0.15, "sizer {predicted_ap} against .noise {direct_ap} uVrms");
 }
@@ -191,7 +215,11 @@ fn servo_corner_and_phase_margin_against_a_linear_loop() {
     let predicted_drawn = v(&s, "predict.tt_27.phase_margin_deg");
     let predicted_scaled = ibapixelsizer::size::phase_margin_deg(loop_gain, 1.0 / (r_scaled * c_g), t_frame);
     println!("servo phase margin, drawn R_ps: sizer {predicted_drawn:.3} deg, linear loop {pm_drawn:.3} deg");
-    println!("servo phase margin, R_ps scaled to {:.3} Mohm: sizer formula {predicted_scaled:.2} deg, linear loop {pm_scaled:.2} deg", r_scaled / 1e6);
+    println!(
+        "servo phase margin, R_ps scaled to {:.3} Mohm: sizer formula {predicted_scaled:.2} deg, linear loop \
+            {pm_scaled:.2} deg",
+        r_scaled / 1e6
+    );
     // Same pole and delay in both: 0.5 deg holds the sweep's steps; a doubled or missing delay moves the scaled loop 29 deg.
     assert!((predicted_drawn - pm_drawn).abs() < 0.5, "sizer {predicted_drawn} against {pm_drawn} deg");
     assert!((predicted_scaled - pm_scaled).abs() < 0.5, "sizer formula {predicted_scaled} against {pm_scaled} deg");
@@ -241,8 +269,15 @@ fn fvf_current_and_tau_against_a_small_step() {
     let tau = (last_above(1e-3) - last_above(0.1)) / 100f64.ln() * 1e9;
     let predicted = v(&s, "predict.tt_27.fvf_tau_ns");
     let ratio = predicted / tau;
-    println!("FVF tau into {} pF: sizer {predicted:.2} ns, transient {tau:.2} ns, ratio {ratio:.3}", spec.readout.line_load_pf);
-    println!("  0.1 % settling {:.1} ns after the step, against ln(1000) tau = {:.1} ns", (last_above(1e-3) - t_step) * 1e9, 1000f64.ln() * predicted);
+    println!(
+        "FVF tau into {} pF: sizer {predicted:.2} ns, transient {tau:.2} ns, ratio {ratio:.3}",
+        spec.readout.line_load_pf
+    );
+    println!(
+        "  0.1 % settling {:.1} ns after the step, against ln(1000) tau = {:.1} ns",
+        (last_above(1e-3) - t_step) * 1e9,
+        1000f64.ln() * predicted
+    );
     // 0.67 to 1.5 catches a factor 2 either way.
     assert!(ratio > 0.67 && ratio < 1.5, "sizer {predicted} against {tau} ns");
 }
@@ -306,7 +341,13 @@ fn phase_sources_cross_on_the_table_edges() {
     let meas: String = edges
         .iter()
         .chain(&faulty)
-        .map(|(node, name, rising, at)| format!("meas tran {name} when v({node})={half} {}=1 td={}n\n", if *rising { "rise" } else { "fall" }, at - guard))
+        .map(|(node, name, rising, at)| {
+            format!(
+                "meas tran {name} when v({node})={half} {}=1 td={}n\n",
+                if *rising { "rise" } else { "fall" },
+                at - guard
+            )
+        })
         .collect();
     let deck = format!(
         "* phase sources of the timing table\n.include phases.sp\n{faults}\
@@ -330,7 +371,10 @@ fn phase_sources_cross_on_the_table_edges() {
         worst = worst.max((got - at).abs());
     }
     let misses: Vec<f64> = faulty.iter().map(|(_, name, _, at)| (measured(name) - at).abs()).collect();
-    println!("worst edge {worst:.4} ns; swapped PHA misses by {:.1} ns, active-high SELN by {:.1} ns", misses[0], misses[1]);
+    println!(
+        "worst edge {worst:.4} ns; swapped PHA misses by {:.1} ns, active-high SELN by {:.1} ns",
+        misses[0], misses[1]
+    );
     // PULSE edges are linear ramps centred on the table's edges, so only rounding separates them; 0.1 ns is a tenth of an edge.
     assert!(worst < 0.1, "a phase crossing lies {worst} ns off its table edge");
     assert!(misses.iter().all(|&m| m > 0.1), "a swapped edge or a wrong sense passed: {misses:?}");

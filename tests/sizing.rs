@@ -5,7 +5,7 @@
 mod common;
 use common::*;
 use ibapixelsizer::char::gmid;
-use ibapixelsizer::size::{self, Mismatch, Sizes, SizingTables, JUDGED_CORNERS, TABLE_CORNERS};
+use ibapixelsizer::size::{self, JUDGED_CORNERS, Mismatch, Sizes, SizingTables, TABLE_CORNERS};
 use ibapixelsizer::spec::{self, Spec};
 use std::sync::OnceLock;
 
@@ -63,7 +63,10 @@ fn printed(s: &Sizes, title: &str, first_head: &str) -> Report {
     let lines: Vec<&str> = s.report.lines().collect();
     let at = lines.iter().position(|l| l.starts_with(title)).unwrap_or_else(|| panic!("no printed table `{title}`"));
     let body: Vec<&str> = lines[at + 1..].iter().copied().take_while(|l| !l.is_empty()).collect();
-    let h = body.iter().position(|l| l.starts_with(first_head)).unwrap_or_else(|| panic!("`{title}` has no head `{first_head}`"));
+    let h = body
+        .iter()
+        .position(|l| l.starts_with(first_head))
+        .unwrap_or_else(|| panic!("`{title}` has no head `{first_head}`"));
     Report { head: cells(body[h]), rows: body[h + 1..].iter().map(|l| cells(l)).collect() }
 }
 
@@ -159,7 +162,8 @@ fn vgs_from(s: &Sizes, name: &str, model: &str, width: f64) -> Result<f64, Strin
     let t = gmid::load_table_on(&root().join("data/gmid"), model, &s.corner, &grid_of(width))?;
     let w = v(s, &format!("{name}.w"));
     let j = v(s, &format!("{name}.id_ua")) / w;
-    Ok(t.at_id_per_w(v(s, &format!("{name}.l")), v(s, &format!("{name}.vds_v")), v(s, &format!("{name}.vsb_v")), j)?.vgs_v)
+    Ok(t.at_id_per_w(v(s, &format!("{name}.l")), v(s, &format!("{name}.vds_v")), v(s, &format!("{name}.vsb_v")), j)?
+        .vgs_v)
 }
 
 #[test]
@@ -173,7 +177,11 @@ fn each_traced_size_names_its_table() {
         let width = WIDTHS.iter().copied().find(|x| close(*x, finger, 1e-9));
         let width = width.unwrap_or_else(|| panic!("{}: fingers of {finger} um, not a table's width", d.name));
         let from = source(s, &format!("{}.w", d.name));
-        assert!(from.contains(&format!("fingers of the {} um table", ibapixelsizer::num::fmt_num(width))), "{}: {from}", d.name);
+        assert!(
+            from.contains(&format!("fingers of the {} um table", ibapixelsizer::num::fmt_num(width))),
+            "{}: {from}",
+            d.name
+        );
         count += 1;
     }
     assert!(count > 20, "{count} MOS devices");
@@ -191,7 +199,9 @@ fn the_table_of_the_finger_width_is_read_either_way() {
     // The finger width, not the device's total width, picks the table: each
     // printed VGS comes back from its own table and not from the next one.
     let s = sized();
-    for (name, model, own, other) in [("M1", "sg13_lv_nmos", gmid::W_UM, gmid::NARROW_W_UM), ("MB", "sg13_lv_pmos", gmid::NARROW_W_UM, gmid::W_UM)] {
+    for (name, model, own, other) in
+        [("M1", "sg13_lv_nmos", gmid::W_UM, gmid::NARROW_W_UM), ("MB", "sg13_lv_pmos", gmid::NARROW_W_UM, gmid::W_UM)]
+    {
         assert!(close(v(s, &format!("{name}.w")) / v(s, &format!("{name}.ng")), own, 1e-9), "{name}");
         let printed = v(s, &format!("{name}.vgs_v"));
         let mine = vgs_from(s, name, model, own).unwrap();
@@ -284,10 +294,14 @@ fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
 
     let mut within = d.clone();
     within.limits.noise_ap_uvrms = NOISE_EDGE_UVRMS * 1.001;
-    let sizes = size_with(&within).unwrap_or_else(|e| panic!("noise limit {} uVrms: {e}", within.limits.noise_ap_uvrms));
+    let sizes =
+        size_with(&within).unwrap_or_else(|e| panic!("noise limit {} uVrms: {e}", within.limits.noise_ap_uvrms));
     let worst = upper_figure(&sizes, "2_noise_AP", within.limits.noise_ap_uvrms);
     let edge = 1.2 * worst;
-    assert!(edge <= within.limits.noise_ap_uvrms * (1.0 + 1e-6) && edge > past.limits.noise_ap_uvrms, "worst AP noise {worst} uVrms");
+    assert!(
+        edge <= within.limits.noise_ap_uvrms * (1.0 + 1e-6) && edge > past.limits.noise_ap_uvrms,
+        "worst AP noise {worst} uVrms"
+    );
 }
 
 // Thresholds of signal.input_peak_uv, bisected to 0.01 uV with `ibapixelsizer
@@ -365,7 +379,11 @@ fn each_margin_row_names_its_worst_corner() {
         let values = of(key);
         let (corner, worst) = max_of(&values);
         assert!(min_of(&values).1 < worst, "{row}: every corner alike");
-        assert!(close(upper_figure(s, row, limit), worst, 1e-9), "{row}: {} against {worst}", upper_figure(s, row, limit));
+        assert!(
+            close(upper_figure(s, row, limit), worst, 1e-9),
+            "{row}: {} against {worst}",
+            upper_figure(s, row, limit)
+        );
         assert_eq!(rows.text(label, "worst corner"), corner, "{row}");
     }
 
@@ -380,7 +398,13 @@ fn each_margin_row_names_its_worst_corner() {
     let head = printed(s, "Headroom per corner", "corner");
     let vds: Vec<(&str, f64)> = JUDGED_CORNERS
         .iter()
-        .map(|c| (*c, head.at(c, "V(D1)").min(d.supply.vdd_v - head.at(c, "V_rst") - head.at(c, "residual") - head.at(c, "swing"))))
+        .map(|c| {
+            (
+                *c,
+                head.at(c, "V(D1)")
+                    .min(d.supply.vdd_v - head.at(c, "V_rst") - head.at(c, "residual") - head.at(c, "swing")),
+            )
+        })
         .collect();
     let (corner, worst) = min_of(&vds);
     let figure = size::M1_SAT_V * (1.0 + v(s, "margin.m1_sat_pct") / 100.0);
@@ -441,7 +465,11 @@ fn m1_type_compares_the_worst_corner_of_each_type() {
     let n: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, m1.at(c, "NMOS uVrms"))).collect();
     let p: Vec<(&str, f64)> = JUDGED_CORNERS.iter().map(|c| (*c, m1.at(c, "PMOS uVrms"))).collect();
     let note = s.report.lines().skip_while(|l| !l.starts_with("M1's type")).nth(1).unwrap();
-    let want = format!("NMOS chosen: {} uVrms against {} uVrms", m1.text(&max_of(&n).0, "NMOS uVrms"), m1.text(&max_of(&p).0, "PMOS uVrms"));
+    let want = format!(
+        "NMOS chosen: {} uVrms against {} uVrms",
+        m1.text(&max_of(&n).0, "NMOS uVrms"),
+        m1.text(&max_of(&p).0, "PMOS uVrms")
+    );
     assert!(note.contains(&want), "{note}\nwants: {want}");
 }
 
@@ -462,14 +490,18 @@ fn tables_without(name: &str, left_out: &str) -> std::path::PathBuf {
 #[test]
 fn a_missing_or_garbled_table_fails_naming_the_file() {
     // missing gm/ID and noise tables, at corners other than the sizing corner
-    for (case, file) in [("tables_no_w015", "sg13_lv_pmos_ss_45_w015.csv"), ("tables_no_noise", "sg13_lv_nmos_ff_27_noise.csv")] {
+    for (case, file) in
+        [("tables_no_w015", "sg13_lv_pmos_ss_45_w015.csv"), ("tables_no_noise", "sg13_lv_nmos_ff_27_noise.csv")]
+    {
         let dir = tables_without(case, file);
         let e = SizingTables::load(&dir, "tt_27").err().unwrap_or_else(|| panic!("{file} left out, the tables loaded"));
         assert!(e.contains(file), "{e}");
     }
 
     // one number garbled: ID/W of a gm/ID table, vn at 1 kHz of a noise table
-    for (case, file, column) in [("tables_bad_gmid", "sg13_lv_nmos_tt_27_w1.csv", 4), ("tables_bad_noise", "sg13_lv_pmos_tt_27_noise.csv", 7)] {
+    for (case, file, column) in
+        [("tables_bad_gmid", "sg13_lv_nmos_tt_27_w1.csv", 4), ("tables_bad_noise", "sg13_lv_pmos_tt_27_noise.csv", 7)]
+    {
         let dir = tables_without(case, file);
         let text = std::fs::read_to_string(root().join("data/gmid").join(file)).unwrap();
         let mut lines: Vec<String> = text.lines().map(str::to_string).collect();

@@ -15,11 +15,7 @@ const LABEL: &str = "edited.toml";
 
 // default spec with one edit
 fn edit(from: &str, to: &str) -> String {
-    assert_eq!(
-        DEFAULT_SPEC_TEXT.matches(from).count(),
-        1,
-        "`{from}` must occur once in the default spec"
-    );
+    assert_eq!(DEFAULT_SPEC_TEXT.matches(from).count(), 1, "`{from}` must occur once in the default spec");
     DEFAULT_SPEC_TEXT.replacen(from, to, 1)
 }
 
@@ -102,18 +98,12 @@ fn garbled_value() {
 
 #[test]
 fn negative_capacitance() {
-    expect_err(
-        &edit("cint_pf = 0.7\n", "cint_pf = -0.6\n"),
-        "integrator.cint_pf",
-    );
+    expect_err(&edit("cint_pf = 0.7\n", "cint_pf = -0.6\n"), "integrator.cint_pf");
 }
 
 #[test]
 fn zero_slot() {
-    expect_err(
-        &edit("slot_us = 1.0\n", "slot_us = 0.0\n"),
-        "readout.slot_us",
-    );
+    expect_err(&edit("slot_us = 1.0\n", "slot_us = 0.0\n"), "readout.slot_us");
 }
 
 #[test]
@@ -134,10 +124,7 @@ fn vdd_limit() {
 #[test]
 fn ap_band_order() {
     let d = spec::default_spec();
-    let text = edit(
-        "ap_low_hz = 300.0\n",
-        &format!("ap_low_hz = {:?}\n", d.bands.ap_high_hz),
-    );
+    let text = edit("ap_low_hz = 300.0\n", &format!("ap_low_hz = {:?}\n", d.bands.ap_high_hz));
     expect_err(&text, "bands.ap_low_hz");
 }
 
@@ -150,18 +137,12 @@ fn timing_fits_in_frame() {
 
     // reset filling the frame
     let at_limit = frame_ns - others_ns;
-    let text = edit(
-        "t_reset_ns = 150.0\n",
-        &format!("t_reset_ns = {at_limit:?}\n"),
-    );
+    let text = edit("t_reset_ns = 150.0\n", &format!("t_reset_ns = {at_limit:?}\n"));
     expect_err(&text, "timing.t_reset_ns");
 
     // one ns shorter
     let inside = at_limit - 1.0;
-    let text = edit(
-        "t_reset_ns = 150.0\n",
-        &format!("t_reset_ns = {inside:?}\n"),
-    );
+    let text = edit("t_reset_ns = 150.0\n", &format!("t_reset_ns = {inside:?}\n"));
     let s = expect_ok(&text);
     assert_eq!(s.timing.t_reset_ns, inside);
 }
@@ -224,11 +205,7 @@ fn syntax_error_names_file_and_line() {
         Err(e) => e,
     };
     assert_eq!(e.file, LABEL);
-    let line = DEFAULT_SPEC_TEXT
-        .lines()
-        .position(|l| l == "[integrator]")
-        .expect("default has [integrator]")
-        + 1;
+    let line = DEFAULT_SPEC_TEXT.lines().position(|l| l == "[integrator]").expect("default has [integrator]") + 1;
     let shown = e.to_string();
     assert!(shown.contains(LABEL), "{shown}");
     assert!(shown.contains(&format!("line {line}")), "{shown}");
@@ -251,10 +228,9 @@ fn missing_file_names_path() {
 #[test]
 fn bad_spec_files_name_the_file_and_the_key() {
     // errors on one key
-    for (name, key, message) in [
-        ("garbled_value.toml", "pixel.i_max_ua", "invalid type"),
-        ("missing_key.toml", "readout.slot_us", "missing"),
-    ] {
+    for (name, key, message) in
+        [("garbled_value.toml", "pixel.i_max_ua", "invalid type"), ("missing_key.toml", "readout.slot_us", "missing")]
+    {
         let path = case(name);
         let file = path.display().to_string();
         let e = spec::load(&path).expect_err(name);
@@ -321,7 +297,15 @@ fn every_case_file_is_the_default_with_one_edit() {
     names.sort();
     assert_eq!(
         names,
-        ["cint_0p6.toml", "garbled_value.toml", "gm_id_follower_40.toml", "missing_key.toml", "ss_27_sizing.toml", "supply_1v5.toml", "syntax_error.toml"]
+        [
+            "cint_0p6.toml",
+            "garbled_value.toml",
+            "gm_id_follower_40.toml",
+            "missing_key.toml",
+            "ss_27_sizing.toml",
+            "supply_1v5.toml",
+            "syntax_error.toml"
+        ]
     );
 }
 

@@ -39,7 +39,8 @@ fn every_emitted_size_is_traced() {
         assert_eq!(spice::untraced(text, s).unwrap(), Vec::<String>::new(), "{name}");
     }
     let devices: usize = s.cells.iter().flat_map(|c| &c.devices).map(|d| d.params.len()).sum();
-    let emitted: usize = all.iter().filter(|(n, _)| *n != "pixel.spice").map(|(_, t)| spice::emitted_sizes(t).unwrap().len()).sum();
+    let emitted: usize =
+        all.iter().filter(|(n, _)| *n != "pixel.spice").map(|(_, t)| spice::emitted_sizes(t).unwrap().len()).sum();
     let own = s.cell("pixel").unwrap().devices.iter().map(|d| d.params.len()).sum::<usize>();
     assert_eq!(emitted + own, devices);
 }
@@ -56,7 +57,10 @@ fn check_trace_passes_over_every_cell() {
     ok(&out);
     let text = String::from_utf8_lossy(&out.stdout);
     for c in CELLS {
-        assert!(text.contains(&format!("every size in {} has its trace entry", p(&dir.join(format!("{c}.spice"))))), "{c}: {text}");
+        assert!(
+            text.contains(&format!("every size in {} has its trace entry", p(&dir.join(format!("{c}.spice"))))),
+            "{c}: {text}"
+        );
     }
 }
 
@@ -134,7 +138,8 @@ fn planted_patch_dropping_trace_entries_fails_the_check() {
 
     // size, emit, check
     let bin = target.join("debug/ibapixelsizer");
-    let tool = |args: &[&str]| Command::new(&bin).args(args).current_dir(&copy).env("PDK_ROOT", pdk_root()).output().unwrap();
+    let tool =
+        |args: &[&str]| Command::new(&bin).args(args).current_dir(&copy).env("PDK_ROOT", pdk_root()).output().unwrap();
     std::fs::create_dir_all(copy.join("build")).unwrap();
     ok(&tool(&["size", "--out", "build/sizes.toml"]));
     ok(&tool(&["emit-netlists", "--sizes", "build/sizes.toml", "--out", "cells"]));

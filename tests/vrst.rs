@@ -4,7 +4,7 @@
 
 mod common;
 use common::*;
-use ibapixelsizer::sim::{parse_wrdata, run_ngspice_with, Run};
+use ibapixelsizer::sim::{Run, parse_wrdata, run_ngspice_with};
 use ibapixelsizer::size::{self, Sizes};
 use std::path::{Path, PathBuf};
 

@@ -11,10 +11,10 @@ use std::path::Path;
 //---- pair under test ---------------------------------------------------------
 
 pub const DEVICE: &str = "sg13_lv_pmos";
-pub const W_UM:   f64  = gmid::MINIMUM_W_UM;
-pub const L_UM:   f64  = gmid::L_UM[gmid::L_UM.len() - 1];
-pub const GMIN:   f64  = 1e-16;
-pub const AC_HZ:  f64  = 1e-9;
+pub const W_UM: f64 = gmid::MINIMUM_W_UM;
+pub const L_UM: f64 = gmid::L_UM[gmid::L_UM.len() - 1];
+pub const GMIN: f64 = 1e-16;
+pub const AC_HZ: f64 = 1e-9;
 
 /// A pair's currents must close to within this share of its drive. The well's
 /// share is read directly, because the difference of the other two carries the
@@ -24,13 +24,13 @@ pub const CLOSURE: f64 = 1e-3;
 /// The sizer's R_ps over a second simulation's, least and greatest.
 pub const RATIO_BOUNDS: (f64, f64) = (0.9, 1.1);
 
-pub const FIXTURE:    &str = "data/pseudo.toml";
+pub const FIXTURE: &str = "data/pseudo.toml";
 pub const REGENERATE: &str = "IBAPIXELSIZER_REGENERATE";
 
 /// The committed characterisation, built into the sizer.
 pub const COMMITTED: &str = include_str!("../../data/pseudo.toml");
 
-const PAIR_OUT:  &str = "pair.txt";
+const PAIR_OUT: &str = "pair.txt";
 const CHAIN_OUT: &str = "chain.txt";
 
 //---- pair deck ---------------------------------------------------------------

@@ -35,7 +35,13 @@ fn device<'a>(sizes: &'a Sizes, cell: &str, name: &str) -> Result<&'a Device, St
 fn copy(sizes: &Sizes, cell: &str, name: &str, nets: &str) -> Result<String, String> {
     let d = device(sizes, cell, name)?;
     let p = |k: &str| d.param(k).ok_or_else(|| format!("{name}: no parameter {k}"));
-    Ok(format!("X{name} {nets} {} w={}u l={}u ng={} m=1", d.model, fmt_num(p("w")?), fmt_num(p("l")?), fmt_num(p("ng")?)))
+    Ok(format!(
+        "X{name} {nets} {} w={}u l={}u ng={} m=1",
+        d.model,
+        fmt_num(p("w")?),
+        fmt_num(p("l")?),
+        fmt_num(p("ng")?)
+    ))
 }
 
 /// A PWL phase: `off` outside the given closed intervals, `on` inside them; each
@@ -87,7 +93,11 @@ pub fn settle_deck(sizes: &Sizes) -> Result<String, String> {
     let nov = entry(sizes, "timing.pha_close_ns")? - entry(sizes, "timing.phr_open_ns")?;
     let span = entry(sizes, "headroom.hold_span_v")?;
     let i_u = entry(sizes, "biasgen.i_u_ua")?;
-    let mut s = super::spice::deck_banner("settle testbench: the sampler drives the 1 pF line in its slot", "settle.sp", "held output settling, FVF gain and droop");
+    let mut s = super::spice::deck_banner(
+        "settle testbench: the sampler drives the 1 pF line in its slot",
+        "settle.sp",
+        "held output settling, FVF gain and droop",
+    );
     let _ = writeln!(s, "* The biasgen's devices, the line load, the held input and the phases are");
     let _ = writeln!(s, "* testbench elements; the sampler is the device under test.");
     params(&mut s, &st, slot, span, nov);

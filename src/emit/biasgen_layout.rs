@@ -3,9 +3,9 @@
 //------------------------------------------------------------------------------
 
 use super::layout::{
-    check_stub_pitch, draw_track, finish_plan, mos_placement, mos_template, pin, place_row, ring, ring_pin,
-    source_strap, stub_to_track, tie_to_source, Label, LayoutPlan, PlacedMos, Placement, Rect, StubSpan, Term,
-    DEVICE_GAP, M2_PAD_LONG, MARGIN, PAD, PITCH, RING_W, TRACK_W,
+    DEVICE_GAP, Label, LayoutPlan, M2_PAD_LONG, MARGIN, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
+    TRACK_W, Term, check_stub_pitch, draw_track, finish_plan, mos_placement, mos_template, pin, place_row, ring,
+    ring_pin, source_strap, stub_to_track, tie_to_source,
 };
 use crate::size::{Cell, Device, MODEL_NMOS, MODEL_PMOS};
 use crate::tech::{self, Layer};
@@ -15,22 +15,25 @@ use std::collections::BTreeMap;
 //---- floorplan ---------------------------------------------------------------
 
 /// Gates of the common-centroid arrays
-const LADDER_GATE: &str        = "VBN";          // NMOS mirror, one ladder band a row
+#[rustfmt::skip]
+const LADDER_GATE: &str        = "VBN"; // NMOS mirror, one ladder band a row
+#[rustfmt::skip]
 const SINK_GATES:  [&str; 2]   = ["VBF", "VBR"]; // NMOS mirrors in the top NMOS row
-const PMOS_GATE:   &str        = "VBP";          // PMOS mirror in the PMOS row
-const DIODE_GATE:  &str        = "VB";           // the VB diode, over its own channel
+#[rustfmt::skip]
+const PMOS_GATE:   &str        = "VBP"; // PMOS mirror in the PMOS row
+#[rustfmt::skip]
+const DIODE_GATE:  &str        = "VB"; // the VB diode, over its own channel
 
 /// Channel tracks between the top NMOS row and the PMOS row, bottom up: NMOS-only
 /// nets low, the shared nets, then the PMOS-only nets with VBP beside the PMOS
 /// gates. A net of the two rows missing here gets a track above these.
-pub const BIASGEN_TRACKS: [&str; 11] =
-    ["PHP", "COL", "N1", "VRI", "VRX", "VBF", "VBR", "VCAS", "VRR", "VRST", "VBP"];
+pub const BIASGEN_TRACKS: [&str; 11] = ["PHP", "COL", "N1", "VRI", "VRX", "VBF", "VBR", "VCAS", "VRR", "VRST", "VBP"];
 
-const SPINE_X0:     i32 = 1000; // first Metal3 spine, right of the pins
-const GUESS_TRACKS: i32 = 4;    // tracks of a ladder band, for the column choice
-const WELL_GAP:     i32 = 1800; // NW.b1  PWell between NWells on different nets
-const NW_ENC:       i32 = tech::NW_ENC_NTIE + 60; // NWell past the ntap ring
-const SLIDE_STEPS:  i32 = 4000; // array block slides, 5 nm each
+const SPINE_X0: i32 = 1000; // first Metal3 spine, right of the pins
+const GUESS_TRACKS: i32 = 4; // tracks of a ladder band, for the column choice
+const WELL_GAP: i32 = 1800; // NW.b1  PWell between NWells on different nets
+const NW_ENC: i32 = tech::NW_ENC_NTIE + 60; // NWell past the ntap ring
+const SLIDE_STEPS: i32 = 4000; // array block slides, 5 nm each
 
 /// The biasgen's devices by where they go
 struct Groups<'a> {

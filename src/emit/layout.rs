@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 
 use crate::num::fmt_num;
-use crate::size::{Cell, Device, Sizes, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes};
 use crate::tech::{self, Layer};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use std::collections::BTreeMap;
@@ -96,16 +96,16 @@ impl LayoutPlan {
 
 //---- device templates --------------------------------------------------------
 
-pub(super) const PAD:             i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1)
-pub(super) const M2_PAD_LONG:     i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
-pub(super) const TRACK_W:         i32 = 290; // Metal2 track, Metal3 stub
-pub(super) const PITCH:           i32 = 500; // tracks and stubs, Mn.b space 210
-pub(super) const MARGIN:          i32 = 600; // device groups to rings
-pub(super) const DEVICE_GAP:      i32 = 600; // devices in a row
-pub(super) const RING_W:          i32 = 300; // guard-ring Activ and Metal1
+pub(super) const PAD: i32 = 290; // via 190 + 2 x 50 enclosure (V1.c1, Vn.c1)
+pub(super) const M2_PAD_LONG: i32 = 500; // 290 x 500 meets Mn.d (0.144 um^2)
+pub(super) const TRACK_W: i32 = 290; // Metal2 track, Metal3 stub
+pub(super) const PITCH: i32 = 500; // tracks and stubs, Mn.b space 210
+pub(super) const MARGIN: i32 = 600; // device groups to rings
+pub(super) const DEVICE_GAP: i32 = 600; // devices in a row
+pub(super) const RING_W: i32 = 300; // guard-ring Activ and Metal1
 pub(super) const RING_CONT_PITCH: i32 = 500; // guard-ring contacts
-pub(super) const MIM_SPACE:       i32 = 600; // MIM.b  space between cmim units
-pub(super) const NARROW_PAD:      i32 = 300; // PCell's Activ square on a narrow finger
+pub(super) const MIM_SPACE: i32 = 600; // MIM.b  space between cmim units
+pub(super) const NARROW_PAD: i32 = 300; // PCell's Activ square on a narrow finger
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Term {
@@ -147,10 +147,7 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     let ng = ng as i32;
     let l_nm = (l * 1000.0).round() as i32;
     let wf_nm = (w * 1000.0 / ng as f64).round() as i32;
-    if (w * 1000.0 / ng as f64 - wf_nm as f64).abs() > 1e-6
-        || l_nm % tech::GRID != 0
-        || wf_nm % (2 * tech::GRID) != 0
-    {
+    if (w * 1000.0 / ng as f64 - wf_nm as f64).abs() > 1e-6 || l_nm % tech::GRID != 0 || wf_nm % (2 * tech::GRID) != 0 {
         return Err(format!(
             "{}: finger width {} um or length {} um is off the 10 nm / 5 nm grid",
             d.name,
@@ -194,12 +191,8 @@ pub(super) fn mos_template(d: &Device) -> Result<MosTemplate, String> {
     for k in (0..=ng).step_by(2) {
         metal.push((Term::S, tech::METAL1, Rect::new(strip_cx(k) - 80, -420, strip_cx(k) + 80, strip_y0)));
     }
-    let source_bar = Rect::new(
-        (strip_cx(0) - 80).min(x_s - PAD / 2),
-        -420,
-        (strip_cx(last_src) + 80).max(x_s + PAD / 2),
-        -200,
-    );
+    let source_bar =
+        Rect::new((strip_cx(0) - 80).min(x_s - PAD / 2), -420, (strip_cx(last_src) + 80).max(x_s + PAD / 2), -200);
     metal.push((Term::S, tech::METAL1, source_bar));
     boxes.push((tech::VIA1, Rect::centred(x_s, y_src, tech::VIA_SIZE, tech::VIA_SIZE)));
 
@@ -362,11 +355,8 @@ pub(super) fn via_stack(x: i32, y: i32, from: usize, to: usize, boxes: &mut Vec<
     let vias = [tech::VIA1, tech::VIA2, tech::VIA3, tech::VIA4];
     for lvl in from..=to {
         // Pads of Metal2-4 meet the area rule (Mn.d) with 290 x 500.
-        let r = if lvl == 1 || lvl == 5 {
-            Rect::centred(x, y, PAD, PAD)
-        } else {
-            Rect::centred(x, y, M2_PAD_LONG, PAD)
-        };
+        let r =
+            if lvl == 1 || lvl == 5 { Rect::centred(x, y, PAD, PAD) } else { Rect::centred(x, y, M2_PAD_LONG, PAD) };
         boxes.push((metals[lvl - 1], r));
         if lvl < to {
             boxes.push((vias[lvl - 1], Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
@@ -398,12 +388,27 @@ impl PlacedMos {
     }
 }
 
-pub(super) fn place_row(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool) -> Result<Vec<PlacedMos>, String> {
+pub(super) fn place_row(
+    devs: &[&Device],
+    x_start: i32,
+    y_row: i32,
+    avoid: &[(i32, i32, i32)],
+    track_y: &BTreeMap<String, i32>,
+    up: bool,
+) -> Result<Vec<PlacedMos>, String> {
     place_row_gap(devs, x_start, y_row, avoid, track_y, up, DEVICE_GAP)
 }
 
 /// place_row with `gap` between device bodies
-pub(super) fn place_row_gap(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[(i32, i32, i32)], track_y: &BTreeMap<String, i32>, up: bool, gap: i32) -> Result<Vec<PlacedMos>, String> {
+pub(super) fn place_row_gap(
+    devs: &[&Device],
+    x_start: i32,
+    y_row: i32,
+    avoid: &[(i32, i32, i32)],
+    track_y: &BTreeMap<String, i32>,
+    up: bool,
+    gap: i32,
+) -> Result<Vec<PlacedMos>, String> {
     let spans: Vec<StubSpan> = avoid.iter().map(|&(x, lo, hi)| (x, lo, hi, String::new())).collect();
     place_row_spans(devs, x_start, y_row, &spans, track_y, up, gap, false)
 }
@@ -411,12 +416,29 @@ pub(super) fn place_row_gap(devs: &[&Device], x_start: i32, y_row: i32, avoid: &
 /// place_row_gap where a stub may meet a drawn stub of its own net at the same x:
 /// the two Metal3 stubs merge into one line and share the track's Via2
 #[allow(clippy::too_many_arguments)]
-pub(super) fn place_row_sharing(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[StubSpan], track_y: &BTreeMap<String, i32>, up: bool, gap: i32) -> Result<Vec<PlacedMos>, String> {
+pub(super) fn place_row_sharing(
+    devs: &[&Device],
+    x_start: i32,
+    y_row: i32,
+    avoid: &[StubSpan],
+    track_y: &BTreeMap<String, i32>,
+    up: bool,
+    gap: i32,
+) -> Result<Vec<PlacedMos>, String> {
     place_row_spans(devs, x_start, y_row, avoid, track_y, up, gap, true)
 }
 
 #[allow(clippy::too_many_arguments)]
-fn place_row_spans(devs: &[&Device], x_start: i32, y_row: i32, avoid: &[StubSpan], track_y: &BTreeMap<String, i32>, up: bool, gap: i32, share: bool) -> Result<Vec<PlacedMos>, String> {
+fn place_row_spans(
+    devs: &[&Device],
+    x_start: i32,
+    y_row: i32,
+    avoid: &[StubSpan],
+    track_y: &BTreeMap<String, i32>,
+    up: bool,
+    gap: i32,
+    share: bool,
+) -> Result<Vec<PlacedMos>, String> {
     // avoid: (x, y_lo, y_hi, net) of Metal3 stubs already drawn; a new stub keeps a
     // pitch away from any whose span it overlaps. Only the first device keeps its
     // NWell off the ring; the PMOS after it share the ring's well, so bodies set
@@ -541,7 +563,12 @@ pub(super) fn square_cols(m: i32) -> i32 {
 
 /// One unit cmim of `d` at each slot, named NAME_1 up; returns the MIM extent.
 /// The caller draws the Metal5 plate and joins the TopMetal1 plates.
-pub(super) fn cmim_array(cell: &str, d: &Device, slots: &[(i32, i32)], placements: &mut Vec<Placement>) -> Result<Rect, String> {
+pub(super) fn cmim_array(
+    cell: &str,
+    d: &Device,
+    slots: &[(i32, i32)],
+    placements: &mut Vec<Placement>,
+) -> Result<Rect, String> {
     let mut mim: Option<Rect> = None;
     for (i, &(x, y)) in slots.iter().enumerate() {
         let unit = cmim_placement(cell, &format!("{}_{}", d.name, i + 1), d, x, y)?;
@@ -622,7 +649,15 @@ pub(super) fn ring_pin(name: &str, outer: Rect, boxes: &mut Vec<(Layer, Rect)>, 
 
 /// A Metal2 track to its last stub. A port's track starts at `pin_x0` with its pin;
 /// an inner net's starts at its first stub.
-pub(super) fn draw_track(cell: &str, net: &str, ty: i32, pin_x0: Option<i32>, spans: &[StubSpan], boxes: &mut Vec<(Layer, Rect)>, labels: &mut Vec<Label>) -> Result<(), String> {
+pub(super) fn draw_track(
+    cell: &str,
+    net: &str,
+    ty: i32,
+    pin_x0: Option<i32>,
+    spans: &[StubSpan],
+    boxes: &mut Vec<(Layer, Rect)>,
+    labels: &mut Vec<Label>,
+) -> Result<(), String> {
     let xs: Vec<i32> = spans.iter().filter(|s| s.3 == net).map(|s| s.0).collect();
     let (Some(&first), Some(&last)) = (xs.iter().min(), xs.iter().max()) else {
         return Err(format!("{cell}: track {net} has no stub"));
@@ -638,7 +673,14 @@ pub(super) fn draw_track(cell: &str, net: &str, ty: i32, pin_x0: Option<i32>, sp
 /// The MIM's TopMetal1 (reaching right to `tm1_x1`) widened to the left over a
 /// Metal5 island beside the plate, TopVia1 down to it, and a stack down to the
 /// net's track at `ty`. Returns the TopMetal1.
-pub(super) fn land_top_plate(cell: &str, net: &str, ty: i32, mim: Rect, tm1_x1: i32, boxes: &mut Vec<(Layer, Rect)>) -> Result<Rect, String> {
+pub(super) fn land_top_plate(
+    cell: &str,
+    net: &str,
+    ty: i32,
+    mim: Rect,
+    tm1_x1: i32,
+    boxes: &mut Vec<(Layer, Rect)>,
+) -> Result<Rect, String> {
     let plate = mim.grow(tech::M5_ENC_MIM);
     let island_x1 = plate.x0 - tech::MN_SPACE_PLATE;
     let island_w = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
@@ -667,10 +709,11 @@ pub(super) fn vss_stack_sites(ptap_outer: Rect, plate: Rect, spans: &[StubSpan])
     let mut x = ptap_outer.x0 + 1000;
     while x < plate.x1.min(ptap_outer.x1) - 1000 && sites.len() < 4 {
         let pad = Rect::centred(x, ring_top_y, M2_PAD_LONG, PAD);
-        let free = spans
-            .iter()
-            .all(|s| pad.clear_of(&Rect::new(s.0 - TRACK_W / 2, s.1 - PAD / 2, s.0 + TRACK_W / 2, s.2 + PAD / 2), tech::MN_SPACE));
-        let under_plate = x - 400 > plate.x0 && x + 400 < plate.x1 && ring_top_y - 400 > plate.y0 && ring_top_y + 400 < plate.y1;
+        let free = spans.iter().all(|s| {
+            pad.clear_of(&Rect::new(s.0 - TRACK_W / 2, s.1 - PAD / 2, s.0 + TRACK_W / 2, s.2 + PAD / 2), tech::MN_SPACE)
+        });
+        let under_plate =
+            x - 400 > plate.x0 && x + 400 < plate.x1 && ring_top_y - 400 > plate.y0 && ring_top_y + 400 < plate.y1;
         if free && under_plate {
             sites.push((x, ring_top_y));
             x += 3000;
@@ -694,7 +737,14 @@ pub(super) fn vss_stacks(cell: &str, sites: &[(i32, i32)], boxes: &mut Vec<(Laye
 
 /// The boundary on the grid around `extent` and every shape, with the origin moved
 /// to its lower-left corner
-pub(super) fn finish_plan(cell: &str, extent: Rect, placements: Vec<Placement>, boxes: Vec<(Layer, Rect)>, labels: Vec<Label>, ports: Vec<String>) -> Result<LayoutPlan, String> {
+pub(super) fn finish_plan(
+    cell: &str,
+    extent: Rect,
+    placements: Vec<Placement>,
+    boxes: Vec<(Layer, Rect)>,
+    labels: Vec<Label>,
+    ports: Vec<String>,
+) -> Result<LayoutPlan, String> {
     let mut bb = extent;
     for (_, r) in &boxes {
         bb = bb.union(r);
@@ -702,7 +752,14 @@ pub(super) fn finish_plan(cell: &str, extent: Rect, placements: Vec<Placement>, 
     let boundary = Rect::new(tech::snap(bb.x0 - 5), tech::snap(bb.y0 - 5), tech::snap_up(bb.x1), tech::snap_up(bb.y1));
     let (dx, dy) = (-boundary.x0, -boundary.y0);
     let mut boxes: Vec<(Layer, Rect)> = boxes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
-    let labels: Vec<Label> = labels.into_iter().map(|mut l| { l.x += dx; l.y += dy; l }).collect();
+    let labels: Vec<Label> = labels
+        .into_iter()
+        .map(|mut l| {
+            l.x += dx;
+            l.y += dy;
+            l
+        })
+        .collect();
     let placements: Vec<Placement> = placements
         .into_iter()
         .map(|mut p| {
@@ -727,9 +784,8 @@ pub(super) fn finish_plan(cell: &str, extent: Rect, placements: Vec<Placement>, 
 
 /// Channel tracks, bottom up: NMOS-only nets, then the nets both rows share, then
 /// PMOS-only nets; the quiet bias nets VCAS and VB sit between the clocks and D/INT.
-pub const TRACKS: [&str; 13] = [
-    "S1", "D1", "PHA", "PHB", "PHR", "VCAS", "D", "INT", "VRST", "VB", "PHAN", "PHBN", "PHRN",
-];
+pub const TRACKS: [&str; 13] =
+    ["S1", "D1", "PHA", "PHB", "PHR", "VCAS", "D", "INT", "VRST", "VB", "PHAN", "PHBN", "PHRN"];
 
 /// Bottom up: the NMOS row in a ptap ring, a channel of Metal2 tracks (one a
 /// net, reached by Metal3 stubs) and the PMOS row in an ntap ring inside one
@@ -827,7 +883,10 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
             } else if net == "G" {
                 boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
                 // M1's gate: the G pin, a Metal3 pad one pitch above the gate stub.
-                boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, y - PAD / 2, x + TRACK_W / 2, y + PITCH + PAD / 2)));
+                boxes.push((
+                    tech::METAL3,
+                    Rect::new(x - TRACK_W / 2, y - PAD / 2, x + TRACK_W / 2, y + PITCH + PAD / 2),
+                ));
                 pin(2, "G", Rect::centred(x, y + PITCH, TRACK_W, PAD), &mut boxes, &mut labels);
             } else {
                 return Err(format!("integrator: {}.{:?} on net {net} has no route", pm.dev.name, term));
@@ -904,7 +963,12 @@ fn layer_boxes(s: &GdsStruct, layer: Layer) -> Vec<Rect> {
             if b.layer == layer.layer && b.datatype == layer.datatype {
                 let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
                 let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
-                out.push(Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()));
+                out.push(Rect::new(
+                    *xs.iter().min().unwrap(),
+                    *ys.iter().min().unwrap(),
+                    *xs.iter().max().unwrap(),
+                    *ys.iter().max().unwrap(),
+                ));
             }
         }
     }
@@ -916,12 +980,10 @@ fn layer_boxes(s: &GdsStruct, layer: Layer) -> Vec<Rect> {
 /// routing was drawn to.
 pub fn check_placed(plan: &LayoutPlan, lib: &GdsLibrary) -> Result<(), String> {
     let top_name = plan.devices_cell();
-    let top = lib.structs.iter().find(|s| s.name == top_name).ok_or_else(|| format!("devices GDS: no cell {top_name}"))?;
-    let refs: Vec<&GdsStructRef> = top
-        .elems
-        .iter()
-        .filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r) } else { None })
-        .collect();
+    let top =
+        lib.structs.iter().find(|s| s.name == top_name).ok_or_else(|| format!("devices GDS: no cell {top_name}"))?;
+    let refs: Vec<&GdsStructRef> =
+        top.elems.iter().filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r) } else { None }).collect();
     if refs.len() != plan.placements.len() {
         return Err(format!("devices GDS: {} placed devices, the plan has {}", refs.len(), plan.placements.len()));
     }
@@ -930,10 +992,15 @@ pub fn check_placed(plan: &LayoutPlan, lib: &GdsLibrary) -> Result<(), String> {
             .iter()
             .find(|r| r.xy.x == p.x && r.xy.y == p.y && r.strans.is_none())
             .ok_or_else(|| format!("devices GDS: {} is not placed at ({}, {})", p.name, p.x, p.y))?;
-        let s = lib.structs.iter().find(|s| s.name == r.name).ok_or_else(|| format!("devices GDS: no cell {}", r.name))?;
+        let s =
+            lib.structs.iter().find(|s| s.name == r.name).ok_or_else(|| format!("devices GDS: no cell {}", r.name))?;
         let key = if p.pcell == "cmim" { tech::MIM } else { tech::ACTIV };
         let got: Vec<Rect> = layer_boxes(s, key).iter().map(|b| b.shift(p.x, p.y)).collect();
-        let bbox = got.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("devices GDS: {} draws no {}/{}", p.name, key.layer, key.datatype))?;
+        let bbox = got
+            .iter()
+            .copied()
+            .reduce(|a, b| a.union(&b))
+            .ok_or_else(|| format!("devices GDS: {} draws no {}/{}", p.name, key.layer, key.datatype))?;
         if bbox != p.expect {
             return Err(format!("devices GDS: {} draws {:?}, the plan expects {:?}", p.name, bbox, p.expect));
         }

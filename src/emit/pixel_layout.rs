@@ -3,54 +3,54 @@
 //------------------------------------------------------------------------------
 
 use super::layout::{
-    cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing, ring, ring_pin,
-    source_strap, square_cols, stub_to_track, tie_to_source, via_stack, Label, LayoutPlan, MosTemplate, PlacedMos,
-    Placement, Rect, StubSpan, Term, M2_PAD_LONG, MIM_SPACE, PAD, PITCH, RING_W, TRACK_W,
+    Label, LayoutPlan, M2_PAD_LONG, MIM_SPACE, MosTemplate, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
+    TRACK_W, Term, cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing,
+    ring, ring_pin, source_strap, square_cols, stub_to_track, tie_to_source, via_stack,
 };
 use crate::num::fmt_num;
-use crate::size::{pixel_instances, Cell, Device, Sizes, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, pixel_instances};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
 
 //---- kit layers and rules above Metal5 ---------------------------------------
 
 // "SG13G2 Layout Rules", section 2 (Layer Table), 5.24 and 5.25
-const TOPVIA2:        Layer = Layer { layer: 133, datatype: 0 };
-const TOPMETAL2:      Layer = Layer { layer: 134, datatype: 0 };
-const TOPMETAL2_PIN:  Layer = Layer { layer: 134, datatype: 2 };
+const TOPVIA2: Layer = Layer { layer: 133, datatype: 0 };
+const TOPMETAL2: Layer = Layer { layer: 134, datatype: 0 };
+const TOPMETAL2_PIN: Layer = Layer { layer: 134, datatype: 2 };
 const TOPMETAL2_TEXT: Layer = Layer { layer: 134, datatype: 25 };
-const TOPVIA2_SIZE:   i32 = 900;  // TV2.a  width
-const TM2_SPACE:      i32 = 2000; // TM2.b  space
+const TOPVIA2_SIZE: i32 = 900; // TV2.a  width
+const TM2_SPACE: i32 = 2000; // TM2.b  space
 
 // "SG13G2 Layout Rules", section 5.27: the opening in the passivation over the pad
-const PASSIV:         Layer = Layer { layer: 9, datatype: 0 };
+const PASSIV: Layer = Layer { layer: 9, datatype: 0 };
 const TM2_ENC_PASSIV: i32 = 2100; // Pas.c  TopMetal2 enclosure of Passiv
-const PASSIV_WIDTH:   i32 = 2100; // Pas.a  width
+const PASSIV_WIDTH: i32 = 2100; // Pas.a  width
 
 //---- floorplan ---------------------------------------------------------------
 
-const X0:         i32 = 600;  // outer left edge of every ring
-const WELL_GAP:   i32 = 1800; // NW.b1  PWell between NWells on different nets
-const NW_ENC:     i32 = tech::NW_ENC_NTIE; // NWell past an ntap ring
-const GROUP_GAP:  i32 = 2 * NW_ENC + WELL_GAP;  // ring to ring in a row
-const SPACE:      i32 = 250;  // metal to metal of two nets, Mn.e with margin
-const TRUNK_STEP: i32 = 100;  // trunk search step
+const X0: i32 = 600; // outer left edge of every ring
+const WELL_GAP: i32 = 1800; // NW.b1  PWell between NWells on different nets
+const NW_ENC: i32 = tech::NW_ENC_NTIE; // NWell past an ntap ring
+const GROUP_GAP: i32 = 2 * NW_ENC + WELL_GAP; // ring to ring in a row
+const SPACE: i32 = 250; // metal to metal of two nets, Mn.e with margin
+const TRUNK_STEP: i32 = 100; // trunk search step
 
 // A device's extent to its ring: past pSD.j (0.30 um from an NFET gate to the
 // ring's pSD) with margin; the NWell of a PMOS is part of its extent already.
-const ROW_MARGIN:     i32 = 300;
+const ROW_MARGIN: i32 = 300;
 const CHANNEL_MARGIN: i32 = 250; // ring or band edge to the nearest track
-const ROW_GAP:        i32 = 400; // device bodies in a row, past pSD.b (0.31 um)
+const ROW_GAP: i32 = 400; // device bodies in a row, past pSD.b (0.31 um)
 
 /// Channel tracks of each band, bottom up; nets of the lower row low, of the upper
 /// row high. The switch band keeps its clocks at both ends, far from D and INT.
 const SWITCH_TRACKS: [&str; 19] = [
-    "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "COL", "SELN", "PHSN", "PHAN",
-    "PHBN", "PHRN",
+    "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "COL", "SELN", "PHSN",
+    "PHAN", "PHBN", "PHRN",
 ];
 const INPUT_TRACKS: [&str; 4] = ["VCAS", "D", "D1", "S1"];
 const SERVO_TRACKS: [&str; 6] = ["VBP", "XV.T", "XV.A", "SO", "HOLD", "VRST"];
-const LOAD_TRACKS:  [&str; 4] = ["VB", "D", "XV.A", "SO"];
+const LOAD_TRACKS: [&str; 4] = ["VB", "D", "XV.A", "SO"];
 
 /// Nets that never come within 2 um of G or M1's gate
 const CLOCKS: [&str; 10] = ["PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", "PHSN", "EN", "SELN"];
@@ -64,7 +64,11 @@ fn flatten(sizes: &Sizes, pixel: &Cell) -> Result<Vec<Device>, String> {
     for (inst, cell_name, nets) in pixel_instances() {
         let cell = sizes.cell(cell_name).ok_or_else(|| format!("pixel: no cell {cell_name} for {inst}"))?;
         if cell.ports.len() != nets.len() {
-            return Err(format!("pixel: {inst} joins {} nets to the {} ports of {cell_name}", nets.len(), cell.ports.len()));
+            return Err(format!(
+                "pixel: {inst} joins {} nets to the {} ports of {cell_name}",
+                nets.len(),
+                cell.ports.len()
+            ));
         }
         let outer = |n: &String| match cell.ports.iter().position(|p| p == n) {
             Some(i) => nets[i].to_string(),
@@ -105,7 +109,22 @@ fn unit_of(d: &Device, name: &str, nets: [&str; 4]) -> Result<Device, String> {
     let mut u = d.clone();
     u.name = name.to_string();
     u.nets = nets.iter().map(|s| s.to_string()).collect();
-    u.params = d.params.iter().map(|(k, v)| (k.clone(), if k == "w" { w / ng } else if k == "ng" { 1.0 } else { *v })).collect();
+    u.params = d
+        .params
+        .iter()
+        .map(|(k, v)| {
+            (
+                k.clone(),
+                if k == "w" {
+                    w / ng
+                } else if k == "ng" {
+                    1.0
+                } else {
+                    *v
+                },
+            )
+        })
+        .collect();
     Ok(u)
 }
 
@@ -185,7 +204,8 @@ fn row_extent(groups: &[Group]) -> Result<Option<(i32, i32, bool)>, String> {
 
 /// A band from y0 up: ring frames, rows, stubs and the channel's track heights
 fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
-    let mut out = Band { track_y: BTreeMap::new(), spans: Vec::new(), rings: Vec::new(), placed: Vec::new(), top: (y0, false) };
+    let mut out =
+        Band { track_y: BTreeMap::new(), spans: Vec::new(), rings: Vec::new(), placed: Vec::new(), top: (y0, false) };
 
     // lower row frame
     let mut y = y0;
@@ -226,7 +246,15 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
 }
 
 /// The groups of a row left to right, each closed in its ring
-fn draw_row(groups: &[Group], inner_y: (i32, i32), row_y: i32, up: bool, avoid: &[StubSpan], band: &mut Band, sheet: &mut Sheet) -> Result<(), String> {
+fn draw_row(
+    groups: &[Group],
+    inner_y: (i32, i32),
+    row_y: i32,
+    up: bool,
+    avoid: &[StubSpan],
+    band: &mut Band,
+    sheet: &mut Sheet,
+) -> Result<(), String> {
     let mut gx = X0;
     for g in groups {
         let devs: Vec<&Device> = g.devs.iter().collect();
@@ -289,14 +317,15 @@ fn draw_mos(pm: &PlacedMos, ring_net: &str, ring_y: i32, band: &mut Band, sheet:
 
 //---- pseudo-resistor wells ---------------------------------------------------
 
-const PAIR_UPPER: i32 = 600;  // the upper device's offset in its pair
+const PAIR_UPPER: i32 = 600; // the upper device's offset in its pair
 const PAIR_PITCH: i32 = 1300; // pair to pair in a chain's well, Gat.b between their gates
 
 /// Back-to-back pseudo-resistor pairs from `start`: (A, B) with A's drain on the
 /// chain's last node and B beside it on their gate and source. Every device of
 /// the chain sits in one well on `start`.
 fn chain(pool: &mut Pool, start: &str) -> Result<Vec<(Device, Device)>, String> {
-    let pseudo = |d: &Device| d.model == MODEL_PMOS && d.nets.len() == 4 && d.nets[1] == d.nets[2] && d.nets[3] == start;
+    let pseudo =
+        |d: &Device| d.model == MODEL_PMOS && d.nets.len() == 4 && d.nets[1] == d.nets[2] && d.nets[3] == start;
     let mut pairs = Vec::new();
     let mut node = start.to_string();
     while let Some(a) = pool.0.iter().find(|d| pseudo(d) && d.nets[0] == node).map(|d| d.name.clone()) {
@@ -318,7 +347,13 @@ fn pseudo_length(d: &Device) -> Result<i32, String> {
     let (w, l, ng) = (d.param("w").unwrap_or(0.0), d.param("l").unwrap_or(0.0), d.param("ng").unwrap_or(0.0));
     let (w_nm, l_nm) = ((w * 1000.0).round() as i32, (l * 1000.0).round() as i32);
     if ng != 1.0 || w_nm >= 300 || w_nm % 10 != 0 || l_nm % tech::GRID != 0 || l_nm < 1000 {
-        return Err(format!("pixel: {} ({} / {} um, ng {}) is no pseudo-resistor this well can hold", d.name, fmt_num(w), fmt_num(l), fmt_num(ng)));
+        return Err(format!(
+            "pixel: {} ({} / {} um, ng {}) is no pseudo-resistor this well can hold",
+            d.name,
+            fmt_num(w),
+            fmt_num(l),
+            fmt_num(ng)
+        ));
     }
     Ok(l_nm)
 }
@@ -328,11 +363,18 @@ fn pseudo_placement(d: &Device, x: i32, y: i32, l: i32) -> Placement {
     Placement {
         name: d.name.clone(),
         pcell: "pmos".into(),
-        params: vec![("w".into(), um(d.param("w").unwrap_or(0.0))), ("l".into(), um(d.param("l").unwrap_or(0.0))), ("ng".into(), "1".into())],
+        params: vec![
+            ("w".into(), um(d.param("w").unwrap_or(0.0))),
+            ("l".into(), um(d.param("l").unwrap_or(0.0))),
+            ("ng".into(), "1".into()),
+        ],
         x,
         y,
         expect: Rect::new(x, y, x + l + 740, y + 300),
-        expect_m1: vec![Rect::new(x + 70, y + 20, x + 230, y + 280), Rect::new(x + l + 510, y + 20, x + l + 670, y + 280)],
+        expect_m1: vec![
+            Rect::new(x + 70, y + 20, x + 230, y + 280),
+            Rect::new(x + l + 510, y + 20, x + l + 670, y + 280),
+        ],
     }
 }
 
@@ -408,7 +450,10 @@ fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, sheet: &mut Sheet) -
     let x = ox + 150;
     for (y, reach) in [(bottom_y, -355), (top_y, 355)] {
         sheet.via(tech::VIA1, x, y);
-        sheet.add(tech::METAL2, Rect::new(x - 145, y.min(y + reach).min(y - 145), x + 145, y.max(y + reach).max(y + 145)));
+        sheet.add(
+            tech::METAL2,
+            Rect::new(x - 145, y.min(y + reach).min(y - 145), x + 145, y.max(y + reach).max(y + 145)),
+        );
     }
     let ends = vec![
         ChainEnd { net: pairs[0].0.nets[0].clone(), x, y: top_y },
@@ -431,18 +476,19 @@ fn servo_chain(
 
 //---- G wire, shield and electrode pad ----------------------------------------
 
-const PAD_SIDE:   i32 = 8000; // electrode pad, TopMetal2
+const PAD_SIDE: i32 = 8000; // electrode pad, TopMetal2
 const PAD_RING_W: i32 = 2000; // its VSS ring on TopMetal2, TM2.a width
 const _: () = assert!(PAD_SIDE - 2 * TM2_ENC_PASSIV >= PASSIV_WIDTH, "the pad's opening is narrower than Pas.a");
-const TM1_PLATE:  (i32, i32) = (8000, 5000); // half-sides of the VSS TopMetal1 under the pad
-const GATE_RAISE: i32 = 370;  // M1's gate bar above a VSS Metal1 line
-const M1_WIDE:    i32 = 230;  // M1.e  space of lines wider than 0.15 um, with margin
-const ISLE_SPACE: i32 = 250;  // island to its holed plate, Mn.e with margin
-const SIDE_WIRE:  i32 = TRACK_W + SPACE; // G wire to its VSS side wires, centre to centre
+const TM1_PLATE: (i32, i32) = (8000, 5000); // half-sides of the VSS TopMetal1 under the pad
+const GATE_RAISE: i32 = 370; // M1's gate bar above a VSS Metal1 line
+const M1_WIDE: i32 = 230; // M1.e  space of lines wider than 0.15 um, with margin
+const ISLE_SPACE: i32 = 250; // island to its holed plate, Mn.e with margin
+const SIDE_WIRE: i32 = TRACK_W + SPACE; // G wire to its VSS side wires, centre to centre
 
 /// Island sides of the pad's stack, Metal3 up to TopMetal1, each within the reach
 /// of its own cuts so that no cover is owed above or below it
-const ISLANDS: [(Layer, i32); 4] = [(tech::METAL3, 600), (tech::METAL4, 1200), (tech::METAL5, 1200), (tech::TOPMETAL1, 1900)];
+const ISLANDS: [(Layer, i32); 4] =
+    [(tech::METAL3, 600), (tech::METAL4, 1200), (tech::METAL5, 1200), (tech::TOPMETAL1, 1900)];
 
 /// A plate on `layer` of half-sides `half` round (x, y) with a square hole of
 /// half-side `hole`, as four rectangles
@@ -504,7 +550,9 @@ fn raised_gate(pm: &PlacedMos) -> Vec<(Layer, Rect)> {
             continue;
         } else if layer == tech::GATPOLY && r.y0 == wf + 170 {
             Rect::new(r.x0, r.y0, r.x1, r.y1 + GATE_RAISE)
-        } else if (layer == tech::CONT && r.y0 == wf + 250) || (layer == tech::METAL1 && r.y0 == wf + 200 && r.y1 == wf + 460) {
+        } else if (layer == tech::CONT && r.y0 == wf + 250)
+            || (layer == tech::METAL1 && r.y0 == wf + 200 && r.y1 == wf + 460)
+        {
             r.shift(0, GATE_RAISE)
         } else {
             r
@@ -518,7 +566,10 @@ fn raised_gate(pm: &PlacedMos) -> Vec<(Layer, Rect)> {
 /// Via1 at both ends and its pin
 fn g_wire(g: &GPath, sheet: &mut Sheet) {
     sheet.via(tech::VIA1, g.x, g.y_gate);
-    sheet.add(tech::METAL2, Rect::new(g.x - TRACK_W / 2, g.y_gate - TRACK_W / 2, g.x + TRACK_W / 2, g.y_end + TRACK_W / 2));
+    sheet.add(
+        tech::METAL2,
+        Rect::new(g.x - TRACK_W / 2, g.y_gate - TRACK_W / 2, g.x + TRACK_W / 2, g.y_end + TRACK_W / 2),
+    );
     let y = tech::snap((g.ring_inner.y1 + RING_W + g.y_end) / 2);
     pin(1, "G", Rect::centred(g.x, y, TRACK_W, PAD), &mut sheet.boxes, &mut sheet.labels);
 }
@@ -527,7 +578,9 @@ fn g_wire(g: &GPath, sheet: &mut Sheet) {
 /// Metal2 over the bar and on both sides of the wire, and the VSS Metal3 plate over
 /// the wire, holed for the pad's stack
 fn g_shield_segments(g: &GPath) -> Vec<(Layer, Rect)> {
-    let side = |dx: i32| Rect::new(g.x + dx - TRACK_W / 2, g.y_gate - TRACK_W / 2, g.x + dx + TRACK_W / 2, g.y_end + TRACK_W / 2);
+    let side = |dx: i32| {
+        Rect::new(g.x + dx - TRACK_W / 2, g.y_gate - TRACK_W / 2, g.x + dx + TRACK_W / 2, g.y_end + TRACK_W / 2)
+    };
     let (below, above) = (g.bar.y0 - M1_WIDE, g.bar.y1 + M1_WIDE);
     let over = (below - tech::M1_WIDTH, g.ring_inner.y1 + RING_W / 2 + 200);
     let gap = TRACK_W / 2 + SPACE;
@@ -676,13 +729,17 @@ fn mim_array(cint: &Device, chold: &Device, x0: i32, y0: i32, sheet: &mut Sheet)
     if left < 1 || left * rows + hold_cols * (rows - hold_rows - 1) < m_int {
         return Err(format!("pixel: {m_int} Cint and {m_hold} Chold units do not fit a {cols} x {rows} array"));
     }
-    let slot = |c: i32, r: i32| (x0 + c * (w + MIM_SPACE) + if c >= left { TM1_GAP_MIM - MIM_SPACE } else { 0 }, y0 + r * (l + MIM_SPACE));
+    let slot = |c: i32, r: i32| {
+        (x0 + c * (w + MIM_SPACE) + if c >= left { TM1_GAP_MIM - MIM_SPACE } else { 0 }, y0 + r * (l + MIM_SPACE))
+    };
 
     // Cint left block row by row, then the right block from the bottom
-    let mut int_slots: Vec<(i32, i32)> = (0..rows).flat_map(|r| (0..left).map(move |c| (c, r))).take(m_int as usize).collect();
+    let mut int_slots: Vec<(i32, i32)> =
+        (0..rows).flat_map(|r| (0..left).map(move |c| (c, r))).take(m_int as usize).collect();
     let rest = m_int as usize - int_slots.len();
     int_slots.extend((0..rows).flat_map(|r| (left..cols).map(move |c| (c, r))).take(rest));
-    let hold_slots: Vec<(i32, i32)> = (rows - hold_rows..rows).flat_map(|r| (left..cols).map(move |c| (c, r))).take(m_hold as usize).collect();
+    let hold_slots: Vec<(i32, i32)> =
+        (rows - hold_rows..rows).flat_map(|r| (left..cols).map(move |c| (c, r))).take(m_hold as usize).collect();
 
     let place = |s: &[(i32, i32)]| s.iter().map(|&(c, r)| slot(c, r)).collect::<Vec<_>>();
     let int_mim = cmim_array("pixel", cint, &place(&int_slots), &mut sheet.placements)?;
@@ -691,7 +748,14 @@ fn mim_array(cint: &Device, chold: &Device, x0: i32, y0: i32, sheet: &mut Sheet)
     sheet.add(tech::METAL5, plate);
 
     // TopMetal1: the left block, and the rows that Cint fills across
-    let bbox = |s: &[(i32, i32)]| s.iter().map(|&(c, r)| { let (x, y) = slot(c, r); Rect::new(x, y, x + w, y + l) }).reduce(|a, b| a.union(&b));
+    let bbox = |s: &[(i32, i32)]| {
+        s.iter()
+            .map(|&(c, r)| {
+                let (x, y) = slot(c, r);
+                Rect::new(x, y, x + w, y + l)
+            })
+            .reduce(|a, b| a.union(&b))
+    };
     let left_box = bbox(&int_slots.iter().copied().filter(|s| s.0 < left).collect::<Vec<_>>()).unwrap().grow(40);
     let mut int_tm1 = vec![left_box];
     if let Some(r) = bbox(&int_slots.iter().copied().filter(|s| s.0 >= left).collect::<Vec<_>>()) {
@@ -805,7 +869,12 @@ fn place_trunk(net: &str, at: &[Attach], range: (i32, i32), prefer: i32, sheet: 
 
 /// A trunk for every net met in more than one place: bands' tracks, chain ends and
 /// the plates' islands. The plates' nets go first, into their narrow ranges.
-fn trunks(bands: &[&Band], ends: &[ChainEnd], mim: &MimArray, sheet: &mut Sheet) -> Result<BTreeMap<String, i32>, String> {
+fn trunks(
+    bands: &[&Band],
+    ends: &[ChainEnd],
+    mim: &MimArray,
+    sheet: &mut Sheet,
+) -> Result<BTreeMap<String, i32>, String> {
     let mut at: BTreeMap<String, Vec<Attach>> = BTreeMap::new();
     for b in bands {
         for (net, &y) in &b.track_y {
@@ -851,7 +920,12 @@ fn supply_trunk(net: &str, rings: &[Rect], from_x: i32, sheet: &mut Sheet) -> Re
             .map(|r| [r.y0 + RING_W / 2, r.y1 - RING_W / 2].into_iter().find(|&y| free(x, y, sheet)))
             .collect();
         if let Some(ys) = sites.into_iter().collect::<Option<Vec<i32>>>() {
-            let line = Rect::new(x - TRACK_W / 2, ys.iter().min().unwrap() - PAD / 2, x + TRACK_W / 2, ys.iter().max().unwrap() + PAD / 2);
+            let line = Rect::new(
+                x - TRACK_W / 2,
+                ys.iter().min().unwrap() - PAD / 2,
+                x + TRACK_W / 2,
+                ys.iter().max().unwrap() + PAD / 2,
+            );
             if sheet.m4.iter().filter(|o| o.1 != net).all(|o| line.clear_of(&o.0, SPACE)) {
                 for &y in &ys {
                     via_stack(x, y, 1, 4, &mut sheet.boxes);
@@ -873,7 +947,12 @@ fn supply_trunk(net: &str, rings: &[Rect], from_x: i32, sheet: &mut Sheet) -> Re
 
 /// Each band's tracks on Metal2 from the first to the last stub or trunk; a port's
 /// first track reaches one pitch further left for its pin. Returns the pinned ports.
-fn draw_tracks(bands: &[&Band], trunks: &BTreeMap<String, i32>, ports: &[String], sheet: &mut Sheet) -> Result<Vec<String>, String> {
+fn draw_tracks(
+    bands: &[&Band],
+    trunks: &BTreeMap<String, i32>,
+    ports: &[String],
+    sheet: &mut Sheet,
+) -> Result<Vec<String>, String> {
     let mut pinned: Vec<String> = Vec::new();
     for b in bands {
         for (net, &ty) in &b.track_y {
@@ -887,7 +966,13 @@ fn draw_tracks(bands: &[&Band], trunks: &BTreeMap<String, i32>, ports: &[String]
             let x1 = (hi + TRACK_W / 2).max(x0 + M2_PAD_LONG);
             sheet.add(tech::METAL2, Rect::new(x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2));
             if pinned_here {
-                pin(1, net, Rect::new(x0, ty - TRACK_W / 2, x0 + PITCH, ty + TRACK_W / 2), &mut sheet.boxes, &mut sheet.labels);
+                pin(
+                    1,
+                    net,
+                    Rect::new(x0, ty - TRACK_W / 2, x0 + PITCH, ty + TRACK_W / 2),
+                    &mut sheet.boxes,
+                    &mut sheet.labels,
+                );
                 pinned.push(net.clone());
             }
         }
@@ -904,7 +989,10 @@ fn plate_ties(trunk: Rect, plate: Rect, sheet: &mut Sheet) -> Result<(), String>
     let x = (trunk.x0 + trunk.x1) / 2;
     let ys: Vec<i32> = (0..).map(|i| lo + i * 3000).take_while(|&y| y <= hi).collect();
     if x < plate.x0 + PLATE_TIE_INSET || x > plate.x1 - PLATE_TIE_INSET {
-        return Err(format!("pixel: the VSS trunk at x {x} is not {PLATE_TIE_INSET} nm inside the array's plate ({} to {})", plate.x0, plate.x1));
+        return Err(format!(
+            "pixel: the VSS trunk at x {x} is not {PLATE_TIE_INSET} nm inside the array's plate ({} to {})",
+            plate.x0, plate.x1
+        ));
     }
     if ys.len() < 2 {
         return Err(format!("pixel: the VSS trunk meets the array's plate at {} points, 2 at least wanted", ys.len()));
@@ -922,7 +1010,9 @@ fn check_clocks(g: &GPath, m1: &PlacedMos, bands: &[&Band], sheet: &Sheet) -> Re
     let right = sheet.boxes.iter().map(|(_, r)| r.x1).max().unwrap_or(X0);
     let mut clocks: Vec<(Rect, &str)> = sheet.m3.iter().map(|(r, n)| (*r, n.as_str())).collect();
     for b in bands {
-        clocks.extend(b.track_y.iter().map(|(n, &y)| (Rect::new(0, y - TRACK_W / 2, right, y + TRACK_W / 2), n.as_str())));
+        clocks.extend(
+            b.track_y.iter().map(|(n, &y)| (Rect::new(0, y - TRACK_W / 2, right, y + TRACK_W / 2), n.as_str())),
+        );
     }
     for (r, net) in clocks.iter().filter(|(_, n)| CLOCKS.contains(n)) {
         if !r.clear_of(&gate, 2000) || !r.clear_of(&wire, 2000) {
@@ -987,7 +1077,12 @@ fn packed_band(spec: &BandSpec, y0: i32, own: &[String], sheet: &mut Sheet) -> R
 fn group(net: &str, ptap: bool, devs: Vec<Device>) -> Result<Group, String> {
     let model = if ptap { MODEL_NMOS } else { MODEL_PMOS };
     if let Some(d) = devs.iter().find(|d| d.model != model || d.nets.get(3).map(|b| b.as_str()) != Some(net)) {
-        return Err(format!("pixel: {} ({} on bulk {}) does not belong in the {net} ring", d.name, d.model, d.nets.get(3).map_or("none", |b| b)));
+        return Err(format!(
+            "pixel: {} ({} on bulk {}) does not belong in the {net} ring",
+            d.name,
+            d.model,
+            d.nets.get(3).map_or("none", |b| b)
+        ));
     }
     Ok(Group { net: net.to_string(), ptap, devs })
 }
@@ -1004,7 +1099,11 @@ fn switch_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let nmos = pool.take_all(&["XI.SAN", "XI.SBN", "XI.SRN", "XS.SSN", "XS.MG", "XS.MK"])?;
     let vdd = pool.take_all(&["XI.SAP", "XI.SBP", "XI.SRP", "XS.SSP", "XS.MS", "XS.SM"])?;
     let out = pool.take_all(&["XS.MF"])?;
-    Ok(spec(vec![group("VSS", true, nmos)?], &SWITCH_TRACKS, vec![group("VDD", false, vdd)?, group("OUT", false, out)?]))
+    Ok(spec(
+        vec![group("VSS", true, nmos)?],
+        &SWITCH_TRACKS,
+        vec![group("VDD", false, vdd)?, group("OUT", false, out)?],
+    ))
 }
 
 /// A device's fingers as one row with a dummy finger at each end on `net`
@@ -1024,10 +1123,15 @@ fn input_band(pool: &mut Pool) -> Result<BandSpec, String> {
 /// dummy unit at each end on the ring's net: both devices share one centroid.
 fn common_centroid(a: &Device, b: &Device, net: &str) -> Result<Vec<Device>, String> {
     let ng = a.param("ng").unwrap_or(0.0);
-    if ng != b.param("ng").unwrap_or(0.0) || ng < 2.0 || ng % 2.0 != 0.0 || (a.param("w"), a.param("l")) != (b.param("w"), b.param("l")) {
+    if ng != b.param("ng").unwrap_or(0.0)
+        || ng < 2.0
+        || ng % 2.0 != 0.0
+        || (a.param("w"), a.param("l")) != (b.param("w"), b.param("l"))
+    {
         return Err(format!("pixel: {} and {} are no pair of equal, even fingers to draw A B B A", a.name, b.name));
     }
-    let unit = |d: &Device, i: usize| unit_of(d, &format!("{}_{i}", d.name), [&d.nets[0], &d.nets[1], &d.nets[2], &d.nets[3]]);
+    let unit =
+        |d: &Device, i: usize| unit_of(d, &format!("{}_{i}", d.name), [&d.nets[0], &d.nets[1], &d.nets[2], &d.nets[3]]);
     let mut row = vec![dummy_of(a, "left", net)?];
     for k in 0..(ng as usize) / 2 {
         row.extend([unit(a, 2 * k + 1)?, unit(b, 2 * k + 1)?, unit(b, 2 * k + 2)?, unit(a, 2 * k + 2)?]);
@@ -1040,7 +1144,11 @@ fn common_centroid(a: &Device, b: &Device, net: &str) -> Result<Vec<Device>, Str
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let vdd = pool.take_all(&["XV.MT"])?;
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
-    Ok(spec(vec![group("VDD", false, vdd)?], &SERVO_TRACKS, vec![group("XV.T", false, common_centroid(&mp1, &mp2, "XV.T")?)?]))
+    Ok(spec(
+        vec![group("VDD", false, vdd)?],
+        &SERVO_TRACKS,
+        vec![group("XV.T", false, common_centroid(&mp1, &mp2, "XV.T")?)?],
+    ))
 }
 
 /// MB's fingers with a dummy finger at each end in the VDD well under the
@@ -1101,7 +1209,8 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let bands = [&switch, &input, &servo, &load];
 
     // G from M1's gate to the servo, its shield and the pad
-    let find = |name: &str| input.placed.iter().find(|p| p.dev.name == name).ok_or(format!("pixel: {name} is not placed"));
+    let find =
+        |name: &str| input.placed.iter().find(|p| p.dev.name == name).ok_or(format!("pixel: {name} is not placed"));
     let dummies = (find("XI.M1_dummy_left")?, find("XI.M1_dummy_right")?);
     let m1_ring = input.rings.iter().find(|r| r.0 == "VSS").ok_or("pixel: M1 has no ring")?.1;
     let g_end = ends.iter().find(|e| e.net == "G").ok_or("pixel: the servo's chain does not end on G")?;

@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 
 use crate::num::fmt_num;
-use crate::size::{pixel_instances, Cell, Sizes, KIT_MODELS};
+use crate::size::{Cell, KIT_MODELS, Sizes, pixel_instances};
 use std::fmt::Write as _;
 
 //---- netlists ----------------------------------------------------------------
@@ -68,17 +68,26 @@ pub fn integrator_netlist(sizes: &Sizes) -> Result<String, String> {
 }
 
 pub fn sampler_netlist(sizes: &Sizes) -> Result<String, String> {
-    cell_netlist(find(sizes, "sampler")?, "SS transmission gate, Chold (cap_cmim), PMOS FVF with gated sink, SM onto the column", "pixel sample-and-hold")
+    cell_netlist(
+        find(sizes, "sampler")?,
+        "SS transmission gate, Chold (cap_cmim), PMOS FVF with gated sink, SM onto the column",
+        "pixel sample-and-hold",
+    )
 }
 
 pub fn servo_netlist(sizes: &Sizes) -> Result<String, String> {
-    cell_netlist(find(sizes, "servo")?, "proportional error stage on HOLD against VRST, PMOS pseudo-resistor pairs to G", "G operating-point servo")
+    cell_netlist(
+        find(sizes, "servo")?,
+        "proportional error stage on HOLD against VRST, PMOS pseudo-resistor pairs to G",
+        "G operating-point servo",
+    )
 }
 
 pub fn biasgen_netlist(sizes: &Sizes) -> Result<String, String> {
     cell_netlist(
         find(sizes, "biasgen")?,
-        "mirror of the chip's reference into VBN, the VB diode array, VBP and VBF, the VCAS stack, the V_rst replica and buffer, line precharge",
+        "mirror of the chip's reference into VBN, the VB diode array, VBP and VBF, the VCAS stack, the V_rst replica \
+            and buffer, line precharge",
         "line bias generator",
     )
 }
@@ -86,7 +95,8 @@ pub fn biasgen_netlist(sizes: &Sizes) -> Result<String, String> {
 /// The pixel with its hierarchy: the integrator, sampler and servo subcircuits
 /// and the pixel's own devices, if any.
 pub fn pixel_netlist(sizes: &Sizes) -> Result<String, String> {
-    let mut s = header("pixel", "integrator, sampler and servo; MB's gate on the line's VB", "pixel top with its hierarchy");
+    let mut s =
+        header("pixel", "integrator, sampler and servo; MB's gate on the line's VB", "pixel top with its hierarchy");
     for name in ["integrator", "sampler", "servo"] {
         s.push('\n');
         s.push_str(&subckt(find(sizes, name)?, &[])?);
@@ -151,7 +161,9 @@ pub fn emitted_sizes(netlist: &str) -> Result<Vec<EmittedSize>, String> {
         }
         let toks: Vec<&str> = line.split_whitespace().collect();
         // an instance of a subcircuit of this file carries no size
-        if !toks.iter().any(|t| t.contains('=')) && toks.last().map(|m| defined.contains(&m.to_ascii_lowercase())).unwrap_or(false) {
+        if !toks.iter().any(|t| t.contains('='))
+            && toks.last().map(|m| defined.contains(&m.to_ascii_lowercase())).unwrap_or(false)
+        {
             continue;
         }
         let model_idx = toks
@@ -160,15 +172,13 @@ pub fn emitted_sizes(netlist: &str) -> Result<Vec<EmittedSize>, String> {
             .ok_or_else(|| format!("line {lineno}: no kit model in '{line}'"))?;
         let inst = &toks[0][1..];
         for tok in &toks[model_idx + 1..] {
-            let (name, val) = tok
-                .split_once('=')
-                .ok_or_else(|| format!("line {lineno}: parameter '{tok}' is not name=value"))?;
+            let (name, val) =
+                tok.split_once('=').ok_or_else(|| format!("line {lineno}: parameter '{tok}' is not name=value"))?;
             let name = name.to_ascii_lowercase();
             if !matches!(name.as_str(), "w" | "l" | "ng" | "m") {
                 continue;
             }
-            let value = crate::num::parse_eng(val)
-                .map_err(|e| format!("line {lineno}: {inst}.{name}: {e}"))?;
+            let value = crate::num::parse_eng(val).map_err(|e| format!("line {lineno}: {inst}.{name}: {e}"))?;
             let value = if name == "w" || name == "l" { value * 1e6 } else { value };
             out.push(EmittedSize { key: format!("{inst}.{name}"), value, line: lineno });
         }
@@ -188,7 +198,10 @@ pub fn untraced(netlist: &str, sizes: &Sizes) -> Result<Vec<String>, String> {
             Some(t) if (t.value - e.value).abs() <= 1e-9 * t.value.abs().max(1.0) => {}
             Some(t) => missing.push(format!(
                 "{} (line {}): emitted {} but traced {}",
-                e.key, e.line, fmt_num(e.value), fmt_num(t.value)
+                e.key,
+                e.line,
+                fmt_num(e.value),
+                fmt_num(t.value)
             )),
             None => missing.push(format!("{} (line {}): no trace entry", e.key, e.line)),
         }

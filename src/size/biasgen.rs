@@ -29,7 +29,7 @@ pub struct Units {
 /// the one-unit devices of the VBP mirror share its centroid.
 pub const PMOS_UNIT_L_UM: f64 = 4.0;
 pub const PMOS_UNIT_FINGERS: f64 = 2.0;
-pub const FVF_SINK_L_UM: f64  = 1.0;
+pub const FVF_SINK_L_UM: f64 = 1.0;
 /// The V_rst buffer's sink keeps L = 1 um on a diode of its own: the FVF's
 /// search may lengthen the VBF mirror, and a long sink slows the buffer's loop.
 pub const VRST_SINK_L_UM: f64 = 1.0;
@@ -45,7 +45,8 @@ pub fn units(spec: &Spec, tables: &SizingTables, mm: &Mismatch) -> Result<Units,
     let n_ref = (spec.bias.i_ref_ua / i_u).round();
     if n_ref < 1.0 || (n_ref * i_u / spec.bias.i_ref_ua - 1.0).abs() > 0.01 {
         return Err(format!(
-            "spec key bias.i_ref_ua = {} uA is not a whole number of biasgen units of sizing.i_m1_ua / bias.units_per_mb = {} uA within 1%",
+            "spec key bias.i_ref_ua = {} uA is not a whole number of biasgen units of sizing.i_m1_ua / \
+                bias.units_per_mb = {} uA within 1%",
             fmt_num(spec.bias.i_ref_ua),
             fmt_sig(i_u, 4)
         ));
@@ -61,12 +62,15 @@ pub fn units(spec: &Spec, tables: &SizingTables, mm: &Mismatch) -> Result<Units,
             let one = |units: f64| sigma_i(mm.of(Kind::N), units * d.w(), l, o.row.gm_id_per_v);
             let sigma = one(2.0 * k).hypot(one(n_ref)) * 100.0;
             least_sigma = least_sigma.min(sigma);
-            if sigma <= with_margin(spec.limits.gain_spread_pct) / 2.0 && best.map(|b| d.footprint() < b.footprint()).unwrap_or(true) {
+            if sigma <= with_margin(spec.limits.gain_spread_pct) / 2.0
+                && best.map(|b| d.footprint() < b.footprint()).unwrap_or(true)
+            {
                 best = Some(d);
             }
         }
     }
-    let nmos = best.ok_or_else(|| format!("row 3 (gain spread): no biasgen unit keeps the VB diode feed's sigma(I)/I under half of limits.gain_spread_pct / 1.2; the least is {} %", fmt_sig(least_sigma, 4)))?;
+    let nmos = best.ok_or_else(|| format!("row 3 (gain spread): no biasgen unit keeps the VB diode feed's sigma(I)/I \
+        under half of limits.gain_spread_pct / 1.2; the least is {} %", fmt_sig(least_sigma, 4)))?;
     let pw = ct.table(Kind::P, Finger::Narrow).w_um;
     Ok(Units {
         nmos,
@@ -106,7 +110,8 @@ pub fn size_vcas(spec: &Spec, tables: &SizingTables, m2: &Drawn, i_u: f64) -> Re
                 for ngr in 1..=8 {
                     let m2r = Drawn { finger: Finger::Narrow, finger_um: narrow, ng: f64::from(ngr), l_um: m2.l_um };
                     let v = Vcas { md, m2r, m2: *m2, i_ua: i_u };
-                    let strays: Result<Vec<f64>, String> = tables.judged().map(|c| v_d1(spec, c, &v).map(|x| (x - target).abs())).collect();
+                    let strays: Result<Vec<f64>, String> =
+                        tables.judged().map(|c| v_d1(spec, c, &v).map(|x| (x - target).abs())).collect();
                     let Ok(strays) = strays else { continue };
                     let worst = strays.into_iter().fold(0.0, f64::max);
                     if best.as_ref().map(|(w, _)| worst < *w - 1e-4).unwrap_or(true) {
@@ -116,14 +121,26 @@ pub fn size_vcas(spec: &Spec, tables: &SizingTables, m2: &Drawn, i_u: f64) -> Re
             }
         }
     }
-    best.map(|(_, v)| v).ok_or_else(|| format!("spec key sizing.m1_vds_v = {} V: no VCAS stack at the biasgen unit reaches it", fmt_num(target)))
+    best.map(|(_, v)| v).ok_or_else(|| {
+        format!("spec key sizing.m1_vds_v = {} V: no VCAS stack at the biasgen unit reaches it", fmt_num(target))
+    })
 }
 
 /// V(D1) at a corner: VCAS = VGS(MD) + VGS(M2R) at I_u, less VGS(M2) at I(M1).
 pub fn v_d1(spec: &Spec, ct: &CornerTables, v: &Vcas) -> Result<f64, String> {
     let md = op(ct, Kind::N, v.md.finger, v.md.l_um, spec.sizing.m1_vds_v, 0.0, v.i_ua, v.md.w())?.vgs();
     let m2r = op(ct, Kind::N, v.m2r.finger, v.m2r.l_um, 0.3, md, v.i_ua, v.m2r.w())?.vgs();
-    let m2 = op(ct, Kind::N, v.m2.finger, v.m2.l_um, spec.sizing.mb_vds_v, spec.sizing.m1_vds_v, spec.sizing.i_m1_ua, v.m2.w())?.vgs();
+    let m2 = op(
+        ct,
+        Kind::N,
+        v.m2.finger,
+        v.m2.l_um,
+        spec.sizing.mb_vds_v,
+        spec.sizing.m1_vds_v,
+        spec.sizing.i_m1_ua,
+        v.m2.w(),
+    )?
+    .vgs();
     Ok(md + m2r - m2)
 }
 

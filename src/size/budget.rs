@@ -4,11 +4,11 @@
 
 use super::biasgen::Units;
 use super::headroom::Headroom;
-use super::integrator::{evaluate, Drawn, Fixed, Integrator};
+use super::integrator::{Drawn, Fixed, Integrator, evaluate};
 use super::lookup::MARGIN;
 use super::sampler::Fvf;
 use super::servo::Servo;
-use super::tables::{Mismatch, SizingTables, JUDGED_CORNERS};
+use super::tables::{JUDGED_CORNERS, Mismatch, SizingTables};
 use super::trace::{Printed, Tracer};
 use crate::num::{fmt_num, fmt_sig};
 use crate::spec::Spec;
@@ -57,7 +57,8 @@ impl Plan<'_> {
         let n = f64::from(self.spec.readout.pixels_per_line);
         let u = self.units.i_ua;
         let i_mb = self.spec.sizing.i_m1_ua;
-        let v_rst = self.head.corners.iter().find(|c| c.corner == corner).map(|c| c.v_rst + c.residual).unwrap_or(f64::NAN);
+        let v_rst =
+            self.head.corners.iter().find(|c| c.corner == corner).map(|c| c.v_rst + c.residual).unwrap_or(f64::NAN);
         let v_out = v_rst + self.fvf.at(corner).vsg_f;
         let line = self.spec.readout.line_load_pf * 1e-12 * v_out / (self.t_frame_ns * 1e-9) * 1e6;
         // the reference, the VBP, VBF and VBR branches, the VCAS stack and the V_rst replica
@@ -79,14 +80,20 @@ pub fn current_table(plan: &Plan) -> Printed {
     let mut p = Printed::new(
         "Current budget per pixel (row 1, uA)",
         &format!(
-            "MB, the FVF's sink current at the corner on for one slot of N, the line charged from VSS once a slot, the servo's tail, and divided by N the VB diode (k_d I(MB)), the V_rst buffer and the rest of the biasgen (reference, VBP, VBF, VBR, VCAS and the V_rst replica); bias.i_ref_ua +- {} %; the greatest total must stay 20 % inside row 1",
+            "MB, the FVF's sink current at the corner on for one slot of N, the line charged from VSS once a slot, \
+                the servo's tail, and divided by N the VB diode (k_d I(MB)), the V_rst buffer and the rest of the \
+                biasgen (reference, VBP, VBF, VBR, VCAS and the V_rst replica); bias.i_ref_ua +- {} %; the greatest \
+                total must stay 20 % inside row 1",
             fmt_num(plan.spec.bias.i_ref_tol_pct)
         ),
         &["corner", "MB", "FVF", "line", "servo", "diode/N", "buffer/N", "biasgen/N", "total", "row 1"],
     );
     let mut row = |label: &str, corner: &str, scale: f64| {
         let c = plan.current(corner, scale);
-        p.nums(label, &[c.mb, c.fvf, c.line, c.servo, c.diode, c.buffer, c.biasgen, c.total(), plan.spec.pixel.i_max_ua]);
+        p.nums(
+            label,
+            &[c.mb, c.fvf, c.line, c.servo, c.diode, c.buffer, c.biasgen, c.total(), plan.spec.pixel.i_max_ua],
+        );
     };
     for c in JUDGED_CORNERS {
         row(c, c, 1.0);
@@ -138,19 +145,50 @@ pub fn noise_table(spec: &Spec, it: &Integrator, sv: &Servo) -> Printed {
     let mut p = Printed::new(
         "Noise budget at G (uVrms, AP band; review D7)",
         &format!(
-            "{} to {} Hz; M2 referred by 1/(gm/gds) of M1, MB and the VB diode by gm(MB)/gm1 (the diode k_d times MB), the diode's feed and the reference diode by gm(feed)/(k_d gm1), kT/C of C_INT and Chold at the corner's MIM over the Nyquist band divided by G, the servo through R_ps with C_G; against row 2 (<= {} uVrms)",
+            "{} to {} Hz; M2 referred by 1/(gm/gds) of M1, MB and the VB diode by gm(MB)/gm1 (the diode k_d times \
+                MB), the diode's feed and the reference diode by gm(feed)/(k_d gm1), kT/C of C_INT and Chold at the \
+                corner's MIM over the Nyquist band divided by G, the servo through R_ps with C_G; against row 2 (<= \
+                {} uVrms)",
             fmt_num(spec.bands.ap_low_hz),
             fmt_num(spec.bands.ap_high_hz),
             fmt_num(spec.limits.noise_ap_uvrms)
         ),
-        &["corner", "M1", "M2", "MB", "VB diode", "feed", "electrode", "kT/Cint", "kT/Chold", "servo", "AP total", "LFP total"],
+        &[
+            "corner",
+            "M1",
+            "M2",
+            "MB",
+            "VB diode",
+            "feed",
+            "electrode",
+            "kT/Cint",
+            "kT/Chold",
+            "servo",
+            "AP total",
+            "LFP total",
+        ],
     );
     for c in it.corners.iter().filter(|c| JUDGED_CORNERS.contains(&c.corner.as_str())) {
         let s = sv.at(&c.corner);
         let ap = super::integrator::Terms { servo: s.noise_ap, ..c.terms_ap };
         let lfp = super::integrator::Terms { servo: s.noise_lfp, ..c.terms_lfp };
         let u = 1e6;
-        p.nums(&c.corner, &[ap.m1 * u, ap.m2 * u, ap.mb * u, ap.diode * u, ap.reference * u, ap.electrode * u, ap.ktc_int * u, ap.ktc_hold * u, ap.servo * u, ap.total() * u, lfp.total() * u]);
+        p.nums(
+            &c.corner,
+            &[
+                ap.m1 * u,
+                ap.m2 * u,
+                ap.mb * u,
+                ap.diode * u,
+                ap.reference * u,
+                ap.electrode * u,
+                ap.ktc_int * u,
+                ap.ktc_hold * u,
+                ap.servo * u,
+                ap.total() * u,
+                lfp.total() * u,
+            ],
+        );
     }
     p
 }
@@ -202,11 +240,17 @@ impl Mims {
 pub fn check_mim(spec: &Spec, ca: f64, cp: f64) -> Result<Mims, String> {
     let side = mim_side_um(spec.sampler.chold_pf * 1000.0 / CHOLD_UNITS, ca, cp);
     let unit = ca * side * side + 4.0 * cp * side;
-    let m = Mims { side_um: side, unit_ff: unit, cint_units: (spec.integrator.cint_pf * 1000.0 / unit).round().max(1.0), chold_units: CHOLD_UNITS };
+    let m = Mims {
+        side_um: side,
+        unit_ff: unit,
+        cint_units: (spec.integrator.cint_pf * 1000.0 / unit).round().max(1.0),
+        chold_units: CHOLD_UNITS,
+    };
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
     if m.area_um2() > pitch2 {
         return Err(format!(
-            "row 6 (pixel area): the MIM of integrator.cint_pf = {} pF and sampler.chold_pf = {} pF covers {} um^2, over the pixel's pixel.pitch_um^2 = {} um^2",
+            "row 6 (pixel area): the MIM of integrator.cint_pf = {} pF and sampler.chold_pf = {} pF covers {} um^2, \
+                over the pixel's pixel.pitch_um^2 = {} um^2",
             fmt_num(spec.integrator.cint_pf),
             fmt_num(spec.sampler.chold_pf),
             fmt_sig(m.area_um2(), 4),
@@ -220,13 +264,32 @@ pub fn mim_table(spec: &Spec, m: &Mims) -> Printed {
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
     let mut p = Printed::new(
         "MIM area against the pitch",
-        &format!("pitch {} um; Cint and Chold in square cap_cmim units of {} um ({} fF)", fmt_num(spec.pixel.pitch_um), fmt_num(m.side_um), fmt_sig(m.unit_ff, 4)),
+        &format!(
+            "pitch {} um; Cint and Chold in square cap_cmim units of {} um ({} fF)",
+            fmt_num(spec.pixel.pitch_um),
+            fmt_num(m.side_um),
+            fmt_sig(m.unit_ff, 4)
+        ),
         &["capacitor", "pF", "units", "area um^2", "of pitch^2 %"],
     );
     let a = |n: f64| n * m.side_um * m.side_um;
-    p.nums("Cint", &[m.cint_units * m.unit_ff / 1000.0, m.cint_units, a(m.cint_units), a(m.cint_units) / pitch2 * 100.0]);
-    p.nums("Chold", &[m.chold_units * m.unit_ff / 1000.0, m.chold_units, a(m.chold_units), a(m.chold_units) / pitch2 * 100.0]);
-    p.nums("both", &[(m.cint_units + m.chold_units) * m.unit_ff / 1000.0, m.cint_units + m.chold_units, m.area_um2(), m.area_um2() / pitch2 * 100.0]);
+    p.nums(
+        "Cint",
+        &[m.cint_units * m.unit_ff / 1000.0, m.cint_units, a(m.cint_units), a(m.cint_units) / pitch2 * 100.0],
+    );
+    p.nums(
+        "Chold",
+        &[m.chold_units * m.unit_ff / 1000.0, m.chold_units, a(m.chold_units), a(m.chold_units) / pitch2 * 100.0],
+    );
+    p.nums(
+        "both",
+        &[
+            (m.cint_units + m.chold_units) * m.unit_ff / 1000.0,
+            m.cint_units + m.chold_units,
+            m.area_um2(),
+            m.area_um2() / pitch2 * 100.0,
+        ],
+    );
     p
 }
 
@@ -245,7 +308,8 @@ pub fn area_table(spec: &Spec, cells: &[super::cells::Cell]) -> Printed {
     let pitch2 = spec.pixel.pitch_um * spec.pixel.pitch_um;
     let mut p = Printed::new(
         "Pixel device footprint against the pitch (um^2)",
-        "each MOS as ng fingers side by side with 0.6 um of contacted diffusion; rings, dummies and routing come on top, and the MIMs lie over the devices",
+        "each MOS as ng fingers side by side with 0.6 um of contacted diffusion; rings, dummies and routing come on \
+            top, and the MIMs lie over the devices",
         &["cell", "MOS", "footprint", "of pitch^2 %"],
     );
     let (mut total, mut count) = (0.0, 0.0);
@@ -268,11 +332,22 @@ pub type Margin = (String, f64, String, String, f64, f64);
 pub fn margin_table(rows: &[Margin]) -> Printed {
     let mut p = Printed::new(
         "Rows at their worst corner (predicted)",
-        &format!("margin = limit / figure - 1 for an upper limit (a dB limit on the amplitude), figure / limit - 1 for a lower one; the sizing objective keeps at least {} %", fmt_num(MARGIN * 100.0)),
+        &format!(
+            "margin = limit / figure - 1 for an upper limit (a dB limit on the amplitude), figure / limit - 1 for a \
+                lower one; the sizing objective keeps at least {} %",
+            fmt_num(MARGIN * 100.0)
+        ),
         &["row", "figure", "unit", "worst corner", "limit", "margin %"],
     );
     for (row, v, unit, corner, limit, m) in rows {
-        p.cells(&[row.clone(), fmt_sig(*v, 4), unit.clone(), corner.clone(), fmt_sig(*limit, 4), fmt_sig(m * 100.0, 4)]);
+        p.cells(&[
+            row.clone(),
+            fmt_sig(*v, 4),
+            unit.clone(),
+            corner.clone(),
+            fmt_sig(*limit, 4),
+            fmt_sig(m * 100.0, 4),
+        ]);
     }
     p
 }
@@ -294,7 +369,16 @@ pub fn lower(v: f64, limit: f64) -> f64 {
 /// The predicted effect of the faults that the sizer's equations reach. These
 /// never steer a size.
 #[allow(clippy::too_many_arguments)]
-pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed, it: &Integrator, sv: &Servo, units: &Units) -> Result<Printed, String> {
+pub fn fault_table(
+    t: &mut Tracer,
+    spec: &Spec,
+    tables: &SizingTables,
+    mm: &Mismatch,
+    fx: &Fixed,
+    it: &Integrator,
+    sv: &Servo,
+    units: &Units,
+) -> Result<Printed, String> {
     let mut p = Printed::new(
         "Faults, predicted effect on their rows (for information; never used to size)",
         "",
@@ -309,7 +393,13 @@ pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mism
         worst = worst.max(super::integrator::Terms { servo: s.noise_ap, ..a.terms_ap }.total() * 1e6);
     }
     t.add("fault.m1_w_quartered.noise_ap_uvrms", worst, "uVrms", "worst judged corner with M1's W / 4", &[]);
-    p.cells(&["m1_w_quartered".into(), "noise_ap".into(), fmt_sig(worst, 4), fmt_num(spec.limits.noise_ap_uvrms), yes(worst > spec.limits.noise_ap_uvrms)]);
+    p.cells(&[
+        "m1_w_quartered".into(),
+        "noise_ap".into(),
+        fmt_sig(worst, 4),
+        fmt_num(spec.limits.noise_ap_uvrms),
+        yes(worst > spec.limits.noise_ap_uvrms),
+    ]);
 
     // cascode bypassed: INT sees M1's own output conductance
     let mut ratio_worst: f64 = 1.0;
@@ -319,9 +409,27 @@ pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mism
         let gain = a.gm1_us / g * (1.0 - (-fx.t_int_s / tau).exp());
         ratio_worst = ratio_worst.min(gain / a.gain);
     }
-    t.add("fault.cascode_bypassed_gain.ratio", ratio_worst, "", "least gain over the intact prediction with g_INT = gds(MB) + gds(M1)", &[]);
-    p.cells(&["cascode_bypassed_gain".into(), "gain_model".into(), fmt_sig(ratio_worst, 4), "0.8 .. 1.25".into(), yes(!(0.8..=1.25).contains(&ratio_worst))]);
-    p.cells(&["cascode_bypassed".into(), "crosstalk".into(), "not predicted".into(), fmt_num(spec.limits.crosstalk_db), "review R4-3 expects it to survive".into()]);
+    t.add(
+        "fault.cascode_bypassed_gain.ratio",
+        ratio_worst,
+        "",
+        "least gain over the intact prediction with g_INT = gds(MB) + gds(M1)",
+        &[],
+    );
+    p.cells(&[
+        "cascode_bypassed_gain".into(),
+        "gain_model".into(),
+        fmt_sig(ratio_worst, 4),
+        "0.8 .. 1.25".into(),
+        yes(!(0.8..=1.25).contains(&ratio_worst)),
+    ]);
+    p.cells(&[
+        "cascode_bypassed".into(),
+        "crosstalk".into(),
+        "not predicted".into(),
+        fmt_num(spec.limits.crosstalk_db),
+        "review R4-3 expects it to survive".into(),
+    ]);
 
     // MB's unit area cut fourfold with the VB diode: L over four at the same gm/ID
     let (mut nominal, mut cut): (f64, f64) = (0.0, 0.0);
@@ -332,11 +440,38 @@ pub fn fault_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mism
         nominal = nominal.max(super::integrator::spread(spec, ct, mm, fx, it.mb(), it.k_d, gm_id)?.total);
         cut = cut.max(super::integrator::spread(spec, ct, mm, fx, short, it.k_d, gm_id)?.total);
     }
-    t.add("fault.mirror_area_cut.nominal_spread_pct", nominal, "%", "MB against its VB diode and the diode's feed, worst judged corner", &[]);
-    t.add("fault.mirror_area_cut.spread_pct", cut, "%", "the same with MB's and the diode's unit L / 4 at the same gm/ID", &[("nominal", nominal, "%")]);
-    let expect = if cut > spec.limits.gain_spread_pct { yes(true) } else { "no (survives; MB is sized for row 2)".to_string() };
-    p.cells(&["mirror_area_cut".into(), "gain_spread".into(), format!("{} (nominal {})", fmt_sig(cut, 4), fmt_sig(nominal, 4)), fmt_num(spec.limits.gain_spread_pct), expect]);
-    for (f, row) in [("tables_swapped", "check-sizes"), ("trace_entry_dropped", "check-trace"), ("g_shield_removed", "layout rules"), ("guard_ring_removed", "layout rules"), ("overlap_gap", "m1_sat"), ("ss_past_sb", "gain_model"), ("cascode_wrong_bias", "m1_sat")] {
+    t.add(
+        "fault.mirror_area_cut.nominal_spread_pct",
+        nominal,
+        "%",
+        "MB against its VB diode and the diode's feed, worst judged corner",
+        &[],
+    );
+    t.add(
+        "fault.mirror_area_cut.spread_pct",
+        cut,
+        "%",
+        "the same with MB's and the diode's unit L / 4 at the same gm/ID",
+        &[("nominal", nominal, "%")],
+    );
+    let expect =
+        if cut > spec.limits.gain_spread_pct { yes(true) } else { "no (survives; MB is sized for row 2)".to_string() };
+    p.cells(&[
+        "mirror_area_cut".into(),
+        "gain_spread".into(),
+        format!("{} (nominal {})", fmt_sig(cut, 4), fmt_sig(nominal, 4)),
+        fmt_num(spec.limits.gain_spread_pct),
+        expect,
+    ]);
+    for (f, row) in [
+        ("tables_swapped", "check-sizes"),
+        ("trace_entry_dropped", "check-trace"),
+        ("g_shield_removed", "layout rules"),
+        ("guard_ring_removed", "layout rules"),
+        ("overlap_gap", "m1_sat"),
+        ("ss_past_sb", "gain_model"),
+        ("cascode_wrong_bias", "m1_sat"),
+    ] {
         p.cells(&[f.into(), row.into(), "not predicted".into(), "".into(), "its check or testbench".into()]);
     }
     let _ = units;

@@ -3,10 +3,12 @@
 //------------------------------------------------------------------------------
 
 use super::biasgen::Units;
-use super::cells::{Cell, Device, BIASGEN_PORTS, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS};
+use super::cells::{
+    BIASGEN_PORTS, Cell, Device, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS,
+};
 use super::headroom::Headroom;
 use super::integrator::{Drawn, Integrator};
-use super::lookup::{draw, Mos};
+use super::lookup::{Mos, draw};
 use super::sampler::Fvf;
 use super::servo::Servo;
 use super::switches::SWITCH_L_UM;
@@ -27,15 +29,34 @@ pub struct SwitchSizes {
 }
 
 fn mos<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], d: &Drawn, ng_from: &str, l_from: &str) -> Mos<'a> {
-    Mos { name, kind, nets, finger_um: d.finger_um, ng: d.ng, l_um: d.l_um, ng_from: ng_from.to_string(), l_from: l_from.to_string() }
+    Mos {
+        name,
+        kind,
+        nets,
+        finger_um: d.finger_um,
+        ng: d.ng,
+        l_um: d.l_um,
+        ng_from: ng_from.to_string(),
+        l_from: l_from.to_string(),
+    }
 }
 
 fn switch<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], ng: f64, sw: &SwitchSizes, why: &str) -> Mos<'a> {
-    Mos { name, kind, nets, finger_um: sw.narrow_um, ng, l_um: SWITCH_L_UM, ng_from: why.to_string(), l_from: "least L of the tables; switches are drawn short".to_string() }
+    Mos {
+        name,
+        kind,
+        nets,
+        finger_um: sw.narrow_um,
+        ng,
+        l_um: SWITCH_L_UM,
+        ng_from: why.to_string(),
+        l_from: "least L of the tables; switches are drawn short".to_string(),
+    }
 }
 
 fn mim(t: &mut Tracer, devices: &mut Vec<Device>, name: &str, nets: [&str; 2], side: f64, units: f64, pf_key: &str) {
-    let eq = "square cap_cmim unit, a quarter of sampler.chold_pf: Ca s^2 + 4 Cp s = C_unit, on the 5 nm grid".to_string();
+    let eq =
+        "square cap_cmim unit, a quarter of sampler.chold_pf: Ca s^2 + 4 Cp s = C_unit, on the 5 nm grid".to_string();
     let _ = pf_key;
     t.add(&format!("{name}.w"), side, "um", &eq, &[]);
     t.add(&format!("{name}.l"), side, "um", &eq, &[]);
@@ -59,10 +80,36 @@ pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes,
     let mut d = Vec::new();
     let search = "least-area search on rows 2 and 3 (integrator.area_um2)";
     draw(t, &mut d, mos("M1", Kind::N, ["D1", "G", "S1", "VSS"], &it.m1, search, search));
-    draw(t, &mut d, mos("M2", Kind::N, ["D", "VCAS", "D1", "VSS"], m2, "fingers for sizing.gm_id_m2_per_v", "least L with gm/gds >= 20 at every judged corner"));
+    draw(
+        t,
+        &mut d,
+        mos(
+            "M2",
+            Kind::N,
+            ["D", "VCAS", "D1", "VSS"],
+            m2,
+            "fingers for sizing.gm_id_m2_per_v",
+            "least L with gm/gds >= 20 at every judged corner",
+        ),
+    );
     let mb = it.mb();
-    draw(t, &mut d, mos("MB", Kind::P, ["D", "VB", "VDD", "VDD"], &mb, &format!("{} unit fingers: {search}", fmt_num(it.m)), search));
-    let (a, b, r) = ("least: carries the integration current only", "least: carries D's current while SA is open", "least fingers with Ron <= SR.ron_max_kohm / 1.2 at every judged corner");
+    draw(
+        t,
+        &mut d,
+        mos(
+            "MB",
+            Kind::P,
+            ["D", "VB", "VDD", "VDD"],
+            &mb,
+            &format!("{} unit fingers: {search}", fmt_num(it.m)),
+            search,
+        ),
+    );
+    let (a, b, r) = (
+        "least: carries the integration current only",
+        "least: carries D's current while SA is open",
+        "least fingers with Ron <= SR.ron_max_kohm / 1.2 at every judged corner",
+    );
     draw(t, &mut d, switch("SAN", Kind::N, ["INT", "PHA", "D", "VSS"], sw.sa, sw, a));
     draw(t, &mut d, switch("SAP", Kind::P, ["INT", "PHAN", "D", "VDD"], sw.sa, sw, a));
     draw(t, &mut d, switch("SBN", Kind::N, ["VRST", "PHB", "D", "VSS"], sw.sb, sw, b));
@@ -79,27 +126,119 @@ pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget
     draw(t, &mut d, switch("SSN", Kind::N, ["HOLD", "PHS", "INT", "VSS"], sw.ss, sw, ss));
     draw(t, &mut d, switch("SSP", Kind::P, ["HOLD", "PHSN", "INT", "VDD"], sw.ss, sw, ss));
     mim(t, &mut d, "Chold", ["HOLD", "VSS"], mims.side_um, mims.chold_units, "sampler.chold_pf");
-    draw(t, &mut d, mos("MF", Kind::P, ["X", "HOLD", "OUT", "OUT"], &fvf.mf, "I / (ID/W at sampler.gm_id_follower_per_v), whole fingers", "spec sampler.follower_l_um"));
-    draw(t, &mut d, mos("MS", Kind::P, ["OUT", "X", "VDD", "VDD"], &fvf.ms, "I / (ID/W at sampler.gm_id_shunt_per_v), whole fingers", "spec sampler.shunt_l_um"));
-    draw(t, &mut d, switch("MG", Kind::N, ["X", "EN", "Y", "VSS"], sw.mg, sw, "least: in series with the sink, it drops I(FVF) Ron of a few mV"));
-    draw(t, &mut d, mos("MK", Kind::N, ["Y", "VBF", "VSS", "VSS"], &fvf.sink, "fingers of the biasgen's VBF diode, one per I_u of the FVF's current (fvf.i_ua)", "FVF search of the least current: the VBF mirror's L"));
-    draw(t, &mut d, switch("SM", Kind::P, ["COL", "SELN", "OUT", "VDD"], sw.sm, sw, "least fingers with Ron C_L <= tau_max / 10 at every judged corner"));
+    draw(
+        t,
+        &mut d,
+        mos(
+            "MF",
+            Kind::P,
+            ["X", "HOLD", "OUT", "OUT"],
+            &fvf.mf,
+            "I / (ID/W at sampler.gm_id_follower_per_v), whole fingers",
+            "spec sampler.follower_l_um",
+        ),
+    );
+    draw(
+        t,
+        &mut d,
+        mos(
+            "MS",
+            Kind::P,
+            ["OUT", "X", "VDD", "VDD"],
+            &fvf.ms,
+            "I / (ID/W at sampler.gm_id_shunt_per_v), whole fingers",
+            "spec sampler.shunt_l_um",
+        ),
+    );
+    draw(
+        t,
+        &mut d,
+        switch(
+            "MG",
+            Kind::N,
+            ["X", "EN", "Y", "VSS"],
+            sw.mg,
+            sw,
+            "least: in series with the sink, it drops I(FVF) Ron of a few mV",
+        ),
+    );
+    draw(
+        t,
+        &mut d,
+        mos(
+            "MK",
+            Kind::N,
+            ["Y", "VBF", "VSS", "VSS"],
+            &fvf.sink,
+            "fingers of the biasgen's VBF diode, one per I_u of the FVF's current (fvf.i_ua)",
+            "FVF search of the least current: the VBF mirror's L",
+        ),
+    );
+    draw(
+        t,
+        &mut d,
+        switch(
+            "SM",
+            Kind::P,
+            ["COL", "SELN", "OUT", "VDD"],
+            sw.sm,
+            sw,
+            "least fingers with Ron C_L <= tau_max / 10 at every judged corner",
+        ),
+    );
     cell("sampler", &SAMPLER_PORTS, d)
 }
 
 /// Back-to-back PMOS pairs from `from` to `to`, the gates at each pair's middle.
 /// The chain carries no DC current, so every node sits at `from`'s DC level, and
 /// one well on `from` holds the whole chain at VSB = 0 with no junction bias.
-fn pseudo_chain(t: &mut Tracer, d: &mut Vec<Device>, prefix: &str, from: &str, to: &str, pairs: f64, unit: &Drawn, why: &str) {
+fn pseudo_chain(
+    t: &mut Tracer,
+    d: &mut Vec<Device>,
+    prefix: &str,
+    from: &str,
+    to: &str,
+    pairs: f64,
+    unit: &Drawn,
+    why: &str,
+) {
     let n = pairs as usize;
-    let nodes: Vec<String> = (0..=n).map(|i| if i == 0 { from.to_string() } else if i == n { to.to_string() } else { format!("{prefix}N{i}") }).collect();
+    let nodes: Vec<String> = (0..=n)
+        .map(|i| {
+            if i == 0 {
+                from.to_string()
+            } else if i == n {
+                to.to_string()
+            } else {
+                format!("{prefix}N{i}")
+            }
+        })
+        .collect();
     for i in 1..=n {
         let mid = format!("{prefix}M{i}");
         let (a, b) = (format!("{prefix}A{i}"), format!("{prefix}B{i}"));
         let l_from = "the tables' longest L, for the least off current";
-        let ma = Mos { name: &a, kind: Kind::P, nets: [&nodes[i - 1], &mid, &mid, from], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
+        let ma = Mos {
+            name: &a,
+            kind: Kind::P,
+            nets: [&nodes[i - 1], &mid, &mid, from],
+            finger_um: unit.finger_um,
+            ng: 1.0,
+            l_um: unit.l_um,
+            ng_from: why.to_string(),
+            l_from: l_from.to_string(),
+        };
         draw(t, d, ma);
-        let mb = Mos { name: &b, kind: Kind::P, nets: [&nodes[i], &mid, &mid, from], finger_um: unit.finger_um, ng: 1.0, l_um: unit.l_um, ng_from: why.to_string(), l_from: l_from.to_string() };
+        let mb = Mos {
+            name: &b,
+            kind: Kind::P,
+            nets: [&nodes[i], &mid, &mid, from],
+            finger_um: unit.finger_um,
+            ng: 1.0,
+            l_um: unit.l_um,
+            ng_from: why.to_string(),
+            l_from: l_from.to_string(),
+        };
         draw(t, d, mb);
     }
 }
@@ -107,12 +246,25 @@ fn pseudo_chain(t: &mut Tracer, d: &mut Vec<Device>, prefix: &str, from: &str, t
 pub fn servo(t: &mut Tracer, sv: &Servo) -> Cell {
     let mut d = Vec::new();
     let why = "least-area servo search (residual and f_low with 20% margin)";
-    draw(t, &mut d, mos("MT", Kind::P, ["T", "VBP", "VDD", "VDD"], &sv.tail, "one biasgen PMOS unit", "the biasgen unit's L"));
+    draw(
+        t,
+        &mut d,
+        mos("MT", Kind::P, ["T", "VBP", "VDD", "VDD"], &sv.tail, "one biasgen PMOS unit", "the biasgen unit's L"),
+    );
     draw(t, &mut d, mos("MP1", Kind::P, ["A", "HOLD", "T", "T"], &sv.input, why, why));
     draw(t, &mut d, mos("MP2", Kind::P, ["SO", "VRST", "T", "T"], &sv.input, why, why));
     draw(t, &mut d, mos("MN1", Kind::N, ["A", "A", "VSS", "VSS"], &sv.load, why, why));
     draw(t, &mut d, mos("MN2", Kind::N, ["SO", "A", "VSS", "VSS"], &sv.load, why, why));
-    pseudo_chain(t, &mut d, "R", "SO", "G", sv.pairs, &sv.pseudo, "least drawn area of the servo trade with f_low <= 0.8 limits.band_low_hz at every judged corner");
+    pseudo_chain(
+        t,
+        &mut d,
+        "R",
+        "SO",
+        "G",
+        sv.pairs,
+        &sv.pseudo,
+        "least drawn area of the servo trade with f_low <= 0.8 limits.band_low_hz at every judged corner",
+    );
     cell("servo", &SERVO_PORTS, d)
 }
 
@@ -124,7 +276,14 @@ pub fn pixel() -> Cell {
 /// The pixel's subcircuit instances: (instance, cell, nets in the cell's port order).
 pub fn pixel_instances() -> Vec<(&'static str, &'static str, Vec<&'static str>)> {
     vec![
-        ("XI", "integrator", vec!["G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "VDD", "VSS"]),
+        (
+            "XI",
+            "integrator",
+            vec![
+                "G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "VDD",
+                "VSS",
+            ],
+        ),
         ("XS", "sampler", vec!["INT", "HOLD", "OUT", "COL", "PHS", "PHSN", "EN", "SELN", "VBF", "VDD", "VSS"]),
         ("XV", "servo", vec!["G", "HOLD", "VRST", "SO", "VBP", "VDD", "VSS"]),
     ]
@@ -132,29 +291,57 @@ pub fn pixel_instances() -> Vec<(&'static str, &'static str, Vec<&'static str>)>
 
 /// The line's bias generator from the chip's reference current into VBN: the VB
 /// diode array and its feed, the servo tails' VBP, the VCAS stack, the FVF sinks'
-/// VBF, the V_rst replica and the line's precharge.
+/// VBF, the V_rst replica and buffer, and the line's precharge.
 #[allow(clippy::too_many_arguments)]
-pub fn biasgen(t: &mut Tracer, spec: &crate::spec::Spec, u: &Units, it: &Integrator, vcas: &super::biasgen::Vcas, head: &Headroom, buf: &super::vrst::Buffer, sw: &SwitchSizes) -> Cell {
-    let mut d = Vec::new();
-    let unit = "the biasgen unit's L";
+pub fn biasgen(
+    t: &mut Tracer,
+    spec: &crate::spec::Spec,
+    u: &Units,
+    it: &Integrator,
+    vcas: &super::biasgen::Vcas,
+    head: &Headroom,
+    buf: &super::vrst::Buffer,
+    sw: &SwitchSizes,
+) -> Cell {
     let n = |ng: f64, base: &Drawn| Drawn { ng: ng * base.ng, ..*base };
-    let i_mb = spec.sizing.i_m1_ua;
-    draw(t, &mut d, mos("MNREF", Kind::N, ["VBN", "VBN", "VSS", "VSS"], &n(u.n_ref, &u.nmos), "round(bias.i_ref_ua / I_u) units", unit));
-    let feed = (it.k_d * i_mb / u.i_ua).round();
-    draw(t, &mut d, mos("MNB", Kind::N, ["VB", "VBN", "VSS", "VSS"], &n(feed, &u.nmos), "k_d I(MB) / I_u units: the VB diode's feed", unit));
-    draw(t, &mut d, mos("MBD", Kind::P, ["VB", "VB", "VDD", "VDD"], &it.diode(), &format!("k_d = {} copies of MB's {} unit fingers", fmt_num(it.k_d), fmt_num(it.m)), "MB's L"));
-    draw(t, &mut d, mos("MNP", Kind::N, ["VBP", "VBN", "VSS", "VSS"], &u.nmos, "one unit into the PMOS diode", unit));
-    draw(t, &mut d, mos("MPB", Kind::P, ["VBP", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit: the servo tails' reference", unit));
-    draw(t, &mut d, mos("MPC", Kind::P, ["VCAS", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit: I_u into the VCAS stack", unit));
-    draw(t, &mut d, mos("M2R", Kind::N, ["VCAS", "VCAS", "N1", "VSS"], &vcas.m2r, "VCAS stack whose V(D1) strays least from sizing.m1_vds_v over the judged corners", "M2's L"));
-    draw(t, &mut d, mos("MD", Kind::N, ["N1", "N1", "VSS", "VSS"], &vcas.md, "VCAS stack whose V(D1) strays least from sizing.m1_vds_v over the judged corners", "the same search"));
-    draw(t, &mut d, mos("MRV", Kind::P, ["VRR", "VRR", "VDD", "VDD"], &head.diode, "one finger", "V_rst diode: L and current with the greatest least headroom margin"));
-    draw(t, &mut d, mos("MPF", Kind::P, ["VBF", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit into the VBF diode", unit));
-    draw(t, &mut d, mos("MNF", Kind::N, ["VBF", "VBF", "VSS", "VSS"], &u.fvf_nmos, "one finger at I_u: the FVF sinks' and the V_rst replica's reference", "the FVF sink's L"));
-    draw(t, &mut d, mos("MNR", Kind::N, ["VRI", "VBF", "VSS", "VSS"], &n(head.n_rep, &u.fvf_nmos), "replica fingers with the greatest least headroom margin", "the VBF diode's L"));
-    draw(t, &mut d, mos("MPR", Kind::P, ["VBR", "VBP", "VDD", "VDD"], &u.pmos, "one PMOS unit into the V_rst buffer's diode", unit));
-    draw(t, &mut d, mos("MNRB", Kind::N, ["VBR", "VBR", "VSS", "VSS"], &u.vrst_nmos, "one finger at I_u: the V_rst buffer sink's reference", "the V_rst buffer sink's L"));
+    let feed = (it.k_d * spec.sizing.i_m1_ua / u.i_ua).round();
+    let unit = "the biasgen unit's L".to_string();
+    let stack = "VCAS stack whose V(D1) strays least from sizing.m1_vds_v over the judged corners".to_string();
+    let diode = format!("k_d = {} copies of MB's {} unit fingers", fmt_num(it.k_d), fmt_num(it.m));
+    let vrst_l = "V_rst diode: L and current with the greatest least headroom margin".to_string();
+
+    // name, type, nets, size, fingers from, L from
+    #[rustfmt::skip]
+    let rows: Vec<(&str, Kind, [&str; 4], Drawn, String, String)> = vec![
+        ("MNREF", Kind::N, ["VBN", "VBN", "VSS", "VSS"], n(u.n_ref, &u.nmos),
+            "round(bias.i_ref_ua / I_u) units".into(), unit.clone()),
+        ("MNB", Kind::N, ["VB", "VBN", "VSS", "VSS"], n(feed, &u.nmos),
+            "k_d I(MB) / I_u units: the VB diode's feed".into(), unit.clone()),
+        ("MBD", Kind::P, ["VB", "VB", "VDD", "VDD"], it.diode(), diode, "MB's L".into()),
+        ("MNP", Kind::N, ["VBP", "VBN", "VSS", "VSS"], u.nmos, "one unit into the PMOS diode".into(), unit.clone()),
+        ("MPB", Kind::P, ["VBP", "VBP", "VDD", "VDD"], u.pmos,
+            "one PMOS unit: the servo tails' reference".into(), unit.clone()),
+        ("MPC", Kind::P, ["VCAS", "VBP", "VDD", "VDD"], u.pmos,
+            "one PMOS unit: I_u into the VCAS stack".into(), unit.clone()),
+        ("M2R", Kind::N, ["VCAS", "VCAS", "N1", "VSS"], vcas.m2r, stack.clone(), "M2's L".into()),
+        ("MD", Kind::N, ["N1", "N1", "VSS", "VSS"], vcas.md, stack, "the same search".into()),
+        ("MRV", Kind::P, ["VRR", "VRR", "VDD", "VDD"], head.diode, "one finger".into(), vrst_l),
+        ("MPF", Kind::P, ["VBF", "VBP", "VDD", "VDD"], u.pmos, "one PMOS unit into the VBF diode".into(), unit.clone()),
+        ("MNF", Kind::N, ["VBF", "VBF", "VSS", "VSS"], u.fvf_nmos,
+            "one finger at I_u: the FVF sinks' and the V_rst replica's reference".into(), "the FVF sink's L".into()),
+        ("MNR", Kind::N, ["VRI", "VBF", "VSS", "VSS"], n(head.n_rep, &u.fvf_nmos),
+            "replica fingers with the greatest least headroom margin".into(), "the VBF diode's L".into()),
+        ("MPR", Kind::P, ["VBR", "VBP", "VDD", "VDD"], u.pmos,
+            "one PMOS unit into the V_rst buffer's diode".into(), unit),
+        ("MNRB", Kind::N, ["VBR", "VBR", "VSS", "VSS"], u.vrst_nmos,
+            "one finger at I_u: the V_rst buffer sink's reference".into(), "the V_rst buffer sink's L".into()),
+    ];
+    let mut d = Vec::new();
+    for (name, kind, nets, size, ng_from, l_from) in &rows {
+        draw(t, &mut d, mos(name, *kind, *nets, size, ng_from, l_from));
+    }
     super::vrst::draw(t, &mut d, buf);
-    draw(t, &mut d, switch("MPRE", Kind::N, ["COL", "PHP", "VSS", "VSS"], sw.precharge, sw, "least fingers whose Ron C_L leaves B's residue under 1.1 x limits.crosstalk_db in t_precharge"));
+    let pre = "least fingers whose Ron C_L leaves B's residue under 1.1 x limits.crosstalk_db in t_precharge";
+    draw(t, &mut d, switch("MPRE", Kind::N, ["COL", "PHP", "VSS", "VSS"], sw.precharge, sw, pre));
     cell("biasgen", &BIASGEN_PORTS, d)
 }

@@ -76,17 +76,18 @@ pub struct Sizes {
 
 //---- kit models and ports ----------------------------------------------------
 
+#[rustfmt::skip]
 pub const MODEL_NMOS: &str      = "sg13_lv_nmos";
+#[rustfmt::skip]
 pub const MODEL_PMOS: &str      = "sg13_lv_pmos";
+#[rustfmt::skip]
 pub const MODEL_CMIM: &str      = "cap_cmim";
 pub const KIT_MODELS: [&str; 3] = [MODEL_NMOS, MODEL_PMOS, MODEL_CMIM];
 
 /// Subcircuit order. S1 is M1's own source pin, joined to VSS by the level above,
 /// so that a testbench can measure I(M1); D1 is the M1-M2 net.
-pub const INTEGRATOR_PORTS: [&str; 16] = [
-    "G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR",
-    "PHRN", "VDD", "VSS",
-];
+pub const INTEGRATOR_PORTS: [&str; 16] =
+    ["G", "D1", "S1", "D", "INT", "VRST", "VCAS", "VB", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "VDD", "VSS"];
 
 /// Sampler: SS from INT to HOLD, the FVF from HOLD to OUT, SM from OUT to COL.
 pub const SAMPLER_PORTS: [&str; 11] = ["INT", "HOLD", "OUT", "COL", "PHS", "PHSN", "EN", "SELN", "VBF", "VDD", "VSS"];
@@ -96,8 +97,8 @@ pub const SERVO_PORTS: [&str; 7] = ["G", "HOLD", "VRST", "SO", "VBP", "VDD", "VS
 
 /// Pixel top. Internal nets that a testbench measures are ports as well.
 pub const PIXEL_PORTS: [&str; 25] = [
-    "G", "S1", "D1", "D", "INT", "HOLD", "OUT", "COL", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN",
-    "PHS", "PHSN", "EN", "SELN", "VRST", "VCAS", "VBF", "VBP", "VB", "VDD", "VSS",
+    "G", "S1", "D1", "D", "INT", "HOLD", "OUT", "COL", "PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", "PHSN",
+    "EN", "SELN", "VRST", "VCAS", "VBF", "VBP", "VB", "VDD", "VSS",
 ];
 
 /// Biasgen: the chip's reference current into VBN, the line's biases out.
@@ -144,8 +145,7 @@ impl MimCoefficients {
     }
 }
 
-pub const MIM_TECH_FILE: &str =
-    "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
+pub const MIM_TECH_FILE: &str = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
 pub const MIM_CORNER_FILE: &str = "libs.tech/ngspice/models/cornerCAP.lib";
 
 pub fn mim_coefficients(tech_json: &str, corner_lib: &str) -> Result<MimCoefficients, String> {
@@ -179,7 +179,8 @@ pub fn lib_params(text: &str, section: &str) -> Result<(f64, f64), String> {
             Some(".endl") if inside => break,
             Some(".param") if inside => {
                 let rest = line.trim_start()[".param".len()..].trim();
-                let (name, value) = rest.split_once('=').ok_or_else(|| format!("{MIM_CORNER_FILE}: {section}: no '=' in: {line}"))?;
+                let (name, value) =
+                    rest.split_once('=').ok_or_else(|| format!("{MIM_CORNER_FILE}: {section}: no '=' in: {line}"))?;
                 let v = product(value.trim()).map_err(|e| format!("{MIM_CORNER_FILE}: {section}: {e}"))?;
                 match name.trim() {
                     "cap_carea" => area = Some(v),
@@ -210,13 +211,13 @@ fn json_eng_value(text: &str, key: &str) -> Result<f64, String> {
                 return Err(format!("{MIM_TECH_FILE}: key {key} appears twice"));
             }
             let rest = &line[pos + pat.len()..];
-            let rest = rest.trim_start().strip_prefix(':').ok_or_else(|| {
-                format!("{MIM_TECH_FILE}: key {key}: no ':' after the key")
-            })?;
+            let rest = rest
+                .trim_start()
+                .strip_prefix(':')
+                .ok_or_else(|| format!("{MIM_TECH_FILE}: key {key}: no ':' after the key"))?;
             let v = rest.trim().trim_end_matches(',').trim().trim_matches('"');
             found = Some(parse_eng(v).map_err(|e| format!("{MIM_TECH_FILE}: key {key}: {e}"))?);
         }
     }
     found.ok_or_else(|| format!("{MIM_TECH_FILE}: key {key} not found"))
 }
-

@@ -3,10 +3,10 @@
 //------------------------------------------------------------------------------
 
 use super::integrator::Drawn;
-use super::lookup::{at_vgs, clamp, fingers, j_at_gm_id, op, vdsat, with_margin, Op};
+use super::lookup::{Op, at_vgs, clamp, fingers, j_at_gm_id, op, vdsat, with_margin};
 use super::sampler::{fvf_response, size_fvf, tau_target_ns};
 use super::switches::SWITCH_L_UM;
-use super::tables::{CornerTables, Finger, Kind, Mismatch, SizingTables, JUDGED_CORNERS};
+use super::tables::{CornerTables, Finger, JUDGED_CORNERS, Kind, Mismatch, SizingTables};
 use super::trace::{Printed, Tracer};
 use crate::char::gmid::{self, L_UM};
 use crate::num::{fmt_num, fmt_sig};
@@ -43,7 +43,9 @@ pub const GAIN_MIN: f64 = 0.95;
 /// The isolbox outline beyond the follower's Activ on each side: nBuLay
 /// encloses the isolated p-well's Activ by 1.24 um (nmosi.b), and the PCell
 /// draws nBuLay 0.4 um inside the outer edge of its 1.05 um NWell ring.
+#[rustfmt::skip]
 pub const NBL_ENCLOSURE_UM: f64 = 1.24;
+#[rustfmt::skip]
 pub const NBL_INSET_UM: f64     = 0.4;
 
 //---- devices and figures -----------------------------------------------------
@@ -115,7 +117,11 @@ pub struct Study {
 
 impl Study {
     pub fn at(&self, case: Case, corner: &str) -> Result<&Figures, String> {
-        self.figures.iter().find(|(c, f)| *c == case && f.corner == corner).map(|(_, f)| f).ok_or_else(|| format!("no {} figures at {corner}", case.label()))
+        self.figures
+            .iter()
+            .find(|(c, f)| *c == case && f.corner == corner)
+            .map(|(_, f)| f)
+            .ok_or_else(|| format!("no {} figures at {corner}", case.label()))
     }
 }
 
@@ -131,7 +137,14 @@ pub fn dc_gain(gm_f: f64, gds_f: f64, eta: f64, gm_s: f64, gds_s: f64, g_k: f64)
 
 /// The current of `fingers` fingers mirrored from one diode finger at I_u, at
 /// their own VDS (the sampler's sink current, for either type).
-fn mirror_current(ct: &CornerTables, kind: Kind, unit: &Drawn, i_u: f64, fingers: f64, vds: f64) -> Result<f64, String> {
+fn mirror_current(
+    ct: &CornerTables,
+    kind: Kind,
+    unit: &Drawn,
+    i_u: f64,
+    fingers: f64,
+    vds: f64,
+) -> Result<f64, String> {
     let mut vds_d = 0.3;
     let mut vgs = 0.0;
     for _ in 0..4 {
@@ -167,7 +180,8 @@ fn body_slope(ct: &CornerTables, d: &Drawn, i_ua: f64, vds: f64, vsb: f64) -> Re
 fn settles(spec: &Spec, window_ns: f64, tau_least_ns: f64, slew_least_ns: f64) -> bool {
     let (_, _, row4) = tau_target_ns(spec, window_ns);
     let budget = with_margin(spec.limits.settle_ns) - spec.timing.t_precharge_ns - spec.timing.t_nov_ns;
-    slew_least_ns + 1000f64.ln() * tau_least_ns <= 0.9 * budget && tau_least_ns <= 0.9 * row4 * (1.0 - slew_least_ns / window_ns)
+    slew_least_ns + 1000f64.ln() * tau_least_ns <= 0.9 * budget
+        && tau_least_ns <= 0.9 * row4 * (1.0 - slew_least_ns / window_ns)
 }
 
 //---- NMOS rival at a corner --------------------------------------------------
@@ -212,24 +226,51 @@ fn out_at(ct: &CornerTables, d: &Devices, i_ua: f64, case: Case, hold: f64) -> R
 
 /// Slowest root and overshoot into C_L at the mid-range OUT. With the bulk at
 /// VSS the follower's gmb adds to its gm at OUT.
-fn rival_response(spec: &Spec, ct: &CornerTables, d: &Devices, b: &Bias, case: Case, out: f64) -> Result<(f64, f64), String> {
+fn rival_response(
+    spec: &Spec,
+    ct: &CornerTables,
+    d: &Devices,
+    b: &Bias,
+    case: Case,
+    out: f64,
+) -> Result<(f64, f64), String> {
     let vsb = vsb_of(case, out);
     let of = op(ct, Kind::N, d.mf.finger, d.mf.l_um, 0.3, vsb, b.i_ua, d.mf.w())?;
     let eta = if case == Case::NmosVss { body_slope(ct, &d.mf, b.i_ua, 0.3, vsb)? } else { 0.0 };
     let mg_w = ct.table(Kind::P, Finger::Narrow).w_um;
-    let c_x = (b.os.row.cgg_per_w_f_per_m * d.ms.w() + of.row.cdd_per_w_f_per_m * d.mf.w() + b.og.row.cdd_per_w_f_per_m * mg_w) * 1e-6;
+    let c_x = (b.os.row.cgg_per_w_f_per_m * d.ms.w()
+        + of.row.cdd_per_w_f_per_m * d.mf.w()
+        + b.og.row.cdd_per_w_f_per_m * mg_w)
+        * 1e-6;
     let c_l = spec.readout.line_load_pf * 1e-12;
-    Ok(fvf_response(of.gm_us() * (1.0 + eta) * 1e-6, of.gds_us() * 1e-6, b.os.gm_us() * 1e-6, b.os.gds_us() * 1e-6, b.g_k * 1e-6, c_l, c_x))
+    Ok(fvf_response(
+        of.gm_us() * (1.0 + eta) * 1e-6,
+        of.gds_us() * 1e-6,
+        b.os.gm_us() * 1e-6,
+        b.os.gds_us() * 1e-6,
+        b.g_k * 1e-6,
+        c_l,
+        c_x,
+    ))
 }
 
 /// The rival at one corner. The range mirrors the PMOS FVF's: Ms keeps 2 kT/q
 /// of VDS at lo, Mf stays kT/q past saturation below hi. The line is precharged to VDD,
 /// so the step falls from VDD to OUT at HOLD = VDD - sizing.mb_vds_v.
-fn rival_corner(spec: &Spec, ct: &CornerTables, d: &Devices, i_u: f64, least: f64, case: Case, window_ns: f64) -> Result<Figures, String> {
+fn rival_corner(
+    spec: &Spec,
+    ct: &CornerTables,
+    d: &Devices,
+    i_u: f64,
+    least: f64,
+    case: Case,
+    window_ns: f64,
+) -> Result<Figures, String> {
     let vdd = spec.supply.vdd_v;
     let ut = ct.ut();
     let b = bias(spec, ct, d, i_u, 1.0)?;
-    let follower = |out: f64, vds: f64| op(ct, Kind::N, d.mf.finger, d.mf.l_um, vds, vsb_of(case, out), b.i_ua, d.mf.w());
+    let follower =
+        |out: f64, vds: f64| op(ct, Kind::N, d.mf.finger, d.mf.l_um, vds, vsb_of(case, out), b.i_ua, d.mf.w());
 
     // range edges
     let out_lo = 2.0 * ut;
@@ -276,7 +317,15 @@ fn rival_corner(spec: &Spec, ct: &CornerTables, d: &Devices, i_u: f64, least: f6
 //---- PMOS FVF's gain ---------------------------------------------------------
 
 /// The sized PMOS FVF's gain at mid-range: no body term, as Mf's well is OUT.
-fn pmos_gain(spec: &Spec, ct: &CornerTables, d: &Devices, i_ua: f64, mid: f64, vsg_f: f64, vx: f64) -> Result<f64, String> {
+fn pmos_gain(
+    spec: &Spec,
+    ct: &CornerTables,
+    d: &Devices,
+    i_ua: f64,
+    mid: f64,
+    vsg_f: f64,
+    vx: f64,
+) -> Result<f64, String> {
     let vsd = mid + vsg_f - vx;
     let of = op(ct, Kind::P, d.mf.finger, d.mf.l_um, vsd, 0.0, i_ua, d.mf.w())?;
     let os = op(ct, Kind::P, d.ms.finger, d.ms.l_um, 0.3, 0.0, i_ua, d.ms.w())?;
@@ -297,9 +346,13 @@ pub fn size_rival(spec: &Spec, tables: &SizingTables, i_unit_ua: f64, window_ns:
     let least = 1.0 - spec.bias.i_ref_tol_pct / 100.0;
     let ct = tables.sizing();
     let narrow = |k: Kind| ct.table(k, Finger::Narrow);
-    let outside = |key: &'static str, v: f64| move |e: String| format!("spec key {key} = {} is outside the NMOS table: {e}", fmt_num(v));
-    let j_f = j_at_gm_id(narrow(Kind::N), s.follower_l_um, 0.3, s.gm_id_follower_per_v).map_err(outside("sampler.gm_id_follower_per_v", s.gm_id_follower_per_v))?;
-    let j_s = j_at_gm_id(narrow(Kind::N), s.shunt_l_um, 0.3, s.gm_id_shunt_per_v).map_err(outside("sampler.gm_id_shunt_per_v", s.gm_id_shunt_per_v))?;
+    let outside = |key: &'static str, v: f64| {
+        move |e: String| format!("spec key {key} = {} is outside the NMOS table: {e}", fmt_num(v))
+    };
+    let j_f = j_at_gm_id(narrow(Kind::N), s.follower_l_um, 0.3, s.gm_id_follower_per_v)
+        .map_err(outside("sampler.gm_id_follower_per_v", s.gm_id_follower_per_v))?;
+    let j_s = j_at_gm_id(narrow(Kind::N), s.shunt_l_um, 0.3, s.gm_id_shunt_per_v)
+        .map_err(outside("sampler.gm_id_shunt_per_v", s.gm_id_shunt_per_v))?;
     let (nw, pw) = (narrow(Kind::N).w_um, narrow(Kind::P).w_um);
     let gate = Drawn { finger: Finger::Narrow, finger_um: pw, ng: 1.0, l_um: SWITCH_L_UM };
     let mut best: Option<(f64, Rival)> = None;
@@ -312,9 +365,15 @@ pub fn size_rival(spec: &Spec, tables: &SizingTables, i_unit_ua: f64, window_ns:
                 source: Drawn { finger: Finger::Narrow, finger_um: pw, ng: f64::from(n), l_um: l },
                 gate,
             };
-            let all = [Case::NmosVss, Case::NmosOut].iter().flat_map(|&case| tables.corners.iter().map(move |ct| (case, ct)));
+            let all =
+                [Case::NmosVss, Case::NmosOut].iter().flat_map(|&case| tables.corners.iter().map(move |ct| (case, ct)));
             // a candidate whose look-up leaves the tables is not a candidate
-            let Ok(figures) = all.map(|(case, ct)| rival_corner(spec, ct, &d, i_unit_ua, least, case, window_ns).map(|f| (case, f))).collect::<Result<Vec<_>, _>>() else { continue };
+            let Ok(figures) = all
+                .map(|(case, ct)| rival_corner(spec, ct, &d, i_unit_ua, least, case, window_ns).map(|f| (case, f)))
+                .collect::<Result<Vec<_>, _>>()
+            else {
+                continue;
+            };
             if figures.iter().filter(|(_, f)| JUDGED_CORNERS.contains(&f.corner.as_str())).all(|(_, f)| f.settles) {
                 let area = d.mf.footprint() + d.ms.footprint() + d.source.footprint();
                 if best.as_ref().map(|(a, _)| area < *a).unwrap_or(true) {
@@ -324,7 +383,8 @@ pub fn size_rival(spec: &Spec, tables: &SizingTables, i_unit_ua: f64, window_ns:
             }
         }
     }
-    best.map(|(_, r)| r).ok_or_else(|| format!("row 5 (settling): no NMOS FVF current up to 40 units of {} uA settles within limits.settle_ns = {} ns with 20% margin", fmt_sig(i_unit_ua, 4), fmt_num(spec.limits.settle_ns)))
+    best.map(|(_, r)| r).ok_or_else(|| format!("row 5 (settling): no NMOS FVF current up to 40 units of {} uA settles \
+        within limits.settle_ns = {} ns with 20% margin", fmt_sig(i_unit_ua, 4), fmt_num(spec.limits.settle_ns)))
 }
 
 /// Both followers from the spec, the tables and the Pelgrom fit.
@@ -333,7 +393,12 @@ pub fn study(spec: &Spec, tables: &SizingTables, mm: &Mismatch) -> Result<Study,
     let units = super::biasgen::units(spec, tables, mm)?;
     // the range is held to the window by the pixel's sizer, not here
     let fvf = size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns, &|_| true)?;
-    let gate = Drawn { finger: Finger::Narrow, finger_um: tables.sizing().table(Kind::N, Finger::Narrow).w_um, ng: 1.0, l_um: SWITCH_L_UM };
+    let gate = Drawn {
+        finger: Finger::Narrow,
+        finger_um: tables.sizing().table(Kind::N, Finger::Narrow).w_um,
+        ng: 1.0,
+        l_um: SWITCH_L_UM,
+    };
     let pmos = Devices { mf: fvf.mf, ms: fvf.ms, source: fvf.sink, gate };
     let mut figures = Vec::new();
     for c in &fvf.corners {
@@ -362,7 +427,14 @@ pub fn study(spec: &Spec, tables: &SizingTables, mm: &Mismatch) -> Result<Study,
     }
     let rival = size_rival(spec, tables, units.i_ua, timing.t_window_ns)?;
     figures.extend(rival.figures);
-    Ok(Study { i_unit_ua: units.i_ua, pmos, pmos_i_ua: fvf.i_ua, rival: rival.devices, rival_i_ua: rival.i_ua, figures })
+    Ok(Study {
+        i_unit_ua: units.i_ua,
+        pmos,
+        pmos_i_ua: fvf.i_ua,
+        rival: rival.devices,
+        rival_i_ua: rival.i_ua,
+        figures,
+    })
 }
 
 //---- isolbox -----------------------------------------------------------------
@@ -380,7 +452,9 @@ pub fn isolbox_outline(d: &Devices) -> (f64, f64) {
 pub const DECKS: [&str; 2] = ["pmos_fvf.sp", "nmos_fvf.sp"];
 
 /// Where the small step starts, and its size on HOLD.
+#[rustfmt::skip]
 pub const T_STEP_NS: f64 = 100.0;
+#[rustfmt::skip]
 pub const STEP_V: f64    = 5e-3;
 
 fn mos(name: &str, model: &str, nets: [&str; 4], d: &Drawn) -> String {
@@ -404,7 +478,10 @@ pub fn decks(st: &Study, spec: &Spec, command: &str) -> Vec<(String, String)> {
     let generated = format!("* Generated by `{command}` from the sizer's FVFs; do not edit.\n");
     let (p, n) = (&st.pmos, &st.rival);
 
-    let mut pm = format!("* PMOS FVF into the line, DC transfer and small step\n{}{generated}.include corner.inc\n", banner(DECKS[0], "sized PMOS FVF at one corner"));
+    let mut pm = format!(
+        "* PMOS FVF into the line, DC transfer and small step\n{}{generated}.include corner.inc\n",
+        banner(DECKS[0], "sized PMOS FVF at one corner")
+    );
     pm += "\n* FVF, gated sink and the VBF diode\n";
     for line in [
         mos("MF", "sg13_lv_pmos", ["x", "hold", "out", "out"], &p.mf),
@@ -417,12 +494,23 @@ pub fn decks(st: &Study, spec: &Spec, command: &str) -> Vec<(String, String)> {
     }
     pm += &format!("iu vdd vbf dc {i_u}u\ncl out 0 {c_l}p\n");
     pm += &format!("\n* supplies and HOLD\nvdd vdd 0 dc {vdd}\nven en 0 dc {vdd}\n");
-    pm += &format!("vhold hold 0 dc {{hold_mid}} pulse({{hold_mid}} {{hold_mid + {}}} {}n 1n 1n 1 2)\n", fmt_num(STEP_V), fmt_num(T_STEP_NS));
-    pm += &format!("\n{CONTROL_HEAD}dc vhold 0 {vdd} 2m\nwrdata dc.txt v(out)\n{tran}wrdata tran.txt v(out)\n.endc\n.end\n");
+    pm += &format!(
+        "vhold hold 0 dc {{hold_mid}} pulse({{hold_mid}} {{hold_mid + {}}} {}n 1n 1n 1 2)\n",
+        fmt_num(STEP_V),
+        fmt_num(T_STEP_NS)
+    );
+    pm += &format!(
+        "\n{CONTROL_HEAD}dc vhold 0 {vdd} 2m\nwrdata dc.txt v(out)\n{tran}wrdata tran.txt v(out)\n.endc\n.end\n"
+    );
 
-    let mut nm = format!("* NMOS FVF into the line, bulk at VSS and at OUT\n{}{generated}.include corner.inc\n", banner(DECKS[1], "sized NMOS FVF rival at one corner"));
+    let mut nm = format!(
+        "* NMOS FVF into the line, bulk at VSS and at OUT\n{}{generated}.include corner.inc\n",
+        banner(DECKS[1], "sized NMOS FVF rival at one corner")
+    );
     let (l, w) = isolbox_outline(n);
-    for (label, s, level, tied) in [("bulk at VSS", "v", "hold_vss", false), ("bulk tied to OUT in an isolbox", "t", "hold_out", true)] {
+    for (label, s, level, tied) in
+        [("bulk at VSS", "v", "hold_vss", false), ("bulk tied to OUT in an isolbox", "t", "hold_out", true)]
+    {
         nm += &format!("\n* follower {label}\n");
         let (x, o, y, h) = (format!("x{s}"), format!("o{s}"), format!("y{s}"), format!("h{s}"));
         let bulk = if tied { o.as_str() } else { "0" };
@@ -436,7 +524,11 @@ pub fn decks(st: &Study, spec: &Spec, command: &str) -> Vec<(String, String)> {
             nm += &format!("{line}\n");
         }
         nm += &format!("cl{s} {o} 0 {c_l}p\n");
-        nm += &format!("vh{s} {h} 0 dc {{{level}}} pulse({{{level}}} {{{level} - {}}} {}n 1n 1n 1 2)\n", fmt_num(STEP_V), fmt_num(T_STEP_NS));
+        nm += &format!(
+            "vh{s} {h} 0 dc {{{level}}} pulse({{{level}}} {{{level} - {}}} {}n 1n 1n 1 2)\n",
+            fmt_num(STEP_V),
+            fmt_num(T_STEP_NS)
+        );
     }
     nm += "\n* isolbox of the tied follower, ring at VDD\n";
     nm += "* Its model can settle ot below VSS while the follower is cut off near HOLD = 0.\n";
@@ -444,7 +536,10 @@ pub fn decks(st: &Study, spec: &Spec, command: &str) -> Vec<(String, String)> {
     nm += "\n* source reference and supplies\n";
     nm += &format!("{}\n", mos("MPQ", "sg13_lv_pmos", ["vbq", "vbq", "vdd", "vdd"], &n.unit()));
     nm += &format!("iu vbq 0 dc {i_u}u\nvdd vdd 0 dc {vdd}\nvenn enn 0 dc 0\n");
-    nm += &format!("\n{CONTROL_HEAD}dc vhv 0 {vdd} 2m\nwrdata dc_vss.txt v(ov)\ndc vht 0 {vdd} 2m\nwrdata dc_out.txt v(ot)\n{tran}wrdata tran.txt v(ov) v(ot)\n.endc\n.end\n");
+    nm += &format!(
+        "\n{CONTROL_HEAD}dc vhv 0 {vdd} 2m\nwrdata dc_vss.txt v(ov)\ndc vht 0 {vdd} 2m\nwrdata dc_out.txt \
+            v(ot)\n{tran}wrdata tran.txt v(ov) v(ot)\n.endc\n.end\n"
+    );
     vec![(DECKS[0].to_string(), pm), (DECKS[1].to_string(), nm)]
 }
 
@@ -455,7 +550,11 @@ pub fn corner_include(st: &Study, deck: &str, corner: &str) -> Result<String, St
     if deck == DECKS[0] {
         s += &format!(".param hold_mid={}\n", fmt_num(st.at(Case::Pmos, corner)?.mid));
     } else {
-        s += &format!(".param hold_vss={} hold_out={}\n", fmt_num(st.at(Case::NmosVss, corner)?.mid), fmt_num(st.at(Case::NmosOut, corner)?.mid));
+        s += &format!(
+            ".param hold_vss={} hold_out={}\n",
+            fmt_num(st.at(Case::NmosVss, corner)?.mid),
+            fmt_num(st.at(Case::NmosOut, corner)?.mid)
+        );
     }
     Ok(s)
 }
@@ -520,11 +619,24 @@ pub fn step_tau(t: &[f64], v: &[f64], t_step: f64) -> Result<f64, String> {
     let before = v[k.saturating_sub(1)];
     let after = *v.last().ok_or("empty transient")?;
     let swing = (after - before).abs();
-    let last_above = |level: f64| v.iter().rposition(|&x| (x - after).abs() > level * swing).map(|i| t[i]).ok_or("the step never leaves its final value");
+    let last_above = |level: f64| {
+        v.iter()
+            .rposition(|&x| (x - after).abs() > level * swing)
+            .map(|i| t[i])
+            .ok_or("the step never leaves its final value")
+    };
     Ok((last_above(1e-3)? - last_above(0.1)?) / 100f64.ln())
 }
 
-fn measure(case: Case, corner: &str, mid: f64, vdd: f64, dc: &WrData, node: &str, tran: &WrData) -> Result<Measured, String> {
+fn measure(
+    case: Case,
+    corner: &str,
+    mid: f64,
+    vdd: f64,
+    dc: &WrData,
+    node: &str,
+    tran: &WrData,
+) -> Result<Measured, String> {
     let out = column(dc, node)?;
     let (x, mut g) = slope(&column(dc, &dc.names[0])?, &out);
 
@@ -537,7 +649,10 @@ fn measure(case: Case, corner: &str, mid: f64, vdd: f64, dc: &WrData, node: &str
             *gk = 0.0;
         }
     }
-    let k = x.iter().position(|&h| h >= mid).ok_or_else(|| format!("{corner}: mid-range HOLD {mid} V outside the sweep"))?;
+    let k = x
+        .iter()
+        .position(|&h| h >= mid)
+        .ok_or_else(|| format!("{corner}: mid-range HOLD {mid} V outside the sweep"))?;
     let t = column(tran, &tran.names[0])?;
     Ok(Measured {
         case,
@@ -553,19 +668,39 @@ fn measure(case: Case, corner: &str, mid: f64, vdd: f64, dc: &WrData, node: &str
 
 /// Both decks at the given corners, on at most `workers` ngspice processes.
 #[allow(clippy::too_many_arguments)]
-pub fn simulate(st: &Study, spec: &Spec, corners: &[&str], kit: &Path, pdk: &Path, runs: &Path, workers: usize, command: &str) -> Result<Vec<Measured>, String> {
+pub fn simulate(
+    st: &Study,
+    spec: &Spec,
+    corners: &[&str],
+    kit: &Path,
+    pdk: &Path,
+    runs: &Path,
+    workers: usize,
+    command: &str,
+) -> Result<Vec<Measured>, String> {
     let decks = decks(st, spec, command);
     let mut jobs: Vec<(Run, String)> = Vec::new();
     for corner in corners {
         for (name, text) in &decks {
             let stem = name.trim_end_matches(".sp");
-            let outputs = if name == DECKS[0] { vec!["dc.txt", "tran.txt"] } else { vec!["dc_vss.txt", "dc_out.txt", "tran.txt"] };
-            let run = Run { dir: runs.join(format!("{stem}_{corner}")), deck_name: name.clone(), deck: text.clone(), outputs: outputs.into_iter().map(String::from).collect() };
+            let outputs = if name == DECKS[0] {
+                vec!["dc.txt", "tran.txt"]
+            } else {
+                vec!["dc_vss.txt", "dc_out.txt", "tran.txt"]
+            };
+            let run = Run {
+                dir: runs.join(format!("{stem}_{corner}")),
+                deck_name: name.clone(),
+                deck: text.clone(),
+                outputs: outputs.into_iter().map(String::from).collect(),
+            };
             jobs.push((run, corner_include(st, name, corner)?));
         }
     }
     let (k, p): (PathBuf, PathBuf) = (kit.to_path_buf(), pdk.to_path_buf());
-    let results = sim::run_pool(jobs.clone(), workers, move |(r, inc): &(Run, String)| sim::run_ngspice_with(r, &k, &p, &[("corner.inc", inc)]));
+    let results = sim::run_pool(jobs.clone(), workers, move |(r, inc): &(Run, String)| {
+        sim::run_ngspice_with(r, &k, &p, &[("corner.inc", inc)])
+    });
     results.into_iter().collect::<Result<Vec<()>, String>>()?;
 
     let vdd = spec.supply.vdd_v;
@@ -573,10 +708,34 @@ pub fn simulate(st: &Study, spec: &Spec, corners: &[&str], kit: &Path, pdk: &Pat
     for corner in corners {
         let read = |stem: &str, file: &str| sim::read_wrdata(&runs.join(format!("{stem}_{corner}")).join(file));
         let tran = read("pmos_fvf", "tran.txt")?;
-        out.push(measure(Case::Pmos, corner, st.at(Case::Pmos, corner)?.mid, vdd, &read("pmos_fvf", "dc.txt")?, "v(out)", &tran)?);
+        out.push(measure(
+            Case::Pmos,
+            corner,
+            st.at(Case::Pmos, corner)?.mid,
+            vdd,
+            &read("pmos_fvf", "dc.txt")?,
+            "v(out)",
+            &tran,
+        )?);
         let tran = read("nmos_fvf", "tran.txt")?;
-        out.push(measure(Case::NmosVss, corner, st.at(Case::NmosVss, corner)?.mid, vdd, &read("nmos_fvf", "dc_vss.txt")?, "v(ov)", &tran)?);
-        out.push(measure(Case::NmosOut, corner, st.at(Case::NmosOut, corner)?.mid, vdd, &read("nmos_fvf", "dc_out.txt")?, "v(ot)", &tran)?);
+        out.push(measure(
+            Case::NmosVss,
+            corner,
+            st.at(Case::NmosVss, corner)?.mid,
+            vdd,
+            &read("nmos_fvf", "dc_vss.txt")?,
+            "v(ov)",
+            &tran,
+        )?);
+        out.push(measure(
+            Case::NmosOut,
+            corner,
+            st.at(Case::NmosOut, corner)?.mid,
+            vdd,
+            &read("nmos_fvf", "dc_out.txt")?,
+            "v(ot)",
+            &tran,
+        )?);
     }
     Ok(out)
 }
@@ -588,16 +747,32 @@ pub fn sizes_table(st: &Study) -> Printed {
     let mut p = Printed::new(
         "FVF devices",
         &format!(
-            "the rival mirrors the PMOS FVF: NMOS follower and shunt at the sampler's gm/ID and L keys, a PMOS source of {} uA units at X behind a PMOS enable switch; currents {} uA (PMOS) and {} uA (NMOS)",
+            "the rival mirrors the PMOS FVF: NMOS follower and shunt at the sampler's gm/ID and L keys, a PMOS source \
+                of {} uA units at X behind a PMOS enable switch; currents {} uA (PMOS) and {} uA (NMOS)",
             fmt_sig(st.i_unit_ua, 4),
             fmt_sig(st.pmos_i_ua, 4),
             fmt_sig(st.rival_i_ua, 4)
         ),
         &["device", "model", "W um", "L um", "ng", "footprint um^2"],
     );
-    for (fvf, d, n, pm) in [("PMOS", &st.pmos, "sg13_lv_nmos", "sg13_lv_pmos"), ("NMOS", &st.rival, "sg13_lv_pmos", "sg13_lv_nmos")] {
-        for (name, model, x) in [("MF", pm, d.mf), ("MS", pm, d.ms), ("MG", n, d.gate), (if fvf == "PMOS" { "MK (sink)" } else { "MK (source)" }, n, d.source), ("reference diode", n, d.unit())] {
-            p.cells(&[format!("{fvf} {name}"), model.to_string(), fmt_sig(x.w(), 4), fmt_sig(x.l_um, 4), fmt_sig(x.ng, 4), fmt_sig(x.footprint(), 4)]);
+    for (fvf, d, n, pm) in
+        [("PMOS", &st.pmos, "sg13_lv_nmos", "sg13_lv_pmos"), ("NMOS", &st.rival, "sg13_lv_pmos", "sg13_lv_nmos")]
+    {
+        for (name, model, x) in [
+            ("MF", pm, d.mf),
+            ("MS", pm, d.ms),
+            ("MG", n, d.gate),
+            (if fvf == "PMOS" { "MK (sink)" } else { "MK (source)" }, n, d.source),
+            ("reference diode", n, d.unit()),
+        ] {
+            p.cells(&[
+                format!("{fvf} {name}"),
+                model.to_string(),
+                fmt_sig(x.w(), 4),
+                fmt_sig(x.l_um, 4),
+                fmt_sig(x.ng, 4),
+                fmt_sig(x.footprint(), 4),
+            ]);
         }
     }
     p
@@ -609,7 +784,8 @@ pub fn area_table(st: &Study) -> Printed {
     let mut p = Printed::new(
         "FVF area (um^2)",
         &format!(
-            "footprint of MF, MS, MG and MK (the biasgen's diode apart); the isolbox outline is the NMOS follower's footprint plus {} um of nBuLay enclosure and the PCell's {} um inset on each side",
+            "footprint of MF, MS, MG and MK (the biasgen's diode apart); the isolbox outline is the NMOS follower's \
+                footprint plus {} um of nBuLay enclosure and the PCell's {} um inset on each side",
             fmt_num(NBL_ENCLOSURE_UM),
             fmt_num(NBL_INSET_UM)
         ),
@@ -620,7 +796,14 @@ pub fn area_table(st: &Study) -> Printed {
     p.cells(&["PMOS".into(), fmt_sig(pa, 4), "none".into(), "none".into(), "0".into(), fmt_sig(pa, 4)]);
     p.cells(&["NMOS bulk VSS".into(), fmt_sig(na, 4), "none".into(), "none".into(), "0".into(), fmt_sig(na, 4)]);
     let iso = l * w - st.rival.mf.footprint();
-    p.cells(&["NMOS bulk OUT".into(), fmt_sig(na, 4), fmt_sig(l, 4), fmt_sig(w, 4), fmt_sig(iso, 4), fmt_sig(na + iso, 4)]);
+    p.cells(&[
+        "NMOS bulk OUT".into(),
+        fmt_sig(na, 4),
+        fmt_sig(l, 4),
+        fmt_sig(w, 4),
+        fmt_sig(iso, 4),
+        fmt_sig(na + iso, 4),
+    ]);
     p
 }
 
@@ -633,11 +816,16 @@ fn opt(v: Option<f64>) -> String {
 pub fn corner_table(st: &Study, corner: &str, measured: &[Measured]) -> Result<Printed, String> {
     let mut p = Printed::new(
         &format!("FVF comparison at {corner}"),
-        "HOLD levels in V; lo and hi are the saturation edges of the table look-ups, gain and gain error at the mid-range HOLD; the follower's VSB is read at the narrow table's greatest, 0.6 V, where OUT is higher; tau into the line load at the nominal and the least reference current; ngspice rows from the decks at the same mid-range HOLD",
+        "HOLD levels in V; lo and hi are the saturation edges of the table look-ups, gain and gain error at the \
+            mid-range HOLD; the follower's VSB is read at the narrow table's greatest, 0.6 V, where OUT is higher; \
+            tau into the line load at the nominal and the least reference current; ngspice rows from the decks at the \
+            same mid-range HOLD",
         &["figure", "PMOS", "NMOS bulk VSS", "NMOS bulk OUT"],
     );
     let f: Vec<&Figures> = CASES.iter().map(|&c| st.at(c, corner)).collect::<Result<_, _>>()?;
-    let row = |p: &mut Printed, label: &str, get: &dyn Fn(&Figures) -> f64| p.nums(label, &f.iter().map(|x| get(x)).collect::<Vec<_>>());
+    let row = |p: &mut Printed, label: &str, get: &dyn Fn(&Figures) -> f64| {
+        p.nums(label, &f.iter().map(|x| get(x)).collect::<Vec<_>>())
+    };
     row(&mut p, "I uA", &|x| x.i_ua);
     row(&mut p, "lo", &|x| x.lo);
     row(&mut p, "hi", &|x| x.hi);
@@ -651,11 +839,22 @@ pub fn corner_table(st: &Study, corner: &str, measured: &[Measured]) -> Result<P
     row(&mut p, "tau least ns", &|x| x.tau_least_ns);
     row(&mut p, "slew least ns", &|x| x.slew_least_ns);
     row(&mut p, "sink or source margin", &|x| x.margin);
-    p.cells(&std::iter::once("gain >= 0.95".to_string()).chain(f.iter().map(|x| (if x.gain >= GAIN_MIN { "yes" } else { "no" }).to_string())).collect::<Vec<_>>());
-    p.cells(&std::iter::once("settles".to_string()).chain(f.iter().map(|x| (if x.settles { "yes" } else { "no" }).to_string())).collect::<Vec<_>>());
-    let m: Vec<&Measured> = CASES.iter().filter_map(|&c| measured.iter().find(|m| m.case == c && m.corner == corner)).collect();
+    p.cells(
+        &std::iter::once("gain >= 0.95".to_string())
+            .chain(f.iter().map(|x| (if x.gain >= GAIN_MIN { "yes" } else { "no" }).to_string()))
+            .collect::<Vec<_>>(),
+    );
+    p.cells(
+        &std::iter::once("settles".to_string())
+            .chain(f.iter().map(|x| (if x.settles { "yes" } else { "no" }).to_string()))
+            .collect::<Vec<_>>(),
+    );
+    let m: Vec<&Measured> =
+        CASES.iter().filter_map(|&c| measured.iter().find(|m| m.case == c && m.corner == corner)).collect();
     if m.len() == CASES.len() {
-        let cells = |label: &str, get: &dyn Fn(&Measured) -> String| std::iter::once(label.to_string()).chain(m.iter().map(|x| get(x))).collect::<Vec<_>>();
+        let cells = |label: &str, get: &dyn Fn(&Measured) -> String| {
+            std::iter::once(label.to_string()).chain(m.iter().map(|x| get(x))).collect::<Vec<_>>()
+        };
         p.cells(&cells("ngspice lo", &|x| opt(x.range.map(|r| r.0))));
         p.cells(&cells("ngspice hi", &|x| opt(x.range.map(|r| r.1))));
         p.cells(&cells("ngspice width", &|x| opt(x.range.map(|r| r.1 - r.0))));

@@ -5,11 +5,11 @@
 use super::biasgen::{self, Units};
 use super::integrator::{Drawn, Integrator};
 use super::lookup::{op, vdsat};
-use super::sampler::{sink_current, Fvf};
+use super::sampler::{Fvf, sink_current};
 use super::servo::Servo;
 use super::tables::{CornerTables, Finger, Kind, SizingTables};
-use crate::char::gmid::L_UM;
 use super::trace::Printed;
+use crate::char::gmid::L_UM;
 use crate::num::{fmt_num, fmt_sig};
 use crate::spec::Spec;
 
@@ -40,7 +40,10 @@ impl Corner {
     }
     /// The least distance of the held output's range from the window's edges.
     pub fn margin(&self) -> f64 {
-        let (a, b) = (self.v_rst + self.residual - self.swing - self.offset, self.v_rst + self.residual + self.swing + self.offset);
+        let (a, b) = (
+            self.v_rst + self.residual - self.swing - self.offset,
+            self.v_rst + self.residual + self.swing + self.offset,
+        );
         (a - self.lo()).min(self.hi() - b).min(self.cm_max - self.v_rst)
     }
 }
@@ -56,30 +59,40 @@ pub struct Headroom {
 }
 
 /// Every table corner's window edges other than the FVF's and the span the held
-/// output needs: (corner, lo, hi, 2 (swing + 3 sigma of offset)). The FVF's
-/// search keeps its range wide enough inside them.
-pub fn other_edges(spec: &Spec, tables: &SizingTables, it: &Integrator, sv: &Servo, vcas: &biasgen::Vcas, units: &Units) -> Result<Vec<(String, f64, f64, f64)>, String> {
-    let vdd = spec.supply.vdd_v;
-    let mut out = Vec::new();
-    for ct in &tables.corners {
-        let a = it.at(&ct.corner);
-        let s = sv.at(&ct.corner);
-        let v_d1 = biasgen::v_d1(spec, ct, vcas)?;
-        let tail = op(ct, Kind::P, units.pmos.finger, units.pmos.l_um, 0.3, 0.0, sv.i_tail_ua, units.pmos.w())?;
-        let hi = (vdd - a.vdsat_mb).min(vdd - s.vsg_in - vdsat(&tail, ct.ut()));
-        let span = 2.0 * (a.gain * spec.signal.input_peak_uv * 1e-6 + 3.0 * s.offset_v + s.residual_v.abs());
-        out.push((ct.corner.clone(), v_d1 + a.vdsat_2, hi, span));
-    }
-    Ok(out)
+/// output needs: (corner, lo, hi, 2 (swing + |residual| + 3 sigma of offset)).
+/// The FVF's search keeps its range wide enough inside them.
+pub fn other_edges(
+    spec: &Spec,
+    tables: &SizingTables,
+    it: &Integrator,
+    sv: &Servo,
+    vcas: &biasgen::Vcas,
+    units: &Units,
+) -> Result<Vec<(String, f64, f64, f64)>, String> {
+    let base = windows(spec, tables, it, None, sv, vcas, units)?;
+    Ok(base
+        .into_iter()
+        .map(|c| {
+            let span = 2.0 * (c.swing + c.offset + c.residual.abs());
+            (c.corner, c.lo_int, c.hi_int.min(c.cm_max), span)
+        })
+        .collect())
 }
 
-/// Every corner's window without V_rst.
-fn windows(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: &Servo, vcas: &biasgen::Vcas, units: &Units) -> Result<Vec<Corner>, String> {
+/// Every corner's window without V_rst; without the FVF, its edges stand open.
+fn windows(
+    spec: &Spec,
+    tables: &SizingTables,
+    it: &Integrator,
+    fvf: Option<&Fvf>,
+    sv: &Servo,
+    vcas: &biasgen::Vcas,
+    units: &Units,
+) -> Result<Vec<Corner>, String> {
     let vdd = spec.supply.vdd_v;
     let mut out = Vec::new();
     for ct in &tables.corners {
         let a = it.at(&ct.corner);
-        let f = fvf.at(&ct.corner);
         let s = sv.at(&ct.corner);
         let v_d1 = biasgen::v_d1(spec, ct, vcas)?;
         let tail = op(ct, Kind::P, units.pmos.finger, units.pmos.l_um, 0.3, 0.0, sv.i_tail_ua, units.pmos.w())?;
@@ -88,8 +101,8 @@ fn windows(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: &
             v_d1,
             lo_int: v_d1 + a.vdsat_2,
             hi_int: vdd - a.vdsat_mb,
-            fvf_lo: f.lo,
-            fvf_hi: f.hi,
+            fvf_lo: fvf.map(|f| f.at(&ct.corner).lo).unwrap_or(f64::NEG_INFINITY),
+            fvf_hi: fvf.map(|f| f.at(&ct.corner).hi).unwrap_or(f64::INFINITY),
             cm_max: vdd - s.vsg_in - vdsat(&tail, ct.ut()),
             v_rst: f64::NAN,
             v_ri: f64::NAN,
@@ -105,12 +118,22 @@ fn windows(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: &
 /// current whose least margin over the ten corners is within a tenth of the
 /// greatest. A window narrower than the swing
 /// and the residual at any corner is an error: no V_rst meets it.
-pub fn size(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: &Servo, vcas: &biasgen::Vcas, units: &Units) -> Result<Headroom, String> {
-    let base = windows(spec, tables, it, fvf, sv, vcas, units)?;
+pub fn size(
+    spec: &Spec,
+    tables: &SizingTables,
+    it: &Integrator,
+    fvf: &Fvf,
+    sv: &Servo,
+    vcas: &biasgen::Vcas,
+    units: &Units,
+) -> Result<Headroom, String> {
+    let base = windows(spec, tables, it, Some(fvf), sv, vcas, units)?;
     for c in &base {
         if c.hi() - c.lo() < 2.0 * (c.swing + c.offset) {
             return Err(format!(
-                "headroom at {}: the window {} V to {} V is narrower than twice the swing and the servo's 3-sigma offset, {} V (G = {} times signal.input_peak_uv = {} uV); no V_rst meets the inequality (rows m1_sat and settling)",
+                "headroom at {}: the window {} V to {} V is narrower than twice the swing and the servo's 3-sigma \
+                    offset, {} V (G = {} times signal.input_peak_uv = {} uV); no V_rst meets the inequality (rows \
+                    m1_sat and settling)",
                 c.corner,
                 fmt_sig(c.lo(), 4),
                 fmt_sig(c.hi(), 4),
@@ -150,8 +173,17 @@ pub fn size(spec: &Spec, tables: &SizingTables, it: &Integrator, fvf: &Fvf, sv: 
         .min_by(|a, b| a.1.i_rep_ua.total_cmp(&b.1.i_rep_ua))
         .ok_or("headroom: no replica current")?;
     if least < 0.0 {
-        let worst = h.corners.iter().min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|c| c.corner.clone()).unwrap_or_default();
-        return Err(format!("headroom: the V_rst replica leaves the held output outside the window by {} mV at {worst}; no replica current meets every corner", fmt_sig(-least * 1e3, 4)));
+        let worst = h
+            .corners
+            .iter()
+            .min_by(|a, b| a.margin().total_cmp(&b.margin()))
+            .map(|c| c.corner.clone())
+            .unwrap_or_default();
+        return Err(format!(
+            "headroom: the V_rst replica leaves the held output outside the window by {} mV at {worst}; no replica \
+                current meets every corner",
+            fmt_sig(-least * 1e3, 4)
+        ));
     }
     Ok(h)
 }
@@ -214,7 +246,13 @@ pub fn hold_span(h: &Headroom) -> f64 {
 /// The figures a testbench needs: the biasgen's unit current and the held
 /// output's greatest excursion from V_rst over the judged corners.
 pub fn trace(t: &mut super::trace::Tracer, h: &Headroom, units: &Units) {
-    t.add("biasgen.i_u_ua", units.i_ua, "uA", "sizing.i_m1_ua / bias.units_per_mb, the current of every biasgen unit", &[]);
+    t.add(
+        "biasgen.i_u_ua",
+        units.i_ua,
+        "uA",
+        "sizing.i_m1_ua / bias.units_per_mb, the current of every biasgen unit",
+        &[],
+    );
     let what = "greatest |residual| + swing + 3 sigma of the servo's offset over the judged corners: \
                 the held output's excursion from V_rst";
     t.add("headroom.hold_span_v", hold_span(h), "V", what, &[]);

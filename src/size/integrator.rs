@@ -2,7 +2,7 @@
 // integrator.rs  M1, M2, MB and its VB diode, Cint
 //------------------------------------------------------------------------------
 
-use super::lookup::{self, bias, noise, op, sigma_i, vdsat, with_margin, Op, MARGIN};
+use super::lookup::{self, MARGIN, Op, bias, noise, op, sigma_i, vdsat, with_margin};
 use super::noise::{self as bandnoise, Band};
 use super::tables::{CornerTables, Finger, Kind, Mismatch, SizingTables};
 use super::trace::{Printed, Tracer};
@@ -108,7 +108,11 @@ pub struct Terms {
 
 impl Terms {
     pub fn total(&self) -> f64 {
-        [self.m1, self.m2, self.mb, self.diode, self.reference, self.electrode, self.ktc_int, self.ktc_hold, self.servo].iter().map(|x| x * x).sum::<f64>().sqrt()
+        [self.m1, self.m2, self.mb, self.diode, self.reference, self.electrode, self.ktc_int, self.ktc_hold, self.servo]
+            .iter()
+            .map(|x| x * x)
+            .sum::<f64>()
+            .sqrt()
     }
 }
 
@@ -144,7 +148,14 @@ impl Integrator {
 //---- one candidate at one corner ---------------------------------------------
 
 /// One candidate at one corner: M1, MB drawn as `mb`, the VB diode of k_d MBs.
-pub fn evaluate(spec: &Spec, ct: &CornerTables, fx: &Fixed, m1: Drawn, mb: Drawn, k_d: f64) -> Result<AtCorner, String> {
+pub fn evaluate(
+    spec: &Spec,
+    ct: &CornerTables,
+    fx: &Fixed,
+    m1: Drawn,
+    mb: Drawn,
+    k_d: f64,
+) -> Result<AtCorner, String> {
     let sz = &spec.sizing;
     let i = sz.i_m1_ua;
     let o1 = op(ct, Kind::N, m1.finger, m1.l_um, sz.m1_vds_v, 0.0, i, m1.w())?;
@@ -182,7 +193,14 @@ pub fn evaluate(spec: &Spec, ct: &CornerTables, fx: &Fixed, m1: Drawn, mb: Drawn
 }
 
 /// M1, M2 and MB at G at 1 kHz.
-fn densities(spec: &Spec, ct: &CornerTables, fx: &Fixed, m1: (Drawn, &Op), mb: (Drawn, &Op), o2: &Op) -> Result<[f64; 3], String> {
+fn densities(
+    spec: &Spec,
+    ct: &CornerTables,
+    fx: &Fixed,
+    m1: (Drawn, &Op),
+    mb: (Drawn, &Op),
+    o2: &Op,
+) -> Result<[f64; 3], String> {
     let sz = &spec.sizing;
     let (d1, o1) = m1;
     let (db, ob) = mb;
@@ -194,7 +212,16 @@ fn densities(spec: &Spec, ct: &CornerTables, fx: &Fixed, m1: (Drawn, &Op), mb: (
 
 /// Every term but the servo's, which is added once the servo is sized.
 #[allow(clippy::too_many_arguments)]
-fn terms(spec: &Spec, ct: &CornerTables, fx: &Fixed, m1: (Drawn, &Op), mb: (Drawn, &Op, f64), o2: &Op, gain: f64, b: Band) -> Result<Terms, String> {
+fn terms(
+    spec: &Spec,
+    ct: &CornerTables,
+    fx: &Fixed,
+    m1: (Drawn, &Op),
+    mb: (Drawn, &Op, f64),
+    o2: &Op,
+    gain: f64,
+    b: Band,
+) -> Result<Terms, String> {
     let sz = &spec.sizing;
     let (d1, o1) = m1;
     let (db, ob, k_d) = mb;
@@ -250,7 +277,15 @@ pub struct Spread {
 /// MB's current error against the diode's: MB and the diode each by the Pelgrom
 /// fit, the feed and the reference diode likewise; the feed's error moves every
 /// pixel of a line together but differs from line to line and run to run.
-pub fn spread(spec: &Spec, ct: &CornerTables, mm: &Mismatch, fx: &Fixed, mb: Drawn, k_d: f64, gm_id_mb: f64) -> Result<Spread, String> {
+pub fn spread(
+    spec: &Spec,
+    ct: &CornerTables,
+    mm: &Mismatch,
+    fx: &Fixed,
+    mb: Drawn,
+    k_d: f64,
+    gm_id_mb: f64,
+) -> Result<Spread, String> {
     let i = spec.sizing.i_m1_ua;
     let diode = Drawn { ng: mb.ng * k_d, ..mb };
     let s_mb = sigma_i(mm.of(Kind::P), mb.w(), mb.l_um, gm_id_mb);
@@ -258,7 +293,12 @@ pub fn spread(spec: &Spec, ct: &CornerTables, mm: &Mismatch, fx: &Fixed, mb: Dra
     let (feed, refd) = (fx.feed(i, k_d), fx.reference());
     let of = op(ct, Kind::N, feed.finger, feed.l_um, spec.sizing.mb_vds_v, 0.0, k_d * i, feed.w())?;
     let or = op(ct, Kind::N, refd.finger, refd.l_um, 0.3, 0.0, fx.n_ref * fx.i_u_ua, refd.w())?;
-    let s_f = sigma_i(mm.of(Kind::N), feed.w(), feed.l_um, of.row.gm_id_per_v).hypot(sigma_i(mm.of(Kind::N), refd.w(), refd.l_um, or.row.gm_id_per_v));
+    let s_f = sigma_i(mm.of(Kind::N), feed.w(), feed.l_um, of.row.gm_id_per_v).hypot(sigma_i(
+        mm.of(Kind::N),
+        refd.w(),
+        refd.l_um,
+        or.row.gm_id_per_v,
+    ));
     let total = (s_mb * s_mb + s_d * s_d + s_f * s_f).sqrt();
     Ok(Spread { total: total * 100.0, mb: s_mb * 100.0, diode: s_d * 100.0, feed: s_f * 100.0 })
 }
@@ -272,8 +312,14 @@ fn candidates() -> Vec<(Drawn, Drawn)> {
         for ng in 1..=8 {
             for lu in MB_L_UM {
                 for m in 1..=12 {
-                    let m1 = Drawn { finger: Finger::Wide, finger_um: crate::char::gmid::W_UM, ng: f64::from(ng), l_um: l };
-                    let mb = Drawn { finger: Finger::Narrow, finger_um: crate::char::gmid::NARROW_W_UM, ng: f64::from(m), l_um: lu };
+                    let m1 =
+                        Drawn { finger: Finger::Wide, finger_um: crate::char::gmid::W_UM, ng: f64::from(ng), l_um: l };
+                    let mb = Drawn {
+                        finger: Finger::Narrow,
+                        finger_um: crate::char::gmid::NARROW_W_UM,
+                        ng: f64::from(m),
+                        l_um: lu,
+                    };
                     out.push((m1, mb));
                 }
             }
@@ -290,7 +336,15 @@ pub const K_D_MAX: u32 = 6;
 
 /// Why a candidate fails, or its worst noise and its spread. Each judged corner
 /// is checked as soon as it is evaluated, the noisiest first.
-fn judge(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed, m1: Drawn, mb: Drawn, k_d: f64) -> Result<Result<Integrator, String>, String> {
+fn judge(
+    spec: &Spec,
+    tables: &SizingTables,
+    mm: &Mismatch,
+    fx: &Fixed,
+    m1: Drawn,
+    mb: Drawn,
+    k_d: f64,
+) -> Result<Result<Integrator, String>, String> {
     let noise_max = with_margin(spec.limits.noise_ap_uvrms) * 1e-6;
     let swing = |a: &AtCorner| a.gain * spec.signal.input_peak_uv * 1e-6;
     let judged = |c: &str| super::tables::JUDGED_CORNERS.contains(&c);
@@ -304,7 +358,11 @@ fn judge(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed, m1: Draw
         };
         if judged(&a.corner) {
             if a.m1.row.gm_id_per_v < spec.sizing.gm_id_m1_min_per_v {
-                return Ok(Err(format!("M1 gm/ID {} at {} under sizing.gm_id_m1_min_per_v", fmt_sig(a.m1.row.gm_id_per_v, 4), a.corner)));
+                return Ok(Err(format!(
+                    "M1 gm/ID {} at {} under sizing.gm_id_m1_min_per_v",
+                    fmt_sig(a.m1.row.gm_id_per_v, 4),
+                    a.corner
+                )));
             }
             if a.terms_ap.total() > noise_max {
                 return Ok(Err(format!("AP noise {} uVrms at {}", fmt_sig(a.terms_ap.total() * 1e6, 4), a.corner)));
@@ -349,7 +407,13 @@ fn judge(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed, m1: Draw
 }
 
 /// The least-area M1 and MB for one k_d that meet rows 2 and 3 with margin.
-fn search_k_d(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed, k_d: f64) -> Result<Result<Integrator, String>, String> {
+fn search_k_d(
+    spec: &Spec,
+    tables: &SizingTables,
+    mm: &Mismatch,
+    fx: &Fixed,
+    k_d: f64,
+) -> Result<Result<Integrator, String>, String> {
     // candidates in order of area: the first that meets the rows is the least
     let area = |(m1, mb): &(Drawn, Drawn)| m1.footprint() + Drawn { ng: mb.ng + 2.0, ..*mb }.footprint();
     let mut all = candidates();
@@ -377,19 +441,26 @@ pub struct DiodeChoice {
 /// k_d whose area is within the sizing margin (20%) of the least area is taken:
 /// row 1 pays for every step of k_d, row 6 only for M1's and MB's area. An
 /// infeasible spec names the row and the spec key.
-pub fn search(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed) -> Result<(Integrator, Vec<DiodeChoice>), String> {
+pub fn search(
+    spec: &Spec,
+    tables: &SizingTables,
+    mm: &Mismatch,
+    fx: &Fixed,
+) -> Result<(Integrator, Vec<DiodeChoice>), String> {
     let mut choices = Vec::new();
     for k in 2..=K_D_MAX {
         choices.push(DiodeChoice { k_d: f64::from(k), result: search_k_d(spec, tables, mm, fx, f64::from(k))? });
     }
     let least = choices.iter().filter_map(|c| c.result.as_ref().ok()).map(|i| i.area_um2).fold(f64::INFINITY, f64::min);
-    let pick = choices.iter().filter_map(|c| c.result.as_ref().ok()).find(|i| i.area_um2 <= least * (1.0 + MARGIN)).cloned();
+    let pick =
+        choices.iter().filter_map(|c| c.result.as_ref().ok()).find(|i| i.area_um2 <= least * (1.0 + MARGIN)).cloned();
     match pick {
         Some(it) => Ok((it, choices)),
         None => {
             let last = choices.last().and_then(|c| c.result.as_ref().err()).cloned().unwrap_or_default();
             Err(format!(
-                "row 2 (noise) or row 3 (gain spread): no M1 and MB in the search meets limits.noise_ap_uvrms = {} uVrms and limits.gain_spread_pct = {} % with {}% margin at every judged corner (last miss: {last})",
+                "row 2 (noise) or row 3 (gain spread): no M1 and MB in the search meets limits.noise_ap_uvrms = {} \
+                    uVrms and limits.gain_spread_pct = {} % with {}% margin at every judged corner (last miss: {last})",
                 fmt_num(spec.limits.noise_ap_uvrms),
                 fmt_num(spec.limits.gain_spread_pct),
                 fmt_num(MARGIN * 100.0)
@@ -407,18 +478,39 @@ pub fn size_m2(spec: &Spec, tables: &SizingTables) -> Result<Drawn, String> {
     let ct = tables.sizing();
     let wide = ct.table(Kind::N, Finger::Wide);
     for &l in L_UM.iter().filter(|l| **l >= 0.5) {
-        let j = wide.lookup(l, lookup::clamp(&wide.vdss, sz.mb_vds_v), lookup::clamp(&wide.vsbs, sz.m1_vds_v), sz.gm_id_m2_per_v)
-            .map_err(|e| format!("spec key sizing.gm_id_m2_per_v = {} (M2) is outside the table: {e}", fmt_num(sz.gm_id_m2_per_v)))?
+        let j = wide
+            .lookup(
+                l,
+                lookup::clamp(&wide.vdss, sz.mb_vds_v),
+                lookup::clamp(&wide.vsbs, sz.m1_vds_v),
+                sz.gm_id_m2_per_v,
+            )
+            .map_err(|e| {
+                format!(
+                    "spec key sizing.gm_id_m2_per_v = {} (M2) is outside the table: {e}",
+                    fmt_num(sz.gm_id_m2_per_v)
+                )
+            })?
             .id_per_w_a_per_m;
-        let d = Drawn { finger: Finger::Wide, finger_um: wide.w_um, ng: lookup::fingers(sz.i_m1_ua / j, wide.w_um), l_um: l };
+        let d = Drawn {
+            finger: Finger::Wide,
+            finger_um: wide.w_um,
+            ng: lookup::fingers(sz.i_m1_ua / j, wide.w_um),
+            l_um: l,
+        };
         let ok = tables.judged().all(|c| {
-            op(c, Kind::N, d.finger, l, sz.mb_vds_v, sz.m1_vds_v, sz.i_m1_ua, d.w()).map(|o| o.row.gm_gds >= M2_GM_GDS_MIN).unwrap_or(false)
+            op(c, Kind::N, d.finger, l, sz.mb_vds_v, sz.m1_vds_v, sz.i_m1_ua, d.w())
+                .map(|o| o.row.gm_gds >= M2_GM_GDS_MIN)
+                .unwrap_or(false)
         });
         if ok {
             return Ok(d);
         }
     }
-    Err(format!("M2: no L in the tables keeps gm/gds >= {M2_GM_GDS_MIN} at sizing.gm_id_m2_per_v = {}", fmt_num(sz.gm_id_m2_per_v)))
+    Err(format!(
+        "M2: no L in the tables keeps gm/gds >= {M2_GM_GDS_MIN} at sizing.gm_id_m2_per_v = {}",
+        fmt_num(sz.gm_id_m2_per_v)
+    ))
 }
 
 /// Least intrinsic gain of the cascode, so that D moves G through M1's Cgd 20 times less.
@@ -437,31 +529,98 @@ pub fn trace(t: &mut Tracer, spec: &Spec, tables: &SizingTables, fx: &Fixed, it:
         "integrator.area_um2",
         it.area_um2,
         "um^2",
-        "least footprint of M1 and MB with a dummy finger at each end that meets rows 2 and 3 with 20% margin at every judged corner",
-        &[("M1 W", it.m1.w(), "um"), ("M1 L", it.m1.l_um, "um"), ("MB fingers", it.m, ""), ("MB finger W", it.unit.w(), "um"), ("MB L", it.unit.l_um, "um"), ("k_d", it.k_d, "")],
+        "least footprint of M1 and MB with a dummy finger at each end that meets rows 2 and 3 with 20% margin at \
+            every judged corner",
+        &[
+            ("M1 W", it.m1.w(), "um"),
+            ("M1 L", it.m1.l_um, "um"),
+            ("MB fingers", it.m, ""),
+            ("MB finger W", it.unit.w(), "um"),
+            ("MB L", it.unit.l_um, "um"),
+            ("k_d", it.k_d, ""),
+        ],
     );
-    t.add("integrator.c_int_ff", fx.c_int_f * 1e15, "fF", "C_INT = Cint (MIM, area and perimeter) + integrator.c_int_wiring_ff, typical MIM", &[("wiring", spec.integrator.c_int_wiring_ff, "fF")]);
+    t.add(
+        "integrator.c_int_ff",
+        fx.c_int_f * 1e15,
+        "fF",
+        "C_INT = Cint (MIM, area and perimeter) + integrator.c_int_wiring_ff, typical MIM",
+        &[("wiring", spec.integrator.c_int_wiring_ff, "fF")],
+    );
     for a in &it.corners {
         let c = &a.corner;
         let (fa, _) = fx.mim.factor(c);
-        t.add(&format!("predict.{c}.c_int_ff"), a.c_int_f * 1e15, "fF", &format!("C_INT with the MIM of {}", fx.mim.section(c)), &[("area factor", fa, "")]);
-        t.add(&format!("predict.{c}.gm1_us"), a.gm1_us, "uS", &format!("gm/ID at ID/W = I/W from the {c} tables"), &[("I", spec.sizing.i_m1_ua, "uA"), ("W", it.m1.w(), "um")]);
-        t.add(&format!("predict.{c}.g_int_ns"), a.g_int_us * 1e3, "nS", "g_INT = gds(MB) + gds1 gds2 / gm2", &[("gds(MB)", a.mb.gds_us() * 1e3, "nS")]);
+        t.add(
+            &format!("predict.{c}.c_int_ff"),
+            a.c_int_f * 1e15,
+            "fF",
+            &format!("C_INT with the MIM of {}", fx.mim.section(c)),
+            &[("area factor", fa, "")],
+        );
+        t.add(
+            &format!("predict.{c}.gm1_us"),
+            a.gm1_us,
+            "uS",
+            &format!("gm/ID at ID/W = I/W from the {c} tables"),
+            &[("I", spec.sizing.i_m1_ua, "uA"), ("W", it.m1.w(), "um")],
+        );
+        t.add(
+            &format!("predict.{c}.g_int_ns"),
+            a.g_int_us * 1e3,
+            "nS",
+            "g_INT = gds(MB) + gds1 gds2 / gm2",
+            &[("gds(MB)", a.mb.gds_us() * 1e3, "nS")],
+        );
         if super::tables::JUDGED_CORNERS.contains(&c.as_str()) {
             let [d1, d2, db] = a.dens_1k;
-            t.add(&format!("predict.{c}.m1_m2_mb_1k_nv"), (d1 * d1 + d2 * d2 + db * db).sqrt() * 1e9, "nV/rtHz", "M1, M2 by 1/(gm/gds)1 and MB by gm(MB)/gm1 at G, 1 kHz", &[("M1", d1 * 1e9, "nV/rtHz"), ("M2", d2 * 1e9, "nV/rtHz"), ("MB", db * 1e9, "nV/rtHz")]);
+            t.add(
+                &format!("predict.{c}.m1_m2_mb_1k_nv"),
+                (d1 * d1 + d2 * d2 + db * db).sqrt() * 1e9,
+                "nV/rtHz",
+                "M1, M2 by 1/(gm/gds)1 and MB by gm(MB)/gm1 at G, 1 kHz",
+                &[("M1", d1 * 1e9, "nV/rtHz"), ("M2", d2 * 1e9, "nV/rtHz"), ("MB", db * 1e9, "nV/rtHz")],
+            );
             let (x1, x2, xb) = (a.terms_ap.m1, a.terms_ap.m2, a.terms_ap.mb);
-            t.add(&format!("predict.{c}.m1_m2_mb_ap_uvrms"), (x1 * x1 + x2 * x2 + xb * xb).sqrt() * 1e6, "uVrms", "M1, M2 and MB at G in the AP band", &[("M1", x1 * 1e6, "uVrms"), ("M2", x2 * 1e6, "uVrms"), ("MB", xb * 1e6, "uVrms")]);
-            t.add(&format!("predict.{c}.reference_ap_uvrms"), a.terms_ap.diode.hypot(a.terms_ap.reference) * 1e6, "uVrms", "the VB diode (1/k_d of MB's noise power) and its feed (divided by k_d) at G in the AP band", &[("diode", a.terms_ap.diode * 1e6, "uVrms"), ("feed", a.terms_ap.reference * 1e6, "uVrms")]);
+            t.add(
+                &format!("predict.{c}.m1_m2_mb_ap_uvrms"),
+                (x1 * x1 + x2 * x2 + xb * xb).sqrt() * 1e6,
+                "uVrms",
+                "M1, M2 and MB at G in the AP band",
+                &[("M1", x1 * 1e6, "uVrms"), ("M2", x2 * 1e6, "uVrms"), ("MB", xb * 1e6, "uVrms")],
+            );
+            t.add(
+                &format!("predict.{c}.reference_ap_uvrms"),
+                a.terms_ap.diode.hypot(a.terms_ap.reference) * 1e6,
+                "uVrms",
+                "the VB diode (1/k_d of MB's noise power) and its feed (divided by k_d) at G in the AP band",
+                &[("diode", a.terms_ap.diode * 1e6, "uVrms"), ("feed", a.terms_ap.reference * 1e6, "uVrms")],
+            );
         }
-        t.add(&format!("predict.{c}.gain"), a.gain, "V/V", "G = (gm1/g_INT) (1 - exp(-T_int/tau)), tau = C_INT/g_INT", &[("gm1", a.gm1_us, "uS"), ("g_INT", a.g_int_us * 1e3, "nS"), ("C_INT", a.c_int_f * 1e15, "fF"), ("T_int", fx.t_int_s * 1e6, "us")]);
+        t.add(
+            &format!("predict.{c}.gain"),
+            a.gain,
+            "V/V",
+            "G = (gm1/g_INT) (1 - exp(-T_int/tau)), tau = C_INT/g_INT",
+            &[
+                ("gm1", a.gm1_us, "uS"),
+                ("g_INT", a.g_int_us * 1e3, "nS"),
+                ("C_INT", a.c_int_f * 1e15, "fF"),
+                ("T_int", fx.t_int_s * 1e6, "us"),
+            ],
+        );
     }
     t.add(
         "integrator.gain_spread_pct",
         it.spread_pct,
         "%",
-        "sigma(G)/G = sqrt(sigma_MB^2 + sigma_diode^2 + sigma_feed^2) at the worst judged corner's gm/ID; M1 in weak inversion and Cint (no mismatch model in the kit) add none",
-        &[("sigma_MB", it.sigma_mb_pct, "%"), ("sigma_diode", it.sigma_diode_pct, "%"), ("sigma_feed", it.sigma_feed_pct, "%"), ("k_d", it.k_d, "")],
+        "sigma(G)/G = sqrt(sigma_MB^2 + sigma_diode^2 + sigma_feed^2) at the worst judged corner's gm/ID; M1 in weak \
+            inversion and Cint (no mismatch model in the kit) add none",
+        &[
+            ("sigma_MB", it.sigma_mb_pct, "%"),
+            ("sigma_diode", it.sigma_diode_pct, "%"),
+            ("sigma_feed", it.sigma_feed_pct, "%"),
+            ("k_d", it.k_d, ""),
+        ],
     );
 }
 
@@ -471,11 +630,18 @@ pub fn spread_at(spec: &Spec, ct: &CornerTables, mm: &Mismatch, fx: &Fixed, it: 
 }
 
 /// Gain per corner.
-pub fn gain_table(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed, it: &Integrator) -> Result<Printed, String> {
+pub fn gain_table(
+    spec: &Spec,
+    tables: &SizingTables,
+    mm: &Mismatch,
+    fx: &Fixed,
+    it: &Integrator,
+) -> Result<Printed, String> {
     let mut p = Printed::new(
         "Gain per corner",
         &format!(
-            "G = (gm1/g_INT) (1 - exp(-T_int/tau)), tau = C_INT/g_INT with the corner's MIM (cap_bcs at ff, cap_wcs at ss); gain spread from the Pelgrom fit with each corner's gm/ID, against row 3 (<= {} %)",
+            "G = (gm1/g_INT) (1 - exp(-T_int/tau)), tau = C_INT/g_INT with the corner's MIM (cap_bcs at ff, cap_wcs \
+                at ss); gain spread from the Pelgrom fit with each corner's gm/ID, against row 3 (<= {} %)",
             fmt_num(spec.limits.gain_spread_pct)
         ),
         &["corner", "gm1 uS", "gm/ID 1/V", "C_INT fF", "g_INT nS", "tau us", "G V/V", "gm1 T_int/C_INT", "spread %"],
@@ -483,7 +649,10 @@ pub fn gain_table(spec: &Spec, tables: &SizingTables, mm: &Mismatch, fx: &Fixed,
     for a in &it.corners {
         let plain = a.gm1_us * 1e-6 * fx.t_int_s / a.c_int_f;
         let sp = spread_at(spec, tables.at(&a.corner)?, mm, fx, it)?;
-        p.nums(&a.corner, &[a.gm1_us, a.m1.row.gm_id_per_v, a.c_int_f * 1e15, a.g_int_us * 1e3, a.tau_us, a.gain, plain, sp]);
+        p.nums(
+            &a.corner,
+            &[a.gm1_us, a.m1.row.gm_id_per_v, a.c_int_f * 1e15, a.g_int_us * 1e3, a.tau_us, a.gain, plain, sp],
+        );
     }
     Ok(p)
 }
@@ -495,7 +664,9 @@ pub fn diode_table(spec: &Spec, choices: &[DiodeChoice], chosen: f64) -> Printed
     let mut p = Printed::new(
         "VB diode: k_d between noise and current",
         &format!(
-            "the VB diode is k_d copies of MB at I(MB) = {} uA each, shared by N = {} pixels; for each k_d the least-area M1 and MB that meet rows 2 and 3 with 20% margin; k_d = {} chosen, the least within 20% of the least area",
+            "the VB diode is k_d copies of MB at I(MB) = {} uA each, shared by N = {} pixels; for each k_d the \
+                least-area M1 and MB that meet rows 2 and 3 with 20% margin; k_d = {} chosen, the least within 20% of \
+                the least area",
             fmt_num(spec.sizing.i_m1_ua),
             fmt_num(n),
             fmt_num(chosen)
@@ -512,9 +683,19 @@ pub fn diode_table(spec: &Spec, choices: &[DiodeChoice], chosen: f64) -> Printed
                     .filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str()))
                     .map(|a| (a.corner.clone(), a.terms_ap.total() * 1e6))
                     .fold((String::new(), 0.0), |acc, x| if x.1 > acc.1 { x } else { acc });
-                p.cells(&[fmt_num(c.k_d), fmt_sig(it.area_um2, 4), fmt_num(it.m), fmt_num(it.unit.l_um), fmt_sig(worst, 4), corner, fmt_sig(i_d, 4)]);
+                p.cells(&[
+                    fmt_num(c.k_d),
+                    fmt_sig(it.area_um2, 4),
+                    fmt_num(it.m),
+                    fmt_num(it.unit.l_um),
+                    fmt_sig(worst, 4),
+                    corner,
+                    fmt_sig(i_d, 4),
+                ]);
             }
-            Err(why) => p.cells(&[fmt_num(c.k_d), "none".into(), "".into(), "".into(), why.clone(), "".into(), fmt_sig(i_d, 4)]),
+            Err(why) => {
+                p.cells(&[fmt_num(c.k_d), "none".into(), "".into(), "".into(), why.clone(), "".into(), fmt_sig(i_d, 4)])
+            }
         }
     }
     p

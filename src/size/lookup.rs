@@ -49,7 +49,16 @@ impl Op {
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn op(ct: &CornerTables, kind: Kind, finger: Finger, l_um: f64, vds: f64, vsb: f64, id_ua: f64, w_um: f64) -> Result<Op, String> {
+pub fn op(
+    ct: &CornerTables,
+    kind: Kind,
+    finger: Finger,
+    l_um: f64,
+    vds: f64,
+    vsb: f64,
+    id_ua: f64,
+    w_um: f64,
+) -> Result<Op, String> {
     let tb = ct.table(kind, finger);
     let (vds, vsb) = (clamp(&tb.vdss, vds), clamp(&tb.vsbs, vsb));
     let row = tb.at_id_per_w(l_um, vds, vsb, id_ua / w_um)?;
@@ -57,7 +66,15 @@ pub fn op(ct: &CornerTables, kind: Kind, finger: Finger, l_um: f64, vds: f64, vs
 }
 
 /// The row at a given VGS (for switches and pseudo-resistors).
-pub fn at_vgs(ct: &CornerTables, kind: Kind, finger: Finger, l_um: f64, vds: f64, vsb: f64, vgs: f64) -> Result<Row, String> {
+pub fn at_vgs(
+    ct: &CornerTables,
+    kind: Kind,
+    finger: Finger,
+    l_um: f64,
+    vds: f64,
+    vsb: f64,
+    vgs: f64,
+) -> Result<Row, String> {
     let tb = ct.table(kind, finger);
     tb.at_vgs(l_um, clamp(&tb.vdss, vds), clamp(&tb.vsbs, vsb), vgs)
 }
@@ -110,7 +127,13 @@ pub struct Mos<'a> {
 /// Trace W, L, ng and m of a MOS and add it to a cell's devices.
 pub fn draw(t: &mut Tracer, devices: &mut Vec<Device>, m: Mos) -> f64 {
     let w = m.ng * m.finger_um;
-    t.add(&format!("{}.w", m.name), w, "um", &format!("W = ng * W_finger, fingers of the {} um table", fmt_num(m.finger_um)), &[("ng", m.ng, ""), ("W_finger", m.finger_um, "um")]);
+    t.add(
+        &format!("{}.w", m.name),
+        w,
+        "um",
+        &format!("W = ng * W_finger, fingers of the {} um table", fmt_num(m.finger_um)),
+        &[("ng", m.ng, ""), ("W_finger", m.finger_um, "um")],
+    );
     t.add(&format!("{}.l", m.name), m.l_um, "um", &m.l_from, &[]);
     t.add(&format!("{}.ng", m.name), m.ng, "", &m.ng_from, &[]);
     t.add(&format!("{}.m", m.name), 1.0, "", "one device", &[]);
@@ -132,7 +155,13 @@ pub fn bias(t: &mut Tracer, name: &str, o: &Op, corner: &str, what: &str) {
     t.add(&format!("{name}.vsb_v"), o.vsb, "V", "table VSB of the look-up", &[]);
     t.add(&format!("{name}.vgs_v"), o.vgs(), "V", &from, &ins);
     t.add(&format!("{name}.gm_id_per_v"), o.row.gm_id_per_v, "1/V", &from, &ins);
-    t.add(&format!("{name}.gm_us"), o.gm_us(), "uS", "gm = gm/ID * I", &[("gm/ID", o.row.gm_id_per_v, "1/V"), ("I", o.id_ua, "uA")]);
+    t.add(
+        &format!("{name}.gm_us"),
+        o.gm_us(),
+        "uS",
+        "gm = gm/ID * I",
+        &[("gm/ID", o.row.gm_id_per_v, "1/V"), ("I", o.id_ua, "uA")],
+    );
     t.add(&format!("{name}.gm_gds"), o.row.gm_gds, "", &from, &ins);
 }
 

@@ -19,14 +19,16 @@ mod tables;
 mod timing;
 mod trace;
 
-pub use budget::{mim_side_um, upper, upper_db, lower};
+pub use budget::{lower, mim_side_um, upper, upper_db};
 pub use build::pixel_instances;
 pub use cells::*;
 pub use lookup::MARGIN;
-pub use noise::{ktc, low_passed, resistor, Band};
+pub use noise::{Band, ktc, low_passed, resistor};
 pub use sampler::fvf_response;
 pub use servo::phase_margin_deg;
-pub use tables::{greatest, least, thermal_voltage, CornerTables, Kind, Mismatch, SizingTables, JUDGED_CORNERS, TABLE_CORNERS};
+pub use tables::{
+    CornerTables, JUDGED_CORNERS, Kind, Mismatch, SizingTables, TABLE_CORNERS, greatest, least, thermal_voltage,
+};
 pub use timing::{Phase, Timing};
 pub use trace::{Printed, Tracer};
 
@@ -86,7 +88,14 @@ pub fn size_pixel(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm:
     })
 }
 
-fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm: &Mismatch, mims: budget::Mims) -> Result<Sized, String> {
+fn size_all(
+    t: &mut Tracer,
+    spec: &Spec,
+    mim: &MimCoefficients,
+    tables: &SizingTables,
+    mm: &Mismatch,
+    mims: budget::Mims,
+) -> Result<Sized, String> {
     let timing = timing::size(t, spec);
     let mut units = biasgen::units(spec, tables, mm)?;
     let m2 = integrator::size_m2(spec, tables)?;
@@ -105,9 +114,28 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
         mims,
         wiring_f,
     };
-    let unit_ins = |n: f64| [("m", n, ""), ("s", mims.side_um, "um"), ("Ca", mim.ca_ff_per_um2, "fF/um^2"), ("Cp", mim.cp_ff_per_um, "fF/um")];
-    t.add("Cint.c_ff", mims.cint_units * cap(mims.side_um) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s), m = round(integrator.cint_pf / unit)", &unit_ins(mims.cint_units));
-    t.add("Chold.c_ff", mims.chold_units * cap(mims.side_um) * 1e15, "fF", "C = m (Ca s^2 + Cp 4 s)", &unit_ins(mims.chold_units));
+    let unit_ins = |n: f64| {
+        [
+            ("m", n, ""),
+            ("s", mims.side_um, "um"),
+            ("Ca", mim.ca_ff_per_um2, "fF/um^2"),
+            ("Cp", mim.cp_ff_per_um, "fF/um"),
+        ]
+    };
+    t.add(
+        "Cint.c_ff",
+        mims.cint_units * cap(mims.side_um) * 1e15,
+        "fF",
+        "C = m (Ca s^2 + Cp 4 s), m = round(integrator.cint_pf / unit)",
+        &unit_ins(mims.cint_units),
+    );
+    t.add(
+        "Chold.c_ff",
+        mims.chold_units * cap(mims.side_um) * 1e15,
+        "fF",
+        "C = m (Ca s^2 + Cp 4 s)",
+        &unit_ins(mims.chold_units),
+    );
     let (it, diodes) = integrator::search(spec, tables, mm, &fx)?;
     t.table(integrator::diode_table(spec, &diodes, it.k_d));
     integrator::trace(t, spec, tables, &fx, &it);
@@ -118,7 +146,11 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
     let vcas = biasgen::size_vcas(spec, tables, &m2, units.i_ua)?;
     let edges = headroom::other_edges(spec, tables, &it, &sv, &vcas, &units)?;
     let fits = |f: &sampler::FvfCorner| {
-        edges.iter().find(|e| e.0 == f.corner).map(|e| e.2.min(f.hi) - e.1.max(f.lo) >= e.3 * (1.0 + lookup::MARGIN)).unwrap_or(false)
+        edges
+            .iter()
+            .find(|e| e.0 == f.corner)
+            .map(|e| e.2.min(f.hi) - e.1.max(f.lo) >= e.3 * (1.0 + lookup::MARGIN))
+            .unwrap_or(false)
     };
     let fvf = sampler::size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns, &fits)?;
     units.fvf_nmos.l_um = fvf.sink.l_um;
@@ -143,7 +175,15 @@ fn size_all(t: &mut Tracer, spec: &Spec, mim: &MimCoefficients, tables: &SizingT
 /// The printed biases of the biasgen's devices, which check-sizes holds against
 /// ngspice. Diodes are read at VDS = 0.3 V, the narrow table's least.
 #[allow(clippy::too_many_arguments)]
-fn bias_traces(t: &mut Tracer, spec: &Spec, tables: &SizingTables, u: &biasgen::Units, it: &Integrator, vcas: &biasgen::Vcas, head: &headroom::Headroom) -> Result<(), String> {
+fn bias_traces(
+    t: &mut Tracer,
+    spec: &Spec,
+    tables: &SizingTables,
+    u: &biasgen::Units,
+    it: &Integrator,
+    vcas: &biasgen::Vcas,
+    head: &headroom::Headroom,
+) -> Result<(), String> {
     let s = tables.sizing();
     let c = s.corner.clone();
     let i1 = spec.sizing.i_m1_ua;
@@ -174,14 +214,30 @@ fn bias_traces(t: &mut Tracer, spec: &Spec, tables: &SizingTables, u: &biasgen::
 /// threshold difference, (gm/ID)(MB) x 1 mV, per judged corner.
 fn mb_distance(t: &mut Tracer, spec: &Spec, it: &Integrator) -> Printed {
     let n = f64::from(spec.readout.pixels_per_line);
-    let d = t.add("mb.diode_distance_um", n * spec.pixel.pitch_um, "um", "N x pixel.pitch_um: the farthest pixel's MB from the VB diode, the biasgen at the line's end", &[("N", n, ""), ("pitch", spec.pixel.pitch_um, "um")]);
+    let d = t.add(
+        "mb.diode_distance_um",
+        n * spec.pixel.pitch_um,
+        "um",
+        "N x pixel.pitch_um: the farthest pixel's MB from the VB diode, the biasgen at the line's end",
+        &[("N", n, ""), ("pitch", spec.pixel.pitch_um, "um")],
+    );
     let mut p = Printed::new(
         "MB against the VB diode a line away",
-        &format!("distance to the farthest pixel {} um; MB's current error per 1 mV of threshold difference between MB and the diode is (gm/ID)(MB) x 1 mV", fmt_num(d)),
+        &format!(
+            "distance to the farthest pixel {} um; MB's current error per 1 mV of threshold difference between MB and \
+                the diode is (gm/ID)(MB) x 1 mV",
+            fmt_num(d)
+        ),
         &["corner", "gm/ID(MB) 1/V", "error %/mV"],
     );
     for a in it.corners.iter().filter(|a| JUDGED_CORNERS.contains(&a.corner.as_str())) {
-        let e = t.add(&format!("predict.{}.mb_error_pct_per_mv", a.corner), a.mb.row.gm_id_per_v * 0.1, "%/mV", "(gm/ID)(MB) x 1 mV", &[("gm/ID", a.mb.row.gm_id_per_v, "1/V")]);
+        let e = t.add(
+            &format!("predict.{}.mb_error_pct_per_mv", a.corner),
+            a.mb.row.gm_id_per_v * 0.1,
+            "%/mV",
+            "(gm/ID)(MB) x 1 mV",
+            &[("gm/ID", a.mb.row.gm_id_per_v, "1/V")],
+        );
         p.nums(&a.corner, &[a.mb.row.gm_id_per_v, e]);
     }
     p
@@ -189,15 +245,39 @@ fn mb_distance(t: &mut Tracer, spec: &Spec, it: &Integrator) -> Printed {
 
 //---- switches ----------------------------------------------------------------
 
-fn switch_sizes(t: &mut Tracer, spec: &Spec, tables: &SizingTables, fx: &Fixed, fvf: &sampler::Fvf) -> Result<build::SwitchSizes, String> {
+fn switch_sizes(
+    t: &mut Tracer,
+    spec: &Spec,
+    tables: &SizingTables,
+    fx: &Fixed,
+    fvf: &sampler::Fvf,
+) -> Result<build::SwitchSizes, String> {
     let vdd = spec.supply.vdd_v;
     let v_nom = vdd - spec.sizing.mb_vds_v;
     let ln1k = 1000f64.ln();
-    let sr_max = t.add("SR.ron_max_kohm", spec.timing.t_reset_ns * 1e-9 / (ln1k * fx.c_int_f) / 1e3, "kohm", "Ron(SR) <= T_reset / (ln(1000) C_INT)", &[("T_reset", spec.timing.t_reset_ns, "ns"), ("C_INT", fx.c_int_f * 1e15, "fF")]) * 1e3;
+    let sr_max = t.add(
+        "SR.ron_max_kohm",
+        spec.timing.t_reset_ns * 1e-9 / (ln1k * fx.c_int_f) / 1e3,
+        "kohm",
+        "Ron(SR) <= T_reset / (ln(1000) C_INT)",
+        &[("T_reset", spec.timing.t_reset_ns, "ns"), ("C_INT", fx.c_int_f * 1e15, "fF")],
+    ) * 1e3;
     let c_s = fx.c_int_f * fx.c_hold_f / (fx.c_int_f + fx.c_hold_f);
-    let ss_max = t.add("SS.ron_max_kohm", spec.timing.t_track_ns * 1e-9 / (ln1k * c_s) / 1e3, "kohm", "Ron(SS) <= t_track / (ln(1000) C_INT Chold / (C_INT + Chold))", &[("t_track", spec.timing.t_track_ns, "ns")]) * 1e3;
+    let ss_max = t.add(
+        "SS.ron_max_kohm",
+        spec.timing.t_track_ns * 1e-9 / (ln1k * c_s) / 1e3,
+        "kohm",
+        "Ron(SS) <= t_track / (ln(1000) C_INT Chold / (C_INT + Chold))",
+        &[("t_track", spec.timing.t_track_ns, "ns")],
+    ) * 1e3;
     let c_l = spec.readout.line_load_pf * 1e-12;
-    let sm_max = t.add("SM.ron_max_kohm", 0.1 * fvf.tau_max_ns * 1e-9 / c_l / 1e3, "kohm", "Ron(SM) C_L <= tau_max / 10", &[("tau_max", fvf.tau_max_ns, "ns")]) * 1e3;
+    let sm_max = t.add(
+        "SM.ron_max_kohm",
+        0.1 * fvf.tau_max_ns * 1e-9 / c_l / 1e3,
+        "kohm",
+        "Ron(SM) C_L <= tau_max / 10",
+        &[("tau_max", fvf.tau_max_ns, "ns")],
+    ) * 1e3;
     let tg = |ct: &CornerTables, ng: f64| switches::ron_tg(ct, vdd, v_nom, ng);
     let sm_ron = |ct: &CornerTables, ng: f64| switches::ron_p(ct, vdd, v_nom + fvf.at(&ct.corner).vsg_f, ng);
     let sr = switches::least_fingers(tables, sr_max, &tg)?;
@@ -209,7 +289,13 @@ fn switch_sizes(t: &mut Tracer, spec: &Spec, tables: &SizingTables, fx: &Fixed, 
 
     let mut p = Printed::new(
         "Switches: Ron per judged corner (kohm)",
-        &format!("transmission gates at V = VDD - sizing.mb_vds_v = {} V, SM at the FVF's output, the precharge NMOS to VSS; fingers of {} um at L = {} um", fmt_num(v_nom), fmt_num(narrow_um), fmt_num(switches::SWITCH_L_UM)),
+        &format!(
+            "transmission gates at V = VDD - sizing.mb_vds_v = {} V, SM at the FVF's output, the precharge NMOS to \
+                VSS; fingers of {} um at L = {} um",
+            fmt_num(v_nom),
+            fmt_num(narrow_um),
+            fmt_num(switches::SWITCH_L_UM)
+        ),
         &["switch", "fingers", "tt_27", "tt_45", "ff_27", "ff_45", "ss_27", "ss_45", "bound"],
     );
     let big = f64::INFINITY;
@@ -236,7 +322,16 @@ fn switch_sizes(t: &mut Tracer, spec: &Spec, tables: &SizingTables, fx: &Fixed, 
 fn m1_type(spec: &Spec, tables: &SizingTables, it: &Integrator) -> Result<Printed, String> {
     let ap = Band { lo: spec.bands.ap_low_hz, hi: spec.bands.ap_high_hz };
     let (w, l, i) = (it.m1.w(), it.m1.l_um, spec.sizing.i_m1_ua);
-    let mut p = Printed::new("M1's type", &format!("M1 alone at G, W = {} um, L = {} um, {} uA; VGS is G's level (headroom of the servo's output)", fmt_num(w), fmt_num(l), fmt_num(i)), &["corner", "NMOS uVrms", "PMOS uVrms", "NMOS VGS", "PMOS VSG"]);
+    let mut p = Printed::new(
+        "M1's type",
+        &format!(
+            "M1 alone at G, W = {} um, L = {} um, {} uA; VGS is G's level (headroom of the servo's output)",
+            fmt_num(w),
+            fmt_num(l),
+            fmt_num(i)
+        ),
+        &["corner", "NMOS uVrms", "PMOS uVrms", "NMOS VGS", "PMOS VSG"],
+    );
     let (mut wn, mut wp): (f64, f64) = (0.0, 0.0);
     for ct in tables.judged() {
         let j = i * 1e-6 / (w * 1e-6);
@@ -250,9 +345,18 @@ fn m1_type(spec: &Spec, tables: &SizingTables, it: &Integrator) -> Result<Printe
         wp = wp.max(vp);
     }
     if wp < wn {
-        return Err(format!("M1's type: a PMOS M1 is quieter ({} against {} uVrms), but the integrator is drawn for an NMOS M1", fmt_sig(wp, 4), fmt_sig(wn, 4)));
+        return Err(format!(
+            "M1's type: a PMOS M1 is quieter ({} against {} uVrms), but the integrator is drawn for an NMOS M1",
+            fmt_sig(wp, 4),
+            fmt_sig(wn, 4)
+        ));
     }
-    p.note = format!("{}; NMOS chosen: {} uVrms against {} uVrms at the worst corner", p.note, fmt_sig(wn, 4), fmt_sig(wp, 4));
+    p.note = format!(
+        "{}; NMOS chosen: {} uVrms against {} uVrms at the worst corner",
+        p.note,
+        fmt_sig(wn, 4),
+        fmt_sig(wp, 4)
+    );
     Ok(p)
 }
 
@@ -275,7 +379,12 @@ fn budgets(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mismatch, s:
     let greatest_i = plan.current("ff_45", 1.0 + tol).total();
     t.table(budget::current_table(&plan));
     if greatest_i > spec.pixel.i_max_ua {
-        return Err(format!("row 1 (supply current): {} uA predicted at ff_45 with the greatest reference current, over pixel.i_max_ua = {} uA", fmt_sig(greatest_i, 4), fmt_num(spec.pixel.i_max_ua)));
+        return Err(format!(
+            "row 1 (supply current): {} uA predicted at ff_45 with the greatest reference current, over \
+                pixel.i_max_ua = {} uA",
+            fmt_sig(greatest_i, 4),
+            fmt_num(spec.pixel.i_max_ua)
+        ));
     }
     let st = settle_table(t, spec, tables, s, &plan)?;
     let (noise_ap, noise_lfp) = noise_rows(t, spec, s)?;
@@ -288,12 +397,19 @@ fn budgets(t: &mut Tracer, spec: &Spec, tables: &SizingTables, mm: &Mismatch, s:
 
 /// Settling and crosstalk at ss_45 with the least reference current and at
 /// ff_45 with the greatest (review D5).
-fn settle_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, s: &Sized, plan: &Plan) -> Result<budget::Settle, String> {
+fn settle_table(
+    t: &mut Tracer,
+    spec: &Spec,
+    tables: &SizingTables,
+    s: &Sized,
+    plan: &Plan,
+) -> Result<budget::Settle, String> {
     let vdd = spec.supply.vdd_v;
     let tol = spec.bias.i_ref_tol_pct / 100.0;
     let at = |corner: &str, least: bool| -> Result<budget::Settle, String> {
         let ct = tables.at(corner)?;
-        let v_out = s.head.corners.iter().find(|c| c.corner == corner).map(|c| c.v_rst).unwrap_or(f64::NAN) + s.fvf.at(corner).vsg_f;
+        let v_out = s.head.corners.iter().find(|c| c.corner == corner).map(|c| c.v_rst).unwrap_or(f64::NAN)
+            + s.fvf.at(corner).vsg_f;
         let ron_sm = switches::ron_p(ct, vdd, v_out, s.sw.sm)?;
         let ron_pc = switches::ron_n_to_vss(ct, vdd, s.sw.precharge)?;
         let f = s.fvf.at(corner);
@@ -305,18 +421,63 @@ fn settle_table(t: &mut Tracer, spec: &Spec, tables: &SizingTables, s: &Sized, p
     let mut p = Printed::new(
         "Settling and crosstalk (rows 4 and 5; review D5)",
         &format!(
-            "line precharged to VSS for {} ns, then SM closed for {} ns; t_settle = t_precharge + t_nov + t_rise + ln(1000) (tau_FVF + Ron(SM) C_L), t_rise the line's rise from VSS at Ms's full current; B's residue on the line at A's sample, floored at {} dB; the 150 ns boost is not built",
+            "line precharged to VSS for {} ns, then SM closed for {} ns; t_settle = t_precharge + t_nov + t_rise + \
+                ln(1000) (tau_FVF + Ron(SM) C_L), t_rise the line's rise from VSS at Ms's full current; B's residue \
+                on the line at A's sample, floored at {} dB; the 150 ns boost is not built",
             fmt_num(spec.timing.t_precharge_ns),
             fmt_num(s.timing.t_window_ns),
             fmt_num(budget::RESIDUE_FLOOR_DB)
         ),
-        &["case", "tau_FVF ns", "Ron(SM) C_L ns", "t_rise ns", "t_settle ns", "precharge dB", "residue dB", "current uA"],
+        &[
+            "case",
+            "tau_FVF ns",
+            "Ron(SM) C_L ns",
+            "t_rise ns",
+            "t_settle ns",
+            "precharge dB",
+            "residue dB",
+            "current uA",
+        ],
     );
-    p.nums("ss_45 least", &[ss.tau_fvf_ns, ss.tau_sm_ns, ss.slew_ns, ss.t_settle_ns, ss.precharge_db, ss.residue_db, plan.current("ss_45", 1.0 - tol).total()]);
-    p.nums("ff_45 greatest", &[ff.tau_fvf_ns, ff.tau_sm_ns, ff.slew_ns, ff.t_settle_ns, ff.precharge_db, ff.residue_db, plan.current("ff_45", 1.0 + tol).total()]);
+    p.nums(
+        "ss_45 least",
+        &[
+            ss.tau_fvf_ns,
+            ss.tau_sm_ns,
+            ss.slew_ns,
+            ss.t_settle_ns,
+            ss.precharge_db,
+            ss.residue_db,
+            plan.current("ss_45", 1.0 - tol).total(),
+        ],
+    );
+    p.nums(
+        "ff_45 greatest",
+        &[
+            ff.tau_fvf_ns,
+            ff.tau_sm_ns,
+            ff.slew_ns,
+            ff.t_settle_ns,
+            ff.precharge_db,
+            ff.residue_db,
+            plan.current("ff_45", 1.0 + tol).total(),
+        ],
+    );
     t.table(p);
-    t.add("predict.ss_45.t_settle_ns", ss.t_settle_ns, "ns", "t_precharge + t_nov + t_rise + ln(1000) (tau_FVF + Ron(SM) C_L), least reference current", &[("t_rise", ss.slew_ns, "ns"), ("tau_FVF", ss.tau_fvf_ns, "ns")]);
-    t.add("predict.ss_45.residue_db", ss.residue_db, "dB", "B's residue at A's sample: precharge, then the FVF over SM's window", &[]);
+    t.add(
+        "predict.ss_45.t_settle_ns",
+        ss.t_settle_ns,
+        "ns",
+        "t_precharge + t_nov + t_rise + ln(1000) (tau_FVF + Ron(SM) C_L), least reference current",
+        &[("t_rise", ss.slew_ns, "ns"), ("tau_FVF", ss.tau_fvf_ns, "ns")],
+    );
+    t.add(
+        "predict.ss_45.residue_db",
+        ss.residue_db,
+        "dB",
+        "B's residue at A's sample: precharge, then the FVF over SM's window",
+        &[],
+    );
     Ok(ss)
 }
 
@@ -333,35 +494,95 @@ fn noise_rows(t: &mut Tracer, spec: &Spec, s: &Sized) -> Result<((String, f64), 
     let (c_ap, w_ap) = greatest(&ap).ok_or("row 2 (noise): no AP noise figure, or one that is not a number")?;
     let (c_lfp, w_lfp) = greatest(&lfp).ok_or("LFP noise: no figure, or one that is not a number")?;
     if w_ap > spec.limits.noise_ap_uvrms {
-        return Err(format!("row 2 (noise): {} uVrms predicted at {c_ap}, over limits.noise_ap_uvrms = {} uVrms", fmt_sig(w_ap, 4), fmt_num(spec.limits.noise_ap_uvrms)));
+        return Err(format!(
+            "row 2 (noise): {} uVrms predicted at {c_ap}, over limits.noise_ap_uvrms = {} uVrms",
+            fmt_sig(w_ap, 4),
+            fmt_num(spec.limits.noise_ap_uvrms)
+        ));
     }
     Ok(((c_ap.to_string(), w_ap), (c_lfp.to_string(), w_lfp)))
 }
 
 /// Every row at its worst corner with its margin.
-fn margins(t: &mut Tracer, spec: &Spec, s: &Sized, greatest_i: f64, st: &budget::Settle, ap: (String, f64), lfp: (String, f64)) -> Result<(), String> {
+fn margins(
+    t: &mut Tracer,
+    spec: &Spec,
+    s: &Sized,
+    greatest_i: f64,
+    st: &budget::Settle,
+    ap: (String, f64),
+    lfp: (String, f64),
+) -> Result<(), String> {
     let vdd = spec.supply.vdd_v;
     let judged = |c: &str| JUDGED_CORNERS.contains(&c);
-    let f_low: Vec<(&str, f64)> = s.sv.corners.iter().filter(|c| judged(&c.corner)).map(|c| (c.corner.as_str(), c.f_low)).collect();
-    let vds: Vec<(&str, f64)> = s.head.corners.iter().filter(|c| judged(&c.corner)).map(|c| (c.corner.as_str(), c.v_d1.min(vdd - c.v_rst - c.residual - c.swing - c.offset))).collect();
+    let f_low: Vec<(&str, f64)> =
+        s.sv.corners.iter().filter(|c| judged(&c.corner)).map(|c| (c.corner.as_str(), c.f_low)).collect();
+    let vds: Vec<(&str, f64)> = s
+        .head
+        .corners
+        .iter()
+        .filter(|c| judged(&c.corner))
+        .map(|c| (c.corner.as_str(), c.v_d1.min(vdd - c.v_rst - c.residual - c.swing - c.offset)))
+        .collect();
     let (c_f, w_f) = greatest(&f_low).ok_or("band_low: no f_low figure, or one that is not a number")?;
     let (c_v, w_v) = least(&vds).ok_or("m1_sat: no VDS figure, or one that is not a number")?;
     let mim_area = s.mims.area_um2();
     let l = &spec.limits;
     let rows: Vec<Margin> = vec![
-        ("1 supply current".into(), greatest_i, "uA".into(), "ff_45 greatest".into(), spec.pixel.i_max_ua, upper(greatest_i, spec.pixel.i_max_ua)),
+        (
+            "1 supply current".into(),
+            greatest_i,
+            "uA".into(),
+            "ff_45 greatest".into(),
+            spec.pixel.i_max_ua,
+            upper(greatest_i, spec.pixel.i_max_ua),
+        ),
         ("2 noise AP".into(), ap.1, "uVrms".into(), ap.0, l.noise_ap_uvrms, upper(ap.1, l.noise_ap_uvrms)),
-        ("3 gain spread".into(), s.it.spread_pct, "%".into(), s.it.spread_corner.clone(), l.gain_spread_pct, upper(s.it.spread_pct, l.gain_spread_pct)),
-        ("4 crosstalk".into(), st.residue_db, "dB".into(), "ss_45 least".into(), l.crosstalk_db, upper_db(st.residue_db, l.crosstalk_db)),
-        ("5 settling".into(), st.t_settle_ns, "ns".into(), "ss_45 least".into(), l.settle_ns, upper(st.t_settle_ns, l.settle_ns)),
-        ("6 MIM area".into(), mim_area, "um^2".into(), "layout".into(), spec.pixel.pitch_um.powi(2), upper(mim_area, spec.pixel.pitch_um.powi(2))),
+        (
+            "3 gain spread".into(),
+            s.it.spread_pct,
+            "%".into(),
+            s.it.spread_corner.clone(),
+            l.gain_spread_pct,
+            upper(s.it.spread_pct, l.gain_spread_pct),
+        ),
+        (
+            "4 crosstalk".into(),
+            st.residue_db,
+            "dB".into(),
+            "ss_45 least".into(),
+            l.crosstalk_db,
+            upper_db(st.residue_db, l.crosstalk_db),
+        ),
+        (
+            "5 settling".into(),
+            st.t_settle_ns,
+            "ns".into(),
+            "ss_45 least".into(),
+            l.settle_ns,
+            upper(st.t_settle_ns, l.settle_ns),
+        ),
+        (
+            "6 MIM area".into(),
+            mim_area,
+            "um^2".into(),
+            "layout".into(),
+            spec.pixel.pitch_um.powi(2),
+            upper(mim_area, spec.pixel.pitch_um.powi(2)),
+        ),
         ("band_low".into(), w_f, "Hz".into(), c_f.into(), l.band_low_hz, upper(w_f, l.band_low_hz)),
         ("m1_sat".into(), w_v, "V".into(), c_v.into(), M1_SAT_V, lower(w_v, M1_SAT_V)),
         ("LFP noise (stretch)".into(), lfp.1, "uVrms".into(), lfp.0, LFP_LIMIT_UVRMS, upper(lfp.1, LFP_LIMIT_UVRMS)),
     ];
     for (row, v, _, _, _, m) in &rows {
         let key = row.split_whitespace().collect::<Vec<_>>().join("_").replace(['(', ')'], "");
-        t.add(&format!("margin.{key}_pct"), m * 100.0, "%", "margin of the row at its worst corner", &[("figure", *v, "")]);
+        t.add(
+            &format!("margin.{key}_pct"),
+            m * 100.0,
+            "%",
+            "margin of the row at its worst corner",
+            &[("figure", *v, "")],
+        );
     }
     t.table(budget::margin_table(&rows));
     Ok(())

@@ -3,10 +3,10 @@
 //------------------------------------------------------------------------------
 
 use super::integrator::Drawn;
-use super::lookup::{at_vgs, fingers, j_at_gm_id, op, vdsat, with_margin, Op};
-use crate::char::gmid::L_UM;
+use super::lookup::{Op, at_vgs, fingers, j_at_gm_id, op, vdsat, with_margin};
 use super::tables::{CornerTables, Finger, Kind, SizingTables};
 use super::trace::{Printed, Tracer};
+use crate::char::gmid::L_UM;
 use crate::num::{fmt_num, fmt_sig};
 use crate::spec::Spec;
 
@@ -114,7 +114,13 @@ struct Response {
     ok: Op,
 }
 
-fn response(spec: &Spec, ct: &CornerTables, d: (&Drawn, &Drawn, &Drawn), i_u: f64, scale: f64) -> Result<Response, String> {
+fn response(
+    spec: &Spec,
+    ct: &CornerTables,
+    d: (&Drawn, &Drawn, &Drawn),
+    i_u: f64,
+    scale: f64,
+) -> Result<Response, String> {
     let (mf, ms, sink) = d;
     let vdd = spec.supply.vdd_v;
     let unit = Drawn { ng: 1.0, ..*sink };
@@ -128,11 +134,18 @@ fn response(spec: &Spec, ct: &CornerTables, d: (&Drawn, &Drawn, &Drawn), i_u: f6
     // the sink's conductance seen through MG's cascode
     let g_k = ok.gds_us() * og.gds_us() / (og.gm_us() + og.gds_us() + ok.gds_us());
     let c_l = spec.readout.line_load_pf * 1e-12;
-    let (tau, overshoot) = fvf_response(of.gm_us() * 1e-6, of.gds_us() * 1e-6, os.gm_us() * 1e-6, os.gds_us() * 1e-6, g_k * 1e-6, c_l, cx);
+    let (tau, overshoot) =
+        fvf_response(of.gm_us() * 1e-6, of.gds_us() * 1e-6, os.gm_us() * 1e-6, os.gds_us() * 1e-6, g_k * 1e-6, c_l, cx);
     Ok(Response { i_ua: i, tau, overshoot, of, os, ok })
 }
 
-fn at_corner(spec: &Spec, ct: &CornerTables, d: (&Drawn, &Drawn, &Drawn), i_u: f64, least: f64) -> Result<FvfCorner, String> {
+fn at_corner(
+    spec: &Spec,
+    ct: &CornerTables,
+    d: (&Drawn, &Drawn, &Drawn),
+    i_u: f64,
+    least: f64,
+) -> Result<FvfCorner, String> {
     let vdd = spec.supply.vdd_v;
     let r = response(spec, ct, d, i_u, 1.0)?;
     let rl = response(spec, ct, d, i_u, least)?;
@@ -180,7 +193,8 @@ pub fn tau_target_ns(spec: &Spec, window_ns: f64) -> (f64, f64, f64) {
 fn settles(spec: &Spec, window_ns: f64, c: &FvfCorner) -> bool {
     let (_, _, row4) = tau_target_ns(spec, window_ns);
     let budget = with_margin(spec.limits.settle_ns) - spec.timing.t_precharge_ns - spec.timing.t_nov_ns;
-    c.rise_ns + 1000f64.ln() * c.tau_least_ns <= 0.9 * budget && c.tau_least_ns <= 0.9 * row4 * (1.0 - c.rise_ns / window_ns)
+    c.rise_ns + 1000f64.ln() * c.tau_least_ns <= 0.9 * budget
+        && c.tau_least_ns <= 0.9 * row4 * (1.0 - c.rise_ns / window_ns)
 }
 
 /// The FVF of the least current: the VBF mirror's L and the current in biasgen
@@ -188,15 +202,26 @@ fn settles(spec: &Spec, window_ns: f64, c: &FvfCorner) -> bool {
 /// every judged corner, with the least current at its greatest corner (a short
 /// sink carries up to half again its ratio), then the least footprint. `fits`
 /// holds each table corner's range to the rest of the headroom window.
-pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64, window_ns: f64, fits: &dyn Fn(&FvfCorner) -> bool) -> Result<Fvf, String> {
+pub fn size_fvf(
+    spec: &Spec,
+    tables: &SizingTables,
+    unit: Drawn,
+    i_unit_ua: f64,
+    window_ns: f64,
+    fits: &dyn Fn(&FvfCorner) -> bool,
+) -> Result<Fvf, String> {
     let s = &spec.sampler;
     let least = 1.0 - spec.bias.i_ref_tol_pct / 100.0;
     let (tau_max, _, _) = tau_target_ns(spec, window_ns);
     let ct = tables.sizing();
     let narrow = |k: Kind| ct.table(k, Finger::Narrow);
-    let outside = |key: &'static str, v: f64| move |e: String| format!("spec key {key} = {} is outside the table: {e}", fmt_num(v));
-    let j_f = j_at_gm_id(narrow(Kind::P), s.follower_l_um, 0.3, s.gm_id_follower_per_v).map_err(outside("sampler.gm_id_follower_per_v", s.gm_id_follower_per_v))?;
-    let j_s = j_at_gm_id(narrow(Kind::P), s.shunt_l_um, 0.3, s.gm_id_shunt_per_v).map_err(outside("sampler.gm_id_shunt_per_v", s.gm_id_shunt_per_v))?;
+    let outside = |key: &'static str, v: f64| {
+        move |e: String| format!("spec key {key} = {} is outside the table: {e}", fmt_num(v))
+    };
+    let j_f = j_at_gm_id(narrow(Kind::P), s.follower_l_um, 0.3, s.gm_id_follower_per_v)
+        .map_err(outside("sampler.gm_id_follower_per_v", s.gm_id_follower_per_v))?;
+    let j_s = j_at_gm_id(narrow(Kind::P), s.shunt_l_um, 0.3, s.gm_id_shunt_per_v)
+        .map_err(outside("sampler.gm_id_shunt_per_v", s.gm_id_shunt_per_v))?;
     let fw = narrow(Kind::P).w_um;
     let mut best: Option<(f64, f64, Fvf)> = None;
     let mut fitted = false;
@@ -207,7 +232,14 @@ pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64,
             let ms = Drawn { finger: Finger::Narrow, finger_um: fw, ng: fingers(i / j_s, fw), l_um: s.shunt_l_um };
             let sink = Drawn { ng: f64::from(n), l_um: l, ..unit };
             // a candidate whose look-up leaves the tables is not a candidate
-            let Ok(corners) = tables.corners.iter().map(|c| at_corner(spec, c, (&mf, &ms, &sink), i_unit_ua, least)).collect::<Result<Vec<FvfCorner>, _>>() else { continue };
+            let Ok(corners) = tables
+                .corners
+                .iter()
+                .map(|c| at_corner(spec, c, (&mf, &ms, &sink), i_unit_ua, least))
+                .collect::<Result<Vec<FvfCorner>, _>>()
+            else {
+                continue;
+            };
             let judged = || corners.iter().filter(|c| super::tables::JUDGED_CORNERS.contains(&c.corner.as_str()));
             if !corners.iter().all(fits) {
                 continue;
@@ -227,13 +259,16 @@ pub fn size_fvf(spec: &Spec, tables: &SizingTables, unit: Drawn, i_unit_ua: f64,
     best.map(|(_, _, f)| f).ok_or_else(|| {
         if fitted {
             format!(
-                "row 5 (settling): no FVF current up to 40 units of {} uA settles within limits.settle_ns = {} ns with 20% margin",
+                "row 5 (settling): no FVF current up to 40 units of {} uA settles within limits.settle_ns = {} ns \
+                    with 20% margin",
                 fmt_sig(i_unit_ua, 4),
                 fmt_num(spec.limits.settle_ns)
             )
         } else {
             format!(
-                "headroom: no FVF current up to 40 units of {} uA leaves a range that holds the held output's span (the swing at signal.input_peak_uv = {} uV and the servo's offset) with 20% margin at every corner; no V_rst meets the inequality (rows m1_sat and settling)",
+                "headroom: no FVF current up to 40 units of {} uA leaves a range that holds the held output's span \
+                    (the swing at signal.input_peak_uv = {} uV and the servo's offset) with 20% margin at every \
+                    corner; no V_rst meets the inequality (rows m1_sat and settling)",
                 fmt_sig(i_unit_ua, 4),
                 fmt_num(spec.signal.input_peak_uv)
             )
@@ -253,10 +288,29 @@ pub fn trace(t: &mut Tracer, tables: &SizingTables, fvf: &Fvf, spec: &Spec) -> R
     super::lookup::bias(t, "MF", &of, c, "sg13_lv_pmos table");
     super::lookup::bias(t, "MS", &os, c, "sg13_lv_pmos table");
     super::lookup::bias(t, "MK", &ok, c, "sg13_lv_nmos table");
-    t.add("fvf.i_ua", fvf.i_ua, "uA", "least current at its greatest corner, in biasgen units, whose rise and decay with the least reference current meet rows 4 and 5 with margin and whose range fits the headroom window at every corner", &[("sink fingers", fvf.sink.ng, ""), ("sink L", fvf.sink.l_um, "um")]);
+    t.add(
+        "fvf.i_ua",
+        fvf.i_ua,
+        "uA",
+        "least current at its greatest corner, in biasgen units, whose rise and decay with the least reference \
+            current meet rows 4 and 5 with margin and whose range fits the headroom window at every corner",
+        &[("sink fingers", fvf.sink.ng, ""), ("sink L", fvf.sink.l_um, "um")],
+    );
     for a in fvf.corners.iter().filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str())) {
-        t.add(&format!("predict.{}.fvf_tau_ns", a.corner), a.tau_ns, "ns", "slowest root of the FVF's two-node loop into the line load, at the sink's current of the corner", &[("C_L", spec.readout.line_load_pf, "pF"), ("I", a.i_ua, "uA")]);
-        t.add(&format!("predict.{}.fvf_i_ua", a.corner), a.i_ua, "uA", "the sink's fingers at the VBF diode's VGS and their own VDS", &[]);
+        t.add(
+            &format!("predict.{}.fvf_tau_ns", a.corner),
+            a.tau_ns,
+            "ns",
+            "slowest root of the FVF's two-node loop into the line load, at the sink's current of the corner",
+            &[("C_L", spec.readout.line_load_pf, "pF"), ("I", a.i_ua, "uA")],
+        );
+        t.add(
+            &format!("predict.{}.fvf_i_ua", a.corner),
+            a.i_ua,
+            "uA",
+            "the sink's fingers at the VBF diode's VGS and their own VDS",
+            &[],
+        );
     }
     Ok(())
 }
@@ -267,17 +321,51 @@ pub fn range_table(fvf: &Fvf, spec: &Spec) -> Printed {
     let mut p = Printed::new(
         "FVF linear range per corner (HOLD, V; review D6)",
         &format!(
-            "lo = VDD - VSG(Ms) - VSG(Mf) + Vdsat(Mf) + kT/q keeps Mf saturated; hi = VDD - 2 kT/q - VSG(Mf) leaves Ms the least VSD to source the line (the loop keeps the gain while Ms is in triode); both edges from DC sweeps of the FVF, where the gain of 0.95 lies 13 mV to 26 mV above Mf's Vdsat and 1.3 to 1.4 kT/q below VDD - VSG(Mf); common to the judged corners {} V to {} V; the sink's current per corner from the VBF mirror ({} fingers at L = {} um); tau into {} pF at the nominal and the least current; the line rises from VSS at Ms's full current (VSG = VDD, VSD = 0.6 V); the small-signal overshoot is printed only; the sink's margin is V(X) - Vdsat(MK)",
+            "lo = VDD - VSG(Ms) - VSG(Mf) + Vdsat(Mf) + kT/q keeps Mf saturated; hi = VDD - 2 kT/q - VSG(Mf) leaves \
+                Ms the least VSD to source the line (the loop keeps the gain while Ms is in triode); both edges from \
+                DC sweeps of the FVF, where the gain of 0.95 lies 13 mV to 26 mV above Mf's Vdsat and 1.3 to 1.4 kT/q \
+                below VDD - VSG(Mf); common to the judged corners {} V to {} V; the sink's current per corner from \
+                the VBF mirror ({} fingers at L = {} um); tau into {} pF at the nominal and the least current; the \
+                line rises from VSS at Ms's full current (VSG = VDD, VSD = 0.6 V); the small-signal overshoot is \
+                printed only; the sink's margin is V(X) - Vdsat(MK)",
             fmt_sig(lo, 4),
             fmt_sig(hi, 4),
             fmt_num(fvf.sink.ng),
             fmt_num(fvf.sink.l_um),
             fmt_num(spec.readout.line_load_pf)
         ),
-        &["corner", "I uA", "VSG(Mf)", "VSG(Ms)", "lo", "hi", "width", "sink margin", "tau ns", "tau least ns", "overshoot", "rise ns"],
+        &[
+            "corner",
+            "I uA",
+            "VSG(Mf)",
+            "VSG(Ms)",
+            "lo",
+            "hi",
+            "width",
+            "sink margin",
+            "tau ns",
+            "tau least ns",
+            "overshoot",
+            "rise ns",
+        ],
     );
     for a in &fvf.corners {
-        p.nums(&a.corner, &[a.i_ua, a.vsg_f, a.vsg_s, a.lo, a.hi, a.hi - a.lo, a.vx - a.vdsat_sink, a.tau_ns, a.tau_least_ns, a.overshoot, a.rise_ns]);
+        p.nums(
+            &a.corner,
+            &[
+                a.i_ua,
+                a.vsg_f,
+                a.vsg_s,
+                a.lo,
+                a.hi,
+                a.hi - a.lo,
+                a.vx - a.vdsat_sink,
+                a.tau_ns,
+                a.tau_least_ns,
+                a.overshoot,
+                a.rise_ns,
+            ],
+        );
     }
     p
 }
@@ -290,7 +378,8 @@ pub fn common_range(fvf: &Fvf) -> (f64, f64) {
 /// The greatest lo and the least hi of the judged corners; a figure that is not
 /// a number gives NaN, never a range.
 fn common(corners: &[FvfCorner]) -> (f64, f64) {
-    let judged: Vec<&FvfCorner> = corners.iter().filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str())).collect();
+    let judged: Vec<&FvfCorner> =
+        corners.iter().filter(|a| super::tables::JUDGED_CORNERS.contains(&a.corner.as_str())).collect();
     let los: Vec<(&str, f64)> = judged.iter().map(|a| (a.corner.as_str(), a.lo)).collect();
     let his: Vec<(&str, f64)> = judged.iter().map(|a| (a.corner.as_str(), a.hi)).collect();
     let lo = super::tables::greatest(&los).map(|x| x.1).unwrap_or(f64::NAN);
@@ -303,7 +392,20 @@ mod tests {
     use super::*;
 
     fn corner(name: &str, lo: f64, hi: f64) -> FvfCorner {
-        FvfCorner { corner: name.into(), vsg_f: 0.4, vsg_s: 0.4, vdsat_sink: 0.1, lo, hi, vx: 0.7, i_ua: 1.0, tau_ns: 10.0, tau_least_ns: 11.0, overshoot: 0.0, rise_ns: 0.0 }
+        FvfCorner {
+            corner: name.into(),
+            vsg_f: 0.4,
+            vsg_s: 0.4,
+            vdsat_sink: 0.1,
+            lo,
+            hi,
+            vx: 0.7,
+            i_ua: 1.0,
+            tau_ns: 10.0,
+            tau_least_ns: 11.0,
+            overshoot: 0.0,
+            rise_ns: 0.0,
+        }
     }
 
     #[test]

@@ -3,9 +3,9 @@
 //------------------------------------------------------------------------------
 
 use super::integrator::{Drawn, Integrator};
-use super::lookup::{at_vgs, noise, op, sigma_i, with_margin, Op, MARGIN};
+use super::lookup::{MARGIN, Op, at_vgs, noise, op, sigma_i, with_margin};
 use super::noise::{self as bandnoise, Band};
-use super::tables::{greatest, kelvin, CornerTables, Finger, Kind, Mismatch, SizingTables, BOLTZMANN, JUDGED_CORNERS};
+use super::tables::{BOLTZMANN, CornerTables, Finger, JUDGED_CORNERS, Kind, Mismatch, SizingTables, greatest, kelvin};
 use super::trace::{Printed, Tracer};
 use crate::char::gmid::L_UM;
 use crate::char::pseudo::{self, PseudoTable};
@@ -167,7 +167,16 @@ fn stage_at(cx: &Ctx, ct: &CornerTables, cand: &Candidate, r_ps: f64) -> Result<
 /// The stage's input-referred noise times A_p and the pseudo-resistor's own,
 /// both through R_ps with C_G, at G.
 #[allow(clippy::too_many_arguments)]
-fn noise_terms(spec: &Spec, ct: &CornerTables, cand: &Candidate, oi: &Op, ol: &Op, a_p: f64, r_ps: f64, c_g: f64) -> Result<(f64, f64), String> {
+fn noise_terms(
+    spec: &Spec,
+    ct: &CornerTables,
+    cand: &Candidate,
+    oi: &Op,
+    ol: &Op,
+    a_p: f64,
+    r_ps: f64,
+    c_g: f64,
+) -> Result<(f64, f64), String> {
     let j = |o: &Op, d: &Drawn| o.id_ua / d.w();
     let ni = noise(ct, Kind::P, cand.input.w(), cand.input.l_um, 0.6, j(oi, &cand.input))?;
     let nl = noise(ct, Kind::N, cand.load.w(), cand.load.l_um, 0.3, j(ol, &cand.load))?;
@@ -175,8 +184,14 @@ fn noise_terms(spec: &Spec, ct: &CornerTables, cand: &Candidate, oi: &Op, ol: &O
     let at_so = |vi: f64, vl: f64| (2.0f64).sqrt() * vi.hypot(vl * k) * a_p;
     let fp = 1.0 / (2.0 * PI * r_ps * c_g);
     let s_r = 4.0 * BOLTZMANN * kelvin(ct.temp_c) * r_ps;
-    let band = |b: Band| bandnoise::low_passed(at_so(ni.0, nl.0), at_so(ni.1, nl.1), fp, b).hypot(bandnoise::white_low_passed(s_r, fp, b));
-    Ok((band(Band { lo: spec.bands.ap_low_hz, hi: spec.bands.ap_high_hz }), band(Band { lo: spec.bands.lfp_low_hz, hi: spec.bands.lfp_high_hz })))
+    let band = |b: Band| {
+        bandnoise::low_passed(at_so(ni.0, nl.0), at_so(ni.1, nl.1), fp, b)
+            .hypot(bandnoise::white_low_passed(s_r, fp, b))
+    };
+    Ok((
+        band(Band { lo: spec.bands.ap_low_hz, hi: spec.bands.ap_high_hz }),
+        band(Band { lo: spec.bands.lfp_low_hz, hi: spec.bands.lfp_high_hz }),
+    ))
 }
 
 //---- search ------------------------------------------------------------------
@@ -235,7 +250,15 @@ pub fn least_area(areas: &[f64]) -> Option<usize> {
 /// at half the tail current tracks M1's, so the residual stays small across
 /// corners.
 #[allow(clippy::too_many_arguments)]
-pub fn size(spec: &Spec, tables: &SizingTables, it: &Integrator, mm: &Mismatch, tail: Drawn, i_t: f64, t_frame: f64) -> Result<Servo, String> {
+pub fn size(
+    spec: &Spec,
+    tables: &SizingTables,
+    it: &Integrator,
+    mm: &Mismatch,
+    tail: Drawn,
+    i_t: f64,
+    t_frame: f64,
+) -> Result<Servo, String> {
     let fw = tables.sizing().table(Kind::P, Finger::Narrow).w_um;
     let pw = tables.sizing().table(Kind::P, Finger::Minimum).w_um;
     let pseudo = Drawn { finger: Finger::Minimum, finger_um: pw, ng: 1.0, l_um: PSEUDO_L_UM };
@@ -358,10 +381,28 @@ pub fn trace(t: &mut Tracer, tables: &SizingTables, sv: &Servo) -> Result<(), St
         let ins = [("pairs", sv.pairs, ""), ("pair", pair.pair_ohm / 1e9, "Gohm"), ("end", pair.end_s * 1e15, "fS")];
         t.add(&format!("predict.{k}.r_ps_gohm"), c.r_ps / 1e9, "Gohm", ladder, &ins);
         t.add(&format!("predict.{k}.c_g_pf"), c.c_g * 1e12, "pF", "C_G = electrode.c_series_pf + Cgg(M1)", &[]);
-        t.add(&format!("predict.{k}.f_low_hz"), c.f_low, "Hz", "f_low = (1 + G A_p) / (2 pi R_ps C_G)", &[("C_G", c.c_g * 1e12, "pF")]);
-        t.add(&format!("predict.{k}.phase_margin_deg"), c.pm_deg, "deg", "180 - atan(wu/wp) - wu T_f, wu = wp sqrt((G A_p)^2 - 1), wp = 1/(R_ps C_G)", &[]);
+        t.add(
+            &format!("predict.{k}.f_low_hz"),
+            c.f_low,
+            "Hz",
+            "f_low = (1 + G A_p) / (2 pi R_ps C_G)",
+            &[("C_G", c.c_g * 1e12, "pF")],
+        );
+        t.add(
+            &format!("predict.{k}.phase_margin_deg"),
+            c.pm_deg,
+            "deg",
+            "180 - atan(wu/wp) - wu T_f, wu = wp sqrt((G A_p)^2 - 1), wp = 1/(R_ps C_G)",
+            &[],
+        );
         t.add(&format!("predict.{k}.residual_mv"), c.residual_v * 1e3, "mV", "(VGS(M1) - VGS(MN1)) / A_p", &[]);
-        t.add(&format!("predict.{k}.servo_offset_mv"), c.offset_v * 1e3, "mV", "sqrt(2) sigma(I)/I of the input and load pairs over gm/ID of the input, one sigma", &[]);
+        t.add(
+            &format!("predict.{k}.servo_offset_mv"),
+            c.offset_v * 1e3,
+            "mV",
+            "sqrt(2) sigma(I)/I of the input and load pairs over gm/ID of the input, one sigma",
+            &[],
+        );
     }
     let ins = [("pairs", sv.pairs, ""), ("pair", PAIR_DRAWN_UM2, "um^2")];
     let from = "least drawn area of the servo trade: devices at their footprints, pairs at their drawn cost";
@@ -418,10 +459,34 @@ pub fn table(sv: &Servo, spec: &Spec) -> Printed {
             fmt_num(sv.pairs),
             fmt_num(spec.limits.band_low_hz)
         ),
-        &["corner", "A_p", "R_ps Gohm", "C_G nF", "f_low Hz", "PM deg", "VGS(M1) V", "V_SO V", "residual mV", "offset mV"],
+        &[
+            "corner",
+            "A_p",
+            "R_ps Gohm",
+            "C_G nF",
+            "f_low Hz",
+            "PM deg",
+            "VGS(M1) V",
+            "V_SO V",
+            "residual mV",
+            "offset mV",
+        ],
     );
     for c in &sv.corners {
-        p.nums(&c.corner, &[c.a_p, c.r_ps / 1e9, c.c_g * 1e9, c.f_low, c.pm_deg, c.v_g, c.v_out0, c.residual_v * 1e3, c.offset_v * 1e3]);
+        p.nums(
+            &c.corner,
+            &[
+                c.a_p,
+                c.r_ps / 1e9,
+                c.c_g * 1e9,
+                c.f_low,
+                c.pm_deg,
+                c.v_g,
+                c.v_out0,
+                c.residual_v * 1e3,
+                c.offset_v * 1e3,
+            ],
+        );
     }
     p
 }

@@ -6,11 +6,11 @@ use super::biasgen::Units;
 use super::cells::Device;
 use super::headroom::{self, Headroom};
 use super::integrator::Drawn;
-use super::lookup::{self, vdsat, Mos, Op, MARGIN};
+use super::lookup::{self, MARGIN, Mos, Op, vdsat};
 use super::switches::{self, SWITCH_L_UM};
-use super::tables::{CornerTables, Finger, Kind, SizingTables, JUDGED_CORNERS};
+use super::tables::{CornerTables, Finger, JUDGED_CORNERS, Kind, SizingTables};
 use super::trace::{Printed, Tracer};
-use crate::char::gmid::{Table, L_UM, VGS_POINTS, VGS_STEP_MV};
+use crate::char::gmid::{L_UM, Table, VGS_POINTS, VGS_STEP_MV};
 use crate::num::{fmt_num, fmt_sig};
 use crate::spec::Spec;
 use std::collections::HashMap;
@@ -476,9 +476,8 @@ fn v_bf(ct: &CornerTables, unit: &Drawn, i_u: f64) -> Result<f64, String> {
 /// The model and its DC point.
 fn point(ct: &CornerTables, lib: &mut Library, spec: &Spec, d: &Design, i_u: f64) -> Result<(Model, Volts), String> {
     let known = lib.replicas.get(&ct.corner).copied();
-    let mut part = |kind: Kind, x: &Drawn| -> Result<Part, String> {
-        Ok(Part { curves: lib.curves(ct, kind, x)?, w_um: x.w() })
-    };
+    let mut part =
+        |kind: Kind, x: &Drawn| -> Result<Part, String> { Ok(Part { curves: lib.curves(ct, kind, x)?, w_um: x.w() }) };
     let mut model = Model {
         vdd: spec.supply.vdd_v,
         v_bf: 0.0,
@@ -755,9 +754,8 @@ impl Search<'_> {
             let (m, dc) = point(ct, &mut self.library, self.spec, d, self.i_u)?;
             let (v_r, v_x, v_ri) = (dc[VRST], dc[VRX], dc[VRI]);
             let (i, i_rep) = (m.sink.current(m.v_bf, v_x) * 1e6, m.replica_sink.current(m.v_rep, v_ri) * 1e6);
-            let at = |kind: Kind, x: &Drawn, vds: f64, i: f64| {
-                lookup::op(ct, kind, x.finger, x.l_um, vds, 0.0, i, x.w())
-            };
+            let at =
+                |kind: Kind, x: &Drawn, vds: f64, i: f64| lookup::op(ct, kind, x.finger, x.l_um, vds, 0.0, i, x.w());
             let f = at(Kind::P, &d.follower, v_r - v_x, i)?;
             let k = at(Kind::N, &d.sink, v_x, i)?;
             let nr = at(Kind::N, &d.replica_sink, v_ri, i_rep)?;
@@ -1036,8 +1034,18 @@ pub fn table(b: &Buffer, spec: &Spec) -> Printed {
             fmt_num(RESIDUE_LN)
         ),
         &[
-            "corner", "I uA", "V_rst", "R_out kohm", "Ron kohm", "C_INT fF", "C_line fF", "tau ns", "up", "down",
-            "1/(1-r) up", "1/(1-r) down",
+            "corner",
+            "I uA",
+            "V_rst",
+            "R_out kohm",
+            "Ron kohm",
+            "C_INT fF",
+            "C_line fF",
+            "tau ns",
+            "up",
+            "down",
+            "1/(1-r) up",
+            "1/(1-r) down",
         ],
     );
     for c in &b.corners {

@@ -38,12 +38,7 @@ pub fn p(path: &Path) -> &str {
 
 // in the project root, with PDK_ROOT set
 pub fn run(args: &[&str]) -> Output {
-    Command::new(bin())
-        .args(args)
-        .current_dir(root())
-        .env("PDK_ROOT", pdk_root())
-        .output()
-        .expect("the tool runs")
+    Command::new(bin()).args(args).current_dir(root()).env("PDK_ROOT", pdk_root()).output().expect("the tool runs")
 }
 
 pub fn ok(out: &Output) {
