@@ -39,7 +39,12 @@ of the follower is 0.356 V, at the hi edge of ss_27, so no look-up clamps. The
 5 µm table stops at VSB 0.3 V and would have clamped at the hi edges of ss_27
 and ss_45.
 
-The sized devices are listed below (run R1 of section 9).
+The sized devices are listed below (run R1 of section 9). They are the PMOS
+FVF as it was sized when this study was run, at 1 µA. The pixel now draws the
+PMOS FVF at 0.5 µA with its sink at L = 4 µm, because the sizer's settling
+prediction changed ("ibapixelsizer: pixel sizer", section 2). The study was not
+run again. The choice does not rest on the PMOS FVF's current, because the
+NMOS FVF fails the gain criterion at every corner (section 8).
 
 | device | PMOS FVF | NMOS FVF |
 |--------|----------|----------|
