@@ -220,10 +220,12 @@ check or figure is weakened but a binding row still guards the pixel, and
        that must catch it. A survivor stays listed with its figure.
      - each fault's entry in signoff/pixel.toml, added with its part
      - Listed. The seven faults of the plan that are not built are pending
-       rows (ibapix:fault:*). The faults trace_entry_dropped, tables_swapped,
+       rows (``ibapix:fault:*``). The faults trace_entry_dropped,
        g_shield_removed and guard_ring_removed are built and caught (run:
        ``signoff run signoff/pixel.toml``, group faults); the last two run the
-       layout rule script on the pixel.
+       layout rule script on the pixel. tables_swapped now stops ``make
+       size`` at the V_rst replica before check-sizes runs, and is open in
+       pixel:faults:tables_swapped.
    * - R3-2
      - The trnoise check of sampled kT/C noise had been dropped from the plan.
      - medium
@@ -239,15 +241,16 @@ check or figure is weakened but a binding row still guards the pixel, and
        check-sizes on every sized device, and the sigma comparison from
        signoff's report (0.67 to 1.5).
      - the fault tables_swapped on check-sizes and the two rows at six corners
-     - Partly built. check-sizes holds 22 devices of every cell (the searches'
-       devices, the biasgen's diodes and copies, SR's Ron point and the
-       pseudo-resistors' off current) to ngspice within 0.95 to 1.05 (run:
-       ``make check-sizes``, 44 figures). With the operating-point look-up
-       reading the other device's table, 36 of 44 figures miss (run: the
-       fault tables_swapped on a copy). The sizer's noise of M1, M2 and MB at
-       G is 0.970 of a direct .noise at 1 kHz and 0.974 in the AP band at
-       tt_27 (run: ``cargo test --test second_calc``). Open in
-       pixel:spec:gm_model, pixel:spec:noise_model and ibapix:check:sigma.
+     - Partly built. check-sizes holds 26 devices of every cell (the searches'
+       devices, the biasgen's diodes and copies, the V_rst buffer, SR's Ron
+       point and the pseudo-resistors' off current) to ngspice within 0.95 to
+       1.05 (run: ``make check-sizes``, 52 figures). With the operating-point
+       look-up reading the other device's table, ``make size`` now stops
+       before check-sizes (pixel:faults:tables_swapped). The sizer's noise of
+       M1, M2 and MB at G is 0.985 of a direct .noise at 1 kHz and 0.987 in
+       the AP band at tt_27 (run: ``cargo test --test second_calc --
+       --nocapture``). Open in pixel:spec:gm_model, pixel:spec:noise_model
+       and ibapix:check:sigma.
    * - R3-4
      - The next release was not on the pending list.
      - low
@@ -378,7 +381,7 @@ check or figure is weakened but a binding row still guards the pixel, and
      - high
      - V_rst is driven by a PMOS flipped voltage follower in the biasgen
        behind a level shift matched to its follower, with VRI decoupled and a
-       sink of its own at L = 1 µm. The sizer prints R_out (2.8 kΩ to
+       sink of its own at L = 1 µm. The sizer prints R_out (4.0 kΩ to
        4.6 kΩ), the reset time constant and the residue per corner for a step
        of each sign, and the worst residue is 2.99 × 10⁻⁴ of the step at
        ss_45 against e^(−7.6) = 5.0 × 10⁻⁴ (run: ``make size``, table "V_rst
@@ -501,3 +504,12 @@ crate downloads and builds included.
    * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, pixel-layout issue, second session (taskset -c 0,1), four cells
      - 2
      - DRC 31 s, LVS 26 s, extraction 26 s, spec group 66 s, the four faults 126 s
+   * - ``.ci/run``, circuit-after-review issue
+     - 8
+     - 786 s
+   * - ``.ci/run``, circuit-after-review issue (taskset -c 0,1)
+     - 2
+     - 942 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, circuit-after-review issue (taskset -c 0,1), four cells
+     - 2
+     - DRC 57 s, LVS 51 s, extraction 51 s, spec group 117 s, the four faults 149 s

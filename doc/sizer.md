@@ -164,11 +164,11 @@ against a hand calculation or a second simulation, as listed below.
 | figure | check | run |
 |--------|-------|-----|
 | gain at ss_45 with the cap_wcs MIM | hand calculation within 0.5% | `cargo test --test sizing the_gain_at_ss_45` |
-| M1, M2 and MB at G | .noise of the three alone at tt_27 | `cargo test --test second_calc -- --nocapture` |
-| f_low of the servo loop | linear AC loop at tt_27 | the same |
+| M1, M2 and MB at G | .noise of the three alone at tt_27 (ratio 0.985 at 1 kHz, 0.987 in the AP band) | `cargo test --test second_calc -- --nocapture` |
+| f_low of the servo loop | linear AC loop at tt_27 (ratio 1.000) | the same |
 | R_ps of the drawn chain | ngspice at zero bias, tt_27, ss_45 and ff_45, within 0.9 to 1.1 (5937.4, 6990.5 and 202.8 GΩ against 5940.8, 6988.0 and 202.8 GΩ) | `cargo test --test servo` |
 | reset residue at ss_45 | the buffer and SR on Cint in ngspice, within a factor of 1.5 for each sign (ratios 1.22 up and 1.20 down) | `cargo test --test vrst -- --nocapture` |
-| FVF's sink current and tau | drawn mirror and a 5 mV step | `cargo test --test second_calc -- --nocapture` |
+| FVF's sink current and tau | drawn mirror (0.6262 µA against 0.6095 µA) and a 5 mV step (tau 23.97 ns against 28.44 ns, ratio 1.186) | `cargo test --test second_calc -- --nocapture` |
 | timing table edges | PULSE crossings of benches/phases.sp, within 0.1 ns | the same |
 
 The settle testbench runs on the sampler. On the schematic at ss_45 it reads
