@@ -35,6 +35,17 @@ const CHAIN_OUT: &str = "chain.txt";
 
 //---- pair deck ---------------------------------------------------------------
 
+/// The run section's head: one thread, plain vectors with their names, nine digits.
+fn control(s: &mut String) {
+    let _ = writeln!(s);
+    let _ = writeln!(s, "*---- run ---------------------------------------------------------");
+    let _ = writeln!(s, ".control");
+    let _ = writeln!(s, "set num_threads=1");
+    let _ = writeln!(s, "set wr_singlescale");
+    let _ = writeln!(s, "set wr_vecnames");
+    let _ = writeln!(s, "option numdgt=9");
+}
+
 /// Title line, banner, and the corner's models, temperature and gmin.
 fn preamble(title: &str, file: &str, section: &str, c: &Corner) -> String {
     let rule = format!("*{}", "-".repeat(66));
@@ -65,13 +76,7 @@ pub fn pair_deck(c: &Corner) -> String {
     let _ = writeln!(s, "va    a  0  dc 0 ac 1");
     let _ = writeln!(s, "vb    b  0  dc 0");
     let _ = writeln!(s, "vw    w  0  dc 0");
-    let _ = writeln!(s);
-    let _ = writeln!(s, "*---- run ---------------------------------------------------------");
-    let _ = writeln!(s, ".control");
-    let _ = writeln!(s, "set num_threads=1");
-    let _ = writeln!(s, "set wr_singlescale");
-    let _ = writeln!(s, "set wr_vecnames");
-    let _ = writeln!(s, "option numdgt=9");
+    control(&mut s);
     let _ = writeln!(s, "ac lin 1 {AC_HZ:e} {AC_HZ:e}");
     let _ = writeln!(s, "let drive = -real(i(va))");
     let _ = writeln!(s, "let through = real(i(vb))");
@@ -299,13 +304,7 @@ pub fn chain_deck(c: &Corner, netlist: &str, cell: &str, end: &str) -> Result<St
     let _ = writeln!(s, "{netlist}");
     let _ = writeln!(s, "X1    {} {cell}", nets.join(" "));
     let _ = writeln!(s, "iend  0  end  dc 0");
-    let _ = writeln!(s);
-    let _ = writeln!(s, "*---- run ---------------------------------------------------------");
-    let _ = writeln!(s, ".control");
-    let _ = writeln!(s, "set num_threads=1");
-    let _ = writeln!(s, "set wr_singlescale");
-    let _ = writeln!(s, "set wr_vecnames");
-    let _ = writeln!(s, "option numdgt=9");
+    control(&mut s);
     let _ = writeln!(s, "tf v(end) iend");
     let _ = writeln!(s, "let r_end = transfer_function");
     let _ = writeln!(s, "wrdata {CHAIN_OUT} r_end");
