@@ -2,7 +2,7 @@
 // biasgen_layout.rs  biasgen floorplan and common-centroid mirror arrays
 //------------------------------------------------------------------------------
 
-use super::layout::{
+use super::geometry::{
     DEVICE_GAP, Label, LayoutPlan, M2_PAD_LONG, MARGIN, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
     TRACK_W, Term, check_stub_pitch, draw_track, finish_plan, mos_placement, mos_template, pin, place_row, ring,
     ring_pin, source_strap, stub_to_track, tie_to_source,

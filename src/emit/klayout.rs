@@ -2,7 +2,7 @@
 // klayout.rs  KLayout script placing the kit's PCells
 //------------------------------------------------------------------------------
 
-use super::layout::LayoutPlan;
+use super::geometry::LayoutPlan;
 use std::fmt::Write as _;
 
 // width of the script's ruled lines

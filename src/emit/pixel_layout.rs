@@ -2,7 +2,7 @@
 // pixel_layout.rs  pixel floorplan, shield, pad and capacitor array
 //------------------------------------------------------------------------------
 
-use super::layout::{
+use super::geometry::{
     Label, LayoutPlan, M2_PAD_LONG, MIM_SPACE, MosTemplate, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
     TRACK_W, Term, cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing,
     ring, ring_pin, source_strap, square_cols, stub_to_track, tie_to_source, via_stack,

@@ -2,7 +2,7 @@
 // sampler_layout.rs  sampler floorplan, wells and hold capacitor array
 //------------------------------------------------------------------------------
 
-use super::layout::{
+use super::geometry::{
     check_stub_pitch, cmim_array, cmim_side, cmim_units, draw_track, finish_plan, grid_slots, land_top_plate, mos_placement, mos_template,
     place_row, ring, ring_pin, source_strap, square_cols, stub_to_track, vss_stack_sites, vss_stacks, Label, LayoutPlan, PlacedMos, Placement,
     Rect, StubSpan, Term, MARGIN, PITCH, RING_W, TRACK_W,
