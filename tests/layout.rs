@@ -114,6 +114,13 @@ fn centroid(at: &[&layout::Placement]) -> (f64, f64) {
 // the placements next to `p` in its row, left and right
 type Pair<'a> = (Option<&'a layout::Placement>, Option<&'a layout::Placement>);
 
+// the placements next to `p` in its stack, below and above
+fn stack_neighbours<'a>(plan: &'a layout::LayoutPlan, p: &layout::Placement) -> Pair<'a> {
+    let column = plan.placements.iter().filter(|q| q.x == p.x && q.pcell != "cmim");
+    let below = column.clone().filter(|q| q.y < p.y).max_by_key(|q| q.y);
+    (below, column.filter(|q| q.y > p.y).min_by_key(|q| q.y))
+}
+
 fn neighbours<'a>(plan: &'a layout::LayoutPlan, p: &layout::Placement) -> Pair<'a> {
     let row = plan.placements.iter().filter(|q| q.y == p.y && q.pcell != "cmim");
     let left = row.clone().filter(|q| q.x < p.x).max_by_key(|q| q.x);
@@ -432,13 +439,13 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
         assert!(plan.placements.iter().any(|p| p.name == name), "no {name}");
     }
 
-    // MB's fingers in one device between two dummies of its unit finger, no bias
-    // circuit of its own left in the pixel
+    // MB's fingers in one device stacked between two dummies of its unit finger, no
+    // bias circuit of its own left in the pixel
     let mb_size = s.cell("integrator").unwrap().devices.iter().find(|d| d.name == "MB").unwrap();
     let (w, l, ng) = (mb_size.param("w").unwrap(), mb_size.param("l").unwrap(), mb_size.param("ng").unwrap());
     let mb = plan.placements.iter().find(|p| p.name == "XI.MB").expect("XI.MB placed");
     assert_eq!(mb.params[2], ("ng".to_string(), format!("{ng}")));
-    let (left, right) = neighbours(&plan, mb);
+    let (left, right) = stack_neighbours(&plan, mb);
     let names = (left.map(|p| p.name.as_str()), right.map(|p| p.name.as_str()));
     assert_eq!(names, (Some("XI.MB_dummy_left"), Some("XI.MB_dummy_right")));
     let unit: Vec<(String, String)> =
@@ -452,7 +459,7 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
     }
 
     // the servo's input pair and load: every finger drawn, the two devices of a
-    // pair on one centroid, a dummy at each end of the row (invariant 5)
+    // pair on one centroid, a dummy at each end of each row (invariant 5)
     let fingers = |dev: &str| fingers(&plan, dev);
 
     for (a, b) in [("XV.MP1", "XV.MP2"), ("XV.MN1", "XV.MN2")] {
@@ -470,12 +477,20 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
         assert_eq!((fa.len(), fb.len()), (ng(a), ng(b)), "{a} and {b} fingers");
         let ((xa, ya), (xb, yb)) = (centroid(&fa), centroid(&fb));
         assert!((xa - xb).abs() < 1.0 && (ya - yb).abs() < 1.0, "{a} at ({xa}, {ya}), {b} at ({xb}, {yb})");
-        let row: Vec<&layout::Placement> = plan.placements.iter().filter(|p| p.y == fa[0].y).collect();
-        let (first, last) = (row.iter().min_by_key(|p| p.x).unwrap(), row.iter().max_by_key(|p| p.x).unwrap());
-        assert_eq!(
-            (first.name.as_str(), last.name.as_str()),
-            (format!("{a}_dummy_left").as_str(), format!("{a}_dummy_right").as_str())
-        );
+        let mut ys: Vec<i32> = fa.iter().chain(&fb).map(|p| p.y).collect();
+        ys.sort();
+        ys.dedup();
+        for y in ys {
+            let of_pair = |p: &&layout::Placement| p.name.starts_with(a) || p.name.starts_with(b);
+            let row: Vec<&layout::Placement> = plan.placements.iter().filter(|p| p.y == y).filter(of_pair).collect();
+            let (first, last) = (row.iter().min_by_key(|p| p.x).unwrap(), row.iter().max_by_key(|p| p.x).unwrap());
+            assert!(
+                first.name.starts_with(&format!("{a}_dummy_left")) && last.name.starts_with(&format!("{a}_dummy_right")),
+                "{a} row at y {y} ends in {} and {}",
+                first.name,
+                last.name
+            );
+        }
     }
 }
 

@@ -5,7 +5,7 @@
 use super::geometry::{
     Label, LayoutPlan, M2_PAD_LONG, MIM_SPACE, MosTemplate, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
     TRACK_W, Term, cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing,
-    ring, ring_pin, source_strap, square_cols, stub_to_track, tie_to_source, via_stack,
+    ring, ring_pin, source_strap, stub_to_track, tie_to_source, via_stack,
 };
 use crate::num::fmt_num;
 use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, pixel_instances};
@@ -48,9 +48,11 @@ const SWITCH_TRACKS: [&str; 19] = [
     "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "COL", "SELN", "PHSN",
     "PHAN", "PHBN", "PHRN",
 ];
-const INPUT_TRACKS: [&str; 4] = ["VCAS", "D", "D1", "S1"];
-const SERVO_TRACKS: [&str; 6] = ["VBP", "XV.T", "XV.A", "SO", "HOLD", "VRST"];
-const LOAD_TRACKS: [&str; 4] = ["VB", "D", "XV.A", "SO"];
+const INPUT_TRACKS: [&str; 6] = ["VCAS", "D", "D1", "S1", "XV.A", "SO"];
+const SERVO_TRACKS: [&str; 8] = ["XV.A", "SO", "HOLD", "VRST", "XV.T", "VBP", "VB", "D"];
+
+/// Rows of the FVF sink's unit fingers
+const SINK_ROWS: usize = 2;
 
 /// Nets that never come within 2 um of G or M1's gate
 const CLOCKS: [&str; 10] = ["PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", "PHSN", "EN", "SELN"];
@@ -95,6 +97,10 @@ impl Pool {
     fn take_all(&mut self, names: &[&str]) -> Result<Vec<Device>, String> {
         names.iter().map(|n| self.take(n)).collect()
     }
+    /// The devices of `names` that the cells hold, in order
+    fn take_present(&mut self, names: &[&str]) -> Vec<Device> {
+        names.iter().filter_map(|n| self.take(n).ok()).collect()
+    }
 }
 
 /// A copy of `d` as one finger of it, on other nets
@@ -135,18 +141,46 @@ fn dummy_of(d: &Device, side: &str, net: &str) -> Result<Device, String> {
 
 //---- bands -------------------------------------------------------------------
 
-/// One ring of devices, left to right: its net, and whether it is a ptap ring
+/// A run of devices inside a ring: one row, or a stack of rows counted outward
+/// from the channel. A stack's sources reach the ring at the side it touches.
+#[derive(Clone)]
+enum Segment {
+    Row(Vec<Device>),
+    Stack(Vec<Vec<Device>>),
+}
+
+impl Segment {
+    fn devices(&self) -> Vec<&Device> {
+        match self {
+            Segment::Row(devs) => devs.iter().collect(),
+            Segment::Stack(rows) => rows.iter().flatten().collect(),
+        }
+    }
+}
+
+/// One ring of device runs, left to right: its net, and whether it is a ptap ring.
+/// Groups of one well type share it; a stack stands first or last.
 #[derive(Clone)]
 struct Group {
     net: String,
     ptap: bool,
-    devs: Vec<Device>,
+    segments: Vec<Segment>,
+}
+
+impl Group {
+    fn devices(&self) -> Vec<&Device> {
+        self.segments.iter().flat_map(|s| s.devices()).collect()
+    }
 }
 
 /// A lower row whose stubs go up, the channel and an upper row whose stubs go down.
 /// The channel's tracks run bottom up, each in its lane; nets may share a lane.
 #[derive(Clone)]
 struct BandSpec {
+    /// Left edge of the lower row's first ring
+    lower_x0: i32,
+    /// Least height of the channel's first lane, over a neighbour that is not a band's
+    channel_y0: i32,
     lower: Vec<Group>,
     tracks: Vec<String>,
     lanes: Vec<i32>,
@@ -166,7 +200,7 @@ struct Band {
 
 /// What the plan has drawn so far, with the Metal3 and Metal4 shapes that later
 /// routes must keep clear of
-#[derive(Default)]
+#[derive(Default, Clone)]
 struct Sheet {
     placements: Vec<Placement>,
     boxes: Vec<(Layer, Rect)>,
@@ -189,14 +223,47 @@ fn ring_enc(ptap: bool) -> i32 {
     if ptap { tech::PSD_ENC_PACT_PWELL } else { NW_ENC }
 }
 
-/// Lowest and highest extent of a row's templates. M1's raised gate bar with the
-/// VSS Metal1 over it reaches higher than its template.
-fn row_extent(groups: &[Group]) -> Result<Option<(i32, i32, bool)>, String> {
-    let mut extents = Vec::new();
-    for d in groups.iter().flat_map(|g| g.devs.iter()) {
+/// Row pitch of a stack: its tallest template and the row gap
+fn stack_pitch(rows: &[Vec<Device>]) -> Result<i32, String> {
+    let mut tallest = 0;
+    for d in rows.iter().flatten() {
+        let t = mos_template(d)?;
+        tallest = tallest.max(t.bbox.y1 - t.bbox.y0);
+    }
+    Ok(tallest + ROW_GAP)
+}
+
+/// Origin offset of a stack's row k: down from the channel in a lower row, up in an
+/// upper one
+fn stack_offset(k: usize, pitch: i32, up: bool) -> i32 {
+    if up { -(k as i32) * pitch } else { k as i32 * pitch }
+}
+
+/// Lowest and highest extent of a row's templates, stacks included. M1's raised
+/// gate bar with the VSS Metal1 over it reaches higher than its template.
+fn row_extent(groups: &[Group], up: bool) -> Result<Option<(i32, i32, bool)>, String> {
+    let extent = |d: &Device, off: i32| -> Result<(i32, i32), String> {
         let t: MosTemplate = mos_template(d)?;
         let raised = if d.nets[1] == "G" { t.wf + 460 + GATE_RAISE + M1_WIDE + 90 - ROW_MARGIN } else { t.bbox.y1 };
-        extents.push((t.bbox.y0, t.bbox.y1.max(raised)));
+        Ok((t.bbox.y0 + off, t.bbox.y1.max(raised) + off))
+    };
+    let mut extents = Vec::new();
+    for seg in groups.iter().flat_map(|g| g.segments.iter()) {
+        match seg {
+            Segment::Row(devs) => {
+                for d in devs {
+                    extents.push(extent(d, 0)?);
+                }
+            }
+            Segment::Stack(rows) => {
+                let pitch = stack_pitch(rows)?;
+                for (k, row) in rows.iter().enumerate() {
+                    for d in row {
+                        extents.push(extent(d, stack_offset(k, pitch, up))?);
+                    }
+                }
+            }
+        }
     }
     let well = groups.iter().any(|g| !g.ptap);
     Ok(extents.into_iter().reduce(|a, b| (a.0.min(b.0), a.1.max(b.1))).map(|(lo, hi)| (lo, hi, well)))
@@ -209,7 +276,7 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
 
     // lower row frame
     let mut y = y0;
-    let lower = row_extent(&spec.lower)?.map(|(lo, hi, well)| {
+    let lower = row_extent(&spec.lower, true)?.map(|(lo, hi, well)| {
         let outer_y0 = y0 + ring_enc(!well);
         let inner = (outer_y0 + RING_W, outer_y0 + RING_W + ROW_MARGIN - lo + hi + ROW_MARGIN);
         y = inner.1 + RING_W + ring_enc(!well) + CHANNEL_MARGIN;
@@ -217,13 +284,14 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
     });
 
     // channel
+    y = y.max(spec.channel_y0);
     for (n, lane) in spec.tracks.iter().zip(&spec.lanes) {
         out.track_y.insert(n.clone(), y + TRACK_W / 2 + lane * PITCH);
     }
     y += spec.lanes.iter().max().copied().unwrap_or(0) * PITCH + TRACK_W + CHANNEL_MARGIN;
 
     // upper row frame
-    let upper = row_extent(&spec.upper)?.map(|(lo, hi, well)| {
+    let upper = row_extent(&spec.upper, false)?.map(|(lo, hi, well)| {
         let outer_y0 = y + ring_enc(!well);
         let row_y = outer_y0 + RING_W + ROW_MARGIN - lo;
         let inner = (outer_y0 + RING_W, row_y + hi + ROW_MARGIN);
@@ -236,18 +304,41 @@ fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
 
     // rows, the upper avoiding the lower's stubs but where it shares one of its net
     if let Some((inner, row_y)) = lower {
-        draw_row(&spec.lower, inner, row_y, true, &[], &mut out, sheet)?;
+        draw_row(&spec.lower, spec.lower_x0, inner, row_y, true, &[], &mut out, sheet)?;
     }
     if let Some((inner, row_y, _)) = upper {
         let avoid = out.spans.clone();
-        draw_row(&spec.upper, inner, row_y, false, &avoid, &mut out, sheet)?;
+        draw_row(&spec.upper, X0, inner, row_y, false, &avoid, &mut out, sheet)?;
     }
     Ok(out)
 }
 
-/// The groups of a row left to right, each closed in its ring
+/// Where a source on the ring's net meets the ring
+#[derive(Clone, Copy)]
+enum Strap {
+    Down,
+    Left,
+    Right,
+}
+
+/// The Metal3 stubs a placed MOS will draw to the band's tracks
+fn stub_spans(pm: &PlacedMos, tracks: &BTreeMap<String, i32>) -> Vec<StubSpan> {
+    [Term::D, Term::G, Term::S]
+        .into_iter()
+        .filter_map(|term| {
+            let net = pm.net(term);
+            let &ty = tracks.get(net)?;
+            let (x, y) = pm.stub(term);
+            Some((x, y.min(ty), y.max(ty), net.to_string()))
+        })
+        .collect()
+}
+
+/// The groups of a row left to right from x0, each closed in its ring
+#[allow(clippy::too_many_arguments)]
 fn draw_row(
     groups: &[Group],
+    x0: i32,
     inner_y: (i32, i32),
     row_y: i32,
     up: bool,
@@ -255,18 +346,40 @@ fn draw_row(
     band: &mut Band,
     sheet: &mut Sheet,
 ) -> Result<(), String> {
-    let mut gx = X0;
+    let mut gx = x0;
     for g in groups {
-        let devs: Vec<&Device> = g.devs.iter().collect();
-        let placed = place_row_sharing(&devs, gx + RING_W + ROW_MARGIN, row_y, avoid, &band.track_y, up, ROW_GAP)?;
-        for pm in &placed {
-            draw_mos(pm, &g.net, inner_y.0 - RING_W, band, sheet)?;
+        let last = g.segments.len() - 1;
+        let mut spans: Vec<StubSpan> = avoid.iter().chain(band.spans.iter()).cloned().collect();
+        let mut placed: Vec<(PlacedMos, Strap)> = Vec::new();
+        let mut x = gx + RING_W + ROW_MARGIN;
+        for (i, seg) in g.segments.iter().enumerate() {
+            let (rows, pitch, strap) = match seg {
+                Segment::Row(devs) => (vec![devs.clone()], 0, Strap::Down),
+                Segment::Stack(rows) if i == 0 => (rows.clone(), stack_pitch(rows)?, Strap::Left),
+                Segment::Stack(rows) if i == last => (rows.clone(), stack_pitch(rows)?, Strap::Right),
+                Segment::Stack(_) => return Err(format!("pixel: a stack in the {} ring stands inside the row", g.net)),
+            };
+            let mut right = x;
+            for (k, row) in rows.iter().enumerate() {
+                let devs: Vec<&Device> = row.iter().collect();
+                let y = row_y + stack_offset(k, pitch, up);
+                let row_placed = place_row_sharing(&devs, x, y, &spans, &band.track_y, up, ROW_GAP)?;
+                for pm in row_placed {
+                    spans.extend(stub_spans(&pm, &band.track_y));
+                    right = right.max(pm.x + pm.t.bbox.x1);
+                    placed.push((pm, strap));
+                }
+            }
+            x = right + ROW_GAP;
         }
-        let right = placed.iter().map(|p| p.x + p.t.bbox.x1).max().unwrap_or(gx);
+        let right = placed.iter().map(|(p, _)| p.x + p.t.bbox.x1).max().unwrap_or(gx);
         let inner = Rect::new(gx + RING_W, inner_y.0, right + ROW_MARGIN, inner_y.1);
+        for (pm, strap) in &placed {
+            draw_mos(pm, &g.net, *strap, inner, band, sheet)?;
+        }
         let outer = if g.ptap { nmos_ring(inner, sheet) } else { well_ring(inner, sheet) };
         band.rings.push((g.net.clone(), outer));
-        band.placed.extend(placed);
+        band.placed.extend(placed.into_iter().map(|(p, _)| p));
         gx = outer.x1 + GROUP_GAP;
     }
     Ok(())
@@ -287,7 +400,14 @@ fn well_ring(inner: Rect, sheet: &mut Sheet) -> Rect {
 
 /// A placed MOS: its shapes, ties to its ring's net and a stub from each other
 /// terminal to its track. M1's gate keeps no stub; the G wire lands on its bar.
-fn draw_mos(pm: &PlacedMos, ring_net: &str, ring_y: i32, band: &mut Band, sheet: &mut Sheet) -> Result<(), String> {
+fn draw_mos(
+    pm: &PlacedMos,
+    ring_net: &str,
+    strap: Strap,
+    inner: Rect,
+    band: &mut Band,
+    sheet: &mut Sheet,
+) -> Result<(), String> {
     sheet.placements.push(mos_placement(pm));
     if pm.net(Term::G) == "G" {
         sheet.boxes.extend(raised_gate(pm));
@@ -296,7 +416,15 @@ fn draw_mos(pm: &PlacedMos, ring_net: &str, ring_y: i32, band: &mut Band, sheet:
     }
     let tied = |t: Term| pm.net(t) == ring_net;
     if tied(Term::S) {
-        sheet.add(tech::METAL1, source_strap(pm, ring_y));
+        let bar = pm.t.source_bar.shift(pm.x, pm.y);
+        sheet.add(
+            tech::METAL1,
+            match strap {
+                Strap::Down => source_strap(pm, inner.y0 - RING_W),
+                Strap::Left => Rect::new(inner.x0 - RING_W / 2, bar.y0, bar.x0 + PAD, bar.y1),
+                Strap::Right => Rect::new(bar.x1 - PAD, bar.y0, inner.x1 + RING_W / 2, bar.y1),
+            },
+        );
     }
     if tied(Term::D) && tied(Term::S) {
         tie_to_source(pm, tied(Term::G), &mut sheet.boxes);
@@ -421,8 +549,13 @@ struct ChainEnd {
 /// The chain in one well and ring on its start net, pairs stacked from y0 down
 /// from the start at the top, the well's left edge at `nx`. Each pair's upper
 /// drain meets the next pair's lower drain on Metal1 at the left, and the two
-/// ends rise to Metal2 pads. Returns the ends and the well's top.
-fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, sheet: &mut Sheet) -> Result<(Vec<ChainEnd>, i32), String> {
+/// ends rise to Metal2 pads. Returns the ends and the well.
+fn chain_well(
+    pairs: &[(Device, Device)],
+    nx: i32,
+    y0: i32,
+    sheet: &mut Sheet,
+) -> Result<(Vec<ChainEnd>, Rect), String> {
     let l = pseudo_length(&pairs[0].0)?;
     let n = pairs.len() as i32;
     let h = well_height(n);
@@ -442,7 +575,7 @@ fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, sheet: &mut Sheet) -
     // ring on the start net, tied to the start's drain
     let top = oy0 + (n - 1) * PAIR_PITCH;
     let inner = Rect::new(ox - 250, oy0 - 300, ox + l + 1000, top + PAIR_UPPER + 600);
-    well_ring(inner, sheet);
+    let well = well_ring(inner, sheet).grow(NW_ENC);
     let (bottom_y, top_y) = (oy0 + 150, top + PAIR_UPPER + 150);
     sheet.add(tech::METAL1, Rect::new(inner.x0 - RING_W / 2, top_y - 130, ox + 150, top_y + 130));
 
@@ -459,17 +592,20 @@ fn chain_well(pairs: &[(Device, Device)], nx: i32, y0: i32, sheet: &mut Sheet) -
         ChainEnd { net: pairs[0].0.nets[0].clone(), x, y: top_y },
         ChainEnd { net: pairs[pairs.len() - 1].1.nets[0].clone(), x, y: bottom_y },
     ];
-    Ok((ends, y0 + h))
+    if well.y1 != y0 + h {
+        return Err(format!("pixel: the chain's well ends at {}, not at {}", well.y1, y0 + h));
+    }
+    Ok((ends, well))
 }
 
 /// The chain's well from y0 up, shifted right from the left edge until its G end
-/// lies at `x_end` over M1's gate bar. Returns the chain's ends and the well's top.
+/// lies at `x_end` over M1's gate bar. Returns the chain's ends and its well.
 fn servo_chain(
     pairs: &[(Device, Device)],
     x_end: i32,
     y0: i32,
     sheet: &mut Sheet,
-) -> Result<(Vec<ChainEnd>, i32), String> {
+) -> Result<(Vec<ChainEnd>, Rect), String> {
     let nx = (tech::snap(x_end) - 150 - 250 - RING_W - NW_ENC).max(X0 - NW_ENC);
     chain_well(pairs, nx, y0, sheet)
 }
@@ -656,10 +792,10 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
     sheet.labels.push(Label { layer: TOPMETAL2_PIN, text: "G".into(), x, y });
     sheet.labels.push(Label { layer: TOPMETAL2_TEXT, text: "G".into(), x, y });
 
-    // VSS plates round the islands, Metal4 to TopMetal1
+    // VSS plates round the islands on Metal4 and TopMetal1; the array's plate
+    // holds the Metal5 island in its hole
     let plates = [
         holed_plate(tech::METAL4, x, y, (2500, 2500), ISLANDS[1].1 / 2 + ISLE_SPACE),
-        holed_plate(tech::METAL5, x, y, (4500, 4500), ISLANDS[2].1 / 2 + ISLE_SPACE),
         holed_plate(tech::TOPMETAL1, x, y, TM1_PLATE, ISLANDS[3].1 / 2 + tech::TM1_SPACE),
     ];
     for plate in plates.iter().flatten() {
@@ -697,22 +833,69 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
 
 //---- capacitor array ---------------------------------------------------------
 
-const TM1_GAP_MIM: i32 = tech::TM1_SPACE + 90; // MIM gap where Cint's and Chold's plates meet
-
-/// The capacitor array's VSS plate, the TopMetal1 of each net and the x range in
-/// which each net's landing stub fits
+/// The array's Metal5 VSS plate in pieces round its holes, and each plate net's
+/// landing: the centre of its TopVia1 and Metal5 island
 struct MimArray {
     plate: Rect,
-    int_tm1: Vec<Rect>,
-    hold_tm1: Rect,
-    int_range: (i32, i32),
-    hold_range: (i32, i32),
+    landings: BTreeMap<String, (i32, i32)>,
 }
 
-/// Cint and Chold as one array of the same unit from (x0, y0): Chold in the
-/// top-right block, Cint in the rest from the bottom-left, with a column gap between
-/// the two wide enough for TM1.b between their plates
-fn mim_array(cint: &Device, chold: &Device, x0: i32, y0: i32, sheet: &mut Sheet) -> Result<MimArray, String> {
+/// Side of a landing's Metal5 island
+const ISLAND: i32 = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
+
+/// A plate minus square holes, as rectangles: the bands between the holes' edges,
+/// each cut round the holes that cross it
+fn plate_minus(plate: Rect, holes: &[Rect]) -> Vec<Rect> {
+    let mut ys: Vec<i32> = vec![plate.y0, plate.y1];
+    for h in holes {
+        ys.extend([h.y0.clamp(plate.y0, plate.y1), h.y1.clamp(plate.y0, plate.y1)]);
+    }
+    ys.sort();
+    ys.dedup();
+    let mut out = Vec::new();
+    for w in ys.windows(2) {
+        let (y0, y1) = (w[0], w[1]);
+        let mut cuts: Vec<(i32, i32)> =
+            holes.iter().filter(|h| h.y0 < y1 && h.y1 > y0).map(|h| (h.x0.max(plate.x0), h.x1.min(plate.x1))).collect();
+        cuts.sort();
+        let mut x = plate.x0;
+        for (c0, c1) in cuts {
+            if c0 > x {
+                out.push(Rect::new(x, y0, c0, y1));
+            }
+            x = x.max(c1);
+        }
+        if x < plate.x1 {
+            out.push(Rect::new(x, y0, plate.x1, y1));
+        }
+    }
+    out
+}
+
+/// Which net's TopMetal1 covers a slot of the grid
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum SlotUse {
+    Free,
+    Int,
+    Hold,
+}
+
+/// Cint and Chold as one grid of the same unit over the devices in `area`. Slots
+/// whose TopMetal1 would come within TM1.b of the pad's VSS plate `keep` stay
+/// empty. Chold and its landing fill a block in one corner of the grid, with one
+/// empty slot between it and Cint on each side for TM1.b. Cint's landing takes
+/// free slot `int_land` of the rest, Cint the others row by row.
+#[allow(clippy::too_many_arguments)]
+fn mim_array(
+    cint: &Device,
+    chold: &Device,
+    area: Rect,
+    keep: Rect,
+    g_hole: Rect,
+    (right, top): (bool, bool),
+    int_land: usize,
+    sheet: &mut Sheet,
+) -> Result<MimArray, String> {
     if cint.model != MODEL_CMIM || chold.model != MODEL_CMIM {
         return Err(format!("pixel: Cint and Chold must be {MODEL_CMIM}"));
     }
@@ -720,71 +903,103 @@ fn mim_array(cint: &Device, chold: &Device, x0: i32, y0: i32, sheet: &mut Sheet)
     if cmim_side("pixel", chold)? != (w, l) {
         return Err("pixel: Cint and Chold are not drawn from one unit".into());
     }
-    let (m_int, m_hold) = (cmim_units("pixel", cint)?, cmim_units("pixel", chold)?);
-    let cols = square_cols(m_int + m_hold);
-    let hold_cols = square_cols(m_hold);
-    let hold_rows = (m_hold + hold_cols - 1) / hold_cols;
-    let rows = cols;
-    let left = cols - hold_cols;
-    if left < 1 || left * rows + hold_cols * (rows - hold_rows - 1) < m_int {
-        return Err(format!("pixel: {m_int} Cint and {m_hold} Chold units do not fit a {cols} x {rows} array"));
-    }
-    let slot = |c: i32, r: i32| {
-        (x0 + c * (w + MIM_SPACE) + if c >= left { TM1_GAP_MIM - MIM_SPACE } else { 0 }, y0 + r * (l + MIM_SPACE))
+    let (m_int, m_hold) = (cmim_units("pixel", cint)? as usize, cmim_units("pixel", chold)? as usize);
+    let inner = area.grow(-tech::M5_ENC_MIM);
+    let cols = ((inner.x1 - inner.x0 + MIM_SPACE) / (w + MIM_SPACE)) as usize;
+    let rows = ((inner.y1 - inner.y0 + MIM_SPACE) / (l + MIM_SPACE)) as usize;
+    let slot = |c: usize, r: usize| {
+        let (x, y) = (inner.x0 + c as i32 * (w + MIM_SPACE), inner.y0 + r as i32 * (l + MIM_SPACE));
+        Rect::new(x, y, x + w, y + l)
     };
+    let kept = |c: usize, r: usize| !slot(c, r).grow(40 + tech::TM1_SPACE).clear_of(&keep, 0);
 
-    // Cint left block row by row, then the right block from the bottom
-    let mut int_slots: Vec<(i32, i32)> =
-        (0..rows).flat_map(|r| (0..left).map(move |c| (c, r))).take(m_int as usize).collect();
-    let rest = m_int as usize - int_slots.len();
-    int_slots.extend((0..rows).flat_map(|r| (left..cols).map(move |c| (c, r))).take(rest));
-    let hold_slots: Vec<(i32, i32)> =
-        (rows - hold_rows..rows).flat_map(|r| (left..cols).map(move |c| (c, r))).take(m_hold as usize).collect();
-
-    let place = |s: &[(i32, i32)]| s.iter().map(|&(c, r)| slot(c, r)).collect::<Vec<_>>();
-    let int_mim = cmim_array("pixel", cint, &place(&int_slots), &mut sheet.placements)?;
-    let hold_mim = cmim_array("pixel", chold, &place(&hold_slots), &mut sheet.placements)?;
-    let plate = int_mim.union(&hold_mim).grow(tech::M5_ENC_MIM);
-    sheet.add(tech::METAL5, plate);
-
-    // TopMetal1: the left block, and the rows that Cint fills across
-    let bbox = |s: &[(i32, i32)]| {
-        s.iter()
-            .map(|&(c, r)| {
-                let (x, y) = slot(c, r);
-                Rect::new(x, y, x + w, y + l)
-            })
-            .reduce(|a, b| a.union(&b))
-    };
-    let left_box = bbox(&int_slots.iter().copied().filter(|s| s.0 < left).collect::<Vec<_>>()).unwrap().grow(40);
-    let mut int_tm1 = vec![left_box];
-    if let Some(r) = bbox(&int_slots.iter().copied().filter(|s| s.0 >= left).collect::<Vec<_>>()) {
-        int_tm1.push(Rect::new(left_box.x0, r.y0 - 40, r.x1 + 40, r.y1 + 40));
+    // Chold's block and its ring of empty slots
+    let hold_cols = (m_hold + 1).div_ceil(2);
+    if cols < hold_cols + 2 || rows < 3 {
+        return Err(format!("pixel: a {cols} x {rows} grid of cmim units has no room for Chold's block"));
     }
-    let hold_tm1 = hold_mim.grow(40);
-    for r in int_tm1.iter().chain([&hold_tm1]) {
-        sheet.add(tech::TOPMETAL1, *r);
+    let mut uses = vec![vec![SlotUse::Free; rows]; cols];
+    let mut taken = vec![vec![false; rows]; cols];
+    let block_cols = if right { cols - hold_cols..cols } else { 0..hold_cols };
+    let block_rows = if top { rows - 2..rows } else { 0..2 };
+    let block: Vec<(usize, usize)> = block_rows.clone().flat_map(|r| block_cols.clone().map(move |c| (c, r))).collect();
+    for &(c, r) in &block {
+        if kept(c, r) {
+            return Err("pixel: Chold's block meets the pad's keep-out".into());
+        }
+        uses[c][r] = SlotUse::Hold;
+        taken[c][r] = true;
     }
-    let stub = tech::TM1_WIDTH / 2;
-    let int_range = (left_box.x0 + stub, left_box.x1 - stub);
-    let hold_range = (hold_tm1.x0 + stub, hold_tm1.x1 - stub);
-    Ok(MimArray { plate, int_tm1, hold_tm1, int_range, hold_range })
-}
+    let (gap_col, gap_row) = (if right { cols - hold_cols - 1 } else { hold_cols }, if top { rows - 3 } else { 2 });
+    let ring_cols = if right { gap_col..cols } else { 0..gap_col + 1 };
+    let ring_rows = if top { gap_row..rows } else { 0..gap_row + 1 };
+    for r in ring_rows {
+        taken[gap_col][r] = true;
+    }
+    for c in ring_cols {
+        taken[c][gap_row] = true;
+    }
+    let hold_land = (if right { cols - 1 } else { 0 }, if top { rows - 2 } else { 1 });
+    let hold_slots: Vec<(usize, usize)> = block.iter().copied().filter(|&s| s != hold_land).take(m_hold).collect();
 
-/// A plate's landing above the array at the trunk's x: TopMetal1 up from the
-/// net's plate to TopVia1 on a Metal5 island, which Via4 joins to the trunk
-fn land(x: i32, island_y: i32, from_y: i32, sheet: &mut Sheet) {
-    let island = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
-    sheet.add(tech::METAL5, Rect::centred(x, island_y, island, island));
-    sheet.add(tech::TOPVIA1, Rect::centred(x, island_y, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
-    let top = island_y + tech::TOPVIA1_SIZE / 2 + tech::TM1_ENC_TOPVIA1;
-    sheet.add(tech::TOPMETAL1, Rect::new(x - tech::TM1_WIDTH / 2, from_y, x + tech::TM1_WIDTH / 2, top));
-}
+    // Cint's landing, then its units, row by row
+    let mut free: Vec<(usize, usize)> =
+        (0..rows).flat_map(|r| (0..cols).map(move |c| (c, r))).filter(|&(c, r)| !taken[c][r] && !kept(c, r)).collect();
+    if free.len() < m_int + 1 || int_land >= free.len() {
+        return Err(format!(
+            "pixel: {} free slots of a {cols} x {rows} grid hold no {m_int} Cint units and their landing",
+            free.len()
+        ));
+    }
+    let int_land = free.remove(int_land);
+    let int_slots: Vec<(usize, usize)> = free[..m_int].to_vec();
+    for &(c, r) in int_slots.iter().chain([&int_land]) {
+        uses[c][r] = SlotUse::Int;
+    }
 
-/// Height of the islands above the array's plate
-fn island_y(m: &MimArray) -> i32 {
-    let island = tech::TOPVIA1_SIZE + 2 * tech::M5_ENC_TOPVIA1 + 100;
-    m.plate.y1 + tech::MN_SPACE_PLATE + island / 2
+    // units
+    let corner = |s: &[(usize, usize)]| s.iter().map(|&(c, r)| (slot(c, r).x0, slot(c, r).y0)).collect::<Vec<_>>();
+    cmim_array("pixel", cint, &corner(&int_slots), &mut sheet.placements)?;
+    cmim_array("pixel", chold, &corner(&hold_slots), &mut sheet.placements)?;
+
+    // TopMetal1 of each net, joined across the gaps to its own neighbours
+    for c in 0..cols {
+        for r in 0..rows {
+            let u = uses[c][r];
+            if u == SlotUse::Free {
+                continue;
+            }
+            let same = |dc: usize, dr: usize| c + dc < cols && r + dr < rows && uses[c + dc][r + dr] == u;
+            let t = slot(c, r).grow(40);
+            sheet.add(tech::TOPMETAL1, t);
+            if same(1, 0) {
+                sheet.add(tech::TOPMETAL1, Rect::new(t.x0, t.y0, t.x1 + MIM_SPACE, t.y1));
+            }
+            if same(0, 1) {
+                sheet.add(tech::TOPMETAL1, Rect::new(t.x0, t.y0, t.x1, t.y1 + MIM_SPACE));
+            }
+            if same(1, 0) && same(0, 1) && same(1, 1) {
+                sheet.add(tech::TOPMETAL1, Rect::new(t.x0, t.y0, t.x1 + MIM_SPACE, t.y1 + MIM_SPACE));
+            }
+        }
+    }
+
+    // landings, and the plate round them and the G stack
+    let mut landings = BTreeMap::new();
+    let mut holes = vec![g_hole];
+    for (net, (c, r)) in [("INT", int_land), ("HOLD", hold_land)] {
+        let centre = slot(c, r);
+        let (x, y) = (tech::snap((centre.x0 + centre.x1) / 2), tech::snap((centre.y0 + centre.y1) / 2));
+        sheet.add(tech::METAL5, Rect::centred(x, y, ISLAND, ISLAND));
+        sheet.add(tech::TOPVIA1, Rect::centred(x, y, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
+        holes.push(Rect::centred(x, y, ISLAND + 2 * tech::MN_SPACE_PLATE, ISLAND + 2 * tech::MN_SPACE_PLATE));
+        landings.insert(net.to_string(), (x, y));
+    }
+    let plate = Rect::new(inner.x0, inner.y0, slot(cols - 1, 0).x1, slot(0, rows - 1).y1).grow(tech::M5_ENC_MIM);
+    for r in plate_minus(plate, &holes) {
+        sheet.add(tech::METAL5, r);
+    }
+    Ok(MimArray { plate, landings })
 }
 
 //---- trunks ------------------------------------------------------------------
@@ -868,7 +1083,7 @@ fn place_trunk(net: &str, at: &[Attach], range: (i32, i32), prefer: i32, sheet: 
 }
 
 /// A trunk for every net met in more than one place: bands' tracks, chain ends and
-/// the plates' islands. The plates' nets go first, into their narrow ranges.
+/// the plates' islands. The plates' nets go first, each at its landing.
 fn trunks(
     bands: &[&Band],
     ends: &[ChainEnd],
@@ -884,20 +1099,16 @@ fn trunks(
     for e in ends.iter().filter(|e| e.net != "G") {
         at.entry(e.net.clone()).or_default().push(Attach::Point(e.x, e.y));
     }
-    let iy = island_y(mim);
-    at.entry("INT".into()).or_default().push(Attach::Island(iy));
-    at.entry("HOLD".into()).or_default().push(Attach::Island(iy));
+    for (net, &(_, y)) in &mim.landings {
+        at.entry(net.clone()).or_default().push(Attach::Island(y));
+    }
 
     let right = sheet.boxes.iter().map(|(_, r)| r.x1).max().unwrap_or(X0);
     let mut nets: Vec<&String> = at.keys().filter(|n| at[*n].len() > 1).collect();
     nets.sort_by_key(|n| (n.as_str() != "INT" && n.as_str() != "HOLD", n.to_string()));
     let mut placed = BTreeMap::new();
     for net in nets {
-        let range = match net.as_str() {
-            "INT" => mim.int_range,
-            "HOLD" => mim.hold_range,
-            _ => (X0, right),
-        };
+        let range = mim.landings.get(net.as_str()).map_or((X0, right), |&(x, _)| (x, x));
         let prefer = ends.iter().find(|e| &e.net == net).map_or((range.0 + range.1) / 2, |e| e.x);
         placed.insert(net.clone(), place_trunk(net, &at[net], range, prefer, sheet)?);
     }
@@ -983,11 +1194,18 @@ fn draw_tracks(
 /// Via4 ties to the array's plate keep this far inside its edges
 const PLATE_TIE_INSET: i32 = 1000;
 
-/// Via4 from the VSS trunk up to the array's Metal5 plate, 3 um apart
-fn plate_ties(trunk: Rect, plate: Rect, sheet: &mut Sheet) -> Result<(), String> {
+/// Via4 from the VSS trunk up to the array's Metal5 plate, 3 um apart, clear of
+/// the landings' holes
+fn plate_ties(trunk: Rect, mim: &MimArray, sheet: &mut Sheet) -> Result<(), String> {
+    let plate = mim.plate;
     let (lo, hi) = (trunk.y0.max(plate.y0) + PLATE_TIE_INSET, trunk.y1.min(plate.y1) - PLATE_TIE_INSET);
     let x = (trunk.x0 + trunk.x1) / 2;
-    let ys: Vec<i32> = (0..).map(|i| lo + i * 3000).take_while(|&y| y <= hi).collect();
+    let clear = |y: i32| {
+        mim.landings
+            .values()
+            .all(|&(lx, ly)| (lx - x).abs() > ISLAND + PLATE_TIE_INSET || (ly - y).abs() > ISLAND + PLATE_TIE_INSET)
+    };
+    let ys: Vec<i32> = (0..).map(|i| lo + i * 3000).take_while(|&y| y <= hi).filter(|&y| clear(y)).collect();
     if x < plate.x0 + PLATE_TIE_INSET || x > plate.x1 - PLATE_TIE_INSET {
         return Err(format!(
             "pixel: the VSS trunk at x {x} is not {PLATE_TIE_INSET} nm inside the array's plate ({} to {})",
@@ -1074,9 +1292,12 @@ fn packed_band(spec: &BandSpec, y0: i32, own: &[String], sheet: &mut Sheet) -> R
 //---- band contents -----------------------------------------------------------
 
 /// A ring's group: NMOS on VSS in a ptap ring, or PMOS whose bulk is the well's net
-fn group(net: &str, ptap: bool, devs: Vec<Device>) -> Result<Group, String> {
+fn group(net: &str, ptap: bool, segments: Vec<Segment>) -> Result<Group, String> {
     let model = if ptap { MODEL_NMOS } else { MODEL_PMOS };
-    if let Some(d) = devs.iter().find(|d| d.model != model || d.nets.get(3).map(|b| b.as_str()) != Some(net)) {
+    let g = Group { net: net.to_string(), ptap, segments };
+    if let Some(d) =
+        g.devices().into_iter().find(|d| d.model != model || d.nets.get(3).map(|b| b.as_str()) != Some(net))
+    {
         return Err(format!(
             "pixel: {} ({} on bulk {}) does not belong in the {net} ring",
             d.name,
@@ -1084,25 +1305,42 @@ fn group(net: &str, ptap: bool, devs: Vec<Device>) -> Result<Group, String> {
             d.nets.get(3).map_or("none", |b| b)
         ));
     }
-    Ok(Group { net: net.to_string(), ptap, devs })
+    Ok(g)
 }
 
 /// Tracks in lanes of their own
 fn spec(lower: Vec<Group>, names: &[&str], upper: Vec<Group>) -> BandSpec {
     let tracks: Vec<String> = names.iter().map(|s| s.to_string()).collect();
     let lanes = (0..tracks.len() as i32).collect();
-    BandSpec { lower, tracks, lanes, upper }
+    BandSpec { lower_x0: X0, channel_y0: i32::MIN, lower, tracks, lanes, upper }
 }
 
-/// The integrator's and the sampler's switches with the FVF
+/// A device's fingers as unit devices, `per_row` to a row of a stack
+fn unit_stack(d: &Device, per_row: usize) -> Result<Vec<Vec<Device>>, String> {
+    let ng = d.param("ng").unwrap_or(0.0);
+    if ng < 1.0 || ng.fract() != 0.0 || per_row == 0 {
+        return Err(format!("pixel: {} has no whole fingers to stack", d.name));
+    }
+    let nets = [d.nets[0].as_str(), d.nets[1].as_str(), d.nets[2].as_str(), d.nets[3].as_str()];
+    let units: Vec<Device> =
+        (1..=ng as usize).map(|i| unit_of(d, &format!("{}_{i}", d.name), nets)).collect::<Result<_, _>>()?;
+    Ok(units.chunks(per_row).map(|c| c.to_vec()).collect())
+}
+
+/// The integrator's and the sampler's switches with the FVF: the FVF's sink as a
+/// stack of unit fingers beside the NMOS switches, the PMOS in the VDD ring and the
+/// follower in its own well. A switch drawn NMOS alone has no PMOS here.
 fn switch_band(pool: &mut Pool) -> Result<BandSpec, String> {
-    let nmos = pool.take_all(&["XI.SAN", "XI.SBN", "XI.SRN", "XS.SSN", "XS.MG", "XS.MK"])?;
-    let vdd = pool.take_all(&["XI.SAP", "XI.SBP", "XI.SRP", "XS.SSP", "XS.MS", "XS.SM"])?;
+    let mk = pool.take("XS.MK")?;
+    let nmos = pool.take_all(&["XI.SAN", "XI.SBN", "XI.SRN", "XS.SSN", "XS.MG"])?;
+    let mut vdd = pool.take_present(&["XI.SAP", "XI.SBP", "XI.SRP", "XS.SSP"]);
+    vdd.extend(pool.take_all(&["XS.MS", "XS.SM"])?);
     let out = pool.take_all(&["XS.MF"])?;
+    let per_row = (mk.param("ng").unwrap_or(1.0) as usize).div_ceil(SINK_ROWS);
     Ok(spec(
-        vec![group("VSS", true, nmos)?],
+        vec![group("VSS", true, vec![Segment::Stack(unit_stack(&mk, per_row)?), Segment::Row(nmos)])?],
         &SWITCH_TRACKS,
-        vec![group("VDD", false, vdd)?, group("OUT", false, out)?],
+        vec![group("VDD", false, vec![Segment::Row(vdd)])?, group("OUT", false, vec![Segment::Row(out)])?],
     ))
 }
 
@@ -1112,16 +1350,19 @@ fn dummied(d: Device, net: &str) -> Result<Vec<Device>, String> {
     Ok(vec![left, d, right])
 }
 
-/// M1 as its fingers' row with a dummy finger at each end, and the cascode
+/// M1 as its fingers' row with a dummy finger at each end and the cascode, and the
+/// servo's load mirror as a stack beside them in the same ring
 fn input_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let mut row = dummied(pool.take("XI.M1")?, "VSS")?;
     row.push(pool.take("XI.M2")?);
-    Ok(spec(vec![], &INPUT_TRACKS, vec![group("VSS", true, row)?]))
+    let (mn1, mn2) = (pool.take("XV.MN1")?, pool.take("XV.MN2")?);
+    let load = common_centroid_rows(&mn1, &mn2, "VSS", 2)?;
+    Ok(spec(vec![], &INPUT_TRACKS, vec![group("VSS", true, vec![Segment::Row(row), Segment::Stack(load)])?]))
 }
 
-/// A matched pair as unit fingers, A B B A for every two fingers of each, with a
-/// dummy unit at each end on the ring's net: both devices share one centroid.
-fn common_centroid(a: &Device, b: &Device, net: &str) -> Result<Vec<Device>, String> {
+/// Unit fingers of a and b for a common centroid: A B B A for every two fingers of
+/// each, and a dummy unit at each end on the ring's net
+fn centroid_units(a: &Device, b: &Device, net: &str) -> Result<(Vec<Device>, Vec<Device>, [Device; 2]), String> {
     let ng = a.param("ng").unwrap_or(0.0);
     if ng != b.param("ng").unwrap_or(0.0)
         || ng < 2.0
@@ -1130,34 +1371,52 @@ fn common_centroid(a: &Device, b: &Device, net: &str) -> Result<Vec<Device>, Str
     {
         return Err(format!("pixel: {} and {} are no pair of equal, even fingers to draw A B B A", a.name, b.name));
     }
-    let unit =
-        |d: &Device, i: usize| unit_of(d, &format!("{}_{i}", d.name), [&d.nets[0], &d.nets[1], &d.nets[2], &d.nets[3]]);
-    let mut row = vec![dummy_of(a, "left", net)?];
-    for k in 0..(ng as usize) / 2 {
-        row.extend([unit(a, 2 * k + 1)?, unit(b, 2 * k + 1)?, unit(b, 2 * k + 2)?, unit(a, 2 * k + 2)?]);
+    let units = |d: &Device| -> Result<Vec<Device>, String> {
+        (1..=ng as usize)
+            .map(|i| unit_of(d, &format!("{}_{i}", d.name), [&d.nets[0], &d.nets[1], &d.nets[2], &d.nets[3]]))
+            .collect()
+    };
+    Ok((units(a)?, units(b)?, [dummy_of(a, "left", net)?, dummy_of(a, "right", net)?]))
+}
+
+/// A matched pair as rows of unit fingers, each row A B B A for every two fingers of
+/// each device in it, with a dummy unit at each end: both devices share one
+/// centroid. Stub slides keep rows apart, so two rows need four fingers a device.
+fn common_centroid_rows(a: &Device, b: &Device, net: &str, rows: usize) -> Result<Vec<Vec<Device>>, String> {
+    let (ua, ub, [left, right]) = centroid_units(a, b, net)?;
+    let n = ua.len();
+    if rows == 0 || n % (2 * rows) != 0 {
+        return Err(format!("pixel: {} fingers of {} and {} make no {rows} rows of A B B A", n, a.name, b.name));
     }
-    row.push(dummy_of(a, "right", net)?);
-    Ok(row)
+    let per = n / rows;
+    let mut out = Vec::new();
+    for r in 0..rows {
+        let mut row = vec![left.clone()];
+        for k in (r * per..(r + 1) * per).step_by(2) {
+            row.extend([ua[k].clone(), ub[k].clone(), ub[k + 1].clone(), ua[k + 1].clone()]);
+        }
+        row.push(right.clone());
+        if rows > 1 {
+            for d in row.iter_mut().filter(|d| d.name.contains("_dummy_")) {
+                d.name = format!("{}{}", d.name, r + 1);
+            }
+        }
+        out.push(row);
+    }
+    Ok(out)
 }
 
-/// The servo's tail in the VDD well under the error stage's input pair
+/// Beside the chain's well: the error stage's input pair in the tail's well. Over
+/// the channel: MB between its dummies, stacked, and the tail in the VDD ring.
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
-    let vdd = pool.take_all(&["XV.MT"])?;
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
+    let mb = dummied(pool.take("XI.MB")?, "VDD")?.into_iter().map(|d| vec![d]).collect();
+    let mt = pool.take_all(&["XV.MT"])?;
     Ok(spec(
-        vec![group("VDD", false, vdd)?],
+        vec![group("XV.T", false, vec![Segment::Row(common_centroid_rows(&mp1, &mp2, "XV.T", 1)?.remove(0))])?],
         &SERVO_TRACKS,
-        vec![group("XV.T", false, common_centroid(&mp1, &mp2, "XV.T")?)?],
+        vec![group("VDD", false, vec![Segment::Stack(mb), Segment::Row(mt)])?],
     ))
-}
-
-/// MB's fingers with a dummy finger at each end in the VDD well under the
-/// channel, and the error stage's load mirror over it
-fn load_band(pool: &mut Pool) -> Result<BandSpec, String> {
-    let mb = dummied(pool.take("XI.MB")?, "VDD")?;
-    let (mn1, mn2) = (pool.take("XV.MN1")?, pool.take("XV.MN2")?);
-    let load = common_centroid(&mn1, &mn2, "VSS")?;
-    Ok(spec(vec![group("VDD", false, mb)?], &LOAD_TRACKS, vec![group("VSS", true, load)?]))
 }
 
 /// Nets that will have a trunk: on the tracks of two bands, at the chain's end or
@@ -1189,7 +1448,7 @@ fn lower_well(spec: &BandSpec) -> bool {
 /// runs on Metal2 from M1's gate to the servo in its shield.
 pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let mut pool = Pool(flatten(sizes, pixel)?);
-    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?, load_band(&mut pool)?];
+    let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?];
     let pairs = chain(&mut pool, "SO")?;
     let (cint, chold) = (pool.take("XI.Cint")?, pool.take("XS.Chold")?);
     if let Some(d) = pool.0.first() {
@@ -1197,16 +1456,18 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     }
     let mut sheet = Sheet::default();
 
-    // bands and wells, bottom up
+    // bands, the chain's well and the servo's pair beside it, bottom up
     let own = trunk_nets(&specs);
     let switch = packed_band(&specs[0], 0, &own, &mut sheet)?;
     let input = packed_band(&specs[1], next_y(switch.top, lower_well(&specs[1])), &own, &mut sheet)?;
     let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;
     let bar = gate_bar(m1);
-    let (ends, chain_top) = servo_chain(&pairs, (bar.x0 + bar.x1) / 2, next_y(input.top, true), &mut sheet)?;
-    let servo = packed_band(&specs[2], next_y((chain_top, true), lower_well(&specs[2])), &own, &mut sheet)?;
-    let load = packed_band(&specs[3], next_y(servo.top, lower_well(&specs[3])), &own, &mut sheet)?;
-    let bands = [&switch, &input, &servo, &load];
+    let chain_y0 = next_y(input.top, true);
+    let (ends, well) = servo_chain(&pairs, (bar.x0 + bar.x1) / 2, chain_y0, &mut sheet)?;
+    let beside =
+        BandSpec { lower_x0: well.x1 + WELL_GAP + NW_ENC, channel_y0: well.y1 + CHANNEL_MARGIN, ..specs[2].clone() };
+    let servo = packed_band(&beside, chain_y0, &own, &mut sheet)?;
+    let bands = [&switch, &input, &servo];
 
     // G from M1's gate to the servo, its shield and the pad
     let find =
@@ -1217,28 +1478,45 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let g = g_path(m1, dummies, m1_ring, g_end)?;
     g_wire(&g, &mut sheet);
     g_shield(&g, &mut sheet)?;
+
+    // capacitor array over the devices round the pad's VSS plate, and the trunks
+    let area = sheet.boxes.iter().filter(|(l, _)| *l != tech::TOPMETAL1).map(|(_, r)| *r).reduce(|a, b| a.union(&b));
+    let area = area.ok_or("pixel: nothing drawn under the capacitor array")?;
     g_pad(&g, &mut sheet);
+    let keep = Rect::centred(g.x, g.y_gate, 2 * TM1_PLATE.0, 2 * TM1_PLATE.1);
+    let g_hole = Rect::centred(g.x, g.y_gate, ISLANDS[2].1 + 2 * ISLE_SPACE, ISLANDS[2].1 + 2 * ISLE_SPACE);
+    let mut tried = Vec::new();
+    let mut laid = None;
+    'corners: for corner in [(true, true), (false, true), (true, false), (false, false)] {
+        for int_land in 0..4 {
+            let mut scratch = sheet.clone();
+            let done = mim_array(&cint, &chold, area, keep, g_hole, corner, int_land, &mut scratch)
+                .and_then(|mim| trunks(&bands, &ends, &mim, &mut scratch).map(|t| (mim, t)));
+            match done {
+                Ok(d) => {
+                    laid = Some((d, scratch));
+                    break 'corners;
+                }
+                Err(e) => tried.push(e),
+            }
+        }
+    }
+    let ((mim, trunk_x), drawn) =
+        laid.ok_or_else(|| format!("pixel: no corner for Chold with trunks that fit: {}", tried.join("; ")))?;
+    sheet = drawn;
+    check_clocks(&g, m1, &bands, &sheet)?;
 
     // supplies, ring to ring
     let mut supply = Vec::new();
     for net in ["VSS", "VDD"] {
         let rings: Vec<Rect> = bands.iter().flat_map(|b| b.rings.iter()).filter(|r| r.0 == net).map(|r| r.1).collect();
-        // VSS ties the array's plate, whose left edge is the wells' (mim_array below)
-        let from_x = if net == "VSS" { X0 - NW_ENC + PLATE_TIE_INSET } else { X0 };
+        let from_x = if net == "VSS" { mim.plate.x0 + PLATE_TIE_INSET } else { X0 };
         supply.push(supply_trunk(net, &rings, from_x, &mut sheet)?);
     }
 
-    // capacitor array clear of the pad's TopMetal1 plate, trunks and landings
-    let mim_y = g.y_gate + TM1_PLATE.1 + tech::TM1_SPACE + 40;
-    let mim = mim_array(&cint, &chold, X0 - NW_ENC + tech::M5_ENC_MIM, mim_y, &mut sheet)?;
-    let trunk_x = trunks(&bands, &ends, &mim, &mut sheet)?;
-    land(trunk_x["INT"], island_y(&mim), mim.int_tm1[0].y1 - 10, &mut sheet);
-    land(trunk_x["HOLD"], island_y(&mim), mim.hold_tm1.y1 - 10, &mut sheet);
-    check_clocks(&g, m1, &bands, &sheet)?;
-
     // tracks, plate stacks and pins
     let mut pinned = draw_tracks(&bands, &trunk_x, &pixel.ports, &mut sheet)?;
-    plate_ties(supply[0], mim.plate, &mut sheet)?;
+    plate_ties(supply[0], &mim, &mut sheet)?;
     ring_pin("VSS", switch.rings[0].1, &mut sheet.boxes, &mut sheet.labels);
     ring_pin("VDD", switch.rings[1].1, &mut sheet.boxes, &mut sheet.labels);
     pinned.extend(["G", "VSS", "VDD"].map(String::from));
