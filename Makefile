@@ -24,7 +24,7 @@ BENCH_DIR := build/spec/benches
 endif
 CELLS     := integrator sampler servo pixel biasgen
 
-.PHONY: all bin tables pelgrom plots picture views size netlists layout check-trace check-sizes check-layout-rules test signoff clean
+.PHONY: all bin tables pelgrom plots picture layers views size netlists layout check-trace check-sizes check-layout-rules test signoff clean
 
 all: views
 
@@ -69,7 +69,13 @@ check-trace: netlists
 check-sizes: size
 	$(BIN) check-sizes --sizes $(BUILD_DIR)/sizes.toml --runs $(BUILD_DIR)/runs/check-sizes -j 2
 
-check-layout-rules: layout
+# the rule script's layer table, from src/tech.rs
+layers: bin
+	$(BIN) emit-layers --out rules/sg13g2_layers.csv
+
+# The table is rewritten first, so that the script reads the layers of the tool
+# that drew the layout; tests/rules.rs fails on a stale committed table.
+check-layout-rules: layout layers
 	$(or $(PYTHON_EXE),python3) rules/pixel_rules.py $(BUILD_DIR)/gds/pixel.gds pixel
 
 test: bin

@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # pixel_rules.py  guard-ring and G-shield rules of a layout
 #-------------------------------------------------------------------------------
-# Run: $PYTHON_EXE rules/pixel_rules.py GDS CELL
+# Run: $PYTHON_EXE rules/pixel_rules.py [--layers TABLE] GDS CELL
 
 import collections
 import os
@@ -9,49 +9,32 @@ import sys
 
 import klayout.db as db
 
-USAGE = """usage: $PYTHON_EXE rules/pixel_rules.py GDS CELL
+USAGE = """usage: $PYTHON_EXE rules/pixel_rules.py [--layers TABLE] GDS CELL
   Checks the guard rings and the G shield of CELL in GDS, flattened.
+  TABLE is the layer table the tool writes (ibapixelsizer emit-layers); default:
+  sg13g2_layers.csv beside this script.
   Exit 0 when every check passes, 1 on a rule failure, 2 on unusable input."""
 
-#---- layers (SG13G2 Layout Rules, Layer Table) --------------------------------
+#---- layer table --------------------------------------------------------------
 
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-NSD     = (7, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
+# Layer numbers and metal spaces come from the table that `make layers` writes
+# from the tool's technology data; the script names layers only.
+TABLE   = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sg13g2_layers.csv")
+COLUMNS = "name,layer,datatype,role,space_nm"
+ROLES   = ("drawing", "pin", "text")
 
-# metals, bottom up, with their label purposes
-Metal = collections.namedtuple("Metal", "name drawing labels space")
-METALS = [
-    Metal("Metal1",    (8, 0),   ((8, 0),   (8, 2),   (8, 25)),   180),
-    Metal("Metal2",    (10, 0),  ((10, 0),  (10, 2),  (10, 25)),  210),
-    Metal("Metal3",    (30, 0),  ((30, 0),  (30, 2),  (30, 25)),  210),
-    Metal("Metal4",    (50, 0),  ((50, 0),  (50, 2),  (50, 25)),  210),
-    Metal("Metal5",    (67, 0),  ((67, 0),  (67, 2),  (67, 25)),  210),
-    Metal("TopMetal1", (126, 0), ((126, 0), (126, 2), (126, 25)), 1640),
-    Metal("TopMetal2", (134, 0), ((134, 0), (134, 2), (134, 25)), 2000),
-]
-
-# cuts between metal k and k + 1
-VIAS = [
-    ("Via1",    (19, 0)),
-    ("Via2",    (29, 0)),
-    ("Via3",    (49, 0)),
-    ("Via4",    (66, 0)),
-    ("TopVia1", (125, 0)),
-    ("TopVia2", (133, 0)),
-]
+# layers the checks name; metals bottom up, cuts between metal k and k + 1
+FRONT_END   = ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell")
+METAL_NAMES = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIA_NAMES   = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 # layers every check needs
-REQUIRED = [
-    ("Activ",   ACTIV),
-    ("GatPoly", GATPOLY),
-    ("pSD",     PSD),
-    ("NWell",   NWELL),
-    ("Metal1",  METALS[0].drawing),
-]
+REQUIRED = ("Activ", "GatPoly", "pSD", "NWell", "Metal1")
+
+# a metal with its label purposes (drawing, pin, text)
+Metal = collections.namedtuple("Metal", "name drawing labels space")
+Tech  = collections.namedtuple("Tech", "layers metals vias")
+Row   = collections.namedtuple("Row", "spec space line")
 
 #---- shield distances (nm) ----------------------------------------------------
 
@@ -72,6 +55,87 @@ MESSAGES_PER_KIND = 10
 
 class InputError(Exception):
     pass
+
+
+def whole(text, column, where):
+    if not text.isascii() or not text.isdigit():
+        raise InputError("%s: %s '%s' is not a whole number" % (where, column, text))
+    return int(text)
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise InputError("layer table %s not found (make layers writes it)" % path)
+    try:
+        with open(path, encoding="utf-8") as f:
+            lines = f.read().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError("layer table %s cannot be read: %s" % (path, e))
+
+    rows = {}
+    header = False
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = "layer table %s line %d" % (path, number)
+        if not header:
+            if line.strip() != COLUMNS:
+                raise InputError("%s: header '%s' is not %s" % (where, line, COLUMNS))
+            header = True
+            continue
+
+        # one row
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != COLUMNS.count(",") + 1:
+            raise InputError("%s: %d fields in '%s', not the %d of %s"
+                             % (where, len(fields), line, COLUMNS.count(",") + 1, COLUMNS))
+        name, layer, datatype, role, space = fields
+        if not name:
+            raise InputError("%s: no layer name in '%s'" % (where, line))
+        if role not in ROLES:
+            raise InputError("%s: role '%s' is not drawing, pin or text" % (where, role))
+        spec = (whole(layer, "layer", where), whole(datatype, "datatype", where))
+        space = whole(space, "space_nm", where) if space else None
+        if (name, role) in rows:
+            raise InputError("%s: second row for %s %s, the first is on line %d"
+                             % (where, name, role, rows[(name, role)].line))
+        rows[(name, role)] = Row(spec, space, number)
+    if not header:
+        raise InputError("layer table %s holds no header %s and no rows" % (path, COLUMNS))
+    return rows
+
+
+def load_tech(path):
+    rows = read_table(path)
+
+    # rows the checks name
+    missing = []
+
+    def spec(name, role="drawing"):
+        if (name, role) not in rows:
+            if "%s %s" % (name, role) not in missing:
+                missing.append("%s %s" % (name, role))
+            return None
+        return rows[(name, role)].spec
+
+    layers = {name: spec(name) for name in FRONT_END}
+    metals = [Metal(name, spec(name), tuple(spec(name, role) for role in ROLES), None) for name in METAL_NAMES]
+    vias = [(name, spec(name)) for name in VIA_NAMES]
+    if missing:
+        raise InputError("layer table %s has no row for %s" % (path, ", ".join(missing)))
+
+    # a space on each metal's drawing row and nowhere else
+    for (name, role), row in sorted(rows.items(), key=lambda item: item[1].line):
+        where = "layer table %s line %d" % (path, row.line)
+        if name in METAL_NAMES and role == "drawing":
+            if not row.space:
+                raise InputError("%s: %s drawing has no minimum space (space_nm)" % (where, name))
+        elif row.space is not None:
+            raise InputError("%s: space_nm %d on %s %s, which is not a metal's drawing row"
+                             % (where, row.space, name, role))
+    metals = [m._replace(space=rows[(m.name, "drawing")].space) for m in metals]
+    layers["Metal1"] = metals[0].drawing
+    return Tech(layers, metals, vias)
 
 
 def um(v):
@@ -172,13 +236,13 @@ def inside_all(parts, container):
     return parts.inside(container).count() == parts.count()
 
 
-def check_rings(flat, errors):
-    activ = flat.region(ACTIV)
-    poly = flat.region(GATPOLY)
-    psd = flat.region(PSD)
-    nsd = flat.region(NSD)
-    nwell = flat.region(NWELL)
-    metal1 = flat.region(METALS[0].drawing)
+def check_rings(flat, tech, errors):
+    activ = flat.region(tech.layers["Activ"])
+    poly = flat.region(tech.layers["GatPoly"])
+    psd = flat.region(tech.layers["pSD"])
+    nsd = flat.region(tech.layers["nSD"])
+    nwell = flat.region(tech.layers["NWell"])
+    metal1 = flat.region(tech.metals[0].drawing)
 
     # taps and rings
     taps = activ.not_overlapping(poly)
@@ -247,10 +311,10 @@ def check_rings(flat, errors):
 #---- nets ---------------------------------------------------------------------
 
 
-def label_seeds(flat, metals, string):
+def label_seeds(flat, tech, metals, string):
     seeds = []
     stray = []
-    for k, metal in enumerate(METALS):
+    for k, metal in enumerate(tech.metals):
         texts = db.Texts()
         for spec in metal.labels:
             texts += flat.texts(spec, string)
@@ -260,12 +324,12 @@ def label_seeds(flat, metals, string):
     return seeds, stray
 
 
-def label_count(flat, string):
-    return sum(flat.texts(spec, string).count() for metal in METALS for spec in metal.labels)
+def label_count(flat, tech, string):
+    return sum(flat.texts(spec, string).count() for metal in tech.metals for spec in metal.labels)
 
 
 def trace(seeds, metals, vias):
-    net = [metals[k].interacting(seeds[k]) for k in range(len(METALS))]
+    net = [metals[k].interacting(seeds[k]) for k in range(len(metals))]
     while True:
         before = [n.count() for n in net]
         for k, via in enumerate(vias):
@@ -349,34 +413,35 @@ def report_gaps(region, message, errors):
         errors.append("  and %d more like it" % (len(pieces) - MESSAGES_PER_KIND))
 
 
-def check_shield(flat, errors):
-    metals = [flat.region(m.drawing) for m in METALS]
-    vias = [flat.region(spec) for _, spec in VIAS]
+def check_shield(flat, tech, errors):
+    metals = [flat.region(m.drawing) for m in tech.metals]
+    vias = [flat.region(spec) for _, spec in tech.vias]
 
     # nets from the labels
     nets = {}
     for string in ("G", "VSS"):
-        seeds, stray = label_seeds(flat, metals, string)
+        seeds, stray = label_seeds(flat, tech, metals, string)
         if stray:
             raise InputError("; ".join(stray))
         nets[string] = trace(seeds, metals, vias)
     g_net, vss_net = nets["G"], nets["VSS"]
 
     # shorts
-    for k, metal in enumerate(METALS):
+    for k, metal in enumerate(tech.metals):
         short = g_net[k] & vss_net[k]
         if not short.is_empty():
             errors.append("G and VSS are one net: shorted on %s at %s" % (metal.name, at(short.bbox())))
             return
 
     # waived zones at G cuts
-    cuts = [vias[k].interacting(g_net[k]) for k in range(len(VIAS))]
-    gate_contacts = flat.region(CONT).interacting(g_net[0]).overlapping(flat.region(GATPOLY))
+    cuts = [vias[k].interacting(g_net[k]) for k in range(len(vias))]
+    poly = flat.region(tech.layers["GatPoly"])
+    gate_contacts = flat.region(tech.layers["Cont"]).interacting(g_net[0]).overlapping(poly)
 
     print("G shield: reach = minimum space + %d nm, waived within reach + %d nm of a G cut"
           % (SHIELD_TOLERANCE, LANDING_ALLOWANCE))
     print("  %-10s %-10s %-8s %-6s %-10s %s" % ("layer", "G um2", "reach", "cuts", "side gaps", "uncovered"))
-    for k, metal in enumerate(METALS):
+    for k, metal in enumerate(tech.metals):
         g = g_net[k]
         if g.is_empty():
             continue
@@ -384,7 +449,7 @@ def check_shield(flat, errors):
         own = db.Region()
         if k > 0:
             own += cuts[k - 1]
-        if k < len(VIAS):
+        if k < len(vias):
             own += cuts[k]
         if k == 0:
             own += gate_contacts
@@ -400,10 +465,10 @@ def check_shield(flat, errors):
         neighbours = []
         if k > 0:
             cover += vss_net[k - 1]
-            neighbours.append(METALS[k - 1].name)
-        if k + 1 < len(METALS):
+            neighbours.append(tech.metals[k - 1].name)
+        if k + 1 < len(tech.metals):
             cover += vss_net[k + 1]
-            neighbours.append(METALS[k + 1].name)
+            neighbours.append(tech.metals[k + 1].name)
         bare = (g - waived - cover).merged()
         report_gaps(bare, "G not shielded at %%s on %s: no VSS on %s covering it"
                     % (metal.name, " or ".join(neighbours)), errors)
@@ -415,34 +480,53 @@ def check_shield(flat, errors):
 #---- main ---------------------------------------------------------------------
 
 
-def check_inputs(flat):
+def check_inputs(flat, tech):
     problems = []
-    for name, spec in REQUIRED:
+    for name in REQUIRED:
+        spec = tech.layers[name]
         if flat.region(spec).is_empty():
             problems.append("layer %s (%s) missing in cell %s" % (name, layer_text(spec), flat.cell.name))
     for string in ("G", "VSS"):
-        if label_count(flat, string) == 0:
+        if label_count(flat, tech, string) == 0:
             problems.append("label %s missing in cell %s" % (string, flat.cell.name))
     if problems:
         raise InputError("; ".join(problems))
 
 
+def arguments(argv):
+    # [--layers TABLE] GDS CELL
+    args = argv[1:]
+    table = TABLE
+    if "--layers" in args:
+        option = args.index("--layers")
+        if option + 1 >= len(args):
+            return None
+        table = args[option + 1]
+        args = args[:option] + args[option + 2:]
+    if len(args) != 2 or any(a.startswith("--") for a in args):
+        return None
+    return table, args[0], args[1]
+
+
 def main(argv):
-    if len(argv) != 3:
+    parsed = arguments(argv)
+    if parsed is None:
         print(USAGE, file=sys.stderr)
         return 2
-    gds, cell_name = argv[1], argv[2]
+    table, gds, cell_name = parsed
 
     errors = []
     try:
+        tech = load_tech(table)
         layout, cell = load(gds, cell_name)
         flat = Flat(layout, cell)
-        check_inputs(flat)
+        check_inputs(flat, tech)
         print("pixel_rules: %s cell %s" % (gds, cell_name))
+        print("layer table: %s" % table)
 
         # checks
-        check_rings(flat, errors)
-        check_shield(flat, errors)
+        check_rings(flat, tech, errors)
+        check_shield(flat, tech, errors)
     except InputError as e:
         for line in errors:
             print(line)

@@ -58,6 +58,11 @@ enum Cmd {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Write the layer table of the layout rule script from the tool's layer numbers and rules.
+    EmitLayers {
+        #[arg(long, default_value = "rules/sg13g2_layers.csv")]
+        out: PathBuf,
+    },
     /// Build the gm/ID tables (5 um and 1 um wide) from ngspice DC sweeps and the noise
     /// tables from .noise runs: every device at every corner, or the ones named.
     Characterise {
@@ -327,6 +332,9 @@ fn emit_layout(
         ibapixelsizer::num::fmt_num(plan.boundary.width() as f64 / 1000.0),
         ibapixelsizer::num::fmt_num(plan.boundary.height() as f64 / 1000.0)
     );
+    if !plan.parts.is_empty() {
+        print!("{}", ibapixelsizer::emit::pixel_layout::part_table(&plan));
+    }
     Ok(())
 }
 
@@ -403,6 +411,10 @@ fn run(cli: Cli) -> Result<(), String> {
                 let cell = sz.cell(name).ok_or_else(|| format!("sizes: no cell {name}"))?;
                 emit_layout(cell, &sz, &build)?;
             }
+        }
+        Cmd::EmitLayers { out } => {
+            write(&out, &ibapixelsizer::tech::layer_table())?;
+            println!("emit-layers: wrote {}", out.display());
         }
         Cmd::Characterise { device, corner, jobs, out, runs, grid } => {
             let s = spec::default_spec();

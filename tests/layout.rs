@@ -345,7 +345,7 @@ fn the_fewest_fingers_take_the_centre_and_the_other_odd_devices_pair_beside_it()
 fn plan_of(name: &str, w: i32, h: i32) -> Result<layout::LayoutPlan, String> {
     let boundary = layout::Rect::new(0, 0, w, h);
     let (placements, boxes, labels, ports) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
-    Ok(layout::LayoutPlan { cell: name.into(), placements, boxes, labels, boundary, ports })
+    Ok(layout::LayoutPlan { cell: name.into(), placements, boxes, labels, boundary, ports, parts: Vec::new() })
 }
 
 #[test]

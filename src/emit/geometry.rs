@@ -18,6 +18,10 @@ pub struct Rect {
 }
 
 impl Rect {
+    /// Whether `o` lies wholly inside
+    pub fn contains(&self, o: &Rect) -> bool {
+        self.x0 <= o.x0 && o.x1 <= self.x1 && self.y0 <= o.y0 && o.y1 <= self.y1
+    }
     pub fn new(x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
@@ -85,6 +89,8 @@ pub struct LayoutPlan {
     pub boundary: Rect,
     /// Labelled nets, for the report
     pub ports: Vec<String>,
+    /// The cell's parts: name, the sizer's device footprint and the drawn area in um^2
+    pub parts: Vec<(String, f64, f64)>,
 }
 
 impl LayoutPlan {
@@ -760,5 +766,5 @@ pub(super) fn finish_plan(
         }
     }
     boxes.push((tech::PR_BOUNDARY, boundary));
-    Ok(LayoutPlan { cell: cell.to_string(), placements, boxes, labels, boundary, ports })
+    Ok(LayoutPlan { cell: cell.to_string(), placements, boxes, labels, boundary, ports, parts: Vec::new() })
 }

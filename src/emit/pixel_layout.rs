@@ -8,24 +8,12 @@ use super::geometry::{
     ring, ring_pin, source_strap, stub_to_track, tie_to_source, via_stack,
 };
 use crate::num::fmt_num;
-use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, pixel_instances};
-use crate::tech::{self, Layer};
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, mos_footprint, pixel_instances};
+use crate::tech::{
+    self, Layer, PASSIV, PASSIV_WIDTH, TM2_ENC_PASSIV, TM2_SPACE, TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT, TOPVIA2,
+    TOPVIA2_SIZE,
+};
 use std::collections::BTreeMap;
-
-//---- kit layers and rules above Metal5 ---------------------------------------
-
-// "SG13G2 Layout Rules", section 2 (Layer Table), 5.24 and 5.25
-const TOPVIA2: Layer = Layer { layer: 133, datatype: 0 };
-const TOPMETAL2: Layer = Layer { layer: 134, datatype: 0 };
-const TOPMETAL2_PIN: Layer = Layer { layer: 134, datatype: 2 };
-const TOPMETAL2_TEXT: Layer = Layer { layer: 134, datatype: 25 };
-const TOPVIA2_SIZE: i32 = 900; // TV2.a  width
-const TM2_SPACE: i32 = 2000; // TM2.b  space
-
-// "SG13G2 Layout Rules", section 5.27: the opening in the passivation over the pad
-const PASSIV: Layer = Layer { layer: 9, datatype: 0 };
-const TM2_ENC_PASSIV: i32 = 2100; // Pas.c  TopMetal2 enclosure of Passiv
-const PASSIV_WIDTH: i32 = 2100; // Pas.a  width
 
 //---- floorplan ---------------------------------------------------------------
 
@@ -1440,6 +1428,75 @@ fn lower_well(spec: &BandSpec) -> bool {
     spec.lower.iter().any(|g| !g.ptap)
 }
 
+//---- parts -------------------------------------------------------------------
+
+/// The pixel's parts, each by the devices it holds, dummies and unit fingers with
+/// their device; what no part holds is trunks, channels and the pad's stack
+#[rustfmt::skip]
+const PARTS: [(&str, &[&str]); 5] = [
+    ("M1 with dummies",            &["XI.M1"]),
+    ("M2, MB with dummies",        &["XI.M2", "XI.MB"]),
+    ("servo and pseudo-resistors", &["XV."]),
+    ("switches SA SB SR SS SM",    &["XI.SA", "XI.SB", "XI.SR", "XS.SS", "XS.SM"]),
+    ("FVF MF MS MG MK",            &["XS.MF", "XS.MS", "XS.MG", "XS.MK"]),
+];
+const REST: &str = "trunks, channels, pad stack";
+
+/// The part a device or one of its fingers belongs to
+fn part_of(name: &str) -> Option<usize> {
+    let device = name.split("_dummy_").next().unwrap_or(name);
+    let device = device.rsplit_once('_').filter(|(_, k)| k.parse::<u32>().is_ok()).map_or(device, |(d, _)| d);
+    PARTS.iter().position(|(_, names)| names.iter().any(|n| device.starts_with(n)))
+}
+
+/// Footprint and drawn area of each part: a ring's outline is shared among its
+/// devices by their templates' areas, the chain's well goes to the servo, and the
+/// rest of the boundary to trunks and channels
+fn part_areas(
+    devices: &[Device],
+    bands: &[&Band],
+    chain: Rect,
+    boundary: Rect,
+) -> Result<Vec<(String, f64, f64)>, String> {
+    let um2 = |r: &Rect| (r.width() as f64) * (r.height() as f64) * 1e-6;
+    let mut rows: Vec<(String, f64, f64)> = PARTS.iter().map(|(n, _)| (n.to_string(), 0.0, 0.0)).collect();
+    for d in devices.iter().filter(|d| d.is_mos()) {
+        let k = part_of(&d.name).ok_or_else(|| format!("pixel: {} belongs to no part", d.name))?;
+        rows[k].1 += mos_footprint(d);
+    }
+    for b in bands {
+        for (_, ring) in &b.rings {
+            let inside: Vec<&PlacedMos> =
+                b.placed.iter().filter(|p| ring.contains(&p.t.bbox.shift(p.x, p.y))).collect();
+            let weight = |p: &PlacedMos| um2(&p.t.bbox);
+            let total: f64 = inside.iter().map(|p| weight(p)).sum();
+            for p in &inside {
+                let k = part_of(&p.dev.name).ok_or_else(|| format!("pixel: {} belongs to no part", p.dev.name))?;
+                rows[k].2 += um2(ring) * weight(p) / total;
+            }
+        }
+    }
+    let servo = part_of("XV.MT").ok_or("pixel: the servo has no part")?;
+    rows[servo].2 += um2(&chain);
+    let drawn: f64 = rows.iter().map(|r| r.2).sum();
+    rows.push((REST.to_string(), 0.0, um2(&boundary) - drawn));
+    Ok(rows)
+}
+
+/// The part table as emit-layout prints it
+pub fn part_table(plan: &LayoutPlan) -> String {
+    let mut out = format!("{:<28} {:>14} {:>12} {:>7}\n", "part", "footprint um2", "drawn um2", "ratio");
+    let (mut foot, mut drawn) = (0.0, 0.0);
+    for (name, f, d) in &plan.parts {
+        let ratio = if *f > 0.0 { format!("{:.2}", d / f) } else { "-".into() };
+        out += &format!("{:<28} {:>14.1} {:>12.1} {:>7}\n", name, f, d, ratio);
+        foot += f;
+        drawn += d;
+    }
+    out += &format!("{:<28} {:>14.1} {:>12.1} {:>7.2}\n", "pixel", foot, drawn, drawn / foot);
+    out
+}
+
 //---- pixel plan --------------------------------------------------------------
 
 /// Bottom up: the switch band, M1's band under the electrode pad, the servo's
@@ -1447,7 +1504,8 @@ fn lower_well(spec: &BandSpec) -> bool {
 /// Chold array lies over the wells, Metal4 trunks join the bands' channels, and G
 /// runs on Metal2 from M1's gate to the servo in its shield.
 pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
-    let mut pool = Pool(flatten(sizes, pixel)?);
+    let flat = flatten(sizes, pixel)?;
+    let mut pool = Pool(flat.clone());
     let specs = [switch_band(&mut pool)?, input_band(&mut pool)?, servo_band(&mut pool)?];
     let pairs = chain(&mut pool, "SO")?;
     let (cint, chold) = (pool.take("XI.Cint")?, pool.take("XS.Chold")?);
@@ -1523,5 +1581,8 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     if let Some(p) = pixel.ports.iter().find(|p| !pinned.contains(p)) {
         return Err(format!("pixel: port {p} has no pin"));
     }
-    finish_plan(&pixel.name, mim.plate, sheet.placements, sheet.boxes, sheet.labels, pixel.ports.clone())
+    let mut plan =
+        finish_plan(&pixel.name, mim.plate, sheet.placements, sheet.boxes, sheet.labels, pixel.ports.clone())?;
+    plan.parts = part_areas(&flat, &bands, well, plan.boundary)?;
+    Ok(plan)
 }

@@ -296,7 +296,7 @@ pub fn mim_table(spec: &Spec, m: &Mims) -> Printed {
 //---- device area -------------------------------------------------------------
 
 /// Footprint of a MOS drawn as ng fingers, as the searches count it.
-fn mos_footprint(d: &super::cells::Device) -> f64 {
+pub fn mos_footprint(d: &super::cells::Device) -> f64 {
     let (w, l, ng) = (d.param("w").unwrap_or(0.0), d.param("l").unwrap_or(0.0), d.param("ng").unwrap_or(1.0));
     let pad = super::integrator::FOOTPRINT_PAD_UM;
     (w / ng + pad) * (ng * (l + pad) + pad)

@@ -4,6 +4,7 @@
 
 mod biasgen;
 mod budget;
+pub use budget::mos_footprint;
 mod build;
 mod cells;
 pub mod fvf_rival;

@@ -10,6 +10,7 @@ import klayout.db as db
 
 #---- layers -------------------------------------------------------------------
 
+# Test inputs keep their own layer numbers, apart from rules/sg13g2_layers.csv.
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
 CONT        = (6, 0)
@@ -64,8 +65,12 @@ class Fixture:
 #---- devices ------------------------------------------------------------------
 
 
-def mos(fixture, name, x, pmos):
+def device_cell(fixture, pmos):
     # Device shapes in their own cell, so the rules see them only flattened.
+    name = "pmos_device" if pmos else "nmos_device"
+    cell = fixture.layout.cell(name)
+    if cell is not None:
+        return cell
     cell = fixture.layout.create_cell(name)
     fixture.shape(ACTIV, db.Box(0, 0, 1000, 600), cell)
     fixture.shape(GATPOLY, db.Box(435, -180, 565, 860), cell)
@@ -73,8 +78,22 @@ def mos(fixture, name, x, pmos):
     fixture.shape(CONT, db.Box(420, 930, 580, 1090), cell)
     if pmos:
         fixture.shape(PSD, db.Box(-PSD_ENC, -PSD_ENC, 1000 + PSD_ENC, 600 + PSD_ENC), cell)
+    return cell
+
+
+def mos(fixture, x, pmos):
+    cell = device_cell(fixture, pmos)
     fixture.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(x, 0))))
     return db.Box(x, -180, x + 1000, 1160)
+
+
+def groups(fixture, starts, pmos):
+    # device groups at the x positions given, one outline over all of them
+    outline = db.Box()
+    for group in starts:
+        for x in group:
+            outline += mos(fixture, x, pmos)
+    return outline
 
 
 #---- guard rings --------------------------------------------------------------
@@ -179,11 +198,17 @@ def electrode_pad(fixture, open_side=None, space=TM2_SPACE):
 
 #---- fixtures -----------------------------------------------------------------
 
+SHARED_NMOS   = ((0, 1400), (4000, 5400))
+SHARED_PMOS_X = 9000  # clear of the shared p+ ring
+SHARED_PMOS   = ((PMOS_X, PMOS_X + 1400), (PMOS_X + 4000, PMOS_X + 5400))
 
-def pixel(path, ptap_width=380, ntap_width=380, ntap_first=False, gap=0, pad=False, open_side=None, pad_space=TM2_SPACE, **g_options):
+
+def pixel(path, ptap_width=380, ntap_width=380, ntap_first=False, gap=0, pad=False, open_side=None, pad_space=TM2_SPACE,
+          nmos_groups=((0,),), pmos_groups=((PMOS_X,),), **g_options):
+    # one ring of each kind, around all groups of its devices
     fixture = Fixture()
-    nmos = mos(fixture, "nmos_device", 0, False)
-    pmos = mos(fixture, "pmos_device", PMOS_X, True)
+    nmos = groups(fixture, nmos_groups, False)
+    pmos = groups(fixture, pmos_groups, True)
     if ntap_first:
         ntap_ring(fixture, pmos, ntap_width)
     ptap_outer = ptap_ring(fixture, nmos, ptap_width, gap)
@@ -218,6 +243,11 @@ def main(argv):
     # the side reach on TopMetal2 is TM2.b (2000 nm) plus 100 nm
     pixel(at("pad_ring_2095.gds"), pad=True, pad_space=2095)
     pixel(at("pad_ring_2105.gds"), pad=True, pad_space=2105)
+
+    # shared rings: two groups of two devices each, 1.6 um apart
+    pixel(at("shared_ring.gds"), nmos_groups=SHARED_NMOS, pmos_groups=((SHARED_PMOS_X,),))
+    pixel(at("shared_ring_gap.gds"), nmos_groups=SHARED_NMOS, pmos_groups=((SHARED_PMOS_X,),), gap=400)
+    pixel(at("shared_well.gds"), pmos_groups=SHARED_PMOS)
 
     # garbled streams
     with open(at("clean.gds"), "rb") as f:
