@@ -428,6 +428,18 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
         assert_eq!(ptap, p.pcell == "nmos", "{} sits in the wrong kind of ring", p.name);
     }
 
+    // rings shared by well: M1's group and the servo's load in one p+ ring, MB's
+    // stack and the servo's tail in one n+ ring
+    let ring_of = |name: &str| {
+        let a = plan.placements.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("no {name}")).expect;
+        let below = sides.iter().filter(|s| s.y1 <= a.y0 && s.x0 <= a.x0 && s.x1 >= a.x1).max_by_key(|s| s.y1);
+        let left = sides.iter().filter(|s| s.x1 <= a.x0 && s.y0 <= a.y0 && s.y1 >= a.y1).max_by_key(|s| s.x1);
+        (below.copied(), left.copied())
+    };
+    assert_eq!(ring_of("XI.M1").0, ring_of("XV.MN1_1").0, "M1 and the servo's load sit on different ring sides");
+    assert_eq!(ring_of("XI.M1").1, ring_of("XV.MN2_4").1, "M1 and the servo's load sit in different rings");
+    assert_eq!(ring_of("XI.MB").1, ring_of("XV.MT").1, "MB and the servo's tail sit in different rings");
+
     // Cint and Chold as units of one array, M1 with dummies
     let s = Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
     let m = |cell: &str, dev: &str| {
@@ -485,7 +497,8 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
             let row: Vec<&layout::Placement> = plan.placements.iter().filter(|p| p.y == y).filter(of_pair).collect();
             let (first, last) = (row.iter().min_by_key(|p| p.x).unwrap(), row.iter().max_by_key(|p| p.x).unwrap());
             assert!(
-                first.name.starts_with(&format!("{a}_dummy_left")) && last.name.starts_with(&format!("{a}_dummy_right")),
+                first.name.starts_with(&format!("{a}_dummy_left"))
+                    && last.name.starts_with(&format!("{a}_dummy_right")),
                 "{a} row at y {y} ends in {} and {}",
                 first.name,
                 last.name

@@ -1394,16 +1394,20 @@ fn common_centroid_rows(a: &Device, b: &Device, net: &str, rows: usize) -> Resul
     Ok(out)
 }
 
-/// Beside the chain's well: the error stage's input pair in the tail's well. Over
-/// the channel: MB between its dummies, stacked, and the tail in the VDD ring.
+/// Over the chain's well and the channel: MB between its dummies and the error
+/// stage's tail, each as a stack in the VDD ring, and the input pair in the tail's
+/// well beside them
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
     let mb = dummied(pool.take("XI.MB")?, "VDD")?.into_iter().map(|d| vec![d]).collect();
-    let mt = pool.take_all(&["XV.MT"])?;
+    let mt = unit_stack(&pool.take("XV.MT")?, 1)?;
     Ok(spec(
-        vec![group("XV.T", false, vec![Segment::Row(common_centroid_rows(&mp1, &mp2, "XV.T", 1)?.remove(0))])?],
+        vec![],
         &SERVO_TRACKS,
-        vec![group("VDD", false, vec![Segment::Stack(mb), Segment::Row(mt)])?],
+        vec![
+            group("VDD", false, vec![Segment::Stack(mb), Segment::Stack(mt)])?,
+            group("XV.T", false, vec![Segment::Row(common_centroid_rows(&mp1, &mp2, "XV.T", 1)?.remove(0))])?,
+        ],
     ))
 }
 
