@@ -438,7 +438,7 @@ fn the_pixel_is_placed_with_every_port_pinned_and_every_device_ringed() {
     };
     assert_eq!(ring_of("XI.M1").0, ring_of("XV.MN1_1").0, "M1 and the servo's load sit on different ring sides");
     assert_eq!(ring_of("XI.M1").1, ring_of("XV.MN2_4").1, "M1 and the servo's load sit in different rings");
-    assert_eq!(ring_of("XI.MB").1, ring_of("XV.MT").1, "MB and the servo's tail sit in different rings");
+    assert_eq!(ring_of("XI.MB").1, ring_of("XV.MT_1").1, "MB and the servo's tail sit in different rings");
 
     // Cint and Chold as units of one array, M1 with dummies
     let s = Sizes::from_toml(&std::fs::read_to_string(dir.join("sizes.toml")).unwrap(), "sizes").unwrap();
