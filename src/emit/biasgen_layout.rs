@@ -3,9 +3,9 @@
 //------------------------------------------------------------------------------
 
 use super::geometry::{
-    DEVICE_GAP, Label, LayoutPlan, M2_PAD_LONG, MARGIN, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
-    TRACK_W, Term, check_stub_pitch, draw_track, finish_plan, mos_placement, mos_template, pin, place_row, ring,
-    ring_pin, source_strap, stub_to_track, tie_to_source,
+    Label, LayoutPlan, M2_PAD_LONG, NARROW_PAD, PAD, PITCH, PlacedMos, Placement, RING_CONT_PITCH, RING_W, Rect,
+    StubSpan, TRACK_W, Term, check_stub_pitch, finish_plan, mos_placement, mos_template, pin, ring_pin, source_strap,
+    tie_to_source,
 };
 use crate::size::{Cell, Device, MODEL_NMOS, MODEL_PMOS};
 use crate::tech::{self, Layer};
@@ -16,24 +16,29 @@ use std::collections::BTreeMap;
 
 /// Gates of the common-centroid arrays
 #[rustfmt::skip]
-const LADDER_GATE: &str        = "VBN"; // NMOS mirror, one ladder band a row
+const LADDER_GATE: &str        = "VBN"; // NMOS mirror, rows of one pitch in the NMOS region
 #[rustfmt::skip]
-const SINK_GATES:  [&str; 2]   = ["VBF", "VBR"]; // NMOS mirrors in the top NMOS row
+const SINK_GATES:  [&str; 2]   = ["VBF", "VBR"]; // NMOS mirrors, one row each
 #[rustfmt::skip]
-const PMOS_GATE:   &str        = "VBP"; // PMOS mirror in the PMOS row
+const PMOS_GATE:   &str        = "VBP"; // PMOS mirror, one row in the VDD region
 #[rustfmt::skip]
-const DIODE_GATE:  &str        = "VB"; // the VB diode, over its own channel
+const DIODE_GATE:  &str        = "VB"; // the VB diode between its dummies
 
-/// Channel tracks between the top NMOS row and the PMOS row, bottom up: NMOS-only
-/// nets low, the shared nets, then the PMOS-only nets with VBP beside the PMOS
-/// gates. A net of the two rows missing here gets a track above these.
-pub const BIASGEN_TRACKS: [&str; 11] = ["PHP", "COL", "N1", "VRI", "VRX", "VBF", "VBR", "VCAS", "VRR", "VRST", "VBP"];
-
-const SPINE_X0: i32 = 1000; // first Metal3 spine, right of the pins
-const GUESS_TRACKS: i32 = 4; // tracks of a ladder band, for the column choice
-const WELL_GAP: i32 = 1800; // NW.b1  PWell between NWells on different nets
-const NW_ENC: i32 = tech::NW_ENC_NTIE + 60; // NWell past the ntap ring
-const SLIDE_STEPS: i32 = 4000; // array block slides, 5 nm each
+/// Spacings of the floorplan, in nm
+#[rustfmt::skip]
+const ROW_GAP:      i32 = 400; // device bodies in a row
+#[rustfmt::skip]
+const SIDE_MARGIN:  i32 = 300; // ring's inner side to a row's end bodies
+#[rustfmt::skip]
+const TRACK_Y0:     i32 = -60; // lowest Metal4 track, from a row's origin
+#[rustfmt::skip]
+const M1_SPACE_RUN: i32 = 220; // M1.e   beside a wide line over 1 um
+#[rustfmt::skip]
+const WELL_GAP:     i32 = 1800; // NW.b1  PWell between NWells on different nets
+#[rustfmt::skip]
+const NW_ENC:       i32 = tech::NW_ENC_NTIE + 60; // NWell past an ntap ring
+#[rustfmt::skip]
+const NW_TO_PTAP:   i32 = tech::NW_SPACE_PTIE + 60; // NWell to a ptap ring
 
 /// The biasgen's devices by where they go
 struct Groups<'a> {
@@ -58,25 +63,36 @@ struct Sheet {
     labels: Vec<Label>,
 }
 
-/// One band of the p+ ladder: its ring's inner bottom and top, its tracks and stubs
+/// Metal4 tracks over one or more rows and the Metal3 stubs that reach them
 struct Band {
-    inner: (i32, i32),
     track_y: BTreeMap<String, i32>,
     spans: Vec<StubSpan>,
-    right: i32,
 }
 
-/// The rows above the ladder: the top NMOS row, channel A, the PMOS row in its
-/// rings, channel B and the VB diode's row in its ring
-struct Frame {
-    top: (i32, i32),
-    nrow_y: i32,
-    track_y: BTreeMap<String, i32>,
-    ntap_inner: (i32, i32),
-    prow_y: i32,
-    diode_track_y: BTreeMap<String, i32>,
-    diode_inner: (i32, i32),
-    diode_y: i32,
+/// A guard ring around rows stacked on tie bars: a bar under each row and one
+/// over the top row, each bar's Metal1 touching the source bars of the row above
+struct Region<'a> {
+    net: &'a str,
+    ptap: bool,
+    /// Outer left edge of the ring
+    x0: i32,
+    /// Least outer right edge, so that a ring below can close on this one's bar
+    min_x1: i32,
+    /// Devices of each row and the row's origin height
+    rows: Vec<(&'a [Device], i32)>,
+    /// Bottom of each tie bar, bottom up
+    bars: Vec<i32>,
+    /// False where the region above draws the top bar
+    top_bar: bool,
+}
+
+/// Heights of a row about its origin: the source bars' bottom, where the tie bar
+/// above may begin, and the Metal2 extent
+#[derive(Clone, Copy)]
+struct Profile {
+    source: i32,
+    above: i32,
+    m2: (i32, i32),
 }
 
 fn groups(cell: &Cell) -> Result<Groups<'_>, String> {
@@ -114,9 +130,8 @@ fn groups(cell: &Cell) -> Result<Groups<'_>, String> {
             }
         }
     }
-    let top_row = g.sinks.iter().map(Vec::len).sum::<usize>() + g.nmos.len();
-    if g.ladder.is_empty() || g.pmos_mirror.is_empty() || g.diode.is_empty() || top_row == 0 {
-        return Err("biasgen: needs the VBN and VBP mirrors, the VB diode and an NMOS row above the ladder".into());
+    if g.ladder.is_empty() || g.pmos_mirror.is_empty() || g.diode.is_empty() {
+        return Err("biasgen: needs the VBN and VBP mirrors and the VB diode".into());
     }
     Ok(g)
 }
@@ -180,16 +195,6 @@ pub fn centroid_cells(counts: &[usize]) -> Vec<usize> {
     cells
 }
 
-/// Columns of the ladder: the divisor of the finger count that gives the squarest
-/// array, with a dummy at each end of a row
-fn ladder_columns(n: usize, unit: &Device) -> Result<usize, String> {
-    let t = mos_template(unit)?;
-    let cell_w = (t.body.width() + DEVICE_GAP) as i64;
-    let band_h = (t.bbox.height() + 3 * MARGIN + RING_W + GUESS_TRACKS * PITCH) as i64;
-    let side = |c: usize| ((c + 2) as i64 * cell_w).max((n / c) as i64 * band_h);
-    Ok((1..=n).filter(|c| n.is_multiple_of(*c)).min_by_key(|&c| side(c)).unwrap())
-}
-
 /// A mirror's fingers in rows of `cols` single-finger devices (all in one row
 /// without `cols`), a dummy on `net` at each end of a row. Dummies are named by
 /// the gate net and the row.
@@ -226,28 +231,6 @@ fn array_rows(mirror: &[&Device], net: &str, cols: Option<usize>) -> Result<Vec<
     Ok(rows)
 }
 
-/// Column counts of the ladder to try, the squarest first
-fn ladder_choices(ladder: &[&Device]) -> Result<Vec<usize>, String> {
-    let (_, wf) = finger_count(ladder[0])?;
-    let n: usize = ladder.iter().map(|d| finger_count(d).map(|c| c.0)).sum::<Result<usize, String>>()?;
-    let squarest = ladder_columns(n, &finger(ladder[0], "DUMMY".into(), vec!["VSS".to_string(); 4], wf))?;
-    let mut cols = vec![squarest];
-    cols.extend((1..=n).filter(|c| n.is_multiple_of(*c) && *c != squarest));
-    Ok(cols)
-}
-
-/// The ladder's rows of `cols` and the nets of its tracks: the gate, then the drains
-fn ladder_rows(ladder: &[&Device], cols: usize) -> Result<(Vec<Vec<Device>>, Vec<String>), String> {
-    let rows = array_rows(ladder, "VSS", Some(cols))?;
-    let mut order = vec![LADDER_GATE.to_string()];
-    for d in ladder {
-        if !order.contains(&d.nets[0]) {
-            order.push(d.nets[0].clone());
-        }
-    }
-    Ok((rows, order))
-}
-
 /// A device's fingers with a dummy finger at each end on `net`
 fn dummied(d: &Device, net: &str) -> Result<Vec<Device>, String> {
     let (_, wf) = finger_count(d)?;
@@ -255,112 +238,10 @@ fn dummied(d: &Device, net: &str) -> Result<Vec<Device>, String> {
     Ok(vec![dummy("L"), d.clone(), dummy("R")])
 }
 
-//---- devices -----------------------------------------------------------------
-
-/// A placed MOS: its shapes, a Metal1 strap from a source on the ring's net to the
-/// ring at `ring_y` (a dummy's every strip and gate with it), and a stub from
-/// every terminal that has a track
-fn draw_mos(
-    pm: &PlacedMos,
-    ring_net: &str,
-    ring_y: i32,
-    track_y: &BTreeMap<String, i32>,
-    sheet: &mut Sheet,
-    spans: &mut Vec<StubSpan>,
-) -> Result<(), String> {
-    sheet.placements.push(mos_placement(pm));
-    for (layer, r) in &pm.t.boxes {
-        sheet.boxes.push((*layer, r.shift(pm.x, pm.y)));
-    }
-    let tied = |t: Term| pm.net(t) == ring_net;
-    if tied(Term::S) {
-        sheet.boxes.push((tech::METAL1, source_strap(pm, ring_y)));
-    }
-    if tied(Term::D) && tied(Term::S) {
-        tie_to_source(pm, tied(Term::G), &mut sheet.boxes);
-    }
-    for term in [Term::D, Term::G, Term::S] {
-        let net = pm.net(term).to_string();
-        let (x, y) = pm.stub(term);
-        if let Some(&ty) = track_y.get(&net) {
-            stub_to_track(x, y, ty, &mut sheet.boxes);
-            spans.push((x, y.min(ty), y.max(ty), net));
-        } else if !tied(term) {
-            return Err(format!("biasgen: {}.{:?} on net {net} has no route", pm.dev.name, term));
-        }
-    }
-    Ok(())
-}
-
-fn row_right(placed: &[PlacedMos]) -> i32 {
-    placed.iter().map(|p| p.x + p.t.bbox.x1).max().unwrap()
-}
-
-/// Stubs of placed devices, as obstacles for the next row
-fn stub_obstacles(spans: &[StubSpan]) -> Vec<(i32, i32, i32)> {
-    spans.iter().map(|s| (s.0, s.1, s.2)).collect()
-}
-
-/// An array's row at one pitch: the row slides right as a whole until none of its
-/// stubs meets an obstacle, so that its fingers keep their centroids
-fn place_array(
-    devs: &[&Device],
-    x: i32,
-    y: i32,
-    avoid: &[(i32, i32, i32)],
-    track_y: &BTreeMap<String, i32>,
-    up: bool,
-) -> Result<Vec<PlacedMos>, String> {
-    let gate = devs.iter().map(|d| d.nets[1].as_str()).find(|n| !devs[0].nets.iter().any(|r| r == n)).unwrap_or("");
-    for step in 0..SLIDE_STEPS {
-        let x0 = x + step * tech::GRID;
-        let free = place_row(devs, x0, y, &[], track_y, up)?;
-        let placed = place_row(devs, x0, y, avoid, track_y, up)?;
-        if placed.iter().zip(&free).all(|(a, b)| a.x == b.x) {
-            return Ok(placed);
-        }
-    }
-    Err(format!("biasgen: no place for the {gate} array within 20 um"))
-}
-
-/// Track heights of `nets` from `track0` up, one pitch apart
-fn tracks_from(nets: &[String], track0: i32) -> BTreeMap<String, i32> {
-    nets.iter().enumerate().map(|(i, n)| (n.clone(), track0 + i as i32 * PITCH)).collect()
-}
-
-/// Nets of a ladder row's tracks, in the order of the mirror's nets
-fn band_nets(row: &[Device], order: &[String]) -> Vec<String> {
-    let used = |n: &String| row.iter().any(|d| d.nets[0] == *n || d.nets[1] == *n);
-    order.iter().filter(|n| used(n)).cloned().collect()
-}
-
-/// One row of a stack of rings, the ladder's or the capacitor's, with its sources
-/// on the rung below and its channel of `slots` tracks above it, both inside the
-/// band's ring on `ring_net`. Every ladder band gets the same slots, so the rows
-/// lie evenly spaced and the array's symmetry holds in y too.
-fn ladder_band(
-    row: &[Device],
-    order: &[String],
-    slots: usize,
-    inner_y0: i32,
-    row_x0: i32,
-    ring_net: &str,
-    sheet: &mut Sheet,
-) -> Result<Band, String> {
-    let t = mos_template(&row[0])?;
-    let row_y = inner_y0 + MARGIN - t.bbox.y0;
-    let track0 = row_y + t.bbox.y1 + MARGIN + TRACK_W / 2;
-    let nets = band_nets(row, order);
-    let track_y = tracks_from(&nets, track0);
-
-    let refs: Vec<&Device> = row.iter().collect();
-    let placed = place_row(&refs, row_x0, row_y, &[], &track_y, true)?;
-    let mut spans = Vec::new();
-    for pm in &placed {
-        draw_mos(pm, ring_net, inner_y0 - RING_W, &track_y, sheet, &mut spans)?;
-    }
-    let last = track0 + (slots as i32 - 1) * PITCH;
-    Ok(Band { inner: (inner_y0, last + TRACK_W / 2 + MARGIN), track_y, spans, right: row_right(&placed) })
+/// Column counts of the ladder to try: every divisor of its finger count
+fn ladder_choices(ladder: &[&Device]) -> Result<Vec<usize>, String> {
+    let n: usize = ladder.iter().map(|d| finger_count(d).map(|c| c.0)).sum::<Result<usize, String>>()?;
+    Ok((1..=n).filter(|c| n.is_multiple_of(*c)).collect())
 }
 
 //---- MOS capacitor -----------------------------------------------------------
@@ -377,204 +258,381 @@ fn cap_rows(cap: &Device, room: i32) -> Result<Vec<Device>, String> {
         params: vec![("w".into(), wf * k as f64), ("l".into(), l), ("ng".into(), k as f64), ("m".into(), 1.0)],
     };
     let one = mos_template(&part(cap.name.clone(), 1))?;
-    let fit = (room - one.bbox.width()).div_euclid(one.p) + 1;
+    let fit = (room - one.body.width()).div_euclid(one.p) + 1;
     let rows = n.div_ceil(fit.max(1) as usize);
     Ok((0..rows).map(|r| part(format!("{}_{}", cap.name, r + 1), n / rows + usize::from(r < n % rows))).collect())
 }
 
-//---- rows above the ladder ---------------------------------------------------
+//---- rows --------------------------------------------------------------------
 
-/// The top NMOS row: the VBF and VBR mirrors' arrays with their dummies, then the
-/// other NMOS
-fn top_nmos(g: &Groups) -> Result<Vec<Device>, String> {
-    let mut row = Vec::new();
-    for sink in g.sinks.iter().filter(|s| !s.is_empty()) {
-        row.extend(array_rows(sink, "VSS", None)?.remove(0));
-    }
-    row.extend(g.nmos.iter().map(|d| (*d).clone()));
-    Ok(row)
+fn supply(net: &str) -> bool {
+    net == "VDD" || net == "VSS"
 }
 
-/// Channel A's nets: those of the top NMOS row and the PMOS row but the supplies,
-/// and a port that no device reaches, for its pin
-fn channel_nets(cell: &Cell, upper: &[&Device], ladder: &[String], diode: &[&Device]) -> Vec<String> {
-    let supply = |n: &String| n == "VDD" || n == "VSS";
-    let mut used: Vec<String> = upper.iter().flat_map(|d| d.nets[..3].iter().cloned()).filter(|n| !supply(n)).collect();
-    let reached = |p: &String| used.contains(p) || ladder.contains(p) || diode.iter().any(|d| d.nets.contains(p));
-    let loose: Vec<String> = cell.ports.iter().filter(|p| *p != "VDD" && *p != "VSS" && !reached(p)).cloned().collect();
-    used.extend(loose);
-    let mut nets: Vec<String> = BIASGEN_TRACKS.iter().map(|s| s.to_string()).filter(|n| used.contains(n)).collect();
-    for n in used {
-        if !nets.contains(&n) {
-            nets.push(n);
+/// Devices side by side, bodies ROW_GAP apart
+fn row_width(devs: &[Device]) -> Result<i32, String> {
+    let mut w = ROW_GAP * (devs.len() as i32 - 1).max(0);
+    for d in devs {
+        w += mos_template(d)?.body.width();
+    }
+    Ok(w)
+}
+
+/// Devices side by side from `x0`, their origins at height `y`
+fn place(devs: &[Device], x0: i32, y: i32) -> Result<Vec<PlacedMos>, String> {
+    let mut out = Vec::new();
+    let mut x_next = x0;
+    for d in devs {
+        let t = mos_template(d)?;
+        let x = x_next - t.body.x0;
+        x_next = x + t.body.x1 + ROW_GAP;
+        out.push(PlacedMos { dev: d.clone(), t, x, y });
+    }
+    Ok(out)
+}
+
+/// First fit, widest first: each item joins the lowest row with room for it, or
+/// opens a row
+fn pack(items: Vec<Vec<Device>>, width: i32, rows: &mut Vec<Vec<Device>>) -> Result<(), String> {
+    let mut sized = items.into_iter().map(|i| Ok((row_width(&i)?, i))).collect::<Result<Vec<_>, String>>()?;
+    sized.sort_by_key(|s| Reverse(s.0));
+    for (w, item) in sized {
+        let mut room = None;
+        for (k, row) in rows.iter().enumerate() {
+            if row_width(row)? + ROW_GAP + w <= width {
+                room = Some(k);
+                break;
+            }
+        }
+        match room {
+            Some(k) => rows[k].extend(item),
+            None => rows.push(item),
         }
     }
-    nets
+    Ok(())
 }
 
-/// Bottom up from the ladder's top at `y0`: the top NMOS row as the ladder's last
-/// band, channel A above its ring, the PMOS row in its ntap rings, channel B and
-/// the VB diode's row in its ntap ring, its NWell NW.b1 clear of the PMOS wells
-fn frame(top_row: &[Device], prow: &[&Device], channel: &[String], diode: &[Device], y0: i32) -> Result<Frame, String> {
-    let extent = |devs: &[&Device]| -> Result<(i32, i32), String> {
-        let temps = devs.iter().map(|d| mos_template(d)).collect::<Result<Vec<_>, _>>()?;
-        Ok((temps.iter().map(|t| t.bbox.y0).min().unwrap(), temps.iter().map(|t| t.bbox.y1).max().unwrap()))
-    };
-    let (n_lo, n_hi) = extent(&top_row.iter().collect::<Vec<_>>())?;
-    let nrow_y = y0 + MARGIN - n_lo;
-    let top = (y0, nrow_y + n_hi + MARGIN);
+/// The widest items first into one row no wider than `room`; returns the rest in
+/// their order
+fn take_fitting(items: Vec<Vec<Device>>, room: i32, row: &mut Vec<Device>) -> Result<Vec<Vec<Device>>, String> {
+    let widths = items.iter().map(|i| row_width(i)).collect::<Result<Vec<_>, String>>()?;
+    let mut order: Vec<usize> = (0..items.len()).collect();
+    order.sort_by_key(|&i| Reverse(widths[i]));
+    let mut taken = vec![false; items.len()];
+    let mut used = -ROW_GAP;
+    for i in order {
+        if used + ROW_GAP + widths[i] <= room {
+            used += ROW_GAP + widths[i];
+            taken[i] = true;
+        }
+    }
+    let mut rest = Vec::new();
+    for (i, item) in items.into_iter().enumerate() {
+        if taken[i] {
+            row.extend(item);
+        } else {
+            rest.push(item);
+        }
+    }
+    Ok(rest)
+}
 
-    // channel A and the PMOS row
-    let track0 = top.1 + RING_W + MARGIN + TRACK_W / 2;
-    let track_y = tracks_from(channel, track0);
-    let last_track = track0 + (channel.len() as i32 - 1) * PITCH;
-    let ntap_inner_y0 = last_track + TRACK_W / 2 + MARGIN + tech::NW_ENC_NTIE + RING_W;
-    let (p_lo, p_hi) = extent(prow)?;
-    let prow_y = ntap_inner_y0 + MARGIN - p_lo;
-    let ntap_inner = (ntap_inner_y0, prow_y + p_hi + MARGIN);
+/// A row's heights; on a ptap ring the bar above also keeps pSD off the NFET gates
+fn profile(devs: &[Device], ptap: bool) -> Result<Profile, String> {
+    let mut p = Profile { source: i32::MAX, above: i32::MIN, m2: (i32::MAX, i32::MIN) };
+    for d in devs {
+        let t = mos_template(d)?;
+        let top = |layer: Layer| t.boxes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| r.y1).max();
+        let m1 = top(tech::METAL1).unwrap_or(0) + M1_SPACE_RUN;
+        let poly = top(tech::GATPOLY).unwrap_or(0) + tech::POLY_SPACE_ACT;
+        let activ = if t.narrow { NARROW_PAD } else { t.wf };
+        let gate = if ptap && !t.pmos { activ + tech::PSD_SPACE_NGATE + tech::PSD_ENC_PACT_PWELL } else { 0 };
+        p.source = p.source.min(t.source_bar.y0);
+        p.above = p.above.max(m1).max(poly).max(gate);
+        for (_, r) in t.boxes.iter().filter(|(l, _)| *l == tech::METAL2) {
+            p.m2 = (p.m2.0.min(r.y0), p.m2.1.max(r.y1));
+        }
+    }
+    Ok(p)
+}
 
-    // channel B and the diode's row
-    let well_top = ntap_inner.1 + RING_W + NW_ENC;
-    let mut nets: Vec<String> = Vec::new();
-    for d in diode {
-        for n in &d.nets[..2] {
-            if n != "VDD" && !nets.contains(n) {
-                nets.push(n.clone());
+/// Metal4 track heights over rows at their origins, from `base` up: every net of
+/// the rows' terminals but the supplies, the nets of the lower pads lower
+fn band_tracks(rows: &[(&[Device], i32)], base: i32) -> Result<BTreeMap<String, i32>, String> {
+    let mut pads: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for (devs, y) in rows {
+        for d in devs.iter() {
+            let t = mos_template(d)?;
+            for (term, net) in [(Term::D, &d.nets[0]), (Term::G, &d.nets[1]), (Term::S, &d.nets[2])] {
+                if !supply(net) {
+                    let e = pads.entry(net.clone()).or_default();
+                    e.0 += i64::from(t.stubs[&term].1 + y);
+                    e.1 += 1;
+                }
             }
         }
     }
-    let track0 = well_top + MARGIN + TRACK_W / 2;
-    let diode_track_y = tracks_from(&nets, track0);
-    let last_track = track0 + (nets.len() as i32 - 1) * PITCH;
-    let well_bottom = (last_track + TRACK_W / 2 + MARGIN).max(well_top + WELL_GAP);
-    let diode_inner_y0 = well_bottom + NW_ENC + RING_W;
-    let (d_lo, d_hi) = extent(&diode.iter().collect::<Vec<_>>())?;
-    let diode_y = diode_inner_y0 + MARGIN - d_lo;
-    let diode_inner = (diode_inner_y0, diode_y + d_hi + MARGIN);
-    Ok(Frame { top, nrow_y, track_y, ntap_inner, prow_y, diode_track_y, diode_inner, diode_y })
+    let mut nets: Vec<(i64, String)> = pads.into_iter().map(|(n, (sum, k))| (sum.div_euclid(k), n)).collect();
+    nets.sort();
+    Ok(nets.into_iter().enumerate().map(|(i, (_, n))| (n, base + i as i32 * PITCH)).collect())
 }
 
-/// The PMOS row: the VDD ring with the VBP mirror's array and the other PMOS, then
-/// each well of its own, NW.b1 apart. Returns each ring's net and outer edge.
-fn pmos_row(
-    g: &Groups,
-    f: &Frame,
-    left: i32,
-    avoid: &mut Vec<(i32, i32, i32)>,
+/// Row origins and tie bars bottom up from the first bar at `bar0`. The first
+/// `even` rows keep one pitch, so that an array's rows lie evenly spaced.
+fn stack(profiles: &[Profile], tracks: &[usize], bar0: i32, even: usize) -> (Vec<i32>, Vec<i32>) {
+    let pitch = |a: usize| {
+        let (lo, hi) = (profiles[a], profiles[a + 1]);
+        let bars = lo.above + RING_W - hi.source;
+        let metal2 = lo.m2.1 - hi.m2.0 + tech::MN_SPACE;
+        bars.max(metal2).max(tracks[a] as i32 * PITCH)
+    };
+    let array = (0..even.saturating_sub(1).min(profiles.len() - 1)).map(pitch).max().unwrap_or(0);
+    let mut ys = vec![bar0 + RING_W - profiles[0].source];
+    for a in 0..profiles.len() - 1 {
+        let step = if a + 1 < even { array } else { pitch(a) };
+        ys.push(ys[a] + step);
+    }
+    let mut bars: Vec<i32> = ys.iter().zip(profiles).map(|(y, p)| y + p.source - RING_W).collect();
+    bars.push(ys[ys.len() - 1] + profiles[profiles.len() - 1].above);
+    (ys, bars)
+}
+
+/// Highest track of rows, each on its own band
+fn last_track(ys: &[i32], tracks: &[usize]) -> i32 {
+    ys.iter().zip(tracks).map(|(y, &n)| y + TRACK_Y0 + (n.max(1) as i32 - 1) * PITCH).max().unwrap()
+}
+
+//---- drawing -----------------------------------------------------------------
+
+/// Via2 on a terminal's pad, a Metal3 stub of at least Mn.d's area, and Via3 to
+/// the Metal4 track at `ty`
+fn stub_to_metal4(x: i32, y: i32, ty: i32, net: &str, boxes: &mut Vec<(Layer, Rect)>) -> StubSpan {
+    let lo = y.min(ty);
+    let hi = y.max(ty).max(lo + M2_PAD_LONG - PAD);
+    boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+    boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, lo - PAD / 2, x + TRACK_W / 2, hi + PAD / 2)));
+    boxes.push((tech::VIA3, Rect::centred(x, ty, tech::VIA_SIZE, tech::VIA_SIZE)));
+    (x, lo, hi, net.to_string())
+}
+
+/// A placed MOS: its shapes, a Metal1 strap from a source on the ring's net to the
+/// tie bar at `tie_y` (a dummy's every strip and gate with it), and a stub from
+/// every terminal that has a track
+fn draw_mos(
+    pm: &PlacedMos,
+    ring_net: &str,
+    tie_y: i32,
+    track_y: &BTreeMap<String, i32>,
     sheet: &mut Sheet,
     spans: &mut Vec<StubSpan>,
-) -> Result<Vec<(String, Rect)>, String> {
-    let ring_y = f.ntap_inner.0 - RING_W;
-    let array = array_rows(&g.pmos_mirror, "VDD", None)?.remove(0);
-    let mut rings = Vec::new();
-    let mut groups: Vec<(String, Vec<Device>)> = vec![("VDD".into(), g.pmos.iter().map(|d| (*d).clone()).collect())];
-    groups.extend(g.wells.iter().map(|(n, devs)| (n.clone(), devs.iter().map(|d| (*d).clone()).collect())));
-    let mut ring_x0 = left;
-    for (net, devs) in &groups {
-        let mut placed = Vec::new();
-        let mut x = ring_x0 + RING_W + MARGIN;
-        if net == "VDD" {
-            placed = place_array(&array.iter().collect::<Vec<_>>(), x, f.prow_y, avoid, &f.track_y, false)?;
-            x = row_right(&placed) + DEVICE_GAP;
-        }
-        let refs: Vec<&Device> = devs.iter().collect();
-        placed.extend(place_row(&refs, x, f.prow_y, avoid, &f.track_y, false)?);
-        let mut own = Vec::new();
-        for pm in &placed {
-            draw_mos(pm, net, ring_y, &f.track_y, sheet, &mut own)?;
-        }
-        if net != "VDD" && !placed.iter().any(|p| p.net(Term::S) == net) {
-            return Err(format!("biasgen: the {net} well has no source on its net to tie its ring to"));
-        }
-        avoid.extend(stub_obstacles(&own));
-        spans.extend(own);
-        let inner = Rect::new(ring_x0 + RING_W, f.ntap_inner.0, row_right(&placed) + MARGIN, f.ntap_inner.1);
-        let outer = ring(inner, false, &mut sheet.boxes);
-        sheet.boxes.push((tech::NWELL, outer.grow(NW_ENC)));
-        rings.push((net.clone(), outer));
-        ring_x0 = outer.x1 + 2 * NW_ENC + WELL_GAP;
+) -> Result<(), String> {
+    sheet.placements.push(mos_placement(pm));
+    for (layer, r) in &pm.t.boxes {
+        sheet.boxes.push((*layer, r.shift(pm.x, pm.y)));
     }
-    Ok(rings)
+    let tied = |t: Term| pm.net(t) == ring_net;
+    if tied(Term::S) {
+        sheet.boxes.push((tech::METAL1, source_strap(pm, tie_y)));
+    }
+    if tied(Term::D) && tied(Term::S) {
+        tie_to_source(pm, tied(Term::G), &mut sheet.boxes);
+    }
+    for term in [Term::D, Term::G, Term::S] {
+        let net = pm.net(term).to_string();
+        let (x, y) = pm.stub(term);
+        if let Some(&ty) = track_y.get(&net) {
+            spans.push(stub_to_metal4(x, y, ty, &net, &mut sheet.boxes));
+        } else if !tied(term) {
+            return Err(format!("biasgen: {}.{:?} on net {net} has no route", pm.dev.name, term));
+        }
+    }
+    Ok(())
+}
+
+/// Contacts on a tie's centre line from `from` to `to`, centred, at the ring's pitch
+fn tie_contacts(from: i32, to: i32, fixed: i32, horizontal: bool, boxes: &mut Vec<(Layer, Rect)>) {
+    let c = tech::CONT_SIZE;
+    let span = to - from;
+    if span < c {
+        return;
+    }
+    let n = (span - c) / RING_CONT_PITCH + 1;
+    let start = tech::snap(from + (span - (n - 1) * RING_CONT_PITCH - c) / 2);
+    for i in 0..n {
+        let a = start + i * RING_CONT_PITCH;
+        let r = if horizontal {
+            Rect::new(a, fixed - c / 2, a + c, fixed + c / 2)
+        } else {
+            Rect::new(fixed - c / 2, a, fixed + c / 2, a + c)
+        };
+        boxes.push((tech::CONT, r));
+    }
+}
+
+/// Activ, Metal1 and pSD of one tie piece
+fn tie_piece(r: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) {
+    boxes.push((tech::ACTIV, r));
+    boxes.push((tech::METAL1, r));
+    if ptap {
+        boxes.push((tech::PSD, r.grow(tech::PSD_ENC_PACT_PWELL)));
+    }
+}
+
+/// A ring's tie bars from `x0` to `x1` and its sides between them. A bar's Metal1
+/// and contacts leave out the spans in `gaps` (one list a bar), where a source
+/// on another net sits on the bar; its Activ runs through.
+fn draw_ties(
+    x0: i32,
+    x1: i32,
+    bars: &[i32],
+    top_bar: bool,
+    ptap: bool,
+    gaps: &[Vec<(i32, i32)>],
+    boxes: &mut Vec<(Layer, Rect)>,
+) {
+    let drawn = if top_bar { bars.len() } else { bars.len() - 1 };
+    for (k, &y) in bars[..drawn].iter().enumerate() {
+        let bar = Rect::new(x0, y, x1, y + RING_W);
+        boxes.push((tech::ACTIV, bar));
+        if ptap {
+            boxes.push((tech::PSD, bar.grow(tech::PSD_ENC_PACT_PWELL)));
+        }
+
+        // Metal1 pieces between the gaps
+        let mut cuts = gaps.get(k).cloned().unwrap_or_default();
+        cuts.sort();
+        let mut from = x0;
+        let mut pieces = Vec::new();
+        for (a, b) in cuts {
+            if a > from {
+                pieces.push((from, a));
+            }
+            from = from.max(b);
+        }
+        if from < x1 {
+            pieces.push((from, x1));
+        }
+        for (a, b) in pieces.into_iter().filter(|(a, b)| b - a >= RING_W) {
+            boxes.push((tech::METAL1, Rect::new(a, y, b, y + RING_W)));
+            tie_contacts(a + 300, b - 300, y + RING_W / 2, true, boxes);
+        }
+    }
+
+    // sides
+    for pair in bars.windows(2) {
+        let (lo, hi) = (pair[0] + RING_W, pair[1]);
+        for x in [x0, x1 - RING_W] {
+            tie_piece(Rect::new(x, lo, x + RING_W, hi), ptap, boxes);
+            tie_contacts(lo + 300, hi - 300, x + RING_W / 2, false, boxes);
+        }
+    }
+}
+
+/// A region's rows on their tracks (one map a row), its tie bars and, around an
+/// ntap ring, its NWell. Returns the ring's outer box and each row's stubs.
+fn draw_region(
+    region: &Region,
+    tracks: &[&BTreeMap<String, i32>],
+    sheet: &mut Sheet,
+) -> Result<(Rect, Vec<Vec<StubSpan>>), String> {
+    let row_x0 = region.x0 + RING_W + SIDE_MARGIN;
+    let mut right = row_x0;
+    let mut gaps = vec![Vec::new(); region.bars.len()];
+    let mut spans = Vec::new();
+    for (k, ((devs, y), track_y)) in region.rows.iter().zip(tracks).enumerate() {
+        let mut own = Vec::new();
+        for pm in place(devs, row_x0, *y)? {
+            draw_mos(&pm, region.net, region.bars[k], track_y, sheet, &mut own)?;
+            if pm.net(Term::S) != region.net {
+                let bar = pm.t.source_bar.shift(pm.x, pm.y);
+                gaps[k].push((bar.x0 - tech::M1_SPACE, bar.x1 + tech::M1_SPACE));
+            }
+            right = right.max(pm.x + pm.t.body.x1);
+        }
+        spans.push(own);
+    }
+    let x1 = (right + SIDE_MARGIN + RING_W).max(region.min_x1);
+    draw_ties(region.x0, x1, &region.bars, region.top_bar, region.ptap, &gaps, &mut sheet.boxes);
+    let outer = Rect::new(region.x0, region.bars[0], x1, region.bars[region.bars.len() - 1] + RING_W);
+    if !region.ptap {
+        sheet.boxes.push((tech::NWELL, outer.grow(NW_ENC)));
+    }
+    Ok((outer, spans))
 }
 
 //---- routing -----------------------------------------------------------------
 
-fn spine_x(i: usize) -> i32 {
-    SPINE_X0 + i as i32 * PITCH
-}
-
-/// Metal3 spines in the left zone, one for each net of the ladder and the
-/// capacitor, joining the net's tracks in every band and channel. Each is returned
-/// as a span, for the pitch check and for the tracks to reach it.
-fn spines(nets: &[String], bands: &[&Band], channels: &[&BTreeMap<String, i32>], sheet: &mut Sheet) -> Vec<StubSpan> {
-    let mut out = Vec::new();
-    for (i, net) in nets.iter().enumerate() {
-        let mut ys: Vec<i32> = bands.iter().filter_map(|b| b.track_y.get(net).copied()).collect();
-        ys.extend(channels.iter().filter_map(|c| c.get(net)));
-        let (Some(&lo), Some(&hi)) = (ys.iter().min(), ys.iter().max()) else { continue };
-        let x = spine_x(i);
-        sheet.boxes.push((tech::METAL3, Rect::new(x - TRACK_W / 2, lo - PAD / 2, x + TRACK_W / 2, hi + PAD / 2)));
-        for &y in &ys {
-            sheet.boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
-        }
-        out.push((x, lo, hi, net.clone()));
-    }
-    out
-}
-
-/// Tracks of the ladder bands and of channel B. A port's lowest track reaches the
-/// left edge with its pin unless channel A pins it.
-fn band_tracks(
-    cell: &Cell,
-    bands: &[&Band],
-    spines: &[StubSpan],
-    channel: &BTreeMap<String, i32>,
-    sheet: &mut Sheet,
-) -> Result<Vec<String>, String> {
-    let mut pinned: Vec<String> = Vec::new();
+/// Metal3 spines at the left, one for each port and each net of two bands or
+/// more, the rightmost over the rings' left sides. Each joins its net's tracks
+/// and carries a port's pin. Returns each spine's x and span.
+fn spines(cell: &Cell, bands: &[Band], floor: i32, sheet: &mut Sheet) -> (BTreeMap<String, i32>, Vec<StubSpan>) {
+    let mut nets: Vec<String> = cell.ports.iter().filter(|p| !supply(p)).cloned().collect();
+    let mut shared: Vec<String> = Vec::new();
     for b in bands {
-        for (net, &ty) in &b.track_y {
-            let spans: Vec<StubSpan> = b.spans.iter().chain(spines).filter(|s| s.3 == *net).cloned().collect();
-            let pin_here = cell.ports.contains(net) && !channel.contains_key(net) && !pinned.contains(net);
-            if pin_here {
-                pinned.push(net.clone());
+        for net in b.track_y.keys() {
+            let count = bands.iter().filter(|o| o.track_y.contains_key(net)).count();
+            if count > 1 && !nets.contains(net) && !shared.contains(net) {
+                shared.push(net.clone());
             }
-            draw_track("biasgen", net, ty, pin_here.then_some(0), &spans, &mut sheet.boxes, &mut sheet.labels)?;
         }
     }
-    Ok(pinned)
+    shared.sort();
+    nets.extend(shared);
+
+    let mut xs = BTreeMap::new();
+    let mut spans = Vec::new();
+    let n = nets.len() as i32;
+    for (i, net) in nets.iter().enumerate() {
+        let x = RING_W / 2 - (n - 1 - i as i32) * PITCH;
+        let ys: Vec<i32> = bands.iter().filter_map(|b| b.track_y.get(net).copied()).collect();
+        let lo = ys.iter().copied().min().unwrap_or(floor);
+        let hi = ys.iter().copied().max().unwrap_or(floor).max(lo + M2_PAD_LONG - PAD);
+        let line = Rect::new(x - TRACK_W / 2, lo - PAD / 2, x + TRACK_W / 2, hi + PAD / 2);
+        sheet.boxes.push((tech::METAL3, line));
+        for &y in &ys {
+            sheet.boxes.push((tech::VIA3, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+        }
+        if cell.ports.contains(net) {
+            pin(2, net, line, &mut sheet.boxes, &mut sheet.labels);
+        }
+        xs.insert(net.clone(), x);
+        spans.push((x, lo, hi, net.clone()));
+    }
+    (xs, spans)
 }
 
-/// Channel A's tracks, a port's with its pin at the left edge. A port that no
-/// device reaches keeps a pin of its own.
-fn channel_tracks(cell: &Cell, f: &Frame, spans: &[StubSpan], sheet: &mut Sheet) -> Result<Vec<String>, String> {
-    let mut pinned = Vec::new();
-    for (net, &ty) in &f.track_y {
-        let is_port = cell.ports.iter().any(|p| p == net);
-        if is_port && !spans.iter().any(|s| s.3 == *net) {
-            let piece = Rect::new(0, ty - TRACK_W / 2, M2_PAD_LONG, ty + TRACK_W / 2);
-            sheet.boxes.push((tech::METAL2, piece));
-            pin(1, net, piece, &mut sheet.boxes, &mut sheet.labels);
-        } else {
-            draw_track("biasgen", net, ty, is_port.then_some(0), spans, &mut sheet.boxes, &mut sheet.labels)?;
+/// A band's Metal4 tracks, each from its net's spine or first stub to its last
+/// stub, at least Mn.d's area
+fn band_metal4(
+    cell: &str,
+    band: &Band,
+    spine_x: &BTreeMap<String, i32>,
+    boxes: &mut Vec<(Layer, Rect)>,
+) -> Result<(), String> {
+    for (net, &ty) in &band.track_y {
+        let mut xs: Vec<i32> = band.spans.iter().filter(|s| s.3 == *net).map(|s| s.0).collect();
+        if xs.is_empty() {
+            return Err(format!("{cell}: track {net} has no stub"));
         }
-        if is_port {
-            pinned.push(net.to_string());
-        }
+        xs.extend(spine_x.get(net));
+        let (a, b) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        let x1 = (b + PAD / 2).max(a - PAD / 2 + M2_PAD_LONG);
+        boxes.push((tech::METAL4, Rect::new(a - PAD / 2, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)));
     }
-    Ok(pinned)
+    Ok(())
 }
 
 //---- biasgen plan ------------------------------------------------------------
 
-/// Bottom up: a ladder of p+ rings, one band for each row of the VBN mirror's
-/// array and a top band for the VBF and VBR mirrors' arrays and the other NMOS;
-/// channel A; the PMOS row with the VBP mirror's array in the VDD ring and the
-/// wells of their own beside it; channel B, the VB diode between its dummies and
-/// the MOS capacitor's rows in a stack of ntap rings. Every array keeps a dummy at
-/// each end of a row, and Metal3 spines at the left join a net's tracks across
-/// the bands and channels. Of the ladder's column counts, the one with the least
-/// area is kept.
+/// Three regions bottom up. A strip holds the wells of their own at the right,
+/// each in its ntap ring, and beside them in a p+ ring the NMOS arrays that fit.
+/// The NMOS region above it holds the VBN mirror's rows of one pitch and the
+/// other NMOS, and the VDD region over that the VBP mirror, the VB diode between
+/// its dummies, the other PMOS and the MOS capacitor's rows. A ring's tie bars
+/// lie under every row and take its sources, the tracks run on Metal4 over the
+/// rows, and Metal3 spines at the left join a net's tracks across rows and carry
+/// the ports' pins. Of the ladder's column counts, the one with the least area
+/// is kept.
 pub fn plan_biasgen(cell: &Cell) -> Result<LayoutPlan, String> {
     let g = groups(cell)?;
     least_area(ladder_choices(&g.ladder)?.into_iter().map(|cols| plan_columns(cell, &g, cols)))
@@ -600,110 +658,268 @@ pub fn least_area(plans: impl IntoIterator<Item = Result<LayoutPlan, String>>) -
 
 /// The plan with the ladder in rows of `cols`
 fn plan_columns(cell: &Cell, g: &Groups, cols: usize) -> Result<LayoutPlan, String> {
-    let (rows, order) = ladder_rows(&g.ladder, cols)?;
-    let mut spine_nets = order.clone();
-    for cap in &g.caps {
-        if !spine_nets.contains(&cap.nets[1]) {
-            spine_nets.push(cap.nets[1].clone());
-        }
+    // items of each region
+    let ladder = array_rows(&g.ladder, "VSS", Some(cols))?;
+    let mut nmos: Vec<Vec<Device>> = Vec::new();
+    for sink in g.sinks.iter().filter(|s| !s.is_empty()) {
+        nmos.push(array_rows(sink, "VSS", None)?.remove(0));
     }
-    let left = spine_x(spine_nets.len());
-    let row_x0 = left + RING_W + MARGIN;
-    let mut sheet = Sheet::default();
-
-    // ladder bands
-    let slots = rows.iter().map(|row| band_nets(row, &order).len()).max().unwrap();
-    let mut bands: Vec<Band> = Vec::new();
-    let mut y0 = 0;
-    for row in &rows {
-        let band = ladder_band(row, &order, slots, y0, row_x0, "VSS", &mut sheet)?;
-        y0 = band.inner.1 + RING_W;
-        bands.push(band);
-    }
-
-    // the frame above the ladder
-    let top_row = top_nmos(g)?;
-    let mut prow: Vec<&Device> = g.pmos_mirror.iter().chain(&g.pmos).copied().collect();
-    prow.extend(g.wells.iter().flat_map(|(_, devs)| devs.iter().copied()));
-    let mut upper: Vec<&Device> = top_row.iter().chain(prow.iter().copied()).collect();
-    upper.extend(g.caps.iter().copied());
-    let channel = channel_nets(cell, &upper, &order, &g.diode);
+    nmos.extend(g.nmos.iter().map(|d| vec![(*d).clone()]));
     if g.diode.len() > 1 {
         return Err(format!("biasgen: {} and {} both claim the VB diode's row", g.diode[0].name, g.diode[1].name));
     }
-    let diode = dummied(g.diode[0], "VDD")?;
-    let f = frame(&top_row, &prow, &channel, &diode, y0)?;
-
-    // top NMOS row, PMOS row and the diode's row
-    let mut spans = Vec::new();
-    let refs: Vec<&Device> = top_row.iter().collect();
-    let nplaced = place_row(&refs, row_x0, f.nrow_y, &[], &f.track_y, true)?;
-    for pm in &nplaced {
-        draw_mos(pm, "VSS", f.top.0 - RING_W, &f.track_y, &mut sheet, &mut spans)?;
+    let mut pmos = vec![array_rows(&g.pmos_mirror, "VDD", None)?.remove(0), dummied(g.diode[0], "VDD")?];
+    pmos.extend(g.pmos.iter().map(|d| vec![(*d).clone()]));
+    let mut width = row_width(&ladder[0])?;
+    for item in nmos.iter().chain(&pmos) {
+        width = width.max(row_width(item)?);
     }
-    bands.push(Band { inner: f.top, track_y: BTreeMap::new(), spans: Vec::new(), right: row_right(&nplaced) });
-    let mut avoid = stub_obstacles(&spans);
-    let wells = pmos_row(g, &f, left, &mut avoid, &mut sheet, &mut spans)?;
-    let mut diode_spans = Vec::new();
-    let placed = place_row(&diode.iter().collect::<Vec<_>>(), row_x0, f.diode_y, &[], &f.diode_track_y, false)?;
-    for pm in &placed {
-        draw_mos(pm, "VDD", f.diode_inner.0 - RING_W, &f.diode_track_y, &mut sheet, &mut diode_spans)?;
-    }
-
-    // the capacitor's rows over the diode, no wider than the rows below
-    let ladder_x1 = bands.iter().map(|b| b.right).max().unwrap() + MARGIN;
-    let cell_x1 = wells.iter().map(|w| w.1.x1).fold(ladder_x1 + RING_W, i32::max);
-    let mut caps: Vec<Band> = Vec::new();
-    let mut cap_y0 = f.diode_inner.1 + RING_W;
     for cap in &g.caps {
-        let gate = [cap.nets[1].clone()];
-        for row in cap_rows(cap, cell_x1 - RING_W - MARGIN - row_x0)? {
-            let band = ladder_band(&[row], &gate, 1, cap_y0, row_x0, "VDD", &mut sheet)?;
-            cap_y0 = band.inner.1 + RING_W;
-            caps.push(band);
-        }
+        pmos.extend(cap_rows(cap, width)?.into_iter().map(|row| vec![row]));
     }
+    let wells: Vec<(String, Vec<Device>)> =
+        g.wells.iter().map(|(n, devs)| (n.clone(), devs.iter().map(|d| (*d).clone()).collect())).collect();
 
-    // rings: the p+ ladder, the diode's and the capacitor's rings tied down to the VDD ring
-    let rung = |b: &Band, x1: i32| Rect::new(left + RING_W, b.inner.0, x1, b.inner.1);
-    let rungs: Vec<Rect> = bands.iter().map(|b| ring(rung(b, ladder_x1), true, &mut sheet.boxes)).collect();
-    let ladder = rungs.iter().fold(rungs[0], |a, r| a.union(r));
-    let stack_x1 = caps.iter().map(|b| b.right).fold(row_right(&placed), i32::max) + MARGIN;
-    let diode_inner = Rect::new(left + RING_W, f.diode_inner.0, stack_x1, f.diode_inner.1);
-    let mut stack = ring(diode_inner, false, &mut sheet.boxes);
-    for b in &caps {
-        stack = stack.union(&ring(rung(b, stack_x1), false, &mut sheet.boxes));
+    // rows: the strip's NMOS beside the wells, then the NMOS and VDD regions
+    let mut well_span = -WELL_GAP;
+    for (_, devs) in &wells {
+        well_span += row_width(devs)? + 2 * (SIDE_MARGIN + RING_W + NW_ENC) + WELL_GAP;
     }
-    sheet.boxes.push((tech::NWELL, stack.grow(NW_ENC)));
-    let vdd_ring = wells[0].1;
-    sheet.boxes.push((tech::METAL1, Rect::new(left, vdd_ring.y1 - RING_W, left + RING_W, stack.y0 + RING_W)));
+    let mut strip: Vec<Device> = Vec::new();
+    if !wells.is_empty() {
+        nmos = take_fitting(nmos, width - well_span - NW_TO_PTAP, &mut strip)?;
+    }
+    let mut main_rows = ladder.clone();
+    pack(nmos, width, &mut main_rows)?;
+    let mut vdd_rows = Vec::new();
+    pack(pmos, width, &mut vdd_rows)?;
+
+    let tracks_of = |rows: &[Vec<Device>]| -> Result<Vec<usize>, String> {
+        rows.iter().map(|r| band_tracks(&[(r.as_slice(), 0)], 0).map(|t| t.len())).collect()
+    };
+    let main_prof = main_rows.iter().map(|r| profile(r, true)).collect::<Result<Vec<_>, _>>()?;
+    let main_tracks = tracks_of(&main_rows)?;
+    let vdd_prof = vdd_rows.iter().map(|r| profile(r, false)).collect::<Result<Vec<_>, _>>()?;
+    let vdd_tracks = tracks_of(&vdd_rows)?;
+    let mut sheet = Sheet::default();
+    let mut bands: Vec<Band> = Vec::new();
+
+    // strip, NMOS region on its bar
+    let mut bar0 = 0;
+    let mut strip_x1 = 0;
+    if !wells.is_empty() {
+        let band;
+        (bar0, strip_x1, band) = draw_strip(&wells, &strip, main_prof[0], &mut sheet)?;
+        bands.push(band);
+    }
+    let (ys, bars) = stack(&main_prof, &main_tracks, bar0, ladder.len());
+    let main_maps = main_rows
+        .iter()
+        .zip(&ys)
+        .map(|(r, &y)| band_tracks(&[(r.as_slice(), y)], y + TRACK_Y0))
+        .collect::<Result<Vec<_>, _>>()?;
+    let region = Region {
+        net: "VSS",
+        ptap: true,
+        x0: 0,
+        min_x1: strip_x1,
+        rows: main_rows.iter().map(|r| r.as_slice()).zip(ys.iter().copied()).collect(),
+        bars,
+        top_bar: true,
+    };
+    let (main_ring, spans) = draw_region(&region, &main_maps.iter().collect::<Vec<_>>(), &mut sheet)?;
+    bands.extend(main_maps.into_iter().zip(spans).map(|(track_y, spans)| Band { track_y, spans }));
+
+    // VDD region
+    let over_ring = main_ring.y1 + NW_TO_PTAP + NW_ENC;
+    let over_tracks = last_track(&ys, &main_tracks) + PITCH - TRACK_Y0 - RING_W + vdd_prof[0].source;
+    let (vys, vbars) = stack(&vdd_prof, &vdd_tracks, over_ring.max(over_tracks), 0);
+    let vdd_maps = vdd_rows
+        .iter()
+        .zip(&vys)
+        .map(|(r, &y)| band_tracks(&[(r.as_slice(), y)], y + TRACK_Y0))
+        .collect::<Result<Vec<_>, _>>()?;
+    let region = Region {
+        net: "VDD",
+        ptap: false,
+        x0: 0,
+        min_x1: 0,
+        rows: vdd_rows.iter().map(|r| r.as_slice()).zip(vys.iter().copied()).collect(),
+        bars: vbars,
+        top_bar: true,
+    };
+    let (vdd_ring, spans) = draw_region(&region, &vdd_maps.iter().collect::<Vec<_>>(), &mut sheet)?;
+    bands.extend(vdd_maps.into_iter().zip(spans).map(|(track_y, spans)| Band { track_y, spans }));
 
     // spines, tracks and pins
-    let mut maps: Vec<&BTreeMap<String, i32>> = vec![&f.track_y, &f.diode_track_y];
-    maps.extend(caps.iter().map(|b| &b.track_y));
-    let ladder_bands: Vec<&Band> = bands.iter().collect();
-    let spine_spans = spines(&spine_nets, &ladder_bands, &maps, &mut sheet);
-    spans.extend(spine_spans.iter().filter(|s| f.track_y.contains_key(&s.3)).cloned());
-    diode_spans.extend(spine_spans.iter().filter(|s| f.diode_track_y.contains_key(&s.3)).cloned());
-    let mut all_spans: Vec<StubSpan> = bands.iter().chain(&caps).flat_map(|b| b.spans.iter().cloned()).collect();
-    all_spans.extend(spans.iter().cloned());
-    all_spans.extend(diode_spans.iter().cloned());
-    all_spans.extend(spine_spans.iter().cloned());
+    let (spine_x, spine_spans) = spines(cell, &bands, main_ring.y0, &mut sheet);
+    for b in &bands {
+        band_metal4(&cell.name, b, &spine_x, &mut sheet.boxes)?;
+    }
+    let mut all_spans: Vec<StubSpan> = bands.iter().flat_map(|b| b.spans.iter().cloned()).collect();
+    all_spans.extend(spine_spans);
     check_stub_pitch("biasgen", &all_spans)?;
-    let diode_band = Band { inner: f.diode_inner, track_y: f.diode_track_y.clone(), spans: diode_spans, right: 0 };
-    let track_bands: Vec<&Band> = bands.iter().chain([&diode_band]).chain(&caps).collect();
-    let mut ports = band_tracks(cell, &track_bands, &spine_spans, &f.track_y, &mut sheet)?;
-    ports.extend(channel_tracks(cell, &f, &spans, &mut sheet)?);
-    ring_pin("VSS", ladder, &mut sheet.boxes, &mut sheet.labels);
+    ring_pin("VSS", main_ring, &mut sheet.boxes, &mut sheet.labels);
     ring_pin("VDD", vdd_ring, &mut sheet.boxes, &mut sheet.labels);
+    let mut ports: Vec<String> = spine_x.keys().filter(|n| cell.ports.contains(n)).cloned().collect();
     ports.extend(["VSS".to_string(), "VDD".to_string()]);
     if let Some(p) = cell.ports.iter().find(|p| !ports.contains(p)) {
         return Err(format!("biasgen: port {p} has no pin"));
     }
+    finish_plan(&cell.name, main_ring, sheet.placements, sheet.boxes, sheet.labels, ports)
+}
 
-    let mut extent = ladder.grow(tech::PSD_ENC_PACT_PWELL).union(&stack.grow(NW_ENC));
-    for (_, outer) in &wells {
-        extent = extent.union(&outer.grow(NW_ENC));
+/// The strip under the NMOS region: the NMOS row `strip` in a p+ ring whose top
+/// bar is the NMOS region's first, and the wells of their own beside it, each in
+/// its ntap ring with its origin at 0, all on one band of tracks. `first` is the
+/// NMOS region's first row, whose tracks start a pitch over the band's. Returns
+/// the height of that first bar, the p+ ring's right edge and the band.
+fn draw_strip(
+    wells: &[(String, Vec<Device>)],
+    strip: &[Device],
+    first: Profile,
+    sheet: &mut Sheet,
+) -> Result<(i32, i32, Band), String> {
+    for (net, devs) in wells {
+        if !devs.iter().any(|d| d.nets[2] == *net) {
+            return Err(format!("biasgen: the {net} well has no source on its net to tie its ring to"));
+        }
     }
-    finish_plan(&cell.name, extent, sheet.placements, sheet.boxes, sheet.labels, ports)
+    let well_prof = wells.iter().map(|(_, d)| profile(d, false)).collect::<Result<Vec<_>, _>>()?;
+    let well_top = well_prof.iter().map(|p| p.above).max().unwrap_or(0) + RING_W;
+    let mut rows: Vec<(&[Device], i32)> = wells.iter().map(|(_, d)| (d.as_slice(), 0)).collect();
+    let count = band_tracks(&[rows.as_slice(), &[(strip, 0)]].concat(), 0)?.len() as i32;
+    let last = TRACK_Y0 + (count - 1).max(0) * PITCH;
+    let bar0 = (well_top + NW_ENC + NW_TO_PTAP).max(last + PITCH - TRACK_Y0 - RING_W + first.source);
+
+    // the p+ ring, then the wells from its right
+    let mut strip_x1 = 0;
+    let mut x0 = 0;
+    let mut ring = None;
+    if !strip.is_empty() {
+        let p = profile(strip, true)?;
+        let y = bar0 - p.above;
+        rows.push((strip, y));
+        let bars = vec![y + p.source - RING_W, bar0];
+        ring = Some(Region { net: "VSS", ptap: true, x0: 0, min_x1: 0, rows: vec![(strip, y)], bars, top_bar: false });
+    }
+    let track_y = band_tracks(&rows, TRACK_Y0)?;
+    let mut spans = Vec::new();
+    if let Some(region) = &ring {
+        let (outer, own) = draw_region(region, &[&track_y], sheet)?;
+        strip_x1 = outer.x1;
+        x0 = outer.x1 + NW_TO_PTAP + NW_ENC;
+        spans.extend(own.into_iter().flatten());
+    }
+    for ((net, devs), p) in wells.iter().zip(&well_prof) {
+        let bars = vec![p.source - RING_W, p.above];
+        let region = Region { net, ptap: false, x0, min_x1: 0, rows: vec![(devs, 0)], bars, top_bar: true };
+        let (outer, own) = draw_region(&region, &[&track_y], sheet)?;
+        spans.extend(own.into_iter().flatten());
+        x0 = outer.x1 + 2 * NW_ENC + WELL_GAP;
+    }
+    Ok((bar0, strip_x1, Band { track_y, spans }))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nmos(name: &str, nets: [&str; 4], l: f64) -> Device {
+        Device {
+            name: name.into(),
+            model: MODEL_NMOS.into(),
+            nets: nets.iter().map(|n| n.to_string()).collect(),
+            params: vec![("w".into(), 1.0), ("l".into(), l), ("ng".into(), 1.0), ("m".into(), 1.0)],
+        }
+    }
+
+    fn names(rows: &[Vec<Device>]) -> Vec<Vec<String>> {
+        rows.iter().map(|r| r.iter().map(|d| d.name.clone()).collect()).collect()
+    }
+
+    // an array's rows keep the widest of their pitches, in either order; a row past it keeps its own
+    #[test]
+    fn array_rows_keep_one_pitch() {
+        let p = profile(&[nmos("A", ["X", "G", "VSS", "VSS"], 1.0)], true).unwrap();
+        let device = p.above + RING_W - p.source;
+        assert!(device < 6 * PITCH);
+        for tracks in [[2, 6, 2], [6, 2, 2]] {
+            let (ys, bars) = stack(&[p; 3], &tracks, 0, 3);
+            assert_eq!((ys[1] - ys[0], ys[2] - ys[1]), (6 * PITCH, 6 * PITCH), "{tracks:?}");
+            assert_eq!(bars.len(), 4);
+            assert_eq!(bars[1], ys[1] + p.source - RING_W);
+        }
+        let (ys, _) = stack(&[p; 3], &[6, 2, 2], 0, 0);
+        assert_eq!((ys[1] - ys[0], ys[2] - ys[1]), (6 * PITCH, device));
+    }
+
+    // widest first into the first row with room, whatever the items' order; 5 nm short, the
+    // second item opens a row and the third fills the first
+    #[test]
+    fn packing_takes_the_widest_first() {
+        let item = |name: &str, l: f64| vec![nmos(name, ["X", "G", "VSS", "VSS"], l)];
+        let width = |l: f64| row_width(&item("W", l)).unwrap();
+        let length = |name: &str| match name {
+            "A" => 1.0,
+            "B" => 4.0,
+            _ => 10.0,
+        };
+        let full = width(10.0) + ROW_GAP + width(4.0);
+        for order in [["A", "B", "C"], ["C", "B", "A"]] {
+            let items = order.iter().map(|&n| item(n, length(n)));
+            let mut rows = Vec::new();
+            pack(items.clone().collect(), full, &mut rows).unwrap();
+            assert_eq!(names(&rows), [vec!["C", "B"], vec!["A"]], "{order:?}");
+            let mut rows = Vec::new();
+            pack(items.collect(), full - 5, &mut rows).unwrap();
+            assert_eq!(names(&rows), [vec!["C", "A"], vec!["B"]], "{order:?}");
+        }
+    }
+
+    // the strip takes an item at exactly its room, not 5 nm past it, and returns the rest in order
+    #[test]
+    fn the_strip_takes_what_fits() {
+        let items = vec![
+            vec![nmos("A", ["X", "G", "VSS", "VSS"], 1.0)],
+            vec![nmos("B", ["X", "G", "VSS", "VSS"], 4.0)],
+            vec![nmos("C", ["X", "G", "VSS", "VSS"], 1.0)],
+        ];
+        let room = row_width(&items[1]).unwrap();
+        let mut row = Vec::new();
+        let rest = take_fitting(items.clone(), room, &mut row).unwrap();
+        assert_eq!(names(&[row]), [vec!["B"]]);
+        assert_eq!(names(&rest), [vec!["A"], vec!["C"]]);
+        let mut row = Vec::new();
+        let rest = take_fitting(items, room - 5, &mut row).unwrap();
+        assert_eq!(names(&[row]), [vec!["A", "C"]]);
+        assert_eq!(names(&rest), [vec!["B"]]);
+    }
+
+    // drains sit below gates, so their tracks do; the supplies take none
+    #[test]
+    fn tracks_follow_the_pads() {
+        let row = [nmos("A", ["D1", "G1", "VSS", "VSS"], 1.0), nmos("B", ["VDD", "G1", "S1", "VSS"], 1.0)];
+        let tracks = band_tracks(&[(&row, 1000)], 0).unwrap();
+        let order: Vec<&str> = {
+            let mut v: Vec<(&i32, &str)> = tracks.iter().map(|(n, y)| (y, n.as_str())).collect();
+            v.sort();
+            v.into_iter().map(|x| x.1).collect()
+        };
+        assert_eq!(order, ["S1", "D1", "G1"]);
+        assert_eq!(tracks["S1"], 0);
+    }
+
+    // a tie bar's Metal1 and contacts leave a source on another net alone; its Activ runs through
+    #[test]
+    fn tie_bars_leave_a_gap_under_another_source() {
+        let mut boxes = Vec::new();
+        draw_ties(0, 10_000, &[0, 3000], true, true, &[vec![(4000, 5000)]], &mut boxes);
+        let on = |layer: Layer| boxes.iter().filter(move |(l, r)| *l == layer && r.y1 <= RING_W).map(|(_, r)| *r);
+        assert!(on(tech::METAL1).all(|r| r.x1 <= 4000 || r.x0 >= 5000));
+        assert!(on(tech::CONT).all(|r| r.x1 <= 4000 || r.x0 >= 5000));
+        assert!(on(tech::ACTIV).any(|r| r.x0 == 0 && r.x1 == 10_000));
+        let top = boxes.iter().filter(|(l, r)| *l == tech::METAL1 && r.y0 == 3000).count();
+        assert_eq!(top, 1, "the top bar has no gap");
+    }
 }

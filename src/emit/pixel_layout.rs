@@ -39,8 +39,14 @@ const SWITCH_TRACKS: [&str; 19] = [
 const INPUT_TRACKS: [&str; 6] = ["VCAS", "D", "D1", "S1", "XV.A", "SO"];
 const SERVO_TRACKS: [&str; 8] = ["XV.A", "SO", "HOLD", "VRST", "XV.T", "VBP", "VB", "D"];
 
+/// Landing slots tried for each plate's net
+const LANDING_TRIES: usize = 6;
+
+/// Steps of a stack row's slide, 5 nm each
+const RIGID_STEPS: i32 = 2000;
+
 /// Rows of the FVF sink's unit fingers
-const SINK_ROWS: usize = 2;
+const SINK_ROWS: usize = 1;
 
 /// Nets that never come within 2 um of G or M1's gate
 const CLOCKS: [&str; 10] = ["PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", "PHSN", "EN", "SELN"];
@@ -322,6 +328,32 @@ fn stub_spans(pm: &PlacedMos, tracks: &BTreeMap<String, i32>) -> Vec<StubSpan> {
         .collect()
 }
 
+/// A stack's row moved right as one piece until no stub meets a drawn stub of
+/// another net, so that the rows of a common-centroid array keep their centroid
+fn rigid_row(
+    devs: &[&Device],
+    x: i32,
+    y: i32,
+    spans: &[StubSpan],
+    tracks: &BTreeMap<String, i32>,
+    up: bool,
+) -> Result<Vec<PlacedMos>, String> {
+    let row = place_row_sharing(devs, x, y, &[], tracks, up, ROW_GAP)?;
+    let clash = |dx: i32| {
+        row.iter().flat_map(|pm| stub_spans(pm, tracks)).any(|(sx, lo, hi, net)| {
+            spans.iter().any(|(ax, alo, ahi, anet)| {
+                let xx = sx + dx;
+                let shared = xx == *ax && *anet == net;
+                (xx - ax).abs() < PITCH && lo - TRACK_W <= *ahi && *alo <= hi + TRACK_W && !shared
+            })
+        })
+    };
+    let dx = (0..=RIGID_STEPS).map(|k| k * tech::GRID).find(|&dx| !clash(dx)).ok_or_else(|| {
+        format!("pixel: no place for the row of {} within {} nm", devs[0].name, RIGID_STEPS * tech::GRID)
+    })?;
+    Ok(row.into_iter().map(|pm| PlacedMos { x: pm.x + dx, ..pm }).collect())
+}
+
 /// The groups of a row left to right from x0, each closed in its ring
 #[allow(clippy::too_many_arguments)]
 fn draw_row(
@@ -351,7 +383,10 @@ fn draw_row(
             for (k, row) in rows.iter().enumerate() {
                 let devs: Vec<&Device> = row.iter().collect();
                 let y = row_y + stack_offset(k, pitch, up);
-                let row_placed = place_row_sharing(&devs, x, y, &spans, &band.track_y, up, ROW_GAP)?;
+                let row_placed = match seg {
+                    Segment::Row(_) => place_row_sharing(&devs, x, y, &spans, &band.track_y, up, ROW_GAP)?,
+                    Segment::Stack(_) => rigid_row(&devs, x, y, &spans, &band.track_y, up)?,
+                };
                 for pm in row_placed {
                     spans.extend(stub_spans(&pm, &band.track_y));
                     right = right.max(pm.x + pm.t.bbox.x1);
@@ -603,7 +638,16 @@ fn servo_chain(
 const PAD_SIDE: i32 = 8000; // electrode pad, TopMetal2
 const PAD_RING_W: i32 = 2000; // its VSS ring on TopMetal2, TM2.a width
 const _: () = assert!(PAD_SIDE - 2 * TM2_ENC_PASSIV >= PASSIV_WIDTH, "the pad's opening is narrower than Pas.a");
-const TM1_PLATE: (i32, i32) = (8000, 5000); // half-sides of the VSS TopMetal1 under the pad
+/// The VSS TopMetal1 plate under a pad centred at (px, y): the pad's square, and
+/// on the left out to the ring's outer edge, under the ring's ties. It stands
+/// TM1.a past G's hole above and below.
+fn pad_plate(px: i32, y: i32) -> Rect {
+    let half = (PAD_SIDE / 2).max(TM1_HOLE + tech::TM1_WIDTH);
+    Rect::new(px - PAD_RING_HALF, y - half, px + PAD_SIDE / 2, y + half)
+}
+
+/// Half-side of G's hole in the TopMetal1 plate
+const TM1_HOLE: i32 = ISLANDS[3].1 / 2 + tech::TM1_SPACE;
 const GATE_RAISE: i32 = 370; // M1's gate bar above a VSS Metal1 line
 const M1_WIDE: i32 = 230; // M1.e  space of lines wider than 0.15 um, with margin
 const ISLE_SPACE: i32 = 250; // island to its holed plate, Mn.e with margin
@@ -758,11 +802,21 @@ fn g_shield(g: &GPath, sheet: &mut Sheet) -> Result<(), String> {
     Ok(())
 }
 
-/// The electrode pad on TopMetal2 over M1, open through the passivation, and its
-/// stack down to the G wire, each island in a holed VSS plate, the pad inside a
-/// VSS TopMetal2 ring over a VSS TopMetal1 plate
-fn g_pad(g: &GPath, sheet: &mut Sheet) {
+/// Farthest the pad's centre may lie from its stack: TopVia2 keeps 0.55 um of
+/// TopMetal2 round it, as the ring's ties do
+const PAD_OFFSET_MAX: i32 = PAD_SIDE / 2 - TOPVIA2_SIZE / 2 - 550;
+
+/// Half-side of the pad with its VSS ring
+const PAD_RING_HALF: i32 = PAD_SIDE / 2 + TM2_SPACE + PAD_RING_W;
+
+/// The electrode pad on TopMetal2 over M1, centred at `px` on the stack's row,
+/// open through the passivation, and its stack down to the G wire, each island in
+/// a holed VSS plate, the pad inside a VSS TopMetal2 ring over a VSS TopMetal1 plate
+fn g_pad(g: &GPath, px: i32, sheet: &mut Sheet) -> Result<(), String> {
     let (x, y) = (g.x, g.y_gate);
+    if (px - x).abs() > PAD_OFFSET_MAX {
+        return Err(format!("pixel: the pad's centre lies {} nm from its stack, {PAD_OFFSET_MAX} nm at most", px - x));
+    }
 
     // G's stack
     sheet.via(tech::VIA2, x, y);
@@ -773,25 +827,26 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
     for (layer, side) in ISLANDS {
         sheet.add(layer, Rect::centred(x, y, side, side));
     }
-    let pad = Rect::centred(x, y, PAD_SIDE, PAD_SIDE);
+    let pad = Rect::centred(px, y, PAD_SIDE, PAD_SIDE);
     sheet.add(TOPMETAL2, pad);
     sheet.add(TOPMETAL2_PIN, pad);
     sheet.add(PASSIV, pad.grow(-TM2_ENC_PASSIV));
-    sheet.labels.push(Label { layer: TOPMETAL2_PIN, text: "G".into(), x, y });
-    sheet.labels.push(Label { layer: TOPMETAL2_TEXT, text: "G".into(), x, y });
+    sheet.labels.push(Label { layer: TOPMETAL2_PIN, text: "G".into(), x: px, y });
+    sheet.labels.push(Label { layer: TOPMETAL2_TEXT, text: "G".into(), x: px, y });
 
     // VSS plates round the islands on Metal4 and TopMetal1; the array's plate
     // holds the Metal5 island in its hole
-    let plates = [
-        holed_plate(tech::METAL4, x, y, (2500, 2500), ISLANDS[1].1 / 2 + ISLE_SPACE),
-        holed_plate(tech::TOPMETAL1, x, y, TM1_PLATE, ISLANDS[3].1 / 2 + tech::TM1_SPACE),
-    ];
-    for plate in plates.iter().flatten() {
+    for plate in holed_plate(tech::METAL4, x, y, (2500, 2500), ISLANDS[1].1 / 2 + ISLE_SPACE) {
         sheet.add(plate.0, plate.1);
+    }
+    let tm1_hole = TM1_HOLE;
+    let tm1_plate = pad_plate(px, y);
+    for r in plate_minus(tm1_plate, &[Rect::centred(x, y, 2 * tm1_hole, 2 * tm1_hole)]) {
+        sheet.add(tech::TOPMETAL1, r);
     }
     sheet.m4.push((Rect::centred(x, y, 5000, 5000), "VSS".into()));
 
-    // a VSS ring round the pad, tied down at its sides over the TopMetal1 plate
+    // a VSS ring round the pad, tied down at its left side over the TopMetal1 plate
     let (inner, outer) = (pad.grow(TM2_SPACE), pad.grow(TM2_SPACE + PAD_RING_W));
     for r in [
         Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
@@ -801,10 +856,8 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
     ] {
         sheet.add(TOPMETAL2, r);
     }
-    for dx in [-(PAD_SIDE / 2 + TM2_SPACE + PAD_RING_W / 2), PAD_SIDE / 2 + TM2_SPACE + PAD_RING_W / 2] {
-        for dy in [-2000, 0, 2000] {
-            sheet.add(TOPVIA2, Rect::centred(x + dx, y + dy, TOPVIA2_SIZE, TOPVIA2_SIZE));
-        }
+    for dy in [-2000, 0, 2000] {
+        sheet.add(TOPVIA2, Rect::centred(px - PAD_RING_HALF + PAD_RING_W / 2, y + dy, TOPVIA2_SIZE, TOPVIA2_SIZE));
     }
 
     // plate ties, each level to the next
@@ -814,9 +867,17 @@ fn g_pad(g: &GPath, sheet: &mut Sheet) {
     for (dx, dy) in [(-2000, 0), (2000, 0), (0, -2000), (0, 2000)] {
         sheet.via(tech::VIA4, x + dx, y + dy);
     }
-    for (dx, dy) in [(-3900, 0), (3900, 0), (0, -3900), (0, 3900)] {
-        sheet.add(tech::TOPVIA1, Rect::centred(x + dx, y + dy, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
+    // TopMetal1 plate down to the array's Metal5 plate, clear of G's TopMetal1 hole
+    let clear = tm1_hole + tech::TOPVIA1_SIZE;
+    let inset = tech::TOPVIA1_SIZE / 2 + tech::TM1_ENC_TOPVIA1;
+    let (lo, hi) = (tm1_plate.x0 + inset, tm1_plate.x1 - inset);
+    for (tx, dy) in [(lo, 0), (lo, -3000), (lo, 3000), (hi, -3000), (hi, 3000), (px, -3000), (px, 3000)] {
+        let ty = y + dy;
+        if (tx - x).abs() > clear || (ty - y).abs() > clear {
+            sheet.add(tech::TOPVIA1, Rect::centred(tx, ty, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
+        }
     }
+    Ok(())
 }
 
 //---- capacitor array ---------------------------------------------------------
@@ -870,9 +931,10 @@ enum SlotUse {
 
 /// Cint and Chold as one grid of the same unit over the devices in `area`. Slots
 /// whose TopMetal1 would come within TM1.b of the pad's VSS plate `keep` stay
-/// empty. Chold and its landing fill a block in one corner of the grid, with one
-/// empty slot between it and Cint on each side for TM1.b. Cint's landing takes
-/// free slot `int_land` of the rest, Cint the others row by row.
+/// empty. Chold and its landing (slot `hold_land` of the block) fill a block in one
+/// corner of the grid, with one empty slot between it and Cint on each side for
+/// TM1.b. Cint's landing takes free slot `int_land` of the rest, Cint the others
+/// row by row.
 #[allow(clippy::too_many_arguments)]
 fn mim_array(
     cint: &Device,
@@ -881,7 +943,7 @@ fn mim_array(
     keep: Rect,
     g_hole: Rect,
     (right, top): (bool, bool),
-    int_land: usize,
+    (hold_land, int_land): (usize, usize),
     sheet: &mut Sheet,
 ) -> Result<MimArray, String> {
     if cint.model != MODEL_CMIM || chold.model != MODEL_CMIM {
@@ -927,7 +989,7 @@ fn mim_array(
     for c in ring_cols {
         taken[c][gap_row] = true;
     }
-    let hold_land = (if right { cols - 1 } else { 0 }, if top { rows - 2 } else { 1 });
+    let hold_land = *block.get(hold_land).ok_or("pixel: Chold's block has no such landing slot")?;
     let hold_slots: Vec<(usize, usize)> = block.iter().copied().filter(|&s| s != hold_land).take(m_hold).collect();
 
     // Cint's landing, then its units, row by row
@@ -1367,9 +1429,11 @@ fn centroid_units(a: &Device, b: &Device, net: &str) -> Result<(Vec<Device>, Vec
     Ok((units(a)?, units(b)?, [dummy_of(a, "left", net)?, dummy_of(a, "right", net)?]))
 }
 
-/// A matched pair as rows of unit fingers, each row A B B A for every two fingers of
-/// each device in it, with a dummy unit at each end: both devices share one
-/// centroid. Stub slides keep rows apart, so two rows need four fingers a device.
+/// A matched pair as rows of unit fingers with a dummy unit at each end, each row
+/// A B B A for every two fingers of each device in it: both devices share one
+/// centroid, because a stack's rows move only as whole rows. Rows of A B over
+/// B A would cross each other's stubs on every column, so a device of two
+/// fingers takes one row.
 fn common_centroid_rows(a: &Device, b: &Device, net: &str, rows: usize) -> Result<Vec<Vec<Device>>, String> {
     let (ua, ub, [left, right]) = centroid_units(a, b, net)?;
     let n = ua.len();
@@ -1394,20 +1458,17 @@ fn common_centroid_rows(a: &Device, b: &Device, net: &str, rows: usize) -> Resul
     Ok(out)
 }
 
-/// Over the chain's well and the channel: MB between its dummies and the error
-/// stage's tail, each as a stack in the VDD ring, and the input pair in the tail's
-/// well beside them
+/// Beside the chain's well: the error stage's input pair in the tail's well. Over
+/// the channel: MB between its dummies and the tail, each as a stack in the VDD
+/// ring.
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
     let mb = dummied(pool.take("XI.MB")?, "VDD")?.into_iter().map(|d| vec![d]).collect();
     let mt = unit_stack(&pool.take("XV.MT")?, 1)?;
     Ok(spec(
-        vec![],
+        vec![group("XV.T", false, vec![Segment::Row(common_centroid_rows(&mp1, &mp2, "XV.T", 1)?.remove(0))])?],
         &SERVO_TRACKS,
-        vec![
-            group("VDD", false, vec![Segment::Stack(mb), Segment::Stack(mt)])?,
-            group("XV.T", false, vec![Segment::Row(common_centroid_rows(&mp1, &mp2, "XV.T", 1)?.remove(0))])?,
-        ],
+        vec![group("VDD", false, vec![Segment::Stack(mb), Segment::Stack(mt)])?],
     ))
 }
 
@@ -1525,7 +1586,9 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;
     let bar = gate_bar(m1);
     let chain_y0 = next_y(input.top, true);
-    let (ends, well) = servo_chain(&pairs, (bar.x0 + bar.x1) / 2, chain_y0, &mut sheet)?;
+    let pad_x = X0 - NW_ENC + PAD_RING_HALF;
+    let g_x = (pad_x - PAD_OFFSET_MAX).max(bar.x0 + PAD).min(bar.x1 - PAD);
+    let (ends, well) = servo_chain(&pairs, g_x, chain_y0, &mut sheet)?;
     let beside =
         BandSpec { lower_x0: well.x1 + WELL_GAP + NW_ENC, channel_y0: well.y1 + CHANNEL_MARGIN, ..specs[2].clone() };
     let servo = packed_band(&beside, chain_y0, &own, &mut sheet)?;
@@ -1544,22 +1607,25 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     // capacitor array over the devices round the pad's VSS plate, and the trunks
     let area = sheet.boxes.iter().filter(|(l, _)| *l != tech::TOPMETAL1).map(|(_, r)| *r).reduce(|a, b| a.union(&b));
     let area = area.ok_or("pixel: nothing drawn under the capacitor array")?;
-    g_pad(&g, &mut sheet);
-    let keep = Rect::centred(g.x, g.y_gate, 2 * TM1_PLATE.0, 2 * TM1_PLATE.1);
+    let pad_x = pad_x.max(g.x);
+    g_pad(&g, pad_x, &mut sheet)?;
+    let keep = pad_plate(pad_x, g.y_gate);
     let g_hole = Rect::centred(g.x, g.y_gate, ISLANDS[2].1 + 2 * ISLE_SPACE, ISLANDS[2].1 + 2 * ISLE_SPACE);
     let mut tried = Vec::new();
     let mut laid = None;
+    let lands = (0..LANDING_TRIES).flat_map(|h| (0..LANDING_TRIES).map(move |i| (h, i)));
     'corners: for corner in [(true, true), (false, true), (true, false), (false, false)] {
-        for int_land in 0..4 {
+        for land in lands.clone() {
             let mut scratch = sheet.clone();
-            let done = mim_array(&cint, &chold, area, keep, g_hole, corner, int_land, &mut scratch)
+            let done = mim_array(&cint, &chold, area, keep, g_hole, corner, land, &mut scratch)
                 .and_then(|mim| trunks(&bands, &ends, &mim, &mut scratch).map(|t| (mim, t)));
             match done {
                 Ok(d) => {
                     laid = Some((d, scratch));
                     break 'corners;
                 }
-                Err(e) => tried.push(e),
+                Err(e) if !tried.contains(&e) => tried.push(e),
+                Err(_) => {}
             }
         }
     }
