@@ -32,10 +32,14 @@ const ROW_GAP: i32 = 400; // device bodies in a row, past pSD.b (0.31 um)
 
 /// Channel tracks of each band, bottom up; nets of the lower row low, of the upper
 /// row high. The switch band keeps its clocks at both ends, far from D and INT.
-const SWITCH_TRACKS: [&str; 19] = [
-    "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "COL", "SELN", "PHSN",
-    "PHAN", "PHBN", "PHRN",
+const SWITCH_TRACKS: [&str; 21] = [
+    "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "VSS.A", "COL",
+    "VSS.B", "SELN", "PHSN", "PHAN", "PHBN", "PHRN",
 ];
+
+/// VSS shield tracks on each side of COL, across the whole band: the column's
+/// steps reach the bias and V_rst tracks only through a grounded wire
+const SHIELDS: [&str; 2] = ["VSS.A", "VSS.B"];
 const INPUT_TRACKS: [&str; 6] = ["VCAS", "D", "D1", "S1", "XV.A", "SO"];
 const SERVO_TRACKS: [&str; 8] = ["XV.A", "SO", "HOLD", "VRST", "XV.T", "VBP", "VB", "D"];
 
@@ -1167,7 +1171,7 @@ fn trunks(
 
 /// A supply's Metal4 trunk over one side of each of its rings, with a Metal1 to
 /// Metal4 stack on each; the rings of one net in different bands meet nowhere else
-fn supply_trunk(net: &str, rings: &[Rect], from_x: i32, sheet: &mut Sheet) -> Result<Rect, String> {
+fn supply_trunk(net: &str, rings: &[Rect], shields: &[i32], from_x: i32, sheet: &mut Sheet) -> Result<Rect, String> {
     let lo = rings.iter().map(|r| r.x0 + 2 * RING_W).max().unwrap_or(X0).max(from_x);
     let hi = rings.iter().map(|r| r.x1 - 2 * RING_W).min().unwrap_or(X0);
     let free = |x: i32, y: i32, sheet: &Sheet| {
@@ -1180,16 +1184,18 @@ fn supply_trunk(net: &str, rings: &[Rect], from_x: i32, sheet: &mut Sheet) -> Re
             .iter()
             .map(|r| [r.y0 + RING_W / 2, r.y1 - RING_W / 2].into_iter().find(|&y| free(x, y, sheet)))
             .collect();
-        if let Some(ys) = sites.into_iter().collect::<Option<Vec<i32>>>() {
+        let shields_free = shields.iter().all(|&y| free(x, y, sheet));
+        if let (Some(ys), true) = (sites.into_iter().collect::<Option<Vec<i32>>>(), shields_free) {
+            let all = ys.iter().chain(shields);
             let line = Rect::new(
                 x - TRACK_W / 2,
-                ys.iter().min().unwrap() - PAD / 2,
+                all.clone().min().unwrap() - PAD / 2,
                 x + TRACK_W / 2,
-                ys.iter().max().unwrap() + PAD / 2,
+                all.max().unwrap() + PAD / 2,
             );
             if sheet.m4.iter().filter(|o| o.1 != net).all(|o| line.clear_of(&o.0, SPACE)) {
-                for &y in &ys {
-                    via_stack(x, y, 1, 4, &mut sheet.boxes);
+                for (&y, from) in ys.iter().map(|y| (y, 1)).chain(shields.iter().map(|y| (y, 2))) {
+                    via_stack(x, y, from, 4, &mut sheet.boxes);
                     let pad = Rect::centred(x, y, M2_PAD_LONG, PAD);
                     sheet.m3.push((pad, net.to_string()));
                     sheet.m4.push((pad, net.to_string()));
@@ -1217,6 +1223,12 @@ fn draw_tracks(
     let mut pinned: Vec<String> = Vec::new();
     for b in bands {
         for (net, &ty) in &b.track_y {
+            if SHIELDS.contains(&net.as_str()) {
+                let x0 = b.rings.iter().map(|r| r.1.x0).min().ok_or("pixel: a shield track in a band with no ring")?;
+                let x1 = b.rings.iter().map(|r| r.1.x1).max().unwrap_or(x0);
+                sheet.add(tech::METAL2, Rect::new(x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2));
+                continue;
+            }
             let mut xs: Vec<i32> = b.spans.iter().filter(|s| &s.3 == net).map(|s| s.0).collect();
             xs.extend(trunks.get(net));
             let (Some(&lo), Some(&hi)) = (xs.iter().min(), xs.iter().max()) else {
@@ -1639,7 +1651,12 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     for net in ["VSS", "VDD"] {
         let rings: Vec<Rect> = bands.iter().flat_map(|b| b.rings.iter()).filter(|r| r.0 == net).map(|r| r.1).collect();
         let from_x = if net == "VSS" { mim.plate.x0 + PLATE_TIE_INSET } else { X0 };
-        supply.push(supply_trunk(net, &rings, from_x, &mut sheet)?);
+        let shields: Vec<i32> = if net == "VSS" {
+            bands.iter().flat_map(|b| SHIELDS.iter().filter_map(|s| b.track_y.get(*s).copied())).collect()
+        } else {
+            Vec::new()
+        };
+        supply.push(supply_trunk(net, &rings, &shields, from_x, &mut sheet)?);
     }
 
     // tracks, plate stacks and pins
