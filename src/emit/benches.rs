@@ -158,14 +158,18 @@ fn testbench(s: &mut String, sizes: &Sizes, st: &Slots, slot: f64, pre: f64, nov
     let en = [iv(st.s1, st.s1 + slot), iv_p("ts2", "ten")];
     let sm = [iv(st.s1 + st.sm_on, st.s1 + st.sm_off), iv_p(&format!("ts2+{}", ns(st.sm_on)), "tsm")];
     let php = [iv(st.s1, st.s1 + pre), iv_p("ts2", &format!("ts2+{}", ns(pre)))];
+    let sampler = sizes.cell("sampler").ok_or("build/sizes.toml: no cell `sampler`")?;
     let _ = writeln!(s, "{}", phase("PHS", "phs", &track, "{vdd}", "0", "{vdd}"));
-    let _ = writeln!(s, "{}", phase("PHSN", "phsn", &track, "0", "{vdd}", "0"));
+    if sampler.ports.iter().any(|p| p == "PHSN") {
+        let _ = writeln!(s, "{}", phase("PHSN", "phsn", &track, "0", "{vdd}", "0"));
+    }
     let _ = writeln!(s, "{}", phase("EN", "en", &en, "{vdd}", "0", "{vdd}"));
     let _ = writeln!(s, "{}", phase("SELN", "seln", &sm, "0", "{vdd}", "0"));
     let _ = writeln!(s, "{}", phase("PHP", "php", &php, "{vdd}", "0", "0"));
     let _ = nov;
     let _ = writeln!(s, "\n*---- sampler {}", "-".repeat(65));
-    let _ = writeln!(s, "XDUT int hold out col phs phsn en seln vbf vdd vss sampler");
+    let nets: Vec<String> = sampler.ports.iter().map(|p| p.to_ascii_lowercase()).collect();
+    let _ = writeln!(s, "XDUT {} sampler", nets.join(" "));
     Ok(())
 }
 

@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 
 use super::geometry::*;
-use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, SWITCHES, Sizes, SwitchStyle};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
 
@@ -18,13 +18,25 @@ pub const TRACKS: [&str; 13] =
 /// net, reached by Metal3 stubs) and the PMOS row in an ntap ring inside one
 /// NWell. Cint lies over it from the left edge: its Metal5 VSS plate covers the
 /// devices up to the plate's width, G among them, and its TopMetal1 INT plate comes
-/// down at the left through a Metal5 island.
-pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
+/// down at the left through a Metal5 island. A switch that the sizes draw as an
+/// NMOS alone has no PMOS and no complementary clock track.
+pub fn plan_integrator(cell: &Cell, sizes: &Sizes) -> Result<LayoutPlan, String> {
     let find = |n: &str| cell.devices.iter().find(|d| d.name == n).ok_or_else(|| format!("integrator: no device {n}"));
     let nrow: Vec<&Device> = ["M1", "M2", "SAN", "SBN", "SRN"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
+
     // PMOS switches at the left: their stubs come down over M1, whose own stubs end on
     // the lowest tracks, so no stub slides the long MB to the right.
-    let prow: Vec<&Device> = ["SAP", "SBP", "SRP", "MB"].iter().map(|n| find(n)).collect::<Result<_, _>>()?;
+    let mut pnames = Vec::new();
+    let mut unused = Vec::new();
+    for (name, _, clock_n) in SWITCHES.iter().filter(|s| s.1 == "integrator") {
+        match sizes.switch_style(name)? {
+            SwitchStyle::Gate => pnames.push(format!("{name}P")),
+            SwitchStyle::NmosOnly => unused.push(*clock_n),
+        }
+    }
+    pnames.push("MB".to_string());
+    let prow: Vec<&Device> = pnames.iter().map(|n| find(n)).collect::<Result<_, _>>()?;
+    let tracks: Vec<&str> = TRACKS.iter().copied().filter(|t| !unused.contains(t)).collect();
     let cint = find("Cint")?;
 
     // model checks
@@ -55,10 +67,10 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     let ptap_outer_y1 = ptap_inner_y1 + RING_W;
     let track0 = ptap_outer_y1 + MARGIN + TRACK_W / 2;
     let mut track_y: BTreeMap<String, i32> = BTreeMap::new();
-    for (i, n) in TRACKS.iter().enumerate() {
+    for (i, n) in tracks.iter().enumerate() {
         track_y.insert(n.to_string(), track0 + i as i32 * PITCH);
     }
-    let last_track = track0 + (TRACKS.len() as i32 - 1) * PITCH;
+    let last_track = track0 + (tracks.len() as i32 - 1) * PITCH;
     let ntap_outer_y0 = last_track + TRACK_W / 2 + MARGIN + tech::NW_ENC_NTIE;
     let ntap_inner_y0 = ntap_outer_y0 + RING_W;
     let p_lo = ptemps.iter().map(|t| t.bbox.y0).min().unwrap();
@@ -135,7 +147,7 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
 
     // channel tracks, left edge to last stub
     let pin_x0 = 0;
-    for n in TRACKS.iter() {
+    for n in &tracks {
         draw_track("integrator", n, track_y[*n], Some(pin_x0), &stub_spans, &mut boxes, &mut labels)?;
     }
 
@@ -154,7 +166,13 @@ pub fn plan_integrator(cell: &Cell) -> Result<LayoutPlan, String> {
     // boundary on the grid
     let mut bb = ntap_outer.grow(tech::NW_ENC_NTIE + 60).union(&ptap_outer.grow(tech::PSD_ENC_PACT_PWELL));
     bb = bb.union(&plate).union(&tm1).union(&Rect::new(pin_x0, bb.y0, pin_x0 + 1, bb.y1));
-    let mut ports: Vec<String> = TRACKS.iter().map(|s| s.to_string()).collect();
+    let mut ports: Vec<String> = tracks.iter().map(|s| s.to_string()).collect();
     ports.extend(["G", "VDD", "VSS"].iter().map(|s| s.to_string()));
+    if let Some(p) = cell.ports.iter().find(|p| !ports.contains(p)) {
+        return Err(format!("integrator: port {p} has no pin"));
+    }
+    if let Some(p) = ports.iter().find(|p| !cell.ports.contains(p)) {
+        return Err(format!("integrator: pin {p} is no port of the cell"));
+    }
     finish_plan(&cell.name, bb, placements, boxes, labels, ports)
 }

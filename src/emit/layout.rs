@@ -15,8 +15,8 @@ pub const LAYOUT_CELLS: [&str; 4] = ["integrator", "sampler", "biasgen", "pixel"
 /// The plan of a cell by its name; a cell made of others reads them from `sizes`
 pub fn plan_cell(cell: &Cell, sizes: &Sizes) -> Result<LayoutPlan, String> {
     match cell.name.as_str() {
-        "integrator" => super::integrator_layout::plan_integrator(cell),
-        "sampler" => super::sampler_layout::plan_sampler(cell),
+        "integrator" => super::integrator_layout::plan_integrator(cell, sizes),
+        "sampler" => super::sampler_layout::plan_sampler(cell, sizes),
         "biasgen" => super::biasgen_layout::plan_biasgen(cell),
         "pixel" => super::pixel_layout::plan_pixel(sizes, cell),
         other => Err(format!("cell {other} has no layout generator")),

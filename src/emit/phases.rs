@@ -42,13 +42,19 @@ pub fn pulse(name: &str, node: &str, close: f64, open: f64, per: f64, on: f64, o
 }
 
 /// Sources for N pixels, pixel i i slots later; nodes are the lower-case signal
-/// names with the pixel's index (pha0, phan0, ...), and php for the line.
+/// names with the pixel's index (pha0, phan0, ...), and php for the line. A
+/// complement is driven only where the pixel has it as a port.
 pub fn phases_deck(sizes: &Sizes) -> Result<String, String> {
+    let pixel = sizes.cell("pixel").ok_or("build/sizes.toml: no cell `pixel`")?;
     let vdd = entry(sizes, "supply.vdd_v")?;
     let n = entry(sizes, "timing.pixels")? as usize;
     let slot = entry(sizes, "timing.t_slot_ns")?;
     let frame = entry(sizes, "timing.t_frame_us")? * 1000.0;
-    let mut s = super::spice::deck_banner("phase sources of the pixel's timing table", "phases.sp", &format!("switch phases of {n} pixels on one line"));
+    let mut s = super::spice::deck_banner(
+        "phase sources of the pixel's timing table",
+        "phases.sp",
+        &format!("switch phases of {n} pixels on one line"),
+    );
     let _ = writeln!(s, "* Crossings of VDD/2 fall on the timing table's edges; edges of {} ns.", fmt_num(EDGE_NS));
     for (sig, comp, low, per_pixel) in SIGNALS {
         let key = sig.to_ascii_lowercase();
@@ -62,10 +68,18 @@ pub fn phases_deck(sizes: &Sizes) -> Result<String, String> {
         }
         for i in 0..n {
             let shift = i as f64 * slot;
-            let _ = writeln!(s, "{}", pulse(&format!("{sig}{i}"), &format!("{key}{i}"), close + shift, open + shift, frame, on, off));
-            if let Some(c) = comp {
+            let _ = writeln!(
+                s,
+                "{}",
+                pulse(&format!("{sig}{i}"), &format!("{key}{i}"), close + shift, open + shift, frame, on, off)
+            );
+            if let Some(c) = comp.filter(|c| pixel.ports.iter().any(|p| p == c)) {
                 let ck = c.to_ascii_lowercase();
-                let _ = writeln!(s, "{}", pulse(&format!("{c}{i}"), &format!("{ck}{i}"), close + shift, open + shift, frame, off, on));
+                let _ = writeln!(
+                    s,
+                    "{}",
+                    pulse(&format!("{c}{i}"), &format!("{ck}{i}"), close + shift, open + shift, frame, off, on)
+                );
             }
         }
     }

@@ -8,7 +8,7 @@ use super::geometry::{
     ring, ring_pin, source_strap, stub_to_track, tie_to_source, via_stack,
 };
 use crate::num::fmt_num;
-use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, mos_footprint, pixel_instances};
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, mos_footprint, pixel_instances_of};
 use crate::tech::{
     self, Layer, PASSIV, PASSIV_WIDTH, TM2_ENC_PASSIV, TM2_SPACE, TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT, TOPVIA2,
     TOPVIA2_SIZE,
@@ -61,7 +61,7 @@ const CLOCKS: [&str; 10] = ["PHA", "PHAN", "PHB", "PHBN", "PHR", "PHRN", "PHS", 
 /// an inner net of instance XV becomes XV.NET.
 fn flatten(sizes: &Sizes, pixel: &Cell) -> Result<Vec<Device>, String> {
     let mut out: Vec<Device> = pixel.devices.clone();
-    for (inst, cell_name, nets) in pixel_instances() {
+    for (inst, cell_name, nets) in pixel_instances_of(sizes)? {
         let cell = sizes.cell(cell_name).ok_or_else(|| format!("pixel: no cell {cell_name} for {inst}"))?;
         if cell.ports.len() != nets.len() {
             return Err(format!(
@@ -1370,9 +1370,14 @@ fn group(net: &str, ptap: bool, segments: Vec<Segment>) -> Result<Group, String>
     Ok(g)
 }
 
-/// Tracks in lanes of their own
+/// Tracks in lanes of their own, for the nets the band's devices reach and its
+/// shields; a switch drawn as an NMOS alone leaves its complementary clock out
 fn spec(lower: Vec<Group>, names: &[&str], upper: Vec<Group>) -> BandSpec {
-    let tracks: Vec<String> = names.iter().map(|s| s.to_string()).collect();
+    let reached = |n: &str| {
+        lower.iter().chain(&upper).flat_map(|g| g.devices()).any(|d| d.nets.iter().take(3).any(|x| x == n))
+    };
+    let tracks: Vec<String> =
+        names.iter().filter(|n| SHIELDS.contains(n) || reached(n)).map(|s| s.to_string()).collect();
     let lanes = (0..tracks.len() as i32).collect();
     BandSpec { lower_x0: X0, channel_y0: i32::MIN, lower, tracks, lanes, upper }
 }

@@ -3,11 +3,11 @@
 //------------------------------------------------------------------------------
 
 use super::geometry::{
-    check_stub_pitch, cmim_array, cmim_side, cmim_units, draw_track, finish_plan, grid_slots, land_top_plate, mos_placement, mos_template,
-    place_row, ring, ring_pin, source_strap, square_cols, stub_to_track, vss_stack_sites, vss_stacks, Label, LayoutPlan, PlacedMos, Placement,
-    Rect, StubSpan, Term, MARGIN, PITCH, RING_W, TRACK_W,
+    Label, LayoutPlan, MARGIN, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan, TRACK_W, Term, check_stub_pitch,
+    cmim_array, cmim_side, cmim_units, draw_track, finish_plan, grid_slots, land_top_plate, mos_placement,
+    mos_template, place_row, ring, ring_pin, source_strap, square_cols, stub_to_track, vss_stack_sites, vss_stacks,
 };
-use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS};
+use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, SwitchStyle};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
 
@@ -19,8 +19,11 @@ use std::collections::BTreeMap;
 /// track coupling.
 pub const SAMPLER_TRACKS: [&str; 11] = ["Y", "EN", "PHS", "INT", "VBF", "HOLD", "OUT", "X", "COL", "SELN", "PHSN"];
 
+#[rustfmt::skip]
 const LEFT_ZONE: i32 = 2400; // pins and the HOLD landing
+#[rustfmt::skip]
 const WELL_GAP:  i32 = 1800; // NW.b1  PWell between NWells on different nets
+#[rustfmt::skip]
 const NW_ENC:    i32 = tech::NW_ENC_NTIE + 60; // NWell past an ntap ring
 
 /// The sampler's devices by where they go
@@ -36,6 +39,8 @@ struct Frame {
     ptap_inner: (i32, i32),
     ntap_inner: (i32, i32),
     prow_y: i32,
+    /// the channel's tracks, bottom up
+    tracks: Vec<&'static str>,
     track_y: BTreeMap<String, i32>,
 }
 
@@ -61,7 +66,14 @@ fn groups(cell: &Cell) -> Result<Groups<'_>, String> {
                 None => wells.push((bulk, vec![d])),
             },
             MODEL_CMIM if chold.is_none() => chold = Some(d),
-            _ => return Err(format!("sampler: {} ({} on {}) has no place in the floorplan", d.name, d.model, d.nets.join(" "))),
+            _ => {
+                return Err(format!(
+                    "sampler: {} ({} on {}) has no place in the floorplan",
+                    d.name,
+                    d.model,
+                    d.nets.join(" ")
+                ));
+            }
         }
     }
     wells.retain(|(_, devs)| !devs.is_empty());
@@ -74,7 +86,7 @@ fn groups(cell: &Cell) -> Result<Groups<'_>, String> {
 
 /// Bottom up: the NMOS row in its ptap ring, the channel, the PMOS wells in their
 /// ntap rings.
-fn frame(g: &Groups) -> Result<Frame, String> {
+fn frame(g: &Groups, tracks: Vec<&'static str>) -> Result<Frame, String> {
     let ntemps = g.nmos.iter().map(|d| mos_template(d)).collect::<Result<Vec<_>, _>>()?;
     let pdevs = g.wells.iter().flat_map(|(_, devs)| devs.iter());
     let ptemps = pdevs.map(|d| mos_template(d)).collect::<Result<Vec<_>, _>>()?;
@@ -84,14 +96,14 @@ fn frame(g: &Groups) -> Result<Frame, String> {
 
     let track0 = ptap_inner.1 + RING_W + MARGIN + TRACK_W / 2;
     let track_y: BTreeMap<String, i32> =
-        SAMPLER_TRACKS.iter().enumerate().map(|(i, n)| (n.to_string(), track0 + i as i32 * PITCH)).collect();
-    let last_track = track0 + (SAMPLER_TRACKS.len() as i32 - 1) * PITCH;
+        tracks.iter().enumerate().map(|(i, n)| (n.to_string(), track0 + i as i32 * PITCH)).collect();
+    let last_track = track0 + (tracks.len() as i32 - 1) * PITCH;
 
     let ntap_inner_y0 = last_track + TRACK_W / 2 + MARGIN + tech::NW_ENC_NTIE + RING_W;
     let p_lo = ptemps.iter().map(|t| t.bbox.y0).min().unwrap();
     let p_hi = ptemps.iter().map(|t| t.bbox.y1).max().unwrap();
     let prow_y = ntap_inner_y0 + MARGIN - p_lo;
-    Ok(Frame { ptap_inner, ntap_inner: (ntap_inner_y0, prow_y + p_hi + MARGIN), prow_y, track_y })
+    Ok(Frame { ptap_inner, ntap_inner: (ntap_inner_y0, prow_y + p_hi + MARGIN), prow_y, tracks, track_y })
 }
 
 //---- devices -----------------------------------------------------------------
@@ -99,7 +111,13 @@ fn frame(g: &Groups) -> Result<Frame, String> {
 /// A placed MOS: its shapes, a stub from each terminal to its track, and a Metal1
 /// strap from the source bar to the ring at `ring_y` where the source is the ring's
 /// net. Returns whether it strapped.
-fn draw_mos(pm: &PlacedMos, ring_net: &str, ring_y: i32, track_y: &BTreeMap<String, i32>, sheet: &mut Sheet) -> Result<bool, String> {
+fn draw_mos(
+    pm: &PlacedMos,
+    ring_net: &str,
+    ring_y: i32,
+    track_y: &BTreeMap<String, i32>,
+    sheet: &mut Sheet,
+) -> Result<bool, String> {
     sheet.placements.push(mos_placement(pm));
     for (layer, r) in &pm.t.boxes {
         sheet.boxes.push((*layer, r.shift(pm.x, pm.y)));
@@ -152,7 +170,12 @@ fn nmos_row(g: &Groups, f: &Frame, sheet: &mut Sheet) -> Result<(Vec<PlacedMos>,
 
 /// The PMOS wells left to right, each in its own ntap ring and NWell tied to its
 /// net, NW.b1 apart. Returns the outer ring of each well.
-fn pmos_wells(g: &Groups, f: &Frame, avoid: &[(i32, i32, i32)], sheet: &mut Sheet) -> Result<Vec<(String, Rect)>, String> {
+fn pmos_wells(
+    g: &Groups,
+    f: &Frame,
+    avoid: &[(i32, i32, i32)],
+    sheet: &mut Sheet,
+) -> Result<Vec<(String, Rect)>, String> {
     let mut rings = Vec::new();
     let mut ring_x0 = LEFT_ZONE;
     let ring_y = f.ntap_inner.0 - RING_W;
@@ -207,10 +230,15 @@ fn left_stack_sites(ptap_outer: Rect, plate: Rect) -> Vec<(i32, i32)> {
 /// by Metal3 stubs, and the PMOS row: the VDD well (SSP, MS, SM) and MF's well tied
 /// to OUT, each in its own ntap ring. The Chold array lies over it from the left
 /// edge, its VSS plate on stacks from the ptap ring and its HOLD plates joined on
-/// TopMetal1 and brought down at the left.
-pub fn plan_sampler(cell: &Cell) -> Result<LayoutPlan, String> {
+/// TopMetal1 and brought down at the left. Where the sizes draw SS as an NMOS
+/// alone, SSP and the PHSN track are left out.
+pub fn plan_sampler(cell: &Cell, sizes: &Sizes) -> Result<LayoutPlan, String> {
     let g = groups(cell)?;
-    let f = frame(&g)?;
+    let tracks = match sizes.switch_style("SS")? {
+        SwitchStyle::Gate => SAMPLER_TRACKS.to_vec(),
+        SwitchStyle::NmosOnly => SAMPLER_TRACKS.iter().copied().filter(|t| *t != "PHSN").collect(),
+    };
+    let f = frame(&g, tracks)?;
     let mut sheet = Sheet::default();
 
     // rows and rings
@@ -242,9 +270,15 @@ pub fn plan_sampler(cell: &Cell) -> Result<LayoutPlan, String> {
 
 /// Channel tracks, a port's with its pin at the left edge, and the supply pins on
 /// the rings. Every port of the cell must have a pin.
-fn pins(cell: &Cell, f: &Frame, ptap_outer: Rect, wells: &[(String, Rect)], sheet: &mut Sheet) -> Result<Vec<String>, String> {
+fn pins(
+    cell: &Cell,
+    f: &Frame,
+    ptap_outer: Rect,
+    wells: &[(String, Rect)],
+    sheet: &mut Sheet,
+) -> Result<Vec<String>, String> {
     let mut ports = Vec::new();
-    for net in SAMPLER_TRACKS {
+    for &net in &f.tracks {
         let is_port = cell.ports.iter().any(|p| p == net);
         let pin_x0 = if is_port { Some(0) } else { None };
         draw_track("sampler", net, f.track_y[net], pin_x0, &sheet.spans, &mut sheet.boxes, &mut sheet.labels)?;

@@ -4,7 +4,8 @@
 
 use super::biasgen::Units;
 use super::cells::{
-    BIASGEN_PORTS, Cell, Device, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS,
+    BIASGEN_PORTS, Cell, Device, INTEGRATOR_PORTS, MODEL_CMIM, PIXEL_PORTS, SAMPLER_PORTS, SERVO_PORTS, SwitchChoice,
+    SwitchStyle, pixel_ports_in_use, ports_in_use,
 };
 use super::headroom::Headroom;
 use super::integrator::{Drawn, Integrator};
@@ -26,6 +27,15 @@ pub struct SwitchSizes {
     pub mg: f64,
     pub precharge: f64,
     pub narrow_um: f64,
+    /// how SA, SB, SR and SS are drawn
+    pub choices: Vec<SwitchChoice>,
+}
+
+impl SwitchSizes {
+    /// A switch without a choice is drawn as a transmission gate.
+    pub fn style(&self, name: &str) -> SwitchStyle {
+        self.choices.iter().find(|c| c.name == name).map(|c| c.style).unwrap_or(SwitchStyle::Gate)
+    }
 }
 
 fn mos<'a>(name: &'a str, kind: Kind, nets: [&'a str; 4], d: &Drawn, ng_from: &str, l_from: &str) -> Mos<'a> {
@@ -74,6 +84,33 @@ fn cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
     Cell { name: name.to_string(), ports: ports.iter().map(|s| s.to_string()).collect(), devices }
 }
 
+/// A switch from `a` to `b`: its NMOS on `clock`, and its PMOS on `clock_n`
+/// where it is drawn as a transmission gate.
+#[allow(clippy::too_many_arguments)]
+fn switch_pair(
+    t: &mut Tracer,
+    d: &mut Vec<Device>,
+    name: &str,
+    [a, b]: [&str; 2],
+    [clock, clock_n]: [&str; 2],
+    ng: f64,
+    sw: &SwitchSizes,
+    why: &str,
+) {
+    let (n, p) = (format!("{name}N"), format!("{name}P"));
+    match sw.style(name) {
+        SwitchStyle::Gate => {
+            draw(t, d, switch(&n, Kind::N, [a, clock, b, "VSS"], ng, sw, why));
+            draw(t, d, switch(&p, Kind::P, [a, clock_n, b, "VDD"], ng, sw, why));
+        }
+        SwitchStyle::NmosOnly => {
+            let alone =
+                "least fingers of an NMOS alone with Ron <= bound / 1.2 over INT's range at every judged corner";
+            draw(t, d, switch(&n, Kind::N, [a, clock, b, "VSS"], ng, sw, alone));
+        }
+    }
+}
+
 //---- cells -------------------------------------------------------------------
 
 pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes, mims: &super::budget::Mims) -> Cell {
@@ -110,21 +147,18 @@ pub fn integrator(t: &mut Tracer, it: &Integrator, m2: &Drawn, sw: &SwitchSizes,
         "least: carries D's current while SA is open",
         "least fingers with Ron <= SR.ron_max_kohm / 1.2 at every judged corner",
     );
-    draw(t, &mut d, switch("SAN", Kind::N, ["INT", "PHA", "D", "VSS"], sw.sa, sw, a));
-    draw(t, &mut d, switch("SAP", Kind::P, ["INT", "PHAN", "D", "VDD"], sw.sa, sw, a));
-    draw(t, &mut d, switch("SBN", Kind::N, ["VRST", "PHB", "D", "VSS"], sw.sb, sw, b));
-    draw(t, &mut d, switch("SBP", Kind::P, ["VRST", "PHBN", "D", "VDD"], sw.sb, sw, b));
-    draw(t, &mut d, switch("SRN", Kind::N, ["VRST", "PHR", "INT", "VSS"], sw.sr, sw, r));
-    draw(t, &mut d, switch("SRP", Kind::P, ["VRST", "PHRN", "INT", "VDD"], sw.sr, sw, r));
+    switch_pair(t, &mut d, "SA", ["INT", "D"], ["PHA", "PHAN"], sw.sa, sw, a);
+    switch_pair(t, &mut d, "SB", ["VRST", "D"], ["PHB", "PHBN"], sw.sb, sw, b);
+    switch_pair(t, &mut d, "SR", ["VRST", "INT"], ["PHR", "PHRN"], sw.sr, sw, r);
     mim(t, &mut d, "Cint", ["INT", "VSS"], mims.side_um, mims.cint_units, "integrator.cint_pf");
-    cell("integrator", &INTEGRATOR_PORTS, d)
+    let ports = ports_in_use(&INTEGRATOR_PORTS, &d);
+    Cell { name: "integrator".to_string(), ports, devices: d }
 }
 
 pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget::Mims) -> Cell {
     let mut d = Vec::new();
     let ss = "least fingers with Ron (Cint series Chold) <= t_track / ln(1000) / 1.2 at every judged corner";
-    draw(t, &mut d, switch("SSN", Kind::N, ["HOLD", "PHS", "INT", "VSS"], sw.ss, sw, ss));
-    draw(t, &mut d, switch("SSP", Kind::P, ["HOLD", "PHSN", "INT", "VDD"], sw.ss, sw, ss));
+    switch_pair(t, &mut d, "SS", ["HOLD", "INT"], ["PHS", "PHSN"], sw.ss, sw, ss);
     mim(t, &mut d, "Chold", ["HOLD", "VSS"], mims.side_um, mims.chold_units, "sampler.chold_pf");
     draw(
         t,
@@ -186,7 +220,8 @@ pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget
             "least fingers with Ron C_L <= tau_max / 10 at every judged corner",
         ),
     );
-    cell("sampler", &SAMPLER_PORTS, d)
+    let ports = ports_in_use(&SAMPLER_PORTS, &d);
+    Cell { name: "sampler".to_string(), ports, devices: d }
 }
 
 /// Back-to-back PMOS pairs from `from` to `to`, the gates at each pair's middle.
@@ -269,11 +304,12 @@ pub fn servo(t: &mut Tracer, sv: &Servo) -> Cell {
 }
 
 /// The pixel holds no devices of its own: MB's gate takes the line's VB.
-pub fn pixel() -> Cell {
-    cell("pixel", &PIXEL_PORTS, Vec::new())
+pub fn pixel(subcells: &[&Cell]) -> Cell {
+    Cell { name: "pixel".to_string(), ports: pixel_ports_in_use(&PIXEL_PORTS, subcells), devices: Vec::new() }
 }
 
-/// The pixel's subcircuit instances: (instance, cell, nets in the cell's port order).
+/// The pixel's subcircuit instances with every switch a transmission gate:
+/// (instance, cell, nets in the cell's port order).
 pub fn pixel_instances() -> Vec<(&'static str, &'static str, Vec<&'static str>)> {
     vec![
         (
@@ -287,6 +323,20 @@ pub fn pixel_instances() -> Vec<(&'static str, &'static str, Vec<&'static str>)>
         ("XS", "sampler", vec!["INT", "HOLD", "OUT", "COL", "PHS", "PHSN", "EN", "SELN", "VBF", "VDD", "VSS"]),
         ("XV", "servo", vec!["G", "HOLD", "VRST", "SO", "VBP", "VDD", "VSS"]),
     ]
+}
+
+/// A subcircuit instance of the pixel: instance, cell, nets in the cell's port order.
+pub type Instance = (&'static str, &'static str, Vec<String>);
+
+/// The pixel's subcircuit instances as sized. Each subcell's port meets the
+/// pixel's net of its name.
+pub fn pixel_instances_of(sizes: &super::cells::Sizes) -> Result<Vec<Instance>, String> {
+    let mut out = Vec::new();
+    for (inst, name) in [("XI", "integrator"), ("XS", "sampler"), ("XV", "servo")] {
+        let c = sizes.cell(name).ok_or_else(|| format!("sizes: no cell {name} for the pixel's {inst}"))?;
+        out.push((inst, name, c.ports.clone()));
+    }
+    Ok(out)
 }
 
 /// The line's bias generator from the chip's reference current into VBN: the VB

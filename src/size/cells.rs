@@ -72,6 +72,37 @@ pub struct Sizes {
     /// The printed budget tables, as printed.
     #[serde(default)]
     pub report: String,
+    /// How SA, SB, SR and SS are drawn; the netlists and layouts follow it.
+    pub switches: Vec<SwitchChoice>,
+}
+
+/// A switch drawn as an NMOS alone, or as a transmission gate of an NMOS and a
+/// PMOS on complementary clocks.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum SwitchStyle {
+    #[serde(rename = "nmos only")]
+    NmosOnly,
+    #[serde(rename = "transmission gate")]
+    Gate,
+}
+
+impl SwitchStyle {
+    pub fn label(&self) -> &'static str {
+        match self {
+            SwitchStyle::NmosOnly => "NMOS only",
+            SwitchStyle::Gate => "TG",
+        }
+    }
+}
+
+/// The sizer's choice for one switch.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct SwitchChoice {
+    pub name: String,
+    pub style: SwitchStyle,
+    /// fingers of the NMOS, and of the PMOS in a transmission gate
+    pub fingers: f64,
+    pub reason: String,
 }
 
 //---- kit models and ports ----------------------------------------------------
@@ -103,6 +134,32 @@ pub const PIXEL_PORTS: [&str; 25] = [
 
 /// Biasgen: the chip's reference current into VBN, the line's biases out.
 pub const BIASGEN_PORTS: [&str; 10] = ["VBN", "VB", "VBP", "VBF", "VCAS", "VRST", "COL", "PHP", "VDD", "VSS"];
+
+/// The switches that may be drawn NMOS alone: name, cell and complementary
+/// clock. The devices are the name with N and P appended.
+#[rustfmt::skip]
+pub const SWITCHES: [(&str, &str, &str); 4] = [
+    ("SA", "integrator", "PHAN"),
+    ("SB", "integrator", "PHBN"),
+    ("SR", "integrator", "PHRN"),
+    ("SS", "sampler",    "PHSN"),
+];
+
+/// A cell's ports in the order of `all`, less every complementary clock that
+/// drives no device of the cell.
+pub fn ports_in_use(all: &[&str], devices: &[Device]) -> Vec<String> {
+    let clock_n = |p: &str| SWITCHES.iter().any(|s| s.2 == p);
+    let used = |p: &str| devices.iter().any(|d| d.nets.iter().any(|n| n == p));
+    all.iter().filter(|p| !clock_n(p) || used(p)).map(|p| p.to_string()).collect()
+}
+
+/// The pixel's ports in the order of `all`, less every complementary clock that
+/// no subcell takes as a port.
+pub fn pixel_ports_in_use(all: &[&str], subcells: &[&Cell]) -> Vec<String> {
+    let clock_n = |p: &str| SWITCHES.iter().any(|s| s.2 == p);
+    let taken = |p: &str| subcells.iter().any(|c| c.ports.iter().any(|q| q == p));
+    all.iter().filter(|p| !clock_n(p) || taken(p)).map(|p| p.to_string()).collect()
+}
 
 //---- kit MIM coefficients ----------------------------------------------------
 

@@ -14,14 +14,14 @@ mod lookup;
 mod noise;
 mod sampler;
 mod servo;
-pub mod vrst;
-mod switches;
+pub mod switches;
 mod tables;
 mod timing;
 mod trace;
+pub mod vrst;
 
 pub use budget::{lower, mim_side_um, upper, upper_db};
-pub use build::pixel_instances;
+pub use build::{pixel_instances, pixel_instances_of};
 pub use cells::*;
 pub use lookup::MARGIN;
 pub use noise::{Band, ktc, low_passed, resistor};
@@ -67,13 +67,12 @@ pub fn size_pixel(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm:
     let mims = budget::check_mim(spec, mim.ca_ff_per_um2, mim.cp_ff_per_um)?;
     let s = size_all(&mut t, spec, mim, tables, mm, mims)?;
     budgets(&mut t, spec, tables, mm, &s)?;
-    let cells = vec![
-        build::integrator(&mut t, &s.it, &s.m2, &s.sw, &s.mims),
-        build::sampler(&mut t, &s.fvf, &s.sw, &s.mims),
-        build::servo(&mut t, &s.sv),
-        build::pixel(),
-        build::biasgen(&mut t, spec, &s.units, &s.it, &s.vcas, &s.head, &s.buf, &s.sw),
-    ];
+    let integrator = build::integrator(&mut t, &s.it, &s.m2, &s.sw, &s.mims);
+    let sampler = build::sampler(&mut t, &s.fvf, &s.sw, &s.mims);
+    let servo = build::servo(&mut t, &s.sv);
+    let pixel = build::pixel(&[&integrator, &sampler, &servo]);
+    let biasgen = build::biasgen(&mut t, spec, &s.units, &s.it, &s.vcas, &s.head, &s.buf, &s.sw);
+    let cells = vec![integrator, sampler, servo, pixel, biasgen];
     unique_names(&cells)?;
     t.table(budget::area_table(spec, &cells));
     let report = t.tables.iter().map(Printed::render).collect::<String>();
@@ -86,6 +85,7 @@ pub fn size_pixel(spec: &Spec, mim: &MimCoefficients, tables: &SizingTables, mm:
         cells,
         trace: t.trace,
         report,
+        switches: s.sw.choices.clone(),
     })
 }
 
@@ -156,13 +156,10 @@ fn size_all(
     let fvf = sampler::size_fvf(spec, tables, units.fvf_nmos, units.i_ua, timing.t_window_ns, &fits)?;
     units.fvf_nmos.l_um = fvf.sink.l_um;
     sampler::trace(t, tables, &fvf, spec)?;
-    let sw = switch_sizes(t, spec, tables, &fx, &fvf)?;
+    let (mut sw, bounds) = switch_sizes(t, spec, tables, &fx, &fvf)?;
     servo::trace(t, tables, &sv)?;
     let head = headroom::size(spec, tables, &it, &fvf, &sv, &vcas, &units)?;
-    let c_int_at = |corner: &str| fx.c_int_at(corner);
-    let buf = vrst::size(spec, tables, &units, &head, &units.vrst_nmos, &units.fvf_nmos, &c_int_at)?;
-    let mut sw = sw;
-    sw.sr = buf.sr_fingers;
+    let (buf, choice_table) = choose_switches(t, spec, tables, &units, &head, &fx, &mut sw, &bounds)?;
     vrst::trace(t, &buf);
     bias_traces(t, spec, tables, &units, &it, &vcas, &head)?;
     headroom::trace(t, &head, &units);
@@ -170,6 +167,7 @@ fn size_all(
     t.table(sampler::range_table(&fvf, spec));
     t.table(servo::table(&sv, spec));
     t.table(vrst::table(&buf, spec));
+    t.table(choice_table);
     Ok(Sized { timing, units, fx, it, m2, sw, fvf, sv, vcas, head, buf, mims })
 }
 
@@ -246,13 +244,19 @@ fn mb_distance(t: &mut Tracer, spec: &Spec, it: &Integrator) -> Printed {
 
 //---- switches ----------------------------------------------------------------
 
+/// Ron bounds of SR and SS in ohm; SA and SB have none.
+struct Bounds {
+    sr: f64,
+    ss: f64,
+}
+
 fn switch_sizes(
     t: &mut Tracer,
     spec: &Spec,
     tables: &SizingTables,
     fx: &Fixed,
     fvf: &sampler::Fvf,
-) -> Result<build::SwitchSizes, String> {
+) -> Result<(build::SwitchSizes, Bounds), String> {
     let vdd = spec.supply.vdd_v;
     let v_nom = vdd - spec.sizing.mb_vds_v;
     let ln1k = 1000f64.ln();
@@ -286,7 +290,8 @@ fn switch_sizes(
     let sm = switches::least_fingers(tables, sm_max, &sm_ron)?;
     let (pc, pc_max) = biasgen::precharge_fingers(spec, tables)?;
     let narrow_um = tables.sizing().table(Kind::N, tables::Finger::Narrow).w_um;
-    let sw = build::SwitchSizes { sa: 1.0, sb: 1.0, sr, ss, sm, mg: 1.0, precharge: pc, narrow_um };
+    let sw =
+        build::SwitchSizes { sa: 1.0, sb: 1.0, sr, ss, sm, mg: 1.0, precharge: pc, narrow_um, choices: Vec::new() };
 
     let mut p = Printed::new(
         "Switches: Ron per judged corner (kohm)",
@@ -307,12 +312,204 @@ fn switch_sizes(
     switches::row(&mut p, "SM", sm, sm_max, tables, &sm_ron)?;
     switches::row(&mut p, "precharge", pc, pc_max, tables, &|ct, ng| switches::ron_n_to_vss(ct, vdd, ng))?;
     t.table(p);
+    Ok((sw, Bounds { sr: sr_max, ss: ss_max }))
+}
+
+/// The choice per switch and the V_rst buffer, which models SR as chosen. An
+/// NMOS alone that the reset residue would take past its cap turns SR back
+/// into a gate.
+#[allow(clippy::too_many_arguments)]
+fn choose_switches(
+    t: &mut Tracer,
+    spec: &Spec,
+    tables: &SizingTables,
+    units: &biasgen::Units,
+    head: &headroom::Headroom,
+    fx: &Fixed,
+    sw: &mut build::SwitchSizes,
+    bounds: &Bounds,
+) -> Result<(vrst::Buffer, Printed), String> {
+    let ranges = int_ranges(head);
+    let mut verdicts = Vec::new();
+    for (name, bound) in [("SA", f64::INFINITY), ("SB", f64::INFINITY), ("SR", bounds.sr), ("SS", bounds.ss)] {
+        verdicts.push((name, switch_verdict(spec, tables, &ranges, bound, name)?));
+    }
+
+    // the buffer's transient holds SR as drawn
+    let c_int_at = |corner: &str| fx.c_int_at(corner);
+    let size_buffer = |style, floor| {
+        vrst::size(spec, tables, units, head, &units.vrst_nmos, &units.fvf_nmos, &c_int_at, style, floor)
+    };
+    let sr = &mut verdicts.iter_mut().find(|(n, _)| *n == "SR").ok_or("no verdict for SR")?.1;
+    let mut buf = match sr.style {
+        SwitchStyle::NmosOnly => size_buffer(SwitchStyle::NmosOnly, sr.nmos_fingers)?,
+        SwitchStyle::Gate => size_buffer(SwitchStyle::Gate, 1.0)?,
+    };
+    if buf.sr_style == SwitchStyle::NmosOnly {
+        sr.nmos_fingers = buf.sr_fingers;
+        if buf.sr_fingers > sr.cap {
+            sr.style = SwitchStyle::Gate;
+            sr.reason = format!(
+                "the reset residue needs {} fingers of NMOS alone, over the cap of {}",
+                fmt_num(buf.sr_fingers),
+                fmt_num(sr.cap)
+            );
+            buf = size_buffer(SwitchStyle::Gate, 1.0)?;
+        }
+    }
+    sw.sr = buf.sr_fingers;
+    sw.choices = switch_choices(sw, &verdicts)?;
+    switch_biases(t, spec, tables, sw)?;
+    let table = switch_table(t, spec, tables, &ranges, sw, &verdicts)?;
+    Ok((buf, table))
+}
+
+/// SR's printed biases at VDD - sizing.mb_vds_v, its PMOS only where it has one
+fn switch_biases(t: &mut Tracer, spec: &Spec, tables: &SizingTables, sw: &build::SwitchSizes) -> Result<(), String> {
+    let vdd = spec.supply.vdd_v;
+    let v_nom = vdd - spec.sizing.mb_vds_v;
     let s = tables.sizing();
-    let o = switches::switch_op(s, Kind::N, vdd - v_nom, v_nom, sr)?;
+    let o = switches::switch_op(s, Kind::N, vdd - v_nom, v_nom, sw.sr)?;
     lookup::bias(t, "SRN", &o, &s.corner, "Ron look-up: sg13_lv_nmos narrow table at VDS 0.1 V");
-    let o = switches::switch_op(s, Kind::P, v_nom, vdd - v_nom, sr)?;
-    lookup::bias(t, "SRP", &o, &s.corner, "Ron look-up: sg13_lv_pmos narrow table at VDS 0.1 V");
-    Ok(sw)
+    if sw.style("SR") == SwitchStyle::Gate {
+        let o = switches::switch_op(s, Kind::P, v_nom, vdd - v_nom, sw.sr)?;
+        lookup::bias(t, "SRP", &o, &s.corner, "Ron look-up: sg13_lv_pmos narrow table at VDS 0.1 V");
+    }
+    Ok(())
+}
+
+//---- NMOS alone or transmission gate -----------------------------------------
+
+/// INT's range at every table corner, V_rst + residual +- (swing + 3 sigma of
+/// the servo's offset). D follows INT while SA is closed and V_rst lies inside
+/// it, so SA, SB, SR and SS all see this range.
+fn int_ranges(head: &headroom::Headroom) -> Vec<switches::NodeRange> {
+    head.corners
+        .iter()
+        .map(|c| {
+            let (mid, half) = (c.v_rst + c.residual, c.swing + c.offset);
+            switches::NodeRange { corner: c.corner.clone(), lo: mid - half, hi: mid + half }
+        })
+        .collect()
+}
+
+/// Ron of a transmission gate at its worst over a corner's node range
+fn gate_over(ct: &CornerTables, vdd: f64, ranges: &[switches::NodeRange], ng: f64) -> Result<f64, String> {
+    let r = ranges.iter().find(|r| r.corner == ct.corner).ok_or_else(|| format!("no node range at {}", ct.corner))?;
+    switches::worst_over(r.lo, r.hi, &|v| switches::ron_tg(ct, vdd, v, ng))
+}
+
+/// The rule's verdict for one switch. The gate's least fingers over the same
+/// range set the NMOS alone's cap; a switch without a bound takes one.
+fn switch_verdict(
+    spec: &Spec,
+    tables: &SizingTables,
+    ranges: &[switches::NodeRange],
+    bound: f64,
+    name: &str,
+) -> Result<switches::Verdict, String> {
+    let vdd = spec.supply.vdd_v;
+    let gate_fingers = if bound.is_finite() {
+        switches::least_fingers(tables, bound, &|ct, ng| gate_over(ct, vdd, ranges, ng))
+    } else {
+        Ok(1.0)
+    };
+    let verdict = gate_fingers.and_then(|g| switches::nmos_or_gate(tables, vdd, bound, ranges, g));
+    verdict.map_err(|e| format!("{name}: {e}"))
+}
+
+/// The choice per switch; an NMOS alone takes the rule's fingers.
+fn switch_choices(
+    sw: &mut build::SwitchSizes,
+    verdicts: &[(&str, switches::Verdict)],
+) -> Result<Vec<SwitchChoice>, String> {
+    let mut out = Vec::new();
+    for (name, v) in verdicts {
+        let fingers = match *name {
+            "SA" => &mut sw.sa,
+            "SB" => &mut sw.sb,
+            "SR" => &mut sw.sr,
+            "SS" => &mut sw.ss,
+            other => return Err(format!("{other} is not a switch that may be drawn NMOS alone")),
+        };
+        if v.style == SwitchStyle::NmosOnly {
+            *fingers = v.nmos_fingers;
+        }
+        out.push(SwitchChoice { name: name.to_string(), style: v.style, fingers: *fingers, reason: v.reason.clone() });
+    }
+    Ok(out)
+}
+
+/// The printed choice per switch, the NMOS alone and the gate over the same range
+fn switch_table(
+    t: &mut Tracer,
+    spec: &Spec,
+    tables: &SizingTables,
+    ranges: &[switches::NodeRange],
+    sw: &build::SwitchSizes,
+    verdicts: &[(&str, switches::Verdict)],
+) -> Result<Printed, String> {
+    let vdd = spec.supply.vdd_v;
+    let mut p = Printed::new(
+        "Switches: NMOS alone or transmission gate",
+        &format!(
+            "Ron at its worst over INT's range V_rst + residual +- (swing + 3 sigma of the servo's offset), read at \
+                {} points, and over the judged corners, against the bound / 1.2; the NMOS alone at its least \
+                fingers under the bound, or at its cap of {} times the gate's least fingers, which keeps its \
+                footprint under the gate's two devices before the NWell and ring it saves; the gate at the \
+                fingers it is drawn with; a node above the narrow table's greatest VSB is not judged, because the \
+                clamped look-up reads the NMOS alone's Ron too low there",
+            switches::RANGE_POINTS,
+            fmt_num(switches::NMOS_CAP_FACTOR)
+        ),
+        &[
+            "switch",
+            "bound kohm",
+            "NMOS fingers",
+            "worst corner",
+            "Ron NMOS kohm",
+            "TG fingers",
+            "Ron TG kohm",
+            "choice",
+            "reason",
+        ],
+    );
+    for (name, v) in verdicts {
+        let choice = sw.choices.iter().find(|c| c.name == *name).ok_or_else(|| format!("no choice for {name}"))?;
+        let gate_fingers = if choice.style == SwitchStyle::Gate { choice.fingers } else { v.gate_fingers };
+        let tg = |ct: &CornerTables, v: f64, ng: f64| switches::ron_tg(ct, vdd, v, ng);
+        let nmos = |ct: &CornerTables, v: f64, ng: f64| switches::ron_n(ct, vdd, v, ng);
+        let (corner, ron_nmos) = switches::worst_corner(tables, ranges, v.nmos_fingers, &nmos)?;
+        let (tg_corner, ron_tg) = switches::worst_corner(tables, ranges, gate_fingers, &tg)?;
+        let over = "worst over INT's range and the judged corners";
+        t.add(
+            &format!("{name}.ron_nmos_kohm"),
+            ron_nmos / 1e3,
+            "kohm",
+            &format!("NMOS alone, {over}, at {corner}"),
+            &[("fingers", v.nmos_fingers, "")],
+        );
+        t.add(
+            &format!("{name}.ron_tg_kohm"),
+            ron_tg / 1e3,
+            "kohm",
+            &format!("transmission gate, {over}, at {tg_corner}"),
+            &[("fingers", gate_fingers, "")],
+        );
+        let bound = if v.bound.is_finite() { fmt_sig(v.bound / 1e3, 4) } else { "none".to_string() };
+        p.cells(&[
+            name.to_string(),
+            bound,
+            fmt_num(v.nmos_fingers),
+            corner,
+            fmt_sig(ron_nmos / 1e3, 4),
+            fmt_num(gate_fingers),
+            fmt_sig(ron_tg / 1e3, 4),
+            choice.style.label().to_string(),
+            choice.reason.clone(),
+        ]);
+    }
+    Ok(p)
 }
 
 //---- M1's type ---------------------------------------------------------------

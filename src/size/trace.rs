@@ -2,7 +2,7 @@
 // trace.rs  tracer, printed tables and the sizes file
 //------------------------------------------------------------------------------
 
-use super::cells::{Sizes, Trace};
+use super::cells::{SWITCHES, Sizes, SwitchStyle, Trace};
 use crate::num::fmt_sig;
 use std::fmt::Write as _;
 
@@ -24,7 +24,13 @@ impl Tracer {
             source: source.to_string(),
             inputs: inputs
                 .iter()
-                .map(|(n, v, u)| if u.is_empty() { format!("{n} = {}", fmt_sig(*v, 4)) } else { format!("{n} = {} {u}", fmt_sig(*v, 4)) })
+                .map(|(n, v, u)| {
+                    if u.is_empty() {
+                        format!("{n} = {}", fmt_sig(*v, 4))
+                    } else {
+                        format!("{n} = {} {u}", fmt_sig(*v, 4))
+                    }
+                })
                 .collect(),
         });
         value
@@ -48,7 +54,12 @@ pub struct Printed {
 
 impl Printed {
     pub fn new(title: &str, note: &str, head: &[&str]) -> Printed {
-        Printed { title: title.to_string(), note: note.to_string(), head: head.iter().map(|s| s.to_string()).collect(), rows: Vec::new() }
+        Printed {
+            title: title.to_string(),
+            note: note.to_string(),
+            head: head.iter().map(|s| s.to_string()).collect(),
+            rows: Vec::new(),
+        }
     }
 
     /// A row of a label and numbers, each to 4 significant digits.
@@ -65,7 +76,15 @@ impl Printed {
     /// Aligned text: labels left, everything else right.
     pub fn render(&self) -> String {
         let n = self.head.len();
-        let width = |i: usize| self.rows.iter().filter_map(|r| r.get(i)).map(|c| c.chars().count()).chain([self.head[i].chars().count()]).max().unwrap_or(0);
+        let width = |i: usize| {
+            self.rows
+                .iter()
+                .filter_map(|r| r.get(i))
+                .map(|c| c.chars().count())
+                .chain([self.head[i].chars().count()])
+                .max()
+                .unwrap_or(0)
+        };
         let widths: Vec<usize> = (0..n).map(width).collect();
         let line = |r: &[String]| {
             let mut s = String::new();
@@ -99,6 +118,31 @@ impl Sizes {
     }
     pub fn trace_entry(&self, key: &str) -> Option<&Trace> {
         self.trace.iter().find(|t| t.key == key)
+    }
+
+    /// How a switch of SWITCHES is drawn, held against its cell: the NMOS is
+    /// there, and the PMOS is there only in a transmission gate. A switch
+    /// without a choice, or a cell that disagrees with it, is an error.
+    pub fn switch_style(&self, name: &str) -> Result<SwitchStyle, String> {
+        let (_, cell_name, _) = SWITCHES
+            .iter()
+            .find(|s| s.0 == name)
+            .ok_or_else(|| format!("sizes: {name} is not a switch that may be drawn NMOS alone"))?;
+        let choice = self
+            .switches
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| format!("sizes: no choice for switch {name}"))?;
+        let cell = self.cell(cell_name).ok_or_else(|| format!("sizes: no cell {cell_name}"))?;
+        let has = |d: String| cell.devices.iter().any(|x| x.name == d);
+        if !has(format!("{name}N")) {
+            return Err(format!("{cell_name}: switch {name} has no NMOS {name}N"));
+        }
+        match (choice.style, has(format!("{name}P"))) {
+            (SwitchStyle::Gate, false) => Err(format!("{cell_name}: {name} is a transmission gate without {name}P")),
+            (SwitchStyle::NmosOnly, true) => Err(format!("{cell_name}: {name} is an NMOS alone, yet {name}P is drawn")),
+            (style, _) => Ok(style),
+        }
     }
 
     /// The printed trace, aligned, values to 4 significant digits.

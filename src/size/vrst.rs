@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 
 use super::biasgen::Units;
-use super::cells::Device;
+use super::cells::{Device, SwitchStyle};
 use super::headroom::{self, Headroom};
 use super::integrator::Drawn;
 use super::lookup::{self, MARGIN, Mos, Op, vdsat};
@@ -86,6 +86,7 @@ pub struct Buffer {
     /// nominal sink current, whole biasgen units
     pub i_ua: f64,
     pub sr_fingers: f64,
+    pub sr_style: SwitchStyle,
     /// SR's least fingers by the switch table's rule
     pub sr_least: f64,
     /// INT's distance from V_rst when SR closes
@@ -401,6 +402,7 @@ struct Design {
     sink: Drawn,
     decap: Drawn,
     sr: f64,
+    sr_style: SwitchStyle,
 }
 
 /// The buffer and its replica. VBF is held: it carries the gates of every FVF
@@ -580,7 +582,8 @@ struct Evaluated {
     base: Base,
     sr: f64,
     n: Channel,
-    p: Channel,
+    /// none where SR is an NMOS alone
+    p: Option<Channel>,
     caps: Matrix,
 }
 
@@ -605,7 +608,10 @@ fn evaluated(ct: &CornerTables, spec: &Spec, b: &Base, d: &Design) -> Result<Eva
         base: b.clone(),
         sr: d.sr,
         n: Channel::fit(ct, Kind::N, vdd, v_rst)?,
-        p: Channel::fit(ct, Kind::P, vdd, vdd - v_rst)?,
+        p: match d.sr_style {
+            SwitchStyle::Gate => Some(Channel::fit(ct, Kind::P, vdd, vdd - v_rst)?),
+            SwitchStyle::NmosOnly => None,
+        },
         caps: c.m,
     })
 }
@@ -614,12 +620,14 @@ impl Evaluated {
     /// SR's current from INT to VRST
     fn sr_current(&self, v_int: f64, v_rst: f64) -> f64 {
         let vdd = self.base.model.vdd;
-        self.sr * (self.n.current(v_int, v_rst) + self.p.current(vdd - v_rst, vdd - v_int))
+        let p = self.p.map(|p| p.current(vdd - v_rst, vdd - v_int)).unwrap_or(0.0);
+        self.sr * (self.n.current(v_int, v_rst) + p)
     }
 
     /// SR's Ron at VDS = 0
     fn ron0(&self, v: f64) -> f64 {
-        1.0 / (self.sr * (self.n.conductance(v) + self.p.conductance(self.base.model.vdd - v)))
+        let p = self.p.map(|p| p.conductance(self.base.model.vdd - v)).unwrap_or(0.0);
+        1.0 / (self.sr * (self.n.conductance(v) + p))
     }
 
     /// INT started `step` V from V_rst with SR closed, integrated over `t` s by
@@ -703,6 +711,7 @@ struct Search<'a> {
     bases: HashMap<(String, [i64; 5]), Base>,
     /// the corner that failed last, judged first
     failed: Option<String>,
+    sr_style: SwitchStyle,
 }
 
 impl Search<'_> {
@@ -716,6 +725,7 @@ impl Search<'_> {
             sink: Drawn { ng: n, ..self.unit },
             decap: Drawn { finger: Finger::Narrow, finger_um: self.unit.finger_um, ng: decap, l_um: DECAP_L_UM },
             sr,
+            sr_style: self.sr_style,
         }
     }
 
@@ -820,14 +830,28 @@ impl Search<'_> {
 
 /// SR's least fingers by the switch table's rule at each corner's V_rst:
 /// Ron(SR) ln(1000) C_INT <= T_reset / 1.2.
-fn least_sr(spec: &Spec, tables: &SizingTables, head: &Headroom, c_int: f64) -> Result<f64, String> {
+fn least_sr(
+    spec: &Spec,
+    tables: &SizingTables,
+    head: &Headroom,
+    c_int: f64,
+    style: SwitchStyle,
+) -> Result<f64, String> {
     let ron_max = spec.timing.t_reset_ns * 1e-9 / (1000f64.ln() * c_int);
     let vdd = spec.supply.vdd_v;
     switches::least_fingers(tables, ron_max, &|ct, ng| {
         let c = head.corners.iter().find(|c| c.corner == ct.corner);
         let c = c.ok_or_else(|| format!("no V_rst at {}", ct.corner))?;
-        switches::ron_tg(ct, vdd, c.v_rst, ng)
+        ron_sr(ct, vdd, c.v_rst, ng, style)
     })
+}
+
+/// Ron(SR) by the switch table's rule, as a gate or as an NMOS alone
+fn ron_sr(ct: &CornerTables, vdd: f64, v: f64, ng: f64, style: SwitchStyle) -> Result<f64, String> {
+    match style {
+        SwitchStyle::Gate => switches::ron_tg(ct, vdd, v, ng),
+        SwitchStyle::NmosOnly => switches::ron_n(ct, vdd, v, ng),
+    }
 }
 
 /// The V_rst buffer: the least current in biasgen units, then the least
@@ -838,6 +862,7 @@ fn least_sr(spec: &Spec, tables: &SizingTables, head: &Headroom, c_int: f64) -> 
 /// from the switch table's rule, which keeps SR alone fast enough, and gains a
 /// finger only where it saves current: each one adds charge injection and the
 /// peak current that the sink must slew and that kicks VRI.
+#[allow(clippy::too_many_arguments)]
 pub fn size(
     spec: &Spec,
     tables: &SizingTables,
@@ -846,8 +871,10 @@ pub fn size(
     sink_unit: &Drawn,
     replica_unit: &Drawn,
     c_int_at: &dyn Fn(&str) -> f64,
+    sr_style: SwitchStyle,
+    sr_floor: f64,
 ) -> Result<Buffer, String> {
-    let sr_least = least_sr(spec, tables, head, c_int_at(&tables.sizing))?;
+    let sr_least = least_sr(spec, tables, head, c_int_at(&tables.sizing), sr_style)?.max(sr_floor);
     let mut s = Search {
         spec,
         tables,
@@ -861,6 +888,7 @@ pub fn size(
         library: Library::default(),
         bases: HashMap::new(),
         failed: None,
+        sr_style,
     };
     let most_decap = DECAP_FINGERS[DECAP_FINGERS.len() - 1];
     let fingers = || (sr_least as u32)..=(sr_least as u32 + MORE_SR_FINGERS);
@@ -924,7 +952,7 @@ fn buffer(s: &mut Search, d: &Design, n: f64, sr_least: f64) -> Result<Buffer, S
         }
         let up = e.residue(s.span, s.t_reset).at_end;
         let down = e.residue(-s.span, s.t_reset).at_end;
-        let ron_sr = switches::ron_tg(ct, vdd, v_rst, d.sr)?;
+        let ron_sr = ron_sr(ct, vdd, v_rst, d.sr, d.sr_style)?;
         let c_int = (s.c_int_at)(&ct.corner);
         let c_line = s.spec.bias.vrst_line_ff * 1e-15;
         corners.push(VrstCorner {
@@ -972,6 +1000,7 @@ fn buffer(s: &mut Search, d: &Design, n: f64, sr_least: f64) -> Result<Buffer, S
         sink_fingers: n,
         i_ua: n * s.i_u,
         sr_fingers: d.sr,
+        sr_style: d.sr_style,
         sr_least,
         span_v: s.span,
         corners,
@@ -990,12 +1019,16 @@ pub fn trace(t: &mut Tracer, b: &Buffer) {
     t.add("vrst.sr_fingers", b.sr_fingers, "", how, &[("least by the switch rule", b.sr_least, "")]);
     t.add("vrst.span_v", b.span_v, "V", "INT's distance from V_rst when SR closes (headroom.hold_span_v)", &[]);
     let model = "transient of INT, SR, VRST, the FVF's internal node and the replica's nodes over T_reset";
+    let rule = match b.sr_style {
+        SwitchStyle::Gate => "switches::ron_tg at V_rst",
+        SwitchStyle::NmosOnly => "switches::ron_n at V_rst",
+    };
     for c in b.corners.iter().filter(|c| JUDGED_CORNERS.contains(&c.corner.as_str())) {
         let k = |q: &str| format!("vrst.{}.{q}", c.corner);
         t.add(&k("v_rst_v"), c.v_rst, "V", "the buffer's DC output", &[("VRR", c.v_rr, "V")]);
         t.add(&k("i_ua"), c.i_ua, "uA", "the sink's fingers at the VBF diode's VGS and V(VRX)", &[]);
         t.add(&k("r_out_ohm"), c.r_out, "ohm", "dV(VRST) / dI at DC, the replica held", &[]);
-        t.add(&k("ron_sr_ohm"), c.ron_sr, "ohm", "switches::ron_tg at V_rst", &[("Ron at VDS = 0", c.ron_sr0, "ohm")]);
+        t.add(&k("ron_sr_ohm"), c.ron_sr, "ohm", rule, &[("Ron at VDS = 0", c.ron_sr0, "ohm")]);
         let ins = [
             ("R_out", c.r_out, "ohm"),
             ("Ron", c.ron_sr, "ohm"),
@@ -1021,7 +1054,7 @@ pub fn table(b: &Buffer, spec: &Spec) -> Printed {
         "V_rst buffer and reset residue per corner",
         &format!(
             "PMOS FVF of {} biasgen units ({} uA nominal) behind the level shift MLS, VRI decoupled by {} fingers, \
-             SR of {} fingers each side; INT starts {} mV above (up) or below (down) V_rst, and the residue on Cint \
+             SR of {} fingers {}; INT starts {} mV above (up) or below (down) V_rst, and the residue on Cint \
              after T_reset = {} ns comes from a transient of INT, SR, VRST, the FVF's internal node and the \
              replica's nodes; tau = (R_out + Ron(SR)) (C_INT + C_line) with C_line = bias.vrst_line_ff; the residue \
              must settle under e^-{} by T_reset / 1.2 at the judged corners",
@@ -1029,6 +1062,10 @@ pub fn table(b: &Buffer, spec: &Spec) -> Printed {
             fmt_sig(b.i_ua, 4),
             fmt_num(b.decap.ng),
             fmt_num(b.sr_fingers),
+            match b.sr_style {
+                SwitchStyle::Gate => "each side",
+                SwitchStyle::NmosOnly => "of NMOS alone",
+            },
             fmt_sig(b.span_v * 1e3, 4),
             fmt_num(spec.timing.t_reset_ns),
             fmt_num(RESIDUE_LN)
