@@ -32,16 +32,16 @@ const ROW_GAP: i32 = 400; // device bodies in a row, past pSD.b (0.31 um)
 
 /// Channel tracks of each band, bottom up; nets of the lower row low, of the upper
 /// row high. The switch band keeps its clocks at both ends, far from D and INT.
-const SWITCH_TRACKS: [&str; 21] = [
+const SWITCH_TRACKS: [&str; 24] = [
     "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "VSS.A", "COL",
-    "VSS.B", "SELN", "PHSN", "PHAN", "PHBN", "PHRN",
+    "VSS.B", "SELN", "PHSN", "PHAN", "PHBN", "PHRN", "VB", "VBP", "XV.T",
 ];
 
 /// VSS shield tracks on each side of COL, across the whole band: the column's
 /// steps reach the bias and V_rst tracks only through a grounded wire
 const SHIELDS: [&str; 2] = ["VSS.A", "VSS.B"];
 const INPUT_TRACKS: [&str; 6] = ["VCAS", "D", "D1", "S1", "XV.A", "SO"];
-const SERVO_TRACKS: [&str; 8] = ["XV.A", "SO", "HOLD", "VRST", "XV.T", "VBP", "VB", "D"];
+const SERVO_TRACKS: [&str; 5] = ["XV.A", "SO", "HOLD", "VRST", "XV.T"];
 
 /// Landing slots tried for each plate's net
 const LANDING_TRIES: usize = 6;
@@ -890,7 +890,10 @@ fn g_pad(g: &GPath, px: i32, sheet: &mut Sheet) -> Result<(), String> {
 /// landing: the centre of its TopVia1 and Metal5 island
 struct MimArray {
     plate: Rect,
+    /// The slot each plate net lands in, and where it landed
+    land_slots: BTreeMap<String, Rect>,
     landings: BTreeMap<String, (i32, i32)>,
+    g_hole: Rect,
 }
 
 /// Side of a landing's Metal5 island
@@ -1038,22 +1041,32 @@ fn mim_array(
         }
     }
 
-    // landings, and the plate round them and the G stack
-    let mut landings = BTreeMap::new();
-    let mut holes = vec![g_hole];
+    // landing slots; the islands and the plate come once the trunks are placed
+    let mut land_slots = BTreeMap::new();
     for (net, (c, r)) in [("INT", int_land), ("HOLD", hold_land)] {
-        let centre = slot(c, r);
-        let (x, y) = (tech::snap((centre.x0 + centre.x1) / 2), tech::snap((centre.y0 + centre.y1) / 2));
+        land_slots.insert(net.to_string(), slot(c, r));
+    }
+    let plate = Rect::new(inner.x0, inner.y0, slot(cols - 1, 0).x1, slot(0, rows - 1).y1).grow(tech::M5_ENC_MIM);
+    Ok(MimArray { plate, land_slots, landings: BTreeMap::new(), g_hole })
+}
+
+/// Each plate net's landing where its trunk came down: a Metal5 island under a
+/// TopVia1 in the middle of its slot's height, and the array's plate round the
+/// islands and the G stack
+fn mim_plate(mim: &mut MimArray, trunk_x: &BTreeMap<String, i32>, sheet: &mut Sheet) -> Result<(), String> {
+    let mut holes = vec![mim.g_hole];
+    for (net, slot) in &mim.land_slots {
+        let x = *trunk_x.get(net).ok_or_else(|| format!("pixel: {net} has no trunk to land on"))?;
+        let y = tech::snap((slot.y0 + slot.y1) / 2);
         sheet.add(tech::METAL5, Rect::centred(x, y, ISLAND, ISLAND));
         sheet.add(tech::TOPVIA1, Rect::centred(x, y, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
         holes.push(Rect::centred(x, y, ISLAND + 2 * tech::MN_SPACE_PLATE, ISLAND + 2 * tech::MN_SPACE_PLATE));
-        landings.insert(net.to_string(), (x, y));
+        mim.landings.insert(net.clone(), (x, y));
     }
-    let plate = Rect::new(inner.x0, inner.y0, slot(cols - 1, 0).x1, slot(0, rows - 1).y1).grow(tech::M5_ENC_MIM);
-    for r in plate_minus(plate, &holes) {
+    for r in plate_minus(mim.plate, &holes) {
         sheet.add(tech::METAL5, r);
     }
-    Ok(MimArray { plate, landings })
+    Ok(())
 }
 
 //---- trunks ------------------------------------------------------------------
@@ -1153,8 +1166,8 @@ fn trunks(
     for e in ends.iter().filter(|e| e.net != "G") {
         at.entry(e.net.clone()).or_default().push(Attach::Point(e.x, e.y));
     }
-    for (net, &(_, y)) in &mim.landings {
-        at.entry(net.clone()).or_default().push(Attach::Island(y));
+    for (net, slot) in &mim.land_slots {
+        at.entry(net.clone()).or_default().push(Attach::Island(tech::snap((slot.y0 + slot.y1) / 2)));
     }
 
     let right = sheet.boxes.iter().map(|(_, r)| r.x1).max().unwrap_or(X0);
@@ -1162,7 +1175,9 @@ fn trunks(
     nets.sort_by_key(|n| (n.as_str() != "INT" && n.as_str() != "HOLD", n.to_string()));
     let mut placed = BTreeMap::new();
     for net in nets {
-        let range = mim.landings.get(net.as_str()).map_or((X0, right), |&(x, _)| (x, x));
+        // the island's hole in the plate stays inside its slot, clear of the units
+        let reach = ISLAND / 2 + tech::MN_SPACE_PLATE + MIM_SPACE.max(tech::M5_ENC_MIM) - MIM_SPACE;
+        let range = mim.land_slots.get(net.as_str()).map_or((X0, right), |r| (r.x0 + reach, r.x1 - reach));
         let prefer = ends.iter().find(|e| &e.net == net).map_or((range.0 + range.1) / 2, |e| e.x);
         placed.insert(net.clone(), place_trunk(net, &at[net], range, prefer, sheet)?);
     }
@@ -1373,9 +1388,8 @@ fn group(net: &str, ptap: bool, segments: Vec<Segment>) -> Result<Group, String>
 /// Tracks in lanes of their own, for the nets the band's devices reach and its
 /// shields; a switch drawn as an NMOS alone leaves its complementary clock out
 fn spec(lower: Vec<Group>, names: &[&str], upper: Vec<Group>) -> BandSpec {
-    let reached = |n: &str| {
-        lower.iter().chain(&upper).flat_map(|g| g.devices()).any(|d| d.nets.iter().take(3).any(|x| x == n))
-    };
+    let reached =
+        |n: &str| lower.iter().chain(&upper).flat_map(|g| g.devices()).any(|d| d.nets.iter().take(3).any(|x| x == n));
     let tracks: Vec<String> =
         names.iter().filter(|n| SHIELDS.contains(n) || reached(n)).map(|s| s.to_string()).collect();
     let lanes = (0..tracks.len() as i32).collect();
@@ -1394,20 +1408,27 @@ fn unit_stack(d: &Device, per_row: usize) -> Result<Vec<Vec<Device>>, String> {
     Ok(units.chunks(per_row).map(|c| c.to_vec()).collect())
 }
 
-/// The integrator's and the sampler's switches with the FVF: the FVF's sink as a
-/// stack of unit fingers beside the NMOS switches, the PMOS in the VDD ring and the
-/// follower in its own well. A switch drawn NMOS alone has no PMOS here.
+/// The integrator's and the sampler's switches with the FVF: the FVF's sink as
+/// unit fingers beside the NMOS switches; over the channel MB between its dummies
+/// and the servo's tail as stacks at the ends of the VDD ring, the PMOS switches
+/// between them, and the follower in its own well. A switch drawn NMOS alone has no
+/// PMOS here.
 fn switch_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let mk = pool.take("XS.MK")?;
     let nmos = pool.take_all(&["XI.SAN", "XI.SBN", "XI.SRN", "XS.SSN", "XS.MG"])?;
     let mut vdd = pool.take_present(&["XI.SAP", "XI.SBP", "XI.SRP", "XS.SSP"]);
     vdd.extend(pool.take_all(&["XS.MS", "XS.SM"])?);
     let out = pool.take_all(&["XS.MF"])?;
+    let mb = dummied(pool.take("XI.MB")?, "VDD")?.into_iter().map(|d| vec![d]).collect();
+    let mt = unit_stack(&pool.take("XV.MT")?, 1)?;
     let per_row = (mk.param("ng").unwrap_or(1.0) as usize).div_ceil(SINK_ROWS);
     Ok(spec(
         vec![group("VSS", true, vec![Segment::Stack(unit_stack(&mk, per_row)?), Segment::Row(nmos)])?],
         &SWITCH_TRACKS,
-        vec![group("VDD", false, vec![Segment::Row(vdd)])?, group("OUT", false, vec![Segment::Row(out)])?],
+        vec![
+            group("VDD", false, vec![Segment::Stack(mb), Segment::Row(vdd), Segment::Stack(mt)])?,
+            group("OUT", false, vec![Segment::Row(out)])?,
+        ],
     ))
 }
 
@@ -1475,17 +1496,14 @@ fn common_centroid_rows(a: &Device, b: &Device, net: &str, rows: usize) -> Resul
     Ok(out)
 }
 
-/// Beside the chain's well: the error stage's input pair in the tail's well. Over
-/// the channel: MB between its dummies and the tail, each as a stack in the VDD
-/// ring.
+/// Beside the chain's well: the error stage's input pair in the tail's well, under
+/// the channel that joins it to the rest
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
-    let mb = dummied(pool.take("XI.MB")?, "VDD")?.into_iter().map(|d| vec![d]).collect();
-    let mt = unit_stack(&pool.take("XV.MT")?, 1)?;
     Ok(spec(
         vec![group("XV.T", false, vec![Segment::Row(common_centroid_rows(&mp1, &mp2, "XV.T", 1)?.remove(0))])?],
         &SERVO_TRACKS,
-        vec![group("VDD", false, vec![Segment::Stack(mb), Segment::Stack(mt)])?],
+        vec![],
     ))
 }
 
@@ -1634,8 +1652,11 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     'corners: for corner in [(true, true), (false, true), (true, false), (false, false)] {
         for land in lands.clone() {
             let mut scratch = sheet.clone();
-            let done = mim_array(&cint, &chold, area, keep, g_hole, corner, land, &mut scratch)
-                .and_then(|mim| trunks(&bands, &ends, &mim, &mut scratch).map(|t| (mim, t)));
+            let done = mim_array(&cint, &chold, area, keep, g_hole, corner, land, &mut scratch).and_then(|mut mim| {
+                let t = trunks(&bands, &ends, &mim, &mut scratch)?;
+                mim_plate(&mut mim, &t, &mut scratch)?;
+                Ok((mim, t))
+            });
             match done {
                 Ok(d) => {
                     laid = Some((d, scratch));
