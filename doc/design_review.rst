@@ -346,14 +346,20 @@ check or figure is weakened but a binding row still guards the pixel, and
      - high
      - MR, the gate filter's chain and CF left the pixel. MB's gate takes the
        line's VB, and the pixel holds no devices of its own beyond the
-       integrator, the sampler and the servo. The layout drops the mirror
-       rows and the filter's well, and the pixel is 35.865 µm × 57.245 µm
-       (run: ``signoff run signoff/pixel.toml --only drc,lvs,pex``, clean).
-       Rings shared by well, the floorplan and the area table follow in the
-       next step of the plan.
-     - rows width and height in signoff; the area table of the pixel layout
+       integrator, the sampler and the servo. The floorplan is now
+       two-dimensional: rings shared by well, MB, the FVF's sink and the
+       servo's tail drawn as stacks of unit fingers, the servo's load beside
+       M1 in its ring, the input pair beside the pseudo-resistor well, and
+       the capacitor grid over the devices round the pad's VSS plate. Four
+       attempts took the pixel from 2053.1 µm² to 1407.4 µm²
+       (36.115 µm × 38.97 µm, run: ``signoff run signoff/pixel.toml``,
+       clean in DRC, LVS and PEX), recorded in "ibapixelsizer: pixel layout",
+       section 4. emit-layout prints the part table, in which channels,
+       trunks and the pad's stack take 639.1 µm².
+     - rows width and height in signoff; the part table of the pixel layout
        document
-     - Open in pixel:spec:height and pixel:spec:width.
+     - Open in pixel:spec:height and pixel:spec:width. Row 6 needs routing
+       over the devices instead of channels between the rows.
    * - R5-2
      - A filtered, high-impedance VB divides a kick from D by Cgd over the
        line's capacitance at every frequency.
@@ -362,8 +368,9 @@ check or figure is weakened but a binding row still guards the pixel, and
        biasgen, with no filter. The sizer prints k_d against noise and current
        (table "VB diode: k_d between noise and current") and the diode's and
        its feed's noise terms (4.15 µVrms together at ss_45, run: ``make
-       size``). The VSS wire between VB, V_rst, VCAS and COL comes with the
-       floorplan.
+       size``). COL's track has a VSS shield track on each side across the
+       switch band, tied to the VSS trunk, so VB, V_rst and VCAS meet COL
+       only past a grounded wire.
      - the xtalk testbench on the column
      - Open in ibapix:bench:xtalk.
    * - R5-3
@@ -406,6 +413,44 @@ check or figure is weakened but a binding row still guards the pixel, and
        size``, table "MB against the VB diode a line away").
      - the printed figure; the next release's local bias generator
      - The figure is printed. The distance is open in ibapix:next:local_biasgen.
+   * - L2
+     - A planted fault whose patch no longer applies to the reformatted
+       source tests nothing. The rustfmt pass of the circuit-after-review
+       issue left tables_swapped failing without fuzz and trace_entry_dropped
+       applying only with fuzz.
+     - medium
+     - Both patches were regenerated on the present source, and a test
+       applies every [[fault]] patch of signoff/pixel.toml with no fuzz and
+       checks its first words.
+     - ``cargo test --test fault_patches``
+     - Closed. tables_swapped still stops ``make size`` before check-sizes
+       and stays open in pixel:faults:tables_swapped.
+   * - L3
+     - The plan draws a switch as an NMOS alone where the Ron table leaves
+       margin at ss_45, but the sizer cannot judge every switch.
+     - low
+     - The sizer judges an NMOS alone over each switch's node range against
+       the switch's bound with 20% margin, at most twice the gate's fingers,
+       and prints the choice (table "Switches: NMOS alone or transmission
+       gate", run: ``make size``). SA and SB have no Ron bound, SR misses its
+       bound at 4 fingers (104.3 kΩ at ss_27 against 24.25 kΩ), and SS's node
+       reaches 0.7725 V, over the narrow tables' VSB of 0.6 V, so all four
+       stay gates.
+     - ``cargo test --test switches`` (one switch just inside and one just
+       past its bound at ss_45)
+     - Open in ibapix:miss:switch_ss_vsb and ibapix:miss:switch_sa_sb_bound.
+   * - L4
+     - The biasgen within its budget routes its tracks on Metal4 over the
+       mirror rows, and a track stops at its net's last stub, so the fingers
+       of one mirror do not all see the same wiring over them.
+     - low
+     - None yet. The mismatch this adds is not simulated, and the extracted
+       wiring rose from 420.6 fF to 508.1 fF (run: ``signoff run
+       signoff/pixel.toml --only drc,lvs,pex``, figure of the biasgen's
+       extraction).
+     - the gain Monte Carlo on the column, which includes the extracted
+       biasgen
+     - Open in pixel:spec:gain_spread.
 
 2. Cases of the second reading
 ==============================

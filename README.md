@@ -18,8 +18,10 @@ default spec (specs/pixel.toml) and the second runs every test.
     make test   # cargo test, then check-trace and check-sizes
 
 `make check-layout-rules` runs the layout rule script rules/pixel_rules.py on
-the pixel's layout (guard rings closed around every device group, G shielded),
-and `make picture` renders the pixel's layout into doc/pictures.
+the pixel's layout (guard rings closed around every device group, G shielded).
+The script reads its layer numbers and metal spaces from
+rules/sg13g2_layers.csv, which `make layers` writes from the tool's technology
+data. `make picture` renders the pixel's layout into doc/pictures.
 `make signoff` judges the views with `signoff run signoff/pixel.toml`, and CI
 is `.ci/run`. `make SPEC=path/to/spec.toml` sizes another spec into
 build/spec/ (sizes, netlists in build/spec/cells, layout). Only the embedded
@@ -56,7 +58,8 @@ listed below.
 | `size [--spec FILE]` | the spec, the tables, the Pelgrom fit, the kit's MIM coefficients | build/sizes.toml, the printed trace and the printed budget tables ("ibapixelsizer: pixel sizer") |
 | `emit-netlists` | build/sizes.toml | cells/integrator.spice, sampler.spice, servo.spice, pixel.spice, biasgen.spice, benches/phases.sp and benches/settle.sp (committed) |
 | `measure-settle [--dir D]` | a settle testbench run's waveforms (default $SIGNOFF_DIR) | settle.t_settle_ns and the drift of the held value, as signoff figures; `signoff run` calls it after each settle run |
-| `emit-layout` | build/sizes.toml | build/layout/CELL_place.py and build/gds/CELL.gds for the integrator, the sampler, the pixel and the biasgen (never committed) |
+| `emit-layout` | build/sizes.toml | build/layout/CELL_place.py and build/gds/CELL.gds for the integrator, the sampler, the pixel and the biasgen (never committed); it prints the pixel's part table (device footprint, drawn area and their ratio) |
+| `emit-layers [--out FILE]` | the tool's technology data | rules/sg13g2_layers.csv, the rule script's layer table (committed, `make layers`) |
 | `check-trace --netlist FILE ...` | build/sizes.toml and netlists | fails on an emitted size with no trace entry of its value |
 | `check-sizes [-j N]` | build/sizes.toml, the kit's models | one ngspice operating point per MOS sized by look-up, at its printed VGS, VDS and VSB; fails with "misses ngspice" where ID or gm falls outside 0.95 to 1.05 of the sizer's prediction |
 
@@ -86,8 +89,9 @@ printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
 `signoff`. MB takes the line's VB from a diode array in the biasgen, and V_rst
 comes from a buffer there, so the pixel holds no bias circuit of its own. The
-pixel is 35.865 µm × 57.245 µm, over row 6's 30 µm, until the floorplan of the
-architecture's area budget is drawn ("ibapixelsizer: pixel layout", section 4).
+pixel is 36.115 µm × 38.97 µm in a two-dimensional floorplan, still over row
+6's 30 µm ("ibapixelsizer: pixel layout", section 4), and the biasgen is
+2545.6 µm², within its budget of N × 900 µm².
 The settle testbench runs on the extracted
 sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF
 choice". Everything else that the specification and the plan ask for is a row
@@ -107,4 +111,4 @@ The folders are listed below.
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere and faults/ for the planted patches |
 | studies/ | study decks of the plan's findings |
 | doc/ | review table, sizer, pixel layout, FVF choice, tables, noise tables, Pelgrom fit, plots and pictures |
-| rules/ | the layout rule script |
+| rules/ | the layout rule script and its generated layer table |

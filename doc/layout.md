@@ -5,35 +5,70 @@ The pixel is drawn flat from its sizes by `ibapixelsizer emit-layout`. The
 kit's PCells are placed by the tool's KLayout script, and routing, rings, the G
 shield, the electrode pad and the pin labels are drawn by gds21. Its schematic
 is cells/pixel.spice, with the integrator, the sampler and the servo as
-subcircuits, and LVS flattens both sides.
+subcircuits, and LVS flattens both sides. MB's gate takes the line's VB, and
+the pixel holds no bias circuit of its own.
 
-The pixel is built bottom up in bands, each with its own channel of Metal2
-tracks, and Metal4 trunks join the nets across the bands. MB's gate takes the
-line's VB, and the pixel holds no bias circuit of its own. Cint (28 units) and
-Chold (4 units) form one array of the same 4.03 µm cap_cmim unit, which lies
-over the pseudo-resistor well and the servo. The electrode pad is open through
-the passivation, 2.1 µm inside its edge (SG13G2 Layout Rules, section 5.27,
-rules Pas.a and Pas.c). The picture below shows the layout in the kit's
-colours (run: `make picture`, with ## 2. Parts and area
-The layout is 35.865 µm wide and 57.245 µm tall (run: `signoff run
-signoff/pixel.toml`, figure pixel.area_um2 = 2053.1 µm²). The bands are listed
-below, bottom up, with the height each takes between the outer edges of its
-rings and wells (run: `make check-layout-rules`, the ring table).
+The floorplan is two-dimensional. Each band holds rows of device groups on
+either side of a channel of Metal2 tracks, and groups of one well type share
+one guard ring. Metal4 trunks join a net across the bands. Long devices are
+drawn as stacks of unit fingers, so that a 10 µm finger of MB or a 4 µm finger
+of the FVF's sink does not set the width of a row. The bands are listed below,
+bottom up (run: `make check-layout-rules`, the ring table).
 
 | band | holds | height |
 |------|-------|--------|
-| switches | SA, SB, SR, SS, MG, MK, MF, MS and SM, with a shared channel | 12.3 µm |
-| M1 and M2 | M1's eight fingers with a dummy at each end, M2, and the electrode pad over them | 7.6 µm |
-| pseudo-resistors | the servo's chain in one well and ring, under the MIM array | 6.0 µm |
-| servo | MT in a VDD ring, the channel, and the input pair A B B A in its own well | 10.4 µm |
-| MB | MB's finger of 1 µm × 10 µm with a dummy finger at each end in a VDD ring | 3.3 µm |
-| load | the error stage's load mirror, A B B A | 3.3 µm |
+| switches | a p+ ring with the FVF's sink MK (five unit fingers), the NMOS switches and MG; a channel whose COL track has a VSS shield track on each side; an n+ ring with MB between its dummies (a stack of three), the PMOS switches, MS, SM and the servo's tail MT (a stack of two), and MF in its own well on OUT | 18.9 µm |
+| M1 | a p+ ring with M1's eight fingers between two dummies, M2, and the servo's load mirror in two rows of A B B A; the channel under it | 10.6 µm |
+| servo | the pseudo-resistor chain in its own well on SO, the servo's input pair A B B A in its well on T beside it, and the channel over both | 9.4 µm |
 
-The transistor bands end 52.7 µm up, and the capacitor array above the pad's
-TopMetal1 plate sets the height. MB's row of three 10 µm fingers in one ring
-sets the width. The guard rings' outlines add up to 661.3 µm² in 9 rings, where
-the first circuit needed 1132.8 µm² in 12 (run: `make check-layout-rules`, line
-"guard ring outlines").
+The switches and the FVF lie along the bottom edge, where COL leaves the pixel.
+VB, V_rst and VCAS are kept apart from COL by the two VSS shield tracks, which
+run across the whole band and are tied to the VSS trunk. No clock wire comes
+within 2 µm of G or of M1's gate, which the generator checks as it draws.
+
+Cint (28 units) and Chold (4 units) form one grid of the same 4.03 µm cap_cmim
+unit over the devices, between the Metal5 VSS plate and TopMetal1. Chold fills
+a block in one corner of the grid with its landing, and one empty slot
+separates it from Cint on each side (TM1.b). A slot is left empty where its
+TopMetal1 would come within TM1.b of the pad's VSS plate. INT and HOLD land on
+Metal5 islands in holes of the plate, each where its Metal4 trunk comes up. The
+generator tries the four corners and the first landing slots and keeps the
+first that routes.
+
+The electrode pad is an 8 µm TopMetal2 square over M1, open through the
+passivation 2.1 µm inside its edge (SG13G2 Layout Rules, section 5.27, rules
+Pas.a and Pas.c). Its centre may lie up to 3.05 µm from the G stack under it,
+so that the pad with its ring stays inside the pixel while the stack lands on
+M1's gate bar. The picture below shows the layout in the kit's colours (run:
+`make picture`, at the commit that lists this figure in the review table).
+
+![pixel layout](pictures/pixel_layout.png)
+
+## 2. Parts and area
+The layout is 36.115 µm wide and 38.97 µm tall, 1407.4 µm² (run: `signoff run
+signoff/pixel.toml`, figure pixel.area_um2). The table below splits it into the
+plan's parts (run: `make layout`, the table that `emit-layout` prints). The
+footprint is the sizer's (each MOS as its fingers with 0.6 µm of contacted
+diffusion). The drawn area of a part is its share of the guard rings it sits
+in, shared among the devices of a ring by their templates' areas, dummies
+included. The pseudo-resistor well counts to the servo. Channels, trunks and
+the pad's stack serve every part and are listed on their own.
+
+| part | footprint µm² | drawn µm² | ratio |
+|------|--------------:|----------:|------:|
+| M1 with dummies | 75.0 | 149.3 | 1.99 |
+| M2, MB with dummies | 27.4 | 174.4 | 6.36 |
+| servo and pseudo-resistors | 117.4 | 252.8 | 2.15 |
+| switches SA, SB, SR, SS, SM | 21.5 | 60.9 | 2.84 |
+| FVF devices MF, MS, MG, MK | 44.7 | 130.9 | 2.92 |
+| trunks, channels and the pad's stack | | 639.1 | |
+| pixel | 286.1 | 1407.4 | 4.92 |
+
+The rings' outlines add up to 759.5 µm² in 6 rings, where the present circuit
+needed 661.3 µm² in 9 rings with one ring per group and the first circuit
+1132.8 µm² in 12 (run: `make check-layout-rules`, line "guard ring outlines").
+The shared rings now hold the area that separate rings and their gaps held
+before.
 
 The servo's pseudo-resistor chain lies in one NWell on SO, where it starts. A
 chain carries no DC current, so every node sits at SO's DC level, and every
@@ -43,65 +78,80 @@ pair costs 1.3 µm × 12.33 µm = 16.03 µm² of the well, the drawn cost that t
 servo's search weighs.
 
 The servo's input pair and its load mirror are drawn as unit fingers, A B B A
-for every two fingers of each device, with a dummy unit at each end, so that
-each pair shares one centroid (invariant 5). MB and M1 are drawn as unit
-fingers with a dummy at each end.
+for every two fingers of each device, with a dummy unit at each end of each
+row, so that each pair shares one centroid (invariant 5). The load's two rows
+move only as whole rows, which keeps their centroid. MB and M1 are drawn as
+unit fingers with a dummy at each end, MB's stacked.
 
-The biasgen is 105.755 µm × 51.465 µm (5442.7 µm², signoff's
-biasgen.area_um2), 1360.7 µm² per pixel at N = 4 against the architecture's
-900 µm². Its NMOS mirror on VBN (MNREF, MNB and MNP), its PMOS mirror on VBP
-(MPB, MPC, MPF and MPR), its VBF mirror (MNF and MNR) and its VBR mirror (MNRB
-and MVK) are common-centroid arrays with a dummy at each row's end, the odd
-device at an array's centre. The VB diode MBD sits between two dummies. The
-V_rst buffer's level shift and follower have wells of their own on their
-sources, and its shunt MVS is one finger of the kit's least width, 0.15 µm,
-drawn on 0.3 µm pads as the kit's PCell draws it.
-
- x, the two merge into one line, so that the rows keep one column
-pitch too.
+The biasgen is 61.93 µm × 41.105 µm (2545.6 µm², signoff's biasgen.area_um2),
+636.4 µm² per pixel at N = 4, within the architecture's budget of
+N × 900 µm² = 3600 µm². Each region sits in one ring: the NMOS rows in one p+
+ring, the PMOS rows in one n+ ring, and the VBR array in a p+ ring that shares
+a side with the NMOS region. A tie bar under every row meets the sources, and
+the signal tracks run on Metal4 over the rows, reached by short Metal3 stubs,
+with Metal3 spines at the left that carry the pins. The VBN mirror (MNREF, MNB
+and MNP, three columns of seven rows of 10 µm fingers), the VBP mirror (MPB,
+MPC, MPF and MPR), the VBF mirror (MNF and MNR) and the VBR mirror (MNRB and
+MVK) are common-centroid arrays with a dummy at each row's end, and the VB
+diode MBD sits between two dummies. The V_rst buffer's level shift and follower
+have wells of their own on their sources.
 
 ## 3. Rings and shield
-Every device group sits inside its own guard ring, a p+ ring on VSS around the
-NMOS and an n+ ring on the well's net around each PMOS well. G runs on one
-Metal2 wire with VSS Metal2 on both sides and a VSS Metal3 plate over it. M1's
-gate bar has VSS Metal1 lines above and below it and VSS Metal2 over it. The
-electrode pad is an 8 µm TopMetal2 square on G, inside a 2 µm VSS TopMetal2
-ring 2 µm from its edges (TM2.a and TM2.b), over a VSS TopMetal1 plate, and its
-via stack lands on M1's gate bar inside M1's ring. No clock wire comes within 2 µm of G or of M1's gate, which the
-generator checks as it draws.
+A p+ ring on VSS closes around each NMOS region and an n+ ring on the well's
+net around each NWell, and every matched group lies inside a closed ring of its
+kind. G runs on one Metal2 wire with VSS Metal2 on both sides and a VSS Metal3
+plate over it. M1's gate bar has VSS Metal1 lines above and below it and VSS
+Metal2 over it. The electrode pad lies inside a 2 µm VSS TopMetal2 ring 2 µm
+from its edges (TM2.a and TM2.b), over a VSS TopMetal1 plate that reaches under
+the ring's left side, where three TopVia2 tie the ring down. The array's Metal5
+plate holds G's Metal5 island in a hole.
 
 The layout rule script rules/pixel_rules.py checks that every MOS lies inside a
 closed ring of the right kind and that every G shape, from Metal1 to the pad on
 TopMetal2, has VSS metal beside it and on the layer above or below it (run:
-`make check-layout-rules`). The faults
-g_shield_removed and guard_ring_removed remove one shield wire and the NMOS
-rings from the generator, and the script must fail on each.
+`make check-layout-rules`). It reads the kit's layer numbers and metal spaces
+from rules/sg13g2_layers.csv, which `ibapixelsizer emit-layers` writes from the
+tool's technology data. A missing, incomplete or garbled table stops it. The
+faults g_shield_removed and guard_ring_removed remove one shield wire and the
+NMOS rings from the generator, and the script must fail on each.
 
 ## 4. Area study
-Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The first pixel held a
-5:1 mirror, a gate filter and a ring per device group, and its rings' outlines
-alone added up to 1132.8 µm², 1.26 times the row's area. Its attempts are
-listed below, each with its figure.
+Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The attempts of the
+present circuit are listed below, each with its change and its figure from
+`signoff run signoff/pixel.toml`, clean in DRC, LVS and PEX.
 
 | attempt | change | result |
 |---------|--------|--------|
-| 1 | the sizer counts a pseudo-resistor pair at its drawn cost in its own well (63 µm²) | 5 servo pairs, 3 filter pairs and CF of 4 fingers; the generator found no room for the VSS trunk over its 3 rings, and the change was reverted |
-| 2 | one well and ring per chain on its start net, pairs stacked | 79.665 µm to 62.865 µm tall |
-| 3 | rings, NWell enclosures and channel margins at the rules' least sizes | 66.415 µm to 62.905 µm tall |
+| 0 | full-width bands, a ring per group, the capacitor array above the pad | 35.865 µm × 57.245 µm, 2053.1 µm² |
+| 1 | rings shared by well, MB and the FVF's sink as stacks of unit fingers, the servo's load beside M1, its input pair beside the chain, the capacitor grid over the devices round the pad's plate | 37.965 µm × 44.435 µm, 1687.0 µm² |
+| 2 | the servo's tail stacked beside MB, its input pair beside them | 36.665 µm × 44.435 µm, 1629.2 µm² |
+| 3 | the pad's centre offset from its stack and its plate tied on one side, the chain at the left end of M1's gate bar, the input pair back beside the chain, the sink in one row | 35.275 µm × 41.895 µm, 1477.8 µm² |
+| 4 | MB and the tail at the ends of the switch band's VDD ring, the servo's band reduced to the chain, the pair and a channel, the plates' landings placed with their trunks | 36.115 µm × 38.97 µm, 1407.4 µm² |
 
-Between attempts 2 and 3 the servo's input pair and load went to A B B A with
-dummies, which took the height from 62.865 µm to 66.415 µm, and after attempt 3
-the k:1 mirror went to three rows on one centroid, from 62.905 µm to
-68.515 µm. Each figure comes from `signoff run signoff/pixel.toml` on that
-change, clean in DRC, LVS and PEX.
+The VSS shield tracks on each side of COL took attempt 3 from 41.895 µm to
+42.895 µm before attempt 4. Two other changes were drawn and reverted. The
+servo's input pair as A B over B A took the width to 39.105 µm, because the two
+rows cross each other's stubs on every column and slide apart. The sink in two
+rows with MF beside it in the NMOS row gave 34.375 µm × 41.93 µm, 1441.3 µm².
+The first circuit, with a 5:1 mirror and a gate filter in every pixel, had
+three attempts of its own: the sizer counting a pseudo-resistor pair at its
+drawn cost (reverted, no room for the VSS trunk), one well per chain (79.665 µm
+to 62.865 µm tall) and rings and margins at the rules' least sizes (66.415 µm
+to 62.905 µm tall).
 
-The plan then moved the bias circuit out of the pixel ("ibapixelsizer:
-architecture", section 2.8). MB now takes the line's VB, and the mirror's rows
-and the filter's well are gone, which takes the pixel to 35.865 µm × 57.245 µm
-(2053.1 µm²) with the present generator's full-width bands. Rings shared by
-well type and the two-dimensional floorplan of the architecture's area budget
-come next.
+The best figure is 1407.4 µm², 1.56 times row 6. The part table of section 2
+shows what sets it. Channels, trunks and the pad's stack take 639.1 µm², more
+than two thirds of the row by themselves, because every band keeps a channel of
+Metal2 tracks between its rows. MB's three fingers of 10 µm and the FVF's sink
+of 4 µm fingers are drawn 6.4 and 2.9 times their footprint. The parts alone
+come to 768.3 µm², 2.69 times their footprint, which leaves 131.7 µm² of the
+row for channels, trunks and the pad's stack against 639.1 µm² now. Row 6 therefore needs routing
+over the devices on Metal3 and Metal4 instead of channels between the rows, as
+the biasgen now does, and sources and drains shared between the fingers of a
+group.
 
 ## 5. Open points
-The pixel is not within 30 µm × 30 µm, and the biasgen is over its area budget
-of N·900 µm² (sections 2 and 4).
+The pixel is not within 30 µm × 30 µm (section 4). With the present gm/ID
+tables every switch stays a transmission gate: SA and SB have no Ron bound in
+the sizer, SR misses its bound at four NMOS fingers, and SS is not judged,
+because its node rises above the narrow table's greatest VSB of 0.6 V.
