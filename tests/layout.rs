@@ -576,3 +576,23 @@ fn emit_layout_without_the_kit_fails() {
     assert!(!out.status.success());
     assert!(String::from_utf8_lossy(&out.stderr).contains("nokit"));
 }
+
+// The part table against a hand calculation: the parts add up to the boundary,
+// and M1's footprint is (W/ng + 0.6) (ng (L + 0.6) + 0.6) um^2.
+#[test]
+fn the_pixel_part_table_adds_up_and_m1_footprint_is_as_by_hand() {
+    let sizes = sized_default();
+    let plan = layout::plan_cell(sizes.cell("pixel").unwrap(), &sizes).unwrap();
+    let b = plan.boundary;
+    let area = f64::from(b.width()) * f64::from(b.height()) * 1e-6;
+    let drawn: f64 = plan.parts.iter().map(|p| p.2).sum();
+    assert!((drawn - area).abs() < 1e-6 * area, "parts {drawn} um^2 against the boundary's {area} um^2");
+    assert!(plan.parts.iter().all(|p| p.2 > 0.0), "{:?}", plan.parts);
+
+    let m1 = sizes.cell("integrator").unwrap().devices.iter().find(|d| d.name == "M1").unwrap().clone();
+    let (w, l, ng) = (m1.param("w").unwrap(), m1.param("l").unwrap(), m1.param("ng").unwrap());
+    let hand = (w / ng + 0.6) * (ng * (l + 0.6) + 0.6);
+    let row = plan.parts.iter().find(|p| p.0 == "M1 with dummies").expect("M1's part");
+    assert!((row.1 - hand).abs() < 1e-9, "M1's footprint {} against {hand} by hand", row.1);
+    assert!(row.2 > row.1, "M1 drawn in {} um^2, under its footprint {}", row.2, row.1);
+}

@@ -108,11 +108,22 @@ gain of 0.95 13 mV to 26 mV past Mf's Vdsat and 1.3 to 1.4 kT/q below
 VDD − VSG(Mf), so both edges lie inside the simulated range. The settle
 testbench's gain at both step ends is the judge of this range.
 
+The integrator's and the sampler's switches are drawn as an NMOS alone where
+the NMOS meets the switch's Ron bound with 20% margin at every judged corner,
+read at the worst point of the switch's node range, with at most twice the
+fingers of the gate. Otherwise they are transmission gates, and the printed
+table gives the reason. A switch without a Ron bound (SA and SB) keeps its gate,
+and so does a switch whose node rises above the tables' greatest VSB. With the
+committed tables all four switches stay gates. A switch drawn alone removes its
+PMOS and, where it drove nothing else, its complementary clock from the cell's
+and the pixel's ports.
+
 ## 3. Output
 `ibapixelsizer size` prints the trace and then these tables, each once: the VB
 diode's k_d against noise and current, MB against its diode a line away, the
 servo's trade of pairs against A_p, the timing table, M1's type, the switches'
-Ron per corner, the headroom at all ten table corners with V_rst and VRI, the
+Ron per corner, the choice of each switch between an NMOS alone and a
+transmission gate, the headroom at all ten table corners with V_rst and VRI, the
 FVF's range per corner, the servo per corner, the V_rst buffer and the reset
 residue per corner, the current budget of row 1 (with ss_45 at the least and
 ff_45 at the greatest reference current), settling and crosstalk, the noise
