@@ -475,18 +475,6 @@ fn m1_type_compares_the_worst_corner_of_each_type() {
 
 //---- damaged tables ----------------------------------------------------------
 
-// data/gmid linked file by file into a scratch folder, one file left out
-fn tables_without(name: &str, left_out: &str) -> std::path::PathBuf {
-    let dir = scratch(name);
-    for e in std::fs::read_dir(root().join("data/gmid")).unwrap() {
-        let e = e.unwrap();
-        if e.file_name() != left_out {
-            std::os::unix::fs::symlink(e.path(), dir.join(e.file_name())).unwrap();
-        }
-    }
-    dir
-}
-
 #[test]
 fn a_missing_or_garbled_table_fails_naming_the_file() {
     // missing gm/ID and noise tables, at corners other than the sizing corner

@@ -178,18 +178,6 @@ fn a_missing_or_garbled_node_range_or_ron_fails() {
     }
 }
 
-// data/gmid linked file by file into a scratch folder, one file left out
-fn tables_without(name: &str, left_out: &str) -> std::path::PathBuf {
-    let dir = scratch(name);
-    for e in std::fs::read_dir(root().join("data/gmid")).unwrap() {
-        let e = e.unwrap();
-        if e.file_name() != left_out {
-            std::os::unix::fs::symlink(e.path(), dir.join(e.file_name())).unwrap();
-        }
-    }
-    dir
-}
-
 #[test]
 fn a_missing_or_garbled_ron_table_fails_naming_the_file() {
     // the narrow NMOS table that SS's Ron is read from at its worst corner

@@ -3,8 +3,8 @@
 //------------------------------------------------------------------------------
 
 use super::geometry::{
-    Label, LayoutPlan, M2_PAD_LONG, NARROW_PAD, PAD, PITCH, PlacedMos, Placement, RING_CONT_PITCH, RING_W, Rect,
-    StubSpan, TRACK_W, Term, check_stub_pitch, finish_plan, mos_placement, mos_template, pin, ring_pin, source_strap,
+    Label, LayoutPlan, M2_PAD_LONG, NARROW_PAD, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan, TRACK_W,
+    Term, check_stub_pitch, finish_plan, mos_placement, mos_template, pin, ring_pin, source_strap, tie_contacts,
     tie_to_source,
 };
 use crate::size::{Cell, Device, MODEL_NMOS, MODEL_PMOS};
@@ -447,26 +447,6 @@ fn draw_mos(
         }
     }
     Ok(())
-}
-
-/// Contacts on a tie's centre line from `from` to `to`, centred, at the ring's pitch
-fn tie_contacts(from: i32, to: i32, fixed: i32, horizontal: bool, boxes: &mut Vec<(Layer, Rect)>) {
-    let c = tech::CONT_SIZE;
-    let span = to - from;
-    if span < c {
-        return;
-    }
-    let n = (span - c) / RING_CONT_PITCH + 1;
-    let start = tech::snap(from + (span - (n - 1) * RING_CONT_PITCH - c) / 2);
-    for i in 0..n {
-        let a = start + i * RING_CONT_PITCH;
-        let r = if horizontal {
-            Rect::new(a, fixed - c / 2, a + c, fixed + c / 2)
-        } else {
-            Rect::new(fixed - c / 2, a, fixed + c / 2, a + c)
-        };
-        boxes.push((tech::CONT, r));
-    }
 }
 
 /// Activ, Metal1 and pSD of one tie piece

@@ -327,31 +327,32 @@ pub(super) fn ring(inner: Rect, ptap: bool, boxes: &mut Vec<(Layer, Rect)>) -> R
         }
     }
     // contacts on the centre lines, 300 nm clear of corners
-    let c = tech::CONT_SIZE;
     let half = RING_W / 2;
-    let along = |from: i32, to: i32, fixed: i32, horizontal: bool, boxes: &mut Vec<(Layer, Rect)>| {
-        let span = to - from;
-        if span < c {
-            return;
-        }
-        let n = (span - c) / RING_CONT_PITCH + 1;
-        let used = (n - 1) * RING_CONT_PITCH + c;
-        let start = tech::snap(from + (span - used) / 2);
-        for i in 0..n {
-            let a = start + i * RING_CONT_PITCH;
-            let r = if horizontal {
-                Rect::new(a, fixed - c / 2, a + c, fixed + c / 2)
-            } else {
-                Rect::new(fixed - c / 2, a, fixed + c / 2, a + c)
-            };
-            boxes.push((tech::CONT, r));
-        }
-    };
-    along(outer.x0 + 300, outer.x1 - 300, outer.y0 + half, true, boxes);
-    along(outer.x0 + 300, outer.x1 - 300, outer.y1 - half, true, boxes);
-    along(inner.y0 + 300, inner.y1 - 300, outer.x0 + half, false, boxes);
-    along(inner.y0 + 300, inner.y1 - 300, outer.x1 - half, false, boxes);
+    tie_contacts(outer.x0 + 300, outer.x1 - 300, outer.y0 + half, true, boxes);
+    tie_contacts(outer.x0 + 300, outer.x1 - 300, outer.y1 - half, true, boxes);
+    tie_contacts(inner.y0 + 300, inner.y1 - 300, outer.x0 + half, false, boxes);
+    tie_contacts(inner.y0 + 300, inner.y1 - 300, outer.x1 - half, false, boxes);
     outer
+}
+
+/// Contacts on a tie's centre line from `from` to `to`, centred, at the ring's pitch
+pub(super) fn tie_contacts(from: i32, to: i32, fixed: i32, horizontal: bool, boxes: &mut Vec<(Layer, Rect)>) {
+    let c = tech::CONT_SIZE;
+    let span = to - from;
+    if span < c {
+        return;
+    }
+    let n = (span - c) / RING_CONT_PITCH + 1;
+    let start = tech::snap(from + (span - (n - 1) * RING_CONT_PITCH - c) / 2);
+    for i in 0..n {
+        let a = start + i * RING_CONT_PITCH;
+        let r = if horizontal {
+            Rect::new(a, fixed - c / 2, a + c, fixed + c / 2)
+        } else {
+            Rect::new(fixed - c / 2, a, fixed + c / 2, a + c)
+        };
+        boxes.push((tech::CONT, r));
+    }
 }
 
 /// Via stack, Metal(from) to Metal(to), levels 1..5

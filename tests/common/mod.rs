@@ -70,3 +70,17 @@ pub fn sized_default() -> ibapixelsizer::size::Sizes {
     let mm = size::Mismatch::load(&root().join("data/pelgrom.toml")).unwrap();
     size::size_pixel(&spec, &mim, &tabs, &mm).unwrap()
 }
+
+//---- tables ------------------------------------------------------------------
+
+/// data/gmid linked file by file into a scratch folder, one file left out
+pub fn tables_without(name: &str, left_out: &str) -> PathBuf {
+    let dir = scratch(name);
+    for e in std::fs::read_dir(root().join("data/gmid")).unwrap() {
+        let e = e.unwrap();
+        if e.file_name() != left_out {
+            std::os::unix::fs::symlink(e.path(), dir.join(e.file_name())).unwrap();
+        }
+    }
+    dir
+}
