@@ -558,3 +558,12 @@ crate downloads and builds included.
    * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, circuit-after-review issue (taskset -c 0,1), four cells
      - 2
      - DRC 57 s, LVS 51 s, extraction 51 s, spec group 117 s, the four faults 149 s
+   * - ``.ci/run``, pixel-floorplan issue (taskset -c 6,7, beside a layout run on other cores)
+     - 2
+     - 1348 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, pixel-floorplan issue (taskset -c 6,7), four cells
+     - 2
+     - DRC 64 s, LVS 56 s, extraction 56 s, spec group 131 s, the four faults 274 s
+   * - ``signoff run signoff/pixel.toml``, pixel-floorplan issue, four cells
+     - 8
+     - DRC 20 s, LVS 2 s, extraction 2 s, the four faults 166 s, 211 s in all
