@@ -5,7 +5,7 @@
 use super::geometry::{
     Label, LayoutPlan, M2_PAD_LONG, MIM_SPACE, MosTemplate, PAD, PITCH, PlacedMos, Placement, RING_W, Rect, StubSpan,
     TRACK_W, Term, cmim_array, cmim_side, cmim_units, finish_plan, mos_placement, mos_template, pin, place_row_sharing,
-    ring, ring_pin, source_strap, stub_to_track, tie_to_source, via_stack,
+    ring, ring_pin, source_strap, tie_to_source, via_stack,
 };
 use crate::num::fmt_num;
 use crate::size::{Cell, Device, MODEL_CMIM, MODEL_NMOS, MODEL_PMOS, Sizes, mos_footprint, pixel_instances_of};
@@ -27,11 +27,12 @@ const TRUNK_STEP: i32 = 100; // trunk search step
 // A device's extent to its ring: past pSD.j (0.30 um from an NFET gate to the
 // ring's pSD) with margin; the NWell of a PMOS is part of its extent already.
 const ROW_MARGIN: i32 = 300;
-const CHANNEL_MARGIN: i32 = 250; // ring or band edge to the nearest track
+const ROW_SPACE: i32 = 250; // pSD or NWell edge to the next row's
 const ROW_GAP: i32 = 400; // device bodies in a row, past pSD.b (0.31 um)
 
-/// Channel tracks of each band, bottom up; nets of the lower row low, of the upper
-/// row high. The switch band keeps its clocks at both ends, far from D and INT.
+/// Metal4 tracks of each band, bottom up; nets of the lower row low, of the upper
+/// row high. The switch band keeps its clocks at both ends, far from D and INT,
+/// and under the three top lanes, which keep them 2 um from M1's gate.
 const SWITCH_TRACKS: [&str; 24] = [
     "XS.Y", "VBF", "EN", "PHS", "PHA", "PHB", "PHR", "D", "INT", "VRST", "HOLD", "XS.X", "OUT", "VSS.A", "COL",
     "VSS.B", "SELN", "PHSN", "PHAN", "PHBN", "PHRN", "VB", "VBP", "XV.T",
@@ -45,6 +46,13 @@ const SERVO_TRACKS: [&str; 5] = ["XV.A", "SO", "HOLD", "VRST", "XV.T"];
 
 /// Landing slots tried for each plate's net
 const LANDING_TRIES: usize = 6;
+
+/// Columns and rows the capacitor grid may grow past the devices' extent
+const GRID_GROWTH: i32 = 3;
+
+/// Steps a taller grid is lowered by, and their count at most
+const GRID_STEP: i32 = 250;
+const GRID_STEPS: i32 = 16;
 
 /// Steps of a stack row's slide, 5 nm each
 const RIGID_STEPS: i32 = 2000;
@@ -140,7 +148,7 @@ fn dummy_of(d: &Device, side: &str, net: &str) -> Result<Device, String> {
 //---- bands -------------------------------------------------------------------
 
 /// A run of devices inside a ring: one row, or a stack of rows counted outward
-/// from the channel. A stack's sources reach the ring at the side it touches.
+/// from the band's other row. A stack's sources reach the ring at the side it touches.
 #[derive(Clone)]
 enum Segment {
     Row(Vec<Device>),
@@ -171,14 +179,15 @@ impl Group {
     }
 }
 
-/// A lower row whose stubs go up, the channel and an upper row whose stubs go down.
-/// The channel's tracks run bottom up, each in its lane; nets may share a lane.
+/// A lower row whose stacks grow down and an upper row right over it whose stacks
+/// grow up. The band's Metal4 tracks run over both rows bottom up, each in its
+/// lane; nets may share a lane.
 #[derive(Clone)]
 struct BandSpec {
     /// Left edge of the lower row's first ring
     lower_x0: i32,
-    /// Least height of the channel's first lane, over a neighbour that is not a band's
-    channel_y0: i32,
+    /// Least height of the first lane's lower edge, over a neighbour's Metal4
+    track_y0: i32,
     lower: Vec<Group>,
     tracks: Vec<String>,
     lanes: Vec<i32>,
@@ -205,6 +214,8 @@ struct Sheet {
     labels: Vec<Label>,
     m3: Vec<(Rect, String)>,
     m4: Vec<(Rect, String)>,
+    /// Metal4 the tracks will take
+    lanes: Vec<(Rect, String)>,
 }
 
 impl Sheet {
@@ -231,7 +242,7 @@ fn stack_pitch(rows: &[Vec<Device>]) -> Result<i32, String> {
     Ok(tallest + ROW_GAP)
 }
 
-/// Origin offset of a stack's row k: down from the channel in a lower row, up in an
+/// Origin offset of a stack's row k: down from the first in a lower row, up in an
 /// upper one
 fn stack_offset(k: usize, pitch: i32, up: bool) -> i32 {
     if up { -(k as i32) * pitch } else { k as i32 * pitch }
@@ -267,47 +278,66 @@ fn row_extent(groups: &[Group], up: bool) -> Result<Option<(i32, i32, bool)>, St
     Ok(extents.into_iter().reduce(|a, b| (a.0.min(b.0), a.1.max(b.1))).map(|(lo, hi)| (lo, hi, well)))
 }
 
-/// A band from y0 up: ring frames, rows, stubs and the channel's track heights
+/// Lowest and highest extent of one group's templates about its row's origin
+fn group_extent(g: &Group, up: bool) -> Result<(i32, i32), String> {
+    let ext = row_extent(std::slice::from_ref(g), up)?;
+    ext.map(|(lo, hi, _)| (lo, hi)).ok_or_else(|| format!("pixel: the {} ring holds no device", g.net))
+}
+
+/// A band from y0 up: the lower row's rings, the upper row's right over them and
+/// the Metal4 tracks over both, from the first ring's inside or `track_y0` up
 fn band(spec: &BandSpec, y0: i32, sheet: &mut Sheet) -> Result<Band, String> {
     let mut out =
         Band { track_y: BTreeMap::new(), spans: Vec::new(), rings: Vec::new(), placed: Vec::new(), top: (y0, false) };
+    let upper_ext = row_extent(&spec.upper, false)?;
+    let upper_well = upper_ext.is_some_and(|e| e.2);
 
-    // lower row frame
+    // lower row frame; a group's ring closes over its own devices
     let mut y = y0;
-    let lower = row_extent(&spec.lower, true)?.map(|(lo, hi, well)| {
-        let outer_y0 = y0 + ring_enc(!well);
-        let inner = (outer_y0 + RING_W, outer_y0 + RING_W + ROW_MARGIN - lo + hi + ROW_MARGIN);
-        y = inner.1 + RING_W + ring_enc(!well) + CHANNEL_MARGIN;
-        (inner, outer_y0 + RING_W + ROW_MARGIN - lo)
-    });
-
-    // channel
-    y = y.max(spec.channel_y0);
-    for (n, lane) in spec.tracks.iter().zip(&spec.lanes) {
-        out.track_y.insert(n.clone(), y + TRACK_W / 2 + lane * PITCH);
-    }
-    y += spec.lanes.iter().max().copied().unwrap_or(0) * PITCH + TRACK_W + CHANNEL_MARGIN;
-
-    // upper row frame
-    let upper = row_extent(&spec.upper, false)?.map(|(lo, hi, well)| {
-        let outer_y0 = y + ring_enc(!well);
-        let row_y = outer_y0 + RING_W + ROW_MARGIN - lo;
-        let inner = (outer_y0 + RING_W, row_y + hi + ROW_MARGIN);
-        (inner, row_y, well)
-    });
-    out.top = match &upper {
-        Some((inner, _, well)) => (inner.1 + RING_W + ring_enc(!*well), *well),
-        None => (y, false),
+    let mut base = None;
+    let lower = match row_extent(&spec.lower, true)? {
+        Some((lo, _, well)) => {
+            let outer_y0 = y0 + ring_enc(!well);
+            let row_y = outer_y0 + RING_W + ROW_MARGIN - lo;
+            for g in &spec.lower {
+                let top = row_y + group_extent(g, true)?.1 + ROW_MARGIN + RING_W + ring_enc(g.ptap);
+                y = y.max(top + if !g.ptap && upper_well { WELL_GAP } else { ROW_SPACE });
+            }
+            base = Some(outer_y0 + RING_W);
+            Some((outer_y0 + RING_W, row_y))
+        }
+        None => None,
     };
 
+    // upper row frame
+    let upper = upper_ext.map(|(lo, _, well)| {
+        let outer_y0 = y + ring_enc(!well);
+        (outer_y0 + RING_W, outer_y0 + RING_W + ROW_MARGIN - lo)
+    });
+    if base.is_none() {
+        base = upper.map(|u| u.0);
+    }
+
+    // tracks over the rows
+    let base = base.unwrap_or(y).max(spec.track_y0);
+    for (n, lane) in spec.tracks.iter().zip(&spec.lanes) {
+        out.track_y.insert(n.clone(), base + TRACK_W / 2 + lane * PITCH);
+    }
+    let tracks_top = base + spec.lanes.iter().max().copied().unwrap_or(0) * PITCH + TRACK_W + SPACE;
+
     // rows, the upper avoiding the lower's stubs but where it shares one of its net
-    if let Some((inner, row_y)) = lower {
-        draw_row(&spec.lower, spec.lower_x0, inner, row_y, true, &[], &mut out, sheet)?;
+    if let Some((inner_y0, row_y)) = lower {
+        draw_row(&spec.lower, spec.lower_x0, inner_y0, row_y, true, &[], &mut out, sheet)?;
     }
-    if let Some((inner, row_y, _)) = upper {
+    if let Some((inner_y0, row_y)) = upper {
         let avoid = out.spans.clone();
-        draw_row(&spec.upper, X0, inner, row_y, false, &avoid, &mut out, sheet)?;
+        draw_row(&spec.upper, X0, inner_y0, row_y, false, &avoid, &mut out, sheet)?;
     }
+    let rows_top = out.rings.iter().map(|(_, r)| r.y1).max().unwrap_or(y0);
+    let well_top = out.rings.iter().filter(|(n, _)| n != "VSS").map(|(_, r)| r.y1 + NW_ENC).max();
+    let ptap_top = out.rings.iter().filter(|(n, _)| n == "VSS").map(|(_, r)| r.y1 + ring_enc(true)).max();
+    let top = rows_top.max(well_top.unwrap_or(y0)).max(ptap_top.unwrap_or(y0));
+    out.top = (top.max(tracks_top), well_top.is_some_and(|w| w >= ptap_top.unwrap_or(i32::MIN)));
     Ok(out)
 }
 
@@ -327,9 +357,72 @@ fn stub_spans(pm: &PlacedMos, tracks: &BTreeMap<String, i32>) -> Vec<StubSpan> {
             let net = pm.net(term);
             let &ty = tracks.get(net)?;
             let (x, y) = pm.stub(term);
-            Some((x, y.min(ty), y.max(ty), net.to_string()))
+            let (lo, hi) = stub_reach(y, ty);
+            Some((x, lo, hi, net.to_string()))
         })
         .collect()
+}
+
+/// Lowest and highest via of a stub from a pad at y to a track at ty, stretched
+/// to Mn.d's area where the two lie close
+fn stub_reach(y: i32, ty: i32) -> (i32, i32) {
+    let lo = y.min(ty);
+    (lo, y.max(ty).max(lo + M2_PAD_LONG - PAD))
+}
+
+/// Via2 on a terminal's pad, the Metal3 stub and Via3 on the Metal4 track at `ty`;
+/// returns the stub
+fn stub_to_metal4(x: i32, y: i32, ty: i32, boxes: &mut Vec<(Layer, Rect)>) -> Rect {
+    let (lo, hi) = stub_reach(y, ty);
+    let stub = Rect::new(x - TRACK_W / 2, lo - PAD / 2, x + TRACK_W / 2, hi + PAD / 2);
+    boxes.push((tech::VIA2, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE)));
+    boxes.push((tech::METAL3, stub));
+    boxes.push((tech::VIA3, Rect::centred(x, ty, tech::VIA_SIZE, tech::VIA_SIZE)));
+    stub
+}
+
+/// Whether a stub meets a drawn stub of another net, or of its own at another x
+fn clashes(stubs: &[StubSpan], spans: &[StubSpan]) -> bool {
+    stubs.iter().any(|(x, lo, hi, net)| {
+        spans.iter().any(|(ax, alo, ahi, anet)| {
+            let shared = x == ax && anet == net;
+            (x - ax).abs() < PITCH && lo - TRACK_W <= *ahi && *alo <= hi + TRACK_W && !shared
+        })
+    })
+}
+
+/// Devices side by side from `x_start`, each slid right in 5 nm steps until its
+/// stubs, running up or down to their tracks, meet no drawn stub nor one of the
+/// devices before it
+fn place_row_over(
+    devs: &[&Device],
+    x_start: i32,
+    y_row: i32,
+    avoid: &[StubSpan],
+    tracks: &BTreeMap<String, i32>,
+) -> Result<Vec<PlacedMos>, String> {
+    let mut out: Vec<PlacedMos> = Vec::new();
+    let mut spans = avoid.to_vec();
+    let mut x_next = x_start;
+    for d in devs {
+        let t = mos_template(d)?;
+        let x0 = if out.is_empty() { x_next - t.bbox.x0 } else { x_next - t.body.x0 };
+        let mut pm = PlacedMos { dev: (*d).clone(), t, x: x0, y: y_row };
+        while clashes(&stub_spans(&pm, tracks), &spans) {
+            pm.x += tech::GRID;
+            if pm.x - x0 > RIGID_STEPS * tech::GRID {
+                return Err(format!(
+                    "pixel: no place for the stubs of {} within {} nm",
+                    d.name,
+                    RIGID_STEPS * tech::GRID
+                ));
+            }
+        }
+        spans.extend(stub_spans(&pm, tracks));
+        x_next = pm.x + pm.t.body.x1 + ROW_GAP;
+        out.push(pm);
+    }
+    Ok(out)
 }
 
 /// A stack's row moved right as one piece until no stub meets a drawn stub of
@@ -344,13 +437,9 @@ fn rigid_row(
 ) -> Result<Vec<PlacedMos>, String> {
     let row = place_row_sharing(devs, x, y, &[], tracks, up, ROW_GAP)?;
     let clash = |dx: i32| {
-        row.iter().flat_map(|pm| stub_spans(pm, tracks)).any(|(sx, lo, hi, net)| {
-            spans.iter().any(|(ax, alo, ahi, anet)| {
-                let xx = sx + dx;
-                let shared = xx == *ax && *anet == net;
-                (xx - ax).abs() < PITCH && lo - TRACK_W <= *ahi && *alo <= hi + TRACK_W && !shared
-            })
-        })
+        let moved: Vec<StubSpan> =
+            row.iter().flat_map(|pm| stub_spans(pm, tracks)).map(|(x, lo, hi, net)| (x + dx, lo, hi, net)).collect();
+        clashes(&moved, spans)
     };
     let dx = (0..=RIGID_STEPS).map(|k| k * tech::GRID).find(|&dx| !clash(dx)).ok_or_else(|| {
         format!("pixel: no place for the row of {} within {} nm", devs[0].name, RIGID_STEPS * tech::GRID)
@@ -363,7 +452,7 @@ fn rigid_row(
 fn draw_row(
     groups: &[Group],
     x0: i32,
-    inner_y: (i32, i32),
+    inner_y0: i32,
     row_y: i32,
     up: bool,
     avoid: &[StubSpan],
@@ -388,7 +477,7 @@ fn draw_row(
                 let devs: Vec<&Device> = row.iter().collect();
                 let y = row_y + stack_offset(k, pitch, up);
                 let row_placed = match seg {
-                    Segment::Row(_) => place_row_sharing(&devs, x, y, &spans, &band.track_y, up, ROW_GAP)?,
+                    Segment::Row(_) => place_row_over(&devs, x, y, &spans, &band.track_y)?,
                     Segment::Stack(_) => rigid_row(&devs, x, y, &spans, &band.track_y, up)?,
                 };
                 for pm in row_placed {
@@ -400,7 +489,7 @@ fn draw_row(
             x = right + ROW_GAP;
         }
         let right = placed.iter().map(|(p, _)| p.x + p.t.bbox.x1).max().unwrap_or(gx);
-        let inner = Rect::new(gx + RING_W, inner_y.0, right + ROW_MARGIN, inner_y.1);
+        let inner = Rect::new(gx + RING_W, inner_y0, right + ROW_MARGIN, row_y + group_extent(g, up)?.1 + ROW_MARGIN);
         for (pm, strap) in &placed {
             draw_mos(pm, &g.net, *strap, inner, band, sheet)?;
         }
@@ -460,9 +549,10 @@ fn draw_mos(
         let net = pm.net(term).to_string();
         let (x, y) = pm.stub(term);
         if let Some(&ty) = band.track_y.get(&net) {
-            stub_to_track(x, y, ty, &mut sheet.boxes);
-            band.spans.push((x, y.min(ty), y.max(ty), net.clone()));
-            sheet.m3.push((Rect::new(x - TRACK_W / 2, y.min(ty) - PAD / 2, x + TRACK_W / 2, y.max(ty) + PAD / 2), net));
+            let stub = stub_to_metal4(x, y, ty, &mut sheet.boxes);
+            let (lo, hi) = stub_reach(y, ty);
+            band.spans.push((x, lo, hi, net.clone()));
+            sheet.m3.push((stub, net));
         } else if !tied(term) && net != "G" {
             return Err(format!("pixel: {}.{:?} on net {net} has no route", pm.dev.name, term));
         }
@@ -649,6 +739,9 @@ fn pad_plate(px: i32, y: i32) -> Rect {
     let half = (PAD_SIDE / 2).max(TM1_HOLE + tech::TM1_WIDTH);
     Rect::new(px - PAD_RING_HALF, y - half, px + PAD_SIDE / 2, y + half)
 }
+
+/// Half-side of the pad's VSS Metal4 plate round G's island
+const PAD_M4_HALF: i32 = 2500;
 
 /// Half-side of G's hole in the TopMetal1 plate
 const TM1_HOLE: i32 = ISLANDS[3].1 / 2 + tech::TM1_SPACE;
@@ -840,7 +933,7 @@ fn g_pad(g: &GPath, px: i32, sheet: &mut Sheet) -> Result<(), String> {
 
     // VSS plates round the islands on Metal4 and TopMetal1; the array's plate
     // holds the Metal5 island in its hole
-    for plate in holed_plate(tech::METAL4, x, y, (2500, 2500), ISLANDS[1].1 / 2 + ISLE_SPACE) {
+    for plate in holed_plate(tech::METAL4, x, y, (PAD_M4_HALF, PAD_M4_HALF), ISLANDS[1].1 / 2 + ISLE_SPACE) {
         sheet.add(plate.0, plate.1);
     }
     let tm1_hole = TM1_HOLE;
@@ -848,7 +941,7 @@ fn g_pad(g: &GPath, px: i32, sheet: &mut Sheet) -> Result<(), String> {
     for r in plate_minus(tm1_plate, &[Rect::centred(x, y, 2 * tm1_hole, 2 * tm1_hole)]) {
         sheet.add(tech::TOPMETAL1, r);
     }
-    sheet.m4.push((Rect::centred(x, y, 5000, 5000), "VSS".into()));
+    sheet.m4.push((Rect::centred(x, y, 2 * PAD_M4_HALF, 2 * PAD_M4_HALF), "VSS".into()));
 
     // a VSS ring round the pad, tied down at its left side over the TopMetal1 plate
     let (inner, outer) = (pad.grow(TM2_SPACE), pad.grow(TM2_SPACE + PAD_RING_W));
@@ -938,9 +1031,9 @@ enum SlotUse {
 
 /// Cint and Chold as one grid of the same unit over the devices in `area`. Slots
 /// whose TopMetal1 would come within TM1.b of the pad's VSS plate `keep` stay
-/// empty. Chold and its landing (slot `hold_land` of the block) fill a block in one
-/// corner of the grid, with one empty slot between it and Cint on each side for
-/// TM1.b. Cint's landing takes free slot `int_land` of the rest, Cint the others
+/// empty. Chold and its landing (slot `hold_land` of the block) fill a block two
+/// slots deep in one corner of the grid, lying or `upright`, with one empty slot
+/// between it and Cint on each side for TM1.b. Cint's landing takes free slot `int_land` of the rest, Cint the others
 /// row by row.
 #[allow(clippy::too_many_arguments)]
 fn mim_array(
@@ -949,7 +1042,7 @@ fn mim_array(
     area: Rect,
     keep: Rect,
     g_hole: Rect,
-    (right, top): (bool, bool),
+    (right, top, upright): (bool, bool, bool),
     (hold_land, int_land): (usize, usize),
     sheet: &mut Sheet,
 ) -> Result<MimArray, String> {
@@ -970,15 +1063,16 @@ fn mim_array(
     };
     let kept = |c: usize, r: usize| !slot(c, r).grow(40 + tech::TM1_SPACE).clear_of(&keep, 0);
 
-    // Chold's block and its ring of empty slots
-    let hold_cols = (m_hold + 1).div_ceil(2);
-    if cols < hold_cols + 2 || rows < 3 {
+    // Chold's block, two slots deep, and its ring of empty slots
+    let hold_long = (m_hold + 1).div_ceil(2);
+    let (hold_cols, hold_rows) = if upright { (2, hold_long) } else { (hold_long, 2) };
+    if cols < hold_cols + 1 || rows < hold_rows + 1 {
         return Err(format!("pixel: a {cols} x {rows} grid of cmim units has no room for Chold's block"));
     }
     let mut uses = vec![vec![SlotUse::Free; rows]; cols];
     let mut taken = vec![vec![false; rows]; cols];
     let block_cols = if right { cols - hold_cols..cols } else { 0..hold_cols };
-    let block_rows = if top { rows - 2..rows } else { 0..2 };
+    let block_rows = if top { rows - hold_rows..rows } else { 0..hold_rows };
     let block: Vec<(usize, usize)> = block_rows.clone().flat_map(|r| block_cols.clone().map(move |c| (c, r))).collect();
     for &(c, r) in &block {
         if kept(c, r) {
@@ -987,7 +1081,8 @@ fn mim_array(
         uses[c][r] = SlotUse::Hold;
         taken[c][r] = true;
     }
-    let (gap_col, gap_row) = (if right { cols - hold_cols - 1 } else { hold_cols }, if top { rows - 3 } else { 2 });
+    let gap_col = if right { cols - hold_cols - 1 } else { hold_cols };
+    let gap_row = if top { rows - hold_rows - 1 } else { hold_rows };
     let ring_cols = if right { gap_col..cols } else { 0..gap_col + 1 };
     let ring_rows = if top { gap_row..rows } else { 0..gap_row + 1 };
     for r in ring_rows {
@@ -1050,14 +1145,12 @@ fn mim_array(
     Ok(MimArray { plate, land_slots, landings: BTreeMap::new(), g_hole })
 }
 
-/// Each plate net's landing where its trunk came down: a Metal5 island under a
-/// TopVia1 in the middle of its slot's height, and the array's plate round the
-/// islands and the G stack
-fn mim_plate(mim: &mut MimArray, trunk_x: &BTreeMap<String, i32>, sheet: &mut Sheet) -> Result<(), String> {
+/// Each plate net's landing where its trunk came up: a Metal5 island under a
+/// TopVia1 inside its slot, and the array's plate round the islands and the G stack
+fn mim_plate(mim: &mut MimArray, islands: &BTreeMap<String, (i32, i32)>, sheet: &mut Sheet) -> Result<(), String> {
     let mut holes = vec![mim.g_hole];
-    for (net, slot) in &mim.land_slots {
-        let x = *trunk_x.get(net).ok_or_else(|| format!("pixel: {net} has no trunk to land on"))?;
-        let y = tech::snap((slot.y0 + slot.y1) / 2);
+    for net in mim.land_slots.keys() {
+        let &(x, y) = islands.get(net).ok_or_else(|| format!("pixel: {net} has no trunk to land on"))?;
         sheet.add(tech::METAL5, Rect::centred(x, y, ISLAND, ISLAND));
         sheet.add(tech::TOPVIA1, Rect::centred(x, y, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
         holes.push(Rect::centred(x, y, ISLAND + 2 * tech::MN_SPACE_PLATE, ISLAND + 2 * tech::MN_SPACE_PLATE));
@@ -1071,92 +1164,132 @@ fn mim_plate(mim: &mut MimArray, trunk_x: &BTreeMap<String, i32>, sheet: &mut Sh
 
 //---- trunks ------------------------------------------------------------------
 
-/// Where a Metal4 trunk meets its net
+/// Where a Metal3 trunk meets its net
 #[derive(Clone, Copy)]
 enum Attach {
-    /// A channel track at this height, through a Metal3 pad
+    /// A Metal4 track at this height, through Via3
     Track(i32),
     /// A chain's end on Metal2, through a Metal3 jog
     Point(i32, i32),
-    /// A capacitor plate's Metal5 island
-    Island(i32),
+    /// A capacitor plate's Metal5 island, anywhere from the first height to the
+    /// second, through a Metal4 pad
+    Island(i32, i32),
 }
 
-/// A trunk's Metal3 pads and jogs, its Metal4 line and its vias at x
-fn trunk_shapes(x: i32, at: &[Attach]) -> (Vec<Rect>, Rect, Vec<(Layer, i32, i32)>) {
-    let mut m3 = Vec::new();
-    let mut vias = Vec::new();
+/// A trunk's Metal3 line and jogs, its Metal4 pad and its vias at x, with the
+/// island at `island`
+fn trunk_shapes(x: i32, at: &[Attach], island: i32) -> (Vec<Rect>, Vec<Rect>, Vec<Cut>) {
+    let (mut m3, mut m4, mut vias) = (Vec::new(), Vec::new(), Vec::new());
     let (mut lo, mut hi) = (i32::MAX, i32::MIN);
     for a in at {
         let y = match *a {
             Attach::Track(y) => {
-                m3.push(Rect::centred(x, y, TRACK_W, M2_PAD_LONG));
-                vias.extend([(tech::VIA2, x, y), (tech::VIA3, x, y)]);
+                vias.push((tech::VIA3, x, y));
                 y
             }
             Attach::Point(px, py) => {
                 let (a, b) = (px.min(x), px.max(x));
                 m3.push(Rect::new(a - TRACK_W / 2, py - TRACK_W / 2, b.max(a + PAD) + TRACK_W / 2, py + TRACK_W / 2));
-                vias.extend([(tech::VIA2, px, py), (tech::VIA3, x, py)]);
+                vias.push((tech::VIA2, px, py));
                 py
             }
-            Attach::Island(y) => {
-                vias.push((tech::VIA4, x, y));
-                y
+            Attach::Island(..) => {
+                m4.push(Rect::centred(x, island, M2_PAD_LONG, PAD));
+                vias.extend([(tech::VIA3, x, island), (tech::VIA4, x, island)]);
+                island
             }
         };
         lo = lo.min(y);
         hi = hi.max(y);
     }
-    (m3, Rect::new(x - TRACK_W / 2, lo - PAD, x + TRACK_W / 2, hi + PAD), vias)
+    let hi = hi.max(lo + M2_PAD_LONG - PAD);
+    m3.push(Rect::new(x - TRACK_W / 2, lo - PAD / 2, x + TRACK_W / 2, hi + PAD / 2));
+    (m3, m4, vias)
 }
+
+/// A cut's layer and centre
+type Cut = (Layer, i32, i32);
 
 /// Whether two rectangles share some area
 fn overlap(a: &Rect, b: &Rect) -> bool {
     a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
+/// Whether new shapes of `net` keep clear of every other net's, and overlap
+/// those of their own net or keep the space, so that no notch is left
+fn fits(net: &str, shapes: &[Rect], drawn: &[(Rect, String)]) -> bool {
+    shapes.iter().all(|r| drawn.iter().all(|o| r.clear_of(&o.0, SPACE) || (o.1 == net && overlap(r, &o.0))))
+}
+
+/// Whether cuts either coincide with the drawn cuts of their layer, and with each
+/// other, or keep the space
+fn cuts_fit(vias: &[Cut], boxes: &[(Layer, Rect)]) -> bool {
+    let cut = |&(layer, x, y): &Cut| (layer, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE));
+    let new: Vec<(Layer, Rect)> = vias.iter().map(cut).collect();
+    new.iter().enumerate().all(|(i, (layer, v))| {
+        let apart = |b: &(Layer, Rect)| b.0 != *layer || b.1 == *v || v.clear_of(&b.1, tech::VIA_SPACE);
+        boxes.iter().all(apart) && new[i + 1..].iter().all(apart)
+    })
+}
+
 /// The nearest x to `prefer` in `range` where the trunk's shapes keep clear of every
-/// other net's Metal3 and Metal4; draws the trunk there
-fn place_trunk(net: &str, at: &[Attach], range: (i32, i32), prefer: i32, sheet: &mut Sheet) -> Result<i32, String> {
+/// other net's Metal3 and Metal4 and of the tracks' lanes; draws the trunk there and
+/// returns its x and its island's height
+fn place_trunk(
+    net: &str,
+    at: &[Attach],
+    range: (i32, i32),
+    prefer: i32,
+    sheet: &mut Sheet,
+) -> Result<(i32, i32), String> {
     let steps = (range.1 - range.0).max(0) / TRUNK_STEP;
     let mut xs: Vec<i32> = (0..=steps).map(|i| tech::snap(range.0 + i * TRUNK_STEP)).collect();
     xs.sort_by_key(|x| ((x - prefer).abs(), *x));
-    // Shapes of the same net either overlap or keep the space, vias either coincide
-    // or keep theirs, so that no notch or part-merged cut is left.
-    let fits = |r: &Rect, o: &(Rect, String)| r.clear_of(&o.0, SPACE) || (o.1 == net && overlap(r, &o.0));
+    let window = at.iter().find_map(|a| if let Attach::Island(lo, hi) = *a { Some((lo, hi)) } else { None });
+    let mut ys: Vec<i32> = match window {
+        Some((lo, hi)) => (0..=(hi - lo).max(0) / TRUNK_STEP).map(|i| tech::snap(lo + i * TRUNK_STEP)).collect(),
+        None => vec![0],
+    };
+    let mid = window.map_or(0, |(lo, hi)| (lo + hi) / 2);
+    ys.sort_by_key(|y| ((y - mid).abs(), *y));
     for x in xs {
-        let (m3, m4, vias) = trunk_shapes(x, at);
-        let clear3 = m3.iter().all(|r| sheet.m3.iter().all(|o| fits(r, o)));
-        let clear4 = sheet.m4.iter().all(|o| fits(&m4, o));
-        let cuts = vias.iter().all(|&(layer, vx, vy)| {
-            let v = Rect::centred(vx, vy, tech::VIA_SIZE, tech::VIA_SIZE);
-            sheet.boxes.iter().filter(|b| b.0 == layer).all(|b| b.1 == v || v.clear_of(&b.1, tech::VIA_SPACE))
-        });
-        if clear3 && clear4 && cuts {
+        for &y in &ys {
+            let (m3, m4, vias) = trunk_shapes(x, at, y);
+            let clear = fits(net, &m3, &sheet.m3)
+                && fits(net, &m4, &sheet.m4)
+                && fits(net, &m4, &sheet.lanes)
+                && cuts_fit(&vias, &sheet.boxes);
+            if !clear {
+                continue;
+            }
             for r in m3 {
                 sheet.add(tech::METAL3, r);
                 sheet.m3.push((r, net.to_string()));
             }
-            sheet.add(tech::METAL4, m4);
-            sheet.m4.push((m4, net.to_string()));
+            for r in m4 {
+                sheet.add(tech::METAL4, r);
+                sheet.m4.push((r, net.to_string()));
+            }
             for (layer, vx, vy) in vias {
                 sheet.via(layer, vx, vy);
             }
-            return Ok(x);
+            return Ok((x, y));
         }
     }
     Err(format!("pixel: no room for the {net} trunk between x {} and {}", range.0, range.1))
 }
 
+/// Where the trunks of a plan landed: each net's x, and each plate net's island
+struct Trunks {
+    x: BTreeMap<String, i32>,
+    islands: BTreeMap<String, (i32, i32)>,
+}
+
 /// A trunk for every net met in more than one place: bands' tracks, chain ends and
 /// the plates' islands. The plates' nets go first, each at its landing.
-fn trunks(
-    bands: &[&Band],
-    ends: &[ChainEnd],
-    mim: &MimArray,
-    sheet: &mut Sheet,
-) -> Result<BTreeMap<String, i32>, String> {
+fn trunks(bands: &[&Band], ends: &[ChainEnd], mim: &MimArray, sheet: &mut Sheet) -> Result<Trunks, String> {
+    // the island's hole in the plate stays inside its slot, clear of the units
+    let reach = ISLAND / 2 + tech::MN_SPACE_PLATE + MIM_SPACE.max(tech::M5_ENC_MIM) - MIM_SPACE;
     let mut at: BTreeMap<String, Vec<Attach>> = BTreeMap::new();
     for b in bands {
         for (net, &y) in &b.track_y {
@@ -1167,31 +1300,40 @@ fn trunks(
         at.entry(e.net.clone()).or_default().push(Attach::Point(e.x, e.y));
     }
     for (net, slot) in &mim.land_slots {
-        at.entry(net.clone()).or_default().push(Attach::Island(tech::snap((slot.y0 + slot.y1) / 2)));
+        at.entry(net.clone()).or_default().push(Attach::Island(slot.y0 + reach, slot.y1 - reach));
     }
 
     let right = sheet.boxes.iter().map(|(_, r)| r.x1).max().unwrap_or(X0);
     let mut nets: Vec<&String> = at.keys().filter(|n| at[*n].len() > 1).collect();
     nets.sort_by_key(|n| (n.as_str() != "INT" && n.as_str() != "HOLD", n.to_string()));
-    let mut placed = BTreeMap::new();
+    let mut out = Trunks { x: BTreeMap::new(), islands: BTreeMap::new() };
     for net in nets {
-        // the island's hole in the plate stays inside its slot, clear of the units
-        let reach = ISLAND / 2 + tech::MN_SPACE_PLATE + MIM_SPACE.max(tech::M5_ENC_MIM) - MIM_SPACE;
         let range = mim.land_slots.get(net.as_str()).map_or((X0, right), |r| (r.x0 + reach, r.x1 - reach));
         let prefer = ends.iter().find(|e| &e.net == net).map_or((range.0 + range.1) / 2, |e| e.x);
-        placed.insert(net.clone(), place_trunk(net, &at[net], range, prefer, sheet)?);
+        let (x, y) = place_trunk(net, &at[net], range, prefer, sheet)?;
+        out.x.insert(net.clone(), x);
+        if mim.land_slots.contains_key(net.as_str()) {
+            out.islands.insert(net.clone(), (x, y));
+        }
     }
-    Ok(placed)
+    Ok(out)
 }
 
-/// A supply's Metal4 trunk over one side of each of its rings, with a Metal1 to
-/// Metal4 stack on each; the rings of one net in different bands meet nowhere else
+/// A supply's Metal3 trunk over one side of each of its rings, with a Metal1 to
+/// Metal3 stack on each and Via3 to each shield track; the rings of one net in
+/// different bands meet nowhere else
 fn supply_trunk(net: &str, rings: &[Rect], shields: &[i32], from_x: i32, sheet: &mut Sheet) -> Result<Rect, String> {
     let lo = rings.iter().map(|r| r.x0 + 2 * RING_W).max().unwrap_or(X0).max(from_x);
     let hi = rings.iter().map(|r| r.x1 - 2 * RING_W).min().unwrap_or(X0);
+    let metal2: Vec<(Rect, String)> =
+        sheet.boxes.iter().filter(|b| b.0 == tech::METAL2).map(|b| (b.1, String::new())).collect();
     let free = |x: i32, y: i32, sheet: &Sheet| {
-        let pad = Rect::centred(x, y, M2_PAD_LONG, PAD);
-        sheet.m3.iter().chain(sheet.m4.iter()).filter(|o| o.1 != net).all(|o| pad.clear_of(&o.0, SPACE))
+        let pad = [Rect::centred(x, y, M2_PAD_LONG, PAD)];
+        fits(net, &pad, &sheet.m3) && fits(net, &pad, &metal2)
+    };
+    let shield_free = |x: i32, y: i32, sheet: &Sheet| {
+        let pad = [Rect::centred(x, y, M2_PAD_LONG, PAD)];
+        fits(net, &pad, &sheet.m3) && fits(net, &pad, &sheet.m4)
     };
     let mut x = lo;
     while x <= hi {
@@ -1199,24 +1341,28 @@ fn supply_trunk(net: &str, rings: &[Rect], shields: &[i32], from_x: i32, sheet: 
             .iter()
             .map(|r| [r.y0 + RING_W / 2, r.y1 - RING_W / 2].into_iter().find(|&y| free(x, y, sheet)))
             .collect();
-        let shields_free = shields.iter().all(|&y| free(x, y, sheet));
+        let shields_free = shields.iter().all(|&y| shield_free(x, y, sheet));
         if let (Some(ys), true) = (sites.into_iter().collect::<Option<Vec<i32>>>(), shields_free) {
             let all = ys.iter().chain(shields);
-            let line = Rect::new(
-                x - TRACK_W / 2,
-                all.clone().min().unwrap() - PAD / 2,
-                x + TRACK_W / 2,
-                all.max().unwrap() + PAD / 2,
-            );
-            if sheet.m4.iter().filter(|o| o.1 != net).all(|o| line.clear_of(&o.0, SPACE)) {
-                for (&y, from) in ys.iter().map(|y| (y, 1)).chain(shields.iter().map(|y| (y, 2))) {
-                    via_stack(x, y, from, 4, &mut sheet.boxes);
+            let (y0, y1) = (*all.clone().min().unwrap(), *all.max().unwrap());
+            let line = Rect::new(x - TRACK_W / 2, y0 - PAD / 2, x + TRACK_W / 2, y1.max(y0 + 210) + PAD / 2);
+            let vias: Vec<Cut> = ys
+                .iter()
+                .flat_map(|&y| [(tech::VIA1, x, y), (tech::VIA2, x, y)])
+                .chain(shields.iter().map(|&y| (tech::VIA3, x, y)))
+                .collect();
+            if fits(net, &[line], &sheet.m3) && cuts_fit(&vias, &sheet.boxes) {
+                for (&y, from) in ys.iter().map(|y| (y, 1)).chain(shields.iter().map(|y| (y, 3))) {
+                    let to = if from == 1 { 3 } else { 4 };
+                    via_stack(x, y, from, to, &mut sheet.boxes);
                     let pad = Rect::centred(x, y, M2_PAD_LONG, PAD);
                     sheet.m3.push((pad, net.to_string()));
-                    sheet.m4.push((pad, net.to_string()));
+                    if from == 3 {
+                        sheet.m4.push((pad, net.to_string()));
+                    }
                 }
-                sheet.add(tech::METAL4, line);
-                sheet.m4.push((line, net.to_string()));
+                sheet.add(tech::METAL3, line);
+                sheet.m3.push((line, net.to_string()));
                 return Ok(line);
             }
         }
@@ -1227,8 +1373,42 @@ fn supply_trunk(net: &str, rings: &[Rect], shields: &[i32], from_x: i32, sheet: 
 
 //---- tracks, ties and pins ---------------------------------------------------
 
-/// Each band's tracks on Metal2 from the first to the last stub or trunk; a port's
-/// first track reaches one pitch further left for its pin. Returns the pinned ports.
+/// A band's Metal4 track of `net`: a shield across the band's rings, another net
+/// from its first to its last stub or trunk
+fn track_rect(b: &Band, net: &str, ty: i32, trunk: Option<i32>) -> Result<Rect, String> {
+    if SHIELDS.contains(&net) {
+        let x0 = b.rings.iter().map(|r| r.1.x0).min().ok_or("pixel: a shield track in a band with no ring")?;
+        let x1 = b.rings.iter().map(|r| r.1.x1).max().unwrap_or(x0);
+        return Ok(Rect::new(x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2));
+    }
+    let mut xs: Vec<i32> = b.spans.iter().filter(|s| s.3 == net).map(|s| s.0).collect();
+    xs.extend(trunk);
+    let (Some(&lo), Some(&hi)) = (xs.iter().min(), xs.iter().max()) else {
+        return Err(format!("pixel: track {net} has no stub"));
+    };
+    let x0 = lo - TRACK_W / 2;
+    Ok(Rect::new(x0, ty - TRACK_W / 2, (hi + TRACK_W / 2).max(x0 + M2_PAD_LONG), ty + TRACK_W / 2))
+}
+
+/// The lanes the tracks will take before the trunks are placed: a net with a trunk
+/// holds its lane across `span`, because its track reaches the trunk wherever that
+/// lands
+fn reserve_lanes(bands: &[&Band], own: &[String], span: (i32, i32), sheet: &mut Sheet) -> Result<(), String> {
+    for b in bands {
+        for (net, &ty) in &b.track_y {
+            let r = if own.contains(net) && !SHIELDS.contains(&net.as_str()) {
+                Rect::new(span.0, ty - TRACK_W / 2, span.1, ty + TRACK_W / 2)
+            } else {
+                track_rect(b, net, ty, None)?
+            };
+            sheet.lanes.push((r, net.clone()));
+        }
+    }
+    Ok(())
+}
+
+/// Each band's Metal4 tracks, each clear of the other nets' Metal4, and a port's
+/// pin on the Metal3 of its first stub. Returns the pinned ports.
 fn draw_tracks(
     bands: &[&Band],
     trunks: &BTreeMap<String, i32>,
@@ -1238,31 +1418,19 @@ fn draw_tracks(
     let mut pinned: Vec<String> = Vec::new();
     for b in bands {
         for (net, &ty) in &b.track_y {
-            if SHIELDS.contains(&net.as_str()) {
-                let x0 = b.rings.iter().map(|r| r.1.x0).min().ok_or("pixel: a shield track in a band with no ring")?;
-                let x1 = b.rings.iter().map(|r| r.1.x1).max().unwrap_or(x0);
-                sheet.add(tech::METAL2, Rect::new(x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2));
+            let r = track_rect(b, net, ty, trunks.get(net).copied())?;
+            let own = if SHIELDS.contains(&net.as_str()) { "VSS" } else { net.as_str() };
+            if let Some(o) = sheet.m4.iter().find(|o| o.1 != own && !r.clear_of(&o.0, SPACE)) {
+                return Err(format!("pixel: the {net} track at y {ty} meets {}'s Metal4 at {:?}", o.1, o.0));
+            }
+            sheet.add(tech::METAL4, r);
+            if SHIELDS.contains(&net.as_str()) || !ports.contains(net) || pinned.contains(net) {
                 continue;
             }
-            let mut xs: Vec<i32> = b.spans.iter().filter(|s| &s.3 == net).map(|s| s.0).collect();
-            xs.extend(trunks.get(net));
-            let (Some(&lo), Some(&hi)) = (xs.iter().min(), xs.iter().max()) else {
-                return Err(format!("pixel: track {net} has no stub"));
-            };
-            let pinned_here = ports.contains(net) && !pinned.contains(net);
-            let x0 = lo - TRACK_W / 2 - if pinned_here { PITCH } else { 0 };
-            let x1 = (hi + TRACK_W / 2).max(x0 + M2_PAD_LONG);
-            sheet.add(tech::METAL2, Rect::new(x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2));
-            if pinned_here {
-                pin(
-                    1,
-                    net,
-                    Rect::new(x0, ty - TRACK_W / 2, x0 + PITCH, ty + TRACK_W / 2),
-                    &mut sheet.boxes,
-                    &mut sheet.labels,
-                );
-                pinned.push(net.clone());
-            }
+            let (x, lo, hi, _) = b.spans.iter().filter(|s| &s.3 == net).min_by_key(|s| s.0).ok_or("pixel: no stub")?;
+            let stub = Rect::new(x - TRACK_W / 2, lo - PAD / 2, x + TRACK_W / 2, hi + PAD / 2);
+            pin(2, net, stub, &mut sheet.boxes, &mut sheet.labels);
+            pinned.push(net.clone());
         }
     }
     Ok(pinned)
@@ -1271,29 +1439,48 @@ fn draw_tracks(
 /// Via4 ties to the array's plate keep this far inside its edges
 const PLATE_TIE_INSET: i32 = 1000;
 
-/// Via4 from the VSS trunk up to the array's Metal5 plate, 3 um apart, clear of
-/// the landings' holes
+/// Via3 and Via4 from the VSS trunk up to the array's Metal5 plate through Metal4
+/// pads, 3 um apart at least, clear of the tracks and of the plate's holes
 fn plate_ties(trunk: Rect, mim: &MimArray, sheet: &mut Sheet) -> Result<(), String> {
     let plate = mim.plate;
     let (lo, hi) = (trunk.y0.max(plate.y0) + PLATE_TIE_INSET, trunk.y1.min(plate.y1) - PLATE_TIE_INSET);
     let x = (trunk.x0 + trunk.x1) / 2;
-    let clear = |y: i32| {
-        mim.landings
-            .values()
-            .all(|&(lx, ly)| (lx - x).abs() > ISLAND + PLATE_TIE_INSET || (ly - y).abs() > ISLAND + PLATE_TIE_INSET)
-    };
-    let ys: Vec<i32> = (0..).map(|i| lo + i * 3000).take_while(|&y| y <= hi).filter(|&y| clear(y)).collect();
     if x < plate.x0 + PLATE_TIE_INSET || x > plate.x1 - PLATE_TIE_INSET {
         return Err(format!(
             "pixel: the VSS trunk at x {x} is not {PLATE_TIE_INSET} nm inside the array's plate ({} to {})",
             plate.x0, plate.x1
         ));
     }
-    if ys.len() < 2 {
-        return Err(format!("pixel: the VSS trunk meets the array's plate at {} points, 2 at least wanted", ys.len()));
+    let holes: Vec<Rect> = mim
+        .landings
+        .values()
+        .map(|&(lx, ly)| Rect::centred(lx, ly, ISLAND, ISLAND))
+        .chain([mim.g_hole])
+        .map(|r| r.grow(PLATE_TIE_INSET))
+        .collect();
+    let mut ties = 0;
+    let mut y = lo;
+    while y <= hi {
+        let pad = [Rect::centred(x, y, M2_PAD_LONG, PAD)];
+        let vias = [(tech::VIA3, x, y), (tech::VIA4, x, y)];
+        let clear = holes.iter().all(|h| pad[0].clear_of(h, 0))
+            && fits("VSS", &pad, &sheet.m4)
+            && fits("VSS", &pad, &sheet.lanes)
+            && cuts_fit(&vias, &sheet.boxes);
+        if clear {
+            sheet.add(tech::METAL4, pad[0]);
+            sheet.m4.push((pad[0], "VSS".into()));
+            for (layer, vx, vy) in vias {
+                sheet.via(layer, vx, vy);
+            }
+            ties += 1;
+            y += 3000;
+        } else {
+            y += TRUNK_STEP;
+        }
     }
-    for y in ys {
-        sheet.via(tech::VIA4, x, y);
+    if ties < 2 {
+        return Err(format!("pixel: the VSS trunk meets the array's plate at {ties} points, 2 at least wanted"));
     }
     Ok(())
 }
@@ -1393,7 +1580,7 @@ fn spec(lower: Vec<Group>, names: &[&str], upper: Vec<Group>) -> BandSpec {
     let tracks: Vec<String> =
         names.iter().filter(|n| SHIELDS.contains(n) || reached(n)).map(|s| s.to_string()).collect();
     let lanes = (0..tracks.len() as i32).collect();
-    BandSpec { lower_x0: X0, channel_y0: i32::MIN, lower, tracks, lanes, upper }
+    BandSpec { lower_x0: X0, track_y0: i32::MIN, lower, tracks, lanes, upper }
 }
 
 /// A device's fingers as unit devices, `per_row` to a row of a stack
@@ -1409,7 +1596,7 @@ fn unit_stack(d: &Device, per_row: usize) -> Result<Vec<Vec<Device>>, String> {
 }
 
 /// The integrator's and the sampler's switches with the FVF: the FVF's sink as
-/// unit fingers beside the NMOS switches; over the channel MB between its dummies
+/// unit fingers beside the NMOS switches; over them MB between its dummies
 /// and the servo's tail as stacks at the ends of the VDD ring, the PMOS switches
 /// between them, and the follower in its own well. A switch drawn NMOS alone has no
 /// PMOS here.
@@ -1497,7 +1684,7 @@ fn common_centroid_rows(a: &Device, b: &Device, net: &str, rows: usize) -> Resul
 }
 
 /// Beside the chain's well: the error stage's input pair in the tail's well, under
-/// the channel that joins it to the rest
+/// the tracks that join it to the rest
 fn servo_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let (mp1, mp2) = (pool.take("XV.MP1")?, pool.take("XV.MP2")?);
     Ok(spec(
@@ -1521,7 +1708,7 @@ fn trunk_nets(specs: &[BandSpec]) -> Vec<String> {
 
 /// The height of the next band over `top`: an NWell gap between two wells
 fn next_y(top: (i32, bool), next_well: bool) -> i32 {
-    top.0 + if top.1 && next_well { WELL_GAP } else { CHANNEL_MARGIN }
+    top.0 + if top.1 && next_well { WELL_GAP } else { ROW_SPACE }
 }
 
 fn lower_well(spec: &BandSpec) -> bool {
@@ -1531,7 +1718,8 @@ fn lower_well(spec: &BandSpec) -> bool {
 //---- parts -------------------------------------------------------------------
 
 /// The pixel's parts, each by the devices it holds, dummies and unit fingers with
-/// their device; what no part holds is trunks, channels and the pad's stack
+/// their device. The tracks and trunks run over the rings, so that what no part
+/// holds is the gaps between rings and the capacitor grid where it reaches past them.
 #[rustfmt::skip]
 const PARTS: [(&str, &[&str]); 5] = [
     ("M1 with dummies",            &["XI.M1"]),
@@ -1540,7 +1728,7 @@ const PARTS: [(&str, &[&str]); 5] = [
     ("switches SA SB SR SS SM",    &["XI.SA", "XI.SB", "XI.SR", "XS.SS", "XS.SM"]),
     ("FVF MF MS MG MK",            &["XS.MF", "XS.MS", "XS.MG", "XS.MK"]),
 ];
-const REST: &str = "trunks, channels, pad stack";
+const REST: &str = "ring gaps, grid past rings";
 
 /// The part a device or one of its fingers belongs to
 fn part_of(name: &str) -> Option<usize> {
@@ -1551,7 +1739,7 @@ fn part_of(name: &str) -> Option<usize> {
 
 /// Footprint and drawn area of each part: a ring's outline is shared among its
 /// devices by their templates' areas, the chain's well goes to the servo, and the
-/// rest of the boundary to trunks and channels
+/// rest of the boundary to the gaps between rings and the grid past them
 fn part_areas(
     devices: &[Device],
     bands: &[&Band],
@@ -1597,12 +1785,37 @@ pub fn part_table(plan: &LayoutPlan) -> String {
     out
 }
 
+/// Grid areas to try for the capacitor array, from the devices' extent up, the
+/// least first: a grid of `cols` x `rows` units needs its units, their spaces and
+/// the plate's enclosure, and covers the devices. A grid taller than the devices
+/// is also tried lowered in steps, which moves its rows against the pad's keep-out.
+fn grid_areas(devices: Rect, (w, l): (i32, i32)) -> Vec<Rect> {
+    let need = |n: i32, side: i32| n * side + (n - 1) * MIM_SPACE + 2 * tech::M5_ENC_MIM;
+    let fit = |span: i32, side: i32| (span - 2 * tech::M5_ENC_MIM + MIM_SPACE) / (side + MIM_SPACE);
+    let (c0, r0) = (fit(devices.width(), w), fit(devices.height(), l));
+    let mut areas: Vec<(i64, i32, Rect)> = Vec::new();
+    for c in c0..c0 + GRID_GROWTH {
+        for r in r0..r0 + GRID_GROWTH {
+            let (wx, hy) = (need(c, w).max(devices.width()), need(r, l).max(devices.height()));
+            let slack = hy - devices.height();
+            for k in 0..=(slack / GRID_STEP).min(GRID_STEPS) {
+                let y0 = devices.y0 - k * GRID_STEP;
+                areas.push((i64::from(wx) * i64::from(hy), k, Rect::new(devices.x0, y0, devices.x0 + wx, y0 + hy)));
+            }
+        }
+    }
+    areas.sort_by_key(|a| (a.0, a.2.width(), a.1));
+    areas.dedup_by_key(|a| a.2);
+    areas.into_iter().map(|a| a.2).collect()
+}
+
 //---- pixel plan --------------------------------------------------------------
 
-/// Bottom up: the switch band, M1's band under the electrode pad, the servo's
-/// pseudo-resistor well, the servo, and MB with the servo's load. The Cint and
-/// Chold array lies over the wells, Metal4 trunks join the bands' channels, and G
-/// runs on Metal2 from M1's gate to the servo in its shield.
+/// Bottom up: the switch band with MB and the servo's tail, M1's band with the
+/// servo's load under the electrode pad, and the servo's pseudo-resistor well with
+/// its input pair beside it. Metal4 tracks run over each band's rows, Metal3
+/// trunks join a net's tracks across the bands, the Cint and Chold grid lies over
+/// everything, and G runs on Metal2 from M1's gate to the servo in its shield.
 pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let flat = flatten(sizes, pixel)?;
     let mut pool = Pool(flat.clone());
@@ -1616,7 +1829,9 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
 
     // bands, the chain's well and the servo's pair beside it, bottom up
     let own = trunk_nets(&specs);
-    let switch = packed_band(&specs[0], 0, &own, &mut sheet)?;
+    // The switch band keeps a lane for each net: packed lanes pull the gates'
+    // shared nets down among the sink's stubs, and the PMOS row slides apart.
+    let switch = band(&specs[0], 0, &mut sheet)?;
     let input = packed_band(&specs[1], next_y(switch.top, lower_well(&specs[1])), &own, &mut sheet)?;
     let m1 = input.placed.iter().find(|p| p.dev.name == "XI.M1").ok_or("pixel: M1 is not placed")?;
     let bar = gate_bar(m1);
@@ -1624,8 +1839,9 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     let pad_x = X0 - NW_ENC + PAD_RING_HALF;
     let g_x = (pad_x - PAD_OFFSET_MAX).max(bar.x0 + PAD).min(bar.x1 - PAD);
     let (ends, well) = servo_chain(&pairs, g_x, chain_y0, &mut sheet)?;
-    let beside =
-        BandSpec { lower_x0: well.x1 + WELL_GAP + NW_ENC, channel_y0: well.y1 + CHANNEL_MARGIN, ..specs[2].clone() };
+    // the servo's tracks pass over the pad's Metal4 plate
+    let over_pad = (bar.y0 + bar.y1) / 2 + PAD_M4_HALF + SPACE;
+    let beside = BandSpec { lower_x0: well.x1 + WELL_GAP + NW_ENC, track_y0: over_pad, ..specs[2].clone() };
     let servo = packed_band(&beside, chain_y0, &own, &mut sheet)?;
     let bands = [&switch, &input, &servo];
 
@@ -1640,35 +1856,41 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     g_shield(&g, &mut sheet)?;
 
     // capacitor array over the devices round the pad's VSS plate, and the trunks
-    let area = sheet.boxes.iter().filter(|(l, _)| *l != tech::TOPMETAL1).map(|(_, r)| *r).reduce(|a, b| a.union(&b));
-    let area = area.ok_or("pixel: nothing drawn under the capacitor array")?;
+    let devices = sheet.boxes.iter().filter(|(l, _)| *l != tech::TOPMETAL1).map(|(_, r)| *r).reduce(|a, b| a.union(&b));
+    let devices = devices.ok_or("pixel: nothing drawn under the capacitor array")?;
     let pad_x = pad_x.max(g.x);
     g_pad(&g, pad_x, &mut sheet)?;
+    reserve_lanes(&bands, &own, (devices.x0, devices.x1), &mut sheet)?;
     let keep = pad_plate(pad_x, g.y_gate);
     let g_hole = Rect::centred(g.x, g.y_gate, ISLANDS[2].1 + 2 * ISLE_SPACE, ISLANDS[2].1 + 2 * ISLE_SPACE);
     let mut tried = Vec::new();
     let mut laid = None;
     let lands = (0..LANDING_TRIES).flat_map(|h| (0..LANDING_TRIES).map(move |i| (h, i)));
-    'corners: for corner in [(true, true), (false, true), (true, false), (false, false)] {
-        for land in lands.clone() {
-            let mut scratch = sheet.clone();
-            let done = mim_array(&cint, &chold, area, keep, g_hole, corner, land, &mut scratch).and_then(|mut mim| {
-                let t = trunks(&bands, &ends, &mim, &mut scratch)?;
-                mim_plate(&mut mim, &t, &mut scratch)?;
-                Ok((mim, t))
-            });
-            match done {
-                Ok(d) => {
-                    laid = Some((d, scratch));
-                    break 'corners;
+    'grids: for area in grid_areas(devices, cmim_side("pixel", &cint)?) {
+        let corners = [(true, true), (false, true), (true, false), (false, false)];
+        for corner in [false, true].into_iter().flat_map(|up| corners.map(|(right, top)| (right, top, up))) {
+            for land in lands.clone() {
+                let mut scratch = sheet.clone();
+                let done =
+                    mim_array(&cint, &chold, area, keep, g_hole, corner, land, &mut scratch).and_then(|mut mim| {
+                        let t = trunks(&bands, &ends, &mim, &mut scratch)?;
+                        mim_plate(&mut mim, &t.islands, &mut scratch)?;
+                        Ok((mim, t))
+                    });
+                match done {
+                    Ok(d) => {
+                        laid = Some((d, scratch));
+                        break 'grids;
+                    }
+                    Err(e) if !tried.contains(&e) => tried.push(e),
+                    Err(_) => {}
                 }
-                Err(e) if !tried.contains(&e) => tried.push(e),
-                Err(_) => {}
             }
         }
     }
-    let ((mim, trunk_x), drawn) =
-        laid.ok_or_else(|| format!("pixel: no corner for Chold with trunks that fit: {}", tried.join("; ")))?;
+    let ((mim, trunk), drawn) =
+        laid.ok_or_else(|| format!("pixel: no grid and corner for Chold with trunks that fit: {}", tried.join("; ")))?;
+    let trunk_x = trunk.x;
     sheet = drawn;
     check_clocks(&g, m1, &bands, &sheet)?;
 
@@ -1688,8 +1910,10 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     // tracks, plate stacks and pins
     let mut pinned = draw_tracks(&bands, &trunk_x, &pixel.ports, &mut sheet)?;
     plate_ties(supply[0], &mim, &mut sheet)?;
-    ring_pin("VSS", switch.rings[0].1, &mut sheet.boxes, &mut sheet.labels);
-    ring_pin("VDD", switch.rings[1].1, &mut sheet.boxes, &mut sheet.labels);
+    for net in ["VSS", "VDD"] {
+        let ring = switch.rings.iter().find(|r| r.0 == net).ok_or_else(|| format!("pixel: no {net} ring to pin"))?;
+        ring_pin(net, ring.1, &mut sheet.boxes, &mut sheet.labels);
+    }
     pinned.extend(["G", "VSS", "VDD"].map(String::from));
     if let Some(p) = pixel.ports.iter().find(|p| !pinned.contains(p)) {
         return Err(format!("pixel: port {p} has no pin"));
@@ -1698,4 +1922,70 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
         finish_plan(&pixel.name, mim.plate, sheet.placements, sheet.boxes, sheet.labels, pixel.ports.clone())?;
     plan.parts = part_areas(&flat, &bands, well, plan.boundary)?;
     Ok(plan)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cut(layer: Layer, x: i32, y: i32) -> (Layer, Rect) {
+        (layer, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE))
+    }
+
+    // a cut at the space fits, 5 nm closer it does not, in either order; a coincident
+    // cut fits, and another layer's cut is no neighbour
+    #[test]
+    fn cuts_keep_their_space_or_coincide() {
+        let pitch = tech::VIA_SIZE + tech::VIA_SPACE;
+        let drawn = [cut(tech::VIA3, 0, 0)];
+        assert!(cuts_fit(&[(tech::VIA3, pitch, 0)], &drawn));
+        assert!(!cuts_fit(&[(tech::VIA3, pitch - 5, 0)], &drawn));
+        assert!(cuts_fit(&[(tech::VIA3, 0, 0)], &drawn));
+        assert!(cuts_fit(&[(tech::VIA4, 10, 0)], &drawn));
+        for pair in [[(tech::VIA3, 0, 0), (tech::VIA3, 0, 75)], [(tech::VIA3, 0, 75), (tech::VIA3, 0, 0)]] {
+            assert!(!cuts_fit(&pair, &[]), "{pair:?}");
+        }
+        assert!(cuts_fit(&[(tech::VIA3, 0, 0), (tech::VIA3, 0, pitch)], &[]));
+    }
+
+    // stubs of two nets a pitch apart pass, 5 nm closer they clash where their spans
+    // meet; one net's stubs share an x
+    #[test]
+    fn stubs_of_two_nets_keep_a_pitch() {
+        let drawn = vec![(0, 0, 1000, "A".to_string())];
+        assert!(!clashes(&[(PITCH, 0, 1000, "B".into())], &drawn));
+        assert!(clashes(&[(PITCH - 5, 0, 1000, "B".into())], &drawn));
+        assert!(!clashes(&[(0, 0, 1000, "A".into())], &drawn));
+        assert!(clashes(&[(5, 0, 1000, "A".into())], &drawn));
+        assert!(!clashes(&[(0, 1000 + 2 * TRACK_W + 5, 3000, "B".into())], &drawn));
+    }
+
+    // a stub whose pad and track lie close still meets Mn.d, whichever lies higher
+    #[test]
+    fn a_short_stub_is_stretched_to_its_area() {
+        for (y, ty) in [(0, 100), (100, 0), (0, 0)] {
+            let (lo, hi) = stub_reach(y, ty);
+            assert_eq!(lo, y.min(ty));
+            assert!((hi - lo + PAD) * TRACK_W >= 144_000, "{y} {ty}");
+        }
+        assert_eq!(stub_reach(0, 2000), (0, 2000));
+    }
+
+    // the least grid first; a grid taller than the devices is tried lowered in steps,
+    // never raised; a span 5 nm short of a grid's need keeps its own width
+    #[test]
+    fn grids_are_tried_least_first() {
+        let side = (4030, 4030);
+        let need = |n: i32| n * 4030 + (n - 1) * MIM_SPACE + 2 * tech::M5_ENC_MIM;
+        let areas = grid_areas(Rect::new(0, 0, need(8), need(6) - 1000), side);
+        let size = |r: &Rect| i64::from(r.width()) * i64::from(r.height());
+        assert!(areas.windows(2).all(|w| size(&w[0]) <= size(&w[1])));
+        assert_eq!((areas[0].width(), areas[0].height()), (need(8), need(6) - 1000));
+        assert!(areas.iter().all(|a| a.y0 <= 0 && a.y1 >= need(6) - 1000 && a.x0 == 0));
+        let lowered: Vec<i32> = areas.iter().filter(|a| a.height() == need(6)).map(|a| a.y0).collect();
+        assert_eq!(lowered[..5], [0, -250, -500, -750, -1000]);
+        let short = grid_areas(Rect::new(0, 0, need(8) - 5, need(6)), side);
+        assert_eq!(short[0].width(), need(8) - 5);
+        assert_eq!(short[0].height(), need(6));
+    }
 }
