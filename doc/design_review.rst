@@ -347,19 +347,21 @@ check or figure is weakened but a binding row still guards the pixel, and
      - MR, the gate filter's chain and CF left the pixel. MB's gate takes the
        line's VB, and the pixel holds no devices of its own beyond the
        integrator, the sampler and the servo. The floorplan is now
-       two-dimensional: rings shared by well, MB, the FVF's sink and the
-       servo's tail drawn as stacks of unit fingers, the servo's load beside
-       M1 in its ring, the input pair beside the pseudo-resistor well, and
-       the capacitor grid over the devices round the pad's VSS plate. Four
-       attempts took the pixel from 2053.1 µm² to 1407.4 µm²
-       (36.115 µm × 38.97 µm, run: ``signoff run signoff/pixel.toml``,
-       clean in DRC, LVS and PEX), recorded in "ibapixelsizer: pixel layout",
-       section 4. emit-layout prints the part table, in which channels,
-       trunks and the pad's stack take 639.1 µm².
+       two-dimensional and routed over its rows: rings shared by well, MB,
+       the FVF's sink and the servo's tail drawn as stacks of unit fingers,
+       Metal4 tracks over the rings instead of channels, and the capacitor
+       grid over the devices round the pad's VSS plate. Eight attempts took
+       the pixel from 2053.1 µm² to 1068.6 µm² (37.645 µm × 28.385 µm, run:
+       ``signoff run signoff/pixel.toml``, clean in DRC, LVS and PEX),
+       recorded in "ibapixelsizer: pixel layout", section 4, with the part
+       table that emit-layout prints. The height is met. The width is set by
+       the capacitor grid: 34 slots of units and landings and 9 slots that
+       the pad's VSS TopMetal1 plate keeps empty need 43 slots of 4.63 µm,
+       where 30 µm holds 36.
      - rows width and height in signoff; the part table of the pixel layout
        document
-     - Open in pixel:spec:height and pixel:spec:width. Row 6 needs routing
-       over the devices instead of channels between the rows.
+     - Height met. Width open in pixel:spec:width, out of reach under the
+       present capacitor plan; the next review weighs the plan's options.
    * - R5-2
      - A filtered, high-impedance VB divides a kick from D by Cgd over the
        line's capacitance at every frequency.
@@ -451,6 +453,16 @@ check or figure is weakened but a binding row still guards the pixel, and
      - the gain Monte Carlo on the column, which includes the extracted
        biasgen
      - Open in pixel:spec:gain_spread.
+   * - L5
+     - The sizer's row-6 check passes a capacitor plan that no layout can
+       hold: it weighs the units' area (519.7 µm², 57.75% of the pitch
+       squared), while the grid needs slots for the units, two landings, the
+       pad's VSS TopMetal1 plate and Chold's separation.
+     - high
+     - None yet. The pixel layout document gives the count: 43 slots of
+       4.63 µm at the least, 47 drawn, where 30 µm holds 36.
+     - a check of the sizer that counts slots against the pitch
+     - Open in ibapix:miss:mim_grid_check.
 
 2. Cases of the second reading
 ==============================

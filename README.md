@@ -89,9 +89,10 @@ printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
 `signoff`. MB takes the line's VB from a diode array in the biasgen, and V_rst
 comes from a buffer there, so the pixel holds no bias circuit of its own. The
-pixel is 36.115 µm × 38.97 µm in a two-dimensional floorplan, still over row
-6's 30 µm ("ibapixelsizer: pixel layout", section 4), and the biasgen is
-2545.6 µm², within its budget of N × 900 µm².
+pixel is 37.645 µm × 28.385 µm, routed over its rows, within row 6's height
+and over its width, which the capacitor grid sets ("ibapixelsizer: pixel
+layout", section 4). The biasgen is 2545.6 µm², within its budget of
+N × 900 µm².
 The settle testbench runs on the extracted
 sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF
 choice". Everything else that the specification and the plan ask for is a row

@@ -8,32 +8,37 @@ is cells/pixel.spice, with the integrator, the sampler and the servo as
 subcircuits, and LVS flattens both sides. MB's gate takes the line's VB, and
 the pixel holds no bias circuit of its own.
 
-The floorplan is two-dimensional. Each band holds rows of device groups on
-either side of a channel of Metal2 tracks, and groups of one well type share
-one guard ring. Metal4 trunks join a net across the bands. Long devices are
-drawn as stacks of unit fingers, so that a 10 µm finger of MB or a 4 µm finger
-of the FVF's sink does not set the width of a row. The bands are listed below,
-bottom up (run: `make check-layout-rules`, the ring table).
+The floorplan is two-dimensional, and the rows are routed over themselves.
+Groups of one well type share one guard ring, and the rows of a band sit
+directly on each other with no channel between them. Signal tracks run on
+Metal4 over the rings, one net to a lane, and are reached by short Metal3
+stubs. Vertical Metal3 trunks join a net across the bands, and the VSS and VDD
+trunks tie their rings through Metal1 to Metal3 stacks. Long devices are drawn
+as stacks of unit fingers, so that a 10 µm finger of MB or a 4 µm finger of the
+FVF's sink does not set the width of a row. The bands are listed below, bottom
+up (run: `make check-layout-rules`, the ring table).
 
 | band | holds | height |
 |------|-------|--------|
-| switches | a p+ ring with the FVF's sink MK (five unit fingers), the NMOS switches and MG; a channel whose COL track has a VSS shield track on each side; an n+ ring with MB between its dummies (a stack of three), the PMOS switches, MS, SM and the servo's tail MT (a stack of two), and MF in its own well on OUT | 18.9 µm |
-| M1 | a p+ ring with M1's eight fingers between two dummies, M2, and the servo's load mirror in two rows of A B B A; the channel under it | 10.6 µm |
-| servo | the pseudo-resistor chain in its own well on SO, the servo's input pair A B B A in its well on T beside it, and the channel over both | 9.4 µm |
+| switches | a p+ ring with the FVF's sink MK (five unit fingers), the NMOS switches and MG; over it an n+ ring with MB between its dummies (a stack of three), the PMOS switches, MS, SM and the servo's tail MT (a stack of two), and MF in its own well on OUT; 24 tracks over both, COL with a VSS track on each side | 12.3 µm |
+| M1 | a p+ ring with M1's eight fingers between two dummies, M2, and the servo's load mirror in two rows of A B B A; six tracks over the ring's lower part | 7.6 µm |
+| servo | the pseudo-resistor chain in its own well on SO, its G end over M1's gate bar, and the servo's input pair A B B A in its well on T beside it; five tracks over both | 6.0 µm |
 
 The switches and the FVF lie along the bottom edge, where COL leaves the pixel.
-VB, V_rst and VCAS are kept apart from COL by the two VSS shield tracks, which
-run across the whole band and are tied to the VSS trunk. No clock wire comes
-within 2 µm of G or of M1's gate, which the generator checks as it draws.
+VB, V_rst and VCAS are kept apart from COL by the two VSS tracks beside it,
+which are tied to the VSS trunk. The clock tracks lie under the switch band's
+three top lanes (VB, VBP and T), and no clock wire comes within 2 µm of G or of
+M1's gate, which the generator checks as it draws.
 
 Cint (28 units) and Chold (4 units) form one grid of the same 4.03 µm cap_cmim
 unit over the devices, between the Metal5 VSS plate and TopMetal1. Chold fills
-a block in one corner of the grid with its landing, and one empty slot
-separates it from Cint on each side (TM1.b). A slot is left empty where its
-TopMetal1 would come within TM1.b of the pad's VSS plate. INT and HOLD land on
-Metal5 islands in holes of the plate, each where its Metal4 trunk comes up. The
-generator tries the four corners and the first landing slots and keeps the
-first that routes.
+a block of 2 × 3 or 3 × 2 slots in one corner of the grid with its landing, and
+one empty slot separates it from Cint on each side (TM1.b). A slot is left
+empty where its TopMetal1 would come within TM1.b of the pad's VSS plate. INT
+and HOLD land on Metal5 islands in holes of the plate, each where its trunk
+comes up through Via4. The generator tries grids from the smallest up, the four
+corners and the first landing slots, and keeps the first that routes. The grid
+is 8 × 6 slots, with 47 of its 48 slots in use.
 
 The electrode pad is an 8 µm TopMetal2 square over M1, open through the
 passivation 2.1 µm inside its edge (SG13G2 Layout Rules, section 5.27, rules
@@ -45,14 +50,16 @@ M1's gate bar. The picture below shows the layout in the kit's colours (run:
 ![pixel layout](pictures/pixel_layout.png)
 
 ## 2. Parts and area
-The layout is 36.115 µm wide and 38.97 µm tall, 1407.4 µm² (run: `signoff run
-signoff/pixel.toml`, figure pixel.area_um2). The table below splits it into the
-plan's parts (run: `make layout`, the table that `emit-layout` prints). The
+The layout is 37.645 µm wide and 28.385 µm tall, 1068.6 µm² (run: `signoff
+run signoff/pixel.toml`, figure pixel.area_um2). The table below splits it into
+the plan's parts (run: `make layout`, the table that `emit-layout` prints). The
 footprint is the sizer's (each MOS as its fingers with 0.6 µm of contacted
 diffusion). The drawn area of a part is its share of the guard rings it sits
 in, shared among the devices of a ring by their templates' areas, dummies
-included. The pseudo-resistor well counts to the servo. Channels, trunks and
-the pad's stack serve every part and are listed on their own.
+included. The pseudo-resistor well counts to the servo. Tracks and trunks run
+over the rings and take no area of their own, so the last part is the rest of
+the boundary: the gaps between rings and the capacitor grid where it reaches
+past them.
 
 | part | footprint µm² | drawn µm² | ratio |
 |------|--------------:|----------:|------:|
@@ -60,15 +67,15 @@ the pad's stack serve every part and are listed on their own.
 | M2, MB with dummies | 27.4 | 174.4 | 6.36 |
 | servo and pseudo-resistors | 117.4 | 252.8 | 2.15 |
 | switches SA, SB, SR, SS, SM | 21.5 | 60.9 | 2.84 |
-| FVF devices MF, MS, MG, MK | 44.7 | 130.9 | 2.92 |
-| trunks, channels and the pad's stack | | 639.1 | |
-| pixel | 286.1 | 1407.4 | 4.92 |
+| FVF devices MF, MS, MG, MK | 44.7 | 116.9 | 2.61 |
+| ring gaps, grid past the rings | | 314.2 | |
+| pixel | 286.1 | 1068.6 | 3.73 |
 
-The rings' outlines add up to 759.5 µm² in 6 rings, where the present circuit
+The rings' outlines add up to 745.6 µm² in 6 rings, where the present circuit
 needed 661.3 µm² in 9 rings with one ring per group and the first circuit
 1132.8 µm² in 12 (run: `make check-layout-rules`, line "guard ring outlines").
-The shared rings now hold the area that separate rings and their gaps held
-before.
+The rings end at about 36.6 µm × 27.2 µm, and the capacitor grid sets the
+boundary.
 
 The servo's pseudo-resistor chain lies in one NWell on SO, where it starts. A
 chain carries no DC current, so every node sits at SO's DC level, and every
@@ -118,7 +125,8 @@ NMOS rings from the generator, and the script must fail on each.
 ## 4. Area study
 Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The attempts of the
 present circuit are listed below, each with its change and its figure from
-`signoff run signoff/pixel.toml`, clean in DRC, LVS and PEX.
+`signoff run signoff/pixel.toml`, clean in DRC, LVS and PEX unless the row
+says otherwise.
 
 | attempt | change | result |
 |---------|--------|--------|
@@ -127,6 +135,10 @@ present circuit are listed below, each with its change and its figure from
 | 2 | the servo's tail stacked beside MB, its input pair beside them | 36.665 µm × 44.435 µm, 1629.2 µm² |
 | 3 | the pad's centre offset from its stack and its plate tied on one side, the chain at the left end of M1's gate bar, the input pair back beside the chain, the sink in one row | 35.275 µm × 41.895 µm, 1477.8 µm² |
 | 4 | MB and the tail at the ends of the switch band's VDD ring, the servo's band reduced to the chain, the pair and a channel, the plates' landings placed with their trunks | 36.115 µm × 38.97 µm, 1407.4 µm² |
+| 5 | Metal4 tracks over the rows instead of channels, Metal3 trunks, rows moved together, a search of grid sizes | 42.275 µm × 28.385 µm, 1200.0 µm² |
+| 6 | 5 with the sink in two rows and MF beside the NMOS ring | 39.485 µm × 33.015 µm, DRC failed on one V3.a, reverted |
+| 7 | 5 with the grid lowered in 250 nm steps, Chold's block upright, and a check of a trunk's own vias | 38.265 µm × 28.445 µm, 1088.4 µm² |
+| 8 | 7 with one lane per net in the switch band | 37.645 µm × 28.385 µm, 1068.6 µm² |
 
 The VSS shield tracks on each side of COL took attempt 3 from 41.895 µm to
 42.895 µm before attempt 4. Two other changes were drawn and reverted. The
@@ -139,19 +151,30 @@ drawn cost (reverted, no room for the VSS trunk), one well per chain (79.665 µm
 to 62.865 µm tall) and rings and margins at the rules' least sizes (66.415 µm
 to 62.905 µm tall).
 
-The best figure is 1407.4 µm², 1.56 times row 6. The part table of section 2
-shows what sets it. Channels, trunks and the pad's stack take 639.1 µm², more
-than two thirds of the row by themselves, because every band keeps a channel of
-Metal2 tracks between its rows. MB's three fingers of 10 µm and the FVF's sink
-of 4 µm fingers are drawn 6.4 and 2.9 times their footprint. The parts alone
-come to 768.3 µm², 2.69 times their footprint, which leaves 131.7 µm² of the
-row for channels, trunks and the pad's stack against 639.1 µm² now. Row 6 therefore needs routing
-over the devices on Metal3 and Metal4 instead of channels between the rows, as
-the biasgen now does, and sources and drains shared between the fingers of a
-group.
+Attempt 8 meets the height and misses the width by 7.645 µm. The capacitor
+grid sets it, and no floorplan of the devices can reach 30 µm under the
+present capacitor plan. The grid's slot pitch is 4.63 µm (the 4.03 µm unit and
+MIM.b), so that a 30 µm pixel holds 6 × 6 = 36 slots with the Metal5 plate's
+enclosure. The circuit needs 28 Cint units, 4 Chold units and a landing for
+each of INT and HOLD, 34 slots. The pad's VSS TopMetal1 plate, 12 µm × 8.5 µm
+with the ring's ties, keeps 15.4 µm × 11.9 µm free of other TopMetal1 (TM1.b),
+which leaves 3 × 3 slots empty wherever the pad is placed. That makes 43 slots
+at the least, before the 3 slots that separate Chold's TopMetal1 from Cint's.
+The generator uses 47 slots in an 8 × 6 grid. The devices themselves end at
+about 36.6 µm × 27.2 µm, and the parts' 754.3 µm² (2.64 times their
+footprint) would need shared diffusion in the groups as well.
+
+Row 6 can therefore only be met by a change of the plan that the next review
+has to weigh: fewer or smaller capacitor units (Cint and Chold are spec keys),
+a pad whose underside is not a VSS plate in the capacitor layer pair, or
+Chold's separation drawn as a shifted column instead of empty slots (3 slots of
+the 7 missing).
 
 ## 5. Open points
-The pixel is not within 30 µm × 30 µm (section 4). With the present gm/ID
-tables every switch stays a transmission gate: SA and SB have no Ron bound in
-the sizer, SR misses its bound at four NMOS fingers, and SS is not judged,
-because its node rises above the narrow table's greatest VSB of 0.6 V.
+The pixel is 37.645 µm wide, over row 6's 30 µm, and out of reach under the
+present capacitor plan (section 4). With the present gm/ID tables every switch
+stays a transmission gate: SA and SB have no Ron bound in the sizer, SR misses
+its bound at four NMOS fingers, and SS is not judged, because its node rises
+above the narrow table's greatest VSB of 0.6 V. The coupling of the tracks that
+now run over the pseudo-resistor chain's nodes and over MB, MK and the switches
+is not simulated, and the antenna rules are not run.
