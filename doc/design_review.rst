@@ -579,3 +579,9 @@ crate downloads and builds included.
    * - ``signoff run signoff/pixel.toml``, pixel-floorplan issue, four cells
      - 8
      - DRC 20 s, LVS 2 s, extraction 2 s, the four faults 166 s, 211 s in all
+   * - ``.ci/run``, pixel-floorplan issue, after the routing over the rows
+     - 8
+     - 966 s
+   * - ``signoff run signoff/pixel.toml`` in ``.ci/run``, pixel-floorplan issue, after the routing over the rows, four cells
+     - 8
+     - DRC 16 s, LVS 2 s, extraction 2 s, spec group 41 s, the four faults 159 s
