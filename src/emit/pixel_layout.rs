@@ -1910,10 +1910,12 @@ pub fn plan_pixel(sizes: &Sizes, pixel: &Cell) -> Result<LayoutPlan, String> {
     // tracks, plate stacks and pins
     let mut pinned = draw_tracks(&bands, &trunk_x, &pixel.ports, &mut sheet)?;
     plate_ties(supply[0], &mim, &mut sheet)?;
-    for net in ["VSS", "VDD"] {
-        let ring = switch.rings.iter().find(|r| r.0 == net).ok_or_else(|| format!("pixel: no {net} ring to pin"))?;
-        ring_pin(net, ring.1, &mut sheet.boxes, &mut sheet.labels);
-    }
+    // VSS pinned on the trunk's Metal3 pad at COL's first shield, off every ring
+    let shield_y = bands.iter().find_map(|b| b.track_y.get(SHIELDS[0]).copied()).ok_or("pixel: no shield track")?;
+    let vss_x = (supply[0].x0 + supply[0].x1) / 2;
+    pin(2, "VSS", Rect::centred(vss_x, shield_y, M2_PAD_LONG, PAD), &mut sheet.boxes, &mut sheet.labels);
+    let vdd = switch.rings.iter().find(|r| r.0 == "VDD").ok_or("pixel: no VDD ring to pin")?;
+    ring_pin("VDD", vdd.1, &mut sheet.boxes, &mut sheet.labels);
     pinned.extend(["G", "VSS", "VDD"].map(String::from));
     if let Some(p) = pixel.ports.iter().find(|p| !pinned.contains(p)) {
         return Err(format!("pixel: port {p} has no pin"));

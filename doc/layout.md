@@ -120,7 +120,10 @@ TopMetal2, has VSS metal beside it and on the layer above or below it (run:
 from rules/sg13g2_layers.csv, which `ibapixelsizer emit-layers` writes from the
 tool's technology data. A missing, incomplete or garbled table stops it. The
 faults g_shield_removed and guard_ring_removed remove one shield wire and the
-NMOS rings from the generator, and the script must fail on each.
+NMOS rings from the generator, and the script must fail on each. The VSS pin
+sits on the VSS trunk's Metal3 pad at COL's first shield track, off every ring,
+so that the ring fault leaves the script a readable layout and fails on its
+rule alone.
 
 ## 4. Area study
 Row 6 asks for at most 30 µm × 30 µm, that is 900 µm². The attempts of the
