@@ -200,3 +200,30 @@ fn the_chosen_servo_is_the_least_drawn_area_of_its_trade() {
         s.trace_entry("servo.drawn_area_um2").unwrap().value
     );
 }
+
+//---- servo testbench's post step ----------------------------------------------
+
+/// Runs benches/op_converged.sh on a log; its exit code
+fn op_converged(log: &std::path::Path) -> i32 {
+    let out = std::process::Command::new("sh")
+        .arg(root().join("benches/op_converged.sh"))
+        .arg(log)
+        .env_remove("SIGNOFF_DIR")
+        .output()
+        .unwrap();
+    out.status.code().unwrap_or(-1)
+}
+
+#[test]
+fn op_converged_passes_a_clean_log_and_fails_a_fallback() {
+    let dir = root().join("tests/cases/servo_hold");
+    assert_eq!(op_converged(&dir.join("clean.run.txt")), 0);
+    assert_eq!(op_converged(&dir.join("fallback.run.txt")), 1);
+}
+
+#[test]
+fn op_converged_fails_a_missing_or_cut_short_log() {
+    let dir = root().join("tests/cases/servo_hold");
+    assert_eq!(op_converged(&dir.join("no_such.run.txt")), 2);
+    assert_eq!(op_converged(&dir.join("cut_short.run.txt")), 2);
+}
