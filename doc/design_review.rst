@@ -463,6 +463,13 @@ check or figure is weakened but a binding row still guards the pixel, and
        4.63 µm at the least, 47 drawn, where 30 µm holds 36.
      - a check of the sizer that counts slots against the pitch
      - Open in ibapix:miss:mim_grid_check.
+   * - L6
+     - The servo's back-to-back chain could not carry M1's gate current; G
+       left its balance at ss_27 and ff_45.
+     - high
+     - Pairs conduct towards G; V(D1) lowered.
+     - servo testbench, servo.reach_mv
+     - Closed; the held offset stays in ibapix:miss:servo_gate_current.
 
 2. Cases of the second reading
 ==============================

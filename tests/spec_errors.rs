@@ -175,8 +175,8 @@ fn sizing_corner_must_be_a_table_corner() {
 
 #[test]
 fn lookup_vds_within_the_supply() {
-    assert!(spec::parse(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.2\n"), "x.toml").is_ok());
-    expect_err(&edit("m1_vds_v = 0.3\n", "m1_vds_v = 1.25\n"), "sizing.m1_vds_v");
+    assert!(spec::parse(&edit("m1_vds_v = 0.2\n", "m1_vds_v = 1.2\n"), "x.toml").is_ok());
+    expect_err(&edit("m1_vds_v = 0.2\n", "m1_vds_v = 1.25\n"), "sizing.m1_vds_v");
 }
 
 #[test]

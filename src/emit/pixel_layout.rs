@@ -565,18 +565,23 @@ fn draw_mos(
 const PAIR_UPPER: i32 = 600; // the upper device's offset in its pair
 const PAIR_PITCH: i32 = 1300; // pair to pair in a chain's well, Gat.b between their gates
 
-/// Back-to-back pseudo-resistor pairs from `start`: (A, B) with A's drain on the
-/// chain's last node and B beside it on their gate and source. Every device of
-/// the chain sits in one well on `start`.
+/// Pseudo-resistor pairs from `start`: (A, B) with A's drain on the chain's last
+/// node, B beside it on their source, and both gates on B's drain, the pair's
+/// end towards G. Every device of the chain sits in one well on `start`.
 fn chain(pool: &mut Pool, start: &str) -> Result<Vec<(Device, Device)>, String> {
-    let pseudo =
-        |d: &Device| d.model == MODEL_PMOS && d.nets.len() == 4 && d.nets[1] == d.nets[2] && d.nets[3] == start;
+    let pseudo = |d: &Device| d.model == MODEL_PMOS && d.nets.len() == 4 && d.nets[3] == start;
     let mut pairs = Vec::new();
     let mut node = start.to_string();
-    while let Some(a) = pool.0.iter().find(|d| pseudo(d) && d.nets[0] == node).map(|d| d.name.clone()) {
+    while let Some(a) =
+        pool.0.iter().find(|d| pseudo(d) && d.nets[0] == node && d.nets[1] != node).map(|d| d.name.clone())
+    {
         let a = pool.take(&a)?;
-        let b = pool.0.iter().find(|d| pseudo(d) && d.nets[2] == a.nets[2]).map(|d| d.name.clone());
-        let b = pool.take(&b.ok_or_else(|| format!("pixel: {} has no partner on its gate", a.name))?)?;
+        let b = pool
+            .0
+            .iter()
+            .find(|d| pseudo(d) && d.nets[2] == a.nets[2] && d.nets[0] == a.nets[1] && d.nets[1] == a.nets[1])
+            .map(|d| d.name.clone());
+        let b = pool.take(&b.ok_or_else(|| format!("pixel: {} has no partner on its source and gate", a.name))?)?;
         node = b.nets[0].clone();
         pairs.push((a, b));
     }
@@ -628,9 +633,10 @@ fn well_height(pairs: i32) -> i32 {
     (pairs - 1) * PAIR_PITCH + PAIR_UPPER + 900 + 2 * (RING_W + NW_ENC)
 }
 
-/// One pair, the lower device's origin at (ox, oy): the gates and the shared
-/// source joined by a Metal1 spine at the right; the drains at the left on Metal1
-/// pads. The spine stays clear of the ring, which is on the chain's start.
+/// One pair, the lower device's origin at (ox, oy): the sources joined by a
+/// Metal1 spine at the right; the drains at the left on Metal1 pads; the merged
+/// gates contacted near their left end and tied on Metal1 to the lower drain,
+/// the pair's end towards G.
 fn pair(lower: &Device, upper: &Device, ox: i32, oy: i32, sheet: &mut Sheet) -> Result<(), String> {
     let l = pseudo_length(lower)?;
     if pseudo_length(upper)? != l {
@@ -641,12 +647,13 @@ fn pair(lower: &Device, upper: &Device, ox: i32, oy: i32, sheet: &mut Sheet) -> 
     let at = |r: Rect| r.shift(ox, oy);
 
     // The two gates' poly merge between the rows, closer than Gat.b; the gate
-    // contact sits half-way, Cnt.e clear of both channels and pads.
+    // contact sits half-way, Cnt.e clear of both channels, and its Metal1 stands
+    // M1.b clear of the upper drain's pad.
     let mid = (PAIR_UPPER + 300) / 2;
     sheet.add(tech::GATPOLY, at(Rect::new(370, 300, l + 370, PAIR_UPPER)));
-    sheet.add(tech::GATPOLY, at(Rect::new(l + 60, mid - 150, l + 360, mid + 150)));
-    sheet.add(tech::CONT, at(Rect::new(l + 130, mid - 80, l + 290, mid + 80)));
-    sheet.add(tech::METAL1, at(Rect::new(l + 80, mid - 130, l + 670, mid + 130)));
+    sheet.add(tech::CONT, at(Rect::new(GATE_CNT_X, mid - 80, GATE_CNT_X + 160, mid + 80)));
+    sheet.add(tech::METAL1, at(Rect::new(GATE_CNT_X, 20, GATE_CNT_X + 160, mid + 130)));
+    sheet.add(tech::METAL1, at(Rect::new(5, 20, GATE_CNT_X + 160, 280)));
     sheet.add(tech::METAL1, at(Rect::new(l + 510, 20, l + 670, PAIR_UPPER + 280)));
 
     // drain pads
@@ -655,6 +662,13 @@ fn pair(lower: &Device, upper: &Device, ox: i32, oy: i32, sheet: &mut Sheet) -> 
     }
     Ok(())
 }
+
+/// The gate contact's left edge in a pair. Its Metal1, as wide as the cut and
+/// 50 past it above, stands M1.b of 0.18 um and more from the upper drain's pad
+/// (right edge at 295), and ends within the G shield rule's waiver of the end
+/// pad's cut in the last pair, whose tie is on G.
+const GATE_CNT_X: i32 = 560;
+const _: () = assert!(GATE_CNT_X - 295 >= 180, "the gate's Metal1 is under M1.b from the upper drain's pad");
 
 /// A chain's end: its net and its drain, reached from below or above
 struct ChainEnd {

@@ -224,9 +224,14 @@ pub fn sampler(t: &mut Tracer, fvf: &Fvf, sw: &SwitchSizes, mims: &super::budget
     Cell { name: "sampler".to_string(), ports, devices: d }
 }
 
-/// Back-to-back PMOS pairs from `from` to `to`, the gates at each pair's middle.
-/// The chain carries no DC current, so every node sits at `from`'s DC level, and
-/// one well on `from` holds the whole chain at VSB = 0 with no junction bias.
+/// PMOS pairs from `from` to `to`: in pair k, A from node k-1 and B from node k
+/// meet at their sources, and both gates sit on node k, the pair's end towards
+/// `to`. Current from `from` to `to` turns both on (B is a diode, A's VSG is the
+/// pair's whole drop); the other way, B stays at VGS = 0 and A below it, so the
+/// pair passes only B's off current. At zero bias each device's conductance is
+/// that of a device at VGS = 0, so the sizer takes R_ps from the back-to-back
+/// ladder's fixture, which tests/servo.rs holds to the drawn chain.
+/// One well on `from` holds the chain, which starts there.
 fn pseudo_chain(
     t: &mut Tracer,
     d: &mut Vec<Device>,
@@ -256,7 +261,7 @@ fn pseudo_chain(
         let ma = Mos {
             name: &a,
             kind: Kind::P,
-            nets: [&nodes[i - 1], &mid, &mid, from],
+            nets: [&nodes[i - 1], &nodes[i], &mid, from],
             finger_um: unit.finger_um,
             ng: 1.0,
             l_um: unit.l_um,
@@ -267,7 +272,7 @@ fn pseudo_chain(
         let mb = Mos {
             name: &b,
             kind: Kind::P,
-            nets: [&nodes[i], &mid, &mid, from],
+            nets: [&nodes[i], &nodes[i], &mid, from],
             finger_um: unit.finger_um,
             ng: 1.0,
             l_um: unit.l_um,

@@ -89,12 +89,13 @@ printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
 `signoff`. MB takes the line's VB from a diode array in the biasgen, and V_rst
 comes from a buffer there, so the pixel holds no bias circuit of its own. The
-pixel is 37.645 µm × 28.385 µm, routed over its rows, within row 6's height
+pixel is 38.515 µm × 28.385 µm, routed over its rows, within row 6's height
 and over its width, which the capacitor grid sets ("ibapixelsizer: pixel
-layout", section 4). The biasgen is 2545.6 µm², within its budget of
+layout", section 4). The biasgen is 2906.3 µm², within its budget of
 N × 900 µm².
-The settle testbench runs on the extracted
-sampler at six corners, and the FVF choice is written up in "ibapixelsizer: FVF
+The settle testbench runs on the extracted sampler at six corners, and the
+servo testbench on the extracted pixel with the biasgen, where the servo holds
+G at least 19.4 mV inside the levels it can reach at every corner, and the FVF choice is written up in "ibapixelsizer: FVF
 choice". Everything else that the specification and the plan ask for is a row
 of signoff/pending, which CI prints. The review table is doc/design_review.rst.
 

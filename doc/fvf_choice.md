@@ -41,8 +41,9 @@ and ss_45.
 
 The sized devices are listed below (run R1 of section 9). They are the PMOS
 FVF as it was sized when this study was run, at 1 µA. The pixel now draws the
-PMOS FVF at 0.5 µA with its sink at L = 4 µm, because the sizer's settling
-prediction changed ("ibapixelsizer: pixel sizer", section 2). The study was not
+PMOS FVF at 0.53 µA nominal with its sink in four fingers at L = 2 µm (`make
+size`), because the sizer's settling prediction and headroom window changed
+("ibapixelsizer: pixel sizer", section 2). The study was not
 run again. The choice does not rest on the PMOS FVF's current, because the
 NMOS FVF fails the gain criterion at every corner (section 8).
 

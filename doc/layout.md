@@ -50,7 +50,7 @@ M1's gate bar. The picture below shows the layout in the kit's colours (run:
 ![pixel layout](pictures/pixel_layout.png)
 
 ## 2. Parts and area
-The layout is 37.645 µm wide and 28.385 µm tall, 1068.6 µm² (run: `signoff
+The layout is 38.515 µm wide and 28.385 µm tall, 1093.2 µm² (run: `signoff
 run signoff/pixel.toml`, figure pixel.area_um2). The table below splits it into
 the plan's parts (run: `make layout`, the table that `emit-layout` prints). The
 footprint is the sizer's (each MOS as its fingers with 0.6 µm of contacted
@@ -64,25 +64,29 @@ past them.
 | part | footprint µm² | drawn µm² | ratio |
 |------|--------------:|----------:|------:|
 | M1 with dummies | 75.0 | 149.3 | 1.99 |
-| M2, MB with dummies | 27.4 | 174.4 | 6.36 |
-| servo and pseudo-resistors | 117.4 | 252.8 | 2.15 |
-| switches SA, SB, SR, SS, SM | 21.5 | 60.9 | 2.84 |
-| FVF devices MF, MS, MG, MK | 44.7 | 116.9 | 2.61 |
-| ring gaps, grid past the rings | | 314.2 | |
-| pixel | 286.1 | 1068.6 | 3.73 |
+| M2, MB with dummies | 27.4 | 186.9 | 6.81 |
+| servo and pseudo-resistors | 117.4 | 256.7 | 2.19 |
+| switches SA, SB, SR, SS, SM | 21.5 | 65.8 | 3.06 |
+| FVF devices MF, MS, MG, MK | 24.6 | 69.6 | 2.83 |
+| ring gaps, grid past the rings | | 364.9 | |
+| pixel | 266.0 | 1093.2 | 4.11 |
 
-The rings' outlines add up to 745.6 µm² in 6 rings, where the present circuit
+The rings' outlines add up to 719.6 µm² in 6 rings, where the present circuit
 needed 661.3 µm² in 9 rings with one ring per group and the first circuit
 1132.8 µm² in 12 (run: `make check-layout-rules`, line "guard ring outlines").
-The rings end at about 36.6 µm × 27.2 µm, and the capacitor grid sets the
-boundary.
+The rings end at about 38.3 µm × 27.2 µm. The capacitor grid sets the height
+and 37.645 µm of the width; the switch band's VDD ring, with the servo's tail
+at its right end, stands 0.87 µm past the grid.
 
-The servo's pseudo-resistor chain lies in one NWell on SO, where it starts. A
-chain carries no DC current, so every node sits at SO's DC level, and every
-device keeps VSB = 0 with no junction bias. The pairs stack 1.3 µm apart, and
-each pair's upper drain meets the next pair's lower drain on Metal1, so that a
-pair costs 1.3 µm × 12.33 µm = 16.03 µm² of the well, the drawn cost that the
-servo's search weighs.
+The servo's pseudo-resistor chain lies in one NWell on SO, where it starts. It
+carries M1's gate current, so its nodes sit between SO and G. The pairs stack
+1.3 µm apart. In each pair the two gates merge between the rows, and a contact
+near their left end ties them on Metal1 to the lower drain, the pair's end
+towards G; the sources meet on a Metal1 spine at the right. Each pair's upper
+drain meets the next pair's lower drain on Metal1, so that a pair costs
+1.3 µm × 12.33 µm = 16.03 µm² of the well, the drawn cost that the servo's
+search weighs. In the last pair the tie is on G and lies within the G shield
+rule's waiver of the end pad's Via1 and of its own gate contact.
 
 The servo's input pair and its load mirror are drawn as unit fingers, A B B A
 for every two fingers of each device, with a dummy unit at each end of each
@@ -90,8 +94,8 @@ row, so that each pair shares one centroid (invariant 5). The load's two rows
 move only as whole rows, which keeps their centroid. MB and M1 are drawn as
 unit fingers with a dummy at each end, MB's stacked.
 
-The biasgen is 61.93 µm × 41.105 µm (2545.6 µm², signoff's biasgen.area_um2),
-636.4 µm² per pixel at N = 4, within the architecture's budget of
+The biasgen is 106.05 µm × 27.405 µm (2906.3 µm², signoff's biasgen.area_um2),
+726.6 µm² per pixel at N = 4, within the architecture's budget of
 N × 900 µm² = 3600 µm². Each region sits in one ring: the NMOS rows in one p+
 ring, the PMOS rows in one n+ ring, and the VBR array in a p+ ring that shares
 a side with the NMOS region. A tie bar under every row meets the sources, and
@@ -142,6 +146,7 @@ says otherwise.
 | 6 | 5 with the sink in two rows and MF beside the NMOS ring | 39.485 µm × 33.015 µm, DRC failed on one V3.a, reverted |
 | 7 | 5 with the grid lowered in 250 nm steps, Chold's block upright, and a check of a trunk's own vias | 38.265 µm × 28.445 µm, 1088.4 µm² |
 | 8 | 7 with one lane per net in the switch band | 37.645 µm × 28.385 µm, 1068.6 µm² |
+| 9 | 8 with the servo's chain redrawn (each pair's gates on its end towards G) and V(D1) lowered, which makes the FVF's sink four fingers at L = 2 µm; not an area change | 38.515 µm × 28.385 µm, 1093.2 µm² |
 
 The VSS shield tracks on each side of COL took attempt 3 from 41.895 µm to
 42.895 µm before attempt 4. Two other changes were drawn and reverted. The
@@ -164,8 +169,10 @@ with the ring's ties, keeps 15.4 µm × 11.9 µm free of other TopMetal1 (TM1.b)
 which leaves 3 × 3 slots empty wherever the pad is placed. That makes 43 slots
 at the least, before the 3 slots that separate Chold's TopMetal1 from Cint's.
 The generator uses 47 slots in an 8 × 6 grid. The devices themselves end at
-about 36.6 µm × 27.2 µm, and the parts' 754.3 µm² (2.64 times their
-footprint) would need shared diffusion in the groups as well.
+about 38.3 µm × 27.2 µm, and the parts' 728.3 µm² (2.74 times their
+footprint) would need shared diffusion in the groups as well. The present
+layout (attempt 9) misses the width by 8.515 µm, of which the grid's 37.645 µm
+is the floor.
 
 Row 6 can therefore only be met by a change of the plan that the next review
 has to weigh: fewer or smaller capacitor units (Cint and Chold are spec keys),
@@ -174,7 +181,7 @@ Chold's separation drawn as a shifted column instead of empty slots (3 slots of
 the 7 missing).
 
 ## 5. Open points
-The pixel is 37.645 µm wide, over row 6's 30 µm, and out of reach under the
+The pixel is 38.515 µm wide, over row 6's 30 µm, and out of reach under the
 present capacitor plan (section 4). With the present gm/ID tables every switch
 stays a transmission gate: SA and SB have no Ron bound in the sizer, SR misses
 its bound at four NMOS fingers, and SS is not judged, because its node rises

@@ -61,8 +61,12 @@ the sizer prints the distance and MB's current error per 1 mV of threshold
 difference.
 
 The servo is a five-transistor stage with a PMOS input pair on HOLD and VRST and
-an NMOS mirror load, driving G through back-to-back PMOS pairs at VGS = 0. The
-load's VGS at half the tail current sits near M1's VGS, so the residual
+an NMOS mirror load, driving G through a chain of PMOS pairs. In each pair the
+two devices meet at their sources, and both gates sit on the pair's end towards
+G. Current towards G turns both devices on, so the chain can carry M1's gate
+current into G at every corner; current away from G passes only one device's
+off current. At zero bias each device conducts as one at VGS = 0. The load's
+VGS at half the tail current sits near M1's VGS, so the residual
 (VGS(M1) − VGS(MN1))/A_p stays small at every corner. The stage's input offset
 reaches the held output undivided, so three sigma of it enter the headroom
 inequality. The chain sits in one NWell on SO, where it starts. R_ps is the
@@ -72,6 +76,19 @@ table corner (gmin 1e-16). At 45 °C the junctions carry 50 fS to 60 fS, which
 takes R_ps at ss_45 from 21881 GΩ (series only) to 6988 GΩ. The count of pairs
 and A_p are traded for the least drawn area, a pair at 16.03 µm² of the
 chain's well ("ibapixelsizer: pixel layout", section 2).
+
+M1's thin oxide tunnels at G's balance, and the sense of that current follows
+V(D1): with the drain high above G, its overlap draws current out of the gate
+at the fast corners, which the chain passes only through its off current, with
+SO no lower than VSS. The spec key sizing.m1_vds_v is therefore 0.2 V, which
+puts V(D1) at 0.142 V to 0.253 V over the judged corners (`make size`) and the
+current into the gate at every judged corner, the sense in which the chain
+conducts. The sizer does not model this current. The servo testbench measures
+its effect on the extracted pixel: G's resting level with SO at either rail
+lies at least 19.4 mV from G's balance (servo.reach_mv at ff_45, `signoff
+run`), and the held output rests +0.45 mV (ff_45) to +17.4 mV (ss_27) above
+V_rst, where the sizer's residual is −0.27 mV to −0.78 mV. That offset, the
+chain's drop over A_p, is a listed miss.
 
 The line is precharged to VSS for t_precharge at the start of every slot, and
 the 150 ns boost is not built. The precharge erases B's charge, so row 4 does
@@ -148,25 +165,25 @@ pseudo-resistor fixture, at this sizer's landing).
 
 | row | predicted | worst corner | limit | margin |
 |-----|-----------|--------------|-------|--------|
-| 1 supply current | 2.361 µA | ff_45, greatest reference | 3 µA | 27% |
-| 2 noise, AP band | 7.465 µVrms | ss_45 | 9 µVrms | 21% |
+| 1 supply current | 2.55 µA | ff_45, greatest reference | 3 µA | 18% |
+| 2 noise, AP band | 7.45 µVrms | ss_45 | 9 µVrms | 21% |
 | 3 gain spread | 1.189% | ff_27 | 3% | 152% |
-| 5 settling | 367.6 ns | ss_45, least reference | 1000 ns | 172% |
-| band_low | 0.7996 Hz | ff_45 | 1 Hz | 25% |
-| m1_sat | 0.221 V | ff_45 | 0.1 V | 121% |
-| LFP noise (stretch) | 9.38 µVrms | ss_45 | 12 µVrms | 28% |
-| reset residue | 2.99 × 10⁻⁴ | ss_45, step up | 5.0 × 10⁻⁴ | 67% |
+| 5 settling | 392.8 ns | ss_45, least reference | 1000 ns | 155% |
+| band_low | 0.787 Hz | ff_45 | 1 Hz | 27% |
+| m1_sat | 0.1418 V | ff_45 | 0.1 V | 42% |
+| LFP noise (stretch) | 9.417 µVrms | ss_45 | 12 µVrms | 27% |
+| reset residue | 4.51 × 10⁻⁴ | ss_45, step up | 5.0 × 10⁻⁴ | 11% |
 
 Row 1 at ff_45 with the greatest reference is made of MB (0.55 µA), the FVF
-on for one slot of four (0.17 µA), the line (0.27 µA), the servo's tail
+on for one slot of four (0.15 µA), the line (0.27 µA), the servo's tail
 (0.11 µA) and, shared by the four pixels of the line, the VB diode (0.275 µA),
-the V_rst buffer (0.49 µA) and the rest of the biasgen (0.50 µA). The V_rst
-buffer takes 12 units (1.2 µA) per line. The VB diode is k_d = 2 copies of MB,
+the V_rst buffer (0.45 µA) and the rest of the biasgen (0.74 µA). The V_rst
+buffer takes 11 units (1.1 µA) per line. The VB diode is k_d = 2 copies of MB,
 one finger of 1 µm × 10 µm. Row 4's line residue is under −200 dB after the
 precharge, so the row rests on the other coupling paths, which only the xtalk
-testbench measures. M1 (4.4 µVrms at ss_45) and MB (4.0 µVrms) are the largest
+testbench measures. M1 (4.3 µVrms at ss_45) and MB (4.0 µVrms) are the largest
 noise terms, ahead of the VB diode's feed (3.0 µVrms) and the diode (2.8 µVrms).
-The pixel's devices take 286.1 µm² of footprint, 32% of the pitch squared,
+The pixel's devices take 266.0 µm² of footprint, 30% of the pitch squared,
 before rings, dummies and routing.
 
 The sizer's figures that signoff does not re-simulate are held at one point
@@ -175,25 +192,24 @@ against a hand calculation or a second simulation, as listed below.
 | figure | check | run |
 |--------|-------|-----|
 | gain at ss_45 with the cap_wcs MIM | hand calculation within 0.5% | `cargo test --test sizing the_gain_at_ss_45` |
-| M1, M2 and MB at G | .noise of the three alone at tt_27 (ratio 0.985 at 1 kHz, 0.987 in the AP band) | `cargo test --test second_calc -- --nocapture` |
+| M1, M2 and MB at G | .noise of the three alone at tt_27 (ratio 0.962 at 1 kHz and in the AP band; M2's share, 1.424, is a listed miss) | `cargo test --test second_calc -- --nocapture` |
 | f_low of the servo loop | linear AC loop at tt_27 (ratio 1.000) | the same |
-| R_ps of the drawn chain | ngspice at zero bias, tt_27, ss_45 and ff_45, within 0.9 to 1.1 (5937.4, 6990.5 and 202.8 GΩ against 5940.8, 6988.0 and 202.8 GΩ) | `cargo test --test servo` |
-| reset residue at ss_45 | the buffer and SR on Cint in ngspice, within a factor of 1.5 for each sign (ratios 1.22 up and 1.20 down) | `cargo test --test vrst -- --nocapture` |
-| FVF's sink current and tau | drawn mirror (0.6262 µA against 0.6095 µA) and a 5 mV step (tau 23.97 ns against 28.44 ns, ratio 1.186) | `cargo test --test second_calc -- --nocapture` |
+| R_ps of the drawn chain | ngspice at zero bias, tt_27, ss_45 and ff_45, within 0.9 to 1.1 (5583.3, 6749.6 and 200.6 GΩ against 5940.8, 6988.0 and 202.8 GΩ) | `cargo test --test servo` |
+| reset residue at ss_45 | the buffer and SR on Cint in ngspice, within a factor of 1.5 for each sign (ratios 0.963 up and 1.101 down) | `cargo test --test vrst -- --nocapture` |
+| FVF's sink current and tau | drawn mirror (0.5491 µA against 0.5268 µA) and a 5 mV step (tau 22.84 ns against 31.39 ns, ratio 1.374) | `cargo test --test second_calc -- --nocapture` |
 | timing table edges | PULSE crossings of benches/phases.sp, within 0.1 ns | the same |
 
 The settle testbench runs on the sampler. On the schematic at ss_45 it reads
-444 ns of settling and a FVF gain of at least 0.985, where the sizer predicts
-367.6 ns (run: `signoff sim signoff/pixel.toml settle --corner ss_45
---schematic`). With the sink at 0.5 µA the overshoot on the full step is about
-20 mV and comes down at the sink's current, which the rise model leaves out.
+326.4 ns of settling and a FVF gain of at least 0.985, where the sizer predicts
+392.8 ns (run: `signoff sim signoff/pixel.toml settle --corner ss_45
+--schematic`; `make size`).
 
 ## 5. Limits of the predictions
 - The band noise integrates S = S_w + K/f fitted through the densities at 10 Hz
   and 1 kHz, both mostly flicker, so the white floor is poorly set.
 - The FVF's settling takes the line's rise at Ms's full current and the loop's
   tau, and leaves out the overshoot that comes down at the sink's current. At
-  0.5 µA it reads 17% short of the settle testbench at ss_45. The kT/C of
+  ss_45 it reads 20% over the settle testbench on the schematic. The kT/C of
   Chold is taken as kT/Chold.
 - The current budget scales every bias with the chip's reference and takes
   the drain-induced excess only for the FVF's and the V_rst buffer's sinks.
