@@ -167,7 +167,7 @@ pseudo-resistor fixture, at this sizer's landing).
 |-----|-----------|--------------|-------|--------|
 | 1 supply current | 2.55 µA | ff_45, greatest reference | 3 µA | 18% |
 | 2 noise, AP band | 7.45 µVrms | ss_45 | 9 µVrms | 21% |
-| 3 gain spread | 1.189% | ff_27 | 3% | 152% |
+| 3 gain spread, at HOLD | 1.189% | ff_27 | 3% | 152% |
 | 5 settling | 392.8 ns | ss_45, least reference | 1000 ns | 155% |
 | band_low | 0.787 Hz | ff_45 | 1 Hz | 27% |
 | m1_sat | 0.1418 V | ff_45 | 0.1 V | 42% |
@@ -181,7 +181,11 @@ the V_rst buffer (0.45 µA) and the rest of the biasgen (0.74 µA). The V_rst
 buffer takes 11 units (1.1 µA) per line. The VB diode is k_d = 2 copies of MB,
 one finger of 1 µm × 10 µm. Row 4's line residue is under −200 dB after the
 precharge, so the row rests on the other coupling paths, which only the xtalk
-testbench measures. M1 (4.3 µVrms at ss_45) and MB (4.0 µVrms) are the largest
+testbench measures. Those paths, the lines that the pixels of a column share
+(V_rst among them), fail row 4 on the pixel and biasgen as built. Row 3's
+figure is the spread of the gain at HOLD; the read through the FVF and SM
+onto the line is not predicted (section 5), and the line's gain spreads past
+row 3. M1 (4.3 µVrms at ss_45) and MB (4.0 µVrms) are the largest
 noise terms, ahead of the VB diode's feed (3.0 µVrms) and the diode (2.8 µVrms).
 The pixel's devices take 266.0 µm² of footprint, 30% of the pitch squared,
 before rings, dummies and routing.
@@ -217,3 +221,8 @@ The settle testbench runs on the sampler. On the schematic at ss_45 it reads
   on those lines are not modelled, and the follower's n-well capacitance is
   not in the kit's MOS model.
 - Row 4 is predicted for the line's residue only.
+- Row 3 is predicted for the gain at HOLD only; the read onto the line, whose
+  gain spreads more, is not.
+- The headroom takes the swing as G times signal.input_peak_uv in either sense.
+  The held output does not follow −500 µV: near V_rst plus the swing it
+  alternates from frame to frame, a listed miss.
