@@ -435,9 +435,10 @@ check or figure is weakened but a binding row still guards the pixel, and
        the switch's bound with 20% margin, at most twice the gate's fingers,
        and prints the choice (table "Switches: NMOS alone or transmission
        gate", run: ``make size``). SA and SB have no Ron bound, SR misses its
-       bound at 4 fingers (104.3 kΩ at ss_27 against 24.25 kΩ), and SS's node
-       reaches 0.7725 V, over the narrow tables' VSB of 0.6 V, so all four
-       stay gates.
+       bound at 4 fingers (140.5 kΩ at ss_27 against 24.25 kΩ), and SS
+       misses its bound at 2 fingers (280.9 kΩ against 273.6 kΩ) on a read
+       that the narrow tables' VSB of 0.6 V clamps low, so all four stay
+       gates.
      - ``cargo test --test switches`` (one switch just inside and one just
        past its bound at ss_45)
      - Open in ibapix:miss:switch_ss_vsb and ibapix:miss:switch_sa_sb_bound.

@@ -278,10 +278,13 @@ fn current_just_over_row_1_at_ff_45_fails_and_just_under_passes() {
     assert!(v(&sizes, "margin.1_supply_current_pct") < 1e-3);
 }
 
-// Threshold of limits.noise_ap_uvrms: bisected to 6e-5 uVrms with `ibapixelsizer
-// size --spec` on copies of specs/pixel.toml. Under it no candidate of the
-// search keeps its worst-corner AP noise within limit / 1.2.
-const NOISE_EDGE_UVRMS: f64 = 6.99997;
+// Thresholds of limits.noise_ap_uvrms, bisected to 2e-5 uVrms with `ibapixelsizer
+// size --spec` on copies of specs/pixel.toml. Under the first no candidate of the
+// search keeps its worst-corner AP noise within limit / 1.2 (row 2). Between the
+// two the search's VB diode, which buys noise with current, takes row 1 past its
+// limit at ff_45 with the greatest reference. Over the second the spec sizes.
+const NOISE_EDGE_UVRMS: f64 = 7.00322;
+const NOISE_PASS_UVRMS: f64 = 7.10857;
 
 #[test]
 fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
@@ -292,8 +295,17 @@ fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
     let e = size_with(&past).unwrap_err();
     assert!(e.contains("row 2") && e.contains("limits.noise_ap_uvrms"), "{e}");
 
+    let mut between = d.clone();
+    between.limits.noise_ap_uvrms = NOISE_EDGE_UVRMS * 1.001;
+    let e = size_with(&between).unwrap_err();
+    assert!(e.contains("row 1 (supply current)") && !e.contains("row 2"), "{e}");
+    let mut below = d.clone();
+    below.limits.noise_ap_uvrms = NOISE_PASS_UVRMS * 0.999;
+    let e = size_with(&below).unwrap_err();
+    assert!(e.contains("row 1 (supply current)"), "{e}");
+
     let mut within = d.clone();
-    within.limits.noise_ap_uvrms = NOISE_EDGE_UVRMS * 1.001;
+    within.limits.noise_ap_uvrms = NOISE_PASS_UVRMS * 1.001;
     let sizes =
         size_with(&within).unwrap_or_else(|e| panic!("noise limit {} uVrms: {e}", within.limits.noise_ap_uvrms));
     let worst = upper_figure(&sizes, "2_noise_AP", within.limits.noise_ap_uvrms);
@@ -308,8 +320,8 @@ fn noise_limit_just_under_the_search_fails_row_2_and_just_over_passes() {
 // size --spec`. A larger swing needs a wider FVF range, which the FVF buys with
 // current: past the first, row 1 fails at ff_45 with the greatest reference;
 // past the second, no FVF current holds the span at every corner.
-const CURRENT_EDGE_UV: f64 = 853.52;
-const WINDOW_EDGE_UV: f64 = 1217.93;
+const CURRENT_EDGE_UV: f64 = 823.42;
+const WINDOW_EDGE_UV: f64 = 1239.48;
 
 #[test]
 fn an_input_peak_past_the_current_or_every_window_fails() {

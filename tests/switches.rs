@@ -247,12 +247,13 @@ fn the_default_keeps_every_gate_and_says_why() {
     }
     assert!(rows[0][8].contains("no Ron bound") && rows[1][8].contains("no Ron bound"));
 
-    // SR misses its bound at the cap; SS meets it only on a clamped read
+    // SR and SS miss their bounds at the cap (SS on a read that the narrow tables
+    // clamp low, so truly by more)
     let sr_limit = v(s, "SR.ron_max_kohm") / 1.2;
     assert!(v(s, "SR.ron_nmos_kohm") > sr_limit, "SR {} kohm", v(s, "SR.ron_nmos_kohm"));
     assert!(rows[2][8].contains("cap of 4 fingers"), "{:?}", rows[2]);
-    assert!(v(s, "SS.ron_nmos_kohm") <= v(s, "SS.ron_max_kohm") / 1.2);
-    assert!(rows[3][8].contains("not judged"), "{:?}", rows[3]);
+    assert!(v(s, "SS.ron_nmos_kohm") > v(s, "SS.ron_max_kohm") / 1.2, "SS {} kohm", v(s, "SS.ron_nmos_kohm"));
+    assert!(rows[3][8].contains("cap of 2 fingers"), "{:?}", rows[3]);
 
     // every complementary clock stays
     for c in ["PHAN", "PHBN", "PHRN", "PHSN"] {
@@ -262,9 +263,17 @@ fn the_default_keeps_every_gate_and_says_why() {
 
 //---- SS drawn alone ----------------------------------------------------------
 
+/// The default with 60% more tracking time, which widens SS's bound past its
+/// NMOS alone at two fingers on the stretched tables
+fn ss_spec() -> spec::Spec {
+    let mut s = spec::default_spec();
+    s.timing.t_track_ns *= 1.6;
+    s
+}
+
 fn ss_alone() -> &'static Sizes {
     static SIZES: OnceLock<Sizes> = OnceLock::new();
-    SIZES.get_or_init(|| size_on(stretched(), &spec::default_spec()).unwrap())
+    SIZES.get_or_init(|| size_on(stretched(), &ss_spec()).unwrap())
 }
 
 #[test]
@@ -313,7 +322,7 @@ fn ss_just_inside_its_bound_at_the_cap_is_alone_and_just_past_is_a_gate() {
     let s = ss_alone();
     assert_eq!(s.switches.iter().find(|c| c.name == "SS").unwrap().fingers, 2.0);
     let (ron, bound) = (v(s, "SS.ron_nmos_kohm"), v(s, "SS.ron_max_kohm"));
-    let d = spec::default_spec();
+    let d = ss_spec();
     let at = |k: f64| {
         let mut spec = d.clone();
         spec.timing.t_track_ns = d.timing.t_track_ns * 1.2 * ron / bound * k;

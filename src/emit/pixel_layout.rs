@@ -1609,8 +1609,8 @@ fn unit_stack(d: &Device, per_row: usize) -> Result<Vec<Vec<Device>>, String> {
     Ok(units.chunks(per_row).map(|c| c.to_vec()).collect())
 }
 
-/// The integrator's and the sampler's switches with the FVF: the FVF's sink as
-/// unit fingers beside the NMOS switches; over them MB between its dummies
+/// The integrator's and the sampler's switches with the FVF: the NMOS switches
+/// and the FVF's sink as unit fingers at the ring's right end; over them MB between its dummies
 /// and the servo's tail as stacks at the ends of the VDD ring, the PMOS switches
 /// between them, and the follower in its own well. A switch drawn NMOS alone has no
 /// PMOS here.
@@ -1624,7 +1624,7 @@ fn switch_band(pool: &mut Pool) -> Result<BandSpec, String> {
     let mt = unit_stack(&pool.take("XV.MT")?, 1)?;
     let per_row = (mk.param("ng").unwrap_or(1.0) as usize).div_ceil(SINK_ROWS);
     Ok(spec(
-        vec![group("VSS", true, vec![Segment::Stack(unit_stack(&mk, per_row)?), Segment::Row(nmos)])?],
+        vec![group("VSS", true, vec![Segment::Row(nmos), Segment::Stack(unit_stack(&mk, per_row)?)])?],
         &SWITCH_TRACKS,
         vec![
             group("VDD", false, vec![Segment::Stack(mb), Segment::Row(vdd), Segment::Stack(mt)])?,

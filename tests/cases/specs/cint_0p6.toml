@@ -64,6 +64,8 @@ vrst_line_ff = 200.0
 [signal]
 # Largest input at G, peak, that the held output must follow (an LFP amplitude).
 # Assumed value of this project; it sets the swing at INT for the headroom table.
+# The built pixel does not follow -500 uV: near V_rst plus the swing the held
+# output alternates from frame to frame (ibapix:miss:largest_input).
 input_peak_uv = 500.0
 
 [limits]
@@ -112,8 +114,11 @@ corner = "tt_27"
 i_m1_ua = 0.5
 # Least gm/ID of M1 that the search accepts, to keep M1 in weak inversion.
 gm_id_m1_min_per_v = 22.0
-# VDS of M1 (the M1-M2 net D1 above S1), set by the cascode bias.
-m1_vds_v = 0.3
+# VDS of M1 (the M1-M2 net D1 above S1), set by the cascode bias. Low enough
+# that M1's gate current flows into the gate at every corner, the sense in which
+# the servo's pseudo-resistor chain conducts; a higher D1 draws it out through
+# the drain's overlap at the fast corners.
+m1_vds_v = 0.2
 # VSD of MB and of the mirror's units: VDD - V_rst, with V_rst near mid-supply.
 mb_vds_v = 0.6
 # Cascode M2: its gm/ID sets its width; its L is the least that keeps gm/gds >= 20.

@@ -89,7 +89,7 @@ printed budgets per corner, and their netlists are committed. The integrator,
 sampler, pixel and biasgen layouts are clean in DRC and LVS and are extracted by
 `signoff`. MB takes the line's VB from a diode array in the biasgen, and V_rst
 comes from a buffer there, so the pixel holds no bias circuit of its own. The
-pixel is 38.515 µm × 28.385 µm, routed over its rows, within row 6's height
+pixel is 37.645 µm × 28.385 µm, routed over its rows, within row 6's height
 and over its width, which the capacitor grid sets ("ibapixelsizer: pixel
 layout", section 4). The biasgen is 2906.3 µm², within its budget of
 N × 900 µm².

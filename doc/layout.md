@@ -20,7 +20,7 @@ up (run: `make check-layout-rules`, the ring table).
 
 | band | holds | height |
 |------|-------|--------|
-| switches | a p+ ring with the FVF's sink MK (five unit fingers), the NMOS switches and MG; over it an n+ ring with MB between its dummies (a stack of three), the PMOS switches, MS, SM and the servo's tail MT (a stack of two), and MF in its own well on OUT; 24 tracks over both, COL with a VSS track on each side | 12.3 µm |
+| switches | a p+ ring with the NMOS switches, MG and the FVF's sink MK (four unit fingers) at its right end; over it an n+ ring with MB between its dummies (a stack of three), the PMOS switches, MS, SM and the servo's tail MT (a stack of two), and MF in its own well on OUT; 24 tracks over both, COL with a VSS track on each side | 12.3 µm |
 | M1 | a p+ ring with M1's eight fingers between two dummies, M2, and the servo's load mirror in two rows of A B B A; six tracks over the ring's lower part | 7.6 µm |
 | servo | the pseudo-resistor chain in its own well on SO, its G end over M1's gate bar, and the servo's input pair A B B A in its well on T beside it; five tracks over both | 6.0 µm |
 
@@ -50,7 +50,7 @@ M1's gate bar. The picture below shows the layout in the kit's colours (run:
 ![pixel layout](pictures/pixel_layout.png)
 
 ## 2. Parts and area
-The layout is 38.515 µm wide and 28.385 µm tall, 1093.2 µm² (run: `signoff
+The layout is 37.645 µm wide and 28.385 µm tall, 1068.6 µm² (run: `signoff
 run signoff/pixel.toml`, figure pixel.area_um2). The table below splits it into
 the plan's parts (run: `make layout`, the table that `emit-layout` prints). The
 footprint is the sizer's (each MOS as its fingers with 0.6 µm of contacted
@@ -64,19 +64,18 @@ past them.
 | part | footprint µm² | drawn µm² | ratio |
 |------|--------------:|----------:|------:|
 | M1 with dummies | 75.0 | 149.3 | 1.99 |
-| M2, MB with dummies | 27.4 | 186.9 | 6.81 |
-| servo and pseudo-resistors | 117.4 | 256.7 | 2.19 |
-| switches SA, SB, SR, SS, SM | 21.5 | 65.8 | 3.06 |
-| FVF devices MF, MS, MG, MK | 24.6 | 69.6 | 2.83 |
-| ring gaps, grid past the rings | | 364.9 | |
-| pixel | 266.0 | 1093.2 | 4.11 |
+| M2, MB with dummies | 27.4 | 174.4 | 6.36 |
+| servo and pseudo-resistors | 117.4 | 252.8 | 2.15 |
+| switches SA, SB, SR, SS, SM | 21.5 | 62.6 | 2.91 |
+| FVF devices MF, MS, MG, MK | 24.6 | 69.0 | 2.81 |
+| ring gaps, grid past the rings | | 360.4 | |
+| pixel | 266.0 | 1068.6 | 4.02 |
 
-The rings' outlines add up to 719.6 µm² in 6 rings, where the present circuit
+The rings' outlines add up to 699.4 µm² in 6 rings, where the present circuit
 needed 661.3 µm² in 9 rings with one ring per group and the first circuit
 1132.8 µm² in 12 (run: `make check-layout-rules`, line "guard ring outlines").
-The rings end at about 38.3 µm × 27.2 µm. The capacitor grid sets the height
-and 37.645 µm of the width; the switch band's VDD ring, with the servo's tail
-at its right end, stands 0.87 µm past the grid.
+The rings end at about 36.1 µm × 27.5 µm, and the capacitor grid sets the
+boundary.
 
 The servo's pseudo-resistor chain lies in one NWell on SO, where it starts. It
 carries M1's gate current, so its nodes sit between SO and G. The pairs stack
@@ -146,7 +145,7 @@ says otherwise.
 | 6 | 5 with the sink in two rows and MF beside the NMOS ring | 39.485 µm × 33.015 µm, DRC failed on one V3.a, reverted |
 | 7 | 5 with the grid lowered in 250 nm steps, Chold's block upright, and a check of a trunk's own vias | 38.265 µm × 28.445 µm, 1088.4 µm² |
 | 8 | 7 with one lane per net in the switch band | 37.645 µm × 28.385 µm, 1068.6 µm² |
-| 9 | 8 with the servo's chain redrawn (each pair's gates on its end towards G) and V(D1) lowered, which makes the FVF's sink four fingers at L = 2 µm; not an area change | 38.515 µm × 28.385 µm, 1093.2 µm² |
+| 9 | 8 with the servo's chain redrawn (each pair's gates on its end towards G) and V(D1) lowered, which makes the FVF's sink four fingers at L = 2 µm, drawn at the right end of the switch band's p+ ring | 37.645 µm × 28.385 µm, 1068.6 µm² |
 
 The VSS shield tracks on each side of COL took attempt 3 from 41.895 µm to
 42.895 µm before attempt 4. Two other changes were drawn and reverted. The
@@ -169,10 +168,9 @@ with the ring's ties, keeps 15.4 µm × 11.9 µm free of other TopMetal1 (TM1.b)
 which leaves 3 × 3 slots empty wherever the pad is placed. That makes 43 slots
 at the least, before the 3 slots that separate Chold's TopMetal1 from Cint's.
 The generator uses 47 slots in an 8 × 6 grid. The devices themselves end at
-about 38.3 µm × 27.2 µm, and the parts' 728.3 µm² (2.74 times their
+about 36.1 µm × 27.5 µm, and the parts' 708.2 µm² (2.66 times their
 footprint) would need shared diffusion in the groups as well. The present
-layout (attempt 9) misses the width by 8.515 µm, of which the grid's 37.645 µm
-is the floor.
+layout (attempt 9) keeps attempt 8's boundary.
 
 Row 6 can therefore only be met by a change of the plan that the next review
 has to weigh: fewer or smaller capacitor units (Cint and Chold are spec keys),
@@ -181,10 +179,10 @@ Chold's separation drawn as a shifted column instead of empty slots (3 slots of
 the 7 missing).
 
 ## 5. Open points
-The pixel is 38.515 µm wide, over row 6's 30 µm, and out of reach under the
+The pixel is 37.645 µm wide, over row 6's 30 µm, and out of reach under the
 present capacitor plan (section 4). With the present gm/ID tables every switch
 stays a transmission gate: SA and SB have no Ron bound in the sizer, SR misses
-its bound at four NMOS fingers, and SS is not judged, because its node rises
-above the narrow table's greatest VSB of 0.6 V. The coupling of the tracks that
+its bound at four NMOS fingers, and SS misses its bound at two, on a read that
+the narrow table's greatest VSB of 0.6 V clamps low. The coupling of the tracks that
 now run over the pseudo-resistor chain's nodes and over MB, MK and the switches
 is not simulated, and the antenna rules are not run.
