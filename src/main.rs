@@ -144,6 +144,13 @@ enum Cmd {
         #[arg(long, value_delimiter = ',', default_value = "low,high")]
         cases: Vec<String>,
     },
+    /// Spread of the frames testbench's line samples over the last frames of each
+    /// run, printed as figures for signoff.
+    MeasureFrames {
+        /// The run's log; default: $SIGNOFF_DIR/run.log.
+        #[arg(long)]
+        log: Option<PathBuf>,
+    },
     /// Fail if an emitted size in a netlist has no trace entry of the same value.
     CheckTrace {
         #[arg(long, default_value = "build/sizes.toml")]
@@ -550,6 +557,26 @@ fn run(cli: Cli) -> Result<(), String> {
                 worst = worst.max(t);
             }
             println!("t_settle_ns = {}", ibapixelsizer::num::fmt_sig(worst * 1e9, 6));
+        }
+        Cmd::MeasureFrames { log } => {
+            use ibapixelsizer::measure::{JUDGED, frame_spread, read_frames, worst_spread};
+            use ibapixelsizer::num::fmt_sig;
+            let log = match log {
+                Some(l) => l,
+                None => {
+                    PathBuf::from(std::env::var_os("SIGNOFF_DIR").ok_or("measure-frames: no --log and no SIGNOFF_DIR")?)
+                        .join("run.log")
+                }
+            };
+            let runs = read_frames(&read(&log)?, &log.display().to_string())?;
+            let spreads: Vec<_> = runs.iter().map(frame_spread).collect();
+            for s in &spreads {
+                println!("spread_{}_mv = {}", s.run, fmt_sig(s.spread_mv, 4));
+                println!("line_{}_mv = {}", s.run, fmt_sig(s.line_mv, 6));
+            }
+            let w = worst_spread(&spreads).ok_or("measure-frames: no runs")?;
+            println!("measure-frames: the greatest spread of the last {JUDGED} frames is run {}'s", w.run);
+            println!("spread_pct = {}", fmt_sig(w.pct(), 4));
         }
         Cmd::CheckTrace { sizes, netlist } => {
             let sz = load_sizes(&sizes)?;

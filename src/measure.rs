@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// measure.rs  settling time of a held output into the line
+// measure.rs  settling time of a held output, its line sample frame to frame
 //------------------------------------------------------------------------------
 
 use crate::sim::read_wrdata;
@@ -63,7 +63,10 @@ impl Final {
 pub fn settle_time(w: &Wave, start: f64, fin: Final) -> Result<f64, String> {
     let step = (fin.value(start) - value_at(w, start)?).abs();
     if !(step.is_finite() && step > 0.0) {
-        return Err(format!("the step from {start} s to the final value {} V is zero or not a number", fin.value(start)));
+        return Err(format!(
+            "the step from {start} s to the final value {} V is zero or not a number",
+            fin.value(start)
+        ));
     }
     let band = BAND * step;
     let first = w.t.partition_point(|&x| x < start);
@@ -92,6 +95,106 @@ pub fn final_line(w: &Wave) -> Result<Final, String> {
     }
     let slope = stv / stt;
     Ok(Final { at: mv - slope * mt, slope })
+}
+
+//---- frames ------------------------------------------------------------------
+
+/// Frames that each run of the frames testbench reads
+pub const FRAMES: usize = 12;
+
+/// The last frames of a run, whose line samples are judged
+pub const JUDGED: usize = 6;
+
+/// Start of the lines that carry the frames testbench's line samples
+pub const FRAME_TAG: &str = "frames:";
+
+/// The line samples of one run in mV, frames 1 to FRAMES in order
+#[derive(Debug, Clone, PartialEq)]
+pub struct FrameRun {
+    pub name: String,
+    pub samples_mv: Vec<f64>,
+}
+
+/// The spread (greatest less least) of a run's judged samples and their mean
+#[derive(Debug, Clone, PartialEq)]
+pub struct FrameSpread {
+    pub run: String,
+    pub spread_mv: f64,
+    pub line_mv: f64,
+}
+
+impl FrameSpread {
+    /// The spread over the line level, in percent
+    pub fn pct(&self) -> f64 {
+        100.0 * self.spread_mv / self.line_mv
+    }
+}
+
+/// Reads the lines "frames: RUN FRAME VALUE_MV" of a run's log, runs in the
+/// order they first appear. Every run must hold frames 1 to FRAMES once each,
+/// with a finite level above zero; a garbled line, a frame out of range or
+/// twice, a missing frame or a log without such lines is an error naming
+/// `source`. Other lines are left alone.
+pub fn read_frames(text: &str, source: &str) -> Result<Vec<FrameRun>, String> {
+    let mut runs: Vec<(String, Vec<Option<f64>>)> = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        let Some(rest) = line.trim().strip_prefix(FRAME_TAG) else { continue };
+        let bad = |why: &str| format!("{source}:{}: {why}: '{}'", n + 1, line.trim());
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let [name, frame, value] = words[..] else { return Err(bad("not RUN FRAME VALUE_MV")) };
+        if !name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
+            return Err(bad("a run's name is lower case, digits and '_'"));
+        }
+        let frame: usize = frame.parse().map_err(|_| bad("a frame is a whole number"))?;
+        if !(1..=FRAMES).contains(&frame) {
+            return Err(bad(&format!("frames run from 1 to {FRAMES}")));
+        }
+        let value: f64 = value.parse().map_err(|_| bad("garbled level"))?;
+        if !value.is_finite() || value <= 0.0 {
+            return Err(bad("a line level is finite and above zero"));
+        }
+        let i = match runs.iter().position(|(r, _)| r == name) {
+            Some(i) => i,
+            None => {
+                runs.push((name.to_string(), vec![None; FRAMES]));
+                runs.len() - 1
+            }
+        };
+        let slot = &mut runs[i].1[frame - 1];
+        if slot.is_some() {
+            return Err(bad("frame given twice"));
+        }
+        *slot = Some(value);
+    }
+    if runs.is_empty() {
+        return Err(format!("{source}: no '{FRAME_TAG}' lines"));
+    }
+    runs.into_iter()
+        .map(|(name, frames)| {
+            let samples_mv = frames
+                .iter()
+                .enumerate()
+                .map(|(k, v)| v.ok_or_else(|| format!("{source}: run {name} has no frame {}", k + 1)))
+                .collect::<Result<Vec<f64>, String>>()?;
+            Ok(FrameRun { name, samples_mv })
+        })
+        .collect()
+}
+
+/// The spread and mean of the last JUDGED samples of a run
+pub fn frame_spread(run: &FrameRun) -> FrameSpread {
+    let judged = &run.samples_mv[run.samples_mv.len() - JUDGED..];
+    let hi = judged.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let lo = judged.iter().copied().fold(f64::INFINITY, f64::min);
+    FrameSpread { run: run.name.clone(), spread_mv: hi - lo, line_mv: judged.iter().sum::<f64>() / JUDGED as f64 }
+}
+
+/// The spread that is the greatest part of its line level; the first of equals
+pub fn worst_spread(spreads: &[FrameSpread]) -> Option<&FrameSpread> {
+    spreads.iter().fold(None, |w: Option<&FrameSpread>, s| match w {
+        Some(w) if w.pct() >= s.pct() => Some(w),
+        _ => Some(s),
+    })
 }
 
 #[cfg(test)]
@@ -181,7 +284,12 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("ibapix_measure_{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let good = " time v(col)\n 0 0\n 1e-9 0.5\n 2e-9 0.7\n";
-        let cases = [("short", " time v(col)\n 0 0\n 1e-9 0.5\n"), ("garbled", " time v(col)\n 0 0\n 1e-9 x0.5\n 2e-9 0.7\n"), ("cut", " time v(col)\n 0 0\n 1e-9 0.5\n 2e-9\n"), ("backwards", " time v(col)\n 0 0\n 2e-9 0.5\n 1e-9 0.7\n")];
+        let cases = [
+            ("short", " time v(col)\n 0 0\n 1e-9 0.5\n"),
+            ("garbled", " time v(col)\n 0 0\n 1e-9 x0.5\n 2e-9 0.7\n"),
+            ("cut", " time v(col)\n 0 0\n 1e-9 0.5\n 2e-9\n"),
+            ("backwards", " time v(col)\n 0 0\n 2e-9 0.5\n 1e-9 0.7\n"),
+        ];
         std::fs::write(dir.join("good.txt"), good).unwrap();
         assert!(read_wave(&dir.join("good.txt"), "v(col)").is_ok());
         assert!(read_wave(&dir.join("good.txt"), "v(out)").is_err());
@@ -191,5 +299,86 @@ mod tests {
             assert!(read_wave(&dir.join(name), "v(col)").is_err(), "{name}");
         }
         let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    //---- frames --------------------------------------------------------------
+
+    /// A log line of each sample, frames 1 to 12 of each run
+    fn frames_log(runs: &[(&str, [f64; FRAMES])]) -> String {
+        let mut out = String::from("Note: some other line\nvs = 1.08\n");
+        for (name, samples) in runs {
+            for (k, v) in samples.iter().enumerate() {
+                out += &format!("frames: {name} {} {v}\n", k + 1);
+            }
+        }
+        out
+    }
+
+    const STEADY: [f64; FRAMES] =
+        [900.0, 1000.0, 1050.0, 1079.0, 1080.0, 1080.0, 1080.0, 1080.0, 1080.0, 1080.0, 1080.0, 1080.0];
+
+    /// Frames 7 to 12 alternating by `step` mV about 1080 mV
+    fn alternating(step: f64) -> [f64; FRAMES] {
+        let mut s = STEADY;
+        for (k, v) in s.iter_mut().enumerate().skip(FRAMES - JUDGED) {
+            *v += if k % 2 == 0 { step / 2.0 } else { -step / 2.0 };
+        }
+        s
+    }
+
+    #[test]
+    fn spread_against_a_hand_calculation() {
+        // frames 7 to 12: 1081.0, 1079.9, 1080.4, 1080.0, 1080.2, 1079.5; frames 1
+        // to 6 settle from 900 mV and are not judged. Spread 1081.0 - 1079.5 =
+        // 1.5 mV, mean 6481.0 / 6 = 1080.1667 mV, 0.13887%.
+        let mut s = STEADY;
+        s[6..].copy_from_slice(&[1081.0, 1079.9, 1080.4, 1080.0, 1080.2, 1079.5]);
+        let runs = read_frames(&frames_log(&[("rest", s)]), "hand").unwrap();
+        let sp = frame_spread(&runs[0]);
+        assert!((sp.spread_mv - 1.5).abs() < 1e-9, "{sp:?}");
+        assert!((sp.line_mv - 1080.166_667).abs() < 1e-5, "{sp:?}");
+        assert!((sp.pct() - 0.138_867).abs() < 1e-5, "{}", sp.pct());
+    }
+
+    #[test]
+    fn just_under_and_just_past_a_tenth_of_a_percent() {
+        // 0.1% of 1080 mV is 1.08 mV
+        let under = frame_spread(&read_frames(&frames_log(&[("rest", alternating(1.07))]), "u").unwrap()[0]);
+        let past = frame_spread(&read_frames(&frames_log(&[("rest", alternating(1.09))]), "p").unwrap()[0]);
+        assert!(under.pct() < 0.1 && under.pct() > 0.099, "{}", under.pct());
+        assert!(past.pct() > 0.1 && past.pct() < 0.101, "{}", past.pct());
+    }
+
+    #[test]
+    fn the_worst_run_is_found_in_either_order() {
+        let (wide, narrow) = (("plus", alternating(2.0)), ("rest", alternating(0.5)));
+        for runs in [[wide, narrow], [narrow, wide]] {
+            let spreads: Vec<FrameSpread> =
+                read_frames(&frames_log(&runs), "order").unwrap().iter().map(frame_spread).collect();
+            let w = worst_spread(&spreads).unwrap();
+            assert_eq!(w.run, "plus", "{:?}", runs.map(|r| r.0));
+            assert!((w.spread_mv - 2.0).abs() < 1e-9, "{w:?}");
+        }
+        assert!(worst_spread(&[]).is_none());
+    }
+
+    #[test]
+    fn a_missing_garbled_or_doubled_frame_fails() {
+        let good = frames_log(&[("rest", STEADY)]);
+        assert!(read_frames(&good, "good").is_ok());
+        let cases = [
+            ("no lines", "vs = 1.08\n".to_string()),
+            ("missing frame", good.replace("frames: rest 12 1080\n", "")),
+            ("garbled", good.replace("frames: rest 9 1080", "frames: rest 9 1O80")),
+            ("doubled", good.replace("frames: rest 9 1080", "frames: rest 8 1080")),
+            ("frame 13", good.replace("frames: rest 9 1080", "frames: rest 13 1080")),
+            ("cut line", good.replace("frames: rest 9 1080", "frames: rest 9")),
+            ("not a level", good.replace("frames: rest 9 1080", "frames: rest 9 nan")),
+            ("below zero", good.replace("frames: rest 9 1080", "frames: rest 9 -1080")),
+        ];
+        for (why, text) in cases {
+            let e = read_frames(&text, "case.log").unwrap_err();
+            assert!(e.contains("case.log"), "{why}: {e}");
+        }
     }
 }

@@ -58,6 +58,7 @@ listed below.
 | `size [--spec FILE]` | the spec, the tables, the Pelgrom fit, the kit's MIM coefficients | build/sizes.toml, the printed trace and the printed budget tables ("ibapixelsizer: pixel sizer") |
 | `emit-netlists` | build/sizes.toml | cells/integrator.spice, sampler.spice, servo.spice, pixel.spice, biasgen.spice, benches/phases.sp and benches/settle.sp (committed) |
 | `measure-settle [--dir D]` | a settle testbench run's waveforms (default $SIGNOFF_DIR) | settle.t_settle_ns and the drift of the held value, as signoff figures; `signoff run` calls it after each settle run |
+| `measure-frames [--log F]` | a frames testbench run's log (default $SIGNOFF_DIR/run.log) | each run's spread of its last six line samples and frames.spread_pct, the greatest over its line level, as signoff figures; `signoff run` calls it after each frames run |
 | `emit-layout` | build/sizes.toml | build/layout/CELL_place.py and build/gds/CELL.gds for the integrator, the sampler, the pixel and the biasgen (never committed); it prints the pixel's part table (device footprint, drawn area and their ratio) |
 | `emit-layers [--out FILE]` | the tool's technology data | rules/sg13g2_layers.csv, the rule script's layer table (committed, `make layers`) |
 | `check-trace --netlist FILE ...` | build/sizes.toml and netlists | fails on an emitted size with no trace entry of its value |
@@ -108,7 +109,7 @@ The folders are listed below.
 | data/ | gm/ID tables and Pelgrom fit, generated and committed |
 | src/ | the tool (spec, sim, char, size, emit, plot, tech, num) |
 | cells/ | generated cell netlists, committed |
-| benches/ | generated testbench includes (the phase sources), committed |
+| benches/ | the generated phase sources and settle testbench, and the servo and frames testbenches, written by hand; all committed |
 | signoff/ | pixel.toml, pixel.limits.toml (an equal copy of the locked file), pending |
 | tests/ | tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere and faults/ for the planted patches |
 | studies/ | study decks of the plan's findings |
