@@ -471,6 +471,13 @@ check or figure is weakened but a binding row still guards the pixel, and
      - Pairs conduct towards G; V(D1) lowered.
      - servo testbench, servo.reach_mv
      - Closed; the held offset stays in ibapix:miss:servo_gate_current.
+   * - L7
+     - HOLD's track lay beside SO's: 5.0 fF made the held output alternate
+       frame to frame at the servo's rest.
+     - high
+     - HOLD on the servo band's top lane; 0.33 fF.
+     - frames testbench, frames.spread_pct
+     - Closed.
 
 2. Cases of the second reading
 ==============================

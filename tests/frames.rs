@@ -34,6 +34,17 @@ fn an_alternating_run_reads_its_spread() {
     assert!((figure(&text, "spread_pct") - 1.951).abs() < 0.001, "{text}");
 }
 
+// The same run with HOLD on the servo band's top lane. Every run's last six
+// samples lie within 0.02 mV; plus's, 1097.39 to 1097.41 mV, are the greatest part
+// of their line level: 0.02 / 1097.4 = 0.001822%.
+#[test]
+fn a_steady_run_reads_under_a_tenth_of_a_percent() {
+    let out = run(&["measure-frames", "--log", p(&case("steady_tt_27.txt"))]);
+    ok(&out);
+    let text = stdout(&out);
+    assert!((figure(&text, "spread_pct") - 0.001822).abs() < 1e-6, "{text}");
+}
+
 #[test]
 fn a_missing_or_cut_log_fails() {
     for name in ["missing.txt", "cut_short.txt"] {

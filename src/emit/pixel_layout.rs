@@ -42,7 +42,11 @@ const SWITCH_TRACKS: [&str; 24] = [
 /// steps reach the bias and V_rst tracks only through a grounded wire
 const SHIELDS: [&str; 2] = ["VSS.A", "VSS.B"];
 const INPUT_TRACKS: [&str; 6] = ["VCAS", "D", "D1", "S1", "XV.A", "SO"];
-const SERVO_TRACKS: [&str; 5] = ["XV.A", "SO", "HOLD", "VRST", "XV.T"];
+/// HOLD on the servo band's top lane, with T and V_rst between it and SO: the
+/// error stage turns a kick on HOLD into a swing of SO many times larger, and
+/// what a track of SO beside HOLD's couples back onto Chold is carried into the
+/// next sample
+const SERVO_TRACKS: [&str; 5] = ["SO", "XV.A", "XV.T", "VRST", "HOLD"];
 
 /// Landing slots tried for each plate's net
 const LANDING_TRIES: usize = 6;

@@ -64,8 +64,8 @@ vrst_line_ff = 200.0
 [signal]
 # Largest input at G, peak, that the held output must follow (an LFP amplitude).
 # Assumed value of this project; it sets the swing at INT for the headroom table.
-# The built pixel does not follow -500 uV: near V_rst plus the swing the held
-# output alternates from frame to frame (ibapix:miss:largest_input).
+# The frames testbench holds it either side of the servo's resting point, where
+# the held output is steady from frame to frame (frames.spread_pct).
 input_peak_uv = 500.0
 
 [limits]

@@ -96,9 +96,13 @@ layout", section 4). The biasgen is 2906.3 µm², within its budget of
 N × 900 µm².
 The settle testbench runs on the extracted sampler at six corners, and the
 servo testbench on the extracted pixel with the biasgen, where the servo holds
-G at least 19.4 mV inside the levels it can reach at every corner, and the FVF choice is written up in "ibapixelsizer: FVF
-choice". Everything else that the specification and the plan ask for is a row
-of signoff/pending, which CI prints. The review table is doc/design_review.rst.
+G at least 19.4 mV inside the levels it can reach at every corner. The frames
+testbench reads the extracted pixel's line sample over twelve frames with the
+input constant at the servo's resting point and 50 µV and 500 µV either side,
+steady within row 5's 0.1% at every corner (frames.spread_pct, `signoff run`).
+The FVF choice is written up in "ibapixelsizer: FVF choice". Everything else
+that the specification and the plan ask for is a row of signoff/pending, which
+CI prints. The review table is doc/design_review.rst.
 
 ## 5. Repository
 The folders are listed below.

@@ -22,13 +22,22 @@ up (run: `make check-layout-rules`, the ring table).
 |------|-------|--------|
 | switches | a p+ ring with the NMOS switches, MG and the FVF's sink MK (four unit fingers) at its right end; over it an n+ ring with MB between its dummies (a stack of three), the PMOS switches, MS, SM and the servo's tail MT (a stack of two), and MF in its own well on OUT; 24 tracks over both, COL with a VSS track on each side | 12.3 µm |
 | M1 | a p+ ring with M1's eight fingers between two dummies, M2, and the servo's load mirror in two rows of A B B A; six tracks over the ring's lower part | 7.6 µm |
-| servo | the pseudo-resistor chain in its own well on SO, its G end over M1's gate bar, and the servo's input pair A B B A in its well on T beside it; five tracks over both | 6.0 µm |
+| servo | the pseudo-resistor chain in its own well on SO, its G end over M1's gate bar, and the servo's input pair A B B A in its well on T beside it; five tracks over both, HOLD's on the top lane | 6.0 µm |
 
 The switches and the FVF lie along the bottom edge, where COL leaves the pixel.
 VB, V_rst and VCAS are kept apart from COL by the two VSS tracks beside it,
 which are tied to the VSS trunk. The clock tracks lie under the switch band's
 three top lanes (VB, VBP and T), and no clock wire comes within 2 µm of G or of
 M1's gate, which the generator checks as it draws.
+
+In the servo band the tracks of T and V_rst lie between HOLD's and SO's. The
+error stage turns a kick on HOLD into a swing of SO many times larger, and what
+SO couples back onto Chold is carried into the next sample. The extracted
+pixel holds 0.33 fF between HOLD and SO (run: `signoff run signoff/pixel.toml
+--only drc,lvs,pex`, the pixel's extracted netlist). The frames testbench
+reads the line sample steady from frame to frame at every corner, within
+0.007169% of the line at the worst, ff_45 (run: `signoff run
+signoff/pixel.toml`, frames.spread_pct).
 
 Cint (28 units) and Chold (4 units) form one grid of the same 4.03 µm cap_cmim
 unit over the devices, between the Metal5 VSS plate and TopMetal1. Chold fills

@@ -224,5 +224,6 @@ The settle testbench runs on the sampler. On the schematic at ss_45 it reads
 - Row 3 is predicted for the gain at HOLD only; the read onto the line, whose
   gain spreads more, is not.
 - The headroom takes the swing as G times signal.input_peak_uv in either sense.
-  The held output does not follow −500 µV: near V_rst plus the swing it
-  alternates from frame to frame, a listed miss.
+  The frames testbench holds the input 500 µV either side of the servo's
+  resting point on the extracted pixel, and the line sample is steady from
+  frame to frame at every corner (frames.spread_pct, `signoff run`).
