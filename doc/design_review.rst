@@ -478,6 +478,13 @@ check or figure is weakened but a binding row still guards the pixel, and
      - HOLD on the servo band's top lane; 0.33 fF.
      - frames testbench, frames.spread_pct
      - Closed.
+   * - L8
+     - Row 3's pending row and the sizer document said the line's gain
+       spreads past row 3; no run of the present pixel shows it.
+     - low
+     - Claim withdrawn in both.
+     - the gain Monte Carlo
+     - Closed; row 3 stays open.
 
 2. Cases of the second reading
 ==============================

@@ -184,9 +184,9 @@ precharge, so the row rests on the other coupling paths, which only the xtalk
 testbench measures. Those paths, the lines that the pixels of a column share
 (V_rst among them), fail row 4 on the pixel and biasgen as built. Row 3's
 figure is the spread of the gain at HOLD; the read through the FVF and SM
-onto the line is not predicted (section 5), and the line's gain spreads past
-row 3. M1 (4.3 µVrms at ss_45) and MB (4.0 µVrms) are the largest
-noise terms, ahead of the VB diode's feed (3.0 µVrms) and the diode (2.8 µVrms).
+onto the line is not predicted (section 5). M1 (4.3 µVrms at ss_45) and MB
+(4.0 µVrms) are the largest noise terms, ahead of the VB diode's feed
+(3.0 µVrms) and the diode (2.8 µVrms).
 The pixel's devices take 266.0 µm² of footprint, 30% of the pitch squared,
 before rings, dummies and routing.
 
